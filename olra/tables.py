@@ -1,0 +1,157 @@
+"""Raw measurements (build/char/...json) to Liberty groups, and the library file.
+
+Per grid point the slowest side state sets cell_rise (and its rise_transition and rise_power),
+and likewise for the fall: `default_arc_mode : worst_edges` meaning. Internal power is the supply
+energy of the edge's window less leakage over it; the load's C x V^2 is subtracted only on the
+edge where VPWR charges the load, the output rise (design review O4).
+"""
+from __future__ import annotations
+
+import json
+from pathlib import Path
+
+from . import delivered, kit, liberty
+from .errors import OlraError
+
+J_TO_PJ = 1e12
+F_TO_PF = 1e12
+S_TO_NS = 1e9
+W_TO_NW = 1e9
+
+
+def load_char(variant: str, corner: str, cell: str, build: Path) -> dict:
+    path = build / "char" / variant / corner / f"{kit.full_name(cell)}.json"
+    if not path.is_file():
+        raise OlraError(f"no characterisation {path}: run `olra characterise` first")
+    try:
+        data = json.loads(path.read_text())
+    except json.JSONDecodeError as exc:
+        raise OlraError(f"{path}: not JSON ({exc})") from None
+    for key in ("cell", "vdd", "arcs", "leakage", "inputs", "outputs", "thresholds"):
+        if key not in data:
+            raise OlraError(f"{path}: no '{key}'")
+    return data
+
+
+def edges(point: dict, sense: str) -> dict[str, tuple[float, float, float]]:
+    """Output rise and fall of one state at one point: (delay s, measured slew s, VPWR charge C)."""
+    first = (point["d1"], point["t1"], point["e1"])
+    second = (point["d2"], point["t2"], point["e2"])
+    if sense == "positive_unate":
+        return {"rise": first, "fall": second}
+    if sense == "negative_unate":
+        return {"rise": second, "fall": first}
+    raise OlraError(f"a state's sense is positive_unate or negative_unate, not '{sense}'")
+
+
+def slowest(candidates: list[tuple[float, ...]]) -> int:
+    """Index of the candidate with the greatest delay (first element); ties keep the first."""
+    if not candidates:
+        raise OlraError("no side state to choose from")
+    best = 0
+    for k, cand in enumerate(candidates):
+        if cand[0] > candidates[best][0]:
+            best = k
+    return best
+
+
+def leak_power(data: dict, state: dict[str, int]) -> float:
+    """Leakage power (W) of one whole input state, from the session's operating points."""
+    for entry in data["leakage"]:
+        if entry["state"] == state:
+            return data["vdd"] * entry["ileak"]
+    raise OlraError(f"{data['cell']}: no leakage for state {liberty.when_of(state)}")
+
+
+def arc_tables(data: dict, arc: dict) -> tuple[liberty.Timing, liberty.InternalPower]:
+    """The written arc: per point, the slowest state's delay, transition and energy."""
+    vdd = data["vdd"]
+    derate = data["thresholds"]["derate"]
+    i1, i2 = arc["index_1"], arc["index_2"]
+    out = {k: [[0.0] * len(i2) for _ in i1] for k in
+           ("cell_rise", "cell_fall", "rise_transition", "fall_transition", "rise_power",
+            "fall_power")}
+    for i in range(len(i1)):
+        for j in range(len(i2)):
+            load = i2[j] / F_TO_PF
+            per_state = []
+            for s, st in enumerate(arc["states"]):
+                point = arc["points"][s][i][j]
+                if point is None:
+                    raise OlraError(f"{data['cell']} {arc['pin']}: point ({i},{j}) not measured")
+                low = leak_power(data, {**st["side"], arc["pin"]: 0})
+                high = leak_power(data, {**st["side"], arc["pin"]: 1})
+                window = point["ramp"] + point["win"]
+                per_state.append((edges(point, st["sense"]), 0.5 * (low + high) * window))
+            for edge in ("rise", "fall"):
+                k = slowest([e[edge] for e, _ in per_state])
+                delay, slew, charge = per_state[k][0][edge]
+                energy = -vdd * charge - per_state[k][1]
+                if edge == "rise":
+                    energy -= load * vdd * vdd
+                out[f"cell_{edge}"][i][j] = delay * S_TO_NS
+                out[f"{edge}_transition"][i][j] = slew / derate * S_TO_NS
+                out[f"{edge}_power"][i][j] = energy * J_TO_PJ
+    table = lambda k: liberty.Table(tuple(i1), tuple(i2), tuple(tuple(r) for r in out[k]))
+    timing = liberty.Timing(arc["pin"], arc["timing_sense"], table("cell_rise"),
+                            table("cell_fall"), table("rise_transition"),
+                            table("fall_transition"))
+    power = liberty.InternalPower(arc["pin"], table("rise_power"), table("fall_power"))
+    return timing, power
+
+
+def pin_capacitance(data: dict, pin: str) -> liberty.InputPin:
+    """Charge over swing on the pin, rise and fall: the mean over the arc's grid, largest state."""
+    vdd = data["vdd"]
+    rise, fall = [], []
+    for arc in data["arcs"]:
+        if arc["pin"] != pin:
+            continue
+        for s in range(len(arc["states"])):
+            pts = [p for row in arc["points"][s] for p in row]
+            rise.append(sum(-p["q1"] for p in pts) / len(pts) / vdd * F_TO_PF)
+            fall.append(sum(p["q2"] for p in pts) / len(pts) / vdd * F_TO_PF)
+    if not rise:
+        raise OlraError(f"{data['cell']}: no arc from pin {pin}, so no capacitance")
+    r, f = max(rise), max(fall)
+    if r <= 0 or f <= 0:
+        raise OlraError(f"{data['cell']} pin {pin}: capacitance not positive ({r}, {f} pF)")
+    return liberty.InputPin(pin, max(r, f), r, f)
+
+
+def cell_group(data: dict) -> liberty.Cell:
+    full = data["cell"]
+    arcs = [arc_tables(data, arc) for arc in data["arcs"]]
+    outputs = []
+    for out in data["outputs"]:
+        mine = [(t, p) for (t, p), arc in zip(arcs, data["arcs"]) if arc["output"] == out]
+        function = next(arc["function"] for arc in data["arcs"] if arc["output"] == out)
+        max_cap = max(arc["index_2"][-1] for arc in data["arcs"] if arc["output"] == out)
+        outputs.append(liberty.OutputPin(out, function, max_cap, tuple(t for t, _ in mine),
+                                         tuple(p for _, p in mine)))
+    leakage = tuple(liberty.Leakage(e["when"], data["vdd"] * e["ileak"] * W_TO_NW)
+                    for e in data["leakage"])
+    mean = sum(x.value for x in leakage) / len(leakage)
+    return liberty.Cell(full, kit.cell_area(full), tuple(pin_capacitance(data, p)
+                        for p in data["inputs"]), tuple(outputs), leakage, mean)
+
+
+def library(variant: str, corner: str, cells: list[str], build: Path) -> liberty.Library:
+    c = kit.corner_of(corner)
+    header = liberty.corner_header(liberty.read_kit_header(kit.kit_liberty(corner)), c)
+    groups = tuple(cell_group(load_char(variant, corner, cell, build)) for cell in cells)
+    name = f"olra_{variant}_{liberty.conditions_name(c)}"
+    comment = (f"OLRA {variant} netlists at {corner}: every table from OLRA's own ngspice runs "
+               f"(models {c.section}, {c.vdd} V, {c.temp} degC)")
+    return liberty.Library(name, header, groups, comment)
+
+
+def write_liberty(variant: str, corner: str, cells: list[str], build: Path,
+                  generator: str) -> Path:
+    """build/lib/<variant>/olra_<corner>.lib for a delivered pair; left_out/ for one left out."""
+    lib = library(variant, corner, cells, build)
+    folder = build / "lib" / variant
+    if not delivered.is_delivered(variant, corner):
+        folder = folder / "left_out"
+    folder.mkdir(parents=True, exist_ok=True)
+    return liberty.write_library(lib, folder / f"olra_{corner}.lib", f"olra {generator}")
