@@ -96,7 +96,7 @@ def _deck(cell: str, corner: str, variant: str, netlist: Path, inputs: list[str]
     return fill("cell.sp", {
         "title": f"{kit.full_name(cell)}, corner {corner}, variant {variant}",
         "vdd": spice_number(c.vdd), "td": spice_number(T_DELAY), "pin_params": pin_params,
-        "models": str(kit.models_lib()), "section": c.section, "netlist": str(netlist),
+        "models": str(kit.models_lib()), "section": c.section, "netlist": str(netlist.resolve()),
         "temp": spice_number(c.temp), "input_sources": sources, "ports": " ".join(ports),
         "subckt": kit.full_name(cell), "out_node": node(out), "control": "\n".join(control)})
 

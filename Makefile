@@ -1,0 +1,37 @@
+# OLRA: two commands set everything up on a fresh machine.
+#   make run    the venv, then `olra all` on the default cells at tt into build/
+#   make test   pytest, then the signoff configurations (builds what they judge first)
+PYTHON ?= python3
+VENV   := .venv
+PY     := $(VENV)/bin/python
+OLRA   := $(PY) -m olra
+LIBS   := build/lib/rc/olra_tt.lib build/lib/c/olra_tt.lib build/lib/plain/olra_tt.lib
+
+.PHONY: run test pytest signoff venv clean
+
+venv: $(VENV)/.installed
+$(VENV)/.installed: pyproject.toml
+	$(PYTHON) -m venv $(VENV)
+	$(PY) -m pip install --no-cache-dir --quiet --upgrade pip
+	$(PY) -m pip install --no-cache-dir --quiet -e '.[test]'
+	touch $@
+
+run: venv
+	$(OLRA) all
+
+build/.flow: $(VENV)/.installed $(wildcard olra/*.py olra/decks/*.sp olra/magic/*.tcl olra/*.toml)
+	$(OLRA) all
+	touch $@
+
+pytest: venv
+	$(PY) -m pytest -q
+
+signoff: build/.flow
+	signoff run signoff/cells.toml -D variant=rc
+	signoff run signoff/cells.toml -D variant=c
+	signoff run signoff/plain.toml
+
+test: pytest signoff
+
+clean:
+	rm -rf build

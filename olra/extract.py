@@ -1,0 +1,499 @@
+"""Cell extraction: Magic reads a sky130_fd_sc_hd cell from the kit GDS and writes its netlist.
+
+Variant rc gives the devices, R and C; variant c gives the devices and C only.
+One Magic run per file, in its own run folder, with a time-out that fails.
+The output is build/extract/<variant>/sky130_fd_sc_hd__<cell>.spice: one .subckt with the
+kit's port order, a drop-in for the kit's plain netlist.
+
+Post-processing of the rc netlist (section 4.2 of the architecture, plus one repair):
+- Supply nets (VGND, VNB, VPB, VPWR) are ideal: the resistors between pieces of one supply
+  net (VGND and VGND.t0) go, and the pieces merge into the port node.
+- C is taken from the .ext of the same run, as in variant c. Magic 8.3.629 `extresist` adds
+  every coupling C of a net to its ground C once more (rnode C in the .res.ext), keeps the
+  coupling C of nets whose name survives, and drops the coupling C of nets it renames
+  (killnode, a_27_47# -> a_27_47.t0). OLRA writes the .ext ground C of each net, spread
+  over the net's pieces in the shares of the rnode C, and the .ext coupling C between the
+  nets' main nodes. Per-net C totals of rc then equal those of the .ext.
+  (Magic's code comment: "Coupling capacitors are added twice, moving the capacitance to the
+  substrate"; the double count is magic issue #550, open, read in a stored copy.)
+Magic's own netlist stays in the run folder, untouched.
+"""
+from __future__ import annotations
+
+import os
+import re
+import shutil
+import signal
+import subprocess
+import tempfile
+from collections import defaultdict
+from dataclasses import dataclass, field
+from functools import lru_cache
+from pathlib import Path
+
+from . import kit
+from .errors import OlraError
+
+VARIANTS = {"rc": "cell_rc.tcl", "c": "cell_c.tcl"}
+MAGIC_DIR = Path(__file__).parent / "magic"
+DONE_MARK = "OLRA extract done"
+LOG_NAME = "magic.log"
+SCRIPT_NAME = "extract.tcl"
+
+_UNITS = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6,
+          "n": 1e-9, "p": 1e-12, "f": 1e-15, "a": 1e-18}
+_VALUE = re.compile(r"^([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)(meg|[tgkmunpfa])?[a-z]*$", re.I)
+_PIECE = re.compile(r"^(.+)\.([tn]\d+)$")
+
+
+# ---------------------------------------------------------------- netlist
+
+@dataclass
+class Device:
+    name: str
+    nodes: list[str]
+    model: str
+    params: str
+
+
+@dataclass
+class Element:
+    """A two-node element: R (value in ohm) or C (value in F)."""
+    name: str
+    a: str
+    b: str
+    value: float
+
+
+@dataclass
+class Netlist:
+    """The summary OLRA's checks read: one .subckt, its ports, devices, R and C."""
+    name: str
+    ports: list[str]
+    devices: list[Device] = field(default_factory=list)
+    resistors: list[Element] = field(default_factory=list)
+    capacitors: list[Element] = field(default_factory=list)
+
+    @property
+    def nodes(self) -> set[str]:
+        found = set(self.ports)
+        for d in self.devices:
+            found.update(d.nodes)
+        for e in self.resistors + self.capacitors:
+            found.update((e.a, e.b))
+        return found
+
+    def r_by_net(self) -> dict[str, float]:
+        """Sum of R (ohm) per net; a resistor counts for the net of its first node."""
+        total: dict[str, float] = defaultdict(float)
+        for r in self.resistors:
+            total[net_of(r.a)] += r.value
+        return dict(total)
+
+    def c_by_net(self) -> dict[str, float]:
+        """Total C (F) seen by each net: ground and coupling, each C counted on both nets."""
+        total: dict[str, float] = defaultdict(float)
+        for c in self.capacitors:
+            na, nb = net_of(c.a), net_of(c.b)
+            total[na] += c.value
+            if nb != na:
+                total[nb] += c.value
+        return dict(total)
+
+
+def net_of(node: str) -> str:
+    """'Y.t0' -> 'Y'; 'a_27_47.n1' -> 'a_27_47'; 'VGND' -> 'VGND'."""
+    m = _PIECE.match(node)
+    return m.group(1) if m else node
+
+
+def spice_value(text: str) -> float:
+    m = _VALUE.match(text)
+    if not m:
+        raise OlraError(f"not a SPICE value: '{text}'")
+    return float(m.group(1)) * _UNITS.get((m.group(2) or "").lower(), 1.0)
+
+
+def _logical_lines(text: str) -> list[str]:
+    lines: list[str] = []
+    for raw in text.splitlines():
+        line = raw.split("$", 1)[0].rstrip()          # inline comments: "$ **FLOATING"
+        if line.startswith("+") and lines:
+            lines[-1] += " " + line[1:].strip()
+        else:
+            lines.append(line)
+    return lines
+
+
+def parse_netlist(text: str, subckt: str | None = None, where: str = "netlist") -> Netlist:
+    """The first .subckt (or the one named subckt) of a SPICE text."""
+    net: Netlist | None = None
+    done = False
+    for line in _logical_lines(text):
+        words = line.split()
+        if not words:
+            continue
+        key = words[0].lower()
+        if net is None:
+            if key == ".subckt" and len(words) >= 2 and (subckt is None or words[1] == subckt):
+                net = Netlist(words[1], [w for w in words[2:] if "=" not in w])
+            continue
+        if key == ".ends":
+            done = True
+            break
+        if key.startswith("*"):
+            continue
+        if key[0] in "rc":
+            if len(words) < 4:
+                raise OlraError(f"{where}: short element line '{line}'")
+            elem = Element(words[0], words[1], words[2], spice_value(words[3]))
+            (net.resistors if key[0] == "r" else net.capacitors).append(elem)
+        elif key[0] in "xmdq":
+            first_param = next((i for i, w in enumerate(words) if "=" in w), len(words))
+            if first_param < 3:
+                raise OlraError(f"{where}: device line without nodes '{line}'")
+            net.devices.append(Device(words[0], words[1:first_param - 1], words[first_param - 1],
+                                      " ".join(words[first_param:])))
+        elif key.startswith("."):
+            raise OlraError(f"{where}: unexpected card inside .subckt: '{line}'")
+        else:
+            raise OlraError(f"{where}: unexpected line inside .subckt: '{line}'")
+    if net is None:
+        raise OlraError(f"{where}: no .subckt{' ' + subckt if subckt else ''}")
+    if not done:
+        raise OlraError(f"{where}: .subckt {net.name} has no .ends")
+    return net
+
+
+def read_netlist(path: Path | str, subckt: str | None = None) -> Netlist:
+    path = Path(path)
+    try:
+        text = path.read_text()
+    except OSError as exc:
+        raise OlraError(f"cannot read netlist {path}: {exc}") from None
+    return parse_netlist(text, subckt, where=str(path))
+
+
+def format_netlist(net: Netlist, header: list[str]) -> str:
+    out = [f"* {h}" if h else "*" for h in header]
+    out.append("")
+    out.append(f".subckt {net.name} {' '.join(net.ports)}")
+    for d in net.devices:
+        out.append(" ".join([d.name, *d.nodes, d.model] + ([d.params] if d.params else [])))
+    for r in net.resistors:
+        out.append(f"{r.name} {r.a} {r.b} {r.value:.6g}")
+    for c in net.capacitors:
+        out.append(f"{c.name} {c.a} {c.b} {c.value * 1e15:.6g}f")
+    out.append(".ends")
+    return "\n".join(out) + "\n"
+
+
+# ---------------------------------------------------------------- post-processing
+
+def merge_supplies(net: Netlist, supplies=kit.SUPPLY_PINS) -> tuple[Netlist, int]:
+    """Supply nets ideal: drop R between pieces of one supply net, rename pieces to the net.
+
+    C keep their values on the merged node; a C whose two ends merge into one node goes.
+    Returns the new netlist and the number of resistors removed.
+    """
+    def merged(node: str) -> str:
+        base = net_of(node)
+        return base if base in supplies else node
+
+    resistors, removed = [], 0
+    for r in net.resistors:
+        a, b = merged(r.a), merged(r.b)
+        if a == b and a in supplies:
+            removed += 1
+            continue
+        resistors.append(Element(r.name, a, b, r.value))
+    capacitors = [Element(c.name, merged(c.a), merged(c.b), c.value)
+                  for c in net.capacitors if merged(c.a) != merged(c.b)]
+    devices = [Device(d.name, [merged(n) for n in d.nodes], d.model, d.params) for d in net.devices]
+    return Netlist(net.name, list(net.ports), devices, resistors, capacitors), removed
+
+
+def _quoted(words: list[str]) -> list[str]:
+    return [w.strip('"') for w in words]
+
+
+@dataclass
+class ExtC:
+    """C of one Magic run from its .ext (aF): ground C per net and coupling C per net pair."""
+    substrate: str
+    ground: dict[str, float]
+    coupling: list[tuple[str, str, float]]
+
+
+def read_ext_c(path: Path) -> ExtC:
+    substrate, ground, coupling = None, {}, []
+    for line in path.read_text().splitlines():
+        words = _quoted(line.split())
+        if not words:
+            continue
+        if words[0] == "substrate" and len(words) >= 2:
+            substrate = words[1]
+        elif words[0] == "node" and len(words) >= 4:
+            ground[words[1]] = ground.get(words[1], 0.0) + float(words[3])
+        elif words[0] == "cap" and len(words) >= 4:
+            coupling.append((words[1], words[2], float(words[3])))
+        elif words[0] in ("equiv", "merge", "use", "killnode"):
+            raise OlraError(f"{path}: '{words[0]}' lines are not handled by OLRA's C rebuild")
+    if substrate is None:
+        raise OlraError(f"{path}: no substrate line")
+    return ExtC(substrate, ground, coupling)
+
+
+def read_rnode_shares(path: Path) -> dict[str, float]:
+    """rnode C (aF) per piece name of a .res.ext, summed over repeated names."""
+    shares: dict[str, float] = defaultdict(float)
+    for line in path.read_text().splitlines():
+        words = _quoted(line.split())
+        if len(words) >= 4 and words[0] == "rnode":
+            shares[words[1]] += float(words[3])
+    return dict(shares)
+
+
+def rebuild_capacitance(net: Netlist, ext: ExtC, shares: dict[str, float], where: str) -> Netlist:
+    """Replace Magic's C of an rc netlist by the .ext C, spread on the R pieces.
+
+    Ground C of net N (to the substrate node): G_N * s_x / sum(s) on each piece x of N, with
+    s_x the rnode C of x; if N has no rnode, or a share is negative or the sum is not
+    positive, G_N goes on N's main node. Coupling C: between the two nets' main nodes.
+    Main node of N: N itself when the netlist has it, else its piece of largest share.
+    """
+    nodes = net.nodes
+    names = set(ext.ground) | {a for a, _, _ in ext.coupling} | {b for _, b, _ in ext.coupling}
+    names.add(ext.substrate)
+
+    def owner(piece: str) -> str:
+        for cand in (piece, net_of(piece)):
+            if cand in names:
+                return cand
+            if cand + "#" in names:
+                return cand + "#"
+        raise OlraError(f"{where}: rnode '{piece}' belongs to no net of the .ext")
+
+    pieces: dict[str, dict[str, float]] = defaultdict(dict)
+    for piece, s in shares.items():
+        pieces[owner(piece)][piece] = s
+
+    def main(n: str) -> str:
+        if n in nodes or not pieces.get(n):
+            return n
+        return max(pieces[n].items(), key=lambda kv: (kv[1], kv[0]))[0]
+
+    sub = main(ext.substrate)
+    caps: list[Element] = []
+
+    def add(a: str, b: str, af: float):
+        if af != 0.0 and a != b:
+            caps.append(Element(f"C{len(caps)}", a, b, af * 1e-18))
+
+    for n, g in ext.ground.items():
+        if n == ext.substrate:
+            continue
+        own = pieces.get(n, {})
+        total = sum(own.values())
+        if own and total > 0 and min(own.values()) >= 0:
+            for piece, s in own.items():
+                add(piece, sub, g * s / total)
+        else:
+            add(main(n), sub, g)
+    for a, b, af in ext.coupling:
+        add(main(a), main(b), af)
+    return Netlist(net.name, list(net.ports), list(net.devices), list(net.resistors), caps)
+
+
+# ---------------------------------------------------------------- kit facts
+
+def kit_device_count(cell: str) -> int:
+    """Devices of the cell in the kit's plain netlist (2 for inv_1, 12 for nand3_2)."""
+    return _kit_device_count(kit.full_name(cell), str(kit.cell_spice()))
+
+
+@lru_cache(maxsize=None)
+def _kit_device_count(name: str, spice_path: str) -> int:
+    try:
+        text = Path(spice_path).read_text()
+    except OSError as exc:
+        raise OlraError(f"cannot read {spice_path}: {exc}") from None
+    return len(parse_netlist(text, name, spice_path).devices)
+
+
+# ---------------------------------------------------------------- the Magic run
+
+def _tcl_word(text: str) -> str:
+    if any(ch in text for ch in "{}\\\n"):
+        raise OlraError(f"path not usable in a Tcl script: {text}")
+    return "{" + text + "}"
+
+
+def variant_script(variant: str) -> Path:
+    if variant not in VARIANTS:
+        raise OlraError(f"unknown extract variant '{variant}': OLRA knows {', '.join(VARIANTS)}")
+    path = MAGIC_DIR / VARIANTS[variant]
+    if not path.is_file():
+        raise OlraError(f"missing Magic script {path}")
+    return path
+
+
+def run_folder(build: Path, variant: str, cell: str) -> Path:
+    return Path(build) / "run" / f"extract-{variant}-{kit.short_name(cell)}"
+
+
+def output_path(build: Path, variant: str, cell: str) -> Path:
+    return Path(build) / "extract" / variant / f"{kit.full_name(cell)}.spice"
+
+
+def _kill_group(proc: subprocess.Popen) -> None:
+    """SIGKILL to Magic's own process group (started with start_new_session), then reap it."""
+    try:
+        os.killpg(proc.pid, signal.SIGKILL)
+    except ProcessLookupError:
+        pass
+    proc.wait()
+
+
+def _run_magic(magic: str, run: Path, timeout_s: float, fail) -> str:
+    cmd = [magic, "-dnull", "-noconsole", "-rcfile", str(kit.magicrc()), SCRIPT_NAME]
+    log_path = run / LOG_NAME
+    with open(log_path, "wb") as log:
+        try:
+            proc = subprocess.Popen(cmd, cwd=run, stdin=subprocess.DEVNULL, stdout=log,
+                                    stderr=subprocess.STDOUT, start_new_session=True)
+        except OSError as exc:
+            fail(f"cannot start Magic '{magic}': {exc}")
+        try:
+            rc = proc.wait(timeout=timeout_s)
+        except subprocess.TimeoutExpired:
+            _kill_group(proc)
+            fail(f"Magic did not finish within the time-out of {timeout_s:g} s (killed)")
+        except BaseException:
+            _kill_group(proc)
+            raise
+    text = log_path.read_text(errors="replace")
+    tail = " | ".join([ln.strip() for ln in text.splitlines() if ln.strip()][-3:])
+    if rc < 0:
+        try:
+            sig = signal.Signals(-rc).name
+        except ValueError:
+            sig = f"signal {-rc}"
+        fail(f"Magic crashed ({sig}); log {log_path}; last lines: {tail}")
+    if rc != 0:
+        fail(f"Magic exited with status {rc}; log {log_path}; last lines: {tail}")
+    if re.search(r"Nets extracted:\s*0\b", text):
+        fail(f"Magic printed 'Nets extracted: 0'; log {log_path}")
+    if DONE_MARK not in text:
+        fail(f"Magic stopped before the end of its script ('{DONE_MARK}' not printed); log {log_path}")
+    return text
+
+
+def magic_version(log_text: str) -> str:
+    m = re.search(r"Magic (\d+\.\d+) revision (\d+)", log_text)
+    return f"{m.group(1)}.{m.group(2)}" if m else "(version not printed)"
+
+
+def _write_atomic(path: Path, text: str) -> None:
+    path.parent.mkdir(parents=True, exist_ok=True)
+    fd, name = tempfile.mkstemp(prefix=f".{path.name}.", suffix=".tmp", dir=path.parent)
+    tmp = Path(name)
+    try:
+        with os.fdopen(fd, "w") as fh:
+            fh.write(text)
+            fh.flush()
+            os.fsync(fh.fileno())
+        os.replace(tmp, path)
+    finally:
+        if tmp.exists():
+            tmp.unlink()
+
+
+def extract_cell(cell: str, variant: str, build: Path, magic: str = "magic",
+                 timeout_s: float = 120) -> Path:
+    """Extract one cell in one variant (rc or c); returns the netlist path. Fails with OlraError."""
+    name = kit.full_name(cell)
+    script = variant_script(variant)
+    run = run_folder(build, variant, cell)
+    out = output_path(build, variant, cell)
+
+    def fail(what: str):
+        raise OlraError(f"extract {variant} {name}: {what} (run folder {run})")
+
+    if out.exists():
+        out.unlink()                       # no netlist of an earlier run left as if of this one
+    if run.exists():
+        shutil.rmtree(run)                 # no .ext or .res.ext of an earlier run either
+    run.mkdir(parents=True)
+
+    raw_name = f"{name}.spice"
+    preamble = [
+        f"# Written by olra extract: cell {name}, variant {variant}, script olra/magic/{script.name}",
+        f"set olra_gds {_tcl_word(str(kit.cell_gds()))}",
+        f"set olra_cell {kit.safe_token(name)}",
+        f"set olra_out {raw_name}",
+        "",
+    ]
+    (run / SCRIPT_NAME).write_text("\n".join(preamble) + script.read_text())
+
+    log = _run_magic(magic, run, timeout_s, fail)
+
+    raw = run / raw_name
+    if not raw.is_file():
+        fail(f"Magic wrote no netlist {raw_name}")
+    res_ext = run / f"{name}.res.ext"
+    if variant == "rc" and not res_ext.is_file():
+        fail(f"Magic wrote no {res_ext.name} (extresist)")
+    try:
+        net = read_netlist(raw, name)
+    except OlraError as exc:
+        fail(str(exc))
+    if not net.devices:
+        fail(f"netlist {raw_name} has no device")
+    if variant == "rc" and not net.resistors:
+        fail(f"netlist {raw_name} has no R")
+    if variant == "c" and net.resistors:
+        fail(f"netlist {raw_name} has {len(net.resistors)} R; variant c has none")
+    if not net.capacitors:
+        fail(f"netlist {raw_name} has no C")
+
+    kit_ports = kit.port_order(name)
+    if sorted(net.ports) != sorted(kit_ports):
+        fail(f"ports {' '.join(net.ports)} are not the kit's {' '.join(kit_ports)}")
+    kit_devices = kit_device_count(name)
+    if len(net.devices) != kit_devices:
+        fail(f"{len(net.devices)} devices, the kit netlist has {kit_devices}")
+
+    header = [
+        f"{name}, variant {variant}: generated by olra extract; do not edit.",
+        f"Magic {magic_version(log)}, script olra/magic/{script.name}, "
+        f"layout $PDK_ROOT/sky130A/libs.ref/{kit.LIBRARY}/gds/{kit.LIBRARY}.gds.",
+        f"Ports in the kit's order. Magic's own netlist: run folder extract-{variant}-{kit.short_name(name)}/{raw_name}.",
+    ]
+    if variant == "rc":
+        ext = run / f"{name}.ext"
+        if not ext.is_file():
+            fail(f"Magic wrote no {ext.name}")
+        try:
+            shares = read_rnode_shares(res_ext)
+            net = rebuild_capacitance(net, read_ext_c(ext), shares, str(res_ext))
+        except (OSError, ValueError) as exc:
+            fail(f"cannot read {ext.name} or {res_ext.name}: {exc}")
+        except OlraError as exc:
+            fail(str(exc))
+        if not net.capacitors:
+            fail(f"no C in {ext.name}")
+        net, removed = merge_supplies(net)
+        header += [
+            "R: Magic extresist. Supply nets VGND VNB VPB VPWR ideal: "
+            f"{removed} R between their pieces removed, pieces merged into the port node.",
+            "C: the .ext C of this run (Magic's rc C counts coupling C twice): ground C spread",
+            "   over each net's pieces in extresist's shares, coupling C between main nodes.",
+        ]
+        if not net.resistors:
+            fail("no R left on signal nets after the supply merge")
+    else:
+        header.append("C: Magic ext2spice, cthresh 0; no R.")
+    net = Netlist(net.name, kit_ports, net.devices, net.resistors, net.capacitors)
+    _write_atomic(out, format_netlist(net, header))
+    return out
