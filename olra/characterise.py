@@ -41,6 +41,8 @@ def grid(index: list[float], refine: int = 0) -> list[float]:
     """The kit's index with `refine` geometric points added in each interval (0: the kit's own)."""
     if refine < 0:
         raise OlraError("refine is a count of added points, not negative")
+    if len(index) < 2 or any(b <= a for a, b in zip(index, index[1:])):
+        raise OlraError(f"an index grid has two or more increasing points, not {list(index)}")
     out: list[float] = []
     for a, b in zip(index, index[1:]):
         out.append(a)

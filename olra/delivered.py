@@ -7,6 +7,8 @@ from pathlib import Path
 from .errors import OlraError
 
 LIST = Path(__file__).parent / "delivered.toml"
+VARIANTS = ("rc", "c", "plain")
+CORNERS = ("tt", "ss", "ff")
 
 
 def pairs(path: Path = LIST) -> list[tuple[str, str]]:
@@ -14,10 +16,18 @@ def pairs(path: Path = LIST) -> list[tuple[str, str]]:
         data = tomllib.loads(path.read_text())
     except (OSError, tomllib.TOMLDecodeError) as exc:
         raise OlraError(f"cannot read the delivered list {path}: {exc}") from None
+    if set(data) - {"pair"}:
+        raise OlraError(f"{path}: unknown keys {sorted(set(data) - {'pair'})}; the list is [[pair]]")
+    entries = data.get("pair", [])
+    if not isinstance(entries, list) or not all(isinstance(e, dict) for e in entries):
+        raise OlraError(f"{path}: 'pair' is a list of tables ([[pair]])")
     out = []
-    for entry in data.get("pair", []):
+    for entry in entries:
         if set(entry) != {"variant", "corner"}:
             raise OlraError(f"{path}: a pair has variant and corner only, not {sorted(entry)}")
+        if entry["variant"] not in VARIANTS or entry["corner"] not in CORNERS:
+            raise OlraError(f"{path}: unknown pair {entry['variant']}/{entry['corner']}; "
+                            f"variants {VARIANTS}, corners {CORNERS}")
         out.append((entry["variant"], entry["corner"]))
     if len(set(out)) != len(out):
         raise OlraError(f"{path}: a pair is listed twice")

@@ -35,13 +35,19 @@ def free_memory() -> int:
 def workers(limit: int | None = None) -> int:
     n = min(os.cpu_count() or 1, max(1, free_memory() // (2 * GB)))
     env = os.environ.get("OLRA_WORKERS")
-    if env:
-        if not env.isdigit() or int(env) < 1:
+    if env is not None:
+        if not (env.isascii() and env.isdigit()) or int(env) < 1:
             raise OlraError(f"OLRA_WORKERS must be a whole number of at least 1, not '{env}'")
         n = min(n, int(env))
     if limit is not None:
+        if limit < 1:
+            raise OlraError(f"a worker limit is at least 1, not {limit}")
         n = min(n, limit)
     return max(1, n)
+
+
+def _describe(exc: Exception) -> str:
+    return str(exc) if isinstance(exc, OlraError) else f"{type(exc).__name__}: {exc}"
 
 
 def _call(job: Job) -> Any:
@@ -60,16 +66,16 @@ def run(jobs: list[Job], limit: int | None = None) -> dict[str, Any]:
         for job in jobs:
             try:
                 results[job.name] = _call(job)
-            except OlraError as exc:
-                failures.append(f"{job.name}: {exc}")
+            except Exception as exc:  # every job runs; each failure names its job
+                failures.append(f"{job.name}: {_describe(exc)}")
     else:
         with ProcessPoolExecutor(max_workers=n) as pool:
             futures = {job.name: pool.submit(_call, job) for job in jobs}
             for name, fut in futures.items():
                 try:
                     results[name] = fut.result()
-                except OlraError as exc:
-                    failures.append(f"{name}: {exc}")
+                except Exception as exc:  # every job runs; each failure names its job
+                    failures.append(f"{name}: {_describe(exc)}")
     if failures:
         raise OlraError(f"{len(failures)} of {len(jobs)} jobs failed:\n  " + "\n  ".join(failures))
     return results

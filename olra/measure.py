@@ -47,6 +47,9 @@ class Thresholds:
             raise OlraError("rise and fall slew thresholds differ; the arc deck has one ramp")
         if not 0 <= t.slew_lower_rise < t.slew_upper_rise <= 1 or t.derate <= 0:
             raise OlraError(f"slew thresholds or derate out of range: {t}")
+        for share in (t.input_rise, t.input_fall, t.output_rise, t.output_fall):
+            if not 0 < share < 1:
+                raise OlraError(f"a delay threshold lies outside 0 to 100 %: {t}")
         return t
 
     def ramp(self, slew: float) -> float:
@@ -120,6 +123,11 @@ def arc_meas(pin: str, out: str, sense: str, vdd: float, pt: ArcPoint,
 
 def check_settled(values: dict[str, float], sense: str, vdd: float, label: str) -> None:
     """The output sits at its new rail at the end of each window, else the window was short."""
+    if sense not in ("positive_unate", "negative_unate"):
+        raise OlraError(f"{label}: a side state has one sense, not '{sense}'")
+    missing = [n for n in ("v1", "v2") if n not in values]
+    if missing:
+        raise OlraError(f"{label}: no {', '.join(missing)} to check the output's rail")
     rail1 = vdd if sense == "positive_unate" else 0.0
     rail2 = vdd - rail1
     for name, rail in (("v1", rail1), ("v2", rail2)):

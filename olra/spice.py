@@ -7,6 +7,7 @@ ngspice error, a non-converged run, a non-zero exit or a time-out fails the sess
 """
 from __future__ import annotations
 
+import fcntl
 import re
 import subprocess
 from pathlib import Path
@@ -22,8 +23,8 @@ _END = re.compile(r"^@olra end (\d+)\s*$")
 _VALUE = re.compile(r"^([a-z][a-z0-9_]*)\s+=\s+([-+0-9.eE]+)\s*$")
 # Lines that void a session wherever they stand.
 _FATAL = re.compile(
-    r"(timestep too small|singular matrix|aborted|simulation\(s\) aborted|"
-    r"could not find|unknown subckt|no such|cannot open|unable to|fatal|error on line)",
+    r"(timestep too small|singular matrix|simulation\(s\) aborted|could not find|"
+    r"unknown subckt|cannot open|unable to find|fatal error|error on line)",
     re.IGNORECASE,
 )
 
@@ -63,6 +64,16 @@ def run_deck(deck: str, run_dir: Path, label: str, names: list[list[str]],
     `label` names the job (cell, corner, variant) in every error.
     """
     run_dir.mkdir(parents=True, exist_ok=True)
+    with open(run_dir / ".lock", "w") as lock:
+        try:
+            fcntl.flock(lock, fcntl.LOCK_EX | fcntl.LOCK_NB)
+        except BlockingIOError:
+            raise OlraError(f"{label}: run folder {run_dir} is in use by another run") from None
+        return _run_locked(deck, run_dir, label, names, timeout_s)
+
+
+def _run_locked(deck: str, run_dir: Path, label: str, names: list[list[str]],
+                timeout_s: float) -> list[dict[str, float]]:
     (run_dir / ".spiceinit").write_text(SPICEINIT)
     deck_path = run_dir / "deck.sp"
     deck_path.write_text(deck)
@@ -85,20 +96,22 @@ def run_deck(deck: str, run_dir: Path, label: str, names: list[list[str]],
 
 def parse_output(text: str, label: str, names: list[list[str]],
                  deck_path: Path | str = "deck") -> list[dict[str, float]]:
+    """Measurements by point; every point must open, print each of names[k] once, and close."""
     points = len(names)
     results: list[dict[str, float]] = []
     current: dict[str, float] | None = None
     for n, line in enumerate(text.splitlines(), 1):
         stripped = line.strip()
         if _FATAL.search(stripped):
-            where = f"point {len(results) - 1 if current is not None else len(results)}"
-            raise OlraError(f"{label}: ngspice: '{stripped}' at {where} (deck {deck_path}, "
-                            f"output line {n})")
+            raise OlraError(f"{label}: ngspice: '{stripped}' at point {max(len(results) - 1, 0)} "
+                            f"(deck {deck_path}, output line {n})")
         m = _MARK.match(stripped)
         if m:
             k = int(m.group(1))
-            if k != len(results):
+            if k != len(results) or current is not None:
                 raise OlraError(f"{label}: point {k} out of order (deck {deck_path})")
+            if k >= points:
+                raise OlraError(f"{label}: point {k} printed, {points} planned (deck {deck_path})")
             current = {}
             results.append(current)
             continue
@@ -110,9 +123,17 @@ def parse_output(text: str, label: str, names: list[list[str]],
             continue
         m = _VALUE.match(stripped)
         if m and current is not None and m.group(1) in names[len(results) - 1]:
+            k = len(results) - 1
             if m.group(1) in current:
-                raise OlraError(f"{label}: point {len(results) - 1}: {m.group(1)} printed twice")
-            current[m.group(1)] = float(m.group(2))
+                raise OlraError(f"{label}: point {k}: {m.group(1)} printed twice")
+            try:
+                current[m.group(1)] = float(m.group(2))
+            except ValueError:
+                raise OlraError(f"{label}: point {k}: {m.group(1)} is not a number: "
+                                f"'{m.group(2)}' (output line {n})") from None
+    if current is not None:
+        raise OlraError(f"{label}: point {len(results) - 1} never ended: output cut short "
+                        f"(deck {deck_path})")
     if len(results) != points:
         raise OlraError(f"{label}: {len(results)} of {points} points ran (deck {deck_path})")
     for k, values in enumerate(results):

@@ -131,6 +131,9 @@ def cell_group(data: dict) -> liberty.Cell:
                                          tuple(p for _, p in mine)))
     leakage = tuple(liberty.Leakage(e["when"], data["vdd"] * e["ileak"] * W_TO_NW)
                     for e in data["leakage"])
+    if len(leakage) != 2 ** len(data["inputs"]):
+        raise OlraError(f"{full}: {len(leakage)} leakage states, {2 ** len(data['inputs'])} "
+                        "input states")
     mean = sum(x.value for x in leakage) / len(leakage)
     return liberty.Cell(full, kit.cell_area(full), tuple(pin_capacitance(data, p)
                         for p in data["inputs"]), tuple(outputs), leakage, mean)

@@ -1,0 +1,98 @@
+"""olra.characterise: the index grid, the session plan from the kit Liberty, the input levels.
+
+plan() reads the sky130A kit under $PDK_ROOT for pins, functions and index grids (lengths only are
+asserted; no kit value is copied). No ngspice runs here.
+"""
+import os
+from pathlib import Path
+
+import pytest
+
+from olra import characterise as C
+from olra import kit
+from olra.errors import OlraError
+
+KIT = Path(os.environ.get("PDK_ROOT", "/nokit")) / "sky130A"
+needs_kit = pytest.mark.skipif(not KIT.is_dir(),
+                               reason="$PDK_ROOT/sky130A not found")
+
+
+@pytest.mark.parametrize("index, refine, want", [
+    ([0.01, 0.04], 0, [0.01, 0.04]),
+    ([0.01, 0.04], 1, [0.01, 0.02, 0.04]),           # geometric: sqrt(0.01 x 0.04) ns
+    ([1.0, 8.0, 64.0], 2, [1.0, 2.0, 4.0, 8.0, 16.0, 32.0, 64.0]),
+    ([0.0, 0.3], 2, [0.0, 0.1, 0.2, 0.3]),           # from 0: linear
+])
+def test_grid_hand_numbers(index, refine, want):
+    assert C.grid(index, refine) == pytest.approx(want, rel=1e-12)
+
+
+def test_grid_negative_refine_fails():
+    with pytest.raises(OlraError, match="not negative"):
+        C.grid([0.01, 0.04], -1)
+
+
+def test_levels_switching_pin_runs_0_to_vdd_side_pins_hold():
+    assert C._levels(["A", "B", "C"], 1.8, "B", {"A": 1, "C": 0}) == {
+        "a_0": 1.8, "a_1": 1.8, "b_0": 0.0, "b_1": 1.8, "c_0": 0.0, "c_1": 0.0}
+
+
+@needs_kit
+def test_plan_inv_1():
+    p = C.plan("inv_1", "tt")
+    assert (p["cell"], p["inputs"], p["outputs"]) == ("sky130_fd_sc_hd__inv_1", ["A"], ["Y"])
+    (arc,) = p["arcs"]
+    assert (arc["pin"], arc["timing_sense"]) == ("A", "negative_unate")
+    assert arc["states"] == [{"side": {}, "sense": "negative_unate"}]
+    assert (len(arc["index_1"]), len(arc["index_2"])) == (7, 7)
+    assert p["leakage"] == [{"A": 0}, {"A": 1}]
+
+
+@needs_kit
+def test_plan_refine_keeps_the_kit_points():
+    kit_grid = C.plan("inv_1", "tt")["arcs"][0]["index_2"]
+    fine = C.plan("inv_1", "tt", refine=1)["arcs"][0]["index_2"]
+    assert len(fine) == 13 and fine[::2] == kit_grid
+
+
+@needs_kit
+def test_plan_nand3_2_one_state_each_pin_others_high():
+    p = C.plan("nand3_2", "tt")
+    assert [(a["pin"], a["states"]) for a in p["arcs"]] == [
+        ("A", [{"side": {"B": 1, "C": 1}, "sense": "negative_unate"}]),
+        ("B", [{"side": {"A": 1, "C": 1}, "sense": "negative_unate"}]),
+        ("C", [{"side": {"A": 1, "B": 1}, "sense": "negative_unate"}])]
+    assert len(p["leakage"]) == 8
+
+
+@needs_kit
+def test_plan_mux2i_1_select_has_both_senses():
+    s = [a for a in C.plan("mux2i_1", "tt")["arcs"] if a["pin"] == "S"][0]
+    assert s["timing_sense"] == "non_unate"
+    assert sorted(st["sense"] for st in s["states"]) == ["negative_unate", "positive_unate"]
+
+
+def test_plan_without_the_kit_fails(tmp_path, monkeypatch):
+    monkeypatch.setenv("PDK_ROOT", str(tmp_path / "nokit"))
+    with pytest.raises(OlraError, match="no sky130A under PDK_ROOT"):
+        C.plan("inv_1", "tt")
+
+
+@needs_kit
+def test_plan_unknown_cell_or_corner_fails():
+    with pytest.raises(OlraError, match="unknown cell 'nokit_1'"):
+        C.plan("nokit_1", "tt")
+    with pytest.raises(OlraError, match="unknown corner 'nokit'"):
+        C.plan("inv_1", "nokit")
+
+
+def test_netlist_path_unknown_variant_or_missing_extraction_fails(tmp_path):
+    with pytest.raises(OlraError, match="unknown variant 'nokit'"):
+        C.netlist_path("inv_1", "nokit", tmp_path)
+    with pytest.raises(OlraError, match="run `olra extract` first"):
+        C.netlist_path("inv_1", "rc", tmp_path)
+
+
+@needs_kit
+def test_netlist_path_plain_is_the_kit_netlist(tmp_path):
+    assert C.netlist_path("inv_1", "plain", tmp_path) == kit.cell_spice()

@@ -1,0 +1,57 @@
+"""olra.delivered: the committed list of delivered (variant, corner) pairs, and garbled copies."""
+import pytest
+
+from olra import delivered
+from olra.errors import OlraError
+
+
+def pair(variant, corner, extra=""):
+    return f'[[pair]]\nvariant = "{variant}"\ncorner = "{corner}"\n{extra}\n'
+
+
+def listed(tmp_path, text):
+    path = tmp_path / "delivered.toml"
+    path.write_text(text)
+    return path
+
+
+def test_committed_list():
+    assert delivered.pairs() == [("rc", "tt"), ("c", "tt"), ("plain", "tt")]
+    assert delivered.is_delivered("plain", "tt") and not delivered.is_delivered("plain", "ss")
+
+
+def test_list_read_from_a_file(tmp_path):
+    path = listed(tmp_path, pair("rc", "tt") + pair("c", "ss"))
+    assert delivered.pairs(path) == [("rc", "tt"), ("c", "ss")]
+    assert delivered.is_delivered("c", "ss", path) and not delivered.is_delivered("c", "tt", path)
+
+
+@pytest.mark.parametrize("text, words", [
+    (pair("rc", "tt") + pair("c", "tt") + pair("rc", "tt"), "listed twice"),
+    (pair("rc", "tt", 'note = "x"'), r"corner only, not \['corner', 'note', 'variant'\]"),
+    ('[[pair]]\nvariant = "rc"\n', r"not \['variant'\]"),
+    ('[[pair]]\nvariant = "rc\ncorner = "tt"\n', "cannot read the delivered list"),
+])
+def test_garbled_list_fails(tmp_path, text, words):
+    with pytest.raises(OlraError, match=words):
+        delivered.pairs(listed(tmp_path, text))
+
+
+def test_missing_list_fails(tmp_path):
+    with pytest.raises(OlraError, match="cannot read the delivered list"):
+        delivered.pairs(tmp_path / "nolist.toml")
+
+
+def test_unknown_top_level_key_fails(tmp_path):
+    with pytest.raises(OlraError, match="pairs"):
+        delivered.pairs(listed(tmp_path, pair("rc", "tt").replace("[[pair]]", "[[pairs]]")))
+
+
+def test_unknown_corner_fails(tmp_path):
+    with pytest.raises(OlraError, match="nokit"):
+        delivered.pairs(listed(tmp_path, pair("rc", "nokit")))
+
+
+def test_pair_not_a_table_fails(tmp_path):
+    with pytest.raises(OlraError, match="pair"):
+        delivered.pairs(listed(tmp_path, "pair = 3\n"))

@@ -1,0 +1,92 @@
+"""olra.jobs: the worker count and the job runner. The jobs here are tiny Python functions."""
+import os
+
+import pytest
+
+from olra import jobs
+from olra.errors import OlraError
+from olra.jobs import GB, Job
+
+
+def ok(x):
+    return x * 2
+
+
+def fails(name):
+    raise OlraError(f"{name}: no true number")
+
+
+def crashes():
+    raise ValueError("garbled")
+
+
+@pytest.fixture
+def machine(monkeypatch):
+    """Set nproc and MemAvailable (GB); OLRA_WORKERS unset."""
+    monkeypatch.delenv("OLRA_WORKERS", raising=False)
+
+    def set_(cpus, mem_gb):
+        monkeypatch.setattr(os, "cpu_count", lambda: cpus)
+        monkeypatch.setattr(jobs, "free_memory", lambda: int(mem_gb * GB))
+    return set_
+
+
+@pytest.mark.parametrize("cpus, mem_gb, env, limit, want", [
+    (3, 10, None, None, 3),      # nproc the least
+    (6, 8, None, None, 4),       # memory the least: 8 GB / 2 GB
+    (6, 20, "2", None, 2),       # OLRA_WORKERS the least
+    (2, 20, "5", None, 2),       # OLRA_WORKERS above nproc
+    (6, 20, "5", 3, 3),          # limit the least
+    (6, 1.9, None, None, 1),     # under 2 GB still one worker
+])
+def test_workers_takes_the_minimum(machine, monkeypatch, cpus, mem_gb, env, limit, want):
+    machine(cpus, mem_gb)
+    if env is not None:
+        monkeypatch.setenv("OLRA_WORKERS", env)
+    assert jobs.workers(limit) == want
+
+
+@pytest.mark.parametrize("env", ["0", "x", "-1", "1.5"])
+def test_bad_olra_workers_fails(machine, monkeypatch, env):
+    machine(4, 16)
+    monkeypatch.setenv("OLRA_WORKERS", env)
+    with pytest.raises(OlraError, match="OLRA_WORKERS"):
+        jobs.workers()
+
+
+def test_superscript_olra_workers_fails(machine, monkeypatch):
+    machine(4, 16)
+    monkeypatch.setenv("OLRA_WORKERS", "²")
+    with pytest.raises(OlraError, match="OLRA_WORKERS"):
+        jobs.workers()
+
+
+def test_free_memory_is_positive():
+    assert jobs.free_memory() > 0
+
+
+def test_two_jobs_with_one_name_fail():
+    with pytest.raises(OlraError, match="share a name"):
+        jobs.run([Job("char-plain-tt-inv_1", ok, (1,)), Job("char-plain-tt-inv_1", ok, (2,))])
+
+
+@pytest.mark.parametrize("workers", ["1", "2"])
+def test_every_job_runs_and_results_come_by_name(machine, monkeypatch, workers):
+    machine(4, 16)
+    monkeypatch.setenv("OLRA_WORKERS", workers)
+    assert jobs.run([Job("a", ok, (1,)), Job("b", ok, kwargs={"x": 5})]) == {"a": 2, "b": 10}
+
+
+@pytest.mark.parametrize("workers", ["1", "2"])
+def test_failing_jobs_are_named_in_one_error(machine, monkeypatch, workers):
+    machine(4, 16)
+    monkeypatch.setenv("OLRA_WORKERS", workers)
+    todo = [Job("a", fails, ("inv_1",)), Job("b", ok, (1,)), Job("c", fails, ("nand3_2",))]
+    with pytest.raises(OlraError, match=r"2 of 3 jobs failed:\n  a: inv_1: .*\n  c: nand3_2"):
+        jobs.run(todo)
+
+
+def test_a_job_crashing_with_another_error_is_named(monkeypatch):
+    monkeypatch.setenv("OLRA_WORKERS", "1")
+    with pytest.raises(OlraError, match="boom"):
+        jobs.run([Job("boom", crashes), Job("b", ok, (1,))])

@@ -1,0 +1,172 @@
+"""Tests that run ngspice: internal power (design review O4), a second simulation of one energy
+and one delay, and a session's memory over 200 points (design review B4).
+
+They characterise the kit's plain inv_1 at tt once (49 transients, about 20 s) into a temporary
+build folder.
+"""
+from __future__ import annotations
+
+import re
+import subprocess
+from pathlib import Path
+
+import pytest
+
+from olra import characterise, kit, tables
+from olra.liberty import interpolate
+from olra.spice import SPICEINIT, point_block
+
+CELL = "inv_1"
+
+
+@pytest.fixture(scope="module")
+def inv1(tmp_path_factory) -> tuple[dict, object]:
+    build = tmp_path_factory.mktemp("build")
+    path = characterise.characterise(CELL, "tt", "plain", build, build / "run" / "char")
+    data = tables.load_char("plain", "tt", CELL, build)
+    return data, tables.cell_group(data)
+
+
+def _power(cell) -> object:
+    return cell.output_pins[0].internal_power[0]
+
+
+def test_fall_power_at_largest_load_is_far_below_cv2(inv1):
+    """O4: the output-fall edge does not subtract the load's C x V^2. At inv_1's largest load
+    (0.181 pF at 1.8 V: C x V^2 = 0.587 pJ) fall_power stays within 1 % of C x V^2 of zero.
+    It is slightly negative (about -1.4 fJ): the rising input couples charge into VPWR through the
+    pfet's gate overlap. Subtracting C x V^2 there would give about -0.59 pJ."""
+    data, cell = inv1
+    fall = _power(cell).fall_power
+    load = fall.index_2[-1]
+    cv2 = load * data["vdd"] ** 2                       # pJ (pF x V^2)
+    assert load == pytest.approx(0.181284, rel=1e-4)
+    for row in fall.values:
+        assert abs(row[-1]) < 0.01 * cv2
+
+
+def test_rise_power_is_supply_energy_less_cv2_and_leakage(inv1):
+    """Hand calculation at one point: rise_power + C x V^2 + leakage x window equals the supply
+    energy that a separate ngspice deck (written here, not the product's) integrates over the
+    output-rise window. A swapped edge (-1 fJ against about 40 fJ) or a factor of 2 fails."""
+    data, cell = inv1
+    i, j = 3, 4
+    arc = data["arcs"][0]
+    point = arc["points"][0][i][j]
+    slew, load = arc["index_1"][i], arc["index_2"][j]
+    rise_pj = _power(cell).rise_power.values[i][j]
+    vdd = data["vdd"]
+    window = point["ramp"] + point["win"]
+    leak_w = 0.5 * sum(vdd * e["ileak"] for e in data["leakage"])
+    expected_j = rise_pj * 1e-12 + load * 1e-12 * vdd ** 2 + leak_w * window
+    ramp = point["ramp"]
+    deck = f"""* second simulation: inv_1 output rise energy at one point
+.lib "{kit.models_lib()}" tt
+.include "{kit.cell_spice()}"
+.temp 25
+Vdd vpwr 0 {vdd}
+Vin a 0 PWL(0 {vdd} 20p {vdd} {20e-12 + ramp:.6e} 0)
+X1 a 0 0 vpwr vpwr y sky130_fd_sc_hd__inv_1
+C1 y 0 {load}p
+.control
+tran {ramp / 400:.4e} {20e-12 + window + 1e-11:.6e}
+meas tran q INTEG i(vdd) FROM=20p TO={20e-12 + window:.6e}
+print q
+quit
+.endc
+.end
+"""
+    got = _run(deck, "q")
+    energy_j = -vdd * got
+    assert energy_j == pytest.approx(expected_j, rel=0.02)
+    assert rise_pj > 0
+
+
+def test_cell_fall_against_a_second_simulation(inv1):
+    """cell_fall at one point against a separate deck with a PWL ramp of slew / 0.6."""
+    data, cell = inv1
+    timing = cell.output_pins[0].timing[0]
+    i, j = 2, 5
+    slew, load = timing.cell_fall.index_1[i], timing.cell_fall.index_2[j]
+    ramp_ns = slew / 0.6
+    deck = f"""* second simulation: inv_1 cell_fall at one point
+.lib "{kit.models_lib()}" tt
+.include "{kit.cell_spice()}"
+.temp 25
+Vdd vpwr 0 1.8
+Vin a 0 PWL(0 0 0.05n 0 {0.05 + ramp_ns:.6f}n 1.8)
+X1 a 0 0 vpwr vpwr y sky130_fd_sc_hd__inv_1
+C1 y 0 {load}p
+.control
+tran 0.1p 3n
+meas tran d TRIG v(a) VAL=0.9 RISE=1 TARG v(y) VAL=0.9 FALL=1
+print d
+quit
+.endc
+.end
+"""
+    got_ns = _run(deck, "d") * 1e9
+    table_ns = interpolate(timing.cell_fall, slew, load)
+    assert table_ns == pytest.approx(got_ns, rel=0.01)
+
+
+def _run(deck: str, name: str, cwd: Path | None = None) -> float:
+    import tempfile
+    with tempfile.TemporaryDirectory() as tmp:
+        folder = Path(cwd or tmp)
+        (folder / ".spiceinit").write_text(SPICEINIT)
+        (folder / "deck.sp").write_text(deck)
+        out = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, capture_output=True,
+                             text=True, timeout=300).stdout
+    m = re.search(rf"^{name} = ([-+0-9.eE]+)\s*$", out, re.M)
+    assert m, f"no {name} in ngspice output:\n{out[-2000:]}"
+    return float(m.group(1))
+
+
+def _session_sizes(points: int, destroy: bool, tmp: Path) -> list[float]:
+    """Current program size (MB) after point 10 and after the last point of one session."""
+    control = []
+    for k in range(points):
+        block = point_block(k, {"cl": (1 + k % 7) * 1e-15}, "tran 1p 300p",
+                            ["meas tran d TRIG v(a) VAL=0.9 RISE=1 TARG v(y) VAL=0.9 FALL=1"],
+                            ["d"])
+        if not destroy:
+            block = [line for line in block if line != "destroy all"]
+        control += block
+        if k in (10, points - 1):
+            control.append("rusage space")
+    deck = f"""* B4: session memory over {points} points
+.param cl=1f
+.lib "{kit.models_lib()}" tt
+.include "{kit.cell_spice()}"
+Vdd vpwr 0 1.8
+Vin a 0 PULSE(0 1.8 10p 20p 20p 200p 1n)
+X1 a 0 0 vpwr vpwr y sky130_fd_sc_hd__inv_1
+C1 y 0 {{cl}}
+.control
+{chr(10).join(control)}
+quit
+.endc
+.end
+"""
+    (tmp / ".spiceinit").write_text(SPICEINIT)
+    (tmp / "deck.sp").write_text(deck)
+    out = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=tmp, capture_output=True, text=True,
+                         timeout=900).stdout
+    sizes = [float(x) for x in re.findall(r"Current ngspice program size =\s+([0-9.]+) MB", out)]
+    assert len(sizes) == 2, out[-2000:]
+    return sizes
+
+
+def test_session_memory_is_flat_over_200_points(tmp_path):
+    """B4: with `destroy all` after each point (as point_block writes it) a 200-point session
+    grows by less than 5 MB from point 10 to point 199."""
+    first, last = _session_sizes(200, True, tmp_path)
+    assert last - first < 5.0, (first, last)
+
+
+def test_session_memory_grows_without_destroy(tmp_path):
+    """The same session without `destroy all` grows past the 5 MB bound within 60 points, so
+    the bound above can fail."""
+    first, last = _session_sizes(60, False, tmp_path)
+    assert last - first > 5.0, (first, last)

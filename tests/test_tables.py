@@ -1,0 +1,202 @@
+"""olra.tables: raw measurements to Liberty groups.
+
+MADE is a made-up 2x2 arc (vdd 2.0 V, slew_derate_from_library 0.5) with two side states whose
+delays cross: at each point the slower state has the smaller transition and the smaller energy,
+so a table filled per field from different states shows. Every expected number is a hand
+calculation. The fixture tests/data/units/inv_1_plain_tt_2x2.json is cut from the OLRA run
+`olra characterise --cell inv_1 --variant plain`.
+"""
+import copy
+import json
+import shutil
+from pathlib import Path
+
+import pytest
+
+from olra import liberty, kit, tables
+from olra.errors import OlraError
+
+FIXTURE = Path(__file__).parent / "data" / "units" / "inv_1_plain_tt_2x2.json"
+PS, FC = 1e-12, 1e-15
+
+
+def pt(d1, t1, e1, d2, t2, e2, q1=-2.0, q2=2.0):
+    """A point in ps and fC; ramp + win = 1 ns."""
+    return {"d1": d1 * PS, "t1": t1 * PS, "e1": e1 * FC, "d2": d2 * PS, "t2": t2 * PS,
+            "e2": e2 * FC, "q1": q1 * FC, "q2": q2 * FC, "v1": 0.0, "v2": 2.0,
+            "ramp": 0.1e-9, "win": 0.9e-9}
+
+
+# negative_unate: edge 1 (d1, t1, e1) is the output fall, edge 2 the output rise.
+# cell_fall: state 0 slower on row 0, state 1 on row 1;
+# cell_rise: state 0 slower on column 0, state 1 on column 1.
+S0 = [[pt(50, 10, -1.0, 60, 12, -3.0), pt(50, 10, -1.0, 20, 30, -6.0)],
+      [pt(20, 30, -2.0, 60, 12, -3.0), pt(20, 30, -2.0, 20, 30, -6.0)]]
+S1 = [[pt(40, 15, -1.5, 50, 16, -4.0), pt(40, 15, -1.5, 70, 8, -5.0)],
+      [pt(45, 5, -0.5, 50, 16, -4.0), pt(45, 5, -0.5, 70, 8, -5.0)]]
+ARC = {"output": "Y", "pin": "A", "function": "!A", "timing_sense": "negative_unate",
+       "states": [{"side": {"B": 0}, "sense": "negative_unate"},
+                  {"side": {"B": 1}, "sense": "negative_unate"}],
+       "index_1": [0.1, 0.2], "index_2": [0.0005, 0.001], "points": [S0, S1]}
+# Leakage: state 0 (B=0) 2.0 V x (1 + 3) / 2 nA = 4 nW, 4e-18 J over 1 ns; state 1 6 nW, 6e-18 J.
+LEAK = [{"state": {"A": a, "B": b}, "when": f"{'' if a else '!'}A&{'' if b else '!'}B",
+         "ileak": i * 1e-9} for (a, b), i in {(0, 0): 1, (1, 0): 3, (0, 1): 2, (1, 1): 4}.items()]
+MADE = {"cell": "sky130_fd_sc_hd__inv_1", "vdd": 2.0, "thresholds": {"derate": 0.5},
+        "inputs": ["A", "B"], "outputs": ["Y"], "arcs": [ARC], "leakage": LEAK}
+
+
+def approx(rows):
+    return tuple(tuple(pytest.approx(x, rel=1e-9) for x in row) for row in rows)
+
+
+# ---------------------------------------------------------------- edges, slowest, leak_power
+
+def test_edges_positive_unate_rise_is_edge_1_negative_unate_rise_is_edge_2():
+    p = {"d1": 1, "t1": 2, "e1": 3, "d2": 4, "t2": 5, "e2": 6}
+    assert tables.edges(p, "positive_unate") == {"rise": (1, 2, 3), "fall": (4, 5, 6)}
+    assert tables.edges(p, "negative_unate") == {"rise": (4, 5, 6), "fall": (1, 2, 3)}
+    with pytest.raises(OlraError, match="non_unate"):
+        tables.edges(p, "non_unate")
+
+
+def test_slowest_picks_the_greatest_delay_in_both_orders():
+    assert tables.slowest([(2.0, 0.1), (1.0, 0.9)]) == 0
+    assert tables.slowest([(1.0, 0.9), (2.0, 0.1)]) == 1
+    assert tables.slowest([(1.0, "a"), (1.0, "b")]) == 0
+    with pytest.raises(OlraError, match="no side state"):
+        tables.slowest([])
+
+
+def test_leak_power_and_missing_state():
+    assert tables.leak_power(MADE, {"B": 1, "A": 1}) == pytest.approx(8e-9)    # 2.0 V x 4 nA
+    with pytest.raises(OlraError, match="no leakage for state !A&!C"):
+        tables.leak_power(MADE, {"A": 0, "C": 0})
+
+
+# ---------------------------------------------------------------- arc_tables
+
+def test_arc_tables_take_every_entry_from_the_slowest_state():
+    timing, power = tables.arc_tables(MADE, ARC)
+    assert (timing.related_pin, timing.timing_sense) == ("A", "negative_unate")
+    # fall: rows 0 state 0, row 1 state 1.  rise: column 0 state 0, column 1 state 1.
+    assert timing.cell_fall.values == approx([[0.050, 0.050], [0.045, 0.045]])
+    assert timing.fall_transition.values == approx([[0.020, 0.020], [0.010, 0.010]])  # t / 0.5
+    assert timing.cell_rise.values == approx([[0.060, 0.070], [0.060, 0.070]])
+    assert timing.rise_transition.values == approx([[0.024, 0.016], [0.024, 0.016]])
+    assert timing.cell_rise.index_1 == (0.1, 0.2) and timing.cell_rise.index_2 == (0.0005, 0.001)
+
+
+def test_load_energy_comes_off_rise_power_only():
+    _, power = tables.arc_tables(MADE, ARC)
+    # fall: 2.0 V x 1.0 fC - 0.004 fJ = 1.996 fJ (state 0); 2.0 V x 0.5 fC - 0.006 fJ = 0.994 fJ
+    assert power.fall_power.values == approx([[1.996e-3, 1.996e-3], [0.994e-3, 0.994e-3]])
+    # rise: 2.0 V x 3 fC - 0.004 fJ - 0.5 fF x 4 V^2 = 3.996 fJ (state 0);
+    #       2.0 V x 5 fC - 0.006 fJ - 1.0 fF x 4 V^2 = 5.994 fJ (state 1)
+    assert power.rise_power.values == approx([[3.996e-3, 5.994e-3], [3.996e-3, 5.994e-3]])
+
+
+def test_arc_tables_positive_unate_rise_is_edge_1():
+    arc = copy.deepcopy(ARC)
+    for st in arc["states"]:
+        st["sense"] = "positive_unate"
+    timing, power = tables.arc_tables(MADE, arc)
+    assert timing.cell_rise.values == approx([[0.050, 0.050], [0.045, 0.045]])
+    assert timing.cell_fall.values == approx([[0.060, 0.070], [0.060, 0.070]])
+    # rise (0,0), state 0: 2.0 V x 1.0 fC - 0.004 fJ - 0.5 fF x 4 V^2 = -0.004 fJ
+    assert power.rise_power.values[0][0] == pytest.approx(-0.004e-3, rel=1e-9)
+    # fall (0,1), state 1: 2.0 V x 5 fC - 0.006 fJ = 9.994 fJ, no load term
+    assert power.fall_power.values[0][1] == pytest.approx(9.994e-3, rel=1e-9)
+
+
+def test_unmeasured_point_fails():
+    arc = copy.deepcopy(ARC)
+    arc["points"][1][0][1] = None
+    with pytest.raises(OlraError, match=r"A: point \(0,1\) not measured"):
+        tables.arc_tables(MADE, arc)
+
+
+# ---------------------------------------------------------------- pin_capacitance, cell_group
+
+def with_q(q):
+    """MADE with q1, q2 (fC) per state and point: q[s] = ((q1, q2) x 4 points)."""
+    data = copy.deepcopy(MADE)
+    for s, pairs in enumerate(q):
+        for k, (q1, q2) in enumerate(pairs):
+            p = data["arcs"][0]["points"][s][k // 2][k % 2]
+            p["q1"], p["q2"] = q1 * FC, q2 * FC
+    return data
+
+
+def test_pin_capacitance_mean_over_grid_largest_state_each_edge():
+    # rise: state 0 mean 2 fC, state 1 mean 3 fC; fall: state 0 4 fC, state 1 1 fC; / 2.0 V
+    data = with_q([[(-1, 4), (-3, 4), (-1, 4), (-3, 4)], [(-3, 1), (-3, 1), (-3, 1), (-3, 1)]])
+    pin = tables.pin_capacitance(data, "A")
+    assert (pin.rise_capacitance, pin.fall_capacitance, pin.capacitance) == (
+        pytest.approx(1.5e-3), pytest.approx(2.0e-3), pytest.approx(2.0e-3))
+    swapped = with_q([[(-3, 1)] * 4, [(-1, 4), (-3, 4), (-1, 4), (-3, 4)]])
+    assert tables.pin_capacitance(swapped, "A") == pin
+
+
+def test_pin_capacitance_no_arc_or_not_positive_fails():
+    with pytest.raises(OlraError, match="no arc from pin B"):
+        tables.pin_capacitance(MADE, "B")
+    with pytest.raises(OlraError, match="not positive"):
+        tables.pin_capacitance(with_q([[(1, 2)] * 4, [(1, 2)] * 4]), "A")
+
+
+def test_cell_group_of_made_arc(monkeypatch):
+    monkeypatch.setattr(kit, "cell_area", lambda cell: 1.0)
+    # B has no arc in MADE, so its pin capacitance is stood in for; A's is measured.
+    real = tables.pin_capacitance
+    monkeypatch.setattr(tables, "pin_capacitance", lambda data, pin: real(data, pin)
+                        if pin == "A" else liberty.InputPin(pin, 1e-3, 1e-3, 1e-3))
+    cell = tables.cell_group(MADE)
+    out = cell.output_pins[0]
+    assert (out.name, out.function, out.max_capacitance) == ("Y", "!A", 0.001)
+    assert [x.value for x in cell.leakage_power] == pytest.approx([2.0, 6.0, 4.0, 8.0])  # nW
+    assert cell.cell_leakage_power == pytest.approx(5.0)
+
+
+def test_cell_group_with_missing_leakage_states_fails(monkeypatch):
+    monkeypatch.setattr(kit, "cell_area", lambda cell: 1.0)
+    with pytest.raises(OlraError, match="4 leakage states, 2 input states"):
+        tables.cell_group({**MADE, "inputs": ["A"]})
+
+
+# ---------------------------------------------------------------- the fixture from an OLRA run
+
+def put(tmp_path, text):
+    path = tmp_path / "char" / "plain" / "tt" / "sky130_fd_sc_hd__inv_1.json"
+    path.parent.mkdir(parents=True)
+    path.write_text(text)
+    return path
+
+
+def test_fixture_from_olra_run(tmp_path, monkeypatch):
+    monkeypatch.setattr(kit, "cell_area", lambda cell: 1.0)
+    put(tmp_path, FIXTURE.read_text())
+    cell = tables.cell_group(tables.load_char("plain", "tt", "inv_1", tmp_path))
+    timing = cell.output_pins[0].timing[0]
+    assert timing.cell_fall.values[0][0] == pytest.approx(0.0102667)      # d1 10.2667 ps
+    assert timing.cell_rise.values[1][1] == pytest.approx(2.047768)       # d2 2.047768 ns
+    assert timing.rise_transition.values[0][1] == pytest.approx(1.907456)  # t2 / derate 1.0
+    assert cell.input_pins[0].capacitance > 0
+
+
+def test_load_char_missing_file_fails(tmp_path):
+    with pytest.raises(OlraError, match="no characterisation .*run `olra characterise` first"):
+        tables.load_char("plain", "tt", "inv_1", tmp_path)
+
+
+def test_load_char_not_json_fails(tmp_path):
+    put(tmp_path, FIXTURE.read_text()[:-40])
+    with pytest.raises(OlraError, match="not JSON"):
+        tables.load_char("plain", "tt", "inv_1", tmp_path)
+
+
+def test_load_char_missing_key_fails(tmp_path):
+    data = json.loads(FIXTURE.read_text())
+    del data["leakage"]
+    put(tmp_path, json.dumps(data))
+    with pytest.raises(OlraError, match="no 'leakage'"):
+        tables.load_char("plain", "tt", "inv_1", tmp_path)
