@@ -7,7 +7,7 @@ PY     := $(VENV)/bin/python
 OLRA   := $(PY) -m olra
 LIBS   := build/lib/rc/olra_tt.lib build/lib/c/olra_tt.lib build/lib/plain/olra_tt.lib
 
-.PHONY: run test pytest signoff venv clean
+.PHONY: run test pytest signoff venv clean samples
 
 venv: $(VENV)/.installed
 $(VENV)/.installed: pyproject.toml
@@ -32,6 +32,11 @@ signoff: build/.flow
 	signoff run signoff/plain.toml
 
 test: pytest signoff
+
+# The committed Liberty samples (lib/<variant>/olra_tt.lib), refreshed from a build; signoff's
+# [[rebuilt]] compares them with the next build.
+samples: build/.flow
+	for v in rc c plain; do mkdir -p lib/$$v && cp build/lib/$$v/olra_tt.lib lib/$$v/olra_tt.lib; done
 
 clean:
 	rm -rf build

@@ -21,6 +21,16 @@ from .errors import OlraError
 BUILD = Path("build")
 
 
+def _argv(args) -> list[str]:
+    """The options of a step as a command line, for the header of what it writes."""
+    out = []
+    for c in args.cell or []:
+        out += ["--cell", c]
+    out += ["--variant", *args.variant] if getattr(args, "variant", None) else []
+    out += ["--corner", *args.corner] if getattr(args, "corner", None) else []
+    return out
+
+
 def _cells(args) -> list[str]:
     return [kit.short_name(c) for c in (args.cell or kit.DEFAULT_CELLS)]
 
@@ -51,8 +61,9 @@ def cmd_liberty(args) -> None:
     from . import tables
     for v in args.variant:
         for corner in args.corner:
-            path = tables.write_liberty(v, corner, _cells(args), BUILD, " ".join(sys.argv[1:]))
-            print(path)
+            for path in tables.write_liberty(v, corner, _cells(args), BUILD,
+                                             " ".join(["liberty", *_argv(args)])):
+                print(path)
 
 
 def cmd_compare(args) -> None:

@@ -23,8 +23,9 @@ def pairs(path: Path = LIST) -> list[tuple[str, str]]:
         raise OlraError(f"{path}: 'pair' is a list of tables ([[pair]])")
     out = []
     for entry in entries:
-        if set(entry) != {"variant", "corner"}:
-            raise OlraError(f"{path}: a pair has variant and corner only, not {sorted(entry)}")
+        if not {"variant", "corner"} <= set(entry) <= {"variant", "corner", "left_out"}:
+            raise OlraError(f"{path}: a pair has variant, corner and left_out only, "
+                            f"not {sorted(entry)}")
         if entry["variant"] not in VARIANTS or entry["corner"] not in CORNERS:
             raise OlraError(f"{path}: unknown pair {entry['variant']}/{entry['corner']}; "
                             f"variants {VARIANTS}, corners {CORNERS}")
@@ -36,3 +37,15 @@ def pairs(path: Path = LIST) -> list[tuple[str, str]]:
 
 def is_delivered(variant: str, corner: str, path: Path = LIST) -> bool:
     return (variant, corner) in pairs(path)
+
+
+def left_out(variant: str, corner: str, path: Path = LIST) -> list[str]:
+    """Cells (short names) of a delivered pair that are left out of its written Liberty."""
+    pairs(path)  # every check of the list first
+    for entry in tomllib.loads(path.read_text()).get("pair", []):
+        if (entry["variant"], entry["corner"]) == (variant, corner):
+            cells = entry.get("left_out", [])
+            if not isinstance(cells, list) or not all(isinstance(c, str) for c in cells):
+                raise OlraError(f"{path}: left_out of {variant}/{corner} is a list of cell names")
+            return cells
+    raise OlraError(f"{path}: {variant}/{corner} is not a delivered pair")

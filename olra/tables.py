@@ -150,11 +150,26 @@ def library(variant: str, corner: str, cells: list[str], build: Path) -> liberty
 
 
 def write_liberty(variant: str, corner: str, cells: list[str], build: Path,
-                  generator: str) -> Path:
-    """build/lib/<variant>/olra_<corner>.lib for a delivered pair; left_out/ for one left out."""
-    lib = library(variant, corner, cells, build)
-    folder = build / "lib" / variant
-    if not delivered.is_delivered(variant, corner):
-        folder = folder / "left_out"
-    folder.mkdir(parents=True, exist_ok=True)
-    return liberty.write_library(lib, folder / f"olra_{corner}.lib", f"olra {generator}")
+                  generator: str) -> list[Path]:
+    """build/lib/<variant>/olra_<corner>.lib with the delivered cells of a delivered pair;
+    build/lib/<variant>/left_out/olra_<corner>.lib with the cells left out (for study only)."""
+    shorts = [kit.short_name(c) for c in cells]
+    if delivered.is_delivered(variant, corner):
+        out = set(delivered.left_out(variant, corner))
+        unknown = out - set(kit.CELLS)
+        if unknown:
+            raise OlraError(f"olra/delivered.toml: unknown cells left out: {sorted(unknown)}")
+    else:
+        out = set(shorts)
+    written = []
+    for folder, group in ((build / "lib" / variant, [c for c in shorts if c not in out]),
+                          (build / "lib" / variant / "left_out", [c for c in shorts if c in out])):
+        target = folder / f"olra_{corner}.lib"
+        if target.exists():
+            target.unlink()
+        if not group:
+            continue
+        folder.mkdir(parents=True, exist_ok=True)
+        lib = library(variant, corner, group, build)
+        written.append(liberty.write_library(lib, target, f"olra {generator}"))
+    return written

@@ -28,7 +28,7 @@ def test_list_read_from_a_file(tmp_path):
 
 @pytest.mark.parametrize("text, words", [
     (pair("rc", "tt") + pair("c", "tt") + pair("rc", "tt"), "listed twice"),
-    (pair("rc", "tt", 'note = "x"'), r"corner only, not \['corner', 'note', 'variant'\]"),
+    (pair("rc", "tt", 'note = "x"'), r"corner and left_out only, not \['corner', 'note', 'variant'\]"),
     ('[[pair]]\nvariant = "rc"\n', r"not \['variant'\]"),
     ('[[pair]]\nvariant = "rc\ncorner = "tt"\n', "cannot read the delivered list"),
 ])
@@ -55,3 +55,23 @@ def test_unknown_corner_fails(tmp_path):
 def test_pair_not_a_table_fails(tmp_path):
     with pytest.raises(OlraError, match="pair"):
         delivered.pairs(listed(tmp_path, "pair = 3\n"))
+
+
+def test_left_out_of_the_committed_list():
+    from olra import delivered
+    assert delivered.left_out("rc", "tt") == ["nand3_2"]
+    assert delivered.left_out("c", "tt") == []
+
+
+def test_left_out_of_a_pair_not_delivered_fails():
+    from olra import delivered
+    with pytest.raises(OlraError, match="not a delivered pair"):
+        delivered.left_out("rc", "ss")
+
+
+def test_left_out_not_a_list_fails(tmp_path):
+    from olra import delivered
+    path = tmp_path / "d.toml"
+    path.write_text('[[pair]]\nvariant = "rc"\ncorner = "tt"\nleft_out = "nand3_2"\n')
+    with pytest.raises(OlraError, match="list of cell names"):
+        delivered.left_out("rc", "tt", path)

@@ -6,6 +6,7 @@ build folder.
 """
 from __future__ import annotations
 
+import os
 import re
 import subprocess
 from pathlib import Path
@@ -123,18 +124,16 @@ def _run(deck: str, name: str, cwd: Path | None = None) -> float:
     return float(m.group(1))
 
 
-def _session_sizes(points: int, destroy: bool, tmp: Path) -> list[float]:
-    """Current program size (MB) after point 10 and after the last point of one session."""
+def _session_peak_mb(points: int, destroy: bool, tmp: Path) -> float:
+    """Peak resident size (MB) of one ngspice session of `points` transients of 10,000 steps."""
     control = []
     for k in range(points):
-        block = point_block(k, {"cl": (1 + k % 7) * 1e-15}, "tran 1p 300p",
+        block = point_block(k, {"cl": (1 + k % 7) * 1e-15}, "tran 0.1p 1n 0 0.1p",
                             ["meas tran d TRIG v(a) VAL=0.9 RISE=1 TARG v(y) VAL=0.9 FALL=1"],
                             ["d"])
         if not destroy:
             block = [line for line in block if line != "destroy all"]
         control += block
-        if k in (10, points - 1):
-            control.append("rusage space")
     deck = f"""* B4: session memory over {points} points
 .param cl=1f
 .lib "{kit.models_lib()}" tt
@@ -149,24 +148,28 @@ quit
 .endc
 .end
 """
-    (tmp / ".spiceinit").write_text(SPICEINIT)
-    (tmp / "deck.sp").write_text(deck)
-    out = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=tmp, capture_output=True, text=True,
-                         timeout=900).stdout
-    sizes = [float(x) for x in re.findall(r"Current ngspice program size =\s+([0-9.]+) MB", out)]
-    assert len(sizes) == 2, out[-2000:]
-    return sizes
+    folder = tmp / f"{points}-{destroy}"
+    folder.mkdir()
+    (folder / ".spiceinit").write_text(SPICEINIT)
+    (folder / "deck.sp").write_text(deck)
+    with open(folder / "out.txt", "w") as out:
+        proc = subprocess.Popen(["ngspice", "-b", "deck.sp"], cwd=folder, stdout=out,
+                                stderr=subprocess.STDOUT)
+        _, status, usage = os.wait4(proc.pid, 0)
+    assert os.waitstatus_to_exitcode(status) == 0
+    assert (folder / "out.txt").read_text().count("@olra end") == points
+    return usage.ru_maxrss / 1024
 
 
 def test_session_memory_is_flat_over_200_points(tmp_path):
     """B4: with `destroy all` after each point (as point_block writes it) a 200-point session
-    grows by less than 5 MB from point 10 to point 199."""
-    first, last = _session_sizes(200, True, tmp_path)
-    assert last - first < 5.0, (first, last)
+    peaks less than 5 MB above a 20-point one."""
+    grown = _session_peak_mb(200, True, tmp_path) - _session_peak_mb(20, True, tmp_path)
+    assert grown < 5.0, grown
 
 
 def test_session_memory_grows_without_destroy(tmp_path):
-    """The same session without `destroy all` grows past the 5 MB bound within 60 points, so
-    the bound above can fail."""
-    first, last = _session_sizes(60, False, tmp_path)
-    assert last - first > 5.0, (first, last)
+    """The same session without `destroy all` keeps every plot (about 0.9 MB a point here):
+    40 points peak more than 5 MB above 20, so the bound above can fail."""
+    grown = _session_peak_mb(40, False, tmp_path) - _session_peak_mb(20, False, tmp_path)
+    assert grown > 5.0, grown
