@@ -121,6 +121,8 @@ def characterise(cell: str, corner: str, variant: str, build: Path, run_dir: Pat
     full = kit.full_name(cell)
     c = kit.corner_of(corner)
     label = f"{full} {corner} {variant}"
+    # A failed run leaves no result of an earlier run behind as if it were this one's.
+    (build / "char" / variant / corner / f"{full}.json").unlink(missing_ok=True)
     header = liberty.read_kit_header(kit.kit_liberty(corner))
     th = Thresholds.from_header(header)
     netlist = netlist_path(cell, variant, build)

@@ -89,7 +89,8 @@ def _run_locked(deck: str, run_dir: Path, label: str, names: list[list[str]],
                         f"(deck {deck_path})") from None
     text = out_path.read_text(errors="replace")
     if proc.returncode != 0:
-        raise OlraError(f"{label}: ngspice exited {proc.returncode} (deck {deck_path}, "
+        said = next((line.strip() for line in text.splitlines() if "rror" in line), "no error line")
+        raise OlraError(f"{label}: ngspice exited {proc.returncode}: '{said}' (deck {deck_path}, "
                         f"output {out_path})")
     return parse_output(text, label, names, deck_path)
 

@@ -173,3 +173,49 @@ def test_session_memory_grows_without_destroy(tmp_path):
     40 points peak more than 5 MB above 20, so the bound above can fail."""
     grown = _session_peak_mb(40, False, tmp_path) - _session_peak_mb(20, False, tmp_path)
     assert grown > 5.0, grown
+
+
+def test_leakage_against_a_second_simulation(inv1):
+    """leakage_power when !A against a separate operating point: vdd x the current from VPWR."""
+    data, cell = inv1
+    value_nw = next(x.value for x in cell.leakage_power if x.when == "!A")
+    deck = f"""* second simulation: inv_1 leakage, A low
+.lib "{kit.models_lib()}" tt
+.include "{kit.cell_spice()}"
+.temp 25
+Vdd vpwr 0 1.8
+Vin a 0 0
+X1 a 0 0 vpwr vpwr y sky130_fd_sc_hd__inv_1
+.control
+op
+let p = -1.8 * i(vdd)
+print p
+quit
+.endc
+.end
+"""
+    assert value_nw == pytest.approx(_run(deck, "p") * 1e9, rel=0.01)
+
+
+def test_pin_capacitance_against_a_second_simulation(inv1):
+    """rise_capacitance of A against charge over swing of one 100 ps ramp into a 10 fF load."""
+    data, cell = inv1
+    pin = cell.input_pins[0]
+    deck = f"""* second simulation: inv_1 pin A charge over swing, rising
+.lib "{kit.models_lib()}" tt
+.include "{kit.cell_spice()}"
+.temp 25
+Vdd vpwr 0 1.8
+Vin a 0 PWL(0 0 20p 0 120p 1.8)
+X1 a 0 0 vpwr vpwr y sky130_fd_sc_hd__inv_1
+C1 y 0 10f
+.control
+tran 0.1p 2n
+meas tran q INTEG i(vin) FROM=0 TO=2n
+let c = -q / 1.8
+print c
+quit
+.endc
+.end
+"""
+    assert pin.rise_capacitance == pytest.approx(_run(deck, "c") * 1e12, rel=0.02)

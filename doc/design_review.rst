@@ -1,0 +1,43 @@
+OLRA: cases from the second review of the plan
+==============================================
+
+The second review read the plan and its specification; it simulated nothing. Each case below was
+then run in the shortest simulation that would show it. Only cases that held are entered here.
+
+Case 1: pi1 and elmore on long li1 routes
+-----------------------------------------
+
+The case holds, and reaches further than li1. A single pi and the Elmore T keep R_path, C_tot and
+T_D, so on a wire-dominated stage they give ln 2 / 2 x RC = 0.3466 RC, where the distributed
+line gives 0.3788 RC: -8.5 %. No fit or extraction moves this.
+
+Run: a study deck set (ngspice-45, kit tt models at 25 degC, r and c from the kit's techlef nom,
+driver inv_1 or buf_8 from the kit's plain netlists, a 50 ps input ramp, an inv_1 receiver loaded
+by an inv_1, the 100-segment wire as reference). Stage delay error of the worse edge:
+
+- li1, 7000 um: pi1 -7.9 % (inv_1) and -8.4 % (buf_8); elmore -8.5 % and -8.5 %.
+- li1, elmore already misses 5 % at 100 um with inv_1 (-7.2 %); pi1 from 2000 um with inv_1
+  (-6.5 %) and from 500 um with buf_8 (-6.2 %).
+- met1 and met2 miss too: elmore -6.7 % at 2000 um and -15.8 % at 7000 um (inv_1); pi1 +8.0 % at
+  7000 um (inv_1). met3 and met4 miss with buf_8 from 3000 um (elmore -6.7 %).
+- pi3 stays within 1.02 % everywhere (3 % bound).
+
+Rule for the wire check when it is built (architecture 4.6): pi1 and elmore are judged, still at
+5 %, only up to a greatest length stated per layer; the SPEF writer refuses longer nets for those
+two models; pi3 covers every length. The greatest lengths are set from the wire check's own runs.
+Until then the case stands on ``signoff/pending`` as ``olra:review:case1``, and the rule stands in
+the row ``olra:wires``.
+
+Case 2: the intrinsic rows of a variant left out at tt
+------------------------------------------------------
+
+The case holds for the plan: the intrinsic rows had no fixed list of the (variant, corner) pairs
+they judge, so a pair left out would leave them either red or skipped by the bench itself.
+
+Run: ``olra all`` then ``olra compare`` (kit tt tables, median |error| of delays and slews). The
+rc variant at tt lies 11.164 % from the kit (inv_1 9.175 %, nand3_2 11.309 %) against 10 %. OLRA
+now keeps a fixed, committed list of delivered pairs and cells, ``olra/delivered.toml``: rc at tt
+delivers inv_1 and leaves nand3_2 out, listed on ``signoff/pending`` under its Liberty name with
+its measured error. Intrinsic delay is not built yet; its row ``olra:intrinsic`` carries the
+rule: the intrinsic rows run on exactly the delivered pairs, and a pair left out stands on the
+list under its Liberty name with its measured intrinsic error.

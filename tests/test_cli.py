@@ -1,0 +1,64 @@
+"""Bad input at the command line: each stops with a message naming what and where, exits
+non-zero, and leaves no result behind as if it were whole."""
+import os
+import subprocess
+import sys
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).parent.parent
+
+
+def olra(args: list[str], cwd: Path, **env) -> subprocess.CompletedProcess:
+    full = {**os.environ, "PYTHONPATH": str(ROOT), **env}
+    return subprocess.run([sys.executable, "-m", "olra", *args], cwd=cwd, env=full,
+                          capture_output=True, text=True, timeout=600)
+
+
+def test_unknown_cell_fails(tmp_path):
+    r = olra(["characterise", "--cell", "nokit_1", "--variant", "plain"], tmp_path)
+    assert r.returncode == 1
+    assert "unknown cell 'nokit_1'" in r.stderr
+
+
+def test_missing_kit_fails(tmp_path):
+    r = olra(["characterise", "--cell", "inv_1", "--variant", "plain"], tmp_path,
+             PDK_ROOT=str(tmp_path / "nokit"))
+    assert r.returncode == 1
+    assert "no sky130A under PDK_ROOT" in r.stderr
+
+
+def test_unknown_corner_fails(tmp_path):
+    r = olra(["characterise", "--cell", "inv_1", "--variant", "plain", "--corner", "nokit"],
+             tmp_path)
+    assert r.returncode == 1
+    assert "unknown corner 'nokit'" in r.stderr
+
+
+def test_characterise_before_extract_fails(tmp_path):
+    r = olra(["characterise", "--cell", "inv_1", "--variant", "rc"], tmp_path)
+    assert r.returncode == 1
+    assert "no extracted netlist build/extract/rc/sky130_fd_sc_hd__inv_1.spice" in r.stderr
+
+
+def test_liberty_before_characterise_fails_and_writes_nothing(tmp_path):
+    r = olra(["liberty", "--cell", "inv_1", "--variant", "c"], tmp_path)
+    assert r.returncode == 1
+    assert "no characterisation build/char/c/tt/sky130_fd_sc_hd__inv_1.json" in r.stderr
+    assert not list(tmp_path.rglob("*.lib"))
+
+
+def test_garbled_netlist_fails_naming_the_deck(tmp_path):
+    netlist = tmp_path / "build/extract/c/sky130_fd_sc_hd__inv_1.spice"
+    netlist.parent.mkdir(parents=True)
+    netlist.write_text(".subckt sky130_fd_sc_hd__inv_1 A VGND VNB VPB VPWR Y\n"
+                       "X0 Y A VGND VNB nokit_nfet w=1 l=0.15\n.ends\n")
+    stale = tmp_path / "build/char/c/tt/sky130_fd_sc_hd__inv_1.json"
+    stale.parent.mkdir(parents=True)
+    stale.write_text("{}")
+    r = olra(["characterise", "--cell", "inv_1", "--variant", "c"], tmp_path)
+    assert r.returncode == 1
+    assert "sky130_fd_sc_hd__inv_1 tt c" in r.stderr
+    assert "deck build/run/char-c-tt-inv_1/deck.sp" in r.stderr
+    assert not stale.exists()

@@ -1,0 +1,24 @@
+# OLRA review table
+
+One row per finding of the plan's design review (OLRA design review, the table of findings). Each
+row names what in the project stands for it now: a test, a run, or the `signoff/pending` row that
+holds it while its part is not built. "Test" means a pytest case that CI runs; "run" means a
+command whose output is quoted in `reports/summary.md` with its commit.
+
+| id | finding, in short | what stands for it now |
+|---|---|---|
+| L1 | Tool faults of Magic are hard errors; a planted fault zeroes R after a good extraction, never trips them | Cells: `tests/test_extract.py` runs a fake `magic` for a non-zero exit, a crash, a hang past the time-out, "Nets extracted: 0" with exit 0, no `.res.ext`, no device, no R, no C; each raises naming the cell. Routes and the `drop_wire_r` patch are not built: rows `olra:extract:routes`, `olra:fault:drop_wire_r` |
+| O1, L2 | The path is timed with the tt Liberty of each delivered variant | The delivered list is built: `olra/delivered.toml` (tests `tests/test_delivered.py`). The path is not built: row `olra:path` |
+| O1, L3 | `intrinsic_kit` bounded as the kit median; a pair that misses is left out and listed | The same left-out rule is built for the Liberty: rc tt delivers inv_1 and leaves nand3_2 out (11.309 %), row `cells-rc:liberty:sky130_fd_sc_hd__nand3_2/tt/present`. Intrinsic delay is not built: row `olra:intrinsic` (its rule is in the row) |
+| O2, L3 | Benches read `SIGNOFF_CORNER`; the path runs at tt only | No bench is built yet: rows `olra:intrinsic`, `olra:path`, `olra:layers` |
+| L4 | `plain` is its own configuration with no `netlist` key | `signoff/plain.toml` has no `netlist` key; `make test` runs `signoff run signoff/plain.toml` (run: SIGNOFF PASS, `reports/summary.md`) |
+| O3 | `drop_wire_r` targets `layer_r_met2`, which reads the long routes against the kit | Not built: rows `olra:layers`, `olra:fault:drop_wire_r` |
+| O4 | The load's C x V^2 is subtracted only on the output-rise edge | Tests: `tests/test_tables.py` (hand numbers on a made-up arc: rise_power less C x V^2, fall_power not); `tests/test_sessions.py::test_fall_power_at_largest_load_is_far_below_cv2` (inv_1 at 0.181 pF: fall_power within 1 % of C x V^2 = 0.587 pJ of zero); `tests/test_sessions.py::test_rise_power_is_supply_energy_less_cv2_and_leakage` (a separate ngspice deck integrates the supply energy at one point, within 2 %) |
+| O5 | Beside L_d: stage delay, wire share, C(L_d) / max_capacitance, and L_x | Not built: rows `olra:drive_distance`, `olra:crossover` |
+| L5 | The step-delay invariant is scaled to T_D = 1 ns with a stated resolution of 1e-3 | Not built: row `olra:invariants` |
+| L (aside) | floor(G x s) in exact decimal arithmetic | Not built: rows `olra:reach`, `olra:metrics` |
+| B1 | One transient carries both edges; signoff's own run time is measured | `olra/decks/cell.sp` and `olra/measure.py` (`arc_meas`: d1/t1 on the rising input, d2/t2 on the falling one, in one transient); `tests/test_measure.py`. Signoff's run time of each configuration: `reports/summary.md` |
+| B2 | Faults live in `signoff/wires.toml`, each build remakes only what its patch touches | Not built: rows `olra:fault:*` |
+| B3 | Variant-independent benches run once, in `signoff/wires.toml` | Not built: row `olra:layers` |
+| B4 | `destroy all` after each point; workers = min(nproc, free memory / 2 GB) | `olra/spice.py` `point_block` ends each point with `destroy all`. Tests: `tests/test_sessions.py::test_session_memory_is_flat_over_200_points` (peak resident size of a 200-point session within 5 MB of a 20-point one) and `::test_session_memory_grows_without_destroy` (the same without `destroy all` grows past 5 MB in 40 points); `tests/test_jobs.py` (workers take the least of nproc, memory and `OLRA_WORKERS`) |
+| B5 | Each transient's stop time and maximum step follow the expected delay | `olra/measure.py` `sizing` (window 10 expected delays, step 1/200 of one); `tests/test_measure.py` (hand numbers); an output not settled at its window's end fails the point (`check_settled`). The wire benches are not built: row `olra:wires` |
