@@ -25,6 +25,11 @@ SECONDS_A_POINT = 60
 SECONDS_TO_LOAD = 120
 
 
+def result_path(build: Path, variant: str, corner: str, cell: str) -> Path:
+    """build/char/<variant>/<corner>/<full cell name>.json: one session's measurements."""
+    return build / "char" / variant / corner / f"{kit.full_name(cell)}.json"
+
+
 def netlist_path(cell: str, variant: str, build: Path) -> Path:
     """The netlist a variant simulates: Magic's extraction (rc, c) or the kit's plain one."""
     if variant == "plain":
@@ -122,7 +127,7 @@ def characterise(cell: str, corner: str, variant: str, build: Path, run_dir: Pat
     c = kit.corner_of(corner)
     label = f"{full} {corner} {variant}"
     # A failed run leaves no result of an earlier run behind as if it were this one's.
-    (build / "char" / variant / corner / f"{full}.json").unlink(missing_ok=True)
+    result_path(build, variant, corner, cell).unlink(missing_ok=True)
     header = liberty.read_kit_header(kit.kit_liberty(corner))
     th = Thresholds.from_header(header)
     netlist = netlist_path(cell, variant, build)
@@ -180,7 +185,7 @@ def _write(p: dict, index: list[tuple], values: list[dict[str, float]], c, th: T
     result = {"cell": p["cell"], "corner": corner, "variant": variant, "vdd": c.vdd,
               "temp": c.temp, "thresholds": th.__dict__, "inputs": p["inputs"],
               "outputs": p["outputs"], "arcs": arcs, "leakage": leakage}
-    path = build / "char" / variant / corner / f"{p['cell']}.json"
+    path = result_path(build, variant, corner, p["cell"])
     path.parent.mkdir(parents=True, exist_ok=True)
     tmp = path.with_suffix(".json.tmp")
     tmp.write_text(json.dumps(result, indent=1))

@@ -96,9 +96,9 @@ def parser() -> argparse.ArgumentParser:
             p.add_argument("--variant", nargs="+", default=default)
         if name not in ("extract",):
             p.add_argument("--corner", nargs="+", default=["tt"])
-        p.add_argument("--refine", type=int, default=0, help=argparse.SUPPRESS
-                       if name != "characterise" and name != "all" else
-                       "points added in each interval of the kit's index grid")
+        if name in ("characterise", "all"):
+            p.add_argument("--refine", type=int, default=0,
+                           help="points added in each interval of the kit's index grid")
     return ap
 
 

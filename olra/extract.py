@@ -34,7 +34,8 @@ from pathlib import Path
 from . import kit
 from .errors import OlraError
 
-VARIANTS = {"rc": "cell_rc.tcl", "c": "cell_c.tcl"}
+VARIANTS = ("rc", "c")
+SCRIPT = "cell.tcl"
 MAGIC_DIR = Path(__file__).parent / "magic"
 DONE_MARK = "OLRA extract done"
 LOG_NAME = "magic.log"
@@ -332,7 +333,7 @@ def _tcl_word(text: str) -> str:
 def variant_script(variant: str) -> Path:
     if variant not in VARIANTS:
         raise OlraError(f"unknown extract variant '{variant}': OLRA knows {', '.join(VARIANTS)}")
-    path = MAGIC_DIR / VARIANTS[variant]
+    path = MAGIC_DIR / SCRIPT
     if not path.is_file():
         raise OlraError(f"missing Magic script {path}")
     return path
@@ -433,6 +434,7 @@ def extract_cell(cell: str, variant: str, build: Path, magic: str = "magic",
         f"set olra_gds {_tcl_word(str(kit.cell_gds()))}",
         f"set olra_cell {kit.safe_token(name)}",
         f"set olra_out {raw_name}",
+        f"set olra_variant {variant}",
         "",
     ]
     (run / SCRIPT_NAME).write_text("\n".join(preamble) + script.read_text())

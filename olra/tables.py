@@ -10,7 +10,7 @@ from __future__ import annotations
 import json
 from pathlib import Path
 
-from . import delivered, kit, liberty
+from . import characterise, delivered, kit, liberty
 from .errors import OlraError
 
 J_TO_PJ = 1e12
@@ -20,7 +20,7 @@ W_TO_NW = 1e9
 
 
 def load_char(variant: str, corner: str, cell: str, build: Path) -> dict:
-    path = build / "char" / variant / corner / f"{kit.full_name(cell)}.json"
+    path = characterise.result_path(build, variant, corner, cell)
     if not path.is_file():
         raise OlraError(f"no characterisation {path}: run `olra characterise` first")
     try:

@@ -1,11 +1,11 @@
 #!/bin/sh
 # Stand-in for magic in tests/test_extract.py. OLRA_FAKE_MODE picks the fault; "ok" is a whole run.
 # Runs in the run folder (cwd). OLRA_FAKE_DATA is tests/data/extract, where the fixtures lie.
-# The variant is read from ./extract.tcl, whose first line names it.
+# The variant is read from the line "set olra_variant ..." of ./extract.tcl.
 data="$OLRA_FAKE_DATA"
 mode="${OLRA_FAKE_MODE:-ok}"
 cell=sky130_fd_sc_hd__inv_1
-if grep -q "variant rc" extract.tcl; then variant=rc; else variant=c; fi
+if grep -q "^set olra_variant rc" extract.tcl; then variant=rc; else variant=c; fi
 echo "Magic 8.3 revision 629 - fake for OLRA tests"
 echo "Loading \"extract.tcl\" from command line."
 echo "pid $$" > fake.pid
