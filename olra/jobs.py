@@ -1,6 +1,6 @@
 """A thin job list and its executor: one job a ngspice or Magic session, one run folder a job.
 
-Workers = min(nproc, free memory / 2 GB, OLRA_WORKERS if set). Every job runs; the failures are
+Workers = min(nproc (the affinity mask), free memory / 2 GB, OLRA_WORKERS if set). Every job runs; the failures are
 gathered and raised together, each naming its job. Nothing is retried (retries = 0).
 """
 from __future__ import annotations
@@ -32,8 +32,13 @@ def free_memory() -> int:
     raise OlraError("no MemAvailable in /proc/meminfo")
 
 
+def cores() -> int:
+    """The cores this process may run on (as nproc counts them: the affinity mask)."""
+    return len(os.sched_getaffinity(0))
+
+
 def workers(limit: int | None = None) -> int:
-    n = min(os.cpu_count() or 1, max(1, free_memory() // (2 * GB)))
+    n = min(cores(), max(1, free_memory() // (2 * GB)))
     env = os.environ.get("OLRA_WORKERS")
     if env is not None:
         if not (env.isascii() and env.isdigit()) or int(env) < 1:

@@ -75,3 +75,19 @@ def test_left_out_not_a_list_fails(tmp_path):
     path.write_text('[[pair]]\nvariant = "rc"\ncorner = "tt"\nleft_out = "nand3_2"\n')
     with pytest.raises(OlraError, match="list of cell names"):
         delivered.left_out("rc", "tt", path)
+
+
+def test_signoff_corners_name_the_delivered_pairs():
+    """Each delivered pair has a [[corner]] with its lib in the signoff configuration of its
+    variant, and no configuration names a corner that is not delivered."""
+    import tomllib
+    from pathlib import Path
+    root = Path(__file__).parent.parent
+    files = {"rc": root / "signoff/cells-rc.corners.toml", "c": root / "signoff/cells-c.corners.toml",
+             "plain": root / "signoff/plain.toml"}
+    named = set()
+    for variant, path in files.items():
+        for corner in tomllib.loads(path.read_text()).get("corner", []):
+            assert corner["lib"] == [f"build/lib/{variant}/olra_{corner['name']}.lib"]
+            named.add((variant, corner["name"]))
+    assert named == set(delivered.pairs())

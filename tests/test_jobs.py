@@ -26,7 +26,7 @@ def machine(monkeypatch):
     monkeypatch.delenv("OLRA_WORKERS", raising=False)
 
     def set_(cpus, mem_gb):
-        monkeypatch.setattr(os, "cpu_count", lambda: cpus)
+        monkeypatch.setattr(jobs, "cores", lambda: cpus)
         monkeypatch.setattr(jobs, "free_memory", lambda: int(mem_gb * GB))
     return set_
 
@@ -90,3 +90,7 @@ def test_a_job_crashing_with_another_error_is_named(monkeypatch):
     monkeypatch.setenv("OLRA_WORKERS", "1")
     with pytest.raises(OlraError, match="boom"):
         jobs.run([Job("boom", crashes), Job("b", ok, (1,))])
+
+
+def test_cores_follow_the_affinity_mask():
+    assert jobs.cores() == len(os.sched_getaffinity(0)) >= 1
