@@ -68,5 +68,6 @@ min(nproc, free memory / 2 GB) workers (`OLRA_WORKERS` caps it), one run folder 
     signoff/         signoff configurations, the locked limits files, and pending
     lib/             small committed Liberty samples (generated; the header names the command)
     tests/           pytest
-    docs/review.md   the project's review table
+    docs/review.md   the project's review table (the plan's design review, finding by finding)
+    doc/design_review.rst  cases of the second review of the plan that held, with their runs
     reports/         short committed reports; every figure names the run that made it

@@ -7,15 +7,22 @@ signoff 1.6c).
 ## Runs
 
 - **CI-1**: `bash .ci/run` on a clean clone of commit 33e248d, with an empty HOME. Exit 0. It took
-  6 min 56 s wall, 11 min 40 s CPU. Parts: pytest 245 passed in 192 s; `olra all`; three signoff runs.
+  6 min 56 s wall, 11 min 40 s CPU. Parts: pytest 245 passed in 192 s; `olra all`; three signoff runs
+  (no shared folder beside that clone, so signoff's `lock` check said N/A).
+- **CI-2**: the same at commit 5a66949, in a clone beside the shared folder, so signoff's `lock`
+  check ran (PASS in all three configurations). Exit 0, 8 min 2 s wall; pytest 258 passed in 237 s.
+  Verdicts, kit medians and arc items equal CI-1's to the digit.
+- **CI-3**: the same at commit 7220e86, pinned to 2 cores (`taskset -c 0,1`), so `olra` ran 2
+  workers. Exit 0, 9 min 55 s wall, 12 min 32 s CPU: 17 % of the 60-minute CI budget of
+  architecture section 10. pytest 260 passed in 251 s. Verdicts and figures equal CI-1's.
 - **CHAR-2**: `OLRA_WORKERS=2 olra characterise` in the CI-1 clone (commit 33e248d): rc, c and
-  plain at tt on inv_1 and nand3_2. It ran 6 jobs, 618 transients and 30 operating points.
+  plain at tt on inv_1 and nand3_2. It ran 6 jobs, 588 transients and 30 operating points.
   It took 4 min 20 s wall, 6 min 52 s CPU, on 2 workers.
 - **STUDY-1**: the case-1 study of the second review of the plan (pi1 and elmore on long li1).
   It used its own decks, outside the repository, with kit techlef r and c and the kit's plain
   netlists. doc/design_review.rst gives the set-up and the figures.
 
-## Liberty at tt (CI-1)
+## Liberty at tt (CI-1; CI-2 and CI-3 gave the same)
 
 | configuration | verdict | kit median (signoff `reference`) | worst arc item of signoff `arcs` |
 |---|---|---|---|
