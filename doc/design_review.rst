@@ -11,7 +11,7 @@ The case holds, and reaches further than li1. A single pi and the Elmore T keep 
 T_D, so on a wire-dominated stage they give ln 2 / 2 x RC = 0.3466 RC, where the distributed
 line gives 0.3788 RC: -8.5 %. No fit or extraction moves this.
 
-Run: a study deck set (ngspice-45, kit tt models at 25 degC, r and c from the kit's techlef nom,
+Run STUDY-1 of the project's summary report (reports/summary.md): a study deck set (ngspice-45, kit tt models at 25 degC, r and c from the kit's techlef nom,
 driver inv_1 or buf_8 from the kit's plain netlists, a 50 ps input ramp, an inv_1 receiver loaded
 by an inv_1, the 100-segment wire as reference). Stage delay error of the worse edge:
 
@@ -34,7 +34,8 @@ Case 2: the intrinsic rows of a variant left out at tt
 The case holds for the plan: the intrinsic rows had no fixed list of the (variant, corner) pairs
 they judge, so a pair left out would leave them either red or skipped by the bench itself.
 
-Run: ``olra all`` then ``olra compare`` (kit tt tables, median |error| of delays and slews). The
+Run CI-1 of the project's summary report (``bash .ci/run`` on a clean clone of commit
+33e248d: ``olra all`` then ``olra compare``, kit tt tables, median |error| of delays and slews). The
 rc variant at tt lies 11.164 % from the kit (inv_1 9.175 %, nand3_2 11.309 %) against 10 %. OLRA
 now keeps a fixed, committed list of delivered pairs and cells, ``olra/delivered.toml``: rc at tt
 delivers inv_1 and leaves nand3_2 out, listed on ``signoff/pending`` under its Liberty name with

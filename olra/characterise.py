@@ -15,6 +15,7 @@ from pathlib import Path
 
 from . import kit, liberty
 from .errors import OlraError
+from .files import write_atomic
 from .measure import (ARC_NAMES, T_DELAY, Thresholds, arc_meas, check_settled, sizing)
 from .spice import fill, point_block, run_deck, spice_number
 
@@ -186,8 +187,4 @@ def _write(p: dict, index: list[tuple], values: list[dict[str, float]], c, th: T
               "temp": c.temp, "thresholds": th.__dict__, "inputs": p["inputs"],
               "outputs": p["outputs"], "arcs": arcs, "leakage": leakage}
     path = result_path(build, variant, corner, p["cell"])
-    path.parent.mkdir(parents=True, exist_ok=True)
-    tmp = path.with_suffix(".json.tmp")
-    tmp.write_text(json.dumps(result, indent=1))
-    tmp.replace(path)
-    return path
+    return write_atomic(path, json.dumps(result, indent=1), "characterisation")

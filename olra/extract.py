@@ -25,7 +25,6 @@ import re
 import shutil
 import signal
 import subprocess
-import tempfile
 from collections import defaultdict
 from dataclasses import dataclass, field
 from functools import lru_cache
@@ -33,6 +32,7 @@ from pathlib import Path
 
 from . import kit
 from .errors import OlraError
+from .files import write_atomic
 
 VARIANTS = ("rc", "c")
 SCRIPT = "cell.tcl"
@@ -395,20 +395,7 @@ def magic_version(log_text: str) -> str:
     return f"{m.group(1)}.{m.group(2)}" if m else "(version not printed)"
 
 
-def _write_atomic(path: Path, text: str) -> None:
-    path.parent.mkdir(parents=True, exist_ok=True)
-    fd, name = tempfile.mkstemp(prefix=f".{path.name}.", suffix=".tmp", dir=path.parent)
-    tmp = Path(name)
-    try:
-        with os.fdopen(fd, "w") as fh:
-            fh.write(text)
-            fh.flush()
-            os.fsync(fh.fileno())
-        os.chmod(tmp, 0o644)
-        os.replace(tmp, path)
-    finally:
-        if tmp.exists():
-            tmp.unlink()
+
 
 
 def extract_cell(cell: str, variant: str, build: Path, magic: str = "magic",
@@ -498,5 +485,5 @@ def extract_cell(cell: str, variant: str, build: Path, magic: str = "magic",
     else:
         header.append("C: Magic ext2spice, cthresh 0; no R.")
     net = Netlist(net.name, kit_ports, net.devices, net.resistors, net.capacitors)
-    _write_atomic(out, format_netlist(net, header))
+    write_atomic(out, format_netlist(net, header), "netlist")
     return out

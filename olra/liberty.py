@@ -10,14 +10,13 @@ from __future__ import annotations
 
 import itertools
 import math
-import os
 import re
-import tempfile
 from dataclasses import dataclass, field, fields, replace
 from functools import lru_cache
 from pathlib import Path
 
 from .errors import OlraError
+from .files import write_atomic
 from .kit import safe_token
 
 # ---------------------------------------------------------------- parse tree and parser
@@ -907,26 +906,8 @@ def library_text(lib: Library, generator: str) -> str:
     return "\n".join(head + _block(f'library ("{safe_token(lib.name)}")', body)) + "\n"
 
 
-def _write_atomic(path: Path, text: str) -> None:
-    """Write to a temporary file in the same folder and rename it: a failure leaves no partial file."""
-    tmp = None
-    try:
-        with tempfile.NamedTemporaryFile("w", dir=path.parent, prefix=f".{path.name}.", suffix=".tmp",
-                                         delete=False) as fh:
-            tmp = Path(fh.name)
-            fh.write(text)
-            fh.flush()
-            os.fsync(fh.fileno())
-        os.chmod(tmp, 0o644)
-        os.replace(tmp, path)
-    except OSError as err:
-        if tmp is not None:
-            tmp.unlink(missing_ok=True)
-        raise OlraError(f"cannot write Liberty {path}: {err}") from None
-
-
 def write_library(lib: Library, path: Path | str, generator: str) -> Path:
     """Write lib as Liberty to path, atomically; generator is the command that made it."""
     path = Path(path)
-    _write_atomic(path, library_text(lib, generator))
+    write_atomic(path, library_text(lib, generator), "Liberty")
     return path

@@ -292,7 +292,7 @@ def test_unwritable_timing_fails_before_any_file(tmp_path, change, words):
 def test_failed_write_leaves_old_file_and_no_temporary(tmp_path, monkeypatch):
     path = L.write_library(_library(), tmp_path / "t.lib", "first")
     before = path.read_text()
-    monkeypatch.setattr(L.os, "replace", lambda *a: (_ for _ in ()).throw(OSError("disk full")))
+    monkeypatch.setattr("olra.files.os.replace", lambda *a: (_ for _ in ()).throw(OSError("disk full")))
     with pytest.raises(OlraError, match="cannot write Liberty .*t.lib: disk full"):
         L.write_library(_library(), path, "second")
     assert path.read_text() == before and [p.name for p in tmp_path.iterdir()] == ["t.lib"]
