@@ -7,7 +7,7 @@ PY     := $(VENV)/bin/python
 OLRA   := $(PY) -m olra
 LIBS   := build/lib/rc/olra_tt.lib build/lib/c/olra_tt.lib build/lib/plain/olra_tt.lib
 
-.PHONY: run test pytest signoff venv clean samples
+.PHONY: run test pytest signoff venv clean samples routes
 
 venv: $(VENV)/.installed
 $(VENV)/.installed: pyproject.toml
@@ -19,7 +19,7 @@ $(VENV)/.installed: pyproject.toml
 run: venv
 	$(OLRA) all
 
-build/.flow: $(VENV)/.installed $(wildcard olra/*.py olra/decks/*.sp olra/magic/*.tcl olra/*.toml)
+build/.flow: $(VENV)/.installed $(wildcard olra/*.py olra/decks/*.sp olra/magic/*.tcl olra/*.toml tests/cases/*.gds tests/cases/routes.csv)
 	$(OLRA) all
 	touch $@
 
@@ -30,6 +30,7 @@ signoff: build/.flow
 	signoff run signoff/cells.toml -D variant=rc
 	signoff run signoff/cells.toml -D variant=c
 	signoff run signoff/plain.toml
+	signoff run signoff/wires.toml
 
 test: pytest signoff
 
@@ -37,6 +38,11 @@ test: pytest signoff
 # [[rebuilt]] compares them with the next build.
 samples: build/.flow
 	for v in rc c plain; do mkdir -p lib/$$v && cp build/lib/$$v/olra_tt.lib lib/$$v/olra_tt.lib; done
+
+# The test routes (tests/cases/<layer>_<length>um.gds and routes.csv), written by the generator;
+# pytest regenerates them into a temporary folder and compares bytes.
+routes: venv
+	$(OLRA) routes
 
 clean:
 	rm -rf build

@@ -5,7 +5,10 @@
                                                              ngspice: build/char/<variant>/<corner>/
     olra liberty      [--corner tt] [--variant rc c plain]   build/lib/<variant>/olra_<corner>.lib
     olra compare      [--corner tt] [--variant rc c plain]   build/report/kit_median.csv
-    olra all          the steps above on the default cells at tt
+    olra routes       [--check]                              tests/cases/<layer>_<length>um.gds
+    olra extract --routes [--layer L ...]                    Magic: build/extract/routes/
+    olra layers                                              build/report/layers.csv
+    olra all          the cell steps on the default cells at tt, then routes and layers
 
 Each step reads what the step before wrote under build/ and fails if it is missing.
 """
@@ -36,9 +39,17 @@ def _cells(args) -> list[str]:
 
 
 def cmd_extract(args) -> None:
-    from . import extract, jobs
-    todo = [jobs.Job(f"extract-{v}-{c}", extract.extract_cell, (c, v, BUILD))
-            for v in args.variant for c in _cells(args)]
+    from . import extract, jobs, routes
+    if args.routes:
+        table = [r for r in routes.read_table(routes.CASES)
+                 if not args.layer or r.layer in args.layer]
+        if not table:
+            raise OlraError(f"no route on layers {' '.join(args.layer)}")
+        todo = [jobs.Job(f"extract-route-{r.name}", extract.extract_route, (r, BUILD, routes.CASES))
+                for r in table]
+    else:
+        todo = [jobs.Job(f"extract-{v}-{c}", extract.extract_cell, (c, v, BUILD))
+                for v in args.variant for c in _cells(args)]
     for name, path in jobs.run(todo).items():
         print(f"{name}: {path}")
 
@@ -72,13 +83,40 @@ def cmd_compare(args) -> None:
     print(path.read_text(), end="")
 
 
+def cmd_routes(args) -> None:
+    import tempfile
+
+    from . import routes
+    if not args.check:
+        for path in routes.write_routes(routes.CASES):
+            print(path)
+        return
+    with tempfile.TemporaryDirectory() as folder:
+        fresh = routes.write_routes(Path(folder))
+        stale = [p.name for p in fresh
+                 if not (routes.CASES / p.name).is_file()
+                 or (routes.CASES / p.name).read_bytes() != p.read_bytes()]
+    if stale:
+        raise OlraError(f"{len(stale)} route files differ from the generator: {' '.join(stale)}")
+    print(f"{len(fresh)} route files equal the generator's")
+
+
+def cmd_layers(args) -> None:
+    from . import layers
+    print(layers.write_layers(BUILD).read_text(), end="")
+
+
 def cmd_all(args) -> None:
     args.variant = ["rc", "c"]
+    args.routes, args.layer = False, None
     cmd_extract(args)
     args.variant = ["rc", "c", "plain"]
     cmd_characterise(args)
     cmd_liberty(args)
     cmd_compare(args)
+    args.routes = True
+    cmd_extract(args)
+    cmd_layers(args)
 
 
 def parser() -> argparse.ArgumentParser:
@@ -86,11 +124,20 @@ def parser() -> argparse.ArgumentParser:
                                  formatter_class=argparse.RawDescriptionHelpFormatter)
     sub = ap.add_subparsers(dest="step", required=True)
     steps = {"extract": cmd_extract, "characterise": cmd_characterise, "liberty": cmd_liberty,
-             "compare": cmd_compare, "all": cmd_all}
+             "compare": cmd_compare, "routes": cmd_routes, "layers": cmd_layers, "all": cmd_all}
     for name, func in steps.items():
         p = sub.add_parser(name)
         p.set_defaults(func=func)
+        if name in ("routes", "layers"):
+            if name == "routes":
+                p.add_argument("--check", action="store_true",
+                               help="compare tests/cases with the generator; write nothing")
+            continue
         p.add_argument("--cell", action="append", help="short or full cell name (repeatable)")
+        if name == "extract":
+            p.add_argument("--routes", action="store_true",
+                           help="the test routes of tests/cases/routes.csv, not the cells")
+            p.add_argument("--layer", action="append", help="routes of this layer only (repeatable)")
         if name != "all":
             default = ["rc", "c"] if name == "extract" else ["rc", "c", "plain"]
             p.add_argument("--variant", nargs="+", default=default)

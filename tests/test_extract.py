@@ -1,7 +1,7 @@
 """Tests of olra/extract.py: Magic cell extraction, its failures and its post-processing.
 
 Real Magic and ngspice run on inv_1 when both tools and $PDK_ROOT/sky130A are there; the
-tool faults run a fake magic (tests/data/extract/fake_magic.sh) on hand-written fixtures.
+tool faults run a fake magic (tests/cases/extract/fake_magic.sh) on hand-written fixtures.
 """
 from __future__ import annotations
 
@@ -17,7 +17,7 @@ import pytest
 from olra import extract, kit
 from olra.errors import OlraError
 
-DATA = Path(__file__).parent / "data" / "extract"
+DATA = Path(__file__).parent / "cases" / "extract"
 INV = "sky130_fd_sc_hd__inv_1"
 SUPPLIES = set(kit.SUPPLY_PINS)
 

@@ -16,7 +16,7 @@ from olra import kit
 from olra import liberty as L
 from olra.errors import OlraError
 
-DATA = Path(__file__).parent / "data" / "liberty"
+DATA = Path(__file__).parent / "cases" / "liberty"
 
 
 # ---------------------------------------------------------------- parser

@@ -1,6 +1,6 @@
 """olra.measure: thresholds from the header, transient sizing, .meas lines, the settled check.
 
-The header is tests/data/liberty/small_header.lib (made-up values: 50 % delay thresholds,
+The header is tests/cases/liberty/small_header.lib (made-up values: 50 % delay thresholds,
 20/80 % slew thresholds, slew_derate_from_library 1.0). Every number below is a hand calculation.
 """
 from dataclasses import replace
@@ -13,7 +13,7 @@ from olra.errors import OlraError
 from olra.measure import Thresholds
 
 HEADER = liberty.header_of(liberty.read_liberty(
-    Path(__file__).parent / "data" / "liberty" / "small_header.lib"))
+    Path(__file__).parent / "cases" / "liberty" / "small_header.lib"))
 TH = Thresholds.from_header(HEADER)
 # Unequal delay thresholds, so that a swapped rise and fall shows in the .meas lines.
 SKEW = replace(TH, input_rise=0.4, input_fall=0.6, output_rise=0.45, output_fall=0.55)

@@ -12,7 +12,7 @@ from olra import spice
 from olra.errors import OlraError
 from olra.measure import ARC_NAMES
 
-OUT = (Path(__file__).parent / "data" / "units" / "inv_1_plain_tt_head.out").read_text()
+OUT = (Path(__file__).parent / "cases" / "units" / "inv_1_plain_tt_head.out").read_text()
 TWO = [ARC_NAMES, ARC_NAMES]
 CELL_SP = {k: "x" for k in ("title", "vdd", "td", "pin_params", "models", "section", "netlist",
                             "temp", "input_sources", "ports", "subckt", "out_node", "control")}

@@ -3,7 +3,7 @@
 MADE is a made-up 2x2 arc (vdd 2.0 V, slew_derate_from_library 0.5) with two side states whose
 delays cross: at each point the slower state has the smaller transition and the smaller energy,
 so a table filled per field from different states shows. Every expected number is a hand
-calculation. The fixture tests/data/units/inv_1_plain_tt_2x2.json is cut from the OLRA run
+calculation. The fixture tests/cases/units/inv_1_plain_tt_2x2.json is cut from the OLRA run
 `olra characterise --cell inv_1 --variant plain`.
 """
 import copy
@@ -16,7 +16,7 @@ import pytest
 from olra import liberty, kit, tables
 from olra.errors import OlraError
 
-FIXTURE = Path(__file__).parent / "data" / "units" / "inv_1_plain_tt_2x2.json"
+FIXTURE = Path(__file__).parent / "cases" / "units" / "inv_1_plain_tt_2x2.json"
 PS, FC = 1e-12, 1e-15
 
 

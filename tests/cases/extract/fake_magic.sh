@@ -1,6 +1,6 @@
 #!/bin/sh
 # Stand-in for magic in tests/test_extract.py. OLRA_FAKE_MODE picks the fault; "ok" is a whole run.
-# Runs in the run folder (cwd). OLRA_FAKE_DATA is tests/data/extract, where the fixtures lie.
+# Runs in the run folder (cwd). OLRA_FAKE_DATA is tests/cases/extract, where the fixtures lie.
 # The variant is read from the line "set olra_variant ..." of ./extract.tcl.
 data="$OLRA_FAKE_DATA"
 mode="${OLRA_FAKE_MODE:-ok}"

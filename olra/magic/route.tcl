@@ -1,0 +1,30 @@
+# OLRA route extraction: one straight wire, its R between the labels A and B, its C to substrate.
+# olra/extract.py writes this text into the run folder after a comment and two lines:
+#   set olra_gds  <the route's GDS file>
+#   set olra_cell <the route's top cell, li1_1000um>
+# A is a port (pin purpose), B a plain label: extresist then drives the net from A and keeps
+# B as a node. Ports at both ends crash extresist in Magic 8.3.629 (segfault in ResExtractNet).
+# Any Tcl error exits 1; the last line printed before quit is "OLRA extract done".
+
+proc olra_route {gds cell} {
+    crashbackups stop
+    gds readonly true
+    gds read $gds
+    if {[lsearch -exact [cellname list allcells] $cell] < 0} {
+        error "no cell $cell in $gds"
+    }
+    load $cell
+    select top cell
+    extract do resistance
+    extract all
+    ext2sim labels on
+    ext2sim
+    extresist all
+}
+
+if {[catch {olra_route $olra_gds $olra_cell} olra_err]} {
+    puts stderr "OLRA extract error: $olra_err"
+    exit 1
+}
+puts stdout "OLRA extract done"
+quit -noprompt
