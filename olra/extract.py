@@ -41,6 +41,7 @@ MAGIC_DIR = Path(__file__).parent / "magic"
 DONE_MARK = "OLRA extract done"
 LOG_NAME = "magic.log"
 SCRIPT_NAME = "extract.tcl"
+LOAD_SCRIPT = "load.tcl"
 
 _UNITS = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6,
           "n": 1e-9, "p": 1e-12, "f": 1e-15, "a": 1e-18}
@@ -396,7 +397,18 @@ def magic_version(log_text: str) -> str:
     return f"{m.group(1)}.{m.group(2)}" if m else "(version not printed)"
 
 
-
+def _start_run(run: Path, out: Path, script: Path, comment: str, settings: dict) -> None:
+    """A fresh run folder holding extract.tcl: the settings, load.tcl, then the script.
+    No output or run folder of an earlier run is left to pass for this one's."""
+    if out.exists():
+        out.unlink()
+    if run.exists():
+        shutil.rmtree(run)
+    run.mkdir(parents=True)
+    lines = [f"# Written by olra extract: {comment}, script olra/magic/{script.name}"]
+    lines += [f"set olra_{key} {value}" for key, value in settings.items()]
+    text = "\n".join(lines) + "\n\n" + (MAGIC_DIR / LOAD_SCRIPT).read_text() + script.read_text()
+    (run / SCRIPT_NAME).write_text(text)
 
 
 def extract_cell(cell: str, variant: str, build: Path, magic: str = "magic",
@@ -410,22 +422,10 @@ def extract_cell(cell: str, variant: str, build: Path, magic: str = "magic",
     def fail(what: str):
         raise OlraError(f"extract {variant} {name}: {what} (run folder {run})")
 
-    if out.exists():
-        out.unlink()                       # no netlist of an earlier run left as if of this one
-    if run.exists():
-        shutil.rmtree(run)                 # no .ext or .res.ext of an earlier run either
-    run.mkdir(parents=True)
-
     raw_name = f"{name}.spice"
-    preamble = [
-        f"# Written by olra extract: cell {name}, variant {variant}, script olra/magic/{script.name}",
-        f"set olra_gds {_tcl_word(str(kit.cell_gds()))}",
-        f"set olra_cell {kit.safe_token(name)}",
-        f"set olra_out {raw_name}",
-        f"set olra_variant {variant}",
-        "",
-    ]
-    (run / SCRIPT_NAME).write_text("\n".join(preamble) + script.read_text())
+    _start_run(run, out, script, f"cell {name}, variant {variant}",
+               {"gds": _tcl_word(str(kit.cell_gds())), "cell": kit.safe_token(name),
+                "out": raw_name, "variant": variant})
 
     log = _run_magic(magic, run, timeout_s, fail)
 
@@ -618,20 +618,13 @@ def extract_route(route, build: Path, cases: Path = Path("tests/cases"), magic: 
     def fail(what: str):
         raise OlraError(f"extract route {route.name}: {what} (run folder {run})")
 
-    if out.exists():
-        out.unlink()
-    if run.exists():
-        shutil.rmtree(run)
-    run.mkdir(parents=True)
-    gds = routes.check_file(route, cases).resolve()
-    script = MAGIC_DIR / ROUTE_SCRIPT
-    preamble = [
-        f"# Written by olra extract: route {route.name}, script olra/magic/{ROUTE_SCRIPT}",
-        f"set olra_gds {_tcl_word(str(gds))}",
-        f"set olra_cell {kit.safe_token(route.name)}",
-        "",
-    ]
-    (run / SCRIPT_NAME).write_text("\n".join(preamble) + script.read_text())
+    gds = (Path(cases) / route.file).resolve()
+    _start_run(run, out, MAGIC_DIR / ROUTE_SCRIPT, f"route {route.name}",
+               {"gds": _tcl_word(str(gds)), "cell": kit.safe_token(route.name)})
+    try:
+        routes.check_file(route, cases)
+    except OlraError as exc:
+        fail(str(exc))
 
     log = _run_magic(magic, run, timeout_s, fail)
 

@@ -117,6 +117,7 @@ def layer_row(fit: LayerFit, measured: list[Measured]) -> dict:
         "layer_c_worst": c_where,
         "c_empirical_ff_per_um": empirical,
         "c_empirical_error_pct": error_pct(empirical, fit.c_slope),
+        "c_empirical_claim_pct": metrics.EMPIRICAL_CAPACITANCE_ACCURACY * 100,
     }
 
 

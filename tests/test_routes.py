@@ -1,7 +1,7 @@
 """Test routes: the generator, the committed files, and Magic's extraction of them.
 
 Real Magic runs on met2_1000um (a hand calculation from the Magic tech file's own values). The
-tool faults run a fake magic (tests/cases/extract/fake_magic_route.sh) on made-up .ext files.
+tool faults run a fake magic (tests/cases/extract/fake_magic.sh) on made-up .ext files.
 """
 from __future__ import annotations
 
@@ -212,7 +212,7 @@ def fake(tmp_path, monkeypatch):
         pytest.skip("$PDK_ROOT/sky130A not found")
     exe = tmp_path / "bin" / "magic"
     exe.parent.mkdir()
-    shutil.copy(DATA / "fake_magic_route.sh", exe)
+    shutil.copy(DATA / "fake_magic.sh", exe)
     exe.chmod(exe.stat().st_mode | stat.S_IXUSR | stat.S_IXGRP | stat.S_IXOTH)
     monkeypatch.setenv("OLRA_FAKE_DATA", str(DATA))
     route = routes.Route("met2", 100, 0.14, "A")

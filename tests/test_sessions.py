@@ -6,7 +6,6 @@ build folder.
 """
 from __future__ import annotations
 
-import os
 import re
 import subprocess
 from pathlib import Path
@@ -124,6 +123,9 @@ def _run(deck: str, name: str, cwd: Path | None = None) -> float:
     return float(m.group(1))
 
 
+TIME = "/usr/bin/time"
+
+
 def _session_peak_mb(points: int, destroy: bool, tmp: Path) -> float:
     """Peak resident size (MB) of one ngspice session of `points` transients of 10,000 steps."""
     control = []
@@ -152,13 +154,15 @@ quit
     folder.mkdir()
     (folder / ".spiceinit").write_text(SPICEINIT)
     (folder / "deck.sp").write_text(deck)
+    # GNU time forks ngspice from its own small process. A child forked straight from pytest
+    # would start its peak resident size at pytest's (klayout and scipy loaded: over 100 MB),
+    # which hides the growth this test looks for.
     with open(folder / "out.txt", "w") as out:
-        proc = subprocess.Popen(["ngspice", "-b", "deck.sp"], cwd=folder, stdout=out,
-                                stderr=subprocess.STDOUT)
-        _, status, usage = os.wait4(proc.pid, 0)
-    assert os.waitstatus_to_exitcode(status) == 0
+        run = subprocess.run([TIME, "-f", "%M", "-o", "peak_kb.txt", "ngspice", "-b", "deck.sp"],
+                             cwd=folder, stdout=out, stderr=subprocess.STDOUT)
+    assert run.returncode == 0
     assert (folder / "out.txt").read_text().count("@olra end") == points
-    return usage.ru_maxrss / 1024
+    return int((folder / "peak_kb.txt").read_text().split()[-1]) / 1024
 
 
 def test_session_memory_is_flat_over_200_points(tmp_path):

@@ -1,5 +1,6 @@
 # OLRA cell extraction: variant rc (the cell's devices, R and C) or c (devices and C; no R).
-# olra/extract.py writes this text into the run folder after a comment and four lines:
+# olra/extract.py writes this text into the run folder after a comment, four lines and
+# olra/magic/load.tcl:
 #   set olra_gds     <the kit's cell GDS>
 #   set olra_cell    <sky130_fd_sc_hd__<cell>>
 #   set olra_out     <netlist file name, written in the run folder>
@@ -12,14 +13,7 @@ proc olra_extract {gds cell out variant} {
     if {$variant ne "rc" && $variant ne "c"} {
         error "unknown variant $variant"
     }
-    crashbackups stop
-    gds readonly true
-    gds read $gds
-    if {[lsearch -exact [cellname list allcells] $cell] < 0} {
-        error "no cell $cell in $gds"
-    }
-    load $cell
-    select top cell
+    olra_load $gds $cell
     port makeall
 
     if {$variant eq "rc"} {

@@ -1,5 +1,6 @@
 # OLRA route extraction: one straight wire, its R between the labels A and B, its C to substrate.
-# olra/extract.py writes this text into the run folder after a comment and two lines:
+# olra/extract.py writes this text into the run folder after a comment, two lines and
+# olra/magic/load.tcl:
 #   set olra_gds  <the route's GDS file>
 #   set olra_cell <the route's top cell, li1_1000um>
 # A is a port (pin purpose), B a plain label: extresist then drives the net from A and keeps
@@ -7,14 +8,7 @@
 # Any Tcl error exits 1; the last line printed before quit is "OLRA extract done".
 
 proc olra_route {gds cell} {
-    crashbackups stop
-    gds readonly true
-    gds read $gds
-    if {[lsearch -exact [cellname list allcells] $cell] < 0} {
-        error "no cell $cell in $gds"
-    }
-    load $cell
-    select top cell
+    olra_load $gds $cell
     extract do resistance
     extract all
     ext2sim labels on

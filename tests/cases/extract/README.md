@@ -1,4 +1,4 @@
-# Fixtures of tests/test_extract.py
+# Fixtures of tests/test_extract.py and tests/test_routes.py
 
 Hand-written; no file here comes from the kit or from a Magic run. The numbers are made up,
 in Magic's formats, for sky130_fd_sc_hd__inv_1.
@@ -10,5 +10,6 @@ in Magic's formats, for sky130_fd_sc_hd__inv_1.
 - `inv_1_rc.spice`, `inv_1_c.spice`: netlists in the form of Magic 8.3 ext2spice (ngspice format).
 - `inv_1.ext`, `inv_1.res.ext`: the lines of a .ext and a .res.ext that OLRA reads
   (`substrate`, `node`, `cap`; `rnode`, `resist`, `killnode`).
-- `fake_magic_route.sh`, `route.ext`, `route.res.ext`: the same for a route (a made-up 100 um
-  met2 wire with the labels A and B); the route's cell name is read from `extract.tcl`.
+- `route.ext`, `route.res.ext`: the same for a route (a made-up 100 um met2 wire with the labels
+  A and B). `fake_magic.sh` serves route runs too and reads the route's cell name from
+  `extract.tcl`.
