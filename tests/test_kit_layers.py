@@ -10,6 +10,8 @@ import pytest
 from olra import kit
 from olra.errors import OlraError
 
+from kitcheck import needs
+
 TLEF = """
 LAYER li1
   TYPE ROUTING ;
@@ -127,15 +129,8 @@ def test_unknown_layer_fails():
 
 # ---------------------------------------------------------------- the real files
 
-def _kit_ready() -> bool:
-    try:
-        kit.techlef(), kit.magic_tech(), kit.klayout_props(), kit.setrc_file()
-        return True
-    except OlraError:
-        return False
-
-
-needs_kit = pytest.mark.skipif(not _kit_ready(), reason="kit or $FLOW_HOME not found")
+needs_kit = needs(kit.techlef, kit.magic_tech, kit.klayout_props, kit.setrc_file,
+                  reason="kit or $FLOW_HOME not found")
 
 
 @needs_kit

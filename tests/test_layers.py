@@ -15,21 +15,14 @@ import pytest
 from olra import bench, kit, layers, routes
 from olra.errors import OlraError
 
+from kitcheck import needs
+
 ROOT = Path(__file__).parent.parent
 FAULTS = sorted((ROOT / "tests" / "faults").glob("*.patch"))
 
 
-def _kit_ready() -> bool:
-    try:
-        kit.techlef()
-        kit.magic_tech()
-        kit.setrc_file()
-        return True
-    except OlraError:
-        return False
-
-
-needs_kit = pytest.mark.skipif(not _kit_ready(), reason="kit or $FLOW_HOME not found")
+needs_kit = needs(kit.techlef, kit.magic_tech, kit.setrc_file,
+                  reason="kit or $FLOW_HOME not found")
 
 
 # ---------------------------------------------------------------- arithmetic

@@ -14,23 +14,13 @@ import pytest
 from olra import extract, kit, routes
 from olra.errors import OlraError
 
+from kitcheck import found, needs
+
 CASES = Path(__file__).parent / "cases"
 DATA = CASES / "extract"
-
-
-def _kit_ready() -> bool:
-    try:
-        kit.magicrc()
-        kit.techlef()
-        kit.klayout_props()
-        return True
-    except OlraError:
-        return False
-
-
-needs_kit = pytest.mark.skipif(not _kit_ready(), reason="$PDK_ROOT/sky130A not found")
-needs_magic = pytest.mark.skipif(shutil.which("magic") is None or not _kit_ready(),
-                                 reason="magic or $PDK_ROOT/sky130A not found")
+KIT = (kit.magicrc, kit.techlef, kit.klayout_props)
+needs_kit = needs(*KIT, reason="$PDK_ROOT/sky130A not found")
+needs_magic = needs(*KIT, tools=("magic",), reason="magic or $PDK_ROOT/sky130A not found")
 MET2 = routes.Route("met2", 1000, 0.14, "A")
 
 
@@ -208,7 +198,7 @@ def test_real_met2_1000um_against_hand_numbers(tmp_path):
 
 @pytest.fixture
 def fake(tmp_path, monkeypatch):
-    if not _kit_ready():
+    if not found(*KIT):
         pytest.skip("$PDK_ROOT/sky130A not found")
     exe = tmp_path / "bin" / "magic"
     exe.parent.mkdir()

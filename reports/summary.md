@@ -18,6 +18,10 @@ signoff 1.6c).
 - **CHAR-2**: `OLRA_WORKERS=2 olra characterise` in the CI-1 clone (commit 33e248d): rc, c and
   plain at tt on inv_1 and nand3_2. It ran 6 jobs, 588 transients and 30 operating points.
   It took 4 min 20 s wall, 6 min 52 s CPU, on 2 workers.
+- **CI-4**: `bash .ci/run` on a clean clone of commit 5f77284 beside the shared folder, empty
+  HOME, pinned to 2 cores (`taskset -c 0,1`). Exit 0 in 9 min 21 s wall, 12 min 0 s CPU: 16 % of
+  the 60-minute CI budget. pytest 426 passed in 201 s. Cell verdicts as in CI-1; the new
+  configuration `signoff/wires.toml` ended SIGNOFF PASS (spec 12 of 12, faults 3 of 3, 12 s).
 - **STUDY-1**: the case-1 study of the second review of the plan (pi1 and elmore on long li1).
   It used its own decks, outside the repository, with kit techlef r and c and the kit's plain
   netlists. doc/design_review.rst gives the set-up and the figures.
@@ -54,6 +58,56 @@ equal signoff's: c 5.426 %, plain 9.479 %.
   `extract_cell` on all six cells and both variants, read back with `read_netlist`, before
   CI-1. tests/test_extract.py checks the same for inv_1.
 
+## Routes and layers (CI-4)
+
+Each of the 78 test routes (six layers, fit set A and check set B) was extracted by Magic
+(`olra extract --routes`), and `olra layers` fitted r and c over set A. The figures `layer_r` and
+`layer_c` are the worst |error| against the techlef nom value of the slope and of each route of
+2000 um and longer, with the place where it occurs. The bound is 5 %.
+
+| layer | width (um) | r fit (ohm/um) | r techlef | layer_r | c fit (fF/um) | c techlef | layer_c |
+|---|---|---|---|---|---|---|---|
+| li1 | 0.17 | 75.294 | 75.294 | 0.004 % (2000 um) | 0.08769 | 0.08768 | 0.015 % (2000 um) |
+| met1 | 0.14 | 0.89286 | 0.89286 | 0.004 % (2000 um) | 0.08475 | 0.08474 | 0.014 % (2000 um) |
+| met2 | 0.14 | 0.89286 | 0.89286 | 0.004 % (2000 um) | 0.07797 | 0.07789 | 0.110 % (2000 um) |
+| met3 | 0.30 | 0.15667 | 0.15667 | 0.007 % (2000 um) | 0.08569 | 0.08569 | 0.016 % (2000 um) |
+| met4 | 0.30 | 0.15667 | 0.15667 | 0.007 % (2000 um) | 0.07589 | 0.07588 | 0.027 % (2000 um) |
+| met5 | 1.60 | 0.018125 | 0.017812 | 1.754 % (fit) | 0.08781 | 0.08782 | 0.067 % (2000 um) |
+
+Magic's extraction of a lone straight wire reproduces the Magic tech file's own sheet resistance
+and area and perimeter C to within 0.01 %, and those sit close to the techlef's. The one visible
+difference is met5, whose sheet resistance is 29 mohm/sq in the Magic tech file against 28.5 in
+the techlef (+1.75 %). The intercepts are end effects of the layout. The R intercept is the
+label inset, -r x width / 2 (li1: -6.37 ohm), and the C intercept is the perimeter C of the two
+ends (met5: 0.124 fF).
+
+The values shown beside the fit and not gated are in `build/report/layers.csv`.
+
+| layer | setRC r (ohm/um) | setRC c (fF/um) | empirical c (fF/um) | its error against the fit |
+|---|---|---|---|---|
+| li1 | 71.76 | 0.1499 | 0.0687 | -21.7 % |
+| met1 | 0.8929 | 0.1724 | 0.0695 | -18.0 % |
+| met2 | 0.8929 | 0.1362 | 0.0633 | -18.8 % |
+| met3 | 0.1567 | 0.2150 | 0.0714 | -16.7 % |
+| met4 | 0.1567 | 0.1481 | 0.0650 | -14.3 % |
+| met5 | 0.01781 | 0.1541 | 0.0816 | -7.1 % |
+
+OpenROAD's `setRC.tcl` values for sky130hd come from a correlation on routed designs, so their C
+includes neighbours and is 1.6 to 2.5 times the lone wire's. The empirical formula is the one in
+Weste and Harris, CMOS VLSI Design, Lecture 8: Wires, Capacitance Formula. It was evaluated with
+k = 3.9 and each layer's height and thickness from the Magic tech file. It lies 7 to 22 % below
+the extraction, against the lecture's claim of 6 % (for a plain oxide, which the sky130 stack is
+not). That claim is only reported beside the error and is never a pass mark.
+
+Planted faults of `signoff/wires.toml` in CI-4. Each patch was applied to a copy and only
+`olra layers` was rebuilt:
+
+| fault | what it does | caught by |
+|---|---|---|
+| `drop_wire_r` | route R read as zero after a good Magic run | `spec:layer_r_met2`, 100 % |
+| `swap_m1_m4_r` | met1 and met4 per-um R swapped after the fit | `spec:layer_r_met1`, 82.45 % |
+| `c_x1000` | route C read a thousand times too large | `spec:layer_c_met3`, 99,916 % |
+
 ## Figures that signoff does not re-simulate tightly (tests in CI-1)
 
 - **fall_power at inv_1's largest load (plain, 0.181 pF):** −1.43 to −1.26 fJ. C x V^2 is
@@ -62,15 +116,23 @@ equal signoff's: c 5.426 %, plain 9.479 %.
 - **rise_power at one point:** a separate ngspice deck integrates the supply energy. It agrees with
   rise_power + C x V^2 + leakage x window within 2 %. cell_fall, leakage and pin capacitance also
   each agree with a separate deck at one point, within 1 %, 1 % and 2 %.
+- **Route R and C (CI-4):** `tests/test_routes.py` extracts met2_1000um with the real Magic and
+  compares it with a hand calculation from the Magic tech file's own values. R is 0.125 ohm/sq x
+  999.93 um / 0.14 um = 892.80 ohm, because the label B sits 0.07 um inside the far end. C is
+  17.5 aF/um^2 x 0.14 x 1000 + 37.76 aF/um x 2 x 1000.14 um = 77.98 fF. Both agree within 0.01 %.
 - **Session memory (design review B4):** peak resident size with `destroy all` is 79.9 MB at 20
   points and 79.8 MB at 200. Without it, 95.3 MB at 20 points and 114.0 MB at 40. These sizes come
-  from `_session_peak_mb` of `tests/test_sessions.py`, run once at commit 33e248d.
+  from `_session_peak_mb` of `tests/test_sessions.py`, run once at commit 33e248d. Measured again
+  under GNU time at commit 5f77284 they are 79.8, 79.9, 95.3 and 113.9 MB. ngspice now runs
+  under GNU time because a process forked straight from pytest starts its peak at pytest's own
+  size. With klayout and scipy loaded that is 133 MB. That hid the growth in a clean-clone run at
+  commit 4b23c34, whose memory test failed, so it was not counted as a CI run.
 
 ## Not run
 
 - The other four cells.
 - Corners ss and ff.
-- Routes and wires, the reduced models and SPEF.
+- The reduced models, SPEF and their check at unseen lengths.
 - Intrinsic delay, drive distance and the path.
 - CharLib.
 
