@@ -3,7 +3,6 @@
 Every table here is made-up test data. The kit is read for its header, pins, functions and
 index grids only; no kit table value is asserted or copied.
 """
-import os
 import shutil
 import subprocess
 import time

@@ -8,7 +8,6 @@ calculation. The fixture tests/cases/units/inv_1_plain_tt_2x2.json is cut from t
 """
 import copy
 import json
-import shutil
 from pathlib import Path
 
 import pytest
