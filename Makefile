@@ -1,6 +1,6 @@
 # OLRA: two commands set everything up on a fresh machine.
 #   make run    the venv, then `olra all` on the default cells at tt into build/
-#   make test   pytest, then the signoff configurations (builds what they judge first)
+#   make test   the flow's build, pytest (some tests read build/), then the signoff configurations
 PYTHON ?= python3
 VENV   := .venv
 PY     := $(VENV)/bin/python
@@ -19,11 +19,11 @@ $(VENV)/.installed: pyproject.toml
 run: venv
 	$(OLRA) all
 
-build/.flow: $(VENV)/.installed $(wildcard olra/*.py olra/decks/*.sp olra/magic/*.tcl olra/*.toml tests/cases/*.gds tests/cases/routes.csv)
+build/.flow: $(VENV)/.installed $(wildcard olra/*.py olra/decks/*.sp olra/magic/*.tcl olra/*.toml sta/*.v tests/cases/*.gds tests/cases/routes.csv)
 	$(OLRA) all
 	touch $@
 
-pytest: venv
+pytest: venv build/.flow
 	$(PY) -m pytest -q
 
 signoff: build/.flow

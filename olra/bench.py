@@ -18,7 +18,25 @@ def layers(build: Path = BUILD) -> list[str]:
     return lines
 
 
-BENCHES = {"layers": layers}
+def wire_models(build: Path = BUILD) -> list[str]:
+    """The judged figures of the wire check, one for every pair of the wire scope."""
+    from . import scope, wires
+    wires.signoff_corner(build)
+    found = {row["figure"]: row for row in wires.read_figures(build)}
+    lines = []
+    for pair in scope.pairs():
+        names = [f"wires_{pair.model}_{pair.layer}"]
+        if pair.model == "pi3":
+            names.append(f"slew_pi3_{pair.layer}")
+        for name in names:
+            row = found.get(name)
+            if row is None or row.get("judged") != "yes":
+                raise OlraError(f"no judged figure {name} in the wire report (run olra wires)")
+            lines.append(f"{name} = {row['value']:.4f}")
+    return lines
+
+
+BENCHES = {"layers": layers, "wires": wire_models}
 
 
 def main(argv: list[str] | None = None) -> int:

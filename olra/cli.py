@@ -8,7 +8,10 @@
     olra routes       [--check]                              tests/cases/<layer>_<length>um.gds
     olra extract --routes [--layer L ...]                    Magic: build/extract/routes/
     olra layers                                              build/report/layers.csv
-    olra all          the cell steps on the default cells at tt, then routes and layers
+    olra reduce                                              build/reduce/, build/spef/<model>/
+    olra wires        [--study] [--corner tt]                build/report/wires.csv
+    olra all          the cell steps on the default cells at tt, then routes, layers, the
+                      wire-check drivers (rc), reduce and wires
 
 Each step reads what the step before wrote under build/ and fails if it is missing.
 """
@@ -106,10 +109,32 @@ def cmd_layers(args) -> None:
     print(layers.write_layers(BUILD).read_text(), end="")
 
 
+def cmd_reduce(args) -> None:
+    from . import reduce
+    print(reduce.write_all(BUILD))
+
+
+def cmd_wires(args) -> None:
+    from . import jobs, wires
+    for corner in args.corner:
+        kind = "wires_study" if args.study else "wires"
+        jobs.run(wires.jobs(kind, BUILD, corner))
+        if args.study:
+            print(wires.write_study(BUILD))
+            continue
+        print(wires.write_report(BUILD))
+        print(wires.step_check(BUILD))
+
+
 def cmd_all(args) -> None:
+    from . import wires
     args.variant = ["rc", "c"]
     args.routes, args.layer = False, None
     cmd_extract(args)
+    extra = [c for c in wires.DRIVERS if c not in (kit.short_name(x) for x in args.cell or
+                                                   kit.DEFAULT_CELLS)]
+    if extra:
+        cmd_extract(argparse.Namespace(routes=False, layer=None, cell=extra, variant=["rc"]))
     args.variant = ["rc", "c", "plain"]
     cmd_characterise(args)
     cmd_liberty(args)
@@ -117,6 +142,9 @@ def cmd_all(args) -> None:
     args.routes = True
     cmd_extract(args)
     cmd_layers(args)
+    cmd_reduce(args)
+    args.study = False
+    cmd_wires(args)
 
 
 def parser() -> argparse.ArgumentParser:
@@ -124,11 +152,17 @@ def parser() -> argparse.ArgumentParser:
                                  formatter_class=argparse.RawDescriptionHelpFormatter)
     sub = ap.add_subparsers(dest="step", required=True)
     steps = {"extract": cmd_extract, "characterise": cmd_characterise, "liberty": cmd_liberty,
-             "compare": cmd_compare, "routes": cmd_routes, "layers": cmd_layers, "all": cmd_all}
+             "compare": cmd_compare, "routes": cmd_routes, "layers": cmd_layers,
+             "reduce": cmd_reduce, "wires": cmd_wires, "all": cmd_all}
     for name, func in steps.items():
         p = sub.add_parser(name)
         p.set_defaults(func=func)
-        if name in ("routes", "layers"):
+        if name == "wires":
+            p.add_argument("--study", action="store_true",
+                           help="pi1 and elmore against the fitted wire at 10 to 10240 um")
+            p.add_argument("--corner", nargs="+", default=["tt"])
+            continue
+        if name in ("routes", "layers", "reduce"):
             if name == "routes":
                 p.add_argument("--check", action="store_true",
                                help="compare tests/cases with the generator; write nothing")

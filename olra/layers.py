@@ -85,7 +85,8 @@ def layer_row(fit: LayerFit, measured: list[Measured]) -> dict:
     r_kit, c_kit = tlef.r_per_um, tlef.c_per_um
     r_err = {"fit": error_pct(fit.r_slope, r_kit)}
     c_err = {"fit": error_pct(fit.c_slope, c_kit)}
-    long = [m for m in measured if m.route.layer == layer and m.route.length_um >= LONG_UM]
+    long = [m for m in measured if m.route.layer == layer and m.route.set in ("A", "B")
+            and m.route.length_um >= LONG_UM]
     if not long:
         raise OlraError(f"layer {layer}: no route of {LONG_UM} um or longer")
     for m in long:

@@ -12,6 +12,7 @@ from .files import write_atomic
 
 SET_A = (20, 50, 100, 200, 500, 1000, 2000, 5000)     # fit set, um
 SET_B = (30, 150, 700, 3000, 7000)                    # check set, um; no fit reads it
+SETS = ("A", "B", "L")    # L: each greatest length of olra/wires_scope.toml and 10 % past it
 DBU = 0.001                                           # um
 LIBRARY_NAME = "olra_routes"
 TABLE = "routes.csv"
@@ -37,11 +38,30 @@ class Route:
         return f"{self.name}.gds"
 
 
-def plan(layers=kit.LAYERS) -> list[Route]:
+def limit_lengths(layer: str, scope_list: Path | None = None) -> list[int]:
+    """Set L of a layer: each pi1 and elmore greatest length and 10 % past it, less set B."""
+    from . import scope
+
+    lengths = set()
+    for pair in scope.pairs(scope.LIST if scope_list is None else scope_list):
+        if pair.layer != layer or pair.greatest_um is None:
+            continue
+        for length in (pair.greatest_um, pair.past_um):
+            if length != int(length):
+                raise OlraError(f"{pair.model} {layer}: {length} um is not a whole number of um")
+            if int(length) in SET_A:
+                raise OlraError(f"{pair.model} {layer}: {length:g} um is a fit length (set A); "
+                                f"the check runs only at lengths no fit reads")
+            lengths.add(int(length))
+    return sorted(lengths - set(SET_B))
+
+
+def plan(layers=kit.LAYERS, scope_list: Path | None = None) -> list[Route]:
     routes = []
     for layer in layers:
         width = kit.techlef_layer(layer).width
-        for name, lengths in (("A", SET_A), ("B", SET_B)):
+        for name, lengths in (("A", SET_A), ("B", SET_B),
+                              ("L", limit_lengths(layer, scope_list))):
             routes += [Route(layer, length, width, name) for length in lengths]
     return routes
 
@@ -101,9 +121,10 @@ def table_text(routes: list[Route]) -> str:
     return out.getvalue()
 
 
-def write_routes(folder: Path = CASES, layers=kit.LAYERS) -> list[Path]:
+def write_routes(folder: Path = CASES, layers=kit.LAYERS,
+                 scope_list: Path | None = None) -> list[Path]:
     folder = Path(folder)
-    routes = plan(layers)
+    routes = plan(layers, scope_list)
     paths = []
     for route in routes:
         path = folder / route.file
@@ -134,7 +155,7 @@ def read_table(folder: Path = CASES) -> list[Route]:
             route = Route(kit.check_layer(layer), int(length), float(width), which)
         except (ValueError, OlraError) as exc:
             raise OlraError(f"{path}: row {number} {row}: {exc}") from None
-        if route.name != name or which not in ("A", "B"):
+        if route.name != name or which not in SETS:
             raise OlraError(f"{path}: row {number} {row}: name or set does not fit")
         routes.append(route)
     if not routes:

@@ -62,7 +62,8 @@ def _measured(layer: str, r_scale=None, c_scale=None) -> list[layers.Measured]:
     """Routes of one layer at exactly the kit's r and c, with the long ones scaled as given."""
     tlef = kit.techlef_layer(layer)
     out = []
-    for length, which in [(n, "A") for n in routes.SET_A] + [(n, "B") for n in routes.SET_B]:
+    for length, which in [(n, "A") for n in routes.SET_A] + [(n, "B") for n in routes.SET_B] \
+            + [(n, "L") for n in routes.limit_lengths(layer)]:
         route = routes.Route(layer, length, tlef.width, which)
         r = tlef.r_per_um * length * (r_scale or {}).get(length, 1.0)
         c = tlef.c_per_um * length * (c_scale or {}).get(length, 1.0)
@@ -143,6 +144,18 @@ def test_report_and_bench(tmp_path, monkeypatch):
     assert figures["layer_r_met2"] > 0.5          # the 5000 um route 2 % high moves the fit
     assert figures["layer_c_met5"] == pytest.approx(0, abs=1e-3)
     assert (build / "report" / "routes.csv").is_file()
+
+
+@needs_kit
+def test_limit_routes_stay_out_of_the_layer_figures(tmp_path):
+    """Set L routes (the wire check's greatest lengths) are reported, never judged or fitted."""
+    long_l = [n for n in routes.limit_lengths("met2") if n >= layers.LONG_UM]
+    assert long_l
+    build = _build(tmp_path, r_scale={n: 1.5 for n in long_l})
+    layers.write_layers(build, ROOT / routes.CASES)
+    figures = {ln.split(" = ")[0]: float(ln.split(" = ")[1]) for ln in bench.layers(build)}
+    assert figures["layer_r_met2"] == pytest.approx(0, abs=1e-3)
+    assert f"met2_{long_l[0]}um" in (build / "report" / "routes.csv").read_text()
 
 
 def test_bench_on_missing_report_fails(tmp_path, monkeypatch, capsys):

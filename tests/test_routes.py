@@ -29,7 +29,9 @@ MET2 = routes.Route("met2", 1000, 0.14, "A")
 @needs_kit
 def test_committed_routes_equal_the_generator(tmp_path):
     fresh = routes.write_routes(tmp_path)
-    assert len(fresh) == 6 * 13 + 1
+    limits = sum(len(routes.limit_lengths(layer)) for layer in kit.LAYERS)
+    assert limits > 0
+    assert len(fresh) == 6 * 13 + limits + 1
     for path in fresh:
         assert (CASES / path.name).read_bytes() == path.read_bytes(), path.name
 
@@ -89,9 +91,35 @@ def _table(tmp_path, body: str) -> Path:
 
 def test_table_reads_back():
     table = routes.read_table(CASES)
-    assert len(table) == 78
+    assert len([r for r in table if r.set in ("A", "B")]) == 78
     assert table[0] == routes.Route("li1", 20, 0.17, "A")
     assert routes.Route("met5", 7000, 1.6, "B") in table
+    assert {r.set for r in table} == {"A", "B", "L"}
+
+
+def scope_file(tmp_path, text):
+    path = tmp_path / "scope.toml"
+    path.write_text(text)
+    return path
+
+
+def test_limit_lengths_are_each_greatest_length_and_ten_percent_past(tmp_path):
+    scope = scope_file(tmp_path, "[pi1]\nmet2 = 2560\n[elmore]\nmet2 = 3000\nli1 = 80\n")
+    # 3000 is in set B already; 3300 is 10 % past it
+    assert routes.limit_lengths("met2", scope) == [2560, 2816, 3300]
+    assert routes.limit_lengths("met3", scope) == []
+
+
+def test_a_limit_on_a_fit_length_fails(tmp_path):
+    scope = scope_file(tmp_path, "[pi1]\nmet2 = 2000\n")
+    with pytest.raises(OlraError, match="fit length"):
+        routes.limit_lengths("met2", scope)
+
+
+def test_a_limit_off_the_um_grid_fails(tmp_path):
+    scope = scope_file(tmp_path, "[pi1]\nmet2 = 2560.5\n")
+    with pytest.raises(OlraError, match="whole number"):
+        routes.limit_lengths("met2", scope)
 
 
 @pytest.mark.parametrize("body, what", [

@@ -1,0 +1,244 @@
+"""Reduced wire models: elmore, pi1 and pi3. Each keeps the tree's R_path, C_tot and T_D."""
+from __future__ import annotations
+
+import json
+import math
+from dataclasses import dataclass
+from pathlib import Path
+
+from . import rctree
+from .errors import OlraError
+from .files import write_atomic
+
+MODELS = ("elmore", "pi1", "pi3")
+DRIVER = "drv"
+LOAD = "load"
+# a reduced model must keep the tree's figures to this relative error
+KEEP = 1e-9
+
+
+@dataclass
+class Model:
+    name: str
+    tree: rctree.RCTree
+
+    @property
+    def load(self) -> str:
+        return LOAD
+
+    def figures(self) -> dict[str, float]:
+        return {"r_path": self.tree.r_path(LOAD), "c_total": self.tree.c_total(),
+                "elmore": self.tree.elmore(LOAD)}
+
+
+def tree_figures(tree: rctree.RCTree, load: str) -> dict[str, float]:
+    return {"r_path": tree.r_path(load), "c_total": tree.c_total(), "elmore": tree.elmore(load)}
+
+
+def _close(a: float, b: float, scale: float) -> bool:
+    return abs(a - b) <= KEEP * scale
+
+
+def elmore(tree: rctree.RCTree, load: str) -> Model:
+    """One capacitor node: R_a = T_D / C_tot from the driver, C_tot on it, R_path - R_a on."""
+    r_path, c_total, t_d = tree.r_path(load), tree.c_total(), tree.elmore(load)
+    if c_total == 0:
+        raise OlraError(f"{tree.name}: no capacitance to reduce")
+    r_a = t_d / c_total
+    r_b = r_path - r_a
+    if _close(r_a, 0.0, r_path):
+        return Model("elmore", rctree.RCTree(DRIVER, [(DRIVER, LOAD, r_path)], {DRIVER: c_total},
+                                             f"{tree.name} elmore"))
+    if _close(r_b, 0.0, r_path):
+        return Model("elmore", rctree.RCTree(DRIVER, [(DRIVER, LOAD, r_path)], {LOAD: c_total},
+                                             f"{tree.name} elmore"))
+    return Model("elmore", rctree.RCTree(DRIVER, [(DRIVER, "1", r_a), ("1", LOAD, r_b)],
+                                         {"1": c_total}, f"{tree.name} elmore"))
+
+
+def pi1(tree: rctree.RCTree, load: str) -> Model:
+    """C_near at the driver, R_path, C_far = T_D / R_path at the load."""
+    r_path, c_total, t_d = tree.r_path(load), tree.c_total(), tree.elmore(load)
+    c_far = t_d / r_path
+    c_near = c_total - c_far
+    if c_near < 0 and -c_near <= KEEP * c_total:
+        c_near = 0.0
+    return Model("pi1", rctree.RCTree(DRIVER, [(DRIVER, LOAD, r_path)],
+                                      {DRIVER: c_near, LOAD: c_far}, f"{tree.name} pi1"))
+
+
+def pi3(tree: rctree.RCTree, load: str) -> Model:
+    """R_path in three equal parts. Each node's C goes to the two model nodes around the point
+    where its branch leaves the path, in proportion to its distance from each."""
+    r_path = tree.r_path(load)
+    nodes = [DRIVER, "1", "2", LOAD]
+    caps = [[] for _ in nodes]
+    for node, c in tree.caps.items():
+        x = min(max(tree.shared(node, load), 0.0), r_path) / r_path * 3
+        j = min(int(x), 2)
+        share = x - j
+        caps[j].append(c * (1 - share))
+        caps[j + 1].append(c * share)
+    third = r_path / 3
+    resistors = [(DRIVER, "1", third), ("1", "2", third), ("2", LOAD, third)]
+    return Model("pi3", rctree.RCTree(DRIVER, resistors,
+                                      {n: math.fsum(c) for n, c in zip(nodes, caps)},
+                                      f"{tree.name} pi3"))
+
+
+REDUCERS = {"elmore": elmore, "pi1": pi1, "pi3": pi3}
+
+
+def reduce(tree: rctree.RCTree, load: str, model: str) -> Model:
+    if model not in REDUCERS:
+        raise OlraError(f"unknown model '{model}'; OLRA's models are {', '.join(MODELS)}")
+    return REDUCERS[model](tree, load)
+
+
+def kept(tree: rctree.RCTree, load: str, model: Model) -> dict[str, float]:
+    """Relative error of the model's R_path, C_tot and T_D against the tree's."""
+    want, got = tree_figures(tree, load), model.figures()
+    out = {}
+    for key, value in want.items():
+        scale = abs(value) if value else 1.0
+        out[key] = abs(got[key] - value) / scale
+    return out
+
+
+# the nets of the wire check
+
+def net_name(layer: str, length_um: float) -> str:
+    return f"{layer}_{length_um:g}um"
+
+
+def model_path(build: Path, model: str, net: str) -> Path:
+    return Path(build) / "reduce" / model / f"{net}.json"
+
+
+def model_record(model: Model, net: str, layer: str, length_um: float, tree: rctree.RCTree,
+                 load: str, source: str) -> dict:
+    return {"net": net, "model": model.name, "layer": layer, "length_um": length_um,
+            "source": source, "driver": DRIVER, "load": LOAD,
+            "resistors": [[a, b, r] for a, b, r in model.tree.resistors],
+            "caps": dict(sorted(model.tree.caps.items())),
+            "tree": tree_figures(tree, load), "model_figures": model.figures()}
+
+
+def write_model(build: Path, record: dict) -> Path:
+    path = model_path(build, record["model"], record["net"])
+    text = json.dumps(record, indent=1, sort_keys=True) + "\n"
+    return write_atomic(path, text, f"{record['model']} model of {record['net']}")
+
+
+def read_model(build: Path, model: str, net: str) -> Model:
+    path = model_path(build, model, net)
+    try:
+        record = json.loads(path.read_text())
+        resistors = [(str(a), str(b), float(r)) for a, b, r in record["resistors"]]
+        caps = {str(n): float(c) for n, c in record["caps"].items()}
+        if record["model"] != model or record["net"] != net:
+            raise KeyError("model or net")
+    except OSError as exc:
+        raise OlraError(f"cannot read {path}: {exc} (run olra reduce)") from None
+    except (ValueError, KeyError, TypeError, AttributeError) as exc:
+        raise OlraError(f"{path}: garbled model record ({exc})") from None
+    return Model(model, rctree.RCTree(DRIVER, resistors, caps, f"{net} {model}"))
+
+
+# olra reduce: the check nets from the fitted r and c, and every route's own tree
+
+REPORT = "reduce.csv"
+
+
+def check_lengths(layer: str, cases: Path) -> list[int]:
+    from . import routes
+    return sorted(r.length_um for r in routes.read_table(cases)
+                  if r.layer == layer and r.set in ("B", "L"))
+
+
+def write_all(build: Path, cases: Path | None = None, liberty: Path | None = None) -> Path:
+    """Write every check net's three models (JSON) and, where the wire scope allows, its SPEF;
+    read every SPEF in OpenSTA; report each model's kept figures on every route tree."""
+    import csv
+    import io
+
+    from . import routes, scope, spef
+    from .extract import read_route
+    from .layers import read_layers
+
+    build = Path(build)
+    cases = routes.CASES if cases is None else Path(cases)
+    liberty = build / "lib" / "rc" / "olra_tt.lib" if liberty is None else Path(liberty)
+    for folder in [build / "reduce", build / "spef"]:
+        for old in folder.glob("*/*"):
+            old.unlink()
+    rows = []
+    written: dict[str, float] = {}
+    for fit in read_layers(build):
+        layer = fit["layer"]
+        r_per_um, c_per_um = float(fit["r_fit_ohm_per_um"]), float(fit["c_fit_ff_per_um"])
+        for length in check_lengths(layer, cases):
+            net = net_name(layer, length)
+            tree = rctree.uniform(r_per_um * length, c_per_um * length * 1e-15, name=net)
+            load = rctree.chain_load(tree)
+            for name in MODELS:
+                model = reduce(tree, load, name)
+                write_model(build, model_record(model, net, layer, length, tree, load,
+                                                "fitted r and c (set A) x length"))
+                pair = scope.pair(name, layer)
+                if pair is None:
+                    spef_note = "not written: outside the wire scope"
+                elif not pair.allows(length):
+                    spef_note = f"not written: past the greatest length {pair.greatest_um:g} um"
+                else:
+                    path = spef.write_net(build, model, net, layer, length,
+                                          f"{name} model of {net} from the fitted r and c: "
+                                          f"generated by olra reduce")
+                    written[str(path)] = model.tree.c_total()
+                    spef_note = "written"
+                rows.append(_row(net, "fit", name, tree, load, model, spef_note))
+    for route in routes.read_table(cases):
+        data = read_route(build, route)
+        tree = rctree.uniform(float(data["r_ohm"]), float(data["c_ff"]) * 1e-15, name=route.name)
+        load = rctree.chain_load(tree)
+        for name in MODELS:
+            rows.append(_row(route.name, "route", name, tree, load, reduce(tree, load, name),
+                             "not written: route tree, kept figures only"))
+
+    if not written:
+        raise OlraError("olra reduce wrote no SPEF")
+    got = spef.sta_wire_capacitance([Path(p) for p in written], liberty,
+                                    run_dir=build / "run" / "sta-spef")
+    for path, c_total in written.items():
+        # report_net prints six decimals of the library's unit
+        if abs(got[path] - c_total) > 0.5e-6 * 1e-12 + 1e-9 * c_total:
+            raise OlraError(f"OpenSTA reads {got[path]:.6g} F of wire C from {path}, "
+                            f"not {c_total:.6g} F")
+
+    out = io.StringIO()
+    out.write("# Reduced models and their kept R_path, C_tot, T_D: generated by olra reduce\n")
+    writer = csv.DictWriter(out, fieldnames=list(rows[0]), lineterminator="\n")
+    writer.writeheader()
+    for row in rows:
+        writer.writerow({k: (f"{v:.9g}" if isinstance(v, float) else v) for k, v in row.items()})
+    return write_atomic(build / "report" / REPORT, out.getvalue(), "reduce report")
+
+
+def _row(net: str, source: str, name: str, tree: rctree.RCTree, load: str, model: Model,
+         spef_note: str) -> dict:
+    want = tree_figures(tree, load)
+    errors = kept(tree, load, model)
+    return {"net": net, "source": source, "model": name, "r_path_ohm": want["r_path"],
+            "c_total_ff": want["c_total"] * 1e15, "elmore_ps": want["elmore"] * 1e12,
+            "r_path_error": errors["r_path"], "c_total_error": errors["c_total"],
+            "elmore_error": errors["elmore"], "spef": spef_note}
+
+
+def read_report(build: Path) -> list[dict]:
+    import csv
+    path = Path(build) / "report" / REPORT
+    try:
+        lines = [ln for ln in path.read_text().splitlines() if ln and not ln.startswith("#")]
+    except OSError as exc:
+        raise OlraError(f"cannot read {path}: {exc} (run olra reduce)") from None
+    return list(csv.DictReader(lines))

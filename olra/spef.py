@@ -1,0 +1,315 @@
+"""SPEF (IEEE 1481) of the reduced wire models, one *D_NET a file, and OpenSTA's reading of it.
+
+The net joins the driver's output pin u1:<out> and the receiver's input pin u2:A of the two-cell
+netlist in sta/stage.v. Pin capacitance is left to the timer (*DESIGN_FLOW "PIN_CAP NONE").
+"""
+from __future__ import annotations
+
+import math
+import re
+import subprocess
+from dataclasses import dataclass
+from pathlib import Path
+
+from . import reduce, scope
+from .errors import OlraError
+from .files import write_atomic
+
+STA_DIR = Path(__file__).parent.parent / "sta"
+NET = "route"
+DRIVER_PIN = "u1:Y"
+LOAD_PIN = "u2:A"
+DRIVER_CELL = "sky130_fd_sc_hd__inv_1"
+LOAD_CELL = "sky130_fd_sc_hd__inv_1"
+C_UNIT = 1e-15    # FF
+R_UNIT = 1.0      # OHM
+HEADER = """*SPEF "IEEE 1481-1998"
+*DESIGN "olra_stage"
+*DATE "not recorded"
+*VENDOR "OLRA"
+*PROGRAM "olra reduce"
+*VERSION "{version}"
+*DESIGN_FLOW "PIN_CAP NONE"
+*DIVIDER /
+*DELIMITER :
+*BUS_DELIMITER [ ]
+*T_UNIT 1 PS
+*C_UNIT 1 FF
+*R_UNIT 1 OHM
+*L_UNIT 1 HENRY
+"""
+# seconds before a hung OpenSTA run fails
+STA_TIMEOUT = 300
+
+
+def spef_path(build: Path, model: str, net: str) -> Path:
+    return Path(build) / "spef" / model / f"{net}.spef"
+
+
+def _number(x: float) -> str:
+    return f"{x:.12g}"
+
+
+def spef_text(model: reduce.Model, comment: str, net: str = NET) -> str:
+    """One *D_NET of the model; the model's driver and load nodes become the two pins."""
+    from . import __version__
+
+    def name(node: str) -> str:
+        if node == reduce.DRIVER:
+            return DRIVER_PIN
+        if node == reduce.LOAD:
+            return LOAD_PIN
+        return f"{net}:{node}"
+
+    tree = model.tree
+    lines = [f"// {comment}", HEADER.format(version=__version__).rstrip("\n"), ""]
+    lines.append(f"*D_NET {net} {_number(tree.c_total() / C_UNIT)}")
+    lines += ["*CONN", f"*I {DRIVER_PIN} O *D {DRIVER_CELL}", f"*I {LOAD_PIN} I *D {LOAD_CELL}"]
+    lines.append("*CAP")
+    k = 0
+    for node in tree.nodes:
+        c = tree.cap(node)
+        if c > 0:
+            k += 1
+            lines.append(f"{k} {name(node)} {_number(c / C_UNIT)}")
+    lines.append("*RES")
+    for k, (a, b, r) in enumerate(tree.resistors, 1):
+        lines.append(f"{k} {name(a)} {name(b)} {_number(r / R_UNIT)}")
+    lines += ["*END", ""]
+    return "\n".join(lines)
+
+
+def write_net(build: Path, model: reduce.Model, net: str, layer: str, length_um: float,
+              comment: str, scope_list: Path = scope.LIST) -> Path:
+    """Write one net's SPEF; a (model, layer) outside the scope, or a net past its greatest
+    length, is refused."""
+    pair = scope.pair(model.name, layer, scope_list)
+    if pair is None:
+        raise OlraError(f"SPEF of {net}: {model.name} on {layer} is outside the wire scope "
+                        f"({scope_list})")
+    if not pair.allows(length_um):
+        raise OlraError(f"SPEF of {net}: {model.name} on {layer} is judged up to "
+                        f"{pair.greatest_um:g} um, not {length_um:g} um ({scope_list})")
+    return write_atomic(spef_path(build, model.name, net), spef_text(model, comment),
+                        f"SPEF of {net} ({model.name})")
+
+
+# reading back
+
+@dataclass
+class Net:
+    name: str
+    total_c: float                      # F
+    pins: dict[str, str]                # pin -> I or O
+    caps: dict[str, float]              # node -> F
+    resistors: list[tuple[str, str, float]]
+
+
+_UNIT = {"FF": 1e-15, "PF": 1e-12, "NF": 1e-9, "OHM": 1.0, "KOHM": 1e3}
+
+
+def read_spef(text: str, where: str = "SPEF") -> dict[str, Net]:
+    """The *D_NET sections of a SPEF with ground C and R only; a line it cannot place fails."""
+    c_unit = r_unit = None
+    nets: dict[str, Net] = {}
+    current = None
+    section = None
+    for n, raw in enumerate(text.splitlines(), 1):
+        line = raw.split("//")[0].strip()
+        if not line:
+            continue
+        words = line.split()
+        head = words[0]
+        try:
+            if head == "*C_UNIT":
+                c_unit = float(words[1]) * _UNIT[words[2].upper()]
+            elif head == "*R_UNIT":
+                r_unit = float(words[1]) * _UNIT[words[2].upper()]
+            elif head == "*D_NET":
+                if c_unit is None or r_unit is None:
+                    raise ValueError("*D_NET before *C_UNIT and *R_UNIT")
+                current = Net(words[1], float(words[2]) * c_unit, {}, {}, [])
+                if current.name in nets:
+                    raise ValueError(f"net {current.name} twice")
+                section = None
+            elif head in ("*CONN", "*CAP", "*RES"):
+                if current is None:
+                    raise ValueError(f"{head} outside a *D_NET")
+                section = head
+            elif head == "*END":
+                if current is None:
+                    raise ValueError("*END outside a *D_NET")
+                nets[current.name] = current
+                current = section = None
+            elif current is not None and section == "*CONN" and head in ("*I", "*P"):
+                current.pins[words[1]] = words[2]
+            elif current is not None and section == "*CAP":
+                if len(words) != 3:
+                    raise ValueError("a coupling or garbled *CAP entry")
+                value = float(words[2]) * c_unit
+                if not math.isfinite(value):
+                    raise ValueError(f"capacitance {words[2]}")
+                current.caps[words[1]] = current.caps.get(words[1], 0.0) + value
+            elif current is not None and section == "*RES":
+                if len(words) != 4:
+                    raise ValueError("a garbled *RES entry")
+                current.resistors.append((words[1], words[2], float(words[3]) * r_unit))
+            elif current is None and head.startswith("*"):
+                continue
+            else:
+                raise ValueError("unplaced line")
+        except (IndexError, KeyError, ValueError) as exc:
+            raise OlraError(f"{where} line {n}: {exc}: '{raw.strip()}'") from None
+    if current is not None:
+        raise OlraError(f"{where}: *D_NET {current.name} has no *END")
+    if not nets:
+        raise OlraError(f"{where}: no *D_NET")
+    return nets
+
+
+def read_spef_file(path: Path) -> dict[str, Net]:
+    try:
+        text = Path(path).read_text()
+    except OSError as exc:
+        raise OlraError(f"cannot read {path}: {exc}") from None
+    return read_spef(text, str(path))
+
+
+# OpenSTA
+
+_STA_NET = re.compile(r"^@olra net (\S+) (\S+)\s*$")
+_STA_CAP = re.compile(r"^\s*Wire capacitance:\s*([0-9.eE+]+)(?:-([0-9.eE+]+))?\s*$")
+_STA_UNIT = re.compile(r"^\s*capacitance\s+1(fF|pF)\s*$")
+_STA_WARN = re.compile(r"^(Warning|Error)\b", re.IGNORECASE)
+
+
+def sta_wire_capacitance(files: list[Path], liberty: Path, verilog: Path = STA_DIR / "stage.v",
+                         run_dir: Path = Path("build/run/sta-spef")) -> dict[str, float]:
+    """Read each SPEF in one OpenSTA session on the two-cell netlist; return report_net's wire
+    capacitance (F) by file. Any warning or error, or a file with no figure, fails."""
+    if not files:
+        raise OlraError("no SPEF to read")
+    for path in [liberty, verilog, *files]:
+        if not Path(path).is_file():
+            raise OlraError(f"OpenSTA check: missing file {path}")
+    run_dir = Path(run_dir)
+    run_dir.mkdir(parents=True, exist_ok=True)
+    lines = [f"read_liberty {Path(liberty).resolve()}", f"read_verilog {Path(verilog).resolve()}",
+             "link_design stage", "report_units"]
+    for k, path in enumerate(files):
+        lines.append(f"read_spef {Path(path).resolve()}")
+        lines.append(f'puts "@olra net {k} {NET}"')
+        lines.append(f"report_net -digits 6 {NET}")
+    lines.append("exit")
+    script = run_dir / "spef.tcl"
+    script.write_text("\n".join(lines) + "\n")
+    try:
+        proc = subprocess.run(["sta", "-no_init", "-no_splash", "-exit", str(script.resolve())],
+                              cwd=run_dir, capture_output=True, text=True, timeout=STA_TIMEOUT)
+    except FileNotFoundError:
+        raise OlraError("OpenSTA (sta) is not on PATH") from None
+    except subprocess.TimeoutExpired:
+        raise OlraError(f"OpenSTA passed its time-out of {STA_TIMEOUT} s ({script})") from None
+    out = proc.stdout + proc.stderr
+    (run_dir / "sta.out").write_text(out)
+    if proc.returncode != 0:
+        raise OlraError(f"OpenSTA exited {proc.returncode} ({script}): {out.strip()[-300:]}")
+    said = [line for line in out.splitlines() if _STA_WARN.match(line.strip())]
+    if said:
+        raise OlraError(f"OpenSTA: '{said[0].strip()}' ({script}, {len(said)} such lines)")
+    found: dict[str, float] = {}
+    current = None
+    scale = None
+    for line in out.splitlines():
+        m = _STA_UNIT.match(line)
+        if m:
+            scale = {"fF": 1e-15, "pF": 1e-12}[m.group(1)]
+            continue
+        m = _STA_NET.match(line)
+        if m:
+            current = files[int(m.group(1))]
+            continue
+        m = _STA_CAP.match(line)
+        if m and current is not None:
+            if scale is None:
+                raise OlraError(f"OpenSTA printed no capacitance unit ({run_dir / 'sta.out'})")
+            low, high = float(m.group(1)), float(m.group(2) or m.group(1))
+            if low != high:
+                raise OlraError(f"OpenSTA: wire capacitance of {current} spans {low} to {high}")
+            found[str(current)] = low * scale
+            current = None
+    missing = [str(f) for f in files if str(f) not in found]
+    if missing:
+        raise OlraError(f"OpenSTA gave no wire capacitance for {', '.join(missing[:3])} "
+                        f"({run_dir / 'sta.out'})")
+    return found
+
+
+_STA_TIME_UNIT = re.compile(r"^\s*time\s+1(ps|ns)\s*$")
+_STA_EDGE = re.compile(r"^@olra edge (rise|fall)\s*$")
+
+
+def _path_line(line: str, pin: str) -> tuple[float, str] | None:
+    """(incremental delay, edge mark) of a report_checks line that ends at `pin`."""
+    words = line.split()
+    if len(words) < 4 or pin not in words:
+        return None
+    at = words.index(pin)
+    if at < 3 or words[at - 1] not in ("^", "v"):
+        return None
+    return float(words[at - 3]), words[at - 1]
+
+
+def sta_wire_delay(spef_file: Path, liberty: Path, run_dir: Path) -> dict[str, float]:
+    """OpenSTA's delay (s) of net route from u1/Y to u2/A, by the edge at u2/A (rise, fall),
+    through sta/stage.tcl."""
+    import os
+
+    for path in (spef_file, liberty):
+        if not Path(path).is_file():
+            raise OlraError(f"OpenSTA stage timing: missing file {path}")
+    run_dir = Path(run_dir)
+    run_dir.mkdir(parents=True, exist_ok=True)
+    env = dict(os.environ, OLRA_LIBERTY=str(Path(liberty).resolve()),
+               OLRA_SPEF=str(Path(spef_file).resolve()))
+    try:
+        proc = subprocess.run(["sta", "-no_init", "-no_splash", "-exit",
+                               str((STA_DIR / "stage.tcl").resolve())], cwd=run_dir, env=env,
+                              capture_output=True, text=True, timeout=STA_TIMEOUT)
+    except FileNotFoundError:
+        raise OlraError("OpenSTA (sta) is not on PATH") from None
+    except subprocess.TimeoutExpired:
+        raise OlraError(f"OpenSTA passed its time-out of {STA_TIMEOUT} s") from None
+    out = proc.stdout + proc.stderr
+    (run_dir / "sta.out").write_text(out)
+    if proc.returncode != 0:
+        raise OlraError(f"OpenSTA exited {proc.returncode}: {out.strip()[-300:]}")
+    said = [line for line in out.splitlines() if _STA_WARN.match(line.strip())]
+    if said:
+        raise OlraError(f"OpenSTA: '{said[0].strip()}' ({run_dir / 'sta.out'})")
+    scale = None
+    edge = None
+    found: dict[str, float] = {}
+    for line in out.splitlines():
+        m = _STA_TIME_UNIT.match(line)
+        if m:
+            scale = {"ps": 1e-12, "ns": 1e-9}[m.group(1)]
+            continue
+        m = _STA_EDGE.match(line)
+        if m:
+            edge = m.group(1)
+            continue
+        if edge is None or edge in found:
+            continue
+        hit = _path_line(line, "u2/A")
+        if hit is not None:
+            if scale is None:
+                raise OlraError(f"OpenSTA printed no time unit ({run_dir / 'sta.out'})")
+            mark = "^" if edge == "rise" else "v"
+            if hit[1] != mark:
+                raise OlraError(f"OpenSTA: the {edge} path reaches u2/A with edge {hit[1]}")
+            found[edge] = hit[0] * scale
+    for edge in ("rise", "fall"):
+        if edge not in found:
+            raise OlraError(f"OpenSTA gave no {edge} delay at u2/A ({run_dir / 'sta.out'})")
+    return found

@@ -1,0 +1,130 @@
+"""Checks on what the flow built under build/ (make test runs the flow before pytest): reduced
+models on every route tree, the written SPEF against its model, the step-delay and rising-delay
+invariants as reported, and the stage delay against OLRA's own Liberty (second simulation).
+A missing build output fails."""
+import csv
+import json
+from pathlib import Path
+
+import pytest
+
+from olra import liberty, rctree, reduce, routes, scope, spef, wires
+from olra.extract import read_route
+
+ROOT = Path(__file__).parent.parent
+BUILD = ROOT / "build"
+CASES = ROOT / routes.CASES
+
+
+def report(name):
+    path = BUILD / "report" / name
+    if not path.is_file():
+        pytest.fail(f"missing {path}: run the flow first (make run)")
+    lines = [ln for ln in path.read_text().splitlines() if ln and not ln.startswith("#")]
+    return list(csv.DictReader(lines))
+
+
+def route_trees():
+    out = []
+    for route in routes.read_table(CASES):
+        data = read_route(BUILD, route)
+        tree = rctree.uniform(data["r_ohm"], data["c_ff"] * 1e-15, name=route.name)
+        out.append((route, tree))
+    return out
+
+
+@pytest.mark.parametrize("model", reduce.MODELS)
+def test_every_route_tree_keeps_its_figures(model):
+    for route, tree in route_trees():
+        load = rctree.chain_load(tree)
+        got = reduce.kept(tree, load, reduce.reduce(tree, load, model))
+        assert max(got.values()) < reduce.KEEP, (route.name, got)
+
+
+def test_reduce_report_keeps_every_figure():
+    rows = report(reduce.REPORT)
+    assert {r["source"] for r in rows} == {"fit", "route"}
+    assert len([r for r in rows if r["source"] == "route"]) == 3 * len(routes.read_table(CASES))
+    for r in rows:
+        for key in ("r_path_error", "c_total_error", "elmore_error"):
+            assert float(r[key]) < reduce.KEEP, (r["net"], r["model"], key)
+
+
+def test_spef_written_exactly_where_the_scope_allows_and_equals_its_model():
+    pairs = {(p.model, p.layer): p for p in scope.pairs()}
+    checked = 0
+    for route in [r for r in routes.read_table(CASES) if r.set in wires.CHECK_SETS]:
+        net = reduce.net_name(route.layer, route.length_um)
+        for model in reduce.MODELS:
+            pair = pairs.get((model, route.layer))
+            path = spef.spef_path(BUILD, model, net)
+            if pair is None or not pair.allows(route.length_um):
+                assert not path.exists(), path
+                continue
+            written = spef.read_spef_file(path)[spef.NET]
+            want = reduce.read_model(BUILD, model, net).tree
+            back = rctree.RCTree(spef.DRIVER_PIN, written.resistors, written.caps)
+            assert back.r_path(spef.LOAD_PIN) == pytest.approx(want.r_path(reduce.LOAD), rel=1e-9)
+            assert back.c_total() == pytest.approx(want.c_total(), rel=1e-9)
+            assert back.elmore(spef.LOAD_PIN) == pytest.approx(want.elmore(reduce.LOAD), rel=1e-9)
+            checked += 1
+    assert checked > 0
+
+
+def test_step_delay_report_covers_every_route_within_elmore():
+    rows = report(wires.STEP_REPORT)
+    names = {r["tree"] for r in rows if r["kind"] == "route"}
+    assert names == {r.name for r in routes.read_table(CASES)}
+    assert any(r["kind"] == "random" for r in rows)
+    for r in rows:
+        assert float(r["t50_over_elmore"]) <= 1 + wires.STEP_RESOLUTION, r
+
+
+def test_wire_delays_rise_with_length_on_every_set_b_series():
+    rows = report(wires.REPORT)
+    for r in rows:
+        for key in ("length_um", "ref_delay_ps", "model_delay_ps"):
+            r[key] = float(r[key])
+    wires.check_rising(rows)
+
+
+def test_stage_delay_against_olra_liberty():
+    """Second simulation: inv_1 driving 30 um of met5 (about 2.6 fF) into an inv_1. The stage
+    delay is nearly the driver's own, so OLRA's rc Liberty interpolated at the 50 ps input slew
+    and the wire C plus the receiver's pin C gives the same delay within 5 %."""
+    lib = BUILD / "lib" / "rc" / "olra_tt.lib"
+    if not lib.is_file():
+        pytest.fail(f"missing {lib}: run the flow first")
+    cell = liberty.read_kit_cell(lib, "sky130_fd_sc_hd__inv_1")
+    timing = cell.output_pins[0].timing[0]
+    pin = {p.name: p for p in cell.input_pins}["A"]
+    data = json.loads((BUILD / "wires" / "inv_1" / "met5.json").read_text())
+    point = [p for p in data["points"] if p["length_um"] == 30][0]
+    route = [r for r in routes.read_table(CASES) if r.name == "met5_30um"][0]
+    wire_c = read_route(BUILD, route)["c_ff"] * 1e-3
+    ref = point["stages"]["ref"]
+    # input rises: the inverter's output (the receiver's input) falls
+    for edge, table, pin_c in (("fall", timing.cell_fall, pin.fall_capacitance),
+                               ("rise", timing.cell_rise, pin.rise_capacitance)):
+        expected = liberty.interpolate(table, wires.INPUT_SLEW * 1e9, wire_c + pin_c) * 1e-9
+        assert ref[f"delay_{edge}"] == pytest.approx(expected, rel=0.05), edge
+
+
+def test_every_greatest_length_stands_on_pending_with_the_run_figure():
+    """Each pi1 and elmore pair past its greatest length has its row, and the row's figure is
+    the one this build measured, within 0.1 point."""
+    import re
+
+    rows = {r["figure"]: r for r in report(wires.FIGURES)}
+    pending = (ROOT / "signoff" / "pending").read_text()
+    for pair in scope.pairs():
+        if pair.greatest_um is None:
+            continue
+        key = f"olra:wires_scope:{pair.model}/{pair.layer}"
+        line = [ln for ln in pending.splitlines() if ln.startswith(key + " ")]
+        assert len(line) == 1, key
+        found = re.search(r"at (\d+) um, its stage delay lies ([-+][0-9.]+) %", line[0])
+        assert found, line[0]
+        past = rows[f"past_{pair.model}_{pair.layer}"]
+        assert int(found.group(1)) == pair.past_um
+        assert float(found.group(2)) == pytest.approx(float(past["signed"]), abs=0.1), key

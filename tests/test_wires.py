@@ -1,0 +1,196 @@
+"""Wire check: figures, worst picks, the rising-delay and step-delay invariants, and the step
+measure against a hand calculation (ngspice)."""
+import math
+import random
+import shutil
+
+import pytest
+
+from olra import rctree, scope, wires
+from olra.errors import OlraError
+
+
+def row(model="pi1", layer="met2", length=700, driver="inv_1", edge="rise", delay=0.0,
+        slew=0.0, ref=100.0, set_="B"):
+    return {"driver": driver, "layer": layer, "length_um": length, "set": set_, "model": model,
+            "edge": edge, "ref_delay_ps": ref, "model_delay_ps": ref * (1 + delay / 100),
+            "delay_error_pct": delay, "ref_slew_ps": ref, "model_slew_ps": ref,
+            "slew_error_pct": slew, "corner": "tt"}
+
+
+def figure(found, name):
+    return [f for f in found if f["figure"] == name][0]
+
+
+@pytest.mark.parametrize("first, second", [(-4.0, 3.0), (3.0, -4.0)])
+def test_worst_takes_the_larger_magnitude_in_either_order(first, second):
+    rows = [row(delay=first, length=150), row(delay=second, length=700)]
+    assert wires.worst(rows, "delay_error_pct")["delay_error_pct"] == -4.0
+
+
+def test_figures_judge_only_up_to_the_greatest_length():
+    pair = scope.Pair("pi1", "met2", 3300.0)
+    rows = [row(delay=1.0, length=700), row(delay=-4.9, length=3300, set_="L"),
+            row(delay=-6.0, length=3630, set_="L"), row(delay=-9.0, length=7000)]
+    found = wires.figures(rows, [pair])
+    assert figure(found, "wires_pi1_met2")["value"] == pytest.approx(4.9)
+    assert figure(found, "wires_pi1_met2")["length_um"] == 3300
+    assert figure(found, "past_pi1_met2")["value"] == pytest.approx(6.0)
+    assert figure(found, "past_pi1_met2")["judged"] == "no"
+
+
+def test_pi3_has_delay_and_slew_figures():
+    pair = scope.Pair("pi3", "li1", None)
+    rows = [row("pi3", "li1", 30, delay=0.2, slew=2.9), row("pi3", "li1", 7000, delay=-0.3,
+                                                             slew=1.0)]
+    found = wires.figures(rows, [pair])
+    assert figure(found, "wires_pi3_li1")["value"] == pytest.approx(0.3)
+    assert figure(found, "slew_pi3_li1")["value"] == pytest.approx(2.9)
+
+
+def test_no_run_at_the_greatest_length_fails():
+    with pytest.raises(OlraError, match="no run at its greatest length 3300 um"):
+        wires.figures([row(length=700)], [scope.Pair("pi1", "met2", 3300.0)])
+
+
+def test_no_run_past_the_greatest_length_fails():
+    with pytest.raises(OlraError, match="no run at 3630 um"):
+        wires.figures([row(length=3300, set_="L")], [scope.Pair("pi1", "met2", 3300.0)])
+
+
+def test_no_rows_for_a_pair_fails():
+    with pytest.raises(OlraError, match="no row"):
+        wires.figures([row(model="pi3")], [scope.Pair("pi3", "li1", None)])
+
+
+def series(delays, model_delays=None):
+    lengths = [30, 150, 700]
+    model_delays = model_delays or [d * 1.01 for d in delays]
+    return [dict(row(length=l, ref=d), model_delay_ps=m)
+            for l, d, m in zip(lengths, delays, model_delays)]
+
+
+def test_rising_series_passes():
+    wires.check_rising(series([10.0, 20.0, 30.0]))
+
+
+@pytest.mark.parametrize("delays", [[10.0, 20.0, 19.0], [20.0, 10.0, 30.0], [10.0, 10.0, 30.0]])
+def test_reference_delay_not_rising_fails(delays):
+    with pytest.raises(OlraError, match="does not rise with length"):
+        wires.check_rising(series(delays, [1.0, 2.0, 3.0]))
+
+
+def test_model_delay_not_rising_fails():
+    with pytest.raises(OlraError, match="pi1"):
+        wires.check_rising(series([10.0, 20.0, 30.0], [10.0, 30.0, 20.0]))
+
+
+def test_no_series_fails():
+    with pytest.raises(OlraError, match="no delay series"):
+        wires.check_rising([row(set_="L")])
+
+
+def test_step_ratio_just_past_the_resolution_fails():
+    wires.check_step_rows([{"tree": "t", "node": "n", "t50_over_elmore": 1.001}])
+    with pytest.raises(OlraError, match="exceeds the Elmore delay"):
+        wires.check_step_rows([{"tree": "t", "node": "n", "t50_over_elmore": 1.0011}])
+    with pytest.raises(OlraError):
+        wires.check_step_rows([{"tree": "t", "node": "n", "t50_over_elmore": math.nan}])
+
+
+@pytest.mark.parametrize("model, reference", [(1.0, 0.0), (1.0, -1.0), (math.nan, 1.0)])
+def test_error_without_a_reference_fails(model, reference):
+    with pytest.raises(OlraError):
+        wires.error_pct(model, reference)
+
+
+def test_greatest_lengths_stop_at_the_first_miss():
+    rows = [row(length=l, delay=d, layer="li1") for l, d in
+            [(10, 1.0), (20, -4.9), (40, -5.1), (80, -4.0)]]
+    rows += [row(model="elmore", layer="li1", length=10, delay=6.0)]
+    found = wires.greatest_lengths(rows)
+    assert found[("pi1", "li1")] == 20
+    assert found[("elmore", "li1")] == 0.0
+
+
+def test_strength_from_the_name():
+    assert wires.strength("buf_8") == 8 and wires.strength("inv_1") == 1
+
+
+def need_ngspice():
+    if shutil.which("ngspice") is None:
+        pytest.fail("ngspice is missing")
+
+
+def test_step_delay_of_one_rc_is_ln2_elmore(tmp_path):
+    """Hand calculation: a single RC stage has t50 = ln 2 x RC."""
+    need_ngspice()
+    one = rctree.RCTree("d", [("d", "x", 1e3)], {"x": 1e-12}, "one rc")
+    line = rctree.uniform(1e3, 1e-12, name="line")
+    got = wires.step_ratios([(one, "x"), (line, rctree.chain_load(line))], tmp_path)
+    assert got[0] == pytest.approx(math.log(2), rel=2e-3)
+    # the distributed line: 0.38 RC over 0.5 RC
+    assert got[1] == pytest.approx(0.7555, abs=0.005)
+
+
+def test_random_trees_stay_within_elmore(tmp_path):
+    need_ngspice()
+    rng = random.Random(7)
+    trees = [wires.random_tree(rng, rng.randrange(4, 25), f"r{k}") for k in range(6)]
+    ratios = wires.step_ratios([(t, leaf) for t in trees for leaf in wires.leaves(t)], tmp_path)
+    assert len(ratios) > len(trees)
+    assert all(0 < r <= 1 + wires.STEP_RESOLUTION for r in ratios)
+
+
+def write_figures(build, rows):
+    path = build / "report" / wires.FIGURES
+    path.parent.mkdir(parents=True, exist_ok=True)
+    lines = ["# test", "figure,value,signed,driver,length_um,edge,judged"]
+    lines += [f"{name},{value},{value},buf_8,700,rise,{judged}" for name, value, judged in rows]
+    path.write_text("\n".join(lines) + "\n")
+
+
+def scope_rows(value="1.0"):
+    rows = []
+    for pair in scope.pairs():
+        rows.append((f"wires_{pair.model}_{pair.layer}", value, "yes"))
+        if pair.model == "pi3":
+            rows.append((f"slew_pi3_{pair.layer}", value, "yes"))
+    return rows
+
+
+def test_bench_prints_every_scope_figure(tmp_path, monkeypatch):
+    from olra import bench
+    monkeypatch.delenv("SIGNOFF_CORNER", raising=False)
+    write_figures(tmp_path, scope_rows())
+    lines = bench.wire_models(tmp_path)
+    assert len(lines) == len(scope_rows())
+    assert "slew_pi3_met2 = 1.0000" in lines
+
+
+def test_bench_missing_figure_or_report_fails(tmp_path, monkeypatch):
+    from olra import bench
+    monkeypatch.delenv("SIGNOFF_CORNER", raising=False)
+    with pytest.raises(OlraError, match="run olra wires"):
+        bench.wire_models(tmp_path)
+    write_figures(tmp_path, scope_rows()[1:])
+    with pytest.raises(OlraError, match="no judged figure"):
+        bench.wire_models(tmp_path)
+
+
+def test_bench_garbled_figure_fails(tmp_path, monkeypatch):
+    from olra import bench
+    monkeypatch.delenv("SIGNOFF_CORNER", raising=False)
+    write_figures(tmp_path, scope_rows("nan"))
+    with pytest.raises(OlraError, match="is nan"):
+        bench.wire_models(tmp_path)
+    write_figures(tmp_path, scope_rows("x"))
+    with pytest.raises(OlraError, match="no number"):
+        bench.wire_models(tmp_path)
+
+
+def test_bench_at_another_corner_fails(tmp_path, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_CORNER", "ss")
+    monkeypatch.setattr(wires, "corner_of_report", lambda build: "tt")
+    with pytest.raises(OlraError, match="SIGNOFF_CORNER is ss; the wire check ran at tt"):
+        wires.signoff_corner(tmp_path)

@@ -3,8 +3,9 @@
 OLRA is a Python kit for sky130 maintainers. It answers one question: how far can a
 `sky130_fd_sc_hd` cell drive a wire on each metal layer before the wire, not the gate, sets the
 delay? It extracts cells and test routes with Magic, characterises the cells in ngspice into
-Liberty (NLDM), fits each metal layer's r and c from the routes, and checks every model against
-fresh ngspice runs and against the kit's own tables.
+Liberty (NLDM), fits each metal layer's r and c from the routes, reduces wires to Elmore, single-pi
+and 3-segment-pi SPEF for OpenSTA, and checks every model against fresh ngspice runs and against
+the kit's own tables.
 
 Every number comes from OLRA's own ngspice runs on its own Magic extractions. No table is copied
 from a shipped library; a failed run is an error, never a default value.
@@ -12,7 +13,7 @@ from a shipped library; a failed run is an error, never a default value.
 ## Set-up: two commands
 
     make run     # a venv in .venv, then `olra all`: the default cells at tt into build/
-    make test    # pytest, then the signoff configurations (it builds what they judge first)
+    make test    # the flow's build, pytest, then the signoff configurations
 
 Both need the machine's tools: `ngspice`, `magic`, `sta` (OpenSTA), `yosys`, `python3`, `patch`,
 the sky130A kit under `$PDK_ROOT`, and OpenROAD's flow scripts under `$FLOW_HOME` (for the
@@ -27,7 +28,7 @@ write, wrap or test the checks it makes. `make test` runs:
     signoff run signoff/cells.toml -D variant=rc   # Liberty of Magic RC extractions
     signoff run signoff/cells.toml -D variant=c    # Liberty of Magic C-only extractions
     signoff run signoff/plain.toml                 # the same method on the kit's plain netlists
-    signoff run signoff/wires.toml                 # per-layer r and c against the kit; planted faults
+    signoff run signoff/wires.toml                 # layer r and c against the kit; wire models; faults
 
 Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means every failing item stands
 on `signoff/pending`, the one list of unmet figures and unbuilt parts; no release while it holds a
@@ -42,8 +43,11 @@ row.
     olra routes       [--check]                                     tests/cases/<layer>_<length>um.gds
     olra extract --routes [--layer L ...]                           build/extract/routes/<route>.json
     olra layers                                                     build/report/layers.csv, routes.csv
-    olra all          the cell steps on the default cells (inv_1, nand3_2) at tt, then the
-                      route extraction and the layer fit
+    olra reduce                                                     build/reduce/, build/spef/<model>/<net>.spef
+    olra wires        [--study]                                     build/report/wires.csv, step_delay.csv
+    olra all          the cell steps on the default cells (inv_1, nand3_2) at tt, the route
+                      extraction and the layer fit, the rc extraction of the wire check's
+                      drivers (inv_1, buf_8), then reduce and wires
 
 (`python -m olra` is the same command.) Each step reads the files of the step before. Jobs run on
 min(nproc, free memory / 2 GB) workers (`OLRA_WORKERS` caps it), one run folder each under
@@ -92,11 +96,57 @@ of those routes against the techlef nom value (r = RPERSQ / width, c = CPERSQDIS
 `signoff/wires.toml`. The Magic tech file's values, OpenROAD's `setRC.tcl` for sky130hd and the
 lecture's empirical capacitance formula stand beside them in `build/report/layers.csv`, not gated.
 
+## Wire models (architecture sections 4.5 and 4.6)
+
+A wire is an RC tree (`olra/rctree.py`): the extracted R and C spread over 100 equal pi
+sections, so its Elmore delay is exactly RC / 2. `olra/reduce.py` builds three reduced models from
+a tree, each keeping its path R, total C and Elmore delay T_D.
+
+| model | form | values |
+|---|---|---|
+| `elmore` | R_a, one C node, R_b | R_a = T_D / C_tot, C_tot on the node, R_b = R_path - R_a |
+| `pi1` | C_near, R_path, C_far | C_far = T_D / R_path, C_near = C_tot - C_far |
+| `pi3` | three equal R, four C nodes | each tree C split between the two nodes around its place on the path, by distance |
+
+`olra reduce` builds the check nets from the fitted per-um r and c and writes each model as JSON
+under `build/reduce/` and as SPEF (`*D_NET`, ps, fF, ohm, `PIN_CAP NONE`) under
+`build/spef/<model>/`. The net joins `u1:Y` to `u2:A` of the two-cell netlist `sta/stage.v`.
+OpenSTA reads every SPEF in one session with no warning, and `report_net` must give the model's
+C_tot. `sta/stage.tcl` times the stage through one net.
+
+`olra wires` judges the models in a stage. The driver is `inv_1` or `buf_8` (Magic rc), fed by a
+50 ps ramp. The receiver is an `inv_1` loaded by an `inv_1`. The reference wire is the route's
+own extraction as 100 segments. Each check length is a set-B length (30, 150, 700, 3000 and
+7000 um) or a set-L length. The set-L lengths are each greatest length of pi1 and elmore and
+10 % past it. They are drawn and extracted like the other routes, and no fit reads them. One
+ngspice session a (driver, layer) simulates the reference and the three models side by side in
+each transient, both edges in one. Figures are the stage delay (driver input 50 % to receiver
+input 50 %) and the receiver-input slew (20 % to 80 %).
+
+| figure | bound | lengths judged |
+|---|---|---|
+| `wires_pi3_<layer>` | 3 % | every check length |
+| `slew_pi3_<layer>` | 5 % | every check length |
+| `wires_pi1_<layer>`, `wires_elmore_<layer>` | 5 % | up to the greatest length in `olra/wires_scope.toml` |
+
+pi1 and elmore keep T_D but not the distributed line's waveform, so each has a greatest length a
+layer. These lengths come from `olra wires --study`, which runs the stage from 10 to 10240 um in
+half octaves. The study's reference is the fitted wire. The SPEF writer refuses pi1 and elmore
+nets longer than their greatest length. The error 10 % past it stands on `signoff/pending`.
+
+The same step checks two invariants and fails on a violation. The first is that delay rises with
+length on every set-B series. The second is that the 50 % step delay of each route's tree, and
+of random trees from a fixed seed, is within its Elmore delay. For the second, each tree is scaled
+to T_D = 1 ns and driven by a step of T_D / 1000, with a maximum step of T_D / 1000. t50 / T_D is
+written to `build/report/step_delay.csv` and judged at 1 + 1e-3.
+
 ## Layout
 
     olra/            the package, one module a step (kit, routes, extract, spice, measure,
-                     characterise, tables, liberty, compare, layers, metrics, delivered, bench,
-                     jobs, cli); decks/ and magic/ templates
+                     characterise, tables, liberty, compare, layers, metrics, delivered, rctree,
+                     reduce, spef, scope, wires, bench, jobs, cli); decks/ and magic/ templates;
+                     delivered.toml and wires_scope.toml, the committed lists
+    sta/             the two-cell stage (Verilog) and its OpenSTA Tcl
     signoff/         signoff configurations, the locked limits files, and pending
     lib/             small committed Liberty samples (generated; the header names the command)
     tests/           pytest; tests/cases holds OLRA's own test inputs (the routes among them),
