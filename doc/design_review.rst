@@ -22,11 +22,14 @@ by an inv_1, the 100-segment wire as reference). Stage delay error of the worse 
   7000 um (inv_1). met3 and met4 miss with buf_8 from 3000 um (elmore -6.7 %).
 - pi3 stays within 1.02 % everywhere (3 % bound).
 
-Rule for the wire check when it is built (architecture 4.6): pi1 and elmore are judged, still at
-5 %, only up to a greatest length stated per layer; the SPEF writer refuses longer nets for those
-two models; pi3 covers every length. The greatest lengths are set from the wire check's own runs.
-Until then the case stands on ``signoff/pending`` as ``olra:review:case1``, and the rule stands in
-the row ``olra:wires``.
+The wire check is built with this rule (architecture 4.6). pi1 and elmore are judged, still at
+5 %, only up to a greatest length a layer, stated in ``olra/wires_scope.toml``. The SPEF writer
+refuses longer nets for those two models, and pi3 covers every length. The greatest lengths come
+from the wire check's own study (run S-1 of the summary report, on the extracted cells and the
+fitted r and c). They are li1 320 and 80 um, met1 and met2 2560 and 905 um, met3 5120 and
+2560 um, met4 7241 and 2560 um, and met5 10240 um for both (pi1, then elmore). Each pair's error
+10 % past its greatest length stands on ``signoff/pending`` as ``olra:wires_scope:<model>/<layer>``.
+Run CI-5 judged every pair within its bound.
 
 Case 2: the intrinsic rows of a variant left out at tt
 ------------------------------------------------------

@@ -1,4 +1,4 @@
-"""RC trees: path R, total C, Elmore delay and admittance moments by hand; garbled trees fail."""
+"""RC trees: path R, total C, Elmore delay and admittance moments against closed forms; garbled trees fail."""
 import math
 
 import pytest
@@ -13,7 +13,7 @@ def branched():
                          {"a": 1e-15, "b": 2e-15, "c": 4e-15}, "branched")
 
 
-def test_chain_by_hand():
+def test_chain_against_closed_forms():
     tree = rctree.chain([100.0, 200.0], [1e-15, 2e-15, 3e-15])
     assert tree.r_path("n2") == 300.0
     assert tree.c_total() == pytest.approx(6e-15, rel=1e-12)

@@ -108,3 +108,8 @@ def test_missing_or_garbled_model_record_fails(tmp_path):
     path.write_text('{"model": "pi1", "net": "met2_150um", "resistors": [["drv"]]}')
     with pytest.raises(OlraError, match="garbled"):
         reduce.read_model(tmp_path, "pi1", "met2_150um")
+
+
+def test_reduce_without_a_layer_fit_fails(tmp_path):
+    with pytest.raises(OlraError, match="run olra layers"):
+        reduce.write_all(tmp_path)

@@ -100,7 +100,7 @@ def test_opensta_missing_file_fails(tmp_path):
         spef.sta_wire_capacitance([tmp_path / "none.spef"], SAMPLE, run_dir=tmp_path)
 
 
-def test_opensta_pi1_wire_delay_by_hand(tmp_path):
+def test_opensta_pi1_wire_delay_against_the_hand_formula(tmp_path):
     """OpenSTA's wire delay through a pi1 net against R_path x (C_far + the load pin's C)."""
     need_sta()
     m = model("pi1", r=1000.0, c=100e-15)

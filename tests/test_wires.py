@@ -194,3 +194,13 @@ def test_bench_at_another_corner_fails(tmp_path, monkeypatch):
     monkeypatch.setattr(wires, "corner_of_report", lambda build: "tt")
     with pytest.raises(OlraError, match="SIGNOFF_CORNER is ss; the wire check ran at tt"):
         wires.signoff_corner(tmp_path)
+
+
+def test_missing_driver_netlist_fails(tmp_path):
+    with pytest.raises(OlraError, match="olra extract --cell buf_8 --variant rc"):
+        wires.netlist("buf_8", tmp_path)
+
+
+def test_stage_with_no_point_fails(tmp_path):
+    with pytest.raises(OlraError, match="no point"):
+        wires.run_stage("inv_1", "met2", "tt", [], tmp_path, tmp_path / "run")

@@ -77,7 +77,8 @@ min(nproc, free memory / 2 GB) workers (`OLRA_WORKERS` caps it), one run folder 
 
 Each test route is one straight wire at the layer's minimum techlef width, alone in its GDS file,
 on `li1` or `met1` to `met5`. The lengths of fit set A are 20, 50, 100, 200, 500, 1000, 2000 and
-5000 um; those of check set B, which no fit reads, are 30, 150, 700, 3000 and 7000 um. Layer
+5000 um; those of check set B, which no fit reads, are 30, 150, 700, 3000 and 7000 um. A third
+set, L, holds the wire check's greatest lengths and the lengths 10 % past them (see Wire models). Layer
 numbers come from the kit's KLayout layer properties and widths from the techlef. The drive end
 carries a pin square with the label `A` (a port to Magic); the far end carries `B` as a plain
 label. Magic 8.3.629's `extresist` crashes when both ends are ports and finds no net when neither

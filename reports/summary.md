@@ -22,6 +22,15 @@ signoff 1.6c).
   HOME, pinned to 2 cores (`taskset -c 0,1`). Exit 0 in 9 min 21 s wall, 12 min 0 s CPU: 16 % of
   the 60-minute CI budget. pytest 426 passed in 201 s. Cell verdicts as in CI-1; the new
   configuration `signoff/wires.toml` ended SIGNOFF PASS (spec 12 of 12, faults 3 of 3, 12 s).
+- **S-1**: `olra wires --study` at commit 539ff58 on the build of that tree (6 workers, 5 min 31 s
+  wall, 30 min 37 s CPU). It runs both drivers on every layer at 21 lengths from 10 to 10240 um,
+  with the fitted wire as reference. The greatest lengths of `olra/wires_scope.toml` are its
+  result (the rule is in that file). An identical run from the working tree just before the
+  commit gave the same lengths. That earlier run is where they were first read.
+- **CI-5**: `bash .ci/run` on a clean clone of commit 539ff58 beside the shared folder, empty
+  HOME, pinned to 2 cores. No step failed, in 22 min 47 s wall and 36 min 0 s CPU. That is 38 %
+  of the 60-minute CI budget. pytest 532 passed in 193 s. The cell verdicts were as in CI-1.
+  `signoff/wires.toml` ended SIGNOFF PASS, with spec 36 of 36 and faults 4 of 4 in 398 s.
 - **STUDY-1**: the case-1 study of the second review of the plan (pi1 and elmore on long li1).
   It used its own decks, outside the repository, with kit techlef r and c and the kit's plain
   netlists. doc/design_review.rst gives the set-up and the figures.
@@ -108,7 +117,55 @@ Planted faults of `signoff/wires.toml` in CI-4. Each patch was applied to a copy
 | `swap_m1_m4_r` | met1 and met4 per-um R swapped after the fit | `spec:layer_r_met1`, 82.45 % |
 | `c_x1000` | route C read a thousand times too large | `spec:layer_c_met3`, 99,916 % |
 
-## Figures that signoff does not re-simulate tightly (tests in CI-1)
+## Wire models (CI-5)
+
+`olra reduce` built elmore, pi1 and pi3 from the fitted r and c at every check length (sets B
+and L). Each kept R_path, C_tot and T_D within 1e-9 (`build/report/reduce.csv`; the same on every
+route's own tree). OpenSTA read every SPEF written, with no warning, and its `report_net` wire
+capacitance equalled C_tot. `olra wires` then ran each model against the 100-segment wire in the
+inv_1 and buf_8 stage, at tt.
+
+Worst stage-delay and receiver-slew error of each model and layer, over both drivers, both edges
+and the lengths judged (every check length for pi3; up to the greatest length for pi1 and elmore),
+with the length and driver where it occurs:
+
+| layer | pi3 delay | pi3 slew | pi1 delay | pi1 slew (not gated) | elmore delay | elmore slew (not gated) |
+|---|---|---|---|---|---|---|
+| li1 | +0.89 % (320 um, inv_1) | +2.92 % (7000 um, buf_8) | -4.41 % (320 um, buf_8) | +19.14 % (320 um, buf_8) | -4.70 % (80 um, inv_1) | +4.75 % (80 um, inv_1) |
+| met1 | +1.01 % (7000 um, inv_1) | +2.23 % (7000 um, buf_8) | +4.82 % (2560 um, buf_8) | +10.77 % (2560 um, buf_8) | -3.90 % (905 um, buf_8) | +9.19 % (905 um, buf_8) |
+| met2 | +1.01 % (7000 um, inv_1) | +2.24 % (7000 um, buf_8) | +4.74 % (2560 um, buf_8) | +10.81 % (2560 um, buf_8) | -3.71 % (905 um, buf_8) | +8.83 % (905 um, buf_8) |
+| met3 | +0.80 % (7000 um, buf_8) | +0.49 % (7000 um, buf_8) | +4.74 % (5120 um, buf_8) | +2.80 % (5120 um, buf_8) | -4.43 % (2560 um, buf_8) | +6.87 % (2560 um, buf_8) |
+| met4 | +0.85 % (7965 um, buf_8) | +0.63 % (7965 um, buf_8) | +4.98 % (7000 um, buf_8) | +5.38 % (7241 um, buf_8) | -4.12 % (2560 um, buf_8) | +6.68 % (2560 um, buf_8) |
+| met5 | -1.24 % (30 um, inv_1) | -1.95 % (30 um, inv_1) | +2.15 % (10240 um, buf_8) | -1.95 % (30 um, inv_1) | -4.20 % (10240 um, buf_8) | +3.61 % (10240 um, buf_8) |
+
+- **pi3 against the lecture:** Weste and Harris, CMOS VLSI Design, Lecture 8: Wires, gives 3 %
+  for a 3-segment pi. pi3 measured at most 1.24 % on delay and 2.92 % on slew.
+- **Short met5:** at 30 um of met5 all three models lie 1.24 % fast on delay and 1.95 % on
+  slew, and they agree with each other within 0.01 ps. The difference is in the wire they are
+  built from. The fitted slope leaves out the 0.124 fF end C of the extracted route, which is
+  4.5 % of its 2.76 fF.
+- **pi1 and elmore:** their errors grow with the wire's share of the stage delay, and buf_8 (the
+  strong driver) sets most of them. pi1 and elmore slews miss by up to 19 % while their delays
+  pass. Slew is gated for pi3 only.
+- **Invariants:** delay rose with length on every set-B series (reference and each model, both
+  drivers and edges). t50 / T_D was 0.7575 for every route tree and between 0.139 and 0.787 at the
+  132 leaves of the 12 random trees, all within 1 + 1e-3 (`build/report/step_delay.csv`).
+- **Greatest lengths:** these are from S-1, and the errors 10 % past them are from CI-5.
+
+| layer | pi1 greatest | pi1 at +10 % | elmore greatest | elmore at +10 % |
+|---|---|---|---|---|
+| li1 | 320 um | -4.76 % (352 um, buf_8) | 80 um | -5.25 % (88 um, inv_1) |
+| met1 | 2560 um | +4.76 % (2816 um, buf_8) | 905 um | -4.41 % (996 um, buf_8) |
+| met2 | 2560 um | +4.69 % (2816 um, buf_8) | 905 um | -4.22 % (996 um, buf_8) |
+| met3 | 5120 um | +4.96 % (5632 um, buf_8) | 2560 um | -5.01 % (2816 um, buf_8) |
+| met4 | 7241 um | +5.09 % (7965 um, buf_8) | 2560 um | -4.69 % (2816 um, buf_8) |
+| met5 | 10240 um | +2.40 % (11264 um, buf_8) | 10240 um | -4.66 % (11264 um, buf_8) |
+
+The planted fault `pi_c_far` puts all of pi1's C at the far end. In CI-5 it was caught by
+`spec:wires_pi1_met2` at 33.67 % against 5 %. Its build (`olra reduce && olra wires`) took about
+6 min 20 s on 2 cores.
+
+## Figures that signoff does not re-simulate tightly (tests; each names its run)
 
 - **fall_power at inv_1's largest load (plain, 0.181 pF):** −1.43 to −1.26 fJ. C x V^2 is
   0.587 pJ, so the bound of 1 % of C x V^2 holds. The value is negative because the rising input
@@ -120,6 +177,14 @@ Planted faults of `signoff/wires.toml` in CI-4. Each patch was applied to a copy
   compares it with a hand calculation from the Magic tech file's own values. R is 0.125 ohm/sq x
   999.93 um / 0.14 um = 892.80 ohm, because the label B sits 0.07 um inside the far end. C is
   17.5 aF/um^2 x 0.14 x 1000 + 37.76 aF/um x 2 x 1000.14 um = 77.98 fF. Both agree within 0.01 %.
+- **OpenSTA's pi1 wire delay (CI-5):** `tests/test_spef.py` writes a pi1 of a uniform 1 kohm,
+  100 fF wire (C_far = 50 fF) and times `sta/stage.tcl` with the rc Liberty sample. OpenSTA gives
+  52.108 ps (u2/A rising) and 51.412 ps (falling). R_path x (C_far + pin C) gives 52.423 and
+  52.420 ps. These are -0.6 % and -1.9 %, and the test bound is 3 %.
+- **Stage delay against OLRA's Liberty (CI-5):** `tests/test_built.py` takes inv_1 driving 30 um
+  of met5 (2.759 fF) into an inv_1 in the wire check. Its delays are 42.98 ps (receiver input
+  falling) and 77.18 ps (rising). The rc tt Liberty, interpolated at 50 ps and the wire plus pin
+  C, gives 44.47 and 79.07 ps. These are -3.3 % and -2.4 %, and the test bound is 5 %.
 - **Session memory (design review B4):** peak resident size with `destroy all` is 79.9 MB at 20
   points and 79.8 MB at 200. Without it, 95.3 MB at 20 points and 114.0 MB at 40. These sizes come
   from `_session_peak_mb` of `tests/test_sessions.py`, run once at commit 33e248d. Measured again
@@ -132,7 +197,8 @@ Planted faults of `signoff/wires.toml` in CI-4. Each patch was applied to a copy
 
 - The other four cells.
 - Corners ss and ff.
-- The reduced models, SPEF and their check at unseen lengths.
+- The buffered met2 path in OpenSTA. The SPEF has been read and timed only on the two-cell
+  stage.
 - Intrinsic delay, drive distance and the path.
 - CharLib.
 
