@@ -27,3 +27,32 @@ def write_atomic(path: Path, text: str, what: str = "file") -> Path:
             tmp.unlink(missing_ok=True)
         raise OlraError(f"cannot write {what} {path}: {err}") from None
     return path
+
+
+def csv_text(rows: list[dict], header: str, digits: int = 6) -> str:
+    """A report table: one comment line naming its generator, then the rows; floats to `digits`."""
+    import csv
+    import io
+
+    if not rows:
+        raise OlraError(f"no rows for the table '{header}'")
+    out = io.StringIO()
+    out.write(f"# {header}\n")
+    writer = csv.DictWriter(out, fieldnames=list(rows[0]), lineterminator="\n")
+    writer.writeheader()
+    for row in rows:
+        writer.writerow({k: (f"{v:.{digits}g}" if isinstance(v, float) else v)
+                         for k, v in row.items()})
+    return out.getvalue()
+
+
+def read_csv(path: Path, step: str) -> list[dict]:
+    """A report table as csv_text wrote it; a missing file names the step that writes it."""
+    import csv
+
+    path = Path(path)
+    try:
+        lines = [ln for ln in path.read_text().splitlines() if ln and not ln.startswith("#")]
+    except OSError as exc:
+        raise OlraError(f"cannot read {path}: {exc} (run {step})") from None
+    return list(csv.DictReader(lines))

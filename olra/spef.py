@@ -183,6 +183,31 @@ _STA_UNIT = re.compile(r"^\s*capacitance\s+1(fF|pF)\s*$")
 _STA_WARN = re.compile(r"^(Warning|Error)\b", re.IGNORECASE)
 
 
+def run_sta(script: Path, run_dir: Path, env: dict | None = None) -> str:
+    """Run one OpenSTA script in run_dir; its output, kept as sta.out. A non-zero exit, a
+    time-out or any Warning or Error line fails."""
+    import os
+
+    run_dir.mkdir(parents=True, exist_ok=True)
+    command = ["sta", "-no_init", "-no_splash", "-exit", str(Path(script).resolve())]
+    try:
+        proc = subprocess.run(command, cwd=run_dir, capture_output=True, text=True,
+                              timeout=STA_TIMEOUT, env=dict(os.environ, **(env or {})))
+    except FileNotFoundError:
+        raise OlraError("OpenSTA (sta) is not on PATH") from None
+    except subprocess.TimeoutExpired:
+        raise OlraError(f"OpenSTA passed its time-out of {STA_TIMEOUT} s ({script})") from None
+    out = proc.stdout + proc.stderr
+    (run_dir / "sta.out").write_text(out)
+    if proc.returncode != 0:
+        raise OlraError(f"OpenSTA exited {proc.returncode} ({script}): {out.strip()[-300:]}")
+    said = [line for line in out.splitlines() if _STA_WARN.match(line.strip())]
+    if said:
+        raise OlraError(f"OpenSTA: '{said[0].strip()}' ({script}, {len(said)} such lines; "
+                        f"{run_dir / 'sta.out'})")
+    return out
+
+
 def sta_wire_capacitance(files: list[Path], liberty: Path, verilog: Path = STA_DIR / "stage.v",
                          run_dir: Path = Path("build/run/sta-spef")) -> dict[str, float]:
     """Read each SPEF in one OpenSTA session on the two-cell netlist; return report_net's wire
@@ -203,20 +228,7 @@ def sta_wire_capacitance(files: list[Path], liberty: Path, verilog: Path = STA_D
     lines.append("exit")
     script = run_dir / "spef.tcl"
     script.write_text("\n".join(lines) + "\n")
-    try:
-        proc = subprocess.run(["sta", "-no_init", "-no_splash", "-exit", str(script.resolve())],
-                              cwd=run_dir, capture_output=True, text=True, timeout=STA_TIMEOUT)
-    except FileNotFoundError:
-        raise OlraError("OpenSTA (sta) is not on PATH") from None
-    except subprocess.TimeoutExpired:
-        raise OlraError(f"OpenSTA passed its time-out of {STA_TIMEOUT} s ({script})") from None
-    out = proc.stdout + proc.stderr
-    (run_dir / "sta.out").write_text(out)
-    if proc.returncode != 0:
-        raise OlraError(f"OpenSTA exited {proc.returncode} ({script}): {out.strip()[-300:]}")
-    said = [line for line in out.splitlines() if _STA_WARN.match(line.strip())]
-    if said:
-        raise OlraError(f"OpenSTA: '{said[0].strip()}' ({script}, {len(said)} such lines)")
+    out = run_sta(script, run_dir)
     found: dict[str, float] = {}
     current = None
     scale = None
@@ -263,30 +275,13 @@ def _path_line(line: str, pin: str) -> tuple[float, str] | None:
 def sta_wire_delay(spef_file: Path, liberty: Path, run_dir: Path) -> dict[str, float]:
     """OpenSTA's delay (s) of net route from u1/Y to u2/A, by the edge at u2/A (rise, fall),
     through sta/stage.tcl."""
-    import os
-
     for path in (spef_file, liberty):
         if not Path(path).is_file():
             raise OlraError(f"OpenSTA stage timing: missing file {path}")
     run_dir = Path(run_dir)
-    run_dir.mkdir(parents=True, exist_ok=True)
-    env = dict(os.environ, OLRA_LIBERTY=str(Path(liberty).resolve()),
-               OLRA_SPEF=str(Path(spef_file).resolve()))
-    try:
-        proc = subprocess.run(["sta", "-no_init", "-no_splash", "-exit",
-                               str((STA_DIR / "stage.tcl").resolve())], cwd=run_dir, env=env,
-                              capture_output=True, text=True, timeout=STA_TIMEOUT)
-    except FileNotFoundError:
-        raise OlraError("OpenSTA (sta) is not on PATH") from None
-    except subprocess.TimeoutExpired:
-        raise OlraError(f"OpenSTA passed its time-out of {STA_TIMEOUT} s") from None
-    out = proc.stdout + proc.stderr
-    (run_dir / "sta.out").write_text(out)
-    if proc.returncode != 0:
-        raise OlraError(f"OpenSTA exited {proc.returncode}: {out.strip()[-300:]}")
-    said = [line for line in out.splitlines() if _STA_WARN.match(line.strip())]
-    if said:
-        raise OlraError(f"OpenSTA: '{said[0].strip()}' ({run_dir / 'sta.out'})")
+    out = run_sta(STA_DIR / "stage.tcl", run_dir,
+                  {"OLRA_LIBERTY": str(Path(liberty).resolve()),
+                   "OLRA_SPEF": str(Path(spef_file).resolve())})
     scale = None
     edge = None
     found: dict[str, float] = {}
