@@ -7,7 +7,7 @@ PY     := $(VENV)/bin/python
 OLRA   := $(PY) -m olra
 LIBS   := build/lib/rc/olra_tt.lib build/lib/c/olra_tt.lib build/lib/plain/olra_tt.lib
 
-.PHONY: run test pytest signoff venv clean samples routes
+.PHONY: run test pytest signoff venv clean samples routes refine
 
 venv: $(VENV)/.installed
 $(VENV)/.installed: pyproject.toml
@@ -33,6 +33,12 @@ signoff: build/.flow
 	signoff run signoff/wires.toml
 
 test: pytest signoff
+
+# The committed index grids (olra/grids.toml): every arc of the default cells refined from the
+# kit's 7 x 7 on this machine's extractions (architecture section 4.4). Then `make samples`.
+refine: venv
+	$(OLRA) extract
+	$(OLRA) refine
 
 # The committed Liberty samples (lib/<variant>/olra_tt.lib), refreshed from a build; signoff's
 # [[rebuilt]] compares them with the next build.

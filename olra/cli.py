@@ -3,14 +3,18 @@
     olra extract      [--cell C ...] [--variant rc c]        Magic: build/extract/<variant>/
     olra characterise [--cell C ...] [--corner tt] [--variant rc c plain]
                                                              ngspice: build/char/<variant>/<corner>/
+    olra refine       [--cell C ...] [--corner tt] [--variant rc c plain]
+                                                             ngspice: olra/grids.toml (committed)
     olra liberty      [--corner tt] [--variant rc c plain]   build/lib/<variant>/olra_<corner>.lib
     olra compare      [--corner tt] [--variant rc c plain]   build/report/kit_median.csv
+    olra midpoints    the fixed sample's midpoints measured and judged (build/report/midpoints_*.csv)
     olra routes       [--check]                              tests/cases/<layer>_<length>um.gds
     olra extract --routes [--layer L ...]                    Magic: build/extract/routes/
     olra layers                                              build/report/layers.csv
     olra reduce                                              build/reduce/, build/spef/<model>/
     olra wires        [--study] [--corner tt]                build/report/wires.csv
-    olra all          the cell steps on the default cells at tt, then routes, layers, the
+    olra all          the cell steps on the default cells at tt on the committed grids (not
+                      refine), the midpoint sample, then routes, layers, the
                       wire-check drivers (rc), reduce and wires
 
 Each step reads what the step before wrote under build/ and fails if it is missing.
@@ -65,10 +69,53 @@ def cmd_characterise(args) -> None:
             for c in _cells(args):
                 name = f"char-{v}-{corner}-{c}"
                 todo.append(jobs.Job(name, characterise.characterise,
-                                     (c, corner, v, BUILD, BUILD / "run" / name),
-                                     {"refine": args.refine}))
+                                     (c, corner, v, BUILD, BUILD / "run" / name)))
     for name, path in jobs.run(todo).items():
         print(f"{name}: {path}")
+    _cost_report()
+
+
+def _cost_report() -> None:
+    """build/report/cost.csv: transients and ngspice CPU of every characterisation on disk."""
+    import json
+
+    from .files import csv_text, write_atomic
+    rows = []
+    for path in sorted((BUILD / "char").glob("*/*/*.json")):
+        data = json.loads(path.read_text())
+        rows.append({"variant": data["variant"], "corner": data["corner"],
+                     "cell": kit.short_name(data["cell"]), **data["cost"]})
+    write_atomic(BUILD / "report" / "cost.csv", csv_text(
+        rows, "olra characterise: transients, ngspice CPU s and wall s a session"), "cost report")
+
+
+def cmd_refine(args) -> None:
+    from . import jobs, refine
+    todo = []
+    for v in args.variant:
+        for corner in args.corner:
+            for c in _cells(args):
+                name = f"refine-{v}-{corner}-{c}"
+                todo.append(jobs.Job(name, refine.refine_cell,
+                                     (c, v, corner, BUILD, BUILD / "run" / name)))
+    paths = list(jobs.run(todo).values())
+    print(refine.write_grids(paths, " ".join(["olra refine", *_argv(args)]), build=BUILD))
+    print((BUILD / "report" / "refine.csv").read_text(), end="")
+
+
+def cmd_midpoints(args) -> None:
+    from . import characterise, jobs, refine
+    for c, v, corner in refine.SAMPLE:
+        pins = [arc["pin"] for arc in characterise.plan(c, corner)["arcs"]]
+        todo = [jobs.Job(f"midpoints-{v}-{corner}-{c}-{pin}", refine.measure_midpoints,
+                         (c, v, corner, BUILD, BUILD / "run" / f"midpoints-{v}-{corner}-{c}-{pin}",
+                          pin)) for pin in pins]
+        done = list(jobs.run(todo).values())
+        rows = [row for got in done for row in got["rows"]]
+        path = refine.write_midpoints(rows, c, v, corner, BUILD)
+        print(f"{path}: {len(rows)} midpoints of {c} {v} {corner} hold 5 % or 2 ps "
+              f"({sum(g['cost']['transients'] for g in done)} transients, "
+              f"{sum(g['cost']['cpu_s'] for g in done):.0f} s ngspice CPU)")
 
 
 def cmd_liberty(args) -> None:
@@ -139,6 +186,7 @@ def cmd_all(args) -> None:
     cmd_characterise(args)
     cmd_liberty(args)
     cmd_compare(args)
+    cmd_midpoints(args)
     args.routes = True
     cmd_extract(args)
     cmd_layers(args)
@@ -152,7 +200,8 @@ def parser() -> argparse.ArgumentParser:
                                  formatter_class=argparse.RawDescriptionHelpFormatter)
     sub = ap.add_subparsers(dest="step", required=True)
     steps = {"extract": cmd_extract, "characterise": cmd_characterise, "liberty": cmd_liberty,
-             "compare": cmd_compare, "routes": cmd_routes, "layers": cmd_layers,
+             "compare": cmd_compare, "refine": cmd_refine, "midpoints": cmd_midpoints,
+             "routes": cmd_routes, "layers": cmd_layers,
              "reduce": cmd_reduce, "wires": cmd_wires, "all": cmd_all}
     for name, func in steps.items():
         p = sub.add_parser(name)
@@ -162,7 +211,7 @@ def parser() -> argparse.ArgumentParser:
                            help="pi1 and elmore against the fitted wire at 10 to 10240 um")
             p.add_argument("--corner", nargs="+", default=["tt"])
             continue
-        if name in ("routes", "layers", "reduce"):
+        if name in ("routes", "layers", "reduce", "midpoints"):
             if name == "routes":
                 p.add_argument("--check", action="store_true",
                                help="compare tests/cases with the generator; write nothing")
@@ -177,9 +226,6 @@ def parser() -> argparse.ArgumentParser:
             p.add_argument("--variant", nargs="+", default=default)
         if name not in ("extract",):
             p.add_argument("--corner", nargs="+", default=["tt"])
-        if name in ("characterise", "all"):
-            p.add_argument("--refine", type=int, default=0,
-                           help="points added in each interval of the kit's index grid")
     return ap
 
 

@@ -63,35 +63,52 @@ def leak_power(data: dict, state: dict[str, int]) -> float:
     raise OlraError(f"{data['cell']}: no leakage for state {liberty.when_of(state)}")
 
 
-def arc_tables(data: dict, arc: dict) -> tuple[liberty.Timing, liberty.InternalPower]:
-    """The written arc: per point, the slowest state's delay, transition and energy."""
+KINDS = ("cell_rise", "cell_fall", "rise_transition", "fall_transition", "rise_power",
+         "fall_power")
+
+
+def point_values(data: dict, arc: dict, points: list[dict], load_pf: float,
+                 where: str = "") -> dict[str, float]:
+    """The written arc at one (slew, load): the slowest state's delay, transition and energy.
+
+    points[s] is state s's measurement at that point (ns, pF and pJ out)."""
     vdd = data["vdd"]
     derate = data["thresholds"]["derate"]
+    if len(points) != len(arc["states"]):
+        raise OlraError(f"{data['cell']} {arc['pin']}{where}: {len(points)} measurements for "
+                        f"{len(arc['states'])} states")
+    per_state = []
+    for st, point in zip(arc["states"], points):
+        if point is None:
+            raise OlraError(f"{data['cell']} {arc['pin']}: point{where} not measured")
+        low = leak_power(data, {**st["side"], arc["pin"]: 0})
+        high = leak_power(data, {**st["side"], arc["pin"]: 1})
+        window = point["ramp"] + point["win"]
+        per_state.append((edges(point, st["sense"]), 0.5 * (low + high) * window))
+    out = {}
+    for edge in ("rise", "fall"):
+        k = slowest([e[edge] for e, _ in per_state])
+        delay, slew, charge = per_state[k][0][edge]
+        energy = -vdd * charge - per_state[k][1]
+        if edge == "rise":
+            energy -= load_pf / F_TO_PF * vdd * vdd
+        out[f"cell_{edge}"] = delay * S_TO_NS
+        out[f"{edge}_transition"] = slew / derate * S_TO_NS
+        out[f"{edge}_power"] = energy * J_TO_PJ
+    return out
+
+
+def arc_tables(data: dict, arc: dict) -> tuple[liberty.Timing, liberty.InternalPower]:
+    """The written arc: per point, the slowest state's delay, transition and energy."""
     i1, i2 = arc["index_1"], arc["index_2"]
-    out = {k: [[0.0] * len(i2) for _ in i1] for k in
-           ("cell_rise", "cell_fall", "rise_transition", "fall_transition", "rise_power",
-            "fall_power")}
+    out = {k: [[0.0] * len(i2) for _ in i1] for k in KINDS}
     for i in range(len(i1)):
         for j in range(len(i2)):
-            load = i2[j] / F_TO_PF
-            per_state = []
-            for s, st in enumerate(arc["states"]):
-                point = arc["points"][s][i][j]
-                if point is None:
-                    raise OlraError(f"{data['cell']} {arc['pin']}: point ({i},{j}) not measured")
-                low = leak_power(data, {**st["side"], arc["pin"]: 0})
-                high = leak_power(data, {**st["side"], arc["pin"]: 1})
-                window = point["ramp"] + point["win"]
-                per_state.append((edges(point, st["sense"]), 0.5 * (low + high) * window))
-            for edge in ("rise", "fall"):
-                k = slowest([e[edge] for e, _ in per_state])
-                delay, slew, charge = per_state[k][0][edge]
-                energy = -vdd * charge - per_state[k][1]
-                if edge == "rise":
-                    energy -= load * vdd * vdd
-                out[f"cell_{edge}"][i][j] = delay * S_TO_NS
-                out[f"{edge}_transition"][i][j] = slew / derate * S_TO_NS
-                out[f"{edge}_power"][i][j] = energy * J_TO_PJ
+            values = point_values(data, arc, [arc["points"][s][i][j]
+                                              for s in range(len(arc["states"]))],
+                                  i2[j], f" ({i},{j})")
+            for k in KINDS:
+                out[k][i][j] = values[k]
     table = lambda k: liberty.Table(tuple(i1), tuple(i2), tuple(tuple(r) for r in out[k]))
     timing = liberty.Timing(arc["pin"], arc["timing_sense"], table("cell_rise"),
                             table("cell_fall"), table("rise_transition"),
@@ -120,11 +137,16 @@ def pin_capacitance(data: dict, pin: str) -> liberty.InputPin:
 
 
 def cell_group(data: dict) -> liberty.Cell:
+    """The cell's Liberty group. An arc whose committed grid misses at a midpoint (holds false in
+    olra/grids.toml) is left out; it stands on signoff/pending by name."""
     full = data["cell"]
-    arcs = [arc_tables(data, arc) for arc in data["arcs"]]
+    written = [arc for arc in data["arcs"] if arc.get("holds", True)]
+    arcs = [arc_tables(data, arc) for arc in written]
     outputs = []
     for out in data["outputs"]:
-        mine = [(t, p) for (t, p), arc in zip(arcs, data["arcs"]) if arc["output"] == out]
+        mine = [(t, p) for (t, p), arc in zip(arcs, written) if arc["output"] == out]
+        if not mine:
+            raise OlraError(f"{full}: every arc to {out} is left out; leave the cell out instead")
         function = next(arc["function"] for arc in data["arcs"] if arc["output"] == out)
         max_cap = max(arc["index_2"][-1] for arc in data["arcs"] if arc["output"] == out)
         outputs.append(liberty.OutputPin(out, function, max_cap, tuple(t for t, _ in mine),
@@ -170,6 +192,11 @@ def write_liberty(variant: str, corner: str, cells: list[str], build: Path,
         if not group:
             continue
         folder.mkdir(parents=True, exist_ok=True)
+        for cell in group:
+            source = load_char(variant, corner, cell, build).get("grids")
+            if source != "olra/grids.toml":
+                raise OlraError(f"{cell} {variant} {corner}: characterised on {source} grids, "
+                                "not the committed ones of olra/grids.toml")
         lib = library(variant, corner, group, build)
         written.append(liberty.write_library(lib, target, f"olra {generator}"))
     return written

@@ -1,15 +1,18 @@
 """Checks on what the flow built under build/ (make test runs the flow before pytest): reduced
 models on every route tree, the written SPEF against its model, the step-delay and rising-delay
-invariants as reported, and the stage delay against OLRA's own Liberty (second simulation).
-A missing build output fails."""
+invariants as reported, the stage delay against OLRA's own Liberty (second simulation), the
+written tables on their committed grids, the midpoint sample, and one of its midpoints measured
+again by a deck of its own. A missing build output fails."""
 import csv
 import json
 from pathlib import Path
 
 import pytest
 
-from olra import liberty, rctree, reduce, routes, scope, spef, wires
+from olra import grids, kit, liberty, rctree, reduce, refine, routes, scope, spef, wires
 from olra.extract import read_route
+
+from kitcheck import ngspice_value
 
 ROOT = Path(__file__).parent.parent
 BUILD = ROOT / "build"
@@ -128,3 +131,83 @@ def test_every_greatest_length_stands_on_pending_with_the_run_figure():
         past = rows[f"past_{pair.model}_{pair.layer}"]
         assert int(found.group(1)) == pair.past_um
         assert float(found.group(2)) == pytest.approx(float(past["signed"]), abs=0.1), key
+
+
+# ---------------------------------------------------------------- grids and midpoints
+
+def built_libraries():
+    out = []
+    for variant in ("rc", "c", "plain"):
+        path = BUILD / "lib" / variant / "olra_tt.lib"
+        if not path.is_file():
+            pytest.fail(f"missing {path}: run the flow first (make run)")
+        out.append((variant, liberty.read_library(path)))
+    return out
+
+
+def test_written_tables_stand_on_committed_grids_of_this_build():
+    """Every timing and power table of each written library is on its arc's committed grid,
+    refined on this build's inputs; an arc whose grid misses is not written."""
+    committed = {e.key: e for e in grids.read()}
+    for variant, lib in built_libraries():
+        for cell in lib.cells:
+            short = kit.short_name(cell.name)
+            inputs = grids.inputs_of(short, variant, "tt", BUILD)
+            for pin in cell.output_pins:
+                for t in pin.timing:
+                    entry = committed[(variant, "tt", short, t.related_pin, pin.name)]
+                    assert entry.digest == grids.digest(inputs), entry.name
+                    assert entry.holds, f"{entry.name} is written but its grid misses"
+                    for kind in liberty.TABLES:
+                        table = getattr(t, kind)
+                        assert table.index_1 == pytest.approx(entry.index_1, rel=1e-9)
+                        assert table.index_2 == pytest.approx(entry.index_2, rel=1e-9)
+                for w in pin.internal_power:
+                    entry = committed[(variant, "tt", short, w.related_pin, pin.name)]
+                    assert w.rise_power.index_1 == pytest.approx(entry.index_1, rel=1e-9)
+
+
+def midpoint_rows(cell, variant):
+    rows = report(f"midpoints_{variant}_tt_{cell}.csv")
+    if not rows:
+        pytest.fail(f"no midpoint rows for {cell} {variant}")
+    return rows
+
+
+@pytest.mark.parametrize("cell, variant, corner", refine.SAMPLE)
+def test_sample_midpoints_all_measured_and_holding(cell, variant, corner):
+    rows = midpoint_rows(cell, variant)
+    for entry in (e for e in grids.read() if (e.cell, e.variant, e.corner) == (cell, variant, corner)):
+        n1, n2 = len(entry.index_1), len(entry.index_2)
+        mine = [r for r in rows if r["arc"] == f"{entry.related_pin}->{entry.output}"]
+        assert len(mine) == ((2 * n1 - 1) * (2 * n2 - 1) - n1 * n2) * len(refine.TIMING)
+        assert max(float(r["excess"]) for r in mine) <= 1
+
+
+def test_midpoint_against_a_second_simulation():
+    """The sample's slowest-to-interpolate cell_fall midpoint of A->Y (of at least 20 ps), measured
+    again by a deck written here: a PWL ramp of slew / 0.6 on A, B and C held at vdd."""
+    rows = [r for r in midpoint_rows("nand3_2", "c") if r["arc"] == "A->Y"
+            and r["kind"] == "cell_fall" and abs(float(r["ngspice_ps"])) >= 20]
+    row = max(rows, key=lambda r: float(r["excess"]))
+    slew, load = float(row["slew_ns"]), float(row["load_pf"])
+    ramp_ns = slew / 0.6
+    netlist = BUILD / "extract" / "c" / "sky130_fd_sc_hd__nand3_2.spice"
+    deck = f"""* second simulation: nand3_2 (c) A->Y cell_fall at a midpoint of its committed grid
+.lib "{kit.models_lib()}" tt
+.include "{netlist.resolve()}"
+.temp 25
+Vdd vpwr 0 1.8
+Vin a 0 PWL(0 0 0.05n 0 {0.05 + ramp_ns:.6f}n 1.8)
+X1 a vpwr vpwr 0 0 vpwr vpwr y sky130_fd_sc_hd__nand3_2
+C1 y 0 {load}p
+.control
+tran 0.1p {0.05 + ramp_ns + 8:.4f}n
+meas tran d TRIG v(a) VAL=0.9 RISE=1 TARG v(y) VAL=0.9 FALL=1
+print d
+quit
+.endc
+.end
+"""
+    got_ps = ngspice_value(deck, "d") * 1e12
+    assert got_ps == pytest.approx(float(row["ngspice_ps"]), rel=0.01)

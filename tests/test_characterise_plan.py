@@ -1,4 +1,4 @@
-"""olra.characterise: the index grid, the session plan from the kit Liberty, the input levels.
+"""olra.characterise: the session plan from the kit Liberty, the input levels.
 
 plan() reads the sky130A kit under $PDK_ROOT for pins, functions and index grids (lengths only are
 asserted; no kit value is copied). No ngspice runs here.
@@ -17,21 +17,6 @@ needs_kit = pytest.mark.skipif(not KIT.is_dir(),
                                reason="$PDK_ROOT/sky130A not found")
 
 
-@pytest.mark.parametrize("index, refine, want", [
-    ([0.01, 0.04], 0, [0.01, 0.04]),
-    ([0.01, 0.04], 1, [0.01, 0.02, 0.04]),           # geometric: sqrt(0.01 x 0.04) ns
-    ([1.0, 8.0, 64.0], 2, [1.0, 2.0, 4.0, 8.0, 16.0, 32.0, 64.0]),
-    ([0.0, 0.3], 2, [0.0, 0.1, 0.2, 0.3]),           # from 0: linear
-])
-def test_grid_hand_numbers(index, refine, want):
-    assert C.grid(index, refine) == pytest.approx(want, rel=1e-12)
-
-
-def test_grid_negative_refine_fails():
-    with pytest.raises(OlraError, match="not negative"):
-        C.grid([0.01, 0.04], -1)
-
-
 def test_levels_switching_pin_runs_0_to_vdd_side_pins_hold():
     assert C._levels(["A", "B", "C"], 1.8, "B", {"A": 1, "C": 0}) == {
         "a_0": 1.8, "a_1": 1.8, "b_0": 0.0, "b_1": 1.8, "c_0": 0.0, "c_1": 0.0}
@@ -46,13 +31,6 @@ def test_plan_inv_1():
     assert arc["states"] == [{"side": {}, "sense": "negative_unate"}]
     assert (len(arc["index_1"]), len(arc["index_2"])) == (7, 7)
     assert p["leakage"] == [{"A": 0}, {"A": 1}]
-
-
-@needs_kit
-def test_plan_refine_keeps_the_kit_points():
-    kit_grid = C.plan("inv_1", "tt")["arcs"][0]["index_2"]
-    fine = C.plan("inv_1", "tt", refine=1)["arcs"][0]["index_2"]
-    assert len(fine) == 13 and fine[::2] == kit_grid
 
 
 @needs_kit

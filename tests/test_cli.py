@@ -47,7 +47,7 @@ def test_liberty_before_characterise_fails_and_writes_nothing(tmp_path):
     assert not list(tmp_path.rglob("*.lib"))
 
 
-def test_garbled_netlist_fails_naming_the_deck(tmp_path):
+def garbled_build(tmp_path: Path) -> Path:
     netlist = tmp_path / "build/extract/c/sky130_fd_sc_hd__inv_1.spice"
     netlist.parent.mkdir(parents=True)
     netlist.write_text(".subckt sky130_fd_sc_hd__inv_1 A VGND VNB VPB VPWR Y\n"
@@ -55,8 +55,30 @@ def test_garbled_netlist_fails_naming_the_deck(tmp_path):
     stale = tmp_path / "build/char/c/tt/sky130_fd_sc_hd__inv_1.json"
     stale.parent.mkdir(parents=True)
     stale.write_text("{}")
+    return stale
+
+
+def test_netlist_other_than_the_grid_was_refined_on_fails(tmp_path):
+    stale = garbled_build(tmp_path)
     r = olra(["characterise", "--cell", "inv_1", "--variant", "c"], tmp_path)
     assert r.returncode == 1
-    assert "sky130_fd_sc_hd__inv_1 tt c" in r.stderr
-    assert "deck build/run/char-c-tt-inv_1/deck.sp" in r.stderr
+    assert "the grid of c/tt/inv_1/A->Y was refined on other inputs (netlist differ" in r.stderr
+    assert not stale.exists()
+
+
+def test_garbled_netlist_fails_naming_the_deck(tmp_path, monkeypatch):
+    """On a grid given for a study, the session itself fails and names its deck."""
+    from olra import characterise
+    from olra.errors import OlraError
+    stale = garbled_build(tmp_path)
+    monkeypatch.chdir(tmp_path)
+    try:
+        characterise.characterise("inv_1", "tt", "c", Path("build"), Path("build/run/char"),
+                                  arc_grids={"A": ([0.01, 0.1], [0.001, 0.01])})
+    except OlraError as exc:
+        said = str(exc)
+    else:
+        raise AssertionError("a garbled netlist characterised")
+    assert "sky130_fd_sc_hd__inv_1 tt c" in said
+    assert "deck build/run/char/deck.sp" in said
     assert not stale.exists()

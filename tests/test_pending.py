@@ -4,6 +4,8 @@ from pathlib import Path
 
 import pytest
 
+from olra import grids
+
 PENDING = Path(__file__).parent.parent / "signoff" / "pending"
 # Gate rows of architecture section 5 and the signoff checks that gate delays, slews and medians.
 GATES = ("layer_r_", "layer_c_", "wires_pi3_", "slew_pi3_", "wires_pi1_", "wires_elmore_",
@@ -55,3 +57,55 @@ def test_a_left_out_cell_is_not_a_gate_row():
 def test_a_row_without_reason_fails():
     with pytest.raises(ValueError, match="key and its reason"):
         rows("olra:routes\n")
+
+
+# ---------------------------------------------------------------- arcs left out by refinement
+
+def arc_key(entry) -> str:
+    return f"olra:arcs:{entry.name}"
+
+
+def arc_figure(entry) -> str:
+    after = entry.figures["after"]
+    return f"{after['kind']} {after['error_pct']:+.2f} %"
+
+
+def arc_row_problems(text: str, entries) -> list[str]:
+    """An arc whose committed grid misses stands here by name with its worst midpoint; no row
+    names an arc that holds or has no grid."""
+    listed = {k: reason for k, reason in rows(text) if k.startswith("olra:arcs:")}
+    problems = []
+    for e in entries:
+        key = arc_key(e)
+        if not e.holds and key not in listed:
+            problems.append(f"{key} misses and is not listed")
+        elif not e.holds and arc_figure(e) not in listed[key]:
+            problems.append(f"{key} does not quote {arc_figure(e)}")
+        elif e.holds and key in listed:
+            problems.append(f"{key} holds and is still listed")
+    known = {arc_key(e) for e in entries}
+    problems += [f"{k} names no committed grid" for k in listed if k not in known]
+    return problems
+
+
+def test_every_arc_left_out_stands_on_the_list_with_its_figure():
+    assert arc_row_problems(PENDING.read_text(), grids.read()) == []
+
+
+def made_entry(holds, error_pct=6.21):
+    after = {"kind": "cell_fall", "slew_ns": 1.0, "load_pf": 0.001, "table_ps": 1.0,
+             "ngspice_ps": 1.0, "error_pct": error_pct}
+    inputs = {"netlist": "x"}
+    return grids.Entry("c", "tt", "nand3_2", "A", "Y", (0.01, 1.5), (0.0005, 0.3), holds,
+                       grids.digest(inputs), inputs, {"after": after})
+
+
+def test_arc_rows_catch_a_missing_a_stale_and_a_wrong_row():
+    miss = made_entry(False)
+    assert arc_row_problems("", [miss]) == [f"{arc_key(miss)} misses and is not listed"]
+    good = f"{arc_key(miss)}  left out: worst midpoint cell_fall +6.21 % (olra refine)\n"
+    assert arc_row_problems(good, [miss]) == []
+    assert arc_row_problems(good, [made_entry(False, 7.5)]) == [
+        f"{arc_key(miss)} does not quote cell_fall +7.50 %"]
+    assert arc_row_problems(good, [made_entry(True)]) == [f"{arc_key(miss)} holds and is still listed"]
+    assert arc_row_problems(good, []) == [f"{arc_key(miss)} names no committed grid"]

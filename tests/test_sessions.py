@@ -1,8 +1,8 @@
 """Tests that run ngspice: internal power (design review O4), a second simulation of one energy
 and one delay, and a session's memory over 200 points (design review B4).
 
-They characterise the kit's plain inv_1 at tt once (49 transients, about 20 s) into a temporary
-build folder.
+They characterise the kit's plain inv_1 at tt once, on its committed grid of olra/grids.toml, into a
+temporary build folder.
 """
 from __future__ import annotations
 
@@ -15,6 +15,8 @@ import pytest
 from olra import characterise, kit, tables
 from olra.liberty import interpolate
 from olra.spice import SPICEINIT, point_block
+
+from kitcheck import ngspice_value
 
 CELL = "inv_1"
 
@@ -76,7 +78,7 @@ quit
 .endc
 .end
 """
-    got = _run(deck, "q")
+    got = ngspice_value(deck, "q")
     energy_j = -vdd * got
     assert energy_j == pytest.approx(expected_j, rel=0.02)
     assert rise_pj > 0
@@ -105,22 +107,9 @@ quit
 .endc
 .end
 """
-    got_ns = _run(deck, "d") * 1e9
+    got_ns = ngspice_value(deck, "d") * 1e9
     table_ns = interpolate(timing.cell_fall, slew, load)
     assert table_ns == pytest.approx(got_ns, rel=0.01)
-
-
-def _run(deck: str, name: str, cwd: Path | None = None) -> float:
-    import tempfile
-    with tempfile.TemporaryDirectory() as tmp:
-        folder = Path(cwd or tmp)
-        (folder / ".spiceinit").write_text(SPICEINIT)
-        (folder / "deck.sp").write_text(deck)
-        out = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, capture_output=True,
-                             text=True, timeout=300).stdout
-    m = re.search(rf"^{name} = ([-+0-9.eE]+)\s*$", out, re.M)
-    assert m, f"no {name} in ngspice output:\n{out[-2000:]}"
-    return float(m.group(1))
 
 
 TIME = "/usr/bin/time"
@@ -198,7 +187,7 @@ quit
 .endc
 .end
 """
-    assert value_nw == pytest.approx(_run(deck, "p") * 1e9, rel=0.01)
+    assert value_nw == pytest.approx(ngspice_value(deck, "p") * 1e9, rel=0.01)
 
 
 def test_pin_capacitance_against_a_second_simulation(inv1):
@@ -222,4 +211,4 @@ quit
 .endc
 .end
 """
-    assert pin.rise_capacitance == pytest.approx(_run(deck, "c") * 1e12, rel=0.02)
+    assert pin.rise_capacitance == pytest.approx(ngspice_value(deck, "c") * 1e12, rel=0.02)

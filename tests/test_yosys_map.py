@@ -1,0 +1,150 @@
+"""Each library that `olra liberty` wrote (build/lib/<variant>/olra_tt.lib) maps a small design
+with Yosys, and OpenSTA times the mapped netlist with it; signoff only reads each library.
+
+Yosys: read_verilog, synth, abc -liberty, stat -liberty. The netlist must use only the library's
+cells and stat must give a non-zero area. OpenSTA: read_liberty, read_verilog, link_design,
+report_checks, with no warning. ABC refuses a library of fewer than three cell classes (functions);
+a library that cannot map the design is named in CANNOT_MAP with the reason Yosys gives, and the
+test checks that reason. The kit's own tt Liberty maps the same design as a control of the script
+itself. The library's own cells are timed in OpenSTA from a structural netlist either way.
+"""
+import os
+import re
+import subprocess
+from pathlib import Path
+
+import pytest
+
+from olra import delivered, kit, liberty, spef
+
+ROOT = Path(__file__).parent.parent
+BUILD = ROOT / "build"
+CASES = ROOT / "tests" / "cases" / "yosys"
+DESIGN = CASES / "olra_map.v"
+TOP = "olra_map"
+# Libraries OLRA writes today that ABC cannot map with, and the reason it gives (the written
+# cells: rc tt inv_1 alone, nand3_2 being left out; c and plain tt inv_1 and nand3_2).
+CANNOT_MAP = {
+    "rc": "Library with only 1 cell classes cannot be used.",
+    "c": "Library with only 2 cell classes cannot be used.",
+    "plain": "Library with only 2 cell classes cannot be used.",
+}
+YOSYS_TIMEOUT = 300
+
+
+def built_library(variant: str) -> Path:
+    path = BUILD / "lib" / variant / "olra_tt.lib"
+    if not path.is_file():
+        pytest.fail(f"missing {path}: run the flow first (make run)")
+    return path
+
+
+def yosys_map(lib: Path, work: Path) -> tuple[subprocess.CompletedProcess, Path, Path]:
+    work.mkdir(parents=True, exist_ok=True)
+    mapped, stat = work / "mapped.v", work / "stat.txt"
+    script = (f"read_verilog {DESIGN}; synth -top {TOP}; abc -liberty {lib}; opt_clean; "
+              f"tee -o {stat} stat -liberty {lib}; write_verilog -noattr {mapped}")
+    env = dict(os.environ, TMPDIR=str(work))
+    try:
+        run = subprocess.run(["yosys", "-q", "-p", script], cwd=work, capture_output=True,
+                             text=True, timeout=YOSYS_TIMEOUT, env=env)
+    except FileNotFoundError:
+        pytest.fail("yosys is not on PATH")
+    return run, mapped, stat
+
+
+def instances(netlist: Path) -> set[str]:
+    return set(re.findall(r"^\s*(\S+)\s+\S+\s*\(\s*$", netlist.read_text(), re.M))
+
+
+def chip_area(stat: Path) -> float:
+    found = re.findall(r"Chip area for (?:top )?module '\\?\S+':\s*([0-9.eE+-]+)", stat.read_text())
+    if not found:
+        pytest.fail(f"{stat}: stat -liberty gave no chip area")
+    return float(found[-1])
+
+
+def sta_times(lib: Path, netlist: Path, top: str, work: Path) -> str:
+    script = work / "time.tcl"
+    script.write_text("\n".join([
+        f"read_liberty {lib}", f"read_verilog {netlist}", f"link_design {top}",
+        "create_clock -name vclk -period 10",
+        "set_input_delay 0 -clock vclk [all_inputs]",
+        "set_output_delay 0 -clock vclk [all_outputs]",
+        "report_checks -path_delay max -format full", ""]))
+    out = spef.run_sta(script, work)
+    if "slack" not in out or "data arrival time" not in out:
+        pytest.fail(f"OpenSTA reported no path ({work / 'sta.out'})")
+    return out
+
+
+def cell_names(lib: Path) -> set[str]:
+    return {c.name for c in liberty.read_library(lib).cells}
+
+
+def check_maps(lib: Path, work: Path) -> None:
+    run, mapped, stat = yosys_map(lib, work)
+    assert run.returncode == 0, run.stdout[-2000:] + run.stderr[-2000:]
+    used = instances(mapped)
+    assert used and used <= cell_names(lib), f"cells outside {lib.name}: {used - cell_names(lib)}"
+    assert chip_area(stat) > 0
+    out = sta_times(lib, mapped, TOP, work)
+    assert any(c in out for c in used)
+
+
+def test_design_maps_with_the_kit_library(tmp_path):
+    """Control: the script maps the design with the kit's tt Liberty and OpenSTA times it."""
+    lib = kit.kit_liberty("tt")
+    run, mapped, stat = yosys_map(lib, tmp_path)
+    assert run.returncode == 0, run.stdout[-2000:] + run.stderr[-2000:]
+    used = instances(mapped)
+    assert used and all(c.startswith("sky130_fd_sc_hd__") for c in used)
+    assert chip_area(stat) > 0
+    sta_times(lib, mapped, TOP, tmp_path)
+
+
+@pytest.mark.parametrize("variant", [v for v, corner in delivered.pairs() if corner == "tt"])
+def test_each_written_library_maps_or_gives_its_named_reason(variant, tmp_path):
+    lib = built_library(variant)
+    if variant not in CANNOT_MAP:
+        check_maps(lib, tmp_path)
+        return
+    run, _, _ = yosys_map(lib, tmp_path)
+    said = run.stdout + run.stderr
+    assert run.returncode != 0, f"{variant} now maps: take it off CANNOT_MAP"
+    assert CANNOT_MAP[variant] in said, said[-2000:]
+
+
+@pytest.mark.parametrize("variant", [v for v, corner in delivered.pairs() if corner == "tt"])
+def test_opensta_times_the_library_cells_with_no_warning(variant, tmp_path):
+    lib = built_library(variant)
+    names = cell_names(lib)
+    cases = {frozenset({"sky130_fd_sc_hd__inv_1"}): CASES / "inv_1.v",
+             frozenset({"sky130_fd_sc_hd__inv_1", "sky130_fd_sc_hd__nand3_2"}):
+                 CASES / "inv_1_nand3_2.v"}
+    usable = [path for cells, path in cases.items() if cells <= names]
+    assert usable, f"no structural case for the cells of {lib}: {sorted(names)}"
+    netlist = max(usable, key=lambda p: len(p.read_text()))
+    out = sta_times(lib, netlist, "olra_cells", tmp_path)
+    assert "sky130_fd_sc_hd__inv_1" in out
+
+
+def test_mapping_check_fails_on_a_cell_outside_the_library(tmp_path):
+    """The cell-set check bites: the kit-mapped netlist is not made of OLRA's rc cells."""
+    run, mapped, _ = yosys_map(kit.kit_liberty("tt"), tmp_path)
+    assert run.returncode == 0
+    assert not instances(mapped) <= {"sky130_fd_sc_hd__inv_1"}
+
+
+def test_garbled_library_fails_in_yosys(tmp_path):
+    lib = tmp_path / "garbled.lib"
+    lib.write_text('library ("x") {\n  cell ("a") {\n')
+    run, _, _ = yosys_map(lib, tmp_path / "work")
+    assert run.returncode != 0
+
+
+def test_pending_row_stands_while_a_library_cannot_map():
+    listed = any(line.split(None, 1)[0] == "olra:yosys_map"
+                 for line in (ROOT / "signoff" / "pending").read_text().splitlines()
+                 if line.strip() and not line.startswith("#"))
+    assert listed == bool(CANNOT_MAP)

@@ -38,15 +38,17 @@ row.
 
     olra extract      [--cell C ...] [--variant rc c]               build/extract/<variant>/<cell>.spice
     olra characterise [--cell C ...] [--corner tt] [--variant ...]  build/char/<variant>/<corner>/<cell>.json
+    olra refine       [--cell C ...] [--corner tt] [--variant ...]  olra/grids.toml, build/report/refine.csv
     olra liberty      [--corner tt] [--variant ...]                 build/lib/<variant>/olra_<corner>.lib
     olra compare      [--corner tt] [--variant ...]                 build/report/kit_median.csv
+    olra midpoints    the fixed sample (nand3_2, c, tt)              build/report/midpoints_c_tt_nand3_2.csv
     olra routes       [--check]                                     tests/cases/<layer>_<length>um.gds
     olra extract --routes [--layer L ...]                           build/extract/routes/<route>.json
     olra layers                                                     build/report/layers.csv, routes.csv
     olra reduce                                                     build/reduce/, build/spef/<model>/<net>.spef
     olra wires        [--study]                                     build/report/wires.csv, step_delay.csv
-    olra all          the cell steps on the default cells (inv_1, nand3_2) at tt, the route
-                      extraction and the layer fit, the rc extraction of the wire check's
+    olra all          the cell steps on the default cells (inv_1, nand3_2) at tt on the
+                      committed grids, the midpoint sample, the route extraction and the layer fit, the rc extraction of the wire check's
                       drivers (inv_1, buf_8), then reduce and wires
 
 (`python -m olra` is the same command.) Each step reads the files of the step before. Jobs run on
@@ -66,7 +68,25 @@ min(nproc, free memory / 2 GB) workers (`OLRA_WORKERS` caps it), one run folder 
 - Thresholds, units and `slew_derate_from_library` are read from the kit Liberty's header. The
   input is a straight ramp: a table slew s is a 0 to 100 % ramp of s x derate / (0.8 - 0.2).
 - Arcs follow the function; every non-controlling side state is simulated and the slowest one is
-  written at each grid point. The index grid is the kit's 7 x 7 for each arc.
+  written at each grid point.
+- Index grids (`make refine`, `olra/refine.py`): each arc starts from the kit's 7 x 7. OLRA
+  measures the arithmetic midpoint of every interval (every point off the grid when a midpoint is
+  set between each two index points, on a grid line or in a cell's centre), interpolates the arc's
+  own tables there, and adds the interval's midpoint to an index wherever a `cell_rise`,
+  `cell_fall`, `rise_transition` or `fall_transition` misses 4 % or 1.6 ps (the aim, inside the
+  specification's 5 % or 2 ps). A cell's centre adds the axis whose point would make it hold. At
+  most 3 rounds add points, and an index holds at most 14 points. The final grid's midpoints are
+  judged at 5 % or 2 ps; an arc that misses is left out of the written Liberty and stands on
+  `signoff/pending` as `olra:arcs:<variant>/<corner>/<cell>/<pin>-><output>` with its worst
+  midpoint. Each table carries its arc's own `index_1` and `index_2`.
+- The grids are committed in `olra/grids.toml` (written by `olra refine`), each with a digest of
+  what it was refined on: the cell's `.subckt` text, the model file and section, the corner's
+  voltage and temperature, and for `rc` and `c` the Magic scripts. `olra characterise` builds on
+  the committed grids and fails, naming the input that moved, when the digest differs; run
+  `make refine`, then `make samples`, and commit both. `olra all` then measures every midpoint of
+  one fixed sample (nand3_2, `c`, tt) again and fails if one misses 5 % or 2 ps.
+- Power tables share the arc's grid; their midpoint error is written to the refinement result
+  (`build/refine/`) and not bounded.
 - Pin `capacitance` is charge over swing; `leakage_power` is measured for every input state;
   `internal_power` is the supply energy of each edge less leakage, less the load's C x V^2 only on
   the output rise, where VPWR charges the load.
@@ -141,12 +161,25 @@ of random trees from a fixed seed, is within its Elmore delay. For the second, e
 to T_D = 1 ns and driven by a step of T_D / 1000, with a maximum step of T_D / 1000. t50 / T_D is
 written to `build/report/step_delay.csv` and judged at 1 + 1e-3.
 
+## Mapping with Yosys
+
+`tests/test_yosys_map.py` maps a small combinational design (`tests/cases/yosys/olra_map.v`) with
+`yosys` (`read_verilog`, `synth`, `abc -liberty`, `stat -liberty`) to each written library, checks
+that the netlist uses only that library's cells and that the area is not zero, and times it in
+OpenSTA (`read_liberty`, `read_verilog`, `link_design`, `report_checks`) with no warning. The kit's
+tt Liberty maps the same design as a control of the script. ABC refuses a library of fewer than
+three cell classes: while OLRA's libraries hold inv_1 and nand3_2 only, each is named in the test
+with the reason Yosys prints, and the test checks that reason; OpenSTA times a structural netlist
+of each library's own cells (`tests/cases/yosys/`).
+
 ## Layout
 
     olra/            the package, one module a step (kit, routes, extract, spice, measure,
-                     characterise, tables, liberty, compare, layers, metrics, delivered, rctree,
-                     reduce, spef, scope, wires, bench, jobs, cli); decks/ and magic/ templates;
-                     delivered.toml and wires_scope.toml, the committed lists
+                     characterise, refine, grids, tables, liberty, compare, layers, metrics,
+                     delivered, rctree, reduce, spef, scope, wires, bench, jobs, cli); decks/ and
+                     magic/ templates;
+                     delivered.toml, wires_scope.toml and grids.toml (generated by olra refine),
+                     the committed lists
     sta/             the two-cell stage (Verilog) and its OpenSTA Tcl
     signoff/         signoff configurations, the locked limits files, and pending
     lib/             small committed Liberty samples (generated; the header names the command)
