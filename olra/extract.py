@@ -193,6 +193,14 @@ def format_netlist(net: Netlist, header: list[str]) -> str:
 
 # ---------------------------------------------------------------- post-processing
 
+def canonical_capacitors(net: Netlist) -> Netlist:
+    """C in a fixed order, each pair's nodes sorted, renamed C0..Cn. Magic writes the same C in
+    another order from one run to the next; the netlist OLRA writes does not move with it."""
+    caps = sorted((tuple(sorted((c.a, c.b))), c.value) for c in net.capacitors)
+    return Netlist(net.name, net.ports, net.devices, net.resistors,
+                   [Element(f"C{k}", a, b, value) for k, ((a, b), value) in enumerate(caps)])
+
+
 def merge_supplies(net: Netlist, supplies=kit.SUPPLY_PINS) -> tuple[Netlist, int]:
     """Supply nets ideal: drop R between pieces of one supply net, rename pieces to the net.
 
@@ -229,7 +237,7 @@ class ExtC:
 
 
 def read_ext_c(path: Path) -> ExtC:
-    substrate, ground, coupling = None, {}, []
+    substrate, parts, coupling = None, defaultdict(list), []
     for line in path.read_text().splitlines():
         words = _quoted(line.split())
         if not words:
@@ -237,24 +245,25 @@ def read_ext_c(path: Path) -> ExtC:
         if words[0] == "substrate" and len(words) >= 2:
             substrate = words[1]
         elif words[0] == "node" and len(words) >= 4:
-            ground[words[1]] = ground.get(words[1], 0.0) + float(words[3])
+            parts[words[1]].append(float(words[3]))
         elif words[0] == "cap" and len(words) >= 4:
             coupling.append((words[1], words[2], float(words[3])))
         elif words[0] in ("equiv", "merge", "use", "killnode"):
             raise OlraError(f"{path}: '{words[0]}' lines are not handled by OLRA's C rebuild")
     if substrate is None:
         raise OlraError(f"{path}: no substrate line")
-    return ExtC(substrate, ground, coupling)
+    # Sums exactly rounded (fsum): Magic lists the same lines in another order from run to run.
+    return ExtC(substrate, {n: math.fsum(v) for n, v in parts.items()}, coupling)
 
 
 def read_rnode_shares(path: Path) -> dict[str, float]:
     """rnode C (aF) per piece name of a .res.ext, summed over repeated names."""
-    shares: dict[str, float] = defaultdict(float)
+    parts: dict[str, list[float]] = defaultdict(list)
     for line in path.read_text().splitlines():
         words = _quoted(line.split())
         if len(words) >= 4 and words[0] == "rnode":
-            shares[words[1]] += float(words[3])
-    return dict(shares)
+            parts[words[1]].append(float(words[3]))
+    return {name: math.fsum(v) for name, v in parts.items()}
 
 
 def rebuild_capacitance(net: Netlist, ext: ExtC, shares: dict[str, float], where: str) -> Netlist:
@@ -297,7 +306,7 @@ def rebuild_capacitance(net: Netlist, ext: ExtC, shares: dict[str, float], where
         if n == ext.substrate:
             continue
         own = pieces.get(n, {})
-        total = sum(own.values())
+        total = math.fsum(own.values())
         if own and total > 0 and min(own.values()) >= 0:
             for piece, s in own.items():
                 add(piece, sub, g * s / total)
@@ -485,7 +494,8 @@ def extract_cell(cell: str, variant: str, build: Path, magic: str = "magic",
             fail("no R left on signal nets after the supply merge")
     else:
         header.append("C: Magic ext2spice, cthresh 0; no R.")
-    net = Netlist(net.name, kit_ports, net.devices, net.resistors, net.capacitors)
+    net = canonical_capacitors(Netlist(net.name, kit_ports, net.devices, net.resistors,
+                                       net.capacitors))
     write_atomic(out, format_netlist(net, header), "netlist")
     return out
 

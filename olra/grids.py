@@ -1,16 +1,23 @@
 """The committed index grids, olra/grids.toml: one entry an arc (variant, corner, cell, related pin).
 
 `olra refine` (olra/refine.py) writes the file; `olra characterise` builds on it. Each entry carries
-a digest of what its grid was refined on (architecture section 4.4): the cell's netlist (the
-.subckt text simulated), the model file and its section, the corner's conditions, and for an
-extracted variant the Magic scripts that extracted it. A build whose inputs give another digest
-fails and names the input that moved, so an extraction change cannot keep a stale grid.
+a digest of what its grid was refined on (architecture section 4.4): the cell's netlist, the model
+file and its section, the corner's conditions, and for an extracted variant the Magic scripts that
+extracted it. A build whose inputs give another digest fails and names the input that moved, so an
+extraction change cannot keep a stale grid.
+
+The netlist enters in two parts. Its topology (ports, devices with their parameters, and the node
+pairs of every R and C, in any order and under any element names) is in the digest. Its R and C
+values enter as each net's total R and C, kept beside the digest and compared within VALUE_TOL:
+Magic's extresist prints the same rnode C a unit apart in the sixth digit from one run to the next
+(46.1663 against 46.1662 aF on nand3_2's Y), so no exact digest of the values is repeatable.
 """
 from __future__ import annotations
 
 import hashlib
 import json
 import math
+import re
 import tomllib
 from dataclasses import dataclass, field
 from pathlib import Path
@@ -19,6 +26,7 @@ from . import kit
 from .errors import OlraError
 
 GRIDS = Path(__file__).parent / "grids.toml"
+VALUE_TOL = 1e-4      # relative: a net's R or C against the grid's
 MAGIC_SCRIPTS = ("load.tcl", "cell.tcl")
 
 
@@ -26,27 +34,43 @@ def _sha(data: bytes) -> str:
     return "sha256:" + hashlib.sha256(data).hexdigest()
 
 
-def subckt_text(path: Path, name: str) -> str:
-    """The lines of .subckt name through its .ends, trailing blanks cut: the netlist simulated."""
-    out, inside = [], False
-    for line in path.read_text(errors="replace").splitlines():
-        words = line.split()
-        if not inside and len(words) > 1 and words[0].lower() == ".subckt" and words[1] == name:
-            inside = True
-        if inside:
-            out.append(line.rstrip())
-            if words and words[0].lower() == ".ends":
-                return "\n".join(out) + "\n"
-    raise OlraError(f"no complete .subckt {name} in {path}")
+def netlist_parts(path: Path, name: str) -> tuple[str, dict[str, list[float]]]:
+    """The netlist's topology digest, and each net's [total C in fF, total R in ohm]."""
+    from .extract import read_netlist
+    net = read_netlist(path, name)
+    lines = [" ".join([".subckt", net.name, *net.ports])]
+    lines += sorted(" ".join([*d.nodes, d.model, d.params]) for d in net.devices)
+    lines += sorted("R " + " ".join(sorted((r.a, r.b))) for r in net.resistors)
+    lines += sorted("C " + " ".join(sorted((c.a, c.b))) for c in net.capacitors)
+    c_ff = {n: v * 1e15 for n, v in net.c_by_net().items()}
+    r_ohm = net.r_by_net()
+    values = {n: [float(f"{c_ff.get(n, 0.0):.9g}"), float(f"{r_ohm.get(n, 0.0):.9g}")]
+              for n in sorted(set(c_ff) | set(r_ohm))}
+    return _sha("\n".join(lines).encode()), values
 
 
-def inputs_of(cell: str, variant: str, corner: str, build: Path) -> dict[str, str]:
-    """What a grid is refined on, each as a short text or a sha256."""
+def values_moved(ours: dict[str, list[float]], theirs: dict[str, list[float]],
+                 tol: float = VALUE_TOL) -> list[str]:
+    """Nets whose total C or R differs by more than tol (relative), or that only one side has."""
+    moved = []
+    for n in sorted(set(ours) | set(theirs)):
+        if n not in ours or n not in theirs:
+            moved.append(f"net {n} only in one netlist")
+            continue
+        for what, a, b in zip(("C", "R"), ours[n], theirs[n]):
+            if abs(a - b) > tol * max(abs(a), abs(b)):
+                moved.append(f"{what} of net {n} {b:.6g} -> {a:.6g}")
+    return moved
+
+
+def inputs_of(cell: str, variant: str, corner: str, build: Path) -> dict:
+    """What a grid is refined on: short texts and sha256s, and the nets' R and C ("values")."""
     from .characterise import netlist_path
     name = kit.full_name(cell)
     c = kit.corner_of(corner)
     models = kit.models_lib()
-    out = {"netlist": _sha(subckt_text(netlist_path(cell, variant, build), name).encode()),
+    topology, values = netlist_parts(netlist_path(cell, variant, build), name)
+    out = {"netlist": topology, "values": values,
            "models": f"{models.relative_to(kit.pdk_root())} {_sha(models.read_bytes())}",
            "section": c.section,
            "corner": f"{c.name} {c.vdd:g} V {c.temp:g} degC"}
@@ -59,8 +83,10 @@ def inputs_of(cell: str, variant: str, corner: str, build: Path) -> dict[str, st
     return out
 
 
-def digest(inputs: dict[str, str]) -> str:
-    return _sha(json.dumps(inputs, sort_keys=True).encode())
+def digest(inputs: dict) -> str:
+    """The sha256 of every input but the nets' values, which are compared within VALUE_TOL."""
+    return _sha(json.dumps({k: v for k, v in inputs.items() if k != "values"},
+                           sort_keys=True).encode())
 
 
 @dataclass(frozen=True)
@@ -132,7 +158,7 @@ def read(path: Path = GRIDS) -> list[Entry]:
 
 
 def committed(variant: str, corner: str, cell: str, pin: str, output: str,
-              inputs: dict[str, str], path: Path = GRIDS) -> Entry:
+              inputs: dict, path: Path = GRIDS) -> Entry:
     """The committed grid of one arc, refined on exactly these inputs."""
     key = (variant, corner, kit.short_name(cell), pin, output)
     found = [e for e in read(path) if e.key == key]
@@ -142,13 +168,21 @@ def committed(variant: str, corner: str, cell: str, pin: str, output: str,
     entry = found[0]
     if entry.digest != digest(inputs):
         moved = sorted(k for k in set(inputs) | set(entry.inputs)
-                       if inputs.get(k) != entry.inputs.get(k))
+                       if k != "values" and inputs.get(k) != entry.inputs.get(k))
         raise OlraError(f"the grid of {name} was refined on other inputs ({', '.join(moved)} "
                         f"differ): run `make refine`")
+    moved = values_moved(inputs.get("values", {}), entry.inputs.get("values", {}))
+    if moved:
+        raise OlraError(f"the grid of {name} was refined on other inputs (netlist values differ "
+                        f"by more than {VALUE_TOL:g}: {'; '.join(moved[:3])}): run `make refine`")
     return entry
 
 
 # ---------------------------------------------------------------- writing
+
+def _toml_key(k: str) -> str:
+    return k if re.fullmatch(r"[A-Za-z0-9_-]+", k) else _toml_value(str(k))
+
 
 def _toml_value(v) -> str:
     if isinstance(v, bool):
@@ -164,7 +198,7 @@ def _toml_value(v) -> str:
     if isinstance(v, (list, tuple)):
         return "[" + ", ".join(_toml_value(x) for x in v) + "]"
     if isinstance(v, dict):
-        return "{" + ", ".join(f"{k} = {_toml_value(x)}" for k, x in v.items()) + "}"
+        return "{" + ", ".join(f"{_toml_key(k)} = {_toml_value(x)}" for k, x in v.items()) + "}"
     raise OlraError(f"cannot write {type(v).__name__} to the grid file")
 
 

@@ -175,7 +175,8 @@ def test_fake_ok_rc_c_from_ext(fake):
             "VPB": 300 + 60, "VNB": 200 + 100 + 200 + 120 + 300}
     assert c == pytest.approx(want, rel=1e-5)
     # Y's ground C 100 aF spread as the rnode C 90 : 60 : 230 of Y.t1, Y.t0, Y
-    ground = {x.a: x.value * 1e18 for x in net.capacitors if x.b == "VNB" and x.a.startswith("Y")}
+    ground = {x.b if x.a == "VNB" else x.a: x.value * 1e18 for x in net.capacitors
+              if "VNB" in (x.a, x.b) and (x.a + x.b).replace("VNB", "").startswith("Y")}
     assert ground == pytest.approx({"Y.t1": 100 * 90 / 380, "Y.t0": 100 * 60 / 380,
                                     "Y": 100 * 230 / 380}, rel=1e-5)   # written with 6 digits
     # signal R kept with their values, supply R gone
@@ -381,3 +382,13 @@ C2 a b 0
         extract.parse_netlist(".subckt s a\nR0 a b 1\n")
     with pytest.raises(OlraError, match="no .subckt"):
         extract.parse_netlist("R0 a b 1\n")
+
+
+def test_capacitors_written_in_one_order_whatever_magic_gave():
+    caps = [extract.Element("C0", "Y", "A", 2e-15), extract.Element("C1", "A", "VGND", 1e-15),
+            extract.Element("C2", "VPWR", "Y", 3e-15)]
+    one = extract.canonical_capacitors(extract.Netlist("x", ["A", "Y"], [], [], caps))
+    two = extract.canonical_capacitors(extract.Netlist("x", ["A", "Y"], [], [], caps[::-1]))
+    assert one == two
+    assert [(c.name, c.a, c.b) for c in one.capacitors] == [
+        ("C0", "A", "VGND"), ("C1", "A", "Y"), ("C2", "VPWR", "Y")]

@@ -94,28 +94,69 @@ def test_merge_replaces_the_same_arc_and_keeps_the_rest():
     assert next(e for e in merged if e.related_pin == "A").index_1 == (0.01, 1.5)
 
 
-def test_subckt_text_takes_one_subckt(tmp_path):
-    path = tmp_path / "n.spice"
-    path.write_text("* head\n.subckt other A\nR1 A 0 1\n.ends\n.subckt mine A Y  \n"
-                    "X0 A Y m\n.ends\n")
-    assert grids.subckt_text(path, "mine") == ".subckt mine A Y\nX0 A Y m\n.ends\n"
-    with pytest.raises(OlraError, match="no complete .subckt absent"):
-        grids.subckt_text(path, "absent")
+def netlist(path, caps, name="m"):
+    path.write_text(f".subckt {name} A Y VGND\nX0 Y A VGND VGND nfet w=1 l=0.15\n"
+                    "R0 A A.n1 20\n" + "".join(f"{c}\n" for c in caps) + ".ends\n")
+    return path
+
+
+def test_netlist_parts_ignore_element_order_and_names(tmp_path):
+    one = netlist(tmp_path / "one.sp", ["C0 A Y 1f", "C1 Y VGND 2f"])
+    two = netlist(tmp_path / "two.sp", ["C7 VGND Y 2f", "C3 A Y 1f"])
+    assert grids.netlist_parts(one, "m") == grids.netlist_parts(two, "m")
+    topology, values = grids.netlist_parts(one, "m")
+    assert values == {"A": [1.0, 20.0], "VGND": [2.0, 0.0], "Y": [3.0, 0.0]}
+
+
+def test_netlist_topology_moves_with_a_new_element_not_a_value(tmp_path):
+    one = netlist(tmp_path / "one.sp", ["C0 A Y 1f"])
+    more = netlist(tmp_path / "more.sp", ["C0 A Y 1f", "C1 A VGND 1f"])
+    other = netlist(tmp_path / "other.sp", ["C0 A Y 1.5f"])
+    assert grids.netlist_parts(one, "m")[0] != grids.netlist_parts(more, "m")[0]
+    assert grids.netlist_parts(one, "m")[0] == grids.netlist_parts(other, "m")[0]
+    assert grids.netlist_parts(one, "m")[1] != grids.netlist_parts(other, "m")[1]
+
+
+@pytest.mark.parametrize("rel, moved", [(1.01e-4, True), (0.99e-4, False), (1e-6, False)])
+def test_values_just_past_and_inside_the_tolerance_in_both_orders(rel, moved):
+    ours, theirs = {"Y": [46.1663, 1108.78]}, {"Y": [46.1663 * (1 + rel), 1108.78]}
+    assert bool(grids.values_moved(ours, theirs)) is moved
+    assert bool(grids.values_moved(theirs, ours)) is moved
+
+
+def test_values_of_a_net_only_one_side_has_move():
+    assert grids.values_moved({"Y": [1.0, 0.0]}, {}) == ["net Y only in one netlist"]
+
+
+def test_grid_refined_on_other_net_values_fails_naming_the_net(tmp_path):
+    path = written(tmp_path, [entry(inputs={**INPUTS, "values": {"Y": [1.0, 5.0]}},
+                                    digest=grids.digest(INPUTS))])
+    noisy = {**INPUTS, "values": {"Y": [1.000001, 5.0]}}
+    assert grids.committed("plain", "tt", "inv_1", "A", "Y", noisy, path).holds
+    with pytest.raises(OlraError, match=r"netlist values differ by more than 0.0001: C of net Y"):
+        grids.committed("plain", "tt", "inv_1", "A", "Y", {**INPUTS, "values": {"Y": [1.01, 5.0]}},
+                        path)
+
+
+def test_net_names_that_toml_cannot_leave_bare_are_quoted(tmp_path):
+    e = entry(inputs={**INPUTS, "values": {"a_27_47#": [0.45, 0.0], "A": [0.5, 953.6]}})
+    (back,) = grids.read(written(tmp_path, [e]))
+    assert back.inputs["values"] == {"a_27_47#": [0.45, 0.0], "A": [0.5, 953.6]}
 
 
 @needs_kit
 def test_digest_follows_the_netlist_and_not_its_header(tmp_path):
-    src = kit.cell_spice()
-    build = tmp_path
-    out = build / "extract" / "c" / "sky130_fd_sc_hd__inv_1.spice"
+    text = kit.cell_spice().read_text()
+    start = text.index(".subckt sky130_fd_sc_hd__inv_1 ")
+    subckt = text[start:text.index(".ends", start) + 5] + "\n"
+    out = tmp_path / "extract" / "c" / "sky130_fd_sc_hd__inv_1.spice"
     out.parent.mkdir(parents=True)
-    text = grids.subckt_text(src, "sky130_fd_sc_hd__inv_1")
-    out.write_text("* header one\n" + text)
-    first = grids.inputs_of("inv_1", "c", "tt", build)
-    out.write_text("* another header\n" + text)
-    assert grids.inputs_of("inv_1", "c", "tt", build) == first
-    out.write_text(text.replace("w=", "w=1.01*", 1))
-    moved = grids.inputs_of("inv_1", "c", "tt", build)
+    out.write_text("* header one\n" + subckt)
+    first = grids.inputs_of("inv_1", "c", "tt", tmp_path)
+    out.write_text("* another header\n" + subckt)
+    assert grids.inputs_of("inv_1", "c", "tt", tmp_path) == first
+    out.write_text(subckt.replace("w=", "w=1.01*", 1))
+    moved = grids.inputs_of("inv_1", "c", "tt", tmp_path)
     assert moved["netlist"] != first["netlist"] and moved["models"] == first["models"]
     assert grids.digest(moved) != grids.digest(first)
 

@@ -80,8 +80,11 @@ min(nproc, free memory / 2 GB) workers (`OLRA_WORKERS` caps it), one run folder 
   `signoff/pending` as `olra:arcs:<variant>/<corner>/<cell>/<pin>-><output>` with its worst
   midpoint. Each table carries its arc's own `index_1` and `index_2`.
 - The grids are committed in `olra/grids.toml` (written by `olra refine`), each with a digest of
-  what it was refined on: the cell's `.subckt` text, the model file and section, the corner's
-  voltage and temperature, and for `rc` and `c` the Magic scripts. `olra characterise` builds on
+  what it was refined on: the netlist's topology (ports, devices, and the nodes of every R and C,
+  in any order), the model file and section, the corner's voltage and temperature, and for `rc`
+  and `c` the Magic scripts. Each net's total R and C is kept beside the digest and compared
+  within 1e-4: Magic's `extresist` prints some values a unit apart in the sixth digit from run to
+  run, so no exact digest of the values repeats. OLRA writes each netlist's C in a fixed order. `olra characterise` builds on
   the committed grids and fails, naming the input that moved, when the digest differs; run
   `make refine`, then `make samples`, and commit both. `olra all` then measures every midpoint of
   one fixed sample (nand3_2, `c`, tt) again and fails if one misses 5 % or 2 ps.
