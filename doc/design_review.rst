@@ -45,3 +45,29 @@ delivers inv_1 and leaves nand3_2 out, listed on ``signoff/pending`` under its L
 its measured error. Intrinsic delay is not built yet; its row ``olra:intrinsic`` carries the
 rule: the intrinsic rows run on exactly the delivered pairs, and a pair left out stands on the
 list under its Liberty name with its measured intrinsic error.
+
+Case 3: tables that miss between points
+---------------------------------------
+
+The case holds. Signoff's ``arcs`` check samples one point between grid points a table, and the
+first cells passed it (worst 4.45 %). OLRA's own measurement at every midpoint of the kit's 7 x 7
+grids missed 5 % or 2 ps on cell_fall at slow inputs and small loads, where the delay bends
+through zero: at the arithmetic midpoints, plain inv_1 A->Y by -17.45 % (31.10 against
+37.68 ps at 1.075 ns and 2.45 fF), and every arc of the three variants by more than 5 %.
+
+Run REF-2 of the project's summary report: ``olra refine`` on inv_1 and nand3_2, rc, c and
+plain at tt (architecture 4.4). Each arc's grid gained 1 to 11 index points in 1 or 2 rounds,
+and every arc now holds at every midpoint of its final grid (worst -5.46 %, 1.60 ps, c inv_1;
+above 40 ps, -3.99 %, plain nand3_2 B->Y). The grids are committed in ``olra/grids.toml`` with a
+digest of their inputs, so a build on other inputs fails; ``olra all`` measures the midpoints of
+nand3_2 c again in every CI run (run B-2: 2120 midpoints, worst -3.804 %, as in REF-2), and
+``tests/test_refine.py`` and ``tests/test_grids.py`` cover the judgement, the points added, the
+bound and the digest.
+
+A first digest over the netlist's exact text failed on the first clean clone (run REF-1 of the
+summary report): Magic writes the same C in another order from one run to the next, and
+``extresist`` prints some rnode C a unit apart in the sixth digit. OLRA now writes C in a fixed
+order, sums C exactly (``math.fsum``), digests the netlist's topology, and compares each net's
+total R and C within 1e-4. ``tests/test_grids.py`` and ``tests/test_extract.py`` hold cases for
+both. A clean-clone run at commit 895e378 built on the committed grids from a fresh
+extraction (summary report, Runs).

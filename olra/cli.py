@@ -61,16 +61,24 @@ def cmd_extract(args) -> None:
         print(f"{name}: {path}")
 
 
-def cmd_characterise(args) -> None:
-    from . import characterise, jobs
+def _per_cell(args, step: str, call) -> dict:
+    """One job a (variant, corner, cell): call(cell, variant, corner, run folder) gives the
+    function and its arguments."""
+    from . import jobs
     todo = []
     for v in args.variant:
         for corner in args.corner:
             for c in _cells(args):
-                name = f"char-{v}-{corner}-{c}"
-                todo.append(jobs.Job(name, characterise.characterise,
-                                     (c, corner, v, BUILD, BUILD / "run" / name)))
-    for name, path in jobs.run(todo).items():
+                name = f"{step}-{v}-{corner}-{c}"
+                todo.append(jobs.Job(name, *call(c, v, corner, BUILD / "run" / name)))
+    return jobs.run(todo)
+
+
+def cmd_characterise(args) -> None:
+    from . import characterise
+    done = _per_cell(args, "char", lambda c, v, corner, run:
+                     (characterise.characterise, (c, corner, v, BUILD, run)))
+    for name, path in done.items():
         print(f"{name}: {path}")
     _cost_report()
 
@@ -90,16 +98,11 @@ def _cost_report() -> None:
 
 
 def cmd_refine(args) -> None:
-    from . import jobs, refine
-    todo = []
-    for v in args.variant:
-        for corner in args.corner:
-            for c in _cells(args):
-                name = f"refine-{v}-{corner}-{c}"
-                todo.append(jobs.Job(name, refine.refine_cell,
-                                     (c, v, corner, BUILD, BUILD / "run" / name)))
-    paths = list(jobs.run(todo).values())
-    print(refine.write_grids(paths, " ".join(["olra refine", *_argv(args)]), build=BUILD))
+    from . import refine
+    done = _per_cell(args, "refine", lambda c, v, corner, run:
+                     (refine.refine_cell, (c, v, corner, BUILD, run)))
+    print(refine.write_grids(list(done.values()), " ".join(["olra refine", *_argv(args)]),
+                             build=BUILD))
     print((BUILD / "report" / "refine.csv").read_text(), end="")
 
 

@@ -1,10 +1,10 @@
 """The fixed list of delivered (variant, corner) pairs, olra/delivered.toml."""
 from __future__ import annotations
 
-import tomllib
 from pathlib import Path
 
 from .errors import OlraError
+from .files import read_toml_tables
 
 LIST = Path(__file__).parent / "delivered.toml"
 VARIANTS = ("rc", "c", "plain")
@@ -12,15 +12,7 @@ CORNERS = ("tt", "ss", "ff")
 
 
 def pairs(path: Path = LIST) -> list[tuple[str, str]]:
-    try:
-        data = tomllib.loads(path.read_text())
-    except (OSError, tomllib.TOMLDecodeError) as exc:
-        raise OlraError(f"cannot read the delivered list {path}: {exc}") from None
-    if set(data) - {"pair"}:
-        raise OlraError(f"{path}: unknown keys {sorted(set(data) - {'pair'})}; the list is [[pair]]")
-    entries = data.get("pair", [])
-    if not isinstance(entries, list) or not all(isinstance(e, dict) for e in entries):
-        raise OlraError(f"{path}: 'pair' is a list of tables ([[pair]])")
+    entries = read_toml_tables(path, "pair", "delivered list")
     out = []
     for entry in entries:
         if not {"variant", "corner"} <= set(entry) <= {"variant", "corner", "left_out"}:
@@ -42,7 +34,7 @@ def is_delivered(variant: str, corner: str, path: Path = LIST) -> bool:
 def left_out(variant: str, corner: str, path: Path = LIST) -> list[str]:
     """Cells (short names) of a delivered pair that are left out of its written Liberty."""
     pairs(path)  # every check of the list first
-    for entry in tomllib.loads(path.read_text()).get("pair", []):
+    for entry in read_toml_tables(path, "pair", "delivered list"):
         if (entry["variant"], entry["corner"]) == (variant, corner):
             cells = entry.get("left_out", [])
             if not isinstance(cells, list) or not all(isinstance(c, str) for c in cells):

@@ -56,3 +56,19 @@ def read_csv(path: Path, step: str) -> list[dict]:
     except OSError as exc:
         raise OlraError(f"cannot read {path}: {exc} (run {step})") from None
     return list(csv.DictReader(lines))
+
+
+def read_toml_tables(path: Path, key: str, what: str) -> list[dict]:
+    """The [[key]] tables of a committed TOML list; any other top-level key fails."""
+    import tomllib
+
+    try:
+        data = tomllib.loads(Path(path).read_text())
+    except (OSError, tomllib.TOMLDecodeError) as exc:
+        raise OlraError(f"cannot read the {what} {path}: {exc}") from None
+    if set(data) - {key}:
+        raise OlraError(f"{path}: unknown keys {sorted(set(data) - {key})}; the {what} is [[{key}]]")
+    entries = data.get(key, [])
+    if not isinstance(entries, list) or not all(isinstance(e, dict) for e in entries):
+        raise OlraError(f"{path}: '{key}' is a list of tables ([[{key}]])")
+    return entries

@@ -18,12 +18,12 @@ import hashlib
 import json
 import math
 import re
-import tomllib
 from dataclasses import dataclass, field
 from pathlib import Path
 
 from . import kit
 from .errors import OlraError
+from .files import read_toml_tables
 
 GRIDS = Path(__file__).parent / "grids.toml"
 VALUE_TOL = 1e-4      # relative: a net's R or C against the grid's
@@ -127,14 +127,8 @@ def _index(value, where: str) -> tuple[float, ...]:
 
 
 def read(path: Path = GRIDS) -> list[Entry]:
-    try:
-        data = tomllib.loads(path.read_text())
-    except (OSError, tomllib.TOMLDecodeError) as exc:
-        raise OlraError(f"cannot read the grid file {path}: {exc}") from None
-    if set(data) - {"grid"}:
-        raise OlraError(f"{path}: unknown keys {sorted(set(data) - {'grid'})}; the file is [[grid]]")
     entries = []
-    for n, g in enumerate(data.get("grid", [])):
+    for n, g in enumerate(read_toml_tables(path, "grid", "grid file")):
         where = f"{path} grid {n + 1}"
         if not isinstance(g, dict) or set(g) != _KEYS:
             raise OlraError(f"{where}: keys {sorted(_KEYS)}, not "

@@ -11,6 +11,7 @@ itself. The library's own cells are timed in OpenSTA from a structural netlist e
 import os
 import re
 import subprocess
+import tempfile
 from pathlib import Path
 
 import pytest
@@ -29,7 +30,7 @@ CANNOT_MAP = {
     "c": "Library with only 2 cell classes cannot be used.",
     "plain": "Library with only 2 cell classes cannot be used.",
 }
-YOSYS_TIMEOUT = 300
+YOSYS_TIMEOUT = 120
 
 
 def built_library(variant: str) -> Path:
@@ -44,12 +45,19 @@ def yosys_map(lib: Path, work: Path) -> tuple[subprocess.CompletedProcess, Path,
     mapped, stat = work / "mapped.v", work / "stat.txt"
     script = (f"read_verilog {DESIGN}; synth -top {TOP}; abc -liberty {lib}; opt_clean; "
               f"tee -o {stat} stat -liberty {lib}; write_verilog -noattr {mapped}")
-    env = dict(os.environ, TMPDIR=str(work))
-    try:
-        run = subprocess.run(["yosys", "-q", "-p", script], cwd=work, capture_output=True,
-                             text=True, timeout=YOSYS_TIMEOUT, env=env)
-    except FileNotFoundError:
-        pytest.fail("yosys is not on PATH")
+    # Yosys 0.69 and its yosys-abc deadlock on their pipe (yosys in a pipe read, abc in a
+    # select on its stdin) when TERM is unset or dumb, as under `env -i`, and the temporary
+    # folder's path is longer than about 35 characters, as pytest's are. ABC's folder is kept
+    # short here; the outputs stay in `work`.
+    with tempfile.TemporaryDirectory(prefix="y", dir="/tmp") as short:
+        env = dict(os.environ, TMPDIR=short)
+        try:
+            run = subprocess.run(["yosys", "-q", "-p", script], cwd=work, capture_output=True,
+                                 text=True, timeout=YOSYS_TIMEOUT, env=env)
+        except FileNotFoundError:
+            pytest.fail("yosys is not on PATH")
+        except subprocess.TimeoutExpired:
+            pytest.fail(f"yosys passed its time-out of {YOSYS_TIMEOUT} s on {lib}")
     return run, mapped, stat
 
 

@@ -31,41 +31,129 @@ signoff 1.6c).
   HOME, pinned to 2 cores. No step failed, in 22 min 47 s wall and 36 min 0 s CPU. That is 38 %
   of the 60-minute CI budget. pytest 532 passed in 193 s. The cell verdicts were as in CI-1.
   `signoff/wires.toml` ended SIGNOFF PASS, with spec 36 of 36 and faults 4 of 4 in 398 s.
+- **REF-1**: `olra refine` (the default cells inv_1 and nand3_2; rc, c and plain at tt) on the
+  build of the working tree just before commit 125401d, 6 jobs on 8 cores: 9 min 19 s wall,
+  30 min 38 s CPU. Its grids were committed at 125401d, and `.ci/run` on a clean clone of that
+  commit failed at `olra characterise`: every rc and c grid's netlist digest differed. Magic had
+  written the same C elements in another order, and `extresist` prints some rnode C a unit apart
+  in the sixth digit from run to run (46.1663 against 46.1662 aF on nand3_2's Y, seen in four
+  extractions in a row). OLRA now writes C in a fixed order and digests the netlist's topology,
+  with each net's R and C compared within 1e-4 (README, Method).
+- **REF-2**: `olra extract` then `olra refine`, as REF-1, on the tree of commit 895e378: 8 min
+  23 s wall, 28 min 8 s CPU on 6 jobs. It wrote the committed `olra/grids.toml`. Every grid and
+  every figure of "Index grids" below equals REF-1's to the printed digit.
+- **B-2**: on the build of REF-2, `olra characterise`, `olra liberty`, `olra compare` and
+  `olra midpoints` on 8 cores (4 min 55 s wall, 14 min 56 s CPU), then the three cell signoff
+  configurations and pytest (607 passed). Signoff and the Liberty samples are as in "Liberty at
+  tt" below; the samples equalled the REF-1 build's byte for byte.
+- A clean-clone `.ci/run` of commit 895e378 (empty HOME, 2 cores) built every cell and route step,
+  and pytest passed 602 tests, but the five Yosys tests hung. Yosys 0.69 and its `yosys-abc`
+  deadlock on their pipe when TERM is unset (as under `env -i`) and the temporary folder's path
+  is longer than about 35 characters (pytest's are about 60). In this machine's shell, TERM is
+  xterm and the same tests passed. The test now gives ABC a short temporary folder. The run was
+  stopped after 41 min and is not counted.
 - **STUDY-1**: the case-1 study of the second review of the plan (pi1 and elmore on long li1).
   It used its own decks, outside the repository, with kit techlef r and c and the kit's plain
   netlists. doc/design_review.rst gives the set-up and the figures.
 
-## Liberty at tt (CI-1; CI-2 and CI-3 gave the same)
+## Liberty at tt (B-2, on the refined grids)
 
 | configuration | verdict | kit median (signoff `reference`) | worst arc item of signoff `arcs` |
 |---|---|---|---|
-| `cells.toml -D variant=rc` | SIGNOFF OPEN: nand3_2 left out | 9.175 % (inv_1 only) | 2.61 %: inv_1 A->Y fall, between points, 24.08 ps against 24.73 ps |
-| `cells.toml -D variant=c` | SIGNOFF PASS | 5.426 % | 3.71 %: nand3_2 A->Y fall, between points, 105.93 ps against 110.01 ps |
-| `plain.toml` | SIGNOFF PASS | 9.479 % (bound 25 %) | 4.45 %: nand3_2 A->Y fall, between points, 95.09 ps against 99.51 ps |
+| `cells.toml -D variant=rc` | SIGNOFF OPEN: nand3_2 left out | 9.383 % (inv_1 only) | -1.53 %: inv_1 A->Y fall_transition, between points, 39.75 ps against 40.37 ps |
+| `cells.toml -D variant=c` | SIGNOFF PASS | 5.538 % | -2.10 %: nand3_2 A->Y fall, between points, 445.24 ps against 454.78 ps |
+| `plain.toml` | SIGNOFF PASS | 8.561 % (bound 25 %) | +3.43 % (0.14 ps): inv_1 A->Y fall at a grid point, 4.13 ps against 4.00 ps |
 
-These are signoff's own run times in CI-1. Each configuration took about 7 s wall. The `arcs` check took 3.4 s (rc), 5.1 s (c) and 5.0 s (plain). The `reference` check took 3 to 4 s.
+On the kit's 7 x 7 grid (CI-1, CI-2 and CI-3 gave the same) the medians were 9.175 % (rc,
+inv_1 only), 5.426 % (c) and 9.479 % (plain), and the worst arc items 2.61 %, 3.71 % and 4.45 %,
+the last two between points. Each configuration took about 7 s wall in CI-1; the `arcs` check
+took 3.4 s (rc), 5.1 s (c) and 5.0 s (plain), and the `reference` check 3 to 4 s.
 
-## Kit median by cell (`olra compare`, CI-1)
+## Kit median by cell (`olra compare`)
 
 These figures are OLRA's own comparison with the kit's tt tables. It takes the median |error| of
-every entry of cell_rise, cell_fall, rise_transition and fall_transition. Its all-cell figures
-equal signoff's: c 5.426 %, plain 9.479 %.
+every entry of cell_rise, cell_fall, rise_transition and fall_transition, with the kit's table
+interpolated at OLRA's index points. Its all-cell figures equal signoff's. The refined grids
+(B-2) hold more points at slow inputs and small loads than the kit's 7 x 7 (CI-1), so the
+medians moved:
 
-| variant | inv_1 | nand3_2 | both |
-|---|---|---|---|
-| rc | 9.175 % | 11.309 % | 11.164 % |
-| c | 8.651 % | 5.286 % | 5.426 % |
-| plain | 12.865 % | 8.866 % | 9.479 % |
+| variant | inv_1 B-2 | nand3_2 B-2 | both B-2 | inv_1 CI-1 | nand3_2 CI-1 | both CI-1 |
+|---|---|---|---|---|---|---|
+| rc | 9.383 % | 10.888 % | 10.598 % | 9.175 % | 11.309 % | 11.164 % |
+| c | 8.834 % | 5.229 % | 5.538 % | 8.651 % | 5.286 % | 5.426 % |
+| plain | 11.304 % | 7.784 % | 8.561 % | 12.865 % | 8.866 % | 9.479 % |
 
-- **rc misses the 10 % median:** nand3_2 misses it on its own (11.309 %). It is left out of the
-  rc tt Liberty and stands on `signoff/pending`.
-- **Where the rc error sits:** in rc, nand3_2's falls lie 12 to 15 % slower than the kit's. inv_1's
+- **rc misses the 10 % median:** nand3_2 misses it on its own (10.888 % in B-2, 11.309 % in
+  CI-1). It is left out of the rc tt Liberty and stands on `signoff/pending`.
+- **Where the rc error sits (CI-1):** in rc, nand3_2's falls lie 12 to 15 % slower than the kit's. inv_1's
   cell_rise lies 27 % slower in rc and 26 % slower in c, while its cell_fall lies within 3 to 4 %.
 - **Magic's C fix:** the rc variant takes each net's C from Magic's `.ext`, because Magic's
   `extresist` counts a net's coupling C a second time, to ground. With the fix, the C of every net
   of inv_1 and nand3_2 in rc lies within 0.7 % of c. This figure comes from one run of
   `extract_cell` on all six cells and both variants, read back with `read_netlist`, before
   CI-1. tests/test_extract.py checks the same for inv_1.
+
+## Index grids (REF-2; judged again in B-2)
+
+`olra refine` starts each arc from the kit's 7 x 7 index, measures the arithmetic midpoint of
+every interval (every point off the grid once a midpoint is set between each two index points),
+and adds index points where cell_rise, cell_fall, rise_transition or fall_transition misses
+4 % or 1.6 ps (README, Method). Every arc now holds 5 % or 2 ps at every midpoint of its final
+grid; no arc is left out. "Before" is the worst midpoint of the kit's 7 x 7 grid, "after" that
+of the final grid, each as (table - ngspice) / ngspice at (input_net_transition,
+total_output_net_capacitance). Every worst midpoint is a cell_fall.
+
+| variant | cell | arc | grid | added (slew, load) | rounds | worst before | worst after |
+|---|---|---|---|---|---|---|---|
+| rc | inv_1 | A->Y | 10 x 11 | 3, 4 | 1 | -10.06 %: 54.25 against 60.32 ps at 1.075 ns, 2.45 fF | -5.30 % (1.60 ps): 28.56 against 30.16 ps at 0.863 ns, 0.92 fF |
+| rc | nand3_2 | A->Y | 9 x 9 | 2, 2 | 1 | -5.68 %: 334.64 against 354.79 ps at 1.075 ns, 21.9 fF | -3.55 %: 118.52 against 122.88 ps at 0.202 ns, 7.71 fF |
+| rc | nand3_2 | B->Y | 8 x 7 | 1, 0 | 1 | -5.33 %: 334.70 against 353.54 ps at 1.075 ns, 21.9 fF | -3.84 %: 165.89 against 172.52 ps at 0.467 ns, 7.71 fF |
+| rc | nand3_2 | C->Y | 8 x 7 | 1, 0 | 1 | -5.48 %: 87.23 against 92.29 ps at 1.075 ns, 0.5 fF | -3.29 %: 93.45 against 96.62 ps at 0.467 ns, 0.5 fF |
+| c | inv_1 | A->Y | 10 x 11 | 3, 4 | 1 | -10.20 %: 53.38 against 59.45 ps at 1.075 ns, 2.45 fF | -5.46 % (1.60 ps): 27.71 against 29.30 ps at 0.863 ns, 0.92 fF |
+| c | nand3_2 | A->Y | 9 x 9 | 2, 2 | 1 | -5.89 %: 296.87 against 315.44 ps at 1.075 ns, 21.9 fF | -3.80 %: 105.93 against 110.12 ps at 0.202 ns, 7.71 fF |
+| c | nand3_2 | B->Y | 9 x 8 | 2, 1 | 1 | -5.54 %: 301.32 against 319.00 ps at 1.075 ns, 21.9 fF | -3.56 %: 287.00 against 297.60 ps at 0.863 ns, 21.9 fF |
+| c | nand3_2 | C->Y | 8 x 7 | 1, 0 | 1 | -5.67 %: 84.46 against 89.54 ps at 1.075 ns, 0.5 fF | -3.44 %: 90.76 against 93.99 ps at 0.467 ns, 0.5 fF |
+| plain | inv_1 | A->Y | 12 x 13 | 5, 6 | 2 | -17.45 %: 31.10 against 37.68 ps at 1.075 ns, 2.45 fF | -3.49 %: 88.40 against 91.60 ps at 1.288 ns, 5.05 fF |
+| plain | nand3_2 | A->Y | 10 x 11 | 3, 4 | 2 | -10.91 %: 25.78 against 28.94 ps at 1.075 ns, 0.96 fF | -3.38 %: 37.37 against 38.67 ps at 0.863 ns, 0.96 fF |
+| plain | nand3_2 | B->Y | 9 x 9 | 2, 2 | 1 | -7.14 %: 43.44 against 46.78 ps at 1.075 ns, 0.96 fF | -3.99 %: 147.81 against 153.95 ps at 0.863 ns, 7.71 fF |
+| plain | nand3_2 | C->Y | 9 x 8 | 2, 1 | 1 | -8.99 %: 36.80 against 40.44 ps at 1.075 ns, 0.5 fF | -3.88 %: 137.72 against 143.28 ps at 1.288 ns, 7.71 fF |
+
+- **Against the review run's table (geometric midpoints of the 7 x 7 grid):** the tables it
+  named (plain inv_1, plain nand3_2 A, B and C, c inv_1, c nand3_2 A, B and C, all cell_fall)
+  now hold at every arithmetic midpoint of their final grids. The arithmetic midpoints of the
+  kit's grid miss by more than the review's geometric ones did (plain inv_1 -17.45 % against
+  its 3.85 against 7.48 ps), as bilinear interpolation errs most there.
+- **Margin:** rc and c inv_1 end at -5.30 % and -5.46 %. That is 1.60 ps, inside the 2 ps floor
+  (excess 0.80 of the bound) and at the aim of 1.6 ps, so refinement stopped after one round.
+- **Power tables** share each arc's grid and are not bounded. Their worst midpoint is 0.36 fJ
+  off, on rise_power at the largest loads, where the values are 13 to 27 fJ; fall_power is within
+  0.08 fJ (REF-1, `build/refine/`; REF-2 not read for this).
+- **CI's sample (B-2):** `olra midpoints` measured all 2120 midpoints (530 points, four kinds) of
+  nand3_2 c on the committed grids again. The worst is A->Y cell_fall at -3.804 %, equal to the
+  REF-2 figure to the digit.
+- **Second simulation (B-2):** `tests/test_built.py` measures that worst cell_fall midpoint
+  (0.202 ns, 7.71 fF) with a deck of its own (a PWL ramp of slew / 0.6, B and C at vdd, 0.1 ps
+  step): 110.124 ps against the refined measurement's 110.117 ps (+0.006 %; test bound 1 %).
+
+### Cost of the grids
+
+| run | variant | transients | ngspice CPU |
+|---|---|---|---|
+| REF-2 (refinement) | rc | 1078 | 582 s |
+| REF-2 | c | 1138 | 476 s |
+| REF-2 | plain | 1518 | 606 s |
+| B-2 (`olra characterise` on the committed grids) | rc | 303 | 194 s |
+| B-2 | c | 319 | 167 s |
+| B-2 | plain | 419 | 198 s |
+| B-2 (`olra midpoints`, nand3_2 c) | c | 530 | 330 s |
+
+On the kit's 7 x 7 grids the three variants took 588 transients together (CHAR-2). A transient
+costs 0.19 to 0.21 s of CPU on inv_1 and 0.53 to 0.73 s on nand3_2 (REF-2), against
+the 0.33 s that architecture section 10 counts. At 70 to 100 points a table (this run's grids
+hold 56 to 156) and 0.6 s a transient, the 22 arc states of six cells would take 1,540 to 2,200
+transients and 15 to 22 CPU-minutes a variant at tt: 23 to 33 minutes on 2 cores for rc, c and
+plain, against the 18 minutes that section 10 counts. The figure is measured again as the other
+four cells land.
 
 ## Routes and layers (CI-4)
 
@@ -202,6 +290,8 @@ The planted fault `pi_c_far` puts all of pi1's C at the far end. In CI-5 it was 
 - Intrinsic delay, drive distance and the path.
 - CharLib.
 
-All of these stand on `signoff/pending`. The between-points margin was read only at signoff's one
-midpoint per table. OLRA has not measured its own interpolation error at the other midpoints. The
-largest error seen is 4.45 % against the 5 % bound (plain nand3_2 A->Y fall).
+- Mapping a design with Yosys to OLRA's libraries: ABC refuses each of them (fewer than three
+  cell classes). `tests/test_yosys_map.py` checks the reason for each and maps the kit's tt
+  Liberty as its control (B-2).
+
+All of these stand on `signoff/pending`.
