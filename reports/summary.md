@@ -52,6 +52,12 @@ signoff 1.6c).
   is longer than about 35 characters (pytest's are about 60). In this machine's shell, TERM is
   xterm and the same tests passed. The test now gives ABC a short temporary folder. The run was
   stopped after 41 min and is not counted.
+- **CI-7**: `bash .ci/run` on a clean clone of commit 3290774 beside the shared folder, empty
+  HOME, pinned to 2 cores. Exit 0 in 30 min 56 s wall and 50 min 22 s CPU: 52 % of the
+  60-minute CI budget, and 69 % of the 45 minutes that architecture section 10 keeps it under.
+  `olra all` took 18 min 16 s of it, pytest 607 passed in 259 s. Verdicts as in B-2; wires
+  SIGNOFF PASS with spec 36 of 36 and faults 4 of 4 in 440 s. Kit medians, the midpoint
+  sample and the Liberty samples equal B-2's.
 - **STUDY-1**: the case-1 study of the second review of the plan (pi1 and elmore on long li1).
   It used its own decks, outside the repository, with kit techlef r and c and the kit's plain
   netlists. doc/design_review.rst gives the set-up and the figures.
@@ -85,8 +91,9 @@ medians moved:
 
 - **rc misses the 10 % median:** nand3_2 misses it on its own (10.888 % in B-2, 11.309 % in
   CI-1). It is left out of the rc tt Liberty and stands on `signoff/pending`.
-- **Where the rc error sits (CI-1):** in rc, nand3_2's falls lie 12 to 15 % slower than the kit's. inv_1's
-  cell_rise lies 27 % slower in rc and 26 % slower in c, while its cell_fall lies within 3 to 4 %.
+- **Where the rc error sits (CI-1):** in rc, nand3_2's falls lie 12 to 15 % slower than the
+  kit's. inv_1's cell_rise lies 27 % slower in rc and 26 % slower in c, while its cell_fall lies
+  within 3 to 4 %.
 - **Magic's C fix:** the rc variant takes each net's C from Magic's `.ext`, because Magic's
   `extresist` counts a net's coupling C a second time, to ground. With the fix, the C of every net
   of inv_1 and nand3_2 in rc lies within 0.7 % of c. This figure comes from one run of
@@ -105,17 +112,17 @@ total_output_net_capacitance). Every worst midpoint is a cell_fall.
 
 | variant | cell | arc | grid | added (slew, load) | rounds | worst before | worst after |
 |---|---|---|---|---|---|---|---|
-| rc | inv_1 | A->Y | 10 x 11 | 3, 4 | 1 | -10.06 %: 54.25 against 60.32 ps at 1.075 ns, 2.45 fF | -5.30 % (1.60 ps): 28.56 against 30.16 ps at 0.863 ns, 0.92 fF |
-| rc | nand3_2 | A->Y | 9 x 9 | 2, 2 | 1 | -5.68 %: 334.64 against 354.79 ps at 1.075 ns, 21.9 fF | -3.55 %: 118.52 against 122.88 ps at 0.202 ns, 7.71 fF |
-| rc | nand3_2 | B->Y | 8 x 7 | 1, 0 | 1 | -5.33 %: 334.70 against 353.54 ps at 1.075 ns, 21.9 fF | -3.84 %: 165.89 against 172.52 ps at 0.467 ns, 7.71 fF |
-| rc | nand3_2 | C->Y | 8 x 7 | 1, 0 | 1 | -5.48 %: 87.23 against 92.29 ps at 1.075 ns, 0.5 fF | -3.29 %: 93.45 against 96.62 ps at 0.467 ns, 0.5 fF |
-| c | inv_1 | A->Y | 10 x 11 | 3, 4 | 1 | -10.20 %: 53.38 against 59.45 ps at 1.075 ns, 2.45 fF | -5.46 % (1.60 ps): 27.71 against 29.30 ps at 0.863 ns, 0.92 fF |
-| c | nand3_2 | A->Y | 9 x 9 | 2, 2 | 1 | -5.89 %: 296.87 against 315.44 ps at 1.075 ns, 21.9 fF | -3.80 %: 105.93 against 110.12 ps at 0.202 ns, 7.71 fF |
-| c | nand3_2 | B->Y | 9 x 8 | 2, 1 | 1 | -5.54 %: 301.32 against 319.00 ps at 1.075 ns, 21.9 fF | -3.56 %: 287.00 against 297.60 ps at 0.863 ns, 21.9 fF |
-| c | nand3_2 | C->Y | 8 x 7 | 1, 0 | 1 | -5.67 %: 84.46 against 89.54 ps at 1.075 ns, 0.5 fF | -3.44 %: 90.76 against 93.99 ps at 0.467 ns, 0.5 fF |
+| rc | inv_1 | A->Y | 10 x 11 | 3, 4 | 1 | -10.06 %: 54.25 against 60.32 ps at 1.075 ns, 2.45 fF | -5.30 % (1.60 ps): 28.56 against 30.16 ps at 0.8631 ns, 0.918 fF |
+| rc | nand3_2 | A->Y | 9 x 9 | 2, 2 | 1 | -5.68 %: 334.64 against 354.79 ps at 1.075 ns, 21.9 fF | -3.55 %: 118.52 against 122.88 ps at 0.2024 ns, 7.71 fF |
+| rc | nand3_2 | B->Y | 8 x 7 | 1, 0 | 1 | -5.33 %: 334.70 against 353.54 ps at 1.075 ns, 21.9 fF | -3.84 %: 165.89 against 172.52 ps at 0.4665 ns, 7.71 fF |
+| rc | nand3_2 | C->Y | 8 x 7 | 1, 0 | 1 | -5.48 %: 87.23 against 92.29 ps at 1.075 ns, 0.5 fF | -3.29 %: 93.45 against 96.62 ps at 0.4665 ns, 0.5 fF |
+| c | inv_1 | A->Y | 10 x 11 | 3, 4 | 1 | -10.20 %: 53.38 against 59.45 ps at 1.075 ns, 2.45 fF | -5.46 % (1.60 ps): 27.71 against 29.30 ps at 0.8631 ns, 0.918 fF |
+| c | nand3_2 | A->Y | 9 x 9 | 2, 2 | 1 | -5.89 %: 296.87 against 315.44 ps at 1.075 ns, 21.9 fF | -3.80 %: 105.93 against 110.12 ps at 0.2024 ns, 7.71 fF |
+| c | nand3_2 | B->Y | 9 x 8 | 2, 1 | 1 | -5.54 %: 301.32 against 319.00 ps at 1.075 ns, 21.9 fF | -3.56 %: 287.00 against 297.60 ps at 0.8631 ns, 21.9 fF |
+| c | nand3_2 | C->Y | 8 x 7 | 1, 0 | 1 | -5.67 %: 84.46 against 89.54 ps at 1.075 ns, 0.5 fF | -3.44 %: 90.76 against 93.99 ps at 0.4665 ns, 0.5 fF |
 | plain | inv_1 | A->Y | 12 x 13 | 5, 6 | 2 | -17.45 %: 31.10 against 37.68 ps at 1.075 ns, 2.45 fF | -3.49 %: 88.40 against 91.60 ps at 1.288 ns, 5.05 fF |
-| plain | nand3_2 | A->Y | 10 x 11 | 3, 4 | 2 | -10.91 %: 25.78 against 28.94 ps at 1.075 ns, 0.96 fF | -3.38 %: 37.37 against 38.67 ps at 0.863 ns, 0.96 fF |
-| plain | nand3_2 | B->Y | 9 x 9 | 2, 2 | 1 | -7.14 %: 43.44 against 46.78 ps at 1.075 ns, 0.96 fF | -3.99 %: 147.81 against 153.95 ps at 0.863 ns, 7.71 fF |
+| plain | nand3_2 | A->Y | 10 x 11 | 3, 4 | 2 | -10.91 %: 25.78 against 28.94 ps at 1.075 ns, 0.959 fF | -3.38 % (1.31 ps): 37.37 against 38.67 ps at 0.8631 ns, 0.959 fF |
+| plain | nand3_2 | B->Y | 9 x 9 | 2, 2 | 1 | -7.14 %: 43.44 against 46.78 ps at 1.075 ns, 0.959 fF | -3.99 %: 147.81 against 153.95 ps at 0.8631 ns, 7.71 fF |
 | plain | nand3_2 | C->Y | 9 x 8 | 2, 1 | 1 | -8.99 %: 36.80 against 40.44 ps at 1.075 ns, 0.5 fF | -3.88 %: 137.72 against 143.28 ps at 1.288 ns, 7.71 fF |
 
 - **Against the review run's table (geometric midpoints of the 7 x 7 grid):** the tables it
@@ -146,6 +153,10 @@ total_output_net_capacitance). Every worst midpoint is a cell_fall.
 | B-2 | c | 319 | 167 s |
 | B-2 | plain | 419 | 198 s |
 | B-2 (`olra midpoints`, nand3_2 c) | c | 530 | 330 s |
+| CI-7, 2 cores (`olra characterise`) | rc | 303 | 197 s |
+| CI-7 | c | 319 | 176 s |
+| CI-7 | plain | 419 | 173 s |
+| CI-7 (`olra midpoints`) | c | 530 | 384 s |
 
 On the kit's 7 x 7 grids the three variants took 588 transients together (CHAR-2). A transient
 costs 0.19 to 0.21 s of CPU on inv_1 and 0.53 to 0.73 s on nand3_2 (REF-2), against
