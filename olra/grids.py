@@ -1,17 +1,4 @@
-"""The committed index grids, olra/grids.toml: one entry an arc (variant, corner, cell, related pin).
-
-`olra refine` (olra/refine.py) writes the file; `olra characterise` builds on it. Each entry carries
-a digest of what its grid was refined on (architecture section 4.4): the cell's netlist, the model
-file and its section, the corner's conditions, and for an extracted variant the Magic scripts that
-extracted it. A build whose inputs give another digest fails and names the input that moved, so an
-extraction change cannot keep a stale grid.
-
-The netlist enters in two parts. Its topology (ports, devices with their parameters, and the node
-pairs of every R and C, in any order and under any element names) is in the digest. Its R and C
-values enter as each net's total R and C, kept beside the digest and compared within VALUE_TOL:
-Magic's extresist prints the same rnode C a unit apart in the sixth digit from one run to the next
-(46.1663 against 46.1662 aF on nand3_2's Y), so no exact digest of the values is repeatable.
-"""
+"""The committed index grids of olra/grids.toml, one entry an arc, and their digests."""
 from __future__ import annotations
 
 import hashlib
@@ -26,7 +13,10 @@ from .errors import OlraError
 from .files import read_toml_tables
 
 GRIDS = Path(__file__).parent / "grids.toml"
-VALUE_TOL = 1e-4      # relative: a net's R or C against the grid's
+# The digest covers the netlist's topology only. Each net's total R and C is compared within
+# VALUE_TOL instead, because Magic's extresist prints some rnode C a unit apart in the sixth
+# digit from one run to the next (46.1663 against 46.1662 aF on nand3_2's Y).
+VALUE_TOL = 1e-4
 MAGIC_SCRIPTS = ("load.tcl", "cell.tcl")
 
 

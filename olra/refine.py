@@ -1,19 +1,4 @@
-"""Grid refinement: every midpoint of a written table holds 5 % or 2 ps (architecture section 4.4).
-
-For each arc, starting from the kit's 7 x 7 index: measure the arithmetic midpoint of every interval
-of the current grid (each off-grid point of the grid with its midpoints interleaved: on a grid line
-in one axis, or in the middle of a cell), interpolate the grid's own table there, and add an index
-point in each interval where a delay or transition misses the aim (4 % or 1.6 ps). A point off
-the grid in one axis adds that axis's midpoint; a cell centre adds the axis whose added point
-would make it hold (linear interpolation along the other axis, from the measured edge midpoints),
-the better of the two if both would, else both. At most ROUNDS rounds add points, and an axis
-holds at most MAX_POINTS points. The final grid's midpoints are then judged against the bound
-(5 % or 2 ps, whichever is larger); an arc that misses is left out of the written Liberty and
-listed on signoff/pending with its worst midpoint.
-
-Power tables share the arc's grid; their midpoint error is reported, not bounded (the
-specification bounds delay and slew).
-"""
+"""Per-arc index grid refinement until every midpoint holds 5 % or 2 ps (README, Method)."""
 from __future__ import annotations
 
 import itertools
@@ -27,11 +12,12 @@ from . import characterise, grids, kit, liberty, tables
 from .errors import OlraError
 from .files import csv_text, write_atomic
 
-BOUND = (0.05, 2.0)     # share of the ngspice value, ps: the specification's bound
-AIM = (0.04, 1.6)       # what refinement aims at, inside the bound
+BOUND = (0.05, 2.0)     # share of the ngspice value, ps
+AIM = (0.04, 1.6)
 ROUNDS = 3              # rounds that add points
 MAX_POINTS = 14         # index points an axis at most
 TIMING = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
+# Power tables share the grid; their midpoint error is kept, not bounded.
 POWER = ("rise_power", "fall_power")
 # The fixed sample whose midpoints CI measures again on the committed grids (issue 8).
 SAMPLE = (("nand3_2", "c", "tt"),)

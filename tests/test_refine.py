@@ -1,8 +1,4 @@
-"""olra.refine: the midpoint judgement, the points it adds, and one cell's rounds on made-up arcs.
-
-No ngspice runs here: the session is replaced by an analytic arc whose every table value is known.
-A bilinear arc is interpolated exactly, so only a planted bump or curvature can miss.
-"""
+"""olra.refine on made-up arcs; a bilinear arc interpolates exactly, so only a planted shape misses."""
 import json
 import math
 

@@ -1,13 +1,4 @@
-"""Each library that `olra liberty` wrote (build/lib/<variant>/olra_tt.lib) maps a small design
-with Yosys, and OpenSTA times the mapped netlist with it; signoff only reads each library.
-
-Yosys: read_verilog, synth, abc -liberty, stat -liberty. The netlist must use only the library's
-cells and stat must give a non-zero area. OpenSTA: read_liberty, read_verilog, link_design,
-report_checks, with no warning. ABC refuses a library of fewer than three cell classes (functions);
-a library that cannot map the design is named in CANNOT_MAP with the reason Yosys gives, and the
-test checks that reason. The kit's own tt Liberty maps the same design as a control of the script
-itself. The library's own cells are timed in OpenSTA from a structural netlist either way.
-"""
+"""Yosys maps a small design to each written library, and OpenSTA times it with no warning."""
 import os
 import re
 import subprocess
@@ -23,8 +14,8 @@ BUILD = ROOT / "build"
 CASES = ROOT / "tests" / "cases" / "yosys"
 DESIGN = CASES / "olra_map.v"
 TOP = "olra_map"
-# Libraries OLRA writes today that ABC cannot map with, and the reason it gives (the written
-# cells: rc tt inv_1 alone, nand3_2 being left out; c and plain tt inv_1 and nand3_2).
+# ABC refuses a library of fewer than three cell classes. Today rc tt holds inv_1 alone, c and
+# plain tt inv_1 and nand3_2.
 CANNOT_MAP = {
     "rc": "Library with only 1 cell classes cannot be used.",
     "c": "Library with only 2 cell classes cannot be used.",
