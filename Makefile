@@ -7,7 +7,7 @@ PY     := $(VENV)/bin/python
 OLRA   := $(PY) -m olra
 LIBS   := build/lib/rc/olra_tt.lib build/lib/c/olra_tt.lib build/lib/plain/olra_tt.lib
 
-.PHONY: run test pytest signoff venv clean samples routes refine
+.PHONY: run test pytest signoff venv clean samples routes refine study
 
 venv: $(VENV)/.installed
 $(VENV)/.installed: pyproject.toml
@@ -44,6 +44,13 @@ refine: venv
 # [[rebuilt]] compares them with the next build.
 samples: build/.flow
 	for v in rc c plain; do mkdir -p lib/$$v && cp build/lib/$$v/olra_tt.lib lib/$$v/olra_tt.lib; done
+
+# The greatest lengths of pi1 and elmore (reports/wires_greatest.csv), from the study on a
+# build's layer fit; olra/wires_scope.toml must then carry the same lengths, and `make routes`
+# redraws set L.
+study: build/.flow
+	$(OLRA) wires --study
+	cp build/report/wires_greatest.csv reports/wires_greatest.csv
 
 # The test routes (tests/cases/<layer>_<length>um.gds and routes.csv), written by the generator;
 # pytest regenerates them into a temporary folder and compares bytes.

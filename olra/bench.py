@@ -4,13 +4,14 @@ from __future__ import annotations
 import sys
 from pathlib import Path
 
+from . import layers as layer_report
+from . import scope, wires
 from .errors import OlraError
 
 BUILD = Path("build")
 
 
 def layers(build: Path = BUILD) -> list[str]:
-    from . import layers as layer_report
     lines = []
     for row in layer_report.read_layers(build):
         lines.append(f"layer_r_{row['layer']} = {float(row['layer_r_pct']):.4f}")
@@ -19,16 +20,14 @@ def layers(build: Path = BUILD) -> list[str]:
 
 
 def wire_models(build: Path = BUILD) -> list[str]:
-    """The judged figures of the wire check, one for every pair of the wire scope."""
-    from . import scope, wires
+    """The judged figures of the wire check, stage delay and receiver slew of every pair of the
+    wire scope."""
     wires.signoff_corner(build)
     found = {row["figure"]: row for row in wires.read_figures(build)}
     lines = []
     for pair in scope.pairs():
-        names = [f"wires_{pair.model}_{pair.layer}"]
-        if pair.model == "pi3":
-            names.append(f"slew_pi3_{pair.layer}")
-        for name in names:
+        for prefix, _ in wires.KINDS:
+            name = f"{prefix}_{pair.model}_{pair.layer}"
             row = found.get(name)
             if row is None or row.get("judged") != "yes":
                 raise OlraError(f"no judged figure {name} in the wire report (run olra wires)")

@@ -17,13 +17,13 @@ import resource
 import time
 from pathlib import Path
 
-from . import kit, liberty
+from . import grids, kit, liberty
 from .errors import OlraError
+from .extract import netlist_path
 from .files import write_atomic
 from .measure import (ARC_NAMES, T_DELAY, Thresholds, arc_meas, check_settled, sizing)
 from .spice import fill, point_block, run_deck, spice_number
 
-VARIANTS = ("rc", "c", "plain")
 LEAK_NAMES = ["ileak"]
 # A hang, not a slow run, trips this: a generous number of seconds a point.
 SECONDS_A_POINT = 60
@@ -33,18 +33,6 @@ SECONDS_TO_LOAD = 120
 def result_path(build: Path, variant: str, corner: str, cell: str) -> Path:
     """build/char/<variant>/<corner>/<full cell name>.json: one session's measurements."""
     return build / "char" / variant / corner / f"{kit.full_name(cell)}.json"
-
-
-def netlist_path(cell: str, variant: str, build: Path) -> Path:
-    """The netlist a variant simulates: Magic's extraction (rc, c) or the kit's plain one."""
-    if variant == "plain":
-        return kit.cell_spice()
-    if variant not in VARIANTS:
-        raise OlraError(f"unknown variant '{variant}'; OLRA's variants are {', '.join(VARIANTS)}")
-    path = build / "extract" / variant / f"{kit.full_name(cell)}.spice"
-    if not path.is_file():
-        raise OlraError(f"no extracted netlist {path}: run `olra extract` first")
-    return path
 
 
 def node(pin: str) -> str:
@@ -192,7 +180,6 @@ def characterise(cell: str, corner: str, variant: str, build: Path, run_dir: Pat
 
     The grids are the committed ones of olra/grids.toml, whose digest must match this cell's
     inputs; arc_grids (related pin -> index_1, index_2) replaces them for a study or a test."""
-    from . import grids
     # A failed run leaves no result of an earlier run behind as if it were this one's.
     result_path(build, variant, corner, cell).unlink(missing_ok=True)
     p = plan(cell, corner)

@@ -22,11 +22,15 @@ Each step reads what the step before wrote under build/ and fails if it is missi
 from __future__ import annotations
 
 import argparse
+import json
 import sys
+import tempfile
 from pathlib import Path
 
-from . import kit
+from . import (characterise, compare, extract, jobs, kit, layers, refine, routes, spef, tables,
+               wires)
 from .errors import OlraError
+from .files import csv_text, write_atomic
 
 BUILD = Path("build")
 
@@ -46,7 +50,6 @@ def _cells(args) -> list[str]:
 
 
 def cmd_extract(args) -> None:
-    from . import extract, jobs, routes
     if args.routes:
         table = [r for r in routes.read_table(routes.CASES)
                  if not args.layer or r.layer in args.layer]
@@ -64,7 +67,6 @@ def cmd_extract(args) -> None:
 def _per_cell(args, step: str, call) -> dict:
     """One job a (variant, corner, cell): call(cell, variant, corner, run folder) gives the
     function and its arguments."""
-    from . import jobs
     todo = []
     for v in args.variant:
         for corner in args.corner:
@@ -75,7 +77,6 @@ def _per_cell(args, step: str, call) -> dict:
 
 
 def cmd_characterise(args) -> None:
-    from . import characterise
     done = _per_cell(args, "char", lambda c, v, corner, run:
                      (characterise.characterise, (c, corner, v, BUILD, run)))
     for name, path in done.items():
@@ -85,9 +86,6 @@ def cmd_characterise(args) -> None:
 
 def _cost_report() -> None:
     """build/report/cost.csv: transients and ngspice CPU of every characterisation on disk."""
-    import json
-
-    from .files import csv_text, write_atomic
     rows = []
     for path in sorted((BUILD / "char").glob("*/*/*.json")):
         data = json.loads(path.read_text())
@@ -98,7 +96,6 @@ def _cost_report() -> None:
 
 
 def cmd_refine(args) -> None:
-    from . import refine
     done = _per_cell(args, "refine", lambda c, v, corner, run:
                      (refine.refine_cell, (c, v, corner, BUILD, run)))
     print(refine.write_grids(list(done.values()), " ".join(["olra refine", *_argv(args)]),
@@ -107,7 +104,6 @@ def cmd_refine(args) -> None:
 
 
 def cmd_midpoints(args) -> None:
-    from . import characterise, jobs, refine
     for c, v, corner in refine.SAMPLE:
         pins = [arc["pin"] for arc in characterise.plan(c, corner)["arcs"]]
         todo = [jobs.Job(f"midpoints-{v}-{corner}-{c}-{pin}", refine.measure_midpoints,
@@ -122,7 +118,6 @@ def cmd_midpoints(args) -> None:
 
 
 def cmd_liberty(args) -> None:
-    from . import tables
     for v in args.variant:
         for corner in args.corner:
             for path in tables.write_liberty(v, corner, _cells(args), BUILD,
@@ -131,15 +126,11 @@ def cmd_liberty(args) -> None:
 
 
 def cmd_compare(args) -> None:
-    from . import compare
     path = compare.write_kit_median(args.variant, args.corner, _cells(args), BUILD)
     print(path.read_text(), end="")
 
 
 def cmd_routes(args) -> None:
-    import tempfile
-
-    from . import routes
     if not args.check:
         for path in routes.write_routes(routes.CASES):
             print(path)
@@ -149,35 +140,33 @@ def cmd_routes(args) -> None:
         stale = [p.name for p in fresh
                  if not (routes.CASES / p.name).is_file()
                  or (routes.CASES / p.name).read_bytes() != p.read_bytes()]
+    stale += [p.name for p in routes.stale_files(routes.CASES, routes.read_table(routes.CASES))]
     if stale:
         raise OlraError(f"{len(stale)} route files differ from the generator: {' '.join(stale)}")
     print(f"{len(fresh)} route files equal the generator's")
 
 
 def cmd_layers(args) -> None:
-    from . import layers
     print(layers.write_layers(BUILD).read_text(), end="")
 
 
 def cmd_reduce(args) -> None:
-    from . import reduce
-    print(reduce.write_all(BUILD))
+    print(spef.write_all(BUILD))
 
 
 def cmd_wires(args) -> None:
-    from . import jobs, wires
     for corner in args.corner:
         kind = "wires_study" if args.study else "wires"
         jobs.run(wires.jobs(kind, BUILD, corner))
         if args.study:
             print(wires.write_study(BUILD))
+            print(wires.write_greatest(BUILD))
             continue
         print(wires.write_report(BUILD))
         print(wires.step_check(BUILD))
 
 
 def cmd_all(args) -> None:
-    from . import wires
     args.variant = ["rc", "c"]
     args.routes, args.layer = False, None
     cmd_extract(args)

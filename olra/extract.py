@@ -20,6 +20,8 @@ Magic's own netlist stays in the run folder, untouched.
 """
 from __future__ import annotations
 
+import hashlib
+import json
 import math
 import os
 import re
@@ -31,11 +33,13 @@ from dataclasses import dataclass, field
 from functools import lru_cache
 from pathlib import Path
 
-from . import kit
+from . import kit, routes
 from .errors import OlraError
 from .files import write_atomic
 
 VARIANTS = ("rc", "c")
+# what a characterisation simulates: one of the extractions, or the kit's plain netlist
+CHAR_VARIANTS = ("rc", "c", "plain")
 SCRIPT = "cell.tcl"
 MAGIC_DIR = Path(__file__).parent / "magic"
 DONE_MARK = "OLRA extract done"
@@ -358,6 +362,19 @@ def output_path(build: Path, variant: str, cell: str) -> Path:
     return Path(build) / "extract" / variant / f"{kit.full_name(cell)}.spice"
 
 
+def netlist_path(cell: str, variant: str, build: Path) -> Path:
+    """The netlist a variant simulates: Magic's extraction (rc, c) or the kit's plain one."""
+    if variant == "plain":
+        return kit.cell_spice()
+    if variant not in CHAR_VARIANTS:
+        raise OlraError(f"unknown variant '{variant}'; OLRA's variants are "
+                        f"{', '.join(CHAR_VARIANTS)}")
+    path = output_path(build, variant, cell)
+    if not path.is_file():
+        raise OlraError(f"no extracted netlist {path}: run `olra extract` first")
+    return path
+
+
 def _kill_group(proc: subprocess.Popen) -> None:
     """SIGKILL to Magic's own process group (started with start_new_session), then reap it."""
     try:
@@ -617,11 +634,6 @@ def route_output(build: Path, route) -> Path:
 def extract_route(route, build: Path, cases: Path = Path("tests/cases"), magic: str = "magic",
                   timeout_s: float = 60) -> Path:
     """Magic on one route file: its R from A to B and its C; returns the JSON path."""
-    import hashlib
-    import json
-
-    from . import routes
-
     run = Path(build) / "run" / f"extract-route-{route.name}"
     out = route_output(build, route)
 
@@ -660,8 +672,6 @@ def extract_route(route, build: Path, cases: Path = Path("tests/cases"), magic: 
 
 def read_route(build: Path, route) -> dict:
     """A route's extraction as olra extract wrote it; missing or garbled fails."""
-    import json
-
     path = route_output(build, route)
     try:
         data = json.loads(path.read_text())

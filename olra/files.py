@@ -2,8 +2,11 @@
 no partial file behind as if it were whole."""
 from __future__ import annotations
 
+import csv
+import io
 import os
 import tempfile
+import tomllib
 from pathlib import Path
 
 from .errors import OlraError
@@ -31,9 +34,6 @@ def write_atomic(path: Path, text: str, what: str = "file") -> Path:
 
 def csv_text(rows: list[dict], header: str, digits: int = 6) -> str:
     """A report table: one comment line naming its generator, then the rows; floats to `digits`."""
-    import csv
-    import io
-
     if not rows:
         raise OlraError(f"no rows for the table '{header}'")
     out = io.StringIO()
@@ -48,8 +48,6 @@ def csv_text(rows: list[dict], header: str, digits: int = 6) -> str:
 
 def read_csv(path: Path, step: str) -> list[dict]:
     """A report table as csv_text wrote it; a missing file names the step that writes it."""
-    import csv
-
     path = Path(path)
     try:
         lines = [ln for ln in path.read_text().splitlines() if ln and not ln.startswith("#")]
@@ -60,8 +58,6 @@ def read_csv(path: Path, step: str) -> list[dict]:
 
 def read_toml_tables(path: Path, key: str, what: str) -> list[dict]:
     """The [[key]] tables of a committed TOML list; any other top-level key fails."""
-    import tomllib
-
     try:
         data = tomllib.loads(Path(path).read_text())
     except (OSError, tomllib.TOMLDecodeError) as exc:

@@ -10,6 +10,7 @@ from pathlib import Path
 
 from . import kit
 from .errors import OlraError
+from .extract import netlist_path, read_netlist
 from .files import read_toml_tables
 
 GRIDS = Path(__file__).parent / "grids.toml"
@@ -26,7 +27,6 @@ def _sha(data: bytes) -> str:
 
 def netlist_parts(path: Path, name: str) -> tuple[str, dict[str, list[float]]]:
     """The netlist's topology digest, and each net's [total C in fF, total R in ohm]."""
-    from .extract import read_netlist
     net = read_netlist(path, name)
     lines = [" ".join([".subckt", net.name, *net.ports])]
     lines += sorted(" ".join([*d.nodes, d.model, d.params]) for d in net.devices)
@@ -55,7 +55,6 @@ def values_moved(ours: dict[str, list[float]], theirs: dict[str, list[float]],
 
 def inputs_of(cell: str, variant: str, corner: str, build: Path) -> dict:
     """What a grid is refined on: short texts and sha256s, and the nets' R and C ("values")."""
-    from .characterise import netlist_path
     name = kit.full_name(cell)
     c = kit.corner_of(corner)
     models = kit.models_lib()

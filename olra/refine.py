@@ -11,6 +11,7 @@ from typing import Callable
 from . import characterise, grids, kit, liberty, tables
 from .errors import OlraError
 from .files import csv_text, write_atomic
+from .measure import Thresholds
 
 BOUND = (0.05, 2.0)     # share of the ngspice value, ps
 AIM = (0.04, 1.6)
@@ -175,7 +176,6 @@ def _value(data: dict, arc: dict, cache: dict) -> Value:
 
 
 def _data(p: dict, corner: str, leakage: list) -> dict:
-    from .measure import Thresholds
     c = kit.corner_of(corner)
     th = Thresholds.from_header(liberty.read_kit_header(kit.kit_liberty(corner)))
     return {"cell": p["cell"], "vdd": c.vdd, "thresholds": th.__dict__, "leakage": leakage}

@@ -6,7 +6,7 @@ import io
 from dataclasses import dataclass
 from pathlib import Path
 
-from . import kit
+from . import kit, scope
 from .errors import OlraError
 from .files import write_atomic
 
@@ -40,8 +40,6 @@ class Route:
 
 def limit_lengths(layer: str, scope_list: Path | None = None) -> list[int]:
     """Set L of a layer: each pi1 and elmore greatest length and 10 % past it, less set B."""
-    from . import scope
-
     lengths = set()
     for pair in scope.pairs(scope.LIST if scope_list is None else scope_list):
         if pair.layer != layer or pair.greatest_um is None:
@@ -134,7 +132,15 @@ def write_routes(folder: Path = CASES, layers=kit.LAYERS,
         tmp.replace(path)
         paths.append(path)
     paths.append(write_atomic(folder / TABLE, table_text(routes), "route table"))
+    for old in sorted(set(stale_files(folder, routes))):
+        old.unlink()
     return paths
+
+
+def stale_files(folder: Path, routes: list[Route]) -> list[Path]:
+    """Route files in the folder that the plan no longer holds."""
+    keep = {r.file for r in routes}
+    return [p for p in Path(folder).glob("*_*um.gds") if p.name not in keep]
 
 
 def read_table(folder: Path = CASES) -> list[Route]:

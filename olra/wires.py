@@ -18,10 +18,12 @@ import re
 from dataclasses import dataclass
 from pathlib import Path
 
+from . import jobs as job_list
 from . import kit, liberty, rctree, reduce, routes, scope
 from .errors import OlraError
 from .extract import read_route
 from .files import csv_text, read_csv, write_atomic
+from .layers import read_layers
 from .measure import C_SELF, R_EST, T_DELAY, Thresholds
 from .spice import fill, point_block, run_deck, spice_number
 
@@ -35,6 +37,8 @@ CHECK_SETS = ("B", "L")
 STUDY_LENGTHS = tuple(round(10 * 2 ** (k / 2)) for k in range(21))
 BOUND_PCT = {"pi3": 3.0, "pi1": 5.0, "elmore": 5.0}
 SLEW_BOUND_PCT = 5.0
+# figure prefix and error column of each judged kind
+KINDS = (("wires", "delay_error_pct"), ("slew", "slew_error_pct"))
 # the receiver input must sit this close to its rail (share of vdd) at each window's end: a
 # second edge that starts 1 % short of the rail moves the long-li1 delays by about 1 %
 SETTLED = 0.002
@@ -46,6 +50,7 @@ SECONDS_A_POINT = 300
 REPORT = "wires.csv"
 FIGURES = "wires_figures.csv"
 STUDY = "wires_study.csv"
+GREATEST = "wires_greatest.csv"
 STEP_REPORT = "step_delay.csv"
 # step-delay invariant: each tree scaled to T_D = 1 ns, step and step size T_D / 1000
 STEP_T_D = 1e-9
@@ -345,9 +350,6 @@ def stage_job(kind: str, driver: str, layer: str, corner: str, build: Path, run_
 
 def jobs(kind: str, build: Path, corner: str = "tt", layers=kit.LAYERS,
          drivers=DRIVERS) -> list:
-    from . import jobs as job_list
-    from .layers import read_layers
-
     fits = {row["layer"]: (float(row["r_fit_ohm_per_um"]), float(row["c_fit_ff_per_um"]))
             for row in read_layers(build)}
     todo = []
@@ -419,8 +421,9 @@ def judged(pair: scope.Pair, length_um: float) -> bool:
 
 
 def figures(rows: list[dict], pairs: list[scope.Pair]) -> list[dict]:
-    """One figure a scope pair and kind (delay; slew for pi3), the worst |error| over drivers,
-    edges and judged lengths; and, for pi1 and elmore, the error just past the greatest length."""
+    """Two figures a scope pair (stage delay, receiver-input slew), each the worst |error| over
+    drivers, edges and judged lengths; and, for pi1 and elmore, both errors just past the
+    greatest length."""
     out = []
     for pair in pairs:
         mine = [r for r in rows if r["model"] == pair.model and r["layer"] == pair.layer]
@@ -429,25 +432,24 @@ def figures(rows: list[dict], pairs: list[scope.Pair]) -> list[dict]:
                 and not any(r["length_um"] == pair.greatest_um for r in inside):
             raise OlraError(f"{pair.model} {pair.layer}: no run at its greatest length "
                             f"{pair.greatest_um:g} um")
-        kinds = [("wires", "delay_error_pct")]
-        if pair.model == "pi3":
-            kinds.append(("slew", "slew_error_pct"))
-        for prefix, key in kinds:
-            w = worst(inside, key)
-            out.append({"figure": f"{prefix}_{pair.model}_{pair.layer}", "value": abs(w[key]),
-                        "signed": w[key], "driver": w["driver"], "length_um": w["length_um"],
-                        "edge": w["edge"], "judged": "yes"})
+        for prefix, key in KINDS:
+            out.append(_figure(f"{prefix}_{pair.model}_{pair.layer}", worst(inside, key), key,
+                               "yes"))
         if pair.past_um is not None:
             past = [r for r in mine if r["length_um"] == pair.past_um]
             if not past:
                 raise OlraError(f"{pair.model} {pair.layer}: no run at {pair.past_um:g} um, 10 % "
                                 f"past its greatest length")
-            w = worst(past, "delay_error_pct")
-            out.append({"figure": f"past_{pair.model}_{pair.layer}",
-                        "value": abs(w["delay_error_pct"]), "signed": w["delay_error_pct"],
-                        "driver": w["driver"], "length_um": w["length_um"], "edge": w["edge"],
-                        "judged": "no"})
+            for prefix, key in KINDS:
+                name = f"past_{pair.model}_{pair.layer}" if prefix == "wires" \
+                    else f"past_slew_{pair.model}_{pair.layer}"
+                out.append(_figure(name, worst(past, key), key, "no"))
     return out
+
+
+def _figure(name: str, row: dict, key: str, judged: str) -> dict:
+    return {"figure": name, "value": abs(row[key]), "signed": row[key], "driver": row["driver"],
+            "length_um": row["length_um"], "edge": row["edge"], "judged": judged}
 
 
 def check_rising(rows: list[dict], sets=("B",)) -> None:
@@ -496,21 +498,51 @@ def write_study(build: Path) -> Path:
                         "wire study")
 
 
-def greatest_lengths(rows: list[dict], bound_pct: float = 5.0) -> dict[tuple[str, str], float]:
-    """For pi1 and elmore on each layer: the greatest study length up to which every length is
-    within the bound on delay (0 where even the shortest misses)."""
+def greatest_lengths(rows: list[dict], bound_pct: float = 5.0,
+                     keys=("delay_error_pct", "slew_error_pct"),
+                     refused=routes.SET_A) -> dict[tuple[str, str], dict]:
+    """For pi1 and elmore on each layer: the greatest study length up to which every length holds
+    the bound on each of `keys` (0 where even the shortest misses), and the first miss.
+
+    A fit length (set A) is never a greatest length, because the check runs only at lengths no
+    fit has read; the passing length before it stands instead."""
     out = {}
     for model in scope.LIMITED:
         for layer in sorted({r["layer"] for r in rows}):
             mine = [r for r in rows if r["model"] == model and r["layer"] == layer]
-            greatest = 0.0
+            if not mine:
+                raise OlraError(f"no study row of {model} on {layer}")
+            found = {"greatest_um": 0.0, "miss_um": None, "miss": None, "miss_pct": None}
             for length in sorted({r["length_um"] for r in mine}):
                 at = [r for r in mine if r["length_um"] == length]
-                if max(abs(r["delay_error_pct"]) for r in at) > bound_pct:
+                misses = [(key, worst(at, key)) for key in keys
+                          if max(abs(r[key]) for r in at) > bound_pct]
+                if misses:
+                    key, row = max(misses, key=lambda m: abs(m[1][m[0]]))
+                    found.update(miss_um=length, miss=key.split("_")[0], miss_pct=row[key])
                     break
-                greatest = length
-            out[(model, layer)] = greatest
+                if length not in refused:
+                    found["greatest_um"] = length
+            out[(model, layer)] = found
     return out
+
+
+def write_greatest(build: Path, bound_pct: float = 5.0) -> Path:
+    """The study's greatest lengths: on delay alone, and on delay and slew together (the rule of
+    olra/wires_scope.toml)."""
+    rows = error_rows(build, "wires_study")
+    delay = greatest_lengths(rows, bound_pct, ("delay_error_pct",))
+    both = greatest_lengths(rows, bound_pct)
+    out = []
+    for (model, layer), found in sorted(both.items()):
+        out.append({"model": model, "layer": layer,
+                    "delay_only_um": delay[(model, layer)]["greatest_um"],
+                    "greatest_um": found["greatest_um"], "first_miss_um": found["miss_um"],
+                    "first_miss": found["miss"], "first_miss_pct": found["miss_pct"]})
+    return write_atomic(Path(build) / "report" / GREATEST,
+                        csv_text(out, f"Greatest lengths of pi1 and elmore within {bound_pct:g} % "
+                                 f"of the fitted wire: generated by olra wires --study from "
+                                 f"{STUDY}"), "greatest lengths")
 
 
 def read_figures(build: Path) -> list[dict]:

@@ -5,6 +5,7 @@ written tables on their committed grids, the midpoint sample, and one of its mid
 again by a deck of its own. A missing build output fails."""
 import csv
 import json
+import re
 from pathlib import Path
 
 import pytest
@@ -45,7 +46,7 @@ def test_every_route_tree_keeps_its_figures(model):
 
 
 def test_reduce_report_keeps_every_figure():
-    rows = report(reduce.REPORT)
+    rows = report(spef.REPORT)
     assert {r["source"] for r in rows} == {"fit", "route"}
     assert len([r for r in rows if r["source"] == "route"]) == 3 * len(routes.read_table(CASES))
     for r in rows:
@@ -113,11 +114,33 @@ def test_stage_delay_against_olra_liberty():
         assert ref[f"delay_{edge}"] == pytest.approx(expected, rel=0.05), edge
 
 
-def test_every_greatest_length_stands_on_pending_with_the_run_figure():
-    """Each pi1 and elmore pair past its greatest length has its row, and the row's figure is
-    the one this build measured, within 0.1 point."""
-    import re
+SCOPE_ROW = re.compile(r"judged and written as SPEF up to (\d+) um.*?10 % past it, at (\d+) um, "
+                       r"its stage delay lies ([-+][0-9.]+) % \([^)]*\) and its receiver-input "
+                       r"slew ([-+][0-9.]+) %")
 
+
+def scope_row_figures(line: str) -> dict | None:
+    found = SCOPE_ROW.search(line)
+    if not found:
+        return None
+    return {"greatest_um": float(found.group(1)), "past_um": int(found.group(2)),
+            "delay_pct": float(found.group(3)), "slew_pct": float(found.group(4))}
+
+
+def test_scope_row_figures_are_read_and_a_stale_slew_is_caught():
+    line = ("olra:wires_scope:pi1/li1  pi1 on li1 is judged and written as SPEF up to 80 um only "
+            "(olra/wires_scope.toml); 10 % past it, at 88 um, its stage delay lies -1.20 % "
+            "(inv_1, receiver input fall) and its receiver-input slew +5.31 % (buf_8, receiver "
+            "input rise) from the 100-segment wire")
+    found = scope_row_figures(line)
+    assert found == {"greatest_um": 80.0, "past_um": 88, "delay_pct": -1.2, "slew_pct": 5.31}
+    assert found["slew_pct"] != pytest.approx(5.42, abs=0.1)
+    assert scope_row_figures(line.replace("receiver-input slew", "slew")) is None
+
+
+def test_every_greatest_length_stands_on_pending_with_the_run_figure():
+    """Each pi1 and elmore pair past its greatest length has its row, and the row's delay and
+    slew figures are the ones this build measured, within 0.1 point."""
     rows = {r["figure"]: r for r in report(wires.FIGURES)}
     pending = (ROOT / "signoff" / "pending").read_text()
     for pair in scope.pairs():
@@ -126,11 +149,14 @@ def test_every_greatest_length_stands_on_pending_with_the_run_figure():
         key = f"olra:wires_scope:{pair.model}/{pair.layer}"
         line = [ln for ln in pending.splitlines() if ln.startswith(key + " ")]
         assert len(line) == 1, key
-        found = re.search(r"at (\d+) um, its stage delay lies ([-+][0-9.]+) %", line[0])
+        found = scope_row_figures(line[0])
         assert found, line[0]
-        past = rows[f"past_{pair.model}_{pair.layer}"]
-        assert int(found.group(1)) == pair.past_um
-        assert float(found.group(2)) == pytest.approx(float(past["signed"]), abs=0.1), key
+        assert found["greatest_um"] == pair.greatest_um, key
+        assert found["past_um"] == pair.past_um, key
+        delay = float(rows[f"past_{pair.model}_{pair.layer}"]["signed"])
+        slew = float(rows[f"past_slew_{pair.model}_{pair.layer}"]["signed"])
+        assert found["delay_pct"] == pytest.approx(delay, abs=0.1), key
+        assert found["slew_pct"] == pytest.approx(slew, abs=0.1), key
 
 
 # ---------------------------------------------------------------- grids and midpoints

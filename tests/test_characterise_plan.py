@@ -9,7 +9,7 @@ from pathlib import Path
 import pytest
 
 from olra import characterise as C
-from olra import kit
+from olra import extract, kit
 from olra.errors import OlraError
 
 KIT = Path(os.environ.get("PDK_ROOT", "/nokit")) / "sky130A"
@@ -66,11 +66,11 @@ def test_plan_unknown_cell_or_corner_fails():
 
 def test_netlist_path_unknown_variant_or_missing_extraction_fails(tmp_path):
     with pytest.raises(OlraError, match="unknown variant 'nokit'"):
-        C.netlist_path("inv_1", "nokit", tmp_path)
+        extract.netlist_path("inv_1", "nokit", tmp_path)
     with pytest.raises(OlraError, match="run `olra extract` first"):
-        C.netlist_path("inv_1", "rc", tmp_path)
+        extract.netlist_path("inv_1", "rc", tmp_path)
 
 
 @needs_kit
 def test_netlist_path_plain_is_the_kit_netlist(tmp_path):
-    assert C.netlist_path("inv_1", "plain", tmp_path) == kit.cell_spice()
+    assert extract.netlist_path("inv_1", "plain", tmp_path) == kit.cell_spice()

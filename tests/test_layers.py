@@ -149,13 +149,14 @@ def test_report_and_bench(tmp_path, monkeypatch):
 @needs_kit
 def test_limit_routes_stay_out_of_the_layer_figures(tmp_path):
     """Set L routes (the wire check's greatest lengths) are reported, never judged or fitted."""
-    long_l = [n for n in routes.limit_lengths("met2") if n >= layers.LONG_UM]
-    assert long_l
+    layer, long_l = next((layer, lengths) for layer in kit.LAYERS
+                         if (lengths := [n for n in routes.limit_lengths(layer)
+                                         if n >= layers.LONG_UM]))
     build = _build(tmp_path, r_scale={n: 1.5 for n in long_l})
     layers.write_layers(build, ROOT / routes.CASES)
     figures = {ln.split(" = ")[0]: float(ln.split(" = ")[1]) for ln in bench.layers(build)}
-    assert figures["layer_r_met2"] == pytest.approx(0, abs=1e-3)
-    assert f"met2_{long_l[0]}um" in (build / "report" / "routes.csv").read_text()
+    assert figures[f"layer_r_{layer}"] == pytest.approx(0, abs=1e-3)
+    assert f"{layer}_{long_l[0]}um" in (build / "report" / "routes.csv").read_text()
 
 
 def test_bench_on_missing_report_fails(tmp_path, monkeypatch, capsys):

@@ -9,7 +9,7 @@ from olra import grids
 PENDING = Path(__file__).parent.parent / "signoff" / "pending"
 # Gate rows of architecture section 5 and the signoff checks that gate delays, slews and medians.
 GATES = ("layer_r_", "layer_c_", "wires_pi3_", "slew_pi3_", "wires_pi1_", "wires_elmore_",
-         "intrinsic_self", "intrinsic_kit", "path_met2")
+         "slew_pi1_", "slew_elmore_", "intrinsic_self", "intrinsic_kit", "path_met2")
 GATE_CHECKS = ("arcs", "reference", "spec", "goals", "rebuilt", "lock")
 
 
@@ -47,6 +47,7 @@ def test_no_accuracy_gate_stands_on_the_list():
 def test_a_gate_row_is_caught():
     assert gate_rows("cells-rc:reference:tt  a median past 10 %\n") == ["cells-rc:reference:tt"]
     assert gate_rows("wires:spec:wires_pi1_li1  -8 %\n") == ["wires:spec:wires_pi1_li1"]
+    assert gate_rows("olra:slew_elmore_met2  +9 %\n") == ["olra:slew_elmore_met2"]
     assert gate_rows("olra:intrinsic_kit  not built\n") == ["olra:intrinsic_kit"]
 
 

@@ -3,7 +3,7 @@ import random
 
 import pytest
 
-from olra import rctree, reduce
+from olra import rctree, reduce, spef
 from olra.errors import OlraError
 from olra.wires import random_tree
 
@@ -112,4 +112,4 @@ def test_missing_or_garbled_model_record_fails(tmp_path):
 
 def test_reduce_without_a_layer_fit_fails(tmp_path):
     with pytest.raises(OlraError, match="run olra layers"):
-        reduce.write_all(tmp_path)
+        spef.write_all(tmp_path)

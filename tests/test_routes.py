@@ -37,6 +37,24 @@ def test_committed_routes_equal_the_generator(tmp_path):
 
 
 @needs_kit
+def test_a_route_the_plan_no_longer_holds_is_removed_and_flagged(tmp_path):
+    routes.write_routes(tmp_path, layers=("met2",))
+    old = tmp_path / "met2_2560um.gds"
+    old.write_bytes(b"old route")
+    keep = tmp_path / "notes.gds"
+    keep.write_bytes(b"not a route")
+    plan = routes.plan(layers=("met2",))
+    assert routes.stale_files(tmp_path, plan) == [old]
+    routes.write_routes(tmp_path, layers=("met2",))
+    assert not old.exists() and keep.exists()
+    assert routes.stale_files(tmp_path, plan) == []
+
+
+def test_no_stale_route_file_is_committed():
+    assert routes.stale_files(CASES, routes.read_table(CASES)) == []
+
+
+@needs_kit
 def test_plan_sets_and_kit_widths():
     plan = routes.plan()
     for layer in kit.LAYERS:

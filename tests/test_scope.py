@@ -1,4 +1,7 @@
 """The wire scope list: the committed file reads; garbled lists fail; greatest lengths bite."""
+import csv
+from pathlib import Path
+
 import pytest
 
 from olra import scope
@@ -51,3 +54,37 @@ def test_garbled_scope_fails(tmp_path, text, message):
 def test_missing_scope_fails(tmp_path):
     with pytest.raises(OlraError, match="cannot read"):
         scope.pairs(tmp_path / "none.toml")
+
+
+GREATEST = Path(__file__).parent.parent / "reports" / "wires_greatest.csv"
+
+
+def greatest_table(path=GREATEST) -> dict[tuple[str, str], float]:
+    lines = [ln for ln in Path(path).read_text().splitlines() if ln and not ln.startswith("#")]
+    return {(r["model"], r["layer"]): float(r["greatest_um"]) for r in csv.DictReader(lines)}
+
+
+def scope_differs(pairs, table) -> list[str]:
+    """Pairs of pi1 and elmore whose greatest length is not the study's."""
+    listed = {(p.model, p.layer): p.greatest_um for p in pairs if p.greatest_um is not None}
+    out = [f"{m}/{l}: scope {listed.get((m, l))} um, study {g:g} um"
+           for (m, l), g in sorted(table.items()) if listed.get((m, l)) != g]
+    out += [f"{m}/{l}: not in the study table" for m, l in sorted(listed) if (m, l) not in table]
+    return out
+
+
+def test_scope_carries_the_study_greatest_lengths():
+    assert scope_differs(scope.pairs(), greatest_table()) == []
+
+
+def test_a_scope_length_off_the_study_is_caught(tmp_path):
+    table = {("pi1", "li1"): 40.0, ("elmore", "li1"): 80.0}
+    pairs = [scope.Pair("pi1", "li1", 40.0), scope.Pair("elmore", "li1", 113.0)]
+    assert scope_differs(pairs, table) == ["elmore/li1: scope 113.0 um, study 80 um"]
+    assert scope_differs(pairs[:1], table) == ["elmore/li1: scope None um, study 80 um"]
+    assert scope_differs(pairs + [scope.Pair("pi1", "met1", 1280.0)], table) == [
+        "elmore/li1: scope 113.0 um, study 80 um", "pi1/met1: not in the study table"]
+    garbled = tmp_path / "greatest.csv"
+    garbled.write_text("# x\nmodel,layer\npi1,li1\n")
+    with pytest.raises(KeyError):
+        greatest_table(garbled)

@@ -48,6 +48,20 @@ def test_pi3_has_delay_and_slew_figures():
     assert figure(found, "slew_pi3_li1")["value"] == pytest.approx(2.9)
 
 
+def test_pi1_slew_is_judged_up_to_the_greatest_length_and_reported_past_it():
+    pair = scope.Pair("pi1", "li1", 150.0)
+    rows = [row("pi1", "li1", 30, delay=0.5, slew=-1.0), row("pi1", "li1", 150, delay=-2.0,
+                                                             slew=4.8, set_="L"),
+            row("pi1", "li1", 165, delay=-2.2, slew=5.6, set_="L"),
+            row("pi1", "li1", 700, delay=-4.0, slew=19.0)]
+    found = wires.figures(rows, [pair])
+    assert figure(found, "slew_pi1_li1")["value"] == pytest.approx(4.8)
+    assert figure(found, "slew_pi1_li1")["judged"] == "yes"
+    assert figure(found, "past_slew_pi1_li1")["signed"] == pytest.approx(5.6)
+    assert figure(found, "past_slew_pi1_li1")["judged"] == "no"
+    assert figure(found, "past_pi1_li1")["signed"] == pytest.approx(-2.2)
+
+
 def test_no_run_at_the_greatest_length_fails():
     with pytest.raises(OlraError, match="no run at its greatest length 3300 um"):
         wires.figures([row(length=700)], [scope.Pair("pi1", "met2", 3300.0)])
@@ -108,9 +122,53 @@ def test_greatest_lengths_stop_at_the_first_miss():
     rows = [row(length=l, delay=d, layer="li1") for l, d in
             [(10, 1.0), (20, -4.9), (40, -5.1), (80, -4.0)]]
     rows += [row(model="elmore", layer="li1", length=10, delay=6.0)]
-    found = wires.greatest_lengths(rows)
-    assert found[("pi1", "li1")] == 20
-    assert found[("elmore", "li1")] == 0.0
+    found = wires.greatest_lengths(rows, refused=())
+    assert found[("pi1", "li1")]["greatest_um"] == 20
+    assert found[("pi1", "li1")]["miss_um"] == 40
+    assert found[("pi1", "li1")]["miss"] == "delay"
+    assert found[("elmore", "li1")]["greatest_um"] == 0.0
+
+
+def test_a_slew_miss_stops_the_greatest_length_where_delay_holds():
+    rows = [row(length=l, delay=d, slew=s, layer="met1") for l, d, s in
+            [(10, 1.0, 2.0), (20, 2.0, 4.99), (40, 2.5, 5.01), (80, 3.0, 3.0)]]
+    rows += [row(model="elmore", layer="met1", length=10)]
+    found = wires.greatest_lengths(rows, refused=())
+    assert found[("pi1", "met1")]["greatest_um"] == 20
+    assert found[("pi1", "met1")]["miss"] == "slew"
+    assert found[("pi1", "met1")]["miss_pct"] == pytest.approx(5.01)
+    delay_only = wires.greatest_lengths(rows, keys=("delay_error_pct",), refused=())
+    assert delay_only[("pi1", "met1")]["greatest_um"] == 80
+
+
+@pytest.mark.parametrize("first, second", [("delay", "slew"), ("slew", "delay")])
+def test_delay_and_slew_misses_at_neighbouring_lengths_in_either_order(first, second):
+    misses = {first: 40, second: 80}
+    rows = []
+    for length in (10, 20, 40, 80, 160):
+        delay = -6.0 if length >= misses["delay"] else -1.0
+        slew = 7.0 if length >= misses["slew"] else 1.0
+        rows.append(row(length=length, delay=delay, slew=slew, layer="met2"))
+    rows += [row(model="elmore", layer="met2", length=10)]
+    found = wires.greatest_lengths(rows, refused=())[("pi1", "met2")]
+    assert found["greatest_um"] == 20
+    assert found["miss_um"] == 40
+    assert found["miss"] == first
+
+
+def test_a_fit_length_is_never_the_greatest_length():
+    rows = [row(length=l, delay=d, layer="li1") for l, d in
+            [(10, 1.0), (14, 2.0), (20, 3.0), (28, 5.5)]]
+    rows += [row(model="elmore", layer="li1", length=l, delay=1.0) for l in (10, 14, 20, 28)]
+    found = wires.greatest_lengths(rows, refused=(20, 50))
+    assert found[("pi1", "li1")]["greatest_um"] == 14
+    assert found[("pi1", "li1")]["miss_um"] == 28
+    assert found[("elmore", "li1")]["greatest_um"] == 28
+
+
+def test_greatest_lengths_without_a_model_row_fail():
+    with pytest.raises(OlraError, match="no study row of elmore on li1"):
+        wires.greatest_lengths([row(layer="li1")])
 
 
 def test_strength_from_the_name():
@@ -154,8 +212,7 @@ def scope_rows(value="1.0"):
     rows = []
     for pair in scope.pairs():
         rows.append((f"wires_{pair.model}_{pair.layer}", value, "yes"))
-        if pair.model == "pi3":
-            rows.append((f"slew_pi3_{pair.layer}", value, "yes"))
+        rows.append((f"slew_{pair.model}_{pair.layer}", value, "yes"))
     return rows
 
 

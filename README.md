@@ -47,6 +47,7 @@ row.
     olra layers                                                     build/report/layers.csv, routes.csv
     olra reduce                                                     build/reduce/, build/spef/<model>/<net>.spef
     olra wires        [--study]                                     build/report/wires.csv, step_delay.csv
+                                                                    (--study: wires_study.csv, wires_greatest.csv)
     olra all          the cell steps on the default cells (inv_1, nand3_2) at tt on the
                       committed grids, the midpoint sample, the route extraction and the layer fit, the rc extraction of the wire check's
                       drivers (inv_1, buf_8), then reduce and wires
@@ -132,7 +133,7 @@ a tree, each keeping its path R, total C and Elmore delay T_D.
 | `pi1` | C_near, R_path, C_far | C_far = T_D / R_path, C_near = C_tot - C_far |
 | `pi3` | three equal R, four C nodes | each tree C split between the two nodes around its place on the path, by distance |
 
-`olra reduce` builds the check nets from the fitted per-um r and c and writes each model as JSON
+`olra reduce` (`olra/spef.py`) builds the check nets from the fitted per-um r and c and writes each model as JSON
 under `build/reduce/` and as SPEF (`*D_NET`, ps, fF, ohm, `PIN_CAP NONE`) under
 `build/spef/<model>/`. The net joins `u1:Y` to `u2:A` of the two-cell netlist `sta/stage.v`.
 OpenSTA reads every SPEF in one session with no warning, and `report_net` must give the model's
@@ -152,11 +153,17 @@ input 50 %) and the receiver-input slew (20 % to 80 %).
 | `wires_pi3_<layer>` | 3 % | every check length |
 | `slew_pi3_<layer>` | 5 % | every check length |
 | `wires_pi1_<layer>`, `wires_elmore_<layer>` | 5 % | up to the greatest length in `olra/wires_scope.toml` |
+| `slew_pi1_<layer>`, `slew_elmore_<layer>` | 5 % | up to the same greatest length |
 
 pi1 and elmore keep T_D but not the distributed line's waveform, so each has a greatest length a
 layer. These lengths come from `olra wires --study`, which runs the stage from 10 to 10240 um in
-half octaves. The study's reference is the fitted wire. The SPEF writer refuses pi1 and elmore
-nets longer than their greatest length. The error 10 % past it stands on `signoff/pending`.
+half octaves with the fitted wire as reference, and writes `build/report/wires_greatest.csv`. A
+greatest length is the last study length up to which both the stage delay and the receiver-input
+slew hold 5 % for both drivers and both edges. OpenSTA takes the receiver's input slew from the
+net it is given, so a model whose delay holds but whose slew is off would still move the next
+cell's delay. The study's table also gives the length that delay alone would allow, and which of
+the two missed first. The SPEF writer refuses pi1 and elmore nets longer than their greatest
+length. The delay and slew errors 10 % past it stand on `signoff/pending`.
 
 The same step checks two invariants and fails on a violation. The first is that delay rises with
 length on every set-B series. The second is that the 50 % step delay of each route's tree, and

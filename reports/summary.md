@@ -58,6 +58,17 @@ signoff 1.6c).
   `olra all` took 18 min 16 s of it, pytest 607 passed in 259 s. Verdicts as in B-2; wires
   SIGNOFF PASS with spec 36 of 36 and faults 4 of 4 in 440 s. Kit medians, the midpoint
   sample and the Liberty samples equal B-2's.
+- **S-2**: `olra wires --study` on the build of `make run` at commit COMMIT (8 cores, 7 min
+  31 s wall, 34 min 44 s CPU, the last minutes beside that build's own `olra wires`). Same
+  drivers, edges and 21 lengths as S-1. It wrote `build/report/wires_greatest.csv`, committed as
+  `reports/wires_greatest.csv`, whose `greatest_um` column `olra/wires_scope.toml` now carries.
+- **W-2**: on the same build with set L redrawn for S-2's lengths, `olra extract --routes`,
+  `olra layers`, `olra reduce` and `olra wires` (8 cores, 3 min 25 s wall, 15 min 12 s CPU).
+  `signoff run signoff/wires.toml` on it ended SIGNOFF PASS, with spec 48 of 48 and faults 4 of
+  4 in 165 s.
+- **STA-1**: OpenSTA on `sta/stage.v` with `sta/stage.tcl`'s constraints plus
+  `set_delay_calculator`, on the li1 320 um pi1, pi3 and 80 um elmore SPEF of the `make run`
+  build before S-2 (rc tt Liberty, inv_1 driver). It reads the receiver's input slew at u2/A.
 - **STUDY-1**: the case-1 study of the second review of the plan (pi1 and elmore on long li1).
   It used its own decks, outside the repository, with kit techlef r and c and the kit's plain
   netlists. doc/design_review.rst gives the set-up and the figures.
@@ -244,12 +255,13 @@ with the length and driver where it occurs:
   built from. The fitted slope leaves out the 0.124 fF end C of the extracted route, which is
   4.5 % of its 2.76 fF.
 - **pi1 and elmore:** their errors grow with the wire's share of the stage delay, and buf_8 (the
-  strong driver) sets most of them. pi1 and elmore slews miss by up to 19 % while their delays
-  pass. Slew is gated for pi3 only.
+  strong driver) sets most of them. At the delay-only lengths their slews missed by up to 19 %
+  while their delays passed, so the greatest lengths now hold slew as well (next section).
 - **Invariants:** delay rose with length on every set-B series (reference and each model, both
   drivers and edges). t50 / T_D was 0.7575 for every route tree and between 0.139 and 0.787 at the
   132 leaves of the 12 random trees, all within 1 + 1e-3 (`build/report/step_delay.csv`).
-- **Greatest lengths:** these are from S-1, and the errors 10 % past them are from CI-5.
+- **Greatest lengths (delay only):** these are from S-1, and the errors 10 % past them are
+  from CI-5. They were replaced by S-2's lengths below.
 
 | layer | pi1 greatest | pi1 at +10 % | elmore greatest | elmore at +10 % |
 |---|---|---|---|---|
@@ -259,6 +271,48 @@ with the length and driver where it occurs:
 | met3 | 5120 um | +4.96 % (5632 um, buf_8) | 2560 um | -5.01 % (2816 um, buf_8) |
 | met4 | 7241 um | +5.09 % (7965 um, buf_8) | 2560 um | -4.69 % (2816 um, buf_8) |
 | met5 | 10240 um | +2.40 % (11264 um, buf_8) | 10240 um | -4.66 % (11264 um, buf_8) |
+
+
+## Greatest lengths held on slew (S-2, W-2)
+
+A greatest length is now the last study length at which both the stage delay and the
+receiver-input slew hold 5 %, for both drivers and both edges. The old length (delay alone) and
+the new one come from the same study, S-2. The delay-only lengths of S-2 equal S-1's.
+
+| layer | pi1 old | pi1 new | pi1 first miss | elmore old | elmore new | elmore first miss |
+|---|---|---|---|---|---|---|
+| li1 | 320 um | 40 um | slew +6.69 % at 57 um | 80 um | 80 um | slew +8.15 % at 113 um |
+| met1 | 2560 um | 1280 um | slew +7.92 % at 1810 um | 905 um | 453 um | slew +5.45 % at 640 um |
+| met2 | 2560 um | 1280 um | slew +7.86 % at 1810 um | 905 um | 453 um | slew +5.16 % at 640 um |
+| met3 | 5120 um | 5120 um | slew +5.40 % at 7241 um | 2560 um | 1810 um | slew +6.88 % at 2560 um |
+| met4 | 7241 um | 5120 um | slew +5.38 % at 7241 um | 2560 um | 1810 um | slew +6.69 % at 2560 um |
+| met5 | 10240 um | 10240 um | none to 10240 um | 10240 um | 10240 um | none to 10240 um |
+
+Slew misses first on every shortened pair, and on met5 neither model misses up to the longest
+length studied. The wire check of W-2 judges each pair at its new greatest length against the
+extracted route and reports it 10 % past. Each figure is the worst over both drivers and edges,
+as a signed error with its driver:
+
+| layer | pi1 delay | pi1 slew | pi1 at +10 %, delay and slew | elmore delay | elmore slew | elmore at +10 %, delay and slew |
+|---|---|---|---|---|---|---|
+| li1 | +0.50 % (inv_1) | +3.07 % (buf_8) | +0.64 and +3.87 % (44 um) | -4.70 % (inv_1) | +4.75 % (inv_1) | -5.25 and +5.59 % (88 um) |
+| met1 | +3.29 % (buf_8) | +4.69 % (buf_8) | +3.61 and +5.58 % (1408 um) | -1.31 % (buf_8) | +2.91 % (buf_8) | -1.55 and +3.49 % (498 um) |
+| met2 | +3.17 % (buf_8) | +4.58 % (buf_8) | +3.49 and +5.49 % (1408 um) | -1.27 % (inv_1) | +2.72 % (buf_8) | -1.45 and +3.26 % (498 um) |
+| met3 | +4.74 % (buf_8) | +2.80 % (buf_8) | +4.96 and +3.46 % (5632 um) | -2.66 % (buf_8) | +4.39 % (buf_8) | -3.08 and +4.99 % (1991 um) |
+| met4 | +4.53 % (buf_8) | +2.81 % (buf_8) | +4.76 and +3.45 % (5632 um) | -2.44 % (buf_8) | +4.20 % (buf_8) | -2.84 and +4.81 % (1991 um) |
+| met5 | +2.15 % (buf_8) | -1.95 % (inv_1) | +2.40 and -1.15 % (11264 um) | -4.20 % (buf_8) | +3.61 % (buf_8) | -4.66 and +4.01 % (11264 um) |
+
+- **Margin at the limit:** the study's reference is the fitted wire and the check's is the
+  extracted route. The closest pairs at their limit are elmore on li1 (-4.70 % delay and
+  +4.75 % slew at 80 um, unchanged from CI-5) and pi1 on met3 and met4 (delay +4.74 % and
+  +4.53 % at 5120 um).
+- **Planted fault:** `pi_c_far` was caught by `spec:wires_pi1_met2` at 9.69 % in W-2's signoff
+  run. The met2 limit is now 1280 um, where CI-5 caught it at 33.67 % at 2560 um.
+- **OpenSTA (STA-1):** the slew a reduced net gives the receiver reaches OpenSTA through either
+  delay calculator. On li1 at 320 um with inv_1, pi1's slew at u2/A lies -4.8 % (rise) and
+  -3.5 % (fall) from pi3's under the default `dmp_ceff_elmore`, and +4.7 % and +9.9 % under
+  `arnoldi`. STA-1 set the models beside each other in OpenSTA only, and did not compare
+  OpenSTA's slews with ngspice.
 
 The planted fault `pi_c_far` puts all of pi1's C at the far end. In CI-5 it was caught by
 `spec:wires_pi1_met2` at 33.67 % against 5 %. Its build (`olra reduce && olra wires`) took about
