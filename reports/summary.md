@@ -58,7 +58,7 @@ signoff 1.6c).
   `olra all` took 18 min 16 s of it, pytest 607 passed in 259 s. Verdicts as in B-2; wires
   SIGNOFF PASS with spec 36 of 36 and faults 4 of 4 in 440 s. Kit medians, the midpoint
   sample and the Liberty samples equal B-2's.
-- **S-2**: `olra wires --study` on the build of `make run` at commit COMMIT (8 cores, 7 min
+- **S-2**: `olra wires --study` on the build of `make run` from the working tree just before commit 1354e54 (8 cores, 7 min
   31 s wall, 34 min 44 s CPU, the last minutes beside that build's own `olra wires`). Same
   drivers, edges and 21 lengths as S-1. It wrote `build/report/wires_greatest.csv`, committed as
   `reports/wires_greatest.csv`, whose `greatest_um` column `olra/wires_scope.toml` now carries.
