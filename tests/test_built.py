@@ -237,3 +237,45 @@ quit
 """
     got_ps = ngspice_value(deck, "d") * 1e12
     assert got_ps == pytest.approx(float(row["ngspice_ps"]), rel=0.01)
+
+
+def test_receiver_slew_against_a_second_simulation():
+    """Second simulation of a wire-check figure: buf_8 driving the pi1 model of 150 um of li1
+    into an inv_1 loaded by an inv_1, in a deck written here (PWL ramp of 50 ps / 0.6, one
+    rising input). The receiver input's 20-80 % slew and the stage delay agree with the check's
+    within 1 %, which catches a swapped edge or a slew taken at the wrong node."""
+    data = json.loads((BUILD / "wires" / "buf_8" / "li1.json").read_text())
+    point = [p for p in data["points"] if p["length_um"] == 150][0]
+    want = point["stages"]["pi1"]
+    model = reduce.read_model(BUILD, "pi1", "li1_150um").tree
+    assert model.resistors[0][:2] == ("drv", "load") and len(model.resistors) == 1
+    r_wire = model.resistors[0][2]
+    ramp_ns = wires.INPUT_SLEW * 1e9 / 0.6
+    extract = BUILD / "extract" / "rc"
+    deck = f"""* second simulation: buf_8, pi1 of li1_150um, inv_1 receiver loaded by an inv_1
+.lib "{kit.models_lib()}" tt
+.include "{(extract / 'sky130_fd_sc_hd__buf_8.spice').resolve()}"
+.include "{(extract / 'sky130_fd_sc_hd__inv_1.spice').resolve()}"
+.temp 25
+Vdd vpwr 0 1.8
+Vin in 0 PWL(0 0 0.1n 0 {0.1 + ramp_ns:.6f}n 1.8)
+Xdrv in 0 0 vpwr vpwr drv sky130_fd_sc_hd__buf_8
+Cnear drv 0 {model.caps['drv']:.9e}
+Rwire drv load {r_wire:.6f}
+Cfar load 0 {model.caps['load']:.9e}
+Xrcv load 0 0 vpwr vpwr out sky130_fd_sc_hd__inv_1
+Xld out 0 0 vpwr vpwr end sky130_fd_sc_hd__inv_1
+.control
+tran 0.05p 1.5n
+meas tran s TRIG v(load) VAL=0.36 RISE=1 TARG v(load) VAL=1.44 RISE=1
+meas tran d TRIG v(in) VAL=0.9 RISE=1 TARG v(load) VAL=0.9 RISE=1
+print s
+print d
+quit
+.endc
+.end
+"""
+    for port in ("A", "VGND", "VNB", "VPB", "VPWR"):
+        assert kit.port_order("buf_8").index(port) == kit.port_order("inv_1").index(port)
+    assert ngspice_value(deck, "s") == pytest.approx(want["slew_rise"], rel=0.01)
+    assert ngspice_value(deck, "d") == pytest.approx(want["delay_rise"], rel=0.01)

@@ -338,6 +338,10 @@ The planted fault `pi_c_far` puts all of pi1's C at the far end. In CI-5 it was 
   of met5 (2.759 fF) into an inv_1 in the wire check. Its delays are 42.98 ps (receiver input
   falling) and 77.18 ps (rising). The rc tt Liberty, interpolated at 50 ps and the wire plus pin
   C, gives 44.47 and 79.07 ps. These are -3.3 % and -2.4 %, and the test bound is 5 %.
+- **Receiver slew in the wire check (W-2):** `tests/test_built.py` writes its own deck of buf_8
+  driving the pi1 model of 150 um of li1 into an inv_1 loaded by an inv_1, with one rising
+  input. It gives a receiver-input slew of 158.646 ps and a stage delay of 160.833 ps, against
+  the check's 158.661 and 160.835 ps (-0.01 % and -0.002 %), with a test bound of 1 %.
 - **Session memory (design review B4):** peak resident size with `destroy all` is 79.9 MB at 20
   points and 79.8 MB at 200. Without it, 95.3 MB at 20 points and 114.0 MB at 40. These sizes come
   from `_session_peak_mb` of `tests/test_sessions.py`, run once at commit 33e248d. Measured again
