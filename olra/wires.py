@@ -35,8 +35,8 @@ STAGES = ("ref", *reduce.MODELS)
 CHECK_SETS = ("B", "L")
 # study lengths, um: ten to about ten thousand in steps of a half octave
 STUDY_LENGTHS = tuple(round(10 * 2 ** (k / 2)) for k in range(21))
-BOUND_PCT = {"pi3": 3.0, "pi1": 5.0, "elmore": 5.0}
-SLEW_BOUND_PCT = 5.0
+# the study holds pi1 and elmore to the bound their signoff rows judge, on delay and slew
+STUDY_BOUND_PCT = 5.0
 # figure prefix and error column of each judged kind
 KINDS = (("wires", "delay_error_pct"), ("slew", "slew_error_pct"))
 # the receiver input must sit this close to its rail (share of vdd) at each window's end: a
@@ -498,7 +498,7 @@ def write_study(build: Path) -> Path:
                         "wire study")
 
 
-def greatest_lengths(rows: list[dict], bound_pct: float = 5.0,
+def greatest_lengths(rows: list[dict], bound_pct: float = STUDY_BOUND_PCT,
                      keys=("delay_error_pct", "slew_error_pct"),
                      refused=routes.SET_A) -> dict[tuple[str, str], dict]:
     """For pi1 and elmore on each layer: the greatest study length up to which every length holds
@@ -527,7 +527,7 @@ def greatest_lengths(rows: list[dict], bound_pct: float = 5.0,
     return out
 
 
-def write_greatest(build: Path, bound_pct: float = 5.0) -> Path:
+def write_greatest(build: Path, bound_pct: float = STUDY_BOUND_PCT) -> Path:
     """The study's greatest lengths: on delay alone, and on delay and slew together (the rule of
     olra/wires_scope.toml)."""
     rows = error_rows(build, "wires_study")
