@@ -69,6 +69,12 @@ signoff 1.6c).
 - **STA-1**: OpenSTA on `sta/stage.v` with `sta/stage.tcl`'s constraints plus
   `set_delay_calculator`, on the li1 320 um pi1, pi3 and 80 um elmore SPEF of the `make run`
   build before S-2 (rc tt Liberty, inv_1 driver). It reads the receiver's input slew at u2/A.
+- **CI-9**: `bash .ci/run` on a clean clone of commit d4956cd beside the shared folder, empty
+  HOME, pinned to 2 cores. Exit 0 in 33 min 10 s wall and 52 min 22 s CPU: 55 % of the
+  60-minute CI budget and 74 % of the 45 minutes that architecture section 10 keeps it under.
+  pytest 624 passed in 283 s. cells-rc SIGNOFF OPEN (only nand3_2's row), cells-c and plain
+  SIGNOFF PASS, wires SIGNOFF PASS with spec 48 of 48 and faults 4 of 4 in 503 s. Its wire
+  figures equal W-2's to the printed digit.
 - **STUDY-1**: the case-1 study of the second review of the plan (pi1 and elmore on long li1).
   It used its own decks, outside the repository, with kit techlef r and c and the kit's plain
   netlists. doc/design_review.rst gives the set-up and the figures.
