@@ -79,7 +79,8 @@ This review read the plan's changes after the wire models: the split-even length
 OpenROAD's Resizer as a peer, the path bound at 10 %, a CI sample for the bisections, and the
 36 wire rows moved into the locked limits. Severity is how badly the case would break a result
 if it were left unfixed. None of the parts these cases guard is built yet, so each stands on
-``signoff/pending`` under the row named below until its part lands with its test.
+``signoff/pending`` under the row named below until its part lands with its test. The figures in
+the failing cases are the review's own, except where a run of the summary report is named.
 
 .. list-table::
    :header-rows: 1
@@ -150,7 +151,7 @@ project's summary report.
    * - S1
      - high
      - With the new rule in code but the old lengths in ``olra/wires_scope.toml``, 8 of the 12
-       slew rows miss 5 % at the delay-only lengths (pi1 li1 +19.14 % at 320 um), and the
+       slew rows miss 5 % at the delay-only lengths (pi1 li1 +19.14 % at 320 um, run CI-5), and the
        pending rows carry no slew figure. Nothing ties the scope file to the study, which is not
        in CI.
      - The lengths are S-2's. The study's table is committed as ``reports/wires_greatest.csv``

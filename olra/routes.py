@@ -132,7 +132,7 @@ def write_routes(folder: Path = CASES, layers=kit.LAYERS,
         tmp.replace(path)
         paths.append(path)
     paths.append(write_atomic(folder / TABLE, table_text(routes), "route table"))
-    for old in sorted(set(stale_files(folder, routes))):
+    for old in stale_files(folder, routes):
         old.unlink()
     return paths
 

@@ -17,7 +17,7 @@ from pathlib import Path
 from . import __version__, rctree, reduce, routes, scope
 from .errors import OlraError
 from .extract import read_route
-from .files import csv_text, read_csv, write_atomic
+from .files import csv_text, write_atomic
 from .layers import read_layers
 
 STA_DIR = Path(__file__).parent.parent / "sta"
@@ -388,7 +388,3 @@ def _row(net: str, source: str, name: str, tree: rctree.RCTree, load: str, model
             "c_total_ff": want["c_total"] * 1e15, "elmore_ps": want["elmore"] * 1e12,
             "r_path_error": errors["r_path"], "c_total_error": errors["c_total"],
             "elmore_error": errors["elmore"], "spef": spef_note}
-
-
-def read_report(build: Path) -> list[dict]:
-    return read_csv(Path(build) / "report" / REPORT, "olra reduce")

@@ -28,15 +28,23 @@ def needs(*getters, tools=(), reason="the kit, $FLOW_HOME or a tool is missing")
     return pytest.mark.skipif(not ready, reason=reason)
 
 
-def ngspice_value(deck: str, name: str, cwd: Path | None = None) -> float:
-    """Run a test's own deck in batch; the value its `print name` gives. A missing one fails."""
+def ngspice_values(deck: str, names: list[str], cwd: Path | None = None) -> dict[str, float]:
+    """Run a test's own deck in batch; the values its `print name` lines give. A missing one
+    fails."""
     with tempfile.TemporaryDirectory() as tmp:
         folder = Path(cwd or tmp)
         (folder / ".spiceinit").write_text(SPICEINIT)
         (folder / "deck.sp").write_text(deck)
         out = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, capture_output=True,
                              text=True, timeout=300).stdout
-    m = re.search(rf"^{name} = ([-+0-9.eE]+)\s*$", out, re.M)
-    if not m:
-        pytest.fail(f"no {name} in ngspice output:\n{out[-2000:]}")
-    return float(m.group(1))
+    values = {}
+    for name in names:
+        m = re.search(rf"^{name} = ([-+0-9.eE]+)\s*$", out, re.M)
+        if not m:
+            pytest.fail(f"no {name} in ngspice output:\n{out[-2000:]}")
+        values[name] = float(m.group(1))
+    return values
+
+
+def ngspice_value(deck: str, name: str, cwd: Path | None = None) -> float:
+    return ngspice_values(deck, [name], cwd)[name]

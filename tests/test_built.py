@@ -13,7 +13,7 @@ import pytest
 from olra import grids, kit, liberty, rctree, reduce, refine, routes, scope, spef, wires
 from olra.extract import read_route
 
-from kitcheck import ngspice_value
+from kitcheck import ngspice_value, ngspice_values
 
 ROOT = Path(__file__).parent.parent
 BUILD = ROOT / "build"
@@ -277,5 +277,6 @@ quit
 """
     for port in ("A", "VGND", "VNB", "VPB", "VPWR"):
         assert kit.port_order("buf_8").index(port) == kit.port_order("inv_1").index(port)
-    assert ngspice_value(deck, "s") == pytest.approx(want["slew_rise"], rel=0.01)
-    assert ngspice_value(deck, "d") == pytest.approx(want["delay_rise"], rel=0.01)
+    got = ngspice_values(deck, ["s", "d"])
+    assert got["s"] == pytest.approx(want["slew_rise"], rel=0.01)
+    assert got["d"] == pytest.approx(want["delay_rise"], rel=0.01)
