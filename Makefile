@@ -7,7 +7,7 @@ PY     := $(VENV)/bin/python
 OLRA   := $(PY) -m olra
 LIBS   := build/lib/rc/olra_tt.lib build/lib/c/olra_tt.lib build/lib/plain/olra_tt.lib
 
-.PHONY: run test pytest signoff venv clean samples routes refine study
+.PHONY: run test pytest signoff venv clean samples routes refine study rclass
 
 venv: $(VENV)/.installed
 $(VENV)/.installed: pyproject.toml
@@ -51,6 +51,12 @@ samples: build/.flow
 study: build/.flow
 	$(OLRA) wires --study
 	cp build/report/wires_greatest.csv reports/wires_greatest.csv
+
+# Which class of extracted R slows nand3_2 rc (reports/rclass_*.csv): each class shorted in a
+# copy of the Magic tech file, cell_fall at tt on the committed rc grids.
+rclass: build/.flow
+	$(OLRA) rclass --cell nand3_2
+	cp build/report/rclass_nand3_2.csv build/report/rclass_r_nand3_2.csv reports/
 
 # The test routes (tests/cases/<layer>_<length>um.gds and routes.csv), written by the generator;
 # pytest regenerates them into a temporary folder and compares bytes.

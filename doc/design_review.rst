@@ -1,195 +1,448 @@
-OLRA: cases from the second review of the plan
-==============================================
+OLRA review table
+=================
 
-The second review read the plan and its specification; it simulated nothing. Each case below was
-then run in the shortest simulation that would show it. Only cases that held are entered here.
+This is the project's one review table. Every case that a review of the plan or of a change
+found is listed here with its severity, the fix or the reason there is none, and the test, run
+or ``signoff/pending`` row that covers it. Severity says how badly the case would break a result
+if it were left unfixed: high for a wrong or missing table, SPEF or report figure or a broken CI
+budget, medium for a gate that would fail on its own or a figure that would mislead, and low for
+a small error at a few points.
 
-Case 1: pi1 and elmore on long li1 routes
------------------------------------------
-
-The case holds, and reaches further than li1. A single pi and the Elmore T keep R_path, C_tot and
-T_D, so on a wire-dominated stage they give ln 2 / 2 x RC = 0.3466 RC, where the distributed
-line gives 0.3788 RC: -8.5 %. No fit or extraction moves this.
-
-Run STUDY-1 of the project's summary report (reports/summary.md): a study deck set (ngspice-45, kit tt models at 25 degC, r and c from the kit's techlef nom,
-driver inv_1 or buf_8 from the kit's plain netlists, a 50 ps input ramp, an inv_1 receiver loaded
-by an inv_1, the 100-segment wire as reference). Stage delay error of the worse edge:
-
-- li1, 7000 um: pi1 -7.9 % (inv_1) and -8.4 % (buf_8); elmore -8.5 % and -8.5 %.
-- li1, elmore already misses 5 % at 100 um with inv_1 (-7.2 %); pi1 from 2000 um with inv_1
-  (-6.5 %) and from 500 um with buf_8 (-6.2 %).
-- met1 and met2 miss too: elmore -6.7 % at 2000 um and -15.8 % at 7000 um (inv_1); pi1 +8.0 % at
-  7000 um (inv_1). met3 and met4 miss with buf_8 from 3000 um (elmore -6.7 %).
-- pi3 stays within 1.02 % everywhere (3 % bound).
-
-The wire check is built with this rule (architecture 4.6). pi1 and elmore are judged, still at
-5 %, only up to a greatest length a layer, stated in ``olra/wires_scope.toml``. The SPEF writer
-refuses longer nets for those two models, and pi3 covers every length. The greatest lengths come
-from the wire check's own study (run S-1 of the summary report, on the extracted cells and the
-fitted r and c). They are li1 320 and 80 um, met1 and met2 2560 and 905 um, met3 5120 and
-2560 um, met4 7241 and 2560 um, and met5 10240 um for both (pi1, then elmore). Each pair's error
-10 % past its greatest length stands on ``signoff/pending`` as ``olra:wires_scope:<model>/<layer>``.
-Run CI-5 judged every pair within its bound.
-
-Case 2: the intrinsic rows of a variant left out at tt
-------------------------------------------------------
-
-The case holds for the plan: the intrinsic rows had no fixed list of the (variant, corner) pairs
-they judge, so a pair left out would leave them either red or skipped by the bench itself.
-
-Run CI-1 of the project's summary report (``bash .ci/run`` on a clean clone of commit
-33e248d: ``olra all`` then ``olra compare``, kit tt tables, median |error| of delays and slews). The
-rc variant at tt lies 11.164 % from the kit (inv_1 9.175 %, nand3_2 11.309 %) against 10 %. OLRA
-now keeps a fixed, committed list of delivered pairs and cells, ``olra/delivered.toml``: rc at tt
-delivers inv_1 and leaves nand3_2 out, listed on ``signoff/pending`` under its Liberty name with
-its measured error. Intrinsic delay is not built yet; its row ``olra:intrinsic`` carries the
-rule: the intrinsic rows run on exactly the delivered pairs, and a pair left out stands on the
-list under its Liberty name with its measured intrinsic error.
-
-Case 3: tables that miss between points
----------------------------------------
-
-The case holds. Signoff's ``arcs`` check samples one point between grid points a table, and the
-first cells passed it (worst 4.45 %). OLRA's own measurement at every midpoint of the kit's 7 x 7
-grids missed 5 % or 2 ps on cell_fall at slow inputs and small loads, where the delay bends
-through zero: at the arithmetic midpoints, plain inv_1 A->Y by -17.45 % (31.10 against
-37.68 ps at 1.075 ns and 2.45 fF), and every arc of the three variants by more than 5 %.
-
-Run REF-2 of the project's summary report: ``olra refine`` on inv_1 and nand3_2, rc, c and
-plain at tt (architecture 4.4). Each arc's grid gained 1 to 11 index points in 1 or 2 rounds,
-and every arc now holds at every midpoint of its final grid (worst -5.46 %, 1.60 ps, c inv_1;
-above 40 ps, -3.99 %, plain nand3_2 B->Y). The grids are committed in ``olra/grids.toml`` with a
-digest of their inputs, so a build on other inputs fails; ``olra all`` measures the midpoints of
-nand3_2 c again in every CI run (run B-2: 2120 midpoints, worst -3.804 %, as in REF-2), and
-``tests/test_refine.py`` and ``tests/test_grids.py`` cover the judgement, the points added, the
-bound and the digest.
-
-A first digest over the netlist's exact text failed on the first clean clone (run REF-1 of the
-summary report): Magic writes the same C in another order from one run to the next, and
-``extresist`` prints some rnode C a unit apart in the sixth digit. OLRA now writes C in a fixed
-order, sums C exactly (``math.fsum``), digests the netlist's topology, and compares each net's
-total R and C within 1e-4. ``tests/test_grids.py`` and ``tests/test_extract.py`` hold cases for
-both. A clean-clone run at commit 895e378 built on the committed grids from a fresh
-extraction (summary report, Runs).
-
-Review of the plan after the wire models
-----------------------------------------
-
-This review read the plan's changes after the wire models: the split-even length L_s with
-OpenROAD's Resizer as a peer, the path bound at 10 %, a CI sample for the bisections, and the
-36 wire rows moved into the locked limits. Severity is how badly the case would break a result
-if it were left unfixed. None of the parts these cases guard is built yet, so each stands on
-``signoff/pending`` under the row named below until its part lands with its test. The figures in
-the failing cases are the review's own, except where a run of the summary report is named.
+Runs are those of the summary report and section numbers are those of the architecture. A
+figure in a failing case that names no run is the review's own. A part that is not built yet is
+held by its ``signoff/pending`` row until it lands with its test.
 
 .. list-table::
    :header-rows: 1
-   :widths: 6 8 34 30 22
+   :widths: 7 6 27 27 25 8
 
    * - id
      - severity
      - failing case
      - fix
      - covered by
+     - review
+   * - L1
+     - high
+     - Written as "skip extresist", ``drop_wire_r`` trips the plan's own rule that no R is an
+       error, so the fault's build crashes and signoff counts the crash as no catch. A clean
+       Magic run with plain end labels also gave "Nets extracted: 0" with exit 0 and no
+       ``resist`` line.
+     - Tool faults (non-zero exit, "Nets extracted: 0", no ``.res.ext``) stay hard errors. The
+       patch zeroes route R after a good extraction and its build runs ``olra layers`` only
+       (the architecture, sections 4.2 and 7). Routes carry a port at A and a plain label at B,
+       because a port at both ends crashed Magic 8.3.629 in ``extresist``.
+     - ``tests/test_extract.py`` runs a fake ``magic`` for each fault (``test_fake_exit_nonzero``,
+       ``test_fake_crash``, ``test_fake_hang_times_out``, ``test_fake_nets_extracted_zero``,
+       ``test_fake_no_res_ext`` and the missing device, R and C cases), and
+       ``tests/test_routes.py::test_fake_tool_faults`` does the same for routes.
+       ``tests/faults/drop_wire_r.patch`` was caught in run CI-4 (faults 3 of 3).
+     - plan
+   * - O1, L2
+     - high
+     - The path times OLRA's rc tt Liberty, but rc at tt may be left out for missing the 10 %
+       kit median (inv_1 rc measured 15.8 %). The path then has no Liberty, and its gate may not
+       stand as pending.
+     - The path is timed with the tt Liberty of each delivered variant (rc first, c where rc is
+       left out), and ngspice runs that variant's netlists (the architecture, section 4.8).
+     - The delivered list is built in ``olra/delivered.toml``
+       (``tests/test_delivered.py::test_committed_list``). The path is not built, row
+       ``olra:path``.
+     - plan
+   * - O1, L3
+     - high
+     - ``intrinsic_kit`` on rc has falls within 4 % of the kit and rises 26 to 39 % slow, so
+       the mean of rise and fall lies 15 to 20 % off, past 10 % at tt.
+     - It is bounded as signoff bounds the kit median (median over cells and edges, 10 %
+       extracted). A variant and corner that misses is left out of the delivered reach results
+       and listed with its median. A second check against OLRA's own Liberty at 5 % catches a
+       factor of 2 or a swapped edge (the architecture, sections 4.7 and 5).
+     - The same left-out rule is built for the Liberty. rc at tt delivers inv_1 and leaves
+       nand3_2 out (10.888 % in run CI-7, 11.309 % in run CI-1), row
+       ``cells-rc:liberty:sky130_fd_sc_hd__nand3_2/tt/present``. Intrinsic delay is not built,
+       and its row ``olra:intrinsic`` carries the rule.
+     - plan
+   * - O2, L3
+     - high
+     - Benches run at every corner with that corner's models, but the path and intrinsic checks
+       were tied to the tt Liberty. At ss, buf_8 ``cell_rise`` is 1.74 x tt, so they would miss
+       by 40 to 70 %, or a bench that ignored the header would repeat the tt figure in the ss
+       rows.
+     - Benches read ``SIGNOFF_CORNER`` and use that corner's Liberty, OLRA's and the kit's. The
+       path runs at tt only, with the reason, and corner-free benches say ``no_corners`` (the
+       architecture, sections 4.8 and 5).
+     - ``tests/test_wires.py::test_bench_at_another_corner_fails`` (the ``wires`` bench and its
+       one corner, tt). The ``layers`` bench says ``no_corners`` in ``signoff/wires.toml``. The
+       intrinsic and path benches are not built, rows ``olra:intrinsic`` and ``olra:path``.
+     - plan
+   * - L4, O1
+     - medium
+     - ``netlist = "build/extract/$variant/{cell}.spice"`` cannot be removed for
+       ``-D variant=plain``. ``build/extract/plain/`` is never written, so that run fails on a
+       missing file.
+     - ``plain`` is its own configuration, ``signoff/plain.toml``, with no ``netlist`` key and
+       its own locked limits file (the architecture, section 8).
+     - ``signoff/plain.toml`` has no ``netlist`` key and ``make test`` runs it. Run CI-9 ended
+       it SIGNOFF PASS.
+     - plan
+   * - O3
+     - medium
+     - ``path_met2`` and the wire rows compare extraction with the same extraction, so
+       ``drop_wire_r`` passes them and only the kit comparison sees it. Signoff also needs one
+       named ``[[fault]]`` for each row it targets.
+     - The fault targets ``layer_r_met2``, which reads every route of 2000 um and longer on its
+       own against the kit, and each fault has its own ``[[fault]]`` (the architecture, sections
+       4.3 and 7). The wire check keeps its extracted reference because it judges reduction, not
+       extraction. Building the long wire references from the kit's sheet resistance was not
+       taken, because the kit comparison already judges the extraction at those lengths.
+     - ``olra/layers.py`` judges the slope and each long route against the techlef nom.
+       ``drop_wire_r`` (``fails = "spec:layer_r_met2"``), ``swap_m1_m4_r`` and ``c_x1000`` were
+       caught 3 of 3 in run CI-4. ``tests/test_layers.py::test_fault_says_so_and_applies_to_a_copy``
+       and ``tests/test_layers.py::test_faults_are_named_in_wires_toml``. The wire check's
+       reference is each route's own R and C as 100 segments (``olra/wires.py``
+       ``check_points``).
+     - plan
+   * - O4
+     - high
+     - ``internal_power`` took the load's C x V^2 off both edges. VPWR does not charge the load
+       on the output fall, so ``fall_power`` reads about -0.59 pJ at 0.181 pF, far past
+       signoff's factor of 1.35.
+     - C x V^2 comes off only the edge on which VPWR charges the load (the architecture,
+       section 4.4).
+     - ``tests/test_tables.py::test_load_energy_comes_off_rise_power_only``,
+       ``tests/test_sessions.py::test_fall_power_at_largest_load_is_far_below_cv2`` (inv_1 at
+       0.181 pF, within 1 % of C x V^2 = 0.587 pJ of zero) and
+       ``tests/test_sessions.py::test_rise_power_is_supply_energy_less_cv2_and_leakage`` (a
+       separate deck's supply energy, within 2 %).
+     - plan
+   * - O5
+     - medium
+     - At the drive distance the gate, not the wire, still sets the delay. mux2i_1 S on met1
+       gives L_d of about 1.65 mm and 140 fF, twice its ``max_capacitance`` of 68.7 fF, with a
+       loaded ``cell_rise`` near 1 ns against t_w = 110 ps.
+     - L_d keeps the paper's definition. Beside it stand the stage delay, the wire's share,
+       C(L_d) / ``max_capacitance`` (flagged past 1) and the crossover length L_x at which the
+       wire delay equals the loaded gate delay (the architecture, section 4.7).
+     - Not built, rows ``olra:drive_distance`` and ``olra:crossover``.
+     - plan
+   * - L5
+     - medium
+     - The invariant that the 50 % delay is at most the Elmore delay flips on solver noise.
+       met5 at 20 um has T_D of about 0.33 fs, and with a ramp the 50 % delay tends to T_D
+       itself.
+     - Each tree is scaled to T_D = 1 ns and driven by a 1 ps step with a 1 ps maximum step.
+       t50 / T_D is reported, and 1 + 1e-3 is the stated resolution (the architecture,
+       section 4.5).
+     - ``olra/wires.py`` ``step_ratios`` writes t50 / T_D of every route tree and of 12 random
+       trees (seed 20261219) and fails past 1 + 1e-3.
+       ``tests/test_wires.py::test_step_delay_of_one_rc_is_ln2_elmore``,
+       ``tests/test_wires.py::test_random_trees_stay_within_elmore``,
+       ``tests/test_wires.py::test_step_ratio_just_past_the_resolution_fails`` and
+       ``tests/test_built.py::test_step_delay_report_covers_every_route_within_elmore``. In run
+       CI-5 every route tree gave 0.7575.
+     - plan
+   * - L (aside)
+     - low
+     - floor(G x s) in binary floats gives 28 for G = 100 and s = 0.29.
+     - Exact decimal arithmetic, with that case as a test (the architecture, section 4.7).
+     - ``olra/metrics.py`` ``clock_hops`` and
+       ``tests/test_metrics.py::test_clock_hops_where_binary_floats_fall_one_short``. The reach
+       step that uses it is not built, row ``olra:reach``.
+     - plan
+   * - B1
+     - high
+     - Three variants at three corners make 21,168 transients at 7 x 7, about 39 minutes on 2
+       cores before signoff. A 13 x 13 grid alone would pass 120 minutes.
+     - rc runs at tt, ss and ff, c and plain at tt only. One transient carries both edges.
+       Signoff's own re-simulation is measured before corners are added (the architecture,
+       sections 4.4 and 10).
+     - ``olra/measure.py`` ``arc_meas`` measures both edges in one transient
+       (``tests/test_measure.py::test_arc_meas_negative_unate_edge_1_is_the_output_fall``).
+       Each cell configuration of signoff took about 7 s wall in run CI-1. Corners ss and ff
+       are not built, rows ``olra:corners:ss`` and ``olra:corners:ff``.
+     - plan
+   * - B2
+     - high
+     - The faults sat in the variant configuration, so CI ran each of the four three times, and
+       each run rebuilt extraction and Liberty. That takes hours.
+     - Every fault lives in ``signoff/wires.toml`` and runs once. Each ``build`` remakes only
+       what its patch touches, from the extraction on disk (the architecture, sections 7 and 8).
+     - The three layer faults build with ``olra layers`` only (run CI-4, faults 3 of 3, the
+       configuration in 12 s). ``pi_c_far`` builds with ``olra reduce && olra wires`` and was
+       caught by ``spec:wires_pi1_met2`` at 33.67 % in run CI-5 and at 9.69 % in run W-2.
+       ``tests/test_layers.py::test_faults_are_named_in_wires_toml``.
+     - plan
+   * - B3
+     - medium
+     - The variant-independent benches (layers, wires, path) ran once for each corner and
+       variant. That is nine times, about 12 minutes on 2 cores.
+     - They live in ``signoff/wires.toml``. The layer rows say ``no_corners`` and the path runs
+       at tt (the architecture, section 8).
+     - ``make signoff`` runs ``signoff/wires.toml`` once whatever the cell variants, with
+       ``layers`` as ``no_corners`` and ``wires`` at tt (run CI-9, spec 48 of 48 and faults 4
+       of 4 in 503 s). The path bench is not built, row ``olra:path``.
+     - plan
+   * - B4
+     - high
+     - A looped ngspice session keeps every plot, 0.52 MB a transient on plain inv_1 and 21 MB
+       on a 100-segment stage (2.15 GB after 100). Eight workers would pass 24 GiB.
+     - ``destroy all`` after each measurement, and workers = min(nproc, free memory / 2 GB)
+       (the architecture, sections 4.4 and 10).
+     - ``olra/spice.py`` ``point_block`` ends every point of the cell and wire sessions with
+       ``destroy all``. ``tests/test_sessions.py::test_session_memory_is_flat_over_200_points``
+       (a 200-point session within 5 MB of a 20-point one),
+       ``tests/test_sessions.py::test_session_memory_grows_without_destroy`` and
+       ``tests/test_jobs.py::test_workers_takes_the_minimum``.
+     - plan
+   * - B5
+     - medium
+     - Cost grows with L^2. li1 at 7000 um has RC of about 324 ns, so at a 1 ps step one
+       transient takes about 97 s and 1 GB.
+     - Each transient's stop time and maximum step follow the net's expected delay (the
+       architecture, section 4.4). The window is 10 expected delays and the step 1/200 of one.
+       A window of 5 moved the buf_8 elmore error on li1 at 5120 um from -8.3 % to -10.8 % in
+       a run before commit 539ff58, so the window stays at 10.
+     - ``olra/measure.py`` ``sizing`` with
+       ``tests/test_measure.py::test_sizing_follows_the_expected_delay``, and
+       ``tests/test_measure.py::test_output_6_percent_off_the_rail_fails`` for a point not
+       settled at its window's end. The wire check's ``timing`` in ``olra/wires.py`` counts the
+       wire's own Elmore delay. In run CI-5 (inv_1) li1 at 7000 um ran 2.45 us at a 0.61 ns
+       maximum step and met5 at 30 um ran 4.56 ns at 1.09 ps, both about 4,000 steps.
+     - plan
+   * - case 1
+     - high
+     - On a wire-dominated stage pi1 and elmore keep R_path, C_tot and T_D, so they give
+       0.5 ln 2 RC = 0.3466 RC where the distributed line gives 0.3788 RC (-8.5 %). No fit or
+       extraction moves this. In run STUDY-1 (kit tt models at 25 degC, techlef nom r and c,
+       inv_1 or buf_8 driving through a 50 ps ramp into an inv_1 loaded by an inv_1, the
+       100-segment wire as reference) li1 at 7000 um gave pi1 -7.9 % (inv_1) and -8.4 %
+       (buf_8) and elmore -8.5 %. elmore already missed at 100 um of li1 with inv_1 (-7.2 %),
+       met1 and met2 missed too (elmore -15.8 % at 7000 um, inv_1), and pi3 stayed within
+       1.02 %.
+     - pi1 and elmore are judged at 5 % only up to a greatest length for each layer, kept in
+       ``olra/wires_scope.toml``, and the SPEF writer refuses longer nets for them. pi3 covers
+       every length (the architecture, section 4.6). The lengths first came from run S-1 on
+       delay alone and are now run S-2's (row S1).
+     - Run CI-5 judged every pair within its bound, and runs W-2 and CI-9 did so at S-2's
+       lengths (spec 48 of 48).
+       ``tests/test_built.py::test_spef_written_exactly_where_the_scope_allows_and_equals_its_model``
+       and ``tests/test_wires.py::test_figures_judge_only_up_to_the_greatest_length``. Each
+       pair's errors 10 % past its limit stand on rows ``olra:wires_scope:<model>/<layer>``.
+     - plan, second
+   * - case 2
+     - medium
+     - The intrinsic rows had no fixed list of the (variant, corner) pairs they judge, so a pair
+       left out would leave them red, or skipped by the bench itself. In run CI-1 rc at tt lay
+       11.164 % from the kit (inv_1 9.175 %, nand3_2 11.309 %) against 10 %.
+     - A fixed, committed list of delivered pairs and cells, ``olra/delivered.toml``. rc at tt
+       delivers inv_1 and leaves nand3_2 out, listed under its Liberty name with its measured
+       error. The intrinsic rows will run on exactly the delivered pairs, and a pair left out
+       will stand on ``signoff/pending`` with its measured intrinsic error.
+     - ``tests/test_delivered.py::test_left_out_of_the_committed_list`` and
+       ``tests/test_delivered.py::test_signoff_corners_name_the_delivered_pairs``. Row
+       ``cells-rc:liberty:sky130_fd_sc_hd__nand3_2/tt/present`` (10.888 % in run CI-7).
+       Intrinsic delay is not built, and its row ``olra:intrinsic`` carries the rule.
+     - plan, second
+   * - case 3
+     - high
+     - Signoff's ``arcs`` check samples one point between grid points in each table, and the
+       first cells passed it (worst 4.45 % in run CI-1). Measured at every arithmetic midpoint
+       of the kit's 7 x 7 grids, cell_fall missed 5 % and 2 ps at slow inputs and small loads,
+       where the delay bends through zero. Plain inv_1 A->Y missed by -17.45 % (31.10 against
+       37.68 ps at 1.075 ns and 2.45 fF), and every arc of the three variants by more than 5 %.
+     - ``olra refine`` adds index points to each arc until every midpoint holds (the
+       architecture, section 4.4). In run REF-2 each arc gained 1 to 11 points in 1 or 2 rounds,
+       with the worst midpoint at -5.46 % (1.60 ps, c inv_1) and, above 40 ps, -3.99 % (plain
+       nand3_2 B->Y). The grids are committed in ``olra/grids.toml`` with a digest of their
+       inputs. A first digest over the netlist's text failed on a clean clone (run REF-1),
+       because Magic writes C in another order from run to run and ``extresist`` prints some C a
+       unit apart in the sixth digit. C is now written in a fixed order and summed with
+       ``math.fsum``, the digest reads the topology, and each net's R and C are compared within
+       1e-4.
+     - Runs B-2 and CI-7 measured all 2120 midpoints of nand3_2 c again (worst -3.804 %, as in
+       REF-2). ``tests/test_built.py::test_sample_midpoints_all_measured_and_holding``,
+       ``tests/test_refine.py``,
+       ``tests/test_grids.py::test_netlist_parts_ignore_element_order_and_names``,
+       ``tests/test_grids.py::test_values_just_past_and_inside_the_tolerance_in_both_orders``
+       and ``tests/test_extract.py::test_capacitors_written_in_one_order_whatever_magic_gave``.
+     - plan, second
+   * - R1
+     - high
+     - Refined grids add points where cell_fall bends through zero (inv_1 at 1.5 ns and
+       0.5 fF). Sized from the table's own delay (about 0 ps), a transient would end before the
+       input reaches 50 %. Sized from the output RC alone, the step falls to 25 fs, which is
+       200,000 steps and about 19 s a point. With refined grids and five (variant, corner)
+       pairs, characterisation alone passes the 2-core budget.
+     - The built sizing already counts the ramp (half the ramp plus 0.69 x R x C), and the
+       architecture, section 4.4, says so. Section 10 recounts with refined grids (18 minutes
+       on 2 cores at tt) and runs ss and ff in CI on a fixed committed sample of cells, with the
+       full set in ``make release``.
+     - ``olra/measure.py`` ``sizing`` with
+       ``tests/test_measure.py::test_sizing_follows_the_expected_delay`` and
+       ``tests/test_measure.py::test_sizing_window_grows_with_load_and_slew``. On the refined
+       grids ``olra characterise`` took 197 s (rc), 176 s (c) and 173 s (plain) on 2 cores in
+       run CI-7. The corners and the CI sample are not built, rows ``olra:corners:ss``,
+       ``olra:corners:ff`` and ``olra:ci_sample``.
+     - plan after first cells
+   * - R2
+     - medium
+     - The delivered list was described for each (variant, corner), but cells and arcs are left
+       out one at a time. The intrinsic rows would look nand3_2 up in an rc tt Liberty that
+       lacks it, and a left-out buf_8 arc would leave the path with no timing arc, a gate that
+       may not stand as pending.
+     - The list names pairs, left-out cells (``left_out``) and left-out arcs
+       (``left_out_arcs``). Intrinsic, reach and path take their cells and arcs from it, and
+       the path uses the first variant whose list holds every arc of clkbuf_4, buf_8 and inv_1
+       (the architecture, sections 4.7 and 4.8).
+     - ``olra/delivered.py`` with
+       ``tests/test_delivered.py::test_left_out_of_the_committed_list`` and
+       ``tests/test_delivered.py::test_left_out_arcs_are_read_and_checked``. Intrinsic, reach
+       and path are not built, rows ``olra:intrinsic``, ``olra:reach`` and ``olra:path``.
+     - plan after first cells
+   * - R3
+     - medium
+     - A cell or pair taken off the list is never measured again, so its pending figure can go
+       stale, or stay listed after it would pass (inv_1 rc moved from 13.3 % to 9.175 % with one
+       extraction fix).
+     - Left-out cells and pairs are still built and measured in every CI run, as listed misses
+       that do not fail CI. A test fails when the pending row's figure differs from the run by
+       more than 0.1 point or when the cell now meets its bound (the architecture, section 4.7).
+     - ``tests/test_left_out.py::test_left_out_rows_quote_this_runs_kit_median`` reads the kit
+       median of the run that just ended (``build/report/kit_median.csv``), and
+       ``tests/test_left_out.py::test_a_row_with_a_wrong_figure_fails`` shows a wrong figure
+       failing. In run CI-9 the rc configuration stayed SIGNOFF OPEN on nand3_2's row only.
+     - plan after first cells
+   * - R4
+     - high
+     - The greatest lengths of pi1 and elmore fall between the set-B lengths (30, 150, 700,
+       3000 and 7000 um), so lengths between the last pass and the limit are written but never
+       simulated. On met2 the elmore limit may fall below the path's 1000 um segments, and the
+       path's elmore timing would read a missing SPEF.
+     - The wire check runs at each stated limit and 10 % past it, at lengths no fit has read,
+       and judges at the limit. Each (model, layer) is listed with its error just past the
+       limit. The path report will say where pi1 or elmore were not timed, and why (the
+       architecture, sections 4.6 and 4.8).
+     - ``tests/test_routes.py::test_limit_lengths_are_each_greatest_length_and_ten_percent_past``,
+       ``tests/test_wires.py::test_no_run_past_the_greatest_length_fails`` and
+       ``tests/test_built.py::test_every_greatest_length_stands_on_pending_with_the_run_figure``.
+       Run W-2 judged every limit (spec 48 of 48). The path is not built, row ``olra:path``.
+     - plan after first cells
+   * - R5
+     - high
+     - Committed grids carried no record of the netlist, models, corner and extraction options
+       they were refined on. An extraction change or a new corner moves the zero crossing of
+       cell_fall, and signoff's one midpoint in each table catches a bad table about 1 time in 8.
+     - Each committed grid carries a digest of its inputs, and CI fails when a written table's
+       grid was refined on other inputs (the architecture, section 4.4).
+     - ``tests/test_grids.py::test_grid_refined_on_another_netlist_fails_naming_it``,
+       ``tests/test_grids.py::test_grid_refined_on_another_model_section_fails``,
+       ``tests/test_grids.py::test_digest_names_the_corner_and_the_extraction`` and
+       ``tests/test_built.py::test_written_tables_stand_on_committed_grids_of_this_build``.
+     - plan after first cells
+   * - R6
+     - low
+     - Bilinear interpolation errs most near the arithmetic midpoint. Judged at the geometric
+       midpoint of an interval of ratio 2.3, a point of 1.95 ps reads 2.04 ps at the arithmetic
+       one.
+     - Refinement judges at arithmetic midpoints (the architecture, section 4.4).
+     - ``tests/test_refine.py::test_fine_interleaves_arithmetic_midpoints``.
+     - plan after first cells
    * - W1
      - high
      - Six cells at tt in rc, c and plain, with bisections and the ss and ff sample, project to
-       55 to 85 minutes on 2 cores (CI-7 took 30.9 minutes with two cells), past the 45 minutes
-       that CI is kept under.
-     - CI builds a committed sample with each part's measured 2-core cost, and a test recomputes
-       the projection and fails above 45 minutes. a22oi_1 is built in the release only.
-     - Not built: row ``olra:ci_sample``. Run CI-7 of the summary report gives today's cost.
+       55 to 85 minutes on 2 cores (run CI-7 took 30.9 minutes with two cells), past the 45
+       minutes that CI is kept under.
+     - CI builds a committed sample with each part's measured 2-core cost, and a test
+       recomputes the projection and fails above 45 minutes. a22oi_1 is built in the release
+       only (the architecture, section 10).
+     - Not built, row ``olra:ci_sample``. Today's cost is 30 min 56 s in run CI-7 and
+       33 min 10 s in run CI-9, both on 2 cores.
+     - plan after wire models
    * - W2
      - high
      - The Resizer's buffer length is ``repair_clock_nets``' default and RSZ-0065's floor, not
        where ``repair_design`` splits signal nets. It moves with session state (inv_1 on met2
-       1,627.5 um fresh, 2,512.1 um after ``rsz::find_max_wire_length``), and
-       ``set_wire_rc`` takes kOhm/um and pF/um.
+       1,627.5 um fresh, 2,512.1 um after ``rsz::find_max_wire_length``), and ``set_wire_rc``
+       takes kOhm/um and pF/um.
      - Both session states are reported beside OLRA's ngspice L_s at the matching input slew.
        Units are converted, and explicit techlef r and c must reproduce the ``-layer`` figure
-       (buf_8 met2 2,646.2 um).
-     - Not built: rows ``olra:split_even`` and ``olra:peers``.
+       (buf_8 met2 2,646.2 um) (the architecture, sections 4.7 and 9).
+     - Not built, rows ``olra:split_even`` and ``olra:peers``.
+     - plan after wire models
    * - W3
      - medium
-     - ``rsz::find_buffer_max_wire_length`` crashes ``openroad`` (signal 11) on nand3_2, mux2i_1
-       and a22oi_1 on every layer, and one process loses every unwritten result.
-     - One process a (cell, Liberty), each result written at once. The three cells stand as not
-       run with the crash, and a crash fails its row rather than skipping it.
-     - Not built: row ``olra:peers``.
+     - ``rsz::find_buffer_max_wire_length`` crashes ``openroad`` (signal 11) on nand3_2,
+       mux2i_1 and a22oi_1 on every layer, and one process loses every unwritten result.
+     - One process for each (cell, Liberty), with each result written at once. The three cells
+       stand as not run, with the crash, and a crash fails its row rather than skipping it (the
+       architecture, section 9).
+     - Not built, row ``olra:peers``.
+     - plan after wire models
    * - W4
      - medium
      - On met3 to met5 the Resizer's lengths lie past ``max_capacitance`` and past every table
        (inv_1 met5 10,586 um is 930 fF against tables that end at 0.1813 pF).
      - L_cap and L_slew stand beside L_s. An L_s past either is flagged and kept out of the
-       headline table, and the report says where the Resizer read past a table.
-     - Not built: row ``olra:split_even``.
+       headline table, and the report says where the Resizer read past a table (the
+       architecture, sections 4.7 and 9).
+     - Not built, row ``olra:split_even``.
+     - plan after wire models
    * - W5
      - medium
-     - One signoff configuration cannot judge both CI's sample and the release's whole set:
-       cells built only in the release fail ``present`` in CI.
+     - One signoff configuration cannot judge both CI's sample and the release's whole set,
+       because cells built only in the release fail ``present`` in CI.
      - CI configurations list the sample's cells and corners, and ``signoff/release/`` lists the
-       whole set. Both include the same locked limits.
-     - Not built: row ``olra:release``.
-
-Review of the slew-held wire scope
-----------------------------------
-
-This review read the change that holds the greatest lengths of pi1 and elmore on receiver slew as
-well as delay, with 12 new slew rows, and the two import circles broken. One reviewer read the
-plan's wire sections and the change, and ran no simulation. The runs named below are those of the
-project's summary report.
-
-.. list-table::
-   :header-rows: 1
-   :widths: 6 8 34 30 22
-
-   * - id
-     - severity
-     - failing case
-     - fix
-     - covered by
+       whole set. Both include the same locked limits (the architecture, sections 8 and 10).
+     - Not built, row ``olra:release``.
+     - plan after wire models
    * - S1
      - high
      - With the new rule in code but the old lengths in ``olra/wires_scope.toml``, 8 of the 12
-       slew rows miss 5 % at the delay-only lengths (pi1 li1 +19.14 % at 320 um, run CI-5), and the
-       pending rows carry no slew figure. Nothing ties the scope file to the study, which is not
-       in CI.
-     - The lengths are S-2's. The study's table is committed as ``reports/wires_greatest.csv``
-       and a test requires the scope file to carry its ``greatest_um`` column. Each pending row
-       quotes both errors 10 % past its limit.
-     - ``tests/test_scope.py::test_scope_carries_the_study_greatest_lengths``,
-       ``tests/test_built.py::test_every_greatest_length_stands_on_pending_with_the_run_figure``;
-       run W-2 (spec 48 of 48).
+       slew rows miss 5 % at the delay-only lengths (pi1 li1 +19.14 % at 320 um, run CI-5), and
+       the pending rows carry no slew figure. Nothing ties the scope file to the study, which is
+       not in CI.
+     - The lengths are run S-2's. The study's table is committed as
+       ``reports/wires_greatest.csv`` and a test requires the scope file to carry its
+       ``greatest_um`` column. Each pending row quotes both errors 10 % past its limit.
+     - ``tests/test_scope.py::test_scope_carries_the_study_greatest_lengths`` and
+       ``tests/test_built.py::test_every_greatest_length_stands_on_pending_with_the_run_figure``.
+       Run W-2 (spec 48 of 48).
+     - slew-held scope change
    * - S2
      - medium
-     - A limit that falls on the fit length 20 um (study length k = 2) makes the route generator
-       refuse set L on every layer. A pair that misses already at 10 um gets 0 um, which the
-       scope file cannot hold.
+     - A limit that falls on the fit length 20 um (study length k = 2) makes the route
+       generator refuse set L on every layer. A pair that misses already at 10 um gets 0 um,
+       which the scope file cannot hold.
      - A fit length is never a greatest length, and the passing length before it stands. A pair
        at 0 um fails the scope test above and must leave the list by a commit with its pending
-       row. No pair is shorter than 40 um in S-2.
+       row. No pair is shorter than 40 um in run S-2.
      - ``tests/test_wires.py::test_a_fit_length_is_never_the_greatest_length``.
+     - slew-held scope change
    * - S3
      - medium
-     - The study's reference is the fitted wire, the check's is the extracted route, so a pair
-       can pass the study at its limit and miss in the check.
-     - None in the rule. The check judges at every limit and fails CI on a miss, and the summary
-       sets the study and check figures side by side. The closest in W-2 is elmore li1 at
-       80 um (-4.70 % delay, +4.75 % slew).
+     - The study's reference is the fitted wire and the check's is the extracted route, so a
+       pair can pass the study at its limit and miss in the check.
+     - None in the rule. The check judges at every limit and fails CI on a miss, and the
+       summary report sets the study and check figures side by side. The closest in run W-2 is
+       elmore li1 at 80 um (-4.70 % delay, +4.75 % slew).
      - Spec rows ``wires_<model>_<layer>`` and ``slew_<model>_<layer>`` in every CI run.
+     - slew-held scope change
    * - S4
      - medium
      - OpenSTA's default calculator (``dmp_ceff_elmore``) takes the load slew from a single
        Elmore pole, which pi1, elmore and the full wire share, so slew held in ngspice may cut
        lengths that OpenSTA would time well.
-     - None. In STA-1 the pi1 and pi3 nets of li1 at 320 um still give the receiver slews 3.5 to
-       4.8 % apart under the default calculator and 4.7 to 9.9 % apart under ``arnoldi``.
+     - None. In run STA-1 the pi1 and pi3 nets of li1 at 320 um still give receiver slews 3.5
+       to 4.8 % apart under the default calculator and 4.7 to 9.9 % apart under ``arnoldi``.
        OpenSTA's slews were not compared with ngspice.
      - Run STA-1.
+     - slew-held scope change
    * - S5
      - low
      - The 12 slew rows are gates outside the locked limits, so an ordinary commit could ease
        them.
      - None here. They stand in ``signoff/wires.toml`` as the rows of later parts do, until the
        lock takes them over at a later review.
-     - ``tests/test_pending.py`` keeps them off ``signoff/pending``.
+     - ``tests/test_pending.py::test_no_accuracy_gate_stands_on_the_list`` keeps them off
+       ``signoff/pending``.
+     - slew-held scope change

@@ -202,6 +202,14 @@ def characterise(cell: str, corner: str, variant: str, build: Path, run_dir: Pat
     return _write(p, got, kit.corner_of(corner), build, variant, corner)
 
 
+def progress(path: Path) -> str:
+    """A finished characterisation in one line: cell, variant, corner and points."""
+    data = json.loads(Path(path).read_text())
+    points = sum(len(arc["index_1"]) * len(arc["index_2"]) for arc in data["arcs"])
+    return (f"{kit.short_name(data['cell'])} {data['variant']} {data['corner']}, "
+            f"{points} points ({data['cost']['transients']} transients)")
+
+
 def _write(p: dict, got: dict, c, build: Path, variant: str, corner: str) -> Path:
     th = Thresholds.from_header(liberty.read_kit_header(kit.kit_liberty(corner)))
     arcs = [dict(arc) for arc in p["arcs"]]

@@ -13,6 +13,8 @@
     olra layers                                              build/report/layers.csv
     olra reduce                                              build/reduce/, build/spef/<model>/
     olra wires        [--study] [--corner tt]                build/report/wires.csv
+    olra rclass       [--cell nand3_2]                       build/report/rclass_<cell>.csv: each class
+                      of extracted R shorted in turn, cell_fall at tt on the rc grids
     olra all          the cell steps on the default cells at tt on the committed grids (not
                       refine), the midpoint sample, then routes, layers, the
                       wire-check drivers (rc), reduce and wires
@@ -27,8 +29,8 @@ import sys
 import tempfile
 from pathlib import Path
 
-from . import (characterise, compare, extract, jobs, kit, layers, refine, routes, spef, tables,
-               wires)
+from . import (characterise, compare, extract, jobs, kit, layers, rclass, refine, routes, spef,
+               tables, wires)
 from .errors import OlraError
 from .files import csv_text, write_atomic
 
@@ -64,7 +66,7 @@ def cmd_extract(args) -> None:
         print(f"{name}: {path}")
 
 
-def _per_cell(args, step: str, call) -> dict:
+def _per_cell(args, step: str, call, describe=None) -> dict:
     """One job a (variant, corner, cell): call(cell, variant, corner, run folder) gives the
     function and its arguments."""
     todo = []
@@ -73,12 +75,13 @@ def _per_cell(args, step: str, call) -> dict:
             for c in _cells(args):
                 name = f"{step}-{v}-{corner}-{c}"
                 todo.append(jobs.Job(name, *call(c, v, corner, BUILD / "run" / name)))
-    return jobs.run(todo)
+    return jobs.run(todo, describe=describe)
 
 
 def cmd_characterise(args) -> None:
     done = _per_cell(args, "char", lambda c, v, corner, run:
-                     (characterise.characterise, (c, corner, v, BUILD, run)))
+                     (characterise.characterise, (c, corner, v, BUILD, run)),
+                     describe=characterise.progress)
     for name, path in done.items():
         print(f"{name}: {path}")
     _cost_report()
@@ -166,6 +169,11 @@ def cmd_wires(args) -> None:
         print(wires.step_check(BUILD))
 
 
+def cmd_rclass(args) -> None:
+    for cell in args.cell or ["nand3_2"]:
+        print(rclass.run(cell, BUILD).read_text(), end="")
+
+
 def cmd_all(args) -> None:
     args.variant = ["rc", "c"]
     args.routes, args.layer = False, None
@@ -194,7 +202,7 @@ def parser() -> argparse.ArgumentParser:
     steps = {"extract": cmd_extract, "characterise": cmd_characterise, "liberty": cmd_liberty,
              "compare": cmd_compare, "refine": cmd_refine, "midpoints": cmd_midpoints,
              "routes": cmd_routes, "layers": cmd_layers,
-             "reduce": cmd_reduce, "wires": cmd_wires, "all": cmd_all}
+             "reduce": cmd_reduce, "wires": cmd_wires, "rclass": cmd_rclass, "all": cmd_all}
     for name, func in steps.items():
         p = sub.add_parser(name)
         p.set_defaults(func=func)
@@ -209,6 +217,8 @@ def parser() -> argparse.ArgumentParser:
                                help="compare tests/cases with the generator; write nothing")
             continue
         p.add_argument("--cell", action="append", help="short or full cell name (repeatable)")
+        if name == "rclass":
+            continue
         if name == "extract":
             p.add_argument("--routes", action="store_true",
                            help="the test routes of tests/cases/routes.csv, not the cells")

@@ -384,8 +384,21 @@ def _kill_group(proc: subprocess.Popen) -> None:
     proc.wait()
 
 
+RC_NAME = "magicrc"
+
+
+def study_magicrc(tech: Path, fail) -> str:
+    """The kit's magicrc text with its one `tech load` line pointing at another tech file."""
+    text = kit.magicrc().read_text()
+    found = [ln for ln in text.splitlines() if ln.strip().startswith("tech load ")]
+    if len(found) != 1:
+        fail(f"{kit.magicrc()} has {len(found)} 'tech load' lines, not one")
+    return text.replace(found[0], f"tech load {_tcl_word(str(Path(tech).resolve()))}")
+
+
 def _run_magic(magic: str, run: Path, timeout_s: float, fail) -> str:
-    cmd = [magic, "-dnull", "-noconsole", "-rcfile", str(kit.magicrc()), SCRIPT_NAME]
+    rcfile = (run / RC_NAME).resolve() if (run / RC_NAME).is_file() else kit.magicrc()
+    cmd = [magic, "-dnull", "-noconsole", "-rcfile", str(rcfile), SCRIPT_NAME]
     log_path = run / LOG_NAME
     with open(log_path, "wb") as log:
         try:
@@ -438,8 +451,12 @@ def _start_run(run: Path, out: Path, script: Path, comment: str, settings: dict)
 
 
 def extract_cell(cell: str, variant: str, build: Path, magic: str = "magic",
-                 timeout_s: float = 120) -> Path:
-    """Extract one cell in one variant (rc or c); returns the netlist path. Fails with OlraError."""
+                 timeout_s: float = 120, tech: Path | None = None, signal_r: bool = True) -> Path:
+    """Extract one cell in one variant (rc or c); returns the netlist path. Fails with OlraError.
+
+    tech replaces the kit's Magic tech file, for a study of the extraction (olra/rclass.py).
+    signal_r False is for a tech copy whose every R is zero: then no R may be left on a signal
+    net."""
     name = kit.full_name(cell)
     script = variant_script(variant)
     run = run_folder(build, variant, cell)
@@ -452,6 +469,10 @@ def extract_cell(cell: str, variant: str, build: Path, magic: str = "magic",
     _start_run(run, out, script, f"cell {name}, variant {variant}",
                {"gds": _tcl_word(str(kit.cell_gds())), "cell": kit.safe_token(name),
                 "out": raw_name, "variant": variant})
+    if tech is not None:
+        if not Path(tech).is_file():
+            fail(f"no Magic tech file {tech}")
+        (run / RC_NAME).write_text(study_magicrc(tech, fail))
 
     log = _run_magic(magic, run, timeout_s, fail)
 
@@ -487,6 +508,8 @@ def extract_cell(cell: str, variant: str, build: Path, magic: str = "magic",
         f"layout $PDK_ROOT/sky130A/libs.ref/{kit.LIBRARY}/gds/{kit.LIBRARY}.gds.",
         f"Ports in the kit's order. Magic's own netlist: run folder extract-{variant}-{kit.short_name(name)}/{raw_name}.",
     ]
+    if tech is not None:
+        header.append(f"Magic tech file {Path(tech).resolve()} in place of the kit's (a study).")
     if variant == "rc":
         ext = run / f"{name}.ext"
         if not ext.is_file():
@@ -507,8 +530,10 @@ def extract_cell(cell: str, variant: str, build: Path, magic: str = "magic",
             "C: the .ext C of this run (Magic's rc C counts coupling C twice): ground C spread",
             "   over each net's pieces in extresist's shares, coupling C between main nodes.",
         ]
-        if not net.resistors:
+        if signal_r and not net.resistors:
             fail("no R left on signal nets after the supply merge")
+        if not signal_r and net.resistors:
+            fail(f"{len(net.resistors)} R left on signal nets, where the tech file gives none")
     else:
         header.append("C: Magic ext2spice, cthresh 0; no R.")
     net = canonical_capacitors(Netlist(net.name, kit_ports, net.devices, net.resistors,

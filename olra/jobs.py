@@ -2,11 +2,14 @@
 
 Workers = min(nproc (the affinity mask), free memory / 2 GB, OLRA_WORKERS if set). Every job runs; the failures are
 gathered and raised together, each naming its job. Nothing is retried (retries = 0).
+Each finished or failed job prints one line to stderr with its seconds and the count done.
 """
 from __future__ import annotations
 
 import os
-from concurrent.futures import ProcessPoolExecutor
+import sys
+import time
+from concurrent.futures import ProcessPoolExecutor, as_completed
 from dataclasses import dataclass, field
 from typing import Any, Callable
 
@@ -55,32 +58,52 @@ def _describe(exc: Exception) -> str:
     return str(exc) if isinstance(exc, OlraError) else f"{type(exc).__name__}: {exc}"
 
 
-def _call(job: Job) -> Any:
-    return job.func(*job.args, **job.kwargs)
+def _call(job: Job) -> tuple[Any, float]:
+    start = time.monotonic()
+    return job.func(*job.args, **job.kwargs), time.monotonic() - start
 
 
-def run(jobs: list[Job], limit: int | None = None) -> dict[str, Any]:
-    """Run every job; return results by name, or raise one OlraError listing every failure."""
+def progress_line(done: int, planned: int, name: str, seconds: float | None, text: str) -> str:
+    spent = "" if seconds is None else f" in {seconds:.1f} s"
+    return f"[{done}/{planned}] {name}: {text}{spent}"
+
+
+def run(jobs: list[Job], limit: int | None = None,
+        describe: Callable[[Any], str] | None = None) -> dict[str, Any]:
+    """Run every job; return results by name, or raise one OlraError listing every failure.
+
+    describe(result) gives the text of a finished job's progress line (default "done")."""
     names = [j.name for j in jobs]
     if len(set(names)) != len(names):
         raise OlraError("two jobs share a name, and so a run folder")
     results: dict[str, Any] = {}
-    failures: list[str] = []
+    failures: dict[str, str] = {}
+    count = 0
+
+    def finished(name: str, call) -> None:
+        nonlocal count
+        count += 1
+        try:
+            result, seconds = call()
+            text = describe(result) if describe else "done"
+        except Exception as exc:  # every job runs; each failure names its job
+            failures[name] = f"{name}: {_describe(exc)}"
+            print(progress_line(count, len(jobs), name, None, "failed"), file=sys.stderr,
+                  flush=True)
+            return
+        results[name] = result
+        print(progress_line(count, len(jobs), name, seconds, text), file=sys.stderr, flush=True)
+
     n = workers(limit)
     if n == 1 or len(jobs) == 1:
         for job in jobs:
-            try:
-                results[job.name] = _call(job)
-            except Exception as exc:  # every job runs; each failure names its job
-                failures.append(f"{job.name}: {_describe(exc)}")
+            finished(job.name, lambda: _call(job))
     else:
         with ProcessPoolExecutor(max_workers=n) as pool:
-            futures = {job.name: pool.submit(_call, job) for job in jobs}
-            for name, fut in futures.items():
-                try:
-                    results[name] = fut.result()
-                except Exception as exc:  # every job runs; each failure names its job
-                    failures.append(f"{name}: {_describe(exc)}")
+            futures = {pool.submit(_call, job): job.name for job in jobs}
+            for fut in as_completed(futures):
+                finished(futures[fut], fut.result)
     if failures:
-        raise OlraError(f"{len(failures)} of {len(jobs)} jobs failed:\n  " + "\n  ".join(failures))
-    return results
+        listed = [failures[name] for name in names if name in failures]
+        raise OlraError(f"{len(failures)} of {len(jobs)} jobs failed:\n  " + "\n  ".join(listed))
+    return {name: results[name] for name in names}

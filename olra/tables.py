@@ -138,9 +138,20 @@ def pin_capacitance(data: dict, pin: str) -> liberty.InputPin:
 
 def cell_group(data: dict) -> liberty.Cell:
     """The cell's Liberty group. An arc whose committed grid misses at a midpoint (holds false in
-    olra/grids.toml) is left out; it stands on signoff/pending by name."""
+    olra/grids.toml) is left out; it stands on signoff/pending by name, and olra/delivered.toml
+    names it for a delivered pair (tests/test_delivered.py holds the two lists equal)."""
     full = data["cell"]
-    written = [arc for arc in data["arcs"] if arc.get("holds", True)]
+    variant, corner = data.get("variant"), data.get("corner")
+    named = set()
+    if delivered.is_delivered(variant, corner):
+        named = {(pin, out) for cell, pin, out in delivered.left_out_arcs(variant, corner)
+                 if cell == kit.short_name(full)}
+        unknown = named - {(arc["pin"], arc["output"]) for arc in data["arcs"]}
+        if unknown:
+            raise OlraError(f"olra/delivered.toml names arcs {sorted(unknown)} that {full} "
+                            f"does not have")
+    written = [arc for arc in data["arcs"]
+               if arc.get("holds", True) and (arc["pin"], arc["output"]) not in named]
     arcs = [arc_tables(data, arc) for arc in written]
     outputs = []
     for out in data["outputs"]:

@@ -3,6 +3,7 @@
 plan() reads the sky130A kit under $PDK_ROOT for pins, functions and index grids (lengths only are
 asserted; no kit value is copied). No ngspice runs here.
 """
+import json
 import os
 from pathlib import Path
 
@@ -74,3 +75,21 @@ def test_netlist_path_unknown_variant_or_missing_extraction_fails(tmp_path):
 @needs_kit
 def test_netlist_path_plain_is_the_kit_netlist(tmp_path):
     assert extract.netlist_path("inv_1", "plain", tmp_path) == kit.cell_spice()
+
+
+def test_progress_names_cell_variant_corner_and_points(tmp_path):
+    path = tmp_path / "c.json"
+    path.write_text(json.dumps({
+        "cell": "sky130_fd_sc_hd__nand3_2", "variant": "rc", "corner": "tt",
+        "cost": {"transients": 70},
+        "arcs": [{"index_1": [0.01] * 7, "index_2": [0.001] * 7},
+                 {"index_1": [0.01] * 3, "index_2": [0.001] * 4}]}))
+    assert C.progress(path) == "nand3_2 rc tt, 61 points (70 transients)"
+
+
+@pytest.mark.parametrize("text", ["", "{", json.dumps({"cell": "sky130_fd_sc_hd__inv_1"})])
+def test_progress_of_a_garbled_result_fails(tmp_path, text):
+    path = tmp_path / "c.json"
+    path.write_text(text)
+    with pytest.raises((ValueError, KeyError)):
+        C.progress(path)

@@ -28,7 +28,7 @@ def test_list_read_from_a_file(tmp_path):
 
 @pytest.mark.parametrize("text, words", [
     (pair("rc", "tt") + pair("c", "tt") + pair("rc", "tt"), "listed twice"),
-    (pair("rc", "tt", 'note = "x"'), r"corner and left_out only, not \['corner', 'note', 'variant'\]"),
+    (pair("rc", "tt", 'note = "x"'), r"corner, left_out and left_out_arcs only, not \['corner', 'note', 'variant'\]"),
     ('[[pair]]\nvariant = "rc"\n', r"not \['variant'\]"),
     ('[[pair]]\nvariant = "rc\ncorner = "tt"\n', "cannot read the delivered list"),
 ])
@@ -91,3 +91,35 @@ def test_signoff_corners_name_the_delivered_pairs():
             assert corner["lib"] == [f"build/lib/{variant}/olra_{corner['name']}.lib"]
             named.add((variant, corner["name"]))
     assert named == set(delivered.pairs())
+
+
+def test_left_out_arcs_are_read_and_checked(tmp_path):
+    path = listed(tmp_path, pair("rc", "tt", 'left_out = ["inv_1"]\n'
+                                             'left_out_arcs = ["nand3_2/B->Y", "nand3_2/A->Y"]'))
+    assert delivered.left_out_arcs("rc", "tt", path) == [("nand3_2", "B", "Y"), ("nand3_2", "A", "Y")]
+    assert delivered.left_out_arcs("rc", "tt") == []
+
+
+@pytest.mark.parametrize("arcs, words", [
+    ('"nand3_2/A->Y"', "list of arc names"),
+    ('["nand3_2/A->Y", "nand3_2/A->Y"]', "named twice"),
+    ('["nand3_2:A->Y"]', "is not cell/pin->output"),
+    ('["nand3_2/A"]', "is not cell/pin->output"),
+    ('["inv_1/A->Y"]', "arc of a cell left out whole"),
+    ('[3]', "list of arc names"),
+])
+def test_garbled_left_out_arcs_fail(tmp_path, arcs, words):
+    path = listed(tmp_path, pair("rc", "tt", f'left_out = ["inv_1"]\nleft_out_arcs = {arcs}'))
+    with pytest.raises(OlraError, match=words):
+        delivered.left_out_arcs("rc", "tt", path)
+
+
+def test_left_out_arcs_equal_the_committed_grids_that_miss():
+    """An arc whose committed grid misses (holds false) is left out of the Liberty; the
+    delivered list must name exactly those arcs, so that the benches can read it alone."""
+    from olra import grids
+    for variant, corner in delivered.pairs():
+        missing = {(e.cell, e.related_pin, e.output) for e in grids.read()
+                   if (e.variant, e.corner) == (variant, corner) and not e.holds
+                   and e.cell not in delivered.left_out(variant, corner)}
+        assert set(delivered.left_out_arcs(variant, corner)) == missing, (variant, corner)

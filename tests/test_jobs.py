@@ -94,3 +94,44 @@ def test_a_job_crashing_with_another_error_is_named(monkeypatch):
 
 def test_cores_follow_the_affinity_mask():
     assert jobs.cores() == len(os.sched_getaffinity(0)) >= 1
+
+
+def slow_then_ok(x):
+    import time
+    time.sleep(x)
+    return x
+
+
+@pytest.mark.parametrize("workers", ["1", "2"])
+def test_each_finished_job_prints_one_progress_line(machine, monkeypatch, capsys, workers):
+    machine(4, 16)
+    monkeypatch.setenv("OLRA_WORKERS", workers)
+    got = jobs.run([Job("a", ok, (1,)), Job("b", ok, (4,))], describe=lambda r: f"gave {r}")
+    lines = capsys.readouterr().err.splitlines()
+    assert got == {"a": 2, "b": 8}
+    assert len(lines) == 2
+    assert {ln.split("]")[0] for ln in lines} == {"[1/2", "[2/2"}
+    assert any(ln.startswith("[") and " a: gave 2 in " in ln and ln.endswith(" s") for ln in lines)
+    assert any(" b: gave 8 in " in ln for ln in lines)
+
+
+def test_results_keep_the_job_order_when_the_first_job_ends_last(machine, monkeypatch):
+    machine(4, 16)
+    monkeypatch.setenv("OLRA_WORKERS", "2")
+    got = jobs.run([Job("slow", slow_then_ok, (0.5,)), Job("quick", slow_then_ok, (0,))])
+    assert list(got) == ["slow", "quick"]
+
+
+def test_a_failed_job_prints_failed_and_counts(machine, monkeypatch, capsys):
+    machine(4, 16)
+    monkeypatch.setenv("OLRA_WORKERS", "1")
+    with pytest.raises(OlraError, match="1 of 2 jobs failed"):
+        jobs.run([Job("a", fails, ("inv_1",)), Job("b", ok, (1,))])
+    assert capsys.readouterr().err.splitlines() == ["[1/2] a: failed", "[2/2] b: done in 0.0 s"]
+
+
+def test_a_describe_that_cannot_read_the_result_fails_the_job(machine, monkeypatch):
+    machine(4, 16)
+    monkeypatch.setenv("OLRA_WORKERS", "1")
+    with pytest.raises(OlraError, match="a: KeyError"):
+        jobs.run([Job("a", ok, (1,))], describe=lambda r: {}["cost"])

@@ -75,6 +75,12 @@ signoff 1.6c).
   pytest 624 passed in 283 s. cells-rc SIGNOFF OPEN (only nand3_2's row), cells-c and plain
   SIGNOFF PASS, wires SIGNOFF PASS with spec 48 of 48 and faults 4 of 4 in 503 s. Its wire
   figures equal W-2's to the printed digit.
+- **RCLASS-1**: `make rclass` on the working tree just before the commit that added
+  `olra/rclass.py` (8 cores). Its build was stale, so it ran `olra all` first and then
+  `olra rclass --cell nand3_2`: 11 min 32 s wall and 52 min 24 s CPU in all, of which the study
+  took about 3 min 10 s (7 Magic runs of 5 s, then 8 ngspice sessions of 136 to 179 s on 8
+  workers). The kit medians of its `olra compare` equal B-2's to the digit. A first run of the
+  same study on the build before it gave the same table.
 - **STUDY-1**: the case-1 study of the second review of the plan (pi1 and elmore on long li1).
   It used its own decks, outside the repository, with kit techlef r and c and the kit's plain
   netlists. doc/design_review.rst gives the set-up and the figures.
@@ -109,13 +115,58 @@ medians moved:
 - **rc misses the 10 % median:** nand3_2 misses it on its own (10.888 % in B-2, 11.309 % in
   CI-1). It is left out of the rc tt Liberty and stands on `signoff/pending`.
 - **Where the rc error sits (CI-1):** in rc, nand3_2's falls lie 12 to 15 % slower than the
-  kit's. inv_1's cell_rise lies 27 % slower in rc and 26 % slower in c, while its cell_fall lies
+  kit's, set by the licon contacts of its pull-down stack (RCLASS-1, next section). inv_1's
+  cell_rise lies 27 % slower in rc and 26 % slower in c, while its cell_fall lies
   within 3 to 4 %.
 - **Magic's C fix:** the rc variant takes each net's C from Magic's `.ext`, because Magic's
   `extresist` counts a net's coupling C a second time, to ground. With the fix, the C of every net
   of inv_1 and nand3_2 in rc lies within 0.7 % of c. This figure comes from one run of
   `extract_cell` on all six cells and both variants, read back with `read_netlist`, before
   CI-1. tests/test_extract.py checks the same for inv_1.
+
+## Why nand3_2 rc is slow on falls (RCLASS-1)
+
+The pull-down of nand3_2 is three series nfets with two fingers each (A at Y, C at VGND). The
+layout places the B pair and the C pair on two separate diffusion islands, so their shared node
+a_277_47 is joined by a li1 strap with one licon cut at each end. Every fall current passes
+through 2 x 185 ohm of contacts and 64.5 ohm of li1 (1.36 um by 0.27 um at 12.8 ohm/sq), 434 ohm
+in all. Between A and B (a_27_47) one finger pair shares diffusion, and the other reaches it
+through li1 and two more contacts (273 and 331 ohm). rc differs from c only by this R network.
+
+To find which R does it, we extracted nand3_2 again with copies of Magic's sky130A tech file in
+which one class of resistance is zero, so each copy is the rc netlist with that class shorted.
+Every copy, and the c netlist, was characterised at tt on the committed rc grids of A, B and C.
+A class's share at a point is (d_rc - d_class) / (d_rc - d_c) of cell_fall. The table gives the
+median over the 193 points (81 of A, 56 each of B and C), the median distance from c, and the
+median |error| of cell_fall against the kit's tt tables.
+
+| class shorted | Magic tech value (typical) | kit's typical parasitics | share A, B, C | share, all | cell_fall over c | cell_fall against the kit |
+|---|---|---|---|---|---|---|
+| none (rc as extracted) | | | 0, 0, 0 % | 0 % | +14.37 % | 11.65 % |
+| contacts to diffusion | ndc 185 ohm, pdc 585 ohm a cut | rcn 182, rcp 600 | 71.7, 75.6, 70.5 % | 72.9 % | +4.07 % | 1.39 % |
+| li1 | 12.8 ohm/sq | rl1 12.2 | 13.9, 13.4, 13.4 % | 13.7 % | +12.31 % | 9.75 % |
+| diffusion | ndiff 120, pdiff 197 ohm/sq | rdn 120, rdp 197 | 9.2, 7.6, 8.9 % | 9.0 % | +13.03 % | 10.50 % |
+| poly and its contacts | 48.2 ohm/sq, pc 152 ohm a cut | rp1 48.2, rcp1 145.28 | 3.3, 2.8, 8.1 % | 3.6 % | +13.67 % | 11.28 % |
+| mcon and metal | mcon 9.3 ohm, met1 0.125 ohm/sq | rcl1 9.3, rm1 0.125 | 0, 0, 0 % | 0 % | +14.37 % | 11.65 % |
+| every class | | | 100.0, 99.8, 99.7 % | 100.0 % | +0.01 % | 3.28 % |
+| c netlist | | | | | 0 | 3.31 % |
+
+The shares add to 99.2 %, so the classes act almost independently. Two checks are built into
+the study and held: the copy with no value changed gives the rc netlist's own R and C for every
+net, and the copy with every class zero has no R left and comes within 1 % of c (0.01 %). By
+hand, the stack strap of the copy without contact R is 1.36 / 0.27 x 12.8 = 64.47 ohm, and the
+contacts add exactly 2 x 185 ohm to it (`tests/test_rclass.py`, real Magic).
+
+No R is counted twice. The device models are BSIM4 with `rdsmod = 0`, so `rdsw` (65.968 ohm um
+for `nfet_01v8`, 531.92 ohm um for `pfet_01v8_hvt`, `wr = 1`) is the channel's own bias-dependent
+source and drain resistance inside the current equation. The only diffusion R a model adds
+outside the channel is `rsh` x `nrd` (or `nrs`), and `rsh` is 1 ohm/sq while neither Magic's
+netlist nor the kit's plain netlist sets `nrd` or `nrs` (both default to 0). Magic's diffusion
+pieces run from the gate edge to the contact, and its values are those of the typical corner
+its tech file names (trtc.cor), within 5 % of the kit's own typical parasitic parameters. Every R is
+physical. nand3_2 therefore stays out of the rc tt Liberty, and its `signoff/pending` row states
+the cause. The kit's tt falls are matched by a netlist without these contacts (1.39 %) or
+without any R (3.31 %), and not by the layout's own R (11.65 %).
 
 ## Index grids (REF-2; judged again in B-2)
 
