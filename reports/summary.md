@@ -75,12 +75,18 @@ signoff 1.6c).
   pytest 624 passed in 283 s. cells-rc SIGNOFF OPEN (only nand3_2's row), cells-c and plain
   SIGNOFF PASS, wires SIGNOFF PASS with spec 48 of 48 and faults 4 of 4 in 503 s. Its wire
   figures equal W-2's to the printed digit.
-- **RCLASS-1**: `make rclass` on the working tree just before the commit that added
+- **RCLASS-1**: `make rclass` on the working tree just before commit 40c25d6, which added
   `olra/rclass.py` (8 cores). Its build was stale, so it ran `olra all` first and then
   `olra rclass --cell nand3_2`: 11 min 32 s wall and 52 min 24 s CPU in all, of which the study
   took about 3 min 10 s (7 Magic runs of 5 s, then 8 ngspice sessions of 136 to 179 s on 8
   workers). The kit medians of its `olra compare` equal B-2's to the digit. A first run of the
   same study on the build before it gave the same table.
+- **CI-12**: `bash .ci/run` on a clean clone of commit 40c25d6 beside the shared folder, empty
+  HOME, pinned to 2 cores. Exit 0 in 28 min 56 s wall and 45 min 58 s CPU. pytest 683 passed in
+  282 s, and `tests/test_left_out.py` read nand3_2's rc kit median of that run (10.888 %) from
+  its own `olra compare`. cells-rc SIGNOFF OPEN (only nand3_2's row), cells-c and plain SIGNOFF
+  PASS, wires SIGNOFF PASS with spec 48 of 48 and faults 4 of 4 in 402 s. `olra characterise`
+  printed one progress line a job.
 - **STUDY-1**: the case-1 study of the second review of the plan (pi1 and elmore on long li1).
   It used its own decks, outside the repository, with kit techlef r and c and the kit's plain
   netlists. doc/design_review.rst gives the set-up and the figures.
