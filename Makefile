@@ -7,7 +7,7 @@ PY     := $(VENV)/bin/python
 OLRA   := $(PY) -m olra
 LIBS   := build/lib/rc/olra_tt.lib build/lib/c/olra_tt.lib build/lib/plain/olra_tt.lib
 
-.PHONY: run test pytest signoff venv clean samples routes refine study rclass
+.PHONY: run test pytest signoff venv clean samples routes refine study rclass release release-samples
 
 venv: $(VENV)/.installed
 $(VENV)/.installed: pyproject.toml
@@ -44,6 +44,26 @@ refine: venv
 # [[rebuilt]] compares them with the next build.
 samples: build/.flow
 	for v in rc c plain; do mkdir -p lib/$$v && cp build/lib/$$v/olra_tt.lib lib/$$v/olra_tt.lib; done
+
+# The release: every cell of olra/sample.toml's two sets at tt, built under build/release/ and
+# judged by signoff/release/. CI builds only its sample (make test).
+RELEASE       := $(OLRA) --build build/release
+RELEASE_CELLS := inv_1 clkbuf_4 buf_8 nand3_2 mux2i_1 a22oi_1
+RELEASE_ARGS  := $(foreach cell,$(RELEASE_CELLS),--cell $(cell))
+
+release: venv
+	$(RELEASE) extract $(RELEASE_ARGS)
+	$(RELEASE) characterise $(RELEASE_ARGS)
+	$(RELEASE) liberty $(RELEASE_ARGS)
+	$(RELEASE) compare $(RELEASE_ARGS)
+	signoff run signoff/release/cells.toml -D variant=rc --out build/release/signoff/cells-release-rc
+	signoff run signoff/release/cells.toml -D variant=c --out build/release/signoff/cells-release-c
+	signoff run signoff/release/plain.toml --out build/release/signoff/plain-release
+	$(PY) tests/test_left_out.py release
+
+# The committed release samples (lib/release/<variant>/olra_tt.lib), from the last make release.
+release-samples:
+	for v in rc c plain; do mkdir -p lib/release/$$v && cp build/release/lib/$$v/olra_tt.lib lib/release/$$v/olra_tt.lib; done
 
 # The greatest lengths of pi1 and elmore (reports/wires_greatest.csv), from the study on a
 # build's layer fit; olra/wires_scope.toml must then carry the same lengths, and `make routes`

@@ -20,6 +20,8 @@
                       wire-check drivers (rc), reduce and wires
 
 Each step reads what the step before wrote under build/ and fails if it is missing.
+`olra --build DIR STEP ...` reads and writes under DIR in place of build/ (the release uses
+build/release).
 """
 from __future__ import annotations
 
@@ -27,14 +29,13 @@ import argparse
 import json
 import sys
 import tempfile
+import time
 from pathlib import Path
 
 from . import (characterise, compare, extract, jobs, kit, layers, rclass, refine, routes, spef,
                tables, wires)
 from .errors import OlraError
 from .files import csv_text, write_atomic
-
-BUILD = Path("build")
 
 
 def _argv(args) -> list[str]:
@@ -57,10 +58,11 @@ def cmd_extract(args) -> None:
                  if not args.layer or r.layer in args.layer]
         if not table:
             raise OlraError(f"no route on layers {' '.join(args.layer)}")
-        todo = [jobs.Job(f"extract-route-{r.name}", extract.extract_route, (r, BUILD, routes.CASES))
+        todo = [jobs.Job(f"extract-route-{r.name}", extract.extract_route,
+                         (r, args.build, routes.CASES))
                 for r in table]
     else:
-        todo = [jobs.Job(f"extract-{v}-{c}", extract.extract_cell, (c, v, BUILD))
+        todo = [jobs.Job(f"extract-{v}-{c}", extract.extract_cell, (c, v, args.build))
                 for v in args.variant for c in _cells(args)]
     for name, path in jobs.run(todo).items():
         print(f"{name}: {path}")
@@ -74,47 +76,48 @@ def _per_cell(args, step: str, call, describe=None) -> dict:
         for corner in args.corner:
             for c in _cells(args):
                 name = f"{step}-{v}-{corner}-{c}"
-                todo.append(jobs.Job(name, *call(c, v, corner, BUILD / "run" / name)))
+                todo.append(jobs.Job(name, *call(c, v, corner, args.build / "run" / name)))
     return jobs.run(todo, describe=describe)
 
 
 def cmd_characterise(args) -> None:
     done = _per_cell(args, "char", lambda c, v, corner, run:
-                     (characterise.characterise, (c, corner, v, BUILD, run)),
+                     (characterise.characterise, (c, corner, v, args.build, run)),
                      describe=characterise.progress)
     for name, path in done.items():
         print(f"{name}: {path}")
-    _cost_report()
+    _cost_report(args.build)
 
 
-def _cost_report() -> None:
+def _cost_report(build: Path) -> None:
     """build/report/cost.csv: transients and ngspice CPU of every characterisation on disk."""
     rows = []
-    for path in sorted((BUILD / "char").glob("*/*/*.json")):
+    for path in sorted((build / "char").glob("*/*/*.json")):
         data = json.loads(path.read_text())
         rows.append({"variant": data["variant"], "corner": data["corner"],
                      "cell": kit.short_name(data["cell"]), **data["cost"]})
-    write_atomic(BUILD / "report" / "cost.csv", csv_text(
+    write_atomic(build / "report" / "cost.csv", csv_text(
         rows, "olra characterise: transients, ngspice CPU s and wall s a session"), "cost report")
 
 
 def cmd_refine(args) -> None:
     done = _per_cell(args, "refine", lambda c, v, corner, run:
-                     (refine.refine_cell, (c, v, corner, BUILD, run)))
+                     (refine.refine_cell, (c, v, corner, args.build, run)))
     print(refine.write_grids(list(done.values()), " ".join(["olra refine", *_argv(args)]),
-                             build=BUILD))
-    print((BUILD / "report" / "refine.csv").read_text(), end="")
+                             build=args.build))
+    print((args.build / "report" / "refine.csv").read_text(), end="")
 
 
 def cmd_midpoints(args) -> None:
+    build = args.build
     for c, v, corner in refine.SAMPLE:
         pins = [arc["pin"] for arc in characterise.plan(c, corner)["arcs"]]
         todo = [jobs.Job(f"midpoints-{v}-{corner}-{c}-{pin}", refine.measure_midpoints,
-                         (c, v, corner, BUILD, BUILD / "run" / f"midpoints-{v}-{corner}-{c}-{pin}",
+                         (c, v, corner, build, build / "run" / f"midpoints-{v}-{corner}-{c}-{pin}",
                           pin)) for pin in pins]
         done = list(jobs.run(todo).values())
         rows = [row for got in done for row in got["rows"]]
-        path = refine.write_midpoints(rows, c, v, corner, BUILD)
+        path = refine.write_midpoints(rows, c, v, corner, build)
         print(f"{path}: {len(rows)} midpoints of {c} {v} {corner} hold 5 % or 2 ps "
               f"({sum(g['cost']['transients'] for g in done)} transients, "
               f"{sum(g['cost']['cpu_s'] for g in done):.0f} s ngspice CPU)")
@@ -123,13 +126,13 @@ def cmd_midpoints(args) -> None:
 def cmd_liberty(args) -> None:
     for v in args.variant:
         for corner in args.corner:
-            for path in tables.write_liberty(v, corner, _cells(args), BUILD,
+            for path in tables.write_liberty(v, corner, _cells(args), args.build,
                                              " ".join(["liberty", *_argv(args)])):
                 print(path)
 
 
 def cmd_compare(args) -> None:
-    path = compare.write_kit_median(args.variant, args.corner, _cells(args), BUILD)
+    path = compare.write_kit_median(args.variant, args.corner, _cells(args), args.build)
     print(path.read_text(), end="")
 
 
@@ -150,54 +153,66 @@ def cmd_routes(args) -> None:
 
 
 def cmd_layers(args) -> None:
-    print(layers.write_layers(BUILD).read_text(), end="")
+    print(layers.write_layers(args.build).read_text(), end="")
 
 
 def cmd_reduce(args) -> None:
-    print(spef.write_all(BUILD))
+    print(spef.write_all(args.build))
 
 
 def cmd_wires(args) -> None:
     for corner in args.corner:
         kind = "wires_study" if args.study else "wires"
-        jobs.run(wires.jobs(kind, BUILD, corner))
+        jobs.run(wires.jobs(kind, args.build, corner))
         if args.study:
-            print(wires.write_study(BUILD))
-            print(wires.write_greatest(BUILD))
+            print(wires.write_study(args.build))
+            print(wires.write_greatest(args.build))
             continue
-        print(wires.write_report(BUILD))
-        print(wires.step_check(BUILD))
+        print(wires.write_report(args.build))
+        print(wires.step_check(args.build))
 
 
 def cmd_rclass(args) -> None:
     for cell in args.cell or ["nand3_2"]:
-        print(rclass.run(cell, BUILD).read_text(), end="")
+        print(rclass.run(cell, args.build).read_text(), end="")
+
+
+def _timed(step: str, call, args) -> None:
+    start = time.monotonic()
+    call(args)
+    print(f"olra all: {step} took {time.monotonic() - start:.0f} s", file=sys.stderr, flush=True)
 
 
 def cmd_all(args) -> None:
+    """The cell steps, the midpoint sample, then the route and wire steps; each step's wall time
+    goes to stderr, for the CI cost list (olra/sample.toml)."""
     args.variant = ["rc", "c"]
     args.routes, args.layer = False, None
-    cmd_extract(args)
+    _timed("extract", cmd_extract, args)
     extra = [c for c in wires.DRIVERS if c not in (kit.short_name(x) for x in args.cell or
                                                    kit.DEFAULT_CELLS)]
     if extra:
-        cmd_extract(argparse.Namespace(routes=False, layer=None, cell=extra, variant=["rc"]))
+        _timed("extract of the wire drivers", cmd_extract,
+               argparse.Namespace(build=args.build, routes=False, layer=None, cell=extra,
+                                  variant=["rc"]))
     args.variant = ["rc", "c", "plain"]
-    cmd_characterise(args)
-    cmd_liberty(args)
-    cmd_compare(args)
-    cmd_midpoints(args)
+    _timed("characterise", cmd_characterise, args)
+    _timed("liberty", cmd_liberty, args)
+    _timed("compare", cmd_compare, args)
+    _timed("midpoints", cmd_midpoints, args)
     args.routes = True
-    cmd_extract(args)
-    cmd_layers(args)
-    cmd_reduce(args)
+    _timed("extract --routes", cmd_extract, args)
+    _timed("layers", cmd_layers, args)
+    _timed("reduce", cmd_reduce, args)
     args.study = False
-    cmd_wires(args)
+    _timed("wires", cmd_wires, args)
 
 
 def parser() -> argparse.ArgumentParser:
     ap = argparse.ArgumentParser(prog="olra", description=__doc__,
                                  formatter_class=argparse.RawDescriptionHelpFormatter)
+    ap.add_argument("--build", type=Path, default=Path("build"), metavar="DIR",
+                    help="folder that the steps read and write (default build)")
     sub = ap.add_subparsers(dest="step", required=True)
     steps = {"extract": cmd_extract, "characterise": cmd_characterise, "liberty": cmd_liberty,
              "compare": cmd_compare, "refine": cmd_refine, "midpoints": cmd_midpoints,

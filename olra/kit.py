@@ -10,14 +10,15 @@ from dataclasses import dataclass
 from functools import lru_cache
 from pathlib import Path
 
+from . import sample
 from .errors import OlraError
+from .names import CELLS
 
 PDK = "sky130A"
 LIBRARY = "sky130_fd_sc_hd"
 
-# The cells of the architecture (section 1), short names. The first issue builds the first two.
-CELLS = ("inv_1", "clkbuf_4", "buf_8", "nand3_2", "mux2i_1", "a22oi_1")
-DEFAULT_CELLS = ("inv_1", "nand3_2")
+# the cells CI builds (olra/sample.toml)
+DEFAULT_CELLS = sample.cells("ci")
 SUPPLY_PINS = ("VGND", "VNB", "VPB", "VPWR")
 
 

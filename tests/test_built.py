@@ -280,3 +280,38 @@ quit
     got = ngspice_values(deck, ["s", "d"])
     assert got["s"] == pytest.approx(want["slew_rise"], rel=0.01)
     assert got["d"] == pytest.approx(want["delay_rise"], rel=0.01)
+
+
+def test_buf_8_cell_rise_at_a_large_load_against_a_second_simulation():
+    """buf_8 (rc) cell_rise at the grid point of its largest load and the slew below the middle
+    of its index, measured again by a deck written here: the rc netlist, a PWL ramp of
+    slew / 0.6 and a 1 ps maximum step, in place of the session's sized window and step."""
+    lib = BUILD / "lib" / "rc" / "olra_tt.lib"
+    if not lib.is_file():
+        pytest.fail(f"missing {lib}: run the flow first")
+    timing = liberty.read_kit_cell(lib, "sky130_fd_sc_hd__buf_8").output_pins[0].timing[0]
+    table = timing.cell_rise
+    i, j = (len(table.index_1) - 1) // 2, len(table.index_2) - 1
+    slew, load = table.index_1[i], table.index_2[j]
+    assert load >= 1.0, f"the largest load of buf_8's grid is {load} pF"
+    ramp_ns = slew / 0.6
+    netlist = BUILD / "extract" / "rc" / "sky130_fd_sc_hd__buf_8.spice"
+    stop_ns = 0.05 + ramp_ns + 3 * table.values[i][j] + 1
+    deck = f"""* second simulation: buf_8 (rc) A->X cell_rise at {slew} ns, {load} pF
+.lib "{kit.models_lib()}" tt
+.include "{netlist.resolve()}"
+.temp 25
+Vdd vpwr 0 1.8
+Vin a 0 PWL(0 0 0.05n 0 {0.05 + ramp_ns:.6f}n 1.8)
+X1 a 0 0 vpwr vpwr x sky130_fd_sc_hd__buf_8
+C1 x 0 {load}p
+.control
+tran 1p {stop_ns:.4f}n 0 1p
+meas tran d TRIG v(a) VAL=0.9 RISE=1 TARG v(x) VAL=0.9 RISE=1
+print d
+quit
+.endc
+.end
+"""
+    got_ns = ngspice_value(deck, "d") * 1e9
+    assert table.values[i][j] == pytest.approx(got_ns, rel=0.01), (slew, load)

@@ -82,3 +82,18 @@ def test_garbled_netlist_fails_naming_the_deck(tmp_path, monkeypatch):
     assert "sky130_fd_sc_hd__inv_1 tt c" in said
     assert "deck build/run/char/deck.sp" in said
     assert not stale.exists()
+
+
+def test_build_folder_is_the_one_given(tmp_path):
+    r = olra(["--build", "build/release", "characterise", "--cell", "inv_1", "--variant", "rc"],
+             tmp_path)
+    assert r.returncode == 1
+    assert "no extracted netlist build/release/extract/rc/sky130_fd_sc_hd__inv_1.spice" in r.stderr
+    assert not (tmp_path / "build/char").exists()
+
+
+def test_liberty_in_another_build_folder_fails_naming_it(tmp_path):
+    r = olra(["--build", "elsewhere", "liberty", "--cell", "inv_1", "--variant", "c"], tmp_path)
+    assert r.returncode == 1
+    assert "no characterisation elsewhere/char/c/tt/sky130_fd_sc_hd__inv_1.json" in r.stderr
+    assert not list(tmp_path.rglob("*.lib"))

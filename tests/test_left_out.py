@@ -1,8 +1,10 @@
 """Cells left out of a delivered pair stay true: each stands on signoff/pending with the kit
 median that this build measured (build/report/kit_median.csv, written by olra compare), and a
-cell that now meets its bound must be delivered instead."""
+cell that now meets its bound must be delivered instead. CI checks its own rows here; `make
+release` runs this file as a script on the release's build and rows."""
 import csv
 import re
+import sys
 import tomllib
 from pathlib import Path
 
@@ -14,6 +16,8 @@ ROOT = Path(__file__).parent.parent
 PENDING = ROOT / "signoff" / "pending"
 MEDIANS = ROOT / "build" / "report" / "kit_median.csv"
 CONFIG = {"rc": "cells-rc", "c": "cells-c", "plain": "plain"}
+RELEASE_MEDIANS = ROOT / "build" / "release" / "report" / "kit_median.csv"
+RELEASE_CONFIG = {"rc": "cells-release-rc", "c": "cells-release-c", "plain": "plain-release"}
 # a row's figure may differ from the build's by this many points (the csv has three decimals)
 TOLERANCE = 0.1
 FIGURE = re.compile(r"(\d+(?:\.\d+)?) %")
@@ -40,13 +44,15 @@ def read_medians(path: Path) -> dict[tuple[str, str, str], float]:
     return out
 
 
-def row_key(variant: str, corner: str, cell: str) -> str:
-    return f"{CONFIG[variant]}:liberty:{kit.full_name(cell)}/{corner}/present"
+def row_key(variant: str, corner: str, cell: str, config: dict[str, str] = CONFIG) -> str:
+    return f"{config[variant]}:liberty:{kit.full_name(cell)}/{corner}/present"
 
 
 def problems(pending: str, left_out: dict[tuple[str, str], list[str]],
-             medians: dict[tuple[str, str, str], float], limit: dict[str, float]) -> list[str]:
-    """What is untrue of the left-out rows: a row's first figure is the cell's kit median."""
+             medians: dict[tuple[str, str, str], float], limit: dict[str, float],
+             config: dict[str, str] = CONFIG) -> list[str]:
+    """What is untrue of the left-out rows of one set's configurations: a row's first figure is
+    the cell's kit median. Rows of the other set's configurations are not read."""
     rows = {}
     for line in pending.splitlines():
         if line.strip() and not line.lstrip().startswith("#"):
@@ -56,7 +62,7 @@ def problems(pending: str, left_out: dict[tuple[str, str], list[str]],
     wanted = set()
     for (variant, corner), cells in left_out.items():
         for cell in cells:
-            key = row_key(variant, corner, cell)
+            key = row_key(variant, corner, cell, config)
             wanted.add(key)
             measured = medians.get((variant, corner, kit.full_name(cell)))
             if measured is None:
@@ -74,14 +80,22 @@ def problems(pending: str, left_out: dict[tuple[str, str], list[str]],
                 found.append(f"{key}: the row quotes {quoted.group(1)} %, the build measured "
                              f"{measured:.3f} %")
     for key in rows:
-        if ":liberty:" in key and key.endswith("/present") and key not in wanted:
+        if (key.split(":")[0] in config.values() and ":liberty:" in key
+                and key.endswith("/present") and key not in wanted):
             found.append(f"{key}: listed, and the cell is not left out")
     return found
 
 
+def left_out_built(medians: dict[tuple[str, str, str], float]) -> dict[tuple[str, str], list[str]]:
+    """The left-out cells of each delivered pair that this build measured."""
+    built = {cell for _, _, cell in medians}
+    return {pair: [c for c in delivered.left_out(*pair) if kit.full_name(c) in built]
+            for pair in delivered.pairs()}
+
+
 def test_left_out_rows_quote_this_runs_kit_median():
-    left_out = {pair: delivered.left_out(*pair) for pair in delivered.pairs()}
-    assert problems(PENDING.read_text(), left_out, read_medians(MEDIANS), bounds()) == []
+    medians = read_medians(MEDIANS)
+    assert problems(PENDING.read_text(), left_out_built(medians), medians, bounds()) == []
 
 
 # ---------------------------------------------------------------- made-up rows
@@ -140,3 +154,20 @@ def test_a_missing_or_garbled_median_report_fails(tmp_path):
     path.write_text("variant,corner,cell\nrc,tt,x\n")
     with pytest.raises(ValueError, match="garbled row"):
         read_medians(path)
+
+
+def test_rows_of_the_other_set_are_not_read():
+    release = "cells-release-rc:liberty:sky130_fd_sc_hd__nand3_2/tt/present  12.000 % (run R)\n"
+    assert problems(pending() + release, LEFT, measured(10.888), LIMIT) == []
+    assert problems(pending() + release, LEFT, measured(12.0), LIMIT, RELEASE_CONFIG) == []
+    assert problems(pending() + release, LEFT, measured(10.888), LIMIT, RELEASE_CONFIG) == [
+        "cells-release-rc:liberty:sky130_fd_sc_hd__nand3_2/tt/present: the row quotes "
+        "12.000 %, the build measured 10.888 %"]
+
+
+if __name__ == "__main__" and sys.argv[1:] == ["release"]:
+    release_medians = read_medians(RELEASE_MEDIANS)
+    found = problems(PENDING.read_text(), left_out_built(release_medians), release_medians,
+                     bounds(), RELEASE_CONFIG)
+    print("\n".join(found) or "release: every left-out row quotes this build's kit median")
+    sys.exit(1 if found else 0)

@@ -199,3 +199,60 @@ def test_load_char_missing_key_fails(tmp_path):
     put(tmp_path, json.dumps(data))
     with pytest.raises(OlraError, match="no 'leakage'"):
         tables.load_char("plain", "tt", "inv_1", tmp_path)
+
+
+# ---------------------------------------------------------------- the new cell kinds
+
+MUX_LEAK = [{"state": dict(zip(("A0", "A1", "S"), bits)), "when": "", "ileak": 1e-9}
+            for bits in __import__("itertools").product((0, 1), repeat=3)]
+MUX = {"cell": "sky130_fd_sc_hd__mux2i_1", "vdd": 2.0, "thresholds": {"derate": 0.5},
+       "inputs": ["A0", "A1", "S"], "outputs": ["Y"], "leakage": MUX_LEAK}
+
+
+def select_arc(first, second):
+    """mux2i_1 S->Y: with A0=0, A1=1 Y falls as S rises (negative); with A0=1, A1=0 Y rises."""
+    states = [{"side": {"A0": 0, "A1": 1}, "sense": "negative_unate"},
+              {"side": {"A0": 1, "A1": 0}, "sense": "positive_unate"}]
+    points = [first, second]
+    return {"output": "Y", "pin": "S", "function": "(!A0&!S) | (!A1&S)",
+            "timing_sense": "non_unate", "states": states, "index_1": [0.1],
+            "index_2": [0.001], "points": [[[p]] for p in points]}
+
+
+@pytest.mark.parametrize("order", [0, 1])
+def test_non_unate_select_takes_each_edge_from_the_slower_data_state(order):
+    # negative state: S rising gives the Y fall (edge 1, 50 ps); S falling gives the Y rise (80 ps).
+    # positive state: S rising gives the Y rise (edge 1, 90 ps); S falling gives the Y fall (40 ps).
+    negative = pt(50, 10, -1.0, 80, 12, -3.0)
+    positive = pt(90, 14, -2.0, 40, 9, -1.0)
+    arc = select_arc(negative, positive)
+    if order:
+        arc["states"].reverse()
+        arc["points"].reverse()
+    got = tables.point_values(MUX, arc, [p[0][0] for p in arc["points"]], 0.001)
+    assert got["cell_rise"] == pytest.approx(0.090)          # positive state, edge 1
+    assert got["rise_transition"] == pytest.approx(0.028)    # 14 ps / 0.5
+    assert got["cell_fall"] == pytest.approx(0.050)          # negative state, edge 1
+    assert got["fall_transition"] == pytest.approx(0.020)
+
+
+A22_LEAK = [{"state": dict(zip(("A1", "A2", "B1", "B2"), bits)), "when": "", "ileak": 1e-9}
+            for bits in __import__("itertools").product((0, 1), repeat=4)]
+A22 = {"cell": "sky130_fd_sc_hd__a22oi_1", "vdd": 2.0, "thresholds": {"derate": 0.5},
+       "inputs": ["A1", "A2", "B1", "B2"], "outputs": ["Y"], "leakage": A22_LEAK}
+
+
+@pytest.mark.parametrize("order", [(0, 1, 2), (2, 1, 0), (1, 2, 0)])
+def test_a22oi_takes_the_slowest_of_three_side_states_in_any_order(order):
+    sides = [{"A2": 1, "B1": 0, "B2": 0}, {"A2": 1, "B1": 0, "B2": 1}, {"A2": 1, "B1": 1, "B2": 0}]
+    # fall slowest in state 1 (70 ps), rise slowest in state 2 (95 ps)
+    points = [pt(40, 10, -1.0, 60, 11, -2.0), pt(70, 13, -1.0, 65, 12, -2.0),
+              pt(55, 12, -1.0, 95, 17, -2.0)]
+    arc = {"output": "Y", "pin": "A1", "function": "x", "timing_sense": "negative_unate",
+           "states": [{"side": sides[k], "sense": "negative_unate"} for k in order],
+           "index_1": [0.1], "index_2": [0.001], "points": [[[points[k]]] for k in order]}
+    got = tables.point_values(A22, arc, [p[0][0] for p in arc["points"]], 0.001)
+    assert got["cell_fall"] == pytest.approx(0.070)
+    assert got["fall_transition"] == pytest.approx(0.026)
+    assert got["cell_rise"] == pytest.approx(0.095)
+    assert got["rise_transition"] == pytest.approx(0.034)

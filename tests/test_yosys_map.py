@@ -14,13 +14,16 @@ BUILD = ROOT / "build"
 CASES = ROOT / "tests" / "cases" / "yosys"
 DESIGN = CASES / "olra_map.v"
 TOP = "olra_map"
-# ABC refuses a library of fewer than three cell classes. Today rc tt holds inv_1 alone, c and
-# plain tt inv_1 and nand3_2.
-CANNOT_MAP = {
-    "rc": "Library with only 1 cell classes cannot be used.",
-    "c": "Library with only 2 cell classes cannot be used.",
-    "plain": "Library with only 2 cell classes cannot be used.",
-}
+# ABC's mapper needs a 2-input AND, NAND, OR or NOR among the library's gates, and none of
+# OLRA's six cells is one. ABC's default script in Yosys (&nf) stops on an assertion there, so we
+# run its standard mapper, which gives the reason. On the plain library ABC stops earlier, on an
+# assertion that a gate's delay is positive, while it turns the tables into a gate library: plain
+# inv_1, buf_8 and nand3_2 have cell_rise or cell_fall below zero at slow inputs and small loads.
+ABC_SCRIPT = "+strash;map"
+NO_TWO_INPUT_GATE = "Please make sure that the supergate library has equivalents of AND2 or NAND2."
+CANNOT_MAP = {"rc": NO_TWO_INPUT_GATE, "c": NO_TWO_INPUT_GATE,
+              "plain": "Abc_SclProduceGenlibStr(SC_Lib*, float, float, int, int, int*): "
+                       "Assertion `Delay > 0' failed."}
 YOSYS_TIMEOUT = 120
 
 
@@ -34,7 +37,8 @@ def built_library(variant: str) -> Path:
 def yosys_map(lib: Path, work: Path) -> tuple[subprocess.CompletedProcess, Path, Path]:
     work.mkdir(parents=True, exist_ok=True)
     mapped, stat = work / "mapped.v", work / "stat.txt"
-    script = (f"read_verilog {DESIGN}; synth -top {TOP}; abc -liberty {lib}; opt_clean; "
+    script = (f"read_verilog {DESIGN}; synth -top {TOP}; abc -liberty {lib} -script {ABC_SCRIPT}; "
+              f"opt_clean; "
               f"tee -o {stat} stat -liberty {lib}; write_verilog -noattr {mapped}")
     # Yosys 0.69 and its yosys-abc deadlock on their pipe (yosys in a pipe read, abc in a
     # select on its stdin) when TERM is unset or dumb, as under `env -i`, and the temporary
@@ -43,7 +47,7 @@ def yosys_map(lib: Path, work: Path) -> tuple[subprocess.CompletedProcess, Path,
     with tempfile.TemporaryDirectory(prefix="y", dir="/tmp") as short:
         env = dict(os.environ, TMPDIR=short)
         try:
-            run = subprocess.run(["yosys", "-q", "-p", script], cwd=work, capture_output=True,
+            run = subprocess.run(["yosys", "-p", script], cwd=work, capture_output=True,
                                  text=True, timeout=YOSYS_TIMEOUT, env=env)
         except FileNotFoundError:
             pytest.fail("yosys is not on PATH")
@@ -118,12 +122,14 @@ def test_each_written_library_maps_or_gives_its_named_reason(variant, tmp_path):
 def test_opensta_times_the_library_cells_with_no_warning(variant, tmp_path):
     lib = built_library(variant)
     names = cell_names(lib)
-    cases = {frozenset({"sky130_fd_sc_hd__inv_1"}): CASES / "inv_1.v",
-             frozenset({"sky130_fd_sc_hd__inv_1", "sky130_fd_sc_hd__nand3_2"}):
-                 CASES / "inv_1_nand3_2.v"}
-    usable = [path for cells, path in cases.items() if cells <= names]
+    full = lambda *cells: frozenset(f"sky130_fd_sc_hd__{c}" for c in cells)
+    cases = {full("inv_1"): CASES / "inv_1.v",
+             full("inv_1", "nand3_2"): CASES / "inv_1_nand3_2.v",
+             full("inv_1", "clkbuf_4", "buf_8", "mux2i_1"): CASES / "inv_1_buffers_mux2i_1.v",
+             full("inv_1", "clkbuf_4", "buf_8", "nand3_2", "mux2i_1"): CASES / "five_cells.v"}
+    usable = [cells for cells in cases if cells <= names]
     assert usable, f"no structural case for the cells of {lib}: {sorted(names)}"
-    netlist = max(usable, key=lambda p: len(p.read_text()))
+    netlist = cases[max(usable, key=len)]
     out = sta_times(lib, netlist, "olra_cells", tmp_path)
     assert "sky130_fd_sc_hd__inv_1" in out
 

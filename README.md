@@ -34,6 +34,28 @@ Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means every fai
 on `signoff/pending`, the one list of unmet figures and unbuilt parts; no release while it holds a
 row.
 
+### CI's sample and the release
+
+CI can't build all six cells in every variant inside its budget, so it builds a fixed sample and
+`make release` builds the whole set:
+
+| | CI (`make test`) | release (`make release`) |
+|---|---|---|
+| cells | the `ci` set of `olra/sample.toml` | the cells of both sets |
+| build folder | `build/` | `build/release/` (`olra --build build/release ...`) |
+| configurations | `signoff/cells.toml`, `signoff/plain.toml` | the same names under `signoff/release/`, with the same locked limits |
+| committed Liberty samples | `lib/<variant>/olra_tt.lib` | `lib/release/<variant>/olra_tt.lib` (`make release-samples`) |
+
+`olra/sample.toml` lists the parts that CI builds, each with its cost measured on 2 cores and the
+run of `reports/summary.md` that measured it. `tests/test_sample.py` projects `.ci/run` from it
+and fails above 45 minutes. A characterisation session counts its transients times the CPU
+seconds of one transient, shared by 2 workers, and the other parts count their 2-core wall time.
+When a new part would pass 45 minutes, the next part moves to the release set with its measured
+cost as the reason. The planned sample is tt in rc, c and plain for inv_1, nand3_2, clkbuf_4,
+buf_8 and mux2i_1, and a22oi_1 is built in the release only. The release configurations are
+named `cells-release-<variant>` and `plain-release`, so a pending row written for CI never covers
+a release run. Note that a row keyed by the file's name alone (`cells:` or `plain:`) covers both.
+
 ## Steps
 
     olra extract      [--cell C ...] [--variant rc c]               build/extract/<variant>/<cell>.spice
@@ -49,15 +71,16 @@ row.
     olra wires        [--study]                                     build/report/wires.csv, step_delay.csv
                                                                     (--study: wires_study.csv, wires_greatest.csv)
     olra rclass       [--cell nand3_2]                              build/report/rclass_<cell>.csv, rclass_r_<cell>.csv
-    olra all          the cell steps on the default cells (inv_1, nand3_2) at tt on the
+    olra all          the cell steps on the default cells (CI's sample) at tt on the
                       committed grids, the midpoint sample, the route extraction and the layer fit, the rc extraction of the wire check's
                       drivers (inv_1, buf_8), then reduce and wires
 
-(`python -m olra` is the same command.) Each step reads the files of the step before. Jobs run on
-min(nproc, free memory / 2 GB) workers (`OLRA_WORKERS` caps it), one run folder each under
-`build/run/`, one thread a ngspice run. Each job prints one line to stderr as it ends, with the
-count done out of the count planned and its seconds. For a characterisation the line names the
-cell, variant, corner and points:
+(`python -m olra` is the same command.) Each step reads the files of the step before.
+`olra --build DIR STEP ...` reads and writes under DIR in place of `build/` (the release uses
+`build/release`). Jobs run on min(nproc, free memory / 2 GB) workers (`OLRA_WORKERS` caps it),
+one run folder each under `build/run/`, one thread a ngspice run. Each job prints one line to
+stderr as it ends, with the count done out of the count planned and its seconds. For a
+characterisation the line names the cell, variant, corner and points:
 
     [5/6] char-rc-tt-nand3_2: nand3_2 rc tt, 193 points (193 transients) in 150.1 s
 
@@ -187,25 +210,27 @@ written to `build/report/step_delay.csv` and judged at 1 + 1e-3.
 ## Mapping with Yosys
 
 `tests/test_yosys_map.py` maps a small combinational design (`tests/cases/yosys/olra_map.v`) with
-`yosys` (`read_verilog`, `synth`, `abc -liberty`, `stat -liberty`) to each written library, checks
-that the netlist uses only that library's cells and that the area is not zero, and times it in
-OpenSTA (`read_liberty`, `read_verilog`, `link_design`, `report_checks`) with no warning. The kit's
-tt Liberty maps the same design as a control of the script. ABC refuses a library of fewer than
-three cell classes: while OLRA's libraries hold inv_1 and nand3_2 only, each is named in the test
-with the reason Yosys prints, and the test checks that reason; OpenSTA times a structural netlist
-of each library's own cells (`tests/cases/yosys/`).
+`yosys` (`read_verilog`, `synth`, `abc -liberty` with ABC's standard mapper, `stat -liberty`) to
+each written library, checks that the netlist uses only that library's cells and that the area is
+not zero, and times it in OpenSTA (`read_liberty`, `read_verilog`, `link_design`, `report_checks`)
+with no warning. The kit's tt Liberty maps the same design as a control of the script. ABC's
+mapper needs a 2-input AND, NAND, OR or NOR gate, and none of OLRA's six cells is one, so no OLRA
+library maps today. The test names the reason ABC prints for each library and checks it, and
+OpenSTA times a structural netlist of each library's own cells (`tests/cases/yosys/`) instead.
 
 ## Layout
 
-    olra/            the package, one module a step (kit, routes, extract, spice, measure,
-                     characterise, refine, grids, tables, liberty, compare, layers, metrics,
-                     delivered, rctree, reduce, spef, scope, wires, rclass, bench, jobs, cli);
-                     decks/ and magic/ templates;
-                     delivered.toml, wires_scope.toml and grids.toml (generated by olra refine),
-                     the committed lists
+    olra/            the package, one module a step (names, kit, sample, routes, extract, spice,
+                     measure, characterise, refine, grids, tables, liberty, compare, layers,
+                     metrics, delivered, rctree, reduce, spef, scope, wires, rclass, bench, jobs,
+                     cli); decks/ and magic/ templates;
+                     delivered.toml, wires_scope.toml, sample.toml (CI's sample and its costs)
+                     and grids.toml (generated by olra refine), the committed lists
     sta/             the two-cell stage (Verilog) and its OpenSTA Tcl
     signoff/         signoff configurations, the locked limits files, and pending
-    lib/             small committed Liberty samples (generated; the header names the command)
+    signoff/release/ the release's configurations (every cell, paths under build/release/)
+    lib/             small committed Liberty samples (generated; the header names the command),
+                     lib/release/ those of the release
     tests/           pytest (a skipped test fails); tests/cases holds OLRA's own test inputs
                      (the routes among them), tests/faults the planted faults of
                      signoff/wires.toml

@@ -87,6 +87,20 @@ signoff 1.6c).
   its own `olra compare`. cells-rc SIGNOFF OPEN (only nand3_2's row), cells-c and plain SIGNOFF
   PASS, wires SIGNOFF PASS with spec 48 of 48 and faults 4 of 4 in 402 s. `olra characterise`
   printed one progress line a job.
+- **REF-3**: `olra refine --cell clkbuf_4 --cell buf_8 --cell mux2i_1 --cell a22oi_1` (rc, c and
+  plain at tt) on the extraction of the working tree after commit 949fae5, 12 jobs on 6 workers
+  (cores 2 to 7): 26 min 38 s wall, 1 h 49 min 54 s CPU. It added the four cells' grids to
+  `olra/grids.toml`.
+- **B-3**: on the same build, `olra characterise --cell clkbuf_4 --cell buf_8 --cell mux2i_1` (9 jobs,
+  8 workers), then `olra liberty` and `olra compare` on CI's five cells, then the three cell
+  signoff configurations pinned to 2 cores (13.5 s, 14.4 s and 12.6 s wall) and pytest pinned to
+  2 cores (732 passed, 2 failed only on the lists this run was to fill, in 309 s). Its figures
+  fill `olra/sample.toml`.
+- **REL-1**: `make release` on the same tree (six cells, rc, c and plain at tt, under
+  build/release/; 18 jobs on 6 workers): 10 min 36 s wall and 47 min 10 s CPU to `olra compare`.
+  The release's signoff runs were then made again with the release samples committed and
+  nand3_2's release row listed: cells-release-rc SIGNOFF OPEN (only that row), cells-release-c
+  and plain-release SIGNOFF PASS, about 7.5 s each. The left-out check of `make release` passed.
 - **STUDY-1**: the case-1 study of the second review of the plan (pi1 and elmore on long li1).
   It used its own decks, outside the repository, with kit techlef r and c and the kit's plain
   netlists. doc/design_review.rst gives the set-up and the figures.
@@ -173,6 +187,62 @@ its tech file names (trtc.cor), within 5 % of the kit's own typical parasitic pa
 physical. nand3_2 therefore stays out of the rc tt Liberty, and its `signoff/pending` row states
 the cause. The kit's tt falls are matched by a netlist without these contacts (1.39 %) or
 without any R (3.31 %), and not by the layout's own R (11.65 %).
+
+## Six cells (REF-3, B-3, REL-1)
+
+clkbuf_4, buf_8, mux2i_1 and a22oi_1 go through the same method as the first two cells. The
+buffers are positive_unate two-stage cells, and buf_8's kit grid reaches 5 pF. mux2i_1's S->Y is
+non_unate, so each edge of Y is taken from the slower of its two data states. a22oi_1 has three
+side states for each of its four inputs, and the slowest is written at each point. Every cell
+extracts with the kit's device count and ports, in rc and in c.
+
+Kit median of delays and slews by cell (`olra compare`; CI's five cells in B-3 and all six in
+REL-1, which gave the same figure for each of the five):
+
+| cell | rc | c | plain |
+|---|---|---|---|
+| inv_1 | 9.383 % | 8.834 % | 11.304 % |
+| clkbuf_4 | 3.530 % | 5.611 % | 13.614 % |
+| buf_8 | 5.180 % | 9.121 % | 14.721 % |
+| nand3_2 | 10.888 % (left out) | 5.229 % | 7.784 % |
+| mux2i_1 | 6.844 % | 4.918 % | 8.249 % (S->Y left out) |
+| a22oi_1 (release) | 8.292 % | 3.345 % | 9.761 % |
+| all, CI's five | 7.820 % | 5.586 % | 10.665 % |
+| all, six | 7.888 % | 5.043 % | 10.564 % |
+
+The bound is 10 % for rc and c and 25 % for plain. Note that the plain buffers run faster than
+the kit's tables (buf_8 cell_rise -16.8 % at the median), and the extracted ones come close.
+
+Index grids of REF-3 (midpoints judged at 5 % or 2 ps after the refinement's aim of 4 % or 1.6 ps):
+
+| cell | points added rc, c, plain | worst midpoint after, rc | c | plain |
+|---|---|---|---|---|
+| clkbuf_4 | 0, 0, 0 | -3.24 % cell_rise | -3.27 % cell_rise | -3.69 % cell_rise |
+| buf_8 | 4, 6, 11 | -3.92 % cell_rise | -3.96 % cell_rise | -3.28 % cell_rise |
+| mux2i_1 | 2, 2, 15 | -3.85 % cell_fall (A0) | -3.91 % cell_fall (A0) | +20.20 % fall_transition (S), misses |
+| a22oi_1 | 4, 4, 8 | -3.92 % cell_fall (A2) | -3.93 % cell_fall (A2) | -4.11 % cell_fall (B1) |
+
+Plain mux2i_1 S->Y still misses after 3 rounds, at 12 x 13 points: its fall_transition at
+1.394 ns and 47.1 fF is 423.4 ps in the table and 352.2 ps in ngspice. The written fall at each
+point is that of the slower data state, and the two states' delays cross near there, so the
+transition table steps from one state's value to the other's. The arc is left out of the plain
+Liberty (`olra/delivered.toml`, `left_out_arcs`) and stands on `signoff/pending`.
+
+Signoff's `arcs` check re-simulated every new arc and passed all of them: 70 items in CI's rc
+(nand3_2 left out), 101 in c and 93 in plain in B-3, and 111, 142 and 134 in REL-1. The
+`rebuilt` samples are `lib/<variant>/olra_tt.lib` (CI's five cells) and
+`lib/release/<variant>/olra_tt.lib` (six).
+
+Characterisation cost at tt, ngspice CPU of each set (B-3 and CI-12 for CI's sessions, REL-1 for
+a22oi_1), with its share of 2 workers:
+
+| set | transients | ngspice CPU | on 2 workers |
+|---|---|---|---|
+| CI's five cells, three variants | 2733 | 1390 s | 11.6 min |
+| a22oi_1, three variants (release only) | 2109 | 998 s | 8.3 min |
+| the release's six cells | 4842 | 2388 s | 19.9 min |
+
+`olra/sample.toml` projects CI at 36.9 minutes on 2 cores, under the 45 minutes it is kept to.
 
 ## Index grids (REF-2; judged again in B-2)
 
@@ -415,15 +485,15 @@ The planted fault `pi_c_far` puts all of pi1's C at the far end. In CI-5 it was 
 
 ## Not run
 
-- The other four cells.
 - Corners ss and ff.
 - The buffered met2 path in OpenSTA. The SPEF has been read and timed only on the two-cell
   stage.
 - Intrinsic delay, drive distance and the path.
 - CharLib.
 
-- Mapping a design with Yosys to OLRA's libraries: ABC refuses each of them (fewer than three
-  cell classes). `tests/test_yosys_map.py` checks the reason for each and maps the kit's tt
-  Liberty as its control (B-2).
+- Mapping a design with Yosys to OLRA's libraries: ABC's mapper needs a 2-input AND, NAND, OR or
+  NOR gate, and none of the six cells is one (on plain it stops first on an assertion that every
+  gate delay is positive). `tests/test_yosys_map.py` checks the reason for each library and maps
+  the kit's tt Liberty as its control (B-3).
 
 All of these stand on `signoff/pending`.
