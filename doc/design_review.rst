@@ -108,8 +108,10 @@ held by its ``signoff/pending`` row until it lands with its test.
        on the output fall, so ``fall_power`` reads about -0.59 pJ at 0.181 pF, far past
        signoff's factor of 1.35.
      - C x V^2 comes off only the edge on which VPWR charges the load (the architecture,
-       section 4.4).
+       section 4.4). It is taken as vdd times the charge measured into the load over that
+       edge's window, so that the two integrals' errors cancel at large loads (run CI-13).
      - ``tests/test_tables.py::test_load_energy_comes_off_rise_power_only``,
+       ``tests/test_tables.py::test_rise_power_takes_off_the_charge_measured_into_the_load``,
        ``tests/test_sessions.py::test_fall_power_at_largest_load_is_far_below_cv2`` (inv_1 at
        0.181 pF, within 1 % of C x V^2 = 0.587 pJ of zero) and
        ``tests/test_sessions.py::test_rise_power_is_supply_energy_less_cv2_and_leakage`` (a
@@ -355,8 +357,12 @@ held by its ``signoff/pending`` row until it lands with its test.
      - CI builds a committed sample with each part's measured 2-core cost, and a test
        recomputes the projection and fails above 45 minutes. a22oi_1 is built in the release
        only (the architecture, section 10).
-     - Not built, row ``olra:ci_sample``. Today's cost is 30 min 56 s in run CI-7 and
-       33 min 10 s in run CI-9, both on 2 cores.
+     - ``olra/sample.toml`` with
+       ``tests/test_sample.py::test_committed_list_fits_the_budget`` and
+       ``tests/test_sample.py::test_projection_just_under_and_just_past_the_budget``. With five
+       cells it projects 33.4 minutes on 2 cores, and run CI-14 measured the whole ``.ci/run``.
+       The bisection and corner samples are not built, rows ``olra:drive_distance``,
+       ``olra:corners:ss`` and ``olra:corners:ff``.
      - plan after wire models
    * - W2
      - high
@@ -393,7 +399,11 @@ held by its ``signoff/pending`` row until it lands with its test.
        because cells built only in the release fail ``present`` in CI.
      - CI configurations list the sample's cells and corners, and ``signoff/release/`` lists the
        whole set. Both include the same locked limits (the architecture, sections 8 and 10).
-     - Not built, row ``olra:release``.
+     - ``signoff/release/`` and ``make release`` (run REL-1: cells-release-rc open on nand3_2's
+       row only, cells-release-c and plain-release SIGNOFF PASS), with
+       ``tests/test_sample.py::test_ci_cells_are_the_default_cells_and_the_ci_configurations``,
+       ``tests/test_sample.py::test_release_cells_are_those_of_every_release_configuration`` and
+       ``tests/test_sample.py::test_release_configurations_are_the_ci_ones_under_build_release``.
      - plan after wire models
    * - S1
      - high

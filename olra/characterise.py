@@ -126,7 +126,8 @@ def session(cell: str, corner: str, variant: str, build: Path, run_dir: Path, p:
                 raise OlraError(f"{label} {arc['pin']}: a point's slew and load are positive, "
                                 f"not ({slew}, {load})")
             for s, st in enumerate(arc["states"]):
-                pt = sizing(slew * 1e-9, load * 1e-12, th)
+                pt = sizing(slew * 1e-9, load * 1e-12, th, kit.drive_strength(cell),
+                            st["sense"])
                 alters = _levels(p["inputs"], c.vdd, arc["pin"], st["side"])
                 alters.update(ramp=pt.ramp, win=pt.win, cload=load * 1e-12)
                 analysis = f"tran {spice_number(pt.tmax)} {spice_number(pt.tstop)} 0 " \

@@ -157,6 +157,14 @@ def is_supply(pin: str) -> bool:
     return pin in SUPPLY_PINS
 
 
+def drive_strength(cell: str) -> int:
+    """The N of sky130_fd_sc_hd__<name>_N: 8 for buf_8."""
+    tail = short_name(cell).rsplit("_", 1)[-1]
+    if not tail.isdigit() or int(tail) < 1:
+        raise OlraError(f"no drive strength in the cell name {cell}")
+    return int(tail)
+
+
 def signal_ports(cell: str) -> list[str]:
     return [p for p in port_order(cell) if not is_supply(p)]
 

@@ -12,13 +12,19 @@ from .spice import spice_number
 
 # Sizing of each transient from the expected delay (architecture section 4.4): the window after
 # each edge is WINDOW_DELAYS expected delays, the maximum step 1 / STEPS_PER_DELAY of one.
-# The expected delay is 0.5 x ramp + ln2 x R_EST x (load + C_SELF): R_EST and C_SELF are a
-# deliberately weak guess for sky130_fd_sc_hd drivers, so the window is long, never short. An
-# output that has not settled by the window's end fails the point (measure `v1`, `v2`).
+# The expected delay is 0.5 x ramp + stages' own delay + ln2 x R x (load + C), with R = R_EST /
+# drive and C = C_SELF x drive for a cell of drive strength N (the _N of its name). R_EST and
+# C_SELF are a deliberately weak guess for an x1 sky130_fd_sc_hd driver, so the window is long,
+# never short. A path of positive sense has a stage before the output stage (a buffer's, or
+# mux2i_1's inverter on S), which adds ln2 x R_EST x C_SELF. Scaling with the drive keeps the
+# step of a strong cell at a large load short: buf_8 at 5 pF would otherwise run at 345 ps a step
+# against an edge of about 3 ns, and its rise_power there moved by 1.4 % between two extractions
+# a unit apart in the sixth digit. An output that has not settled by the window's end fails the
+# point (measure `v1`, `v2`).
 WINDOW_DELAYS = 10
 STEPS_PER_DELAY = 200
-R_EST = 20e3      # ohm
-C_SELF = 5e-15    # F
+R_EST = 20e3      # ohm, x1 drive
+C_SELF = 5e-15    # F, x1 drive
 SETTLED = 0.05    # share of vdd within which the output must sit at each window's end
 T_DELAY = 20e-12  # s before the first edge
 
@@ -70,9 +76,16 @@ class ArcPoint:
     tmax: float
 
 
-def sizing(slew_s: float, load_f: float, th: Thresholds) -> ArcPoint:
+def sizing(slew_s: float, load_f: float, th: Thresholds, drive: int = 1,
+           sense: str = "negative_unate") -> ArcPoint:
+    if not (isinstance(drive, int) and drive >= 1):
+        raise OlraError(f"a drive strength is a whole number of at least 1, not {drive!r}")
+    if sense not in ("positive_unate", "negative_unate"):
+        raise OlraError(f"a side state has one sense, not '{sense}'")
     ramp = th.ramp(slew_s)
-    expected = 0.5 * ramp + 0.6931 * R_EST * (load_f + C_SELF)
+    first_stage = 0.6931 * R_EST * C_SELF if sense == "positive_unate" else 0.0
+    expected = (0.5 * ramp + first_stage
+                + 0.6931 * (R_EST / drive) * (load_f + C_SELF * drive))
     win = WINDOW_DELAYS * expected
     tmax = expected / STEPS_PER_DELAY
     # Two steps past the second window's end, so that every .meas point lies inside the run.
@@ -80,7 +93,7 @@ def sizing(slew_s: float, load_f: float, th: Thresholds) -> ArcPoint:
     return ArcPoint(ramp, win, tstop, tmax)
 
 
-ARC_NAMES = ["d1", "t1", "d2", "t2", "e1", "e2", "q1", "q2", "v1", "v2"]
+ARC_NAMES = ["d1", "t1", "d2", "t2", "e1", "e2", "l1", "l2", "q1", "q2", "v1", "v2"]
 
 
 def arc_meas(pin: str, out: str, sense: str, vdd: float, pt: ArcPoint,
@@ -88,8 +101,9 @@ def arc_meas(pin: str, out: str, sense: str, vdd: float, pt: ArcPoint,
     """.meas lines of one point. Edge 1: the related pin rises; edge 2: it falls.
 
     d1/t1: delay and transition of the output's edge 1 (falling for negative sense);
-    d2/t2: the same for edge 2; e1/e2: charge from VPWR over each edge's window; q1/q2: charge
-    into the related pin; v1/v2: the output at each window's end.
+    d2/t2: the same for edge 2; e1/e2: charge from VPWR over each edge's window; l1/l2: charge
+    into the load over the same windows; q1/q2: charge into the related pin; v1/v2: the output
+    at each window's end.
     """
     if sense not in ("positive_unate", "negative_unate"):
         raise OlraError(f"a side state has one sense, not '{sense}'")
@@ -114,6 +128,8 @@ def arc_meas(pin: str, out: str, sense: str, vdd: float, pt: ArcPoint,
         f"meas tran t2 TRIG v({out}) VAL={v(lo2)} {o2}=1 TARG v({out}) VAL={v(hi2)} {o2}=1",
         f"meas tran e1 INTEG i(vdd) FROM={t(T_DELAY)} TO={t(end1)}",
         f"meas tran e2 INTEG i(vdd) FROM={t(end1)} TO={t(end2)}",
+        f"meas tran l1 INTEG i(vload) FROM={t(T_DELAY)} TO={t(end1)}",
+        f"meas tran l2 INTEG i(vload) FROM={t(end1)} TO={t(end2)}",
         f"meas tran q1 INTEG i(vin_{pin}) FROM={t(T_DELAY)} TO={t(end1)}",
         f"meas tran q2 INTEG i(vin_{pin}) FROM={t(end1)} TO={t(end2)}",
         f"meas tran v1 FIND v({out}) AT={t(end1)}",

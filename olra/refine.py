@@ -171,7 +171,7 @@ def _value(data: dict, arc: dict, cache: dict) -> Value:
     def value(x1: float, x2: float) -> dict[str, float]:
         if (x1, x2) not in cache:
             raise OlraError(f"{data['cell']} {arc['pin']}: no measurement at ({x1} ns, {x2} pF)")
-        return tables.point_values(data, arc, cache[(x1, x2)], x2, f" ({x1:.6g} ns, {x2:.6g} pF)")
+        return tables.point_values(data, arc, cache[(x1, x2)], f" ({x1:.6g} ns, {x2:.6g} pF)")
     return value
 
 

@@ -3,7 +3,8 @@
 Per grid point the slowest side state sets cell_rise (and its rise_transition and rise_power),
 and likewise for the fall: `default_arc_mode : worst_edges` meaning. Internal power is the supply
 energy of the edge's window less leakage over it; the load's C x V^2 is subtracted only on the
-edge where VPWR charges the load, the output rise (design review O4).
+edge where VPWR charges the load, the output rise (design review O4), as vdd times the charge
+measured into the load over that window.
 """
 from __future__ import annotations
 
@@ -33,10 +34,11 @@ def load_char(variant: str, corner: str, cell: str, build: Path) -> dict:
     return data
 
 
-def edges(point: dict, sense: str) -> dict[str, tuple[float, float, float]]:
-    """Output rise and fall of one state at one point: (delay s, measured slew s, VPWR charge C)."""
-    first = (point["d1"], point["t1"], point["e1"])
-    second = (point["d2"], point["t2"], point["e2"])
+def edges(point: dict, sense: str) -> dict[str, tuple[float, float, float, float]]:
+    """Output rise and fall of one state at one point: (delay s, measured slew s, VPWR charge C,
+    load charge C)."""
+    first = (point["d1"], point["t1"], point["e1"], point["l1"])
+    second = (point["d2"], point["t2"], point["e2"], point["l2"])
     if sense == "positive_unate":
         return {"rise": first, "fall": second}
     if sense == "negative_unate":
@@ -67,7 +69,7 @@ KINDS = ("cell_rise", "cell_fall", "rise_transition", "fall_transition", "rise_p
          "fall_power")
 
 
-def point_values(data: dict, arc: dict, points: list[dict], load_pf: float,
+def point_values(data: dict, arc: dict, points: list[dict],
                  where: str = "") -> dict[str, float]:
     """The written arc at one (slew, load): the slowest state's delay, transition and energy.
 
@@ -88,10 +90,12 @@ def point_values(data: dict, arc: dict, points: list[dict], load_pf: float,
     out = {}
     for edge in ("rise", "fall"):
         k = slowest([e[edge] for e, _ in per_state])
-        delay, slew, charge = per_state[k][0][edge]
+        delay, slew, charge, load_charge = per_state[k][0][edge]
         energy = -vdd * charge - per_state[k][1]
         if edge == "rise":
-            energy -= load_pf / F_TO_PF * vdd * vdd
+            # The load's C x V^2, as the charge measured into it on the same time points, so
+            # that the integration error of a large load cancels.
+            energy -= vdd * load_charge
         out[f"cell_{edge}"] = delay * S_TO_NS
         out[f"{edge}_transition"] = slew / derate * S_TO_NS
         out[f"{edge}_power"] = energy * J_TO_PJ
@@ -105,8 +109,7 @@ def arc_tables(data: dict, arc: dict) -> tuple[liberty.Timing, liberty.InternalP
     for i in range(len(i1)):
         for j in range(len(i2)):
             values = point_values(data, arc, [arc["points"][s][i][j]
-                                              for s in range(len(arc["states"]))],
-                                  i2[j], f" ({i},{j})")
+                                              for s in range(len(arc["states"]))], f" ({i},{j})")
             for k in KINDS:
                 out[k][i][j] = values[k]
     table = lambda k: liberty.Table(tuple(i1), tuple(i2), tuple(tuple(r) for r in out[k]))

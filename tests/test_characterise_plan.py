@@ -93,3 +93,14 @@ def test_progress_of_a_garbled_result_fails(tmp_path, text):
     path.write_text(text)
     with pytest.raises((ValueError, KeyError)):
         C.progress(path)
+
+
+@pytest.mark.parametrize("cell, drive", [("inv_1", 1), ("sky130_fd_sc_hd__buf_8", 8),
+                                         ("clkbuf_4", 4), ("nand3_2", 2), ("a22oi_1", 1)])
+def test_drive_strength_from_the_name(cell, drive):
+    assert kit.drive_strength(cell) == drive
+
+
+def test_drive_strength_of_an_unknown_cell_fails():
+    with pytest.raises(OlraError, match="unknown cell"):
+        kit.drive_strength("nokit_1")

@@ -85,8 +85,10 @@ def test_arc_meas_negative_unate_edge_1_is_the_output_fall():
     assert lines[3] == "meas tran t2 TRIG v(y) VAL=0.4 RISE=1 TARG v(y) VAL=1.6 RISE=1"
     # end1 = 20 ps + 0.1 ns + 1 ns = 1.12 ns; end2 = 2.22 ns
     assert lines[5] == "meas tran e2 INTEG i(vdd) FROM=1.12e-09 TO=2.22e-09"
-    assert lines[6] == "meas tran q1 INTEG i(vin_a) FROM=2e-11 TO=1.12e-09"
-    assert lines[9] == "meas tran v2 FIND v(y) AT=2.22e-09"
+    assert lines[6] == "meas tran l1 INTEG i(vload) FROM=2e-11 TO=1.12e-09"
+    assert lines[7] == "meas tran l2 INTEG i(vload) FROM=1.12e-09 TO=2.22e-09"
+    assert lines[8] == "meas tran q1 INTEG i(vin_a) FROM=2e-11 TO=1.12e-09"
+    assert lines[11] == "meas tran v2 FIND v(y) AT=2.22e-09"
     assert [ln.split()[2] for ln in lines] == measure.ARC_NAMES
 
 
@@ -125,3 +127,23 @@ def test_check_settled_unknown_sense_fails():
 def test_delay_threshold_past_100_percent_fails():
     with pytest.raises(OlraError, match="lies outside 0 to 100 %"):
         Thresholds.from_header(replace(HEADER, input_threshold_pct_rise=100.01))
+
+
+def test_sizing_of_a_strong_two_stage_driver_by_hand():
+    # buf_8 at 5 pF, positive sense: 0.05 ns + 0.6931 x 20 kohm x 5 fF (first stage)
+    #   + 0.6931 x 2.5 kohm x (5 pF + 40 fF) = 0.05 + 0.06931 + 8.733060 = 8.852370 ns
+    pt = measure.sizing(0.06e-9, 5e-12, TH, drive=8, sense="positive_unate")
+    assert pt.tmax == pytest.approx(8.852370e-9 / 200, rel=1e-6)
+    assert pt.win == pytest.approx(88.52370e-9, rel=1e-6)
+    # the same cell on the negative sense has no first stage
+    neg = measure.sizing(0.06e-9, 5e-12, TH, drive=8, sense="negative_unate")
+    assert pt.win - neg.win == pytest.approx(10 * 0.06931e-9, rel=1e-6)
+    # drive 1 is the x1 guess of the first test
+    assert measure.sizing(0.06e-9, 5e-15, TH, drive=1).win == pytest.approx(1.8862e-9, rel=1e-12)
+
+
+@pytest.mark.parametrize("drive, sense", [(0, "negative_unate"), (2.0, "negative_unate"),
+                                          (1, "non_unate")])
+def test_sizing_with_a_bad_drive_or_sense_fails(drive, sense):
+    with pytest.raises(OlraError):
+        measure.sizing(0.06e-9, 5e-15, TH, drive=drive, sense=sense)

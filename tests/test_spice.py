@@ -52,15 +52,15 @@ def test_point_block_lines():
 def test_parse_real_output_reads_the_print_lines_not_the_meas_lines():
     got = spice.parse_output(OUT, "inv_1 tt plain", TWO)
     assert got[0]["d1"] == 1.026670e-11 and got[0]["e1"] == 1.003555e-15   # meas line: 1.00356e-15
-    assert got[1]["v1"] == -4.94357e-07 and sorted(got[1]) == sorted(ARC_NAMES)
+    assert got[1]["v1"] == 4.642604e-09 and sorted(got[1]) == sorted(ARC_NAMES)
 
 
 @pytest.mark.parametrize("old, new, words", [
-    ("d2 = 2.427155e-11\n", "", "point 1: measurement d2 failed"),
+    ("d2 = 2.080701e-11\n", "", "point 1: measurement d2 failed"),
     ("@olra 0\n", "@olra 1\n", "point 1 out of order"),
     ("@olra end 1\n", "@olra end 1\n@olra end 1\n", "stray end of point 1"),
     ("@olra end 0\n", "@olra end 0\n@olra end 4\n", "stray end of point 4"),
-    ("t1 = 7.996335e-12\n", "t1 = 7.996335e-12\n"
+    ("t1 = 6.236229e-12\n", "t1 = 6.236229e-12\n"
      'doAnalyses: TRAN:  Timestep too small; time = 1.2e-10, timestep = 1.25e-22\n',
      "Timestep too small.* at point 1"),
     ("e1 = 1.003555e-15\n", "e1 = 1.003555e-15\ne1 = 1.003555e-15\n", "point 0: e1 printed twice"),
@@ -106,7 +106,7 @@ def test_run_deck_writes_deck_and_spiceinit_and_reads_output(tmp_path, monkeypat
     (tmp_path / "fixture.out").write_text(OUT)
     run = fake_ngspice(tmp_path, monkeypatch, f"exec /bin/cat {tmp_path / 'fixture.out'}")
     got = spice.run_deck("* deck\n.end\n", run, "inv_1 tt plain", TWO, 10)
-    assert got[1]["d2"] == 2.427155e-11
+    assert got[1]["d2"] == 2.080701e-11
     assert (run / "deck.sp").read_text() == "* deck\n.end\n"
     assert "num_threads=1" in (run / ".spiceinit").read_text()
 

@@ -19,11 +19,20 @@ FIXTURE = Path(__file__).parent / "cases" / "units" / "inv_1_plain_tt_2x2.json"
 PS, FC = 1e-12, 1e-15
 
 
-def pt(d1, t1, e1, d2, t2, e2, q1=-2.0, q2=2.0):
+def pt(d1, t1, e1, d2, t2, e2, q1=-2.0, q2=2.0, l1=0.0, l2=0.0):
     """A point in ps and fC; ramp + win = 1 ns."""
     return {"d1": d1 * PS, "t1": t1 * PS, "e1": e1 * FC, "d2": d2 * PS, "t2": t2 * PS,
-            "e2": e2 * FC, "q1": q1 * FC, "q2": q2 * FC, "v1": 0.0, "v2": 2.0,
-            "ramp": 0.1e-9, "win": 0.9e-9}
+            "e2": e2 * FC, "l1": l1 * FC, "l2": l2 * FC, "q1": q1 * FC, "q2": q2 * FC,
+            "v1": 0.0, "v2": 2.0, "ramp": 0.1e-9, "win": 0.9e-9}
+
+
+def settle_loads(grid, loads_ff, vdd, rise_edge):
+    """Each point's load charge: C x vdd into the load on the output rise, out of it on the fall."""
+    for row in grid:
+        for point, load in zip(row, loads_ff):
+            rise, fall = ("l1", "l2") if rise_edge == 1 else ("l2", "l1")
+            point[rise], point[fall] = load * vdd * FC, -load * vdd * FC
+    return grid
 
 
 # negative_unate: edge 1 (d1, t1, e1) is the output fall, edge 2 the output rise.
@@ -33,6 +42,7 @@ S0 = [[pt(50, 10, -1.0, 60, 12, -3.0), pt(50, 10, -1.0, 20, 30, -6.0)],
       [pt(20, 30, -2.0, 60, 12, -3.0), pt(20, 30, -2.0, 20, 30, -6.0)]]
 S1 = [[pt(40, 15, -1.5, 50, 16, -4.0), pt(40, 15, -1.5, 70, 8, -5.0)],
       [pt(45, 5, -0.5, 50, 16, -4.0), pt(45, 5, -0.5, 70, 8, -5.0)]]
+S0, S1 = (settle_loads(grid, (0.5, 1.0), 2.0, rise_edge=2) for grid in (S0, S1))
 ARC = {"output": "Y", "pin": "A", "function": "!A", "timing_sense": "negative_unate",
        "states": [{"side": {"B": 0}, "sense": "negative_unate"},
                   {"side": {"B": 1}, "sense": "negative_unate"}],
@@ -51,9 +61,9 @@ def approx(rows):
 # ---------------------------------------------------------------- edges, slowest, leak_power
 
 def test_edges_positive_unate_rise_is_edge_1_negative_unate_rise_is_edge_2():
-    p = {"d1": 1, "t1": 2, "e1": 3, "d2": 4, "t2": 5, "e2": 6}
-    assert tables.edges(p, "positive_unate") == {"rise": (1, 2, 3), "fall": (4, 5, 6)}
-    assert tables.edges(p, "negative_unate") == {"rise": (4, 5, 6), "fall": (1, 2, 3)}
+    p = {"d1": 1, "t1": 2, "e1": 3, "d2": 4, "t2": 5, "e2": 6, "l1": 7, "l2": 8}
+    assert tables.edges(p, "positive_unate") == {"rise": (1, 2, 3, 7), "fall": (4, 5, 6, 8)}
+    assert tables.edges(p, "negative_unate") == {"rise": (4, 5, 6, 8), "fall": (1, 2, 3, 7)}
     with pytest.raises(OlraError, match="non_unate"):
         tables.edges(p, "non_unate")
 
@@ -89,15 +99,26 @@ def test_load_energy_comes_off_rise_power_only():
     _, power = tables.arc_tables(MADE, ARC)
     # fall: 2.0 V x 1.0 fC - 0.004 fJ = 1.996 fJ (state 0); 2.0 V x 0.5 fC - 0.006 fJ = 0.994 fJ
     assert power.fall_power.values == approx([[1.996e-3, 1.996e-3], [0.994e-3, 0.994e-3]])
-    # rise: 2.0 V x 3 fC - 0.004 fJ - 0.5 fF x 4 V^2 = 3.996 fJ (state 0);
-    #       2.0 V x 5 fC - 0.006 fJ - 1.0 fF x 4 V^2 = 5.994 fJ (state 1)
+    # rise: 2.0 V x 3 fC - 0.004 fJ - 2.0 V x 1 fC into the load = 3.996 fJ (state 0);
+    #       2.0 V x 5 fC - 0.006 fJ - 2.0 V x 2 fC into the load = 5.994 fJ (state 1)
     assert power.rise_power.values == approx([[3.996e-3, 5.994e-3], [3.996e-3, 5.994e-3]])
+
+
+def test_rise_power_takes_off_the_charge_measured_into_the_load():
+    """A load 1 % short of its rail at the window's end took 1 % less charge, and that charge
+    alone comes off: 2.0 V x 3 fC - 0.004 fJ - 2.0 V x 0.99 fC = 4.016 fJ."""
+    arc = copy.deepcopy(ARC)
+    arc["points"][0][0][0]["l2"] = 0.99 * FC
+    _, power = tables.arc_tables(MADE, arc)
+    assert power.rise_power.values[0][0] == pytest.approx(4.016e-3, rel=1e-9)
 
 
 def test_arc_tables_positive_unate_rise_is_edge_1():
     arc = copy.deepcopy(ARC)
     for st in arc["states"]:
         st["sense"] = "positive_unate"
+    for grid in arc["points"]:
+        settle_loads(grid, (0.5, 1.0), 2.0, rise_edge=1)
     timing, power = tables.arc_tables(MADE, arc)
     assert timing.cell_rise.values == approx([[0.050, 0.050], [0.045, 0.045]])
     assert timing.cell_fall.values == approx([[0.060, 0.070], [0.060, 0.070]])
@@ -229,7 +250,7 @@ def test_non_unate_select_takes_each_edge_from_the_slower_data_state(order):
     if order:
         arc["states"].reverse()
         arc["points"].reverse()
-    got = tables.point_values(MUX, arc, [p[0][0] for p in arc["points"]], 0.001)
+    got = tables.point_values(MUX, arc, [p[0][0] for p in arc["points"]])
     assert got["cell_rise"] == pytest.approx(0.090)          # positive state, edge 1
     assert got["rise_transition"] == pytest.approx(0.028)    # 14 ps / 0.5
     assert got["cell_fall"] == pytest.approx(0.050)          # negative state, edge 1
@@ -251,7 +272,7 @@ def test_a22oi_takes_the_slowest_of_three_side_states_in_any_order(order):
     arc = {"output": "Y", "pin": "A1", "function": "x", "timing_sense": "negative_unate",
            "states": [{"side": sides[k], "sense": "negative_unate"} for k in order],
            "index_1": [0.1], "index_2": [0.001], "points": [[[points[k]]] for k in order]}
-    got = tables.point_values(A22, arc, [p[0][0] for p in arc["points"]], 0.001)
+    got = tables.point_values(A22, arc, [p[0][0] for p in arc["points"]])
     assert got["cell_fall"] == pytest.approx(0.070)
     assert got["fall_transition"] == pytest.approx(0.026)
     assert got["cell_rise"] == pytest.approx(0.095)

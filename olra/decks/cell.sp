@@ -14,7 +14,9 @@ Vdd vpwr 0 {vdd}
 Vgnd vgnd 0 0
 <<input_sources>>
 Xdut <<ports>> <<subckt>>
-Cload <<out_node>> 0 {cload}
+* the load hangs on a 0 V source, so that its charge is measured on the same time points as VPWR's
+Vload <<out_node>> load 0
+Cload load 0 {cload}
 .control
 <<control>>
 quit

@@ -93,7 +93,10 @@ characterisation the line names the cell, variant, corner and points:
   the run folder.
 - One ngspice session a (cell, corner, variant) loads the models once and sweeps the grid with
   `alterparam`, `reset`, `tran`, `.meas` and `destroy all`. One transient carries both edges.
-  The window and maximum step of each transient follow its expected delay.
+  The window and maximum step of each transient follow its expected delay: half the ramp, plus
+  0.69 x R x (load + C) with R = 20 kohm / N and C = 5 fF x N for a cell of drive N (buf_8: 8),
+  plus one x1 stage on a path of positive sense (a buffer, or mux2i_1's S when Y follows it).
+  The window is 10 expected delays and the maximum step 1/200 of one.
 - Thresholds, units and `slew_derate_from_library` are read from the kit Liberty's header. The
   input is a straight ramp: a table slew s is a 0 to 100 % ramp of s x derate / (0.8 - 0.2).
 - Arcs follow the function; every non-controlling side state is simulated and the slowest one is
@@ -121,7 +124,10 @@ characterisation the line names the cell, variant, corner and points:
   (`build/refine/`) and not bounded.
 - Pin `capacitance` is charge over swing; `leakage_power` is measured for every input state;
   `internal_power` is the supply energy of each edge less leakage, less the load's C x V^2 only on
-  the output rise, where VPWR charges the load.
+  the output rise, where VPWR charges the load. The load hangs on a 0 V source, and the C x V^2
+  taken off is vdd times the charge measured into it on the same time points as VPWR's, so that
+  at a large load the two integrals' errors cancel (buf_8 at 5 pF draws about 16 pJ for an
+  internal energy of 0.05 pJ).
 - The delivered (variant, corner) pairs are the fixed list `olra/delivered.toml`. Within a pair
   it names the cells left out (`left_out`) and the arcs left out (`left_out_arcs`, as
   `cell/pin->output`), which must be exactly the arcs whose committed grid misses. A cell left out

@@ -101,6 +101,32 @@ signoff 1.6c).
   The release's signoff runs were then made again with the release samples committed and
   nand3_2's release row listed: cells-release-rc SIGNOFF OPEN (only that row), cells-release-c
   and plain-release SIGNOFF PASS, about 7.5 s each. The left-out check of `make release` passed.
+- **CI-13**: `bash .ci/run` on a clean clone of commit b094aaf beside the shared folder, empty
+  HOME, pinned to 2 cores. It failed at its first signoff run after 26 min 23 s: cells-rc's
+  `rebuilt` found two entries of buf_8 rc more than 1 % from the committed sample,
+  rise_power 0.04862 against 0.05096 pJ and fall_power 0.07327 against 0.07252 pJ (5 pF, fast
+  input). Before that, `olra all` printed its steps (characterise 754 s on 2 workers, midpoints
+  180 s, wires 313 s) and pytest passed 734 tests in 224 s. The two builds' buf_8 netlists differ
+  only in C a unit apart in the sixth digit. The fix is in "Internal power at large loads" below.
+- **PWR-1**: buf_8 rc characterised on b094aaf's extraction and on CI-13's, in two ways. With the
+  load's charge measured and the old sizing, rise_power still differed by up to 1.44 % between
+  them. With the drive-scaled sizing as well it differed by 0.19 %, and every delay, slew and
+  fall_power was equal to the printed digit. The new sizing moved buf_8's delays by up to 1.80 %
+  from the old (the output fall at 5 pF), where the old maximum step was 345 ps.
+- **B-4**: the new deck on the build of b094aaf: `olra characterise`, `liberty`, `compare` and
+  `midpoints` on CI's five cells (8 workers, 7 min 23 s; 2120 midpoints hold), then the three
+  cell signoff configurations pinned to 2 cores (10.5 s, 11.1 s and 10.8 s wall): cells-rc SIGNOFF
+  OPEN (only nand3_2's row), cells-c and plain SIGNOFF PASS. Its Liberty is committed as the
+  samples of `lib/`.
+- **REL-3**: the release's cell steps on the new deck (8 workers, 6 min 56 s), then its three
+  signoff runs: cells-release-rc SIGNOFF OPEN (only nand3_2's row), cells-release-c and
+  plain-release SIGNOFF PASS; the left-out check passed. Its Liberty is committed under
+  `lib/release/`.
+- **REP-1**: CI's five cells in rc and c characterised with the new deck on CI-13's extraction,
+  and their Liberty set beside B-4's: no entry more than 1 % apart, the worst buf_8 rise_power at
+  0.191 % (the c netlists were equal).
+- **REL-2**: the release's characterisation on 2 workers pinned to 2 cores, with the deck of
+  b094aaf: 18 min 49 s wall, 4842 transients, 2104 s of ngspice CPU.
 - **STUDY-1**: the case-1 study of the second review of the plan (pi1 and elmore on long li1).
   It used its own decks, outside the repository, with kit techlef r and c and the kit's plain
   netlists. doc/design_review.rst gives the set-up and the figures.
@@ -196,19 +222,20 @@ non_unate, so each edge of Y is taken from the slower of its two data states. a2
 side states for each of its four inputs, and the slowest is written at each point. Every cell
 extracts with the kit's device count and ports, in rc and in c.
 
-Kit median of delays and slews by cell (`olra compare`; CI's five cells in B-3 and all six in
-REL-1, which gave the same figure for each of the five):
+Kit median of delays and slews by cell (`olra compare`; CI's five cells in B-4 and all six in
+REL-3, which gave the same figure for each of the five; B-3 and REL-1, before the internal-power
+fix, were within 0.075 point of these):
 
 | cell | rc | c | plain |
 |---|---|---|---|
 | inv_1 | 9.383 % | 8.834 % | 11.304 % |
-| clkbuf_4 | 3.530 % | 5.611 % | 13.614 % |
-| buf_8 | 5.180 % | 9.121 % | 14.721 % |
-| nand3_2 | 10.888 % (left out) | 5.229 % | 7.784 % |
+| clkbuf_4 | 3.530 % | 5.611 % | 13.621 % |
+| buf_8 | 5.199 % | 9.114 % | 14.796 % |
+| nand3_2 | 10.888 % (left out) | 5.221 % | 7.788 % |
 | mux2i_1 | 6.844 % | 4.918 % | 8.249 % (S->Y left out) |
 | a22oi_1 (release) | 8.292 % | 3.345 % | 9.761 % |
-| all, CI's five | 7.820 % | 5.586 % | 10.665 % |
-| all, six | 7.888 % | 5.043 % | 10.564 % |
+| all, CI's five | 7.843 % | 5.601 % | 10.668 % |
+| all, six | 7.889 % | 5.043 % | 10.581 % |
 
 The bound is 10 % for rc and c and 25 % for plain. Note that the plain buffers run faster than
 the kit's tables (buf_8 cell_rise -16.8 % at the median), and the extracted ones come close.
@@ -229,12 +256,13 @@ transition table steps from one state's value to the other's. The arc is left ou
 Liberty (`olra/delivered.toml`, `left_out_arcs`) and stands on `signoff/pending`.
 
 Signoff's `arcs` check re-simulated every new arc and passed all of them: 70 items in CI's rc
-(nand3_2 left out), 101 in c and 93 in plain in B-3, and 111, 142 and 134 in REL-1. The
+(nand3_2 left out), 101 in c and 93 in plain in B-3 and again in B-4, and 111, 142 and 134 in
+REL-1 and again in REL-3. The
 `rebuilt` samples are `lib/<variant>/olra_tt.lib` (CI's five cells) and
 `lib/release/<variant>/olra_tt.lib` (six).
 
-Characterisation cost at tt, ngspice CPU of each set (B-3 and CI-12 for CI's sessions, REL-1 for
-a22oi_1), with its share of 2 workers:
+Characterisation cost at tt before the internal-power fix, ngspice CPU of each set (B-3 and
+CI-12 for CI's sessions, REL-1 for a22oi_1), with its share of 2 workers:
 
 | set | transients | ngspice CPU | on 2 workers |
 |---|---|---|---|
@@ -242,7 +270,31 @@ a22oi_1), with its share of 2 workers:
 | a22oi_1, three variants (release only) | 2109 | 998 s | 8.3 min |
 | the release's six cells | 4842 | 2388 s | 19.9 min |
 
-`olra/sample.toml` projects CI at 36.9 minutes on 2 cores, under the 45 minutes it is kept to.
+Measured on 2 workers pinned to 2 cores with the deck before the internal-power fix:
+`olra characterise` of CI's set took 754 s in CI-13, and the release's set 18 min 49 s in REL-2.
+`olra/sample.toml`, with the sessions of B-4 and REL-3 and the fixed parts of CI-12, CI-13 and
+B-4, projects CI at 33.4 minutes on 2 cores, under the 45 minutes it is kept to.
+
+## Internal power at large loads (CI-13, PWR-1, REP-1)
+
+CI-13 showed that `internal_power` of a strong cell at a large load did not repeat between two
+extractions. buf_8 at 5 pF draws about 9.03 pC from VPWR on the output rise, of which 8.999 pC
+goes into the load, so the internal energy (about 0.05 pJ) is 0.3 % of the supply energy. The
+rise_power of a point came from the VPWR integral less C x V^2, and the integral moved by about
+1e-4 with the time points, which a unit in the sixth digit of one C was enough to change.
+
+Two changes fix it. The load now hangs on a 0 V source, and the C x V^2 taken off the output rise
+is vdd times the charge measured into the load on the same time points, so the two integrals'
+errors cancel. The expected delay that sizes each transient now scales with the cell's drive
+strength (R = 20 kohm / N, C = 5 fF x N) and adds one x1 stage on a path of positive sense. For
+buf_8 at 5 pF the maximum step falls from 345 ps to 44 ps, and the count of steps a transient is
+the same. With both, buf_8's rise_power moved by 0.19 % between the two extractions, and REP-1
+found no entry of CI's five cells more than 1 % from the build of the other extraction.
+
+The committed index grids were refined with the earlier sizing (REF-2, REF-3). Their digest does
+not cover the sizing, and they were not refined again. With the new sizing the midpoint sample
+(nand3_2 c, 2120 midpoints) held 5 % or 2 ps in B-4, signoff's `arcs` passed every arc of B-4
+and REL-3, and the kit medians moved by at most 0.075 point (plain buf_8).
 
 ## Index grids (REF-2; judged again in B-2)
 
