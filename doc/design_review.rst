@@ -360,7 +360,7 @@ held by its ``signoff/pending`` row until it lands with its test.
      - ``olra/sample.toml`` with
        ``tests/test_sample.py::test_committed_list_fits_the_budget`` and
        ``tests/test_sample.py::test_projection_just_under_and_just_past_the_budget``. With five
-       cells it projects 33.4 minutes on 2 cores, and run CI-14 measured the whole ``.ci/run``.
+       cells it projects 33.5 minutes on 2 cores, and run CI-14 took 35.3 minutes.
        The bisection and corner samples are not built, rows ``olra:drive_distance``,
        ``olra:corners:ss`` and ``olra:corners:ff``.
      - plan after wire models

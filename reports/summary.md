@@ -125,6 +125,12 @@ signoff 1.6c).
 - **REP-1**: CI's five cells in rc and c characterised with the new deck on CI-13's extraction,
   and their Liberty set beside B-4's: no entry more than 1 % apart, the worst buf_8 rise_power at
   0.191 % (the c netlists were equal).
+- **CI-14**: `bash .ci/run` on a clean clone of commit 9b1b331 beside the shared folder, empty
+  HOME, pinned to 2 cores. Exit 0 in 35 min 17 s wall and 58 min 54 s CPU: 59 % of the
+  60-minute CI budget and 78 % of the 45 minutes. `olra all` took 1374 s (characterise 747 s on
+  2 workers, midpoints 165 s, wires 399 s), pytest 745 passed in 251 s. cells-rc SIGNOFF OPEN
+  (only nand3_2's row), cells-c and plain SIGNOFF PASS with `rebuilt` holding on a fresh
+  extraction, wires SIGNOFF PASS with spec 48 of 48 and faults 4 of 4 in 417 s.
 - **REL-2**: the release's characterisation on 2 workers pinned to 2 cores, with the deck of
   b094aaf: 18 min 49 s wall, 4842 transients, 2104 s of ngspice CPU.
 - **STUDY-1**: the case-1 study of the second review of the plan (pi1 and elmore on long li1).
@@ -270,10 +276,11 @@ CI-12 for CI's sessions, REL-1 for a22oi_1), with its share of 2 workers:
 | a22oi_1, three variants (release only) | 2109 | 998 s | 8.3 min |
 | the release's six cells | 4842 | 2388 s | 19.9 min |
 
-Measured on 2 workers pinned to 2 cores with the deck before the internal-power fix:
-`olra characterise` of CI's set took 754 s in CI-13, and the release's set 18 min 49 s in REL-2.
-`olra/sample.toml`, with the sessions of B-4 and REL-3 and the fixed parts of CI-12, CI-13 and
-B-4, projects CI at 33.4 minutes on 2 cores, under the 45 minutes it is kept to.
+Measured on 2 workers pinned to 2 cores: `olra characterise` of CI's set took 747 s in CI-14
+(754 s in CI-13, before the internal-power fix), and the release's set 18 min 49 s in REL-2
+(before the fix). `olra/sample.toml` holds CI-14's own parts and projects 33.5 minutes on 2
+cores, against the 35.3 minutes that CI-14 took. The difference is the characterisation's wall
+time past its CPU shared by 2 workers (747 against 638 s), because the last sessions run alone.
 
 ## Internal power at large loads (CI-13, PWR-1, REP-1)
 
