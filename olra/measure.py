@@ -19,8 +19,8 @@ from .spice import spice_number
 # mux2i_1's inverter on S), which adds ln2 x R_EST x C_SELF. Scaling with the drive keeps the
 # step of a strong cell at a large load short: buf_8 at 5 pF would otherwise run at 345 ps a step
 # against an edge of about 3 ns, and its rise_power there moved by 1.4 % between two extractions
-# a unit apart in the sixth digit. An output that has not settled by the window's end fails the
-# point (measure `v1`, `v2`).
+# a unit apart in the sixth digit (run PWR-1 of reports/summary.md). An output that has not
+# settled by the window's end fails the point (measure `v1`, `v2`).
 WINDOW_DELAYS = 10
 STEPS_PER_DELAY = 200
 R_EST = 20e3      # ohm, x1 drive

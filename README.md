@@ -80,9 +80,10 @@ a release run. Note that a row keyed by the file's name alone (`cells:` or `plai
 `build/release`). Jobs run on min(nproc, free memory / 2 GB) workers (`OLRA_WORKERS` caps it),
 one run folder each under `build/run/`, one thread a ngspice run. Each job prints one line to
 stderr as it ends, with the count done out of the count planned and its seconds. For a
-characterisation the line names the cell, variant, corner and points:
+characterisation the line names the cell, variant, corner and points (this line is from run
+CI-14 of `reports/summary.md`):
 
-    [5/6] char-rc-tt-nand3_2: nand3_2 rc tt, 193 points (193 transients) in 150.1 s
+    [4/15] char-rc-tt-nand3_2: nand3_2 rc tt, 193 points (193 transients) in 115.1 s
 
 ## Method (architecture sections 4.2 and 4.4)
 
@@ -127,7 +128,7 @@ characterisation the line names the cell, variant, corner and points:
   the output rise, where VPWR charges the load. The load hangs on a 0 V source, and the C x V^2
   taken off is vdd times the charge measured into it on the same time points as VPWR's, so that
   at a large load the two integrals' errors cancel (buf_8 at 5 pF draws about 16 pJ for an
-  internal energy of 0.05 pJ).
+  internal energy of 0.05 pJ in run CI-13 of `reports/summary.md`).
 - The delivered (variant, corner) pairs are the fixed list `olra/delivered.toml`. Within a pair
   it names the cells left out (`left_out`) and the arcs left out (`left_out_arcs`, as
   `cell/pin->output`), which must be exactly the arcs whose committed grid misses. A cell left out
