@@ -46,7 +46,9 @@ samples: build/.flow
 	for v in rc c plain; do mkdir -p lib/$$v && cp build/lib/$$v/olra_tt.lib lib/$$v/olra_tt.lib; done
 
 # The release: every cell of olra/sample.toml's two sets at tt, built under build/release/ and
-# judged by signoff/release/. CI builds only its sample (make test).
+# judged by signoff/release/, with t_int and L_d of every cell on all six layers for every
+# delivered pair (build/release/report/intrinsic.csv and drive.csv). CI builds only its sample
+# (make test).
 RELEASE       := $(OLRA) --build build/release
 RELEASE_CELLS := inv_1 clkbuf_4 buf_8 nand3_2 mux2i_1 a22oi_1
 RELEASE_ARGS  := $(foreach cell,$(RELEASE_CELLS),--cell $(cell))
@@ -56,6 +58,9 @@ release: venv
 	$(RELEASE) characterise $(RELEASE_ARGS)
 	$(RELEASE) liberty $(RELEASE_ARGS)
 	$(RELEASE) compare $(RELEASE_ARGS)
+	$(RELEASE) extract --routes
+	$(RELEASE) layers
+	$(RELEASE) drive $(RELEASE_ARGS) --variant rc c plain
 	signoff run signoff/release/cells.toml -D variant=rc --out build/release/signoff/cells-release-rc
 	signoff run signoff/release/cells.toml -D variant=c --out build/release/signoff/cells-release-c
 	signoff run signoff/release/plain.toml --out build/release/signoff/plain-release

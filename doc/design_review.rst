@@ -456,3 +456,104 @@ held by its ``signoff/pending`` row until it lands with its test.
      - ``tests/test_pending.py::test_no_accuracy_gate_stands_on_the_list`` keeps them off
        ``signoff/pending``.
      - slew-held scope change
+   * - I1
+     - high
+     - ``intrinsic_self`` sets the chain's t_int against tables characterised with a straight
+       ramp. For nand3_2 (c, pin C) the Liberty gives 79.13 ps on the rise and 72.72 ps on the
+       fall. The chain gives 88.40 and 66.63 ps. A ramp at the chain's slews gives 79.02 and
+       73.14 ps into a 4.71 fF capacitor and 77.45 and 69.59 ps into the real next cells, and the
+       real driver into the capacitor gives 89.92 and 70.30 ps. So the input edge's shape moves
+       the rise by about 14 %, and the nonlinear load moves the fall by about 5 %. No change to
+       the tables at their own points can clear this.
+     - None in the check. The bound is the specification's, and the check is the one the plan
+       defines. A cell that misses is left out of the written Liberty whole and listed with its
+       figure (nand3_2 in c and plain, mux2i_1 in rc and c). A lasting fix would characterise
+       with a realistic input waveform, which the plan does not hold.
+     - ``tests/test_left_out.py::test_intrinsic_rows_quote_this_runs_figure`` and the
+       ``cells-*:liberty:...`` and ``plain:liberty:...`` rows of ``signoff/pending``. Runs
+       CHAIN-1 and CHAIN-2.
+     - intrinsic and drive change
+   * - I2
+     - high
+     - Leaving out a single arc of a combinational cell leaves OpenSTA no path through that pin.
+       This is an optimistic hole, worse than the 5.71 % miss of c mux2i_1's A0->Y that it would
+       replace.
+     - ``intrinsic_self`` leaves whole cells out, and ``olra/delivered.toml`` has no arc list
+       for it. plain mux2i_1's S->Y, left out for its midpoint miss, keeps the hole, and its
+       pending row says so.
+     - ``tests/test_delivered.py::test_a_cell_left_out_twice_or_garbled_fails`` (an
+       ``intrinsic_left_out_arcs`` key is refused) and the row
+       ``olra:arcs:plain/tt/mux2i_1/S->Y``.
+     - intrinsic and drive change
+   * - I3
+     - medium
+     - The first chain took one side state for each pin, the slowest on the mean of rise and fall,
+       and gave mux2i_1 (rc) an A0 fall 28.8 % slower in the Liberty than in the chain (run
+       CHAIN-1). The next version took one state for each edge, but it picked the state at an
+       estimated mean slew. For S rise that picked A0&!A1 (229.08 ps), where the Liberty's
+       slowest at the measured 178 ps slew is !A0&A1 (232.79 ps).
+     - Every side state of every pin has its own chain in the no-wire transient. For each pin
+       and edge the slowest measured state is taken, as the Liberty takes the slowest state at
+       each point. The bisection runs the slowest pin's chains only.
+     - ``tests/test_chain.py::test_every_side_state_of_every_pin_has_a_chain`` and
+       ``test_each_edge_takes_its_slowest_side_state``.
+     - intrinsic and drive change
+   * - I4
+     - medium
+     - ``intrinsic_kit`` was a median over every delivered pin, so multi-input cells counted
+       three times. The plan takes the kit's tables of the pin whose t_int is the cell's.
+     - The median is taken over the two edges of each delivered cell's slowest pin. ``olra
+       intrinsic`` prints the median over every measured row beside it.
+     - ``tests/test_chain.py::test_figures_take_the_largest_self_error_and_the_slowest_pins_median_kit_error``.
+     - intrinsic and drive change
+   * - I5
+     - medium
+     - The sample's chain sessions covered tt only. Once an ss or ff pair is delivered, the bench
+       at that corner would find no chain result.
+     - Every cell that CI characterises on a delivered pair, at any corner, must have a chain
+       session in ``olra/sample.toml``.
+     - ``tests/test_sample.py::test_committed_chain_sessions_bisect_inv_1_and_buf_8_on_the_first_delivered_pair``.
+     - intrinsic and drive change
+   * - I6
+     - low
+     - The bench took its cells from the written Liberty, so a cell missing from it for any other
+       reason would drop out of the figures silently.
+     - The bench takes the set's cells (``olra/sample.toml``, ``--set``) less those that
+       ``olra/delivered.toml`` leaves out, and fails unless the Liberty holds exactly those.
+     - ``tests/test_chain.py::test_bench_cells_are_the_sets_delivered_cells_and_the_liberty_holds_exactly_those``.
+     - intrinsic and drive change
+   * - I7
+     - low
+     - ``olra intrinsic`` rewrote a result without its bisection and left ``drive.csv`` stale,
+       and ``olra drive`` rewrote ``intrinsic.csv`` with its own cells only.
+     - Every chain command writes both reports from every result on disk. A result that ``olra
+       intrinsic`` rewrites loses its bisection, and ``drive.csv`` then loses its rows.
+     - ``tests/test_chain_built.py::test_drive_report_is_that_of_the_results_on_disk``.
+     - intrinsic and drive change
+   * - I8
+     - low
+     - The budget projection counted the chain step as its CPU over 2 cores, but buf_8's
+       bisection is one session of 283 s in run CHAIN-2, longer than that share (271 s).
+     - Each kind of session is projected as a step of its own, taking the longer of its CPU over
+       the cores and its longest session. A regula falsi search would need fewer points, but the
+       plan names bisection.
+     - ``tests/test_sample.py::test_a_step_takes_its_longest_session_where_that_is_more``.
+     - intrinsic and drive change
+   * - I9
+     - medium
+     - A bisection chooses each length from the last result, which a batch deck written in
+       advance can't do.
+     - The chain session runs ngspice in pipe mode. The deck loads once, and each point's
+       control lines are sent and read back to its end marker, with a time-out on each.
+     - ``tests/test_session.py``.
+     - intrinsic and drive change
+   * - I10
+     - low
+     - With the characterisation's windows (10 weak-guess delays) and steps (1/200 of one), a
+       buf_8 (rc) chain point took 14.6 s, too slow for CI.
+     - The chain uses windows of 4 delays and steps of 1/100 of one, and checks each point's
+       settling at 0.2 % of vdd. In run CHAIN-1 this moved t_int by at most 0.15 % and t_w by
+       0.04 % from 400 steps a delay.
+     - ``tests/test_chain.py::test_next_input_off_its_rail_just_past_the_bound_fails`` and
+       ``tests/test_chain_built.py::test_l_d_point_again_with_200_segments_and_half_the_step``.
+     - intrinsic and drive change

@@ -1,11 +1,18 @@
-"""Signoff benches: `python -m olra.bench NAME` prints one `name = number` line a figure."""
+"""Signoff benches: `python -m olra.bench NAME` prints one `name = number` line a figure.
+
+    python -m olra.bench layers
+    python -m olra.bench wires
+    python -m olra.bench intrinsic VARIANT [--build DIR --set SET]   at SIGNOFF_CORNER
+                                   (architecture 4.7; SET is ci or release, olra/sample.toml)
+"""
 from __future__ import annotations
 
 import sys
 from pathlib import Path
 
+from . import intrinsic as intrinsic_check
 from . import layers as layer_report
-from . import scope, wires
+from . import sample, scope, wires
 from .errors import OlraError
 
 BUILD = Path("build")
@@ -35,18 +42,43 @@ def wire_models(build: Path = BUILD) -> list[str]:
     return lines
 
 
-BENCHES = {"layers": layers, "wires": wire_models}
+def intrinsic(variant: str, build: Path = BUILD, set_name: str = "ci") -> list[str]:
+    """intrinsic_self and intrinsic_kit of a delivered pair at SIGNOFF_CORNER, over the cells
+    that the set builds and the pair delivers."""
+    return intrinsic_check.bench(build, variant, list(sample.cells(set_name)))
+
+
+BENCHES = {"layers": layers, "wires": wire_models, "intrinsic": intrinsic}
+USAGE = ("usage: python -m olra.bench layers | wires | intrinsic VARIANT "
+         "[--build DIR --set ci|release]")
+
+
+def _parse(argv: list[str]):
+    """(bench, its arguments) or None."""
+    if not argv or argv[0] not in BENCHES:
+        return None
+    if argv[0] != "intrinsic":
+        return (argv[0], ()) if len(argv) == 1 else None
+    rest = argv[1:]
+    build, set_name = BUILD, "ci"
+    if len(rest) == 5 and rest[1] == "--build" and rest[3] == "--set":
+        build, set_name = Path(rest[2]), rest[4]
+        rest = rest[:1]
+    if len(rest) != 1 or rest[0].startswith("-"):
+        return None
+    return "intrinsic", (rest[0], build, set_name)
 
 
 def main(argv: list[str] | None = None) -> int:
     argv = sys.argv[1:] if argv is None else argv
-    if len(argv) != 1 or argv[0] not in BENCHES:
-        print(f"usage: python -m olra.bench {{{'|'.join(BENCHES)}}}", file=sys.stderr)
+    parsed = _parse(argv)
+    if parsed is None:
+        print(USAGE, file=sys.stderr)
         return 2
     try:
-        lines = BENCHES[argv[0]]()
+        lines = BENCHES[parsed[0]](*parsed[1])
     except OlraError as exc:
-        print(f"olra bench {argv[0]}: error: {exc}", file=sys.stderr)
+        print(f"olra bench {parsed[0]}: error: {exc}", file=sys.stderr)
         return 1
     print("\n".join(lines))
     return 0

@@ -15,9 +15,14 @@
     olra wires        [--study] [--corner tt]                build/report/wires.csv
     olra rclass       [--cell nand3_2]                       build/report/rclass_<cell>.csv: each class
                       of extracted R shorted in turn, cell_fall at tt on the rc grids
+    olra intrinsic    [--cell C ...] [--corner tt] [--variant rc c plain]
+                                                             ngspice chains: build/report/intrinsic.csv
+    olra drive        [--cell C ...] [--layer L ...] [--corner tt] [--variant rc]
+                                                             t_int and L_d: build/report/drive.csv
     olra all          the cell steps on the default cells at tt on the committed grids (not
                       refine), the midpoint sample, then routes, layers, the
-                      wire-check drivers (rc), reduce and wires
+                      wire-check drivers (rc), reduce and wires, then the chain sessions of
+                      olra/sample.toml (t_int on every delivered pair, L_d where it names layers)
 
 Each step reads what the step before wrote under build/ and fails if it is missing.
 `olra --build DIR STEP ...` reads and writes under DIR in place of build/ (the release uses
@@ -32,8 +37,8 @@ import tempfile
 import time
 from pathlib import Path
 
-from . import (characterise, compare, extract, jobs, kit, layers, rclass, refine, routes, spef,
-               tables, wires)
+from . import (chain, characterise, compare, delivered, drive, extract, intrinsic, jobs, kit,
+               layers, rclass, refine, routes, sample, spef, tables, wires)
 from .errors import OlraError
 from .files import csv_text, write_atomic
 
@@ -177,6 +182,59 @@ def cmd_rclass(args) -> None:
         print(rclass.run(cell, args.build).read_text(), end="")
 
 
+def _chains(build: Path, todo: list[tuple[str, str, str, tuple]]) -> list[tuple[str, str, str]]:
+    """Chain sessions, one job a (variant, corner, cell, layers); the results run."""
+    runs = []
+    for variant, corner, cell, layer_list in todo:
+        name = f"chain-{variant}-{corner}-{cell}"
+        runs.append(jobs.Job(name, chain.run, (cell, corner, variant, build,
+                                               build / "run" / name, tuple(layer_list))))
+    jobs.run(runs, describe=chain.progress)
+    return [(v, corner, c) for v, corner, c, _ in todo]
+
+
+def _reports(build: Path) -> None:
+    """Both reports from every chain result on disk, so that no step leaves the other's stale."""
+    print(intrinsic.write_from_disk(build))
+    found = [r for v, c, cell in intrinsic.on_disk(build)
+             for r in intrinsic.rows(build, v, c, [cell])]
+    for line in intrinsic.summary(found):
+        print(line)
+    path = drive.write_report(build)
+    print(path if path else "no chain result holds a bisection: no drive report")
+
+
+def cmd_intrinsic(args) -> None:
+    """t_int of each cell, pin and edge; a result that held a bisection loses it."""
+    todo = [(v, corner, c, ()) for v in args.variant for corner in args.corner
+            for c in _cells(args)]
+    _chains(args.build, todo)
+    _reports(args.build)
+
+
+def cmd_drive(args) -> None:
+    """L_d of each cell (default: CI's bisection cells, olra/sample.toml) on each layer (default
+    all six), for each variant (default: the first delivered pair's)."""
+    layer_list = tuple(args.layer or kit.LAYERS)
+    variants = args.variant or [delivered.pairs()[0][0]]
+    cells = _cells(args) if args.cell else list(dict.fromkeys(
+        p.cell for p in sample.chains("ci") if p.layers))
+    todo = [(v, corner, c, layer_list) for v in variants for corner in args.corner
+            for c in cells]
+    _chains(args.build, todo)
+    _reports(args.build)
+
+
+def cmd_chains_of_sample(args) -> None:
+    """The CI sample's chain sessions (olra/sample.toml): t_int of each, L_d where it names
+    layers; both reports."""
+    parts = sample.chains("ci")
+    if not parts:
+        raise OlraError("olra/sample.toml names no chain session for CI")
+    _chains(args.build, [(p.variant, p.corner, p.cell, p.layers) for p in parts])
+    _reports(args.build)
+
+
 def _timed(step: str, call, args) -> None:
     start = time.monotonic()
     call(args)
@@ -206,6 +264,7 @@ def cmd_all(args) -> None:
     _timed("reduce", cmd_reduce, args)
     args.study = False
     _timed("wires", cmd_wires, args)
+    _timed("intrinsic and drive", cmd_chains_of_sample, args)
 
 
 def parser() -> argparse.ArgumentParser:
@@ -217,7 +276,8 @@ def parser() -> argparse.ArgumentParser:
     steps = {"extract": cmd_extract, "characterise": cmd_characterise, "liberty": cmd_liberty,
              "compare": cmd_compare, "refine": cmd_refine, "midpoints": cmd_midpoints,
              "routes": cmd_routes, "layers": cmd_layers,
-             "reduce": cmd_reduce, "wires": cmd_wires, "rclass": cmd_rclass, "all": cmd_all}
+             "reduce": cmd_reduce, "wires": cmd_wires, "rclass": cmd_rclass,
+             "intrinsic": cmd_intrinsic, "drive": cmd_drive, "all": cmd_all}
     for name, func in steps.items():
         p = sub.add_parser(name)
         p.set_defaults(func=func)
@@ -238,8 +298,14 @@ def parser() -> argparse.ArgumentParser:
             p.add_argument("--routes", action="store_true",
                            help="the test routes of tests/cases/routes.csv, not the cells")
             p.add_argument("--layer", action="append", help="routes of this layer only (repeatable)")
+        if name == "drive":
+            p.add_argument("--layer", action="append", choices=kit.LAYERS,
+                           help="a routing layer (repeatable; default all six)")
+            p.set_defaults(layer=None)
         if name != "all":
             default = ["rc", "c"] if name == "extract" else ["rc", "c", "plain"]
+            if name == "drive":
+                default = None    # the first delivered pair's
             p.add_argument("--variant", nargs="+", default=default)
         if name not in ("extract",):
             p.add_argument("--corner", nargs="+", default=["tt"])

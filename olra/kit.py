@@ -12,7 +12,7 @@ from pathlib import Path
 
 from . import sample
 from .errors import OlraError
-from .names import CELLS
+from .names import CELLS, LAYERS
 
 PDK = "sky130A"
 LIBRARY = "sky130_fd_sc_hd"
@@ -182,7 +182,6 @@ def safe_token(text: str) -> str:
 
 # Layer names as the techlef and the KLayout layer map spell them, with the type alias that
 # Magic's extract section uses for each and the type name it writes into a .ext node line.
-LAYERS = ("li1", "met1", "met2", "met3", "met4", "met5")
 MAGIC_ALIAS = {"li1": "allli", "met1": "allm1", "met2": "allm2", "met3": "allm3",
                "met4": "allm4", "met5": "allm5"}
 MAGIC_NODE_TYPE = {"li1": "li", "met1": "m1", "met2": "m2", "met3": "m3", "met4": "m4",

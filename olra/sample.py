@@ -8,14 +8,19 @@ from pathlib import Path
 
 from .delivered import CORNERS, VARIANTS
 from .errors import OlraError
-from .names import CELLS
+from .names import CELLS, LAYERS
 
 LIST = Path(__file__).parent / "sample.toml"
 SETS = ("ci", "release")
 TOP_KEYS = ("cores", "budget_min", "part")
 COMMON_KEYS = ("name", "set", "kind", "run")
+# session: a characterisation; chain: a chain session (t_int, and L_d on its layers); fixed: a
+# step's 2-core wall time
 KIND_KEYS = {"session": ("cell", "variant", "corner", "transients", "cpu_s_per_transient"),
+             "chain": ("cell", "variant", "corner", "layers", "transients",
+                       "cpu_s_per_transient"),
              "fixed": ("wall_s",)}
+SESSION_KINDS = ("session", "chain")
 
 
 @dataclass(frozen=True)
@@ -31,6 +36,7 @@ class Part:
     transients: int = 0
     cpu_s_per_transient: float = 0.0
     wall_s: float = 0.0
+    layers: tuple = ()
 
 
 @dataclass(frozen=True)
@@ -79,7 +85,7 @@ def _part(entry, path: Path) -> Part:
 
     values = {key: _text(entry[key], f"{where}: {key}")
               for key in ("name", "set", "kind", "run", "reason") if key in entry}
-    if entry["kind"] == "session":
+    if entry["kind"] in SESSION_KINDS:
         for key in ("cell", "variant", "corner"):
             values[key] = _text(entry[key], f"{where}: {key}")
         if values["cell"] not in CELLS:
@@ -91,6 +97,13 @@ def _part(entry, path: Path) -> Part:
         values["transients"] = _number(entry["transients"], f"{where}: transients", whole=True)
         values["cpu_s_per_transient"] = _number(entry["cpu_s_per_transient"],
                                                 f"{where}: cpu_s_per_transient")
+        if entry["kind"] == "chain":
+            layers = entry["layers"]
+            if not isinstance(layers, list) or not all(l in LAYERS for l in layers) \
+                    or len(set(layers)) != len(layers):
+                raise OlraError(f"{where}: layers is a list of distinct routing layers "
+                                f"({', '.join(LAYERS)}), not {layers!r}")
+            values["layers"] = tuple(layers)
     else:
         values["wall_s"] = _number(entry["wall_s"], f"{where}: wall_s")
     return Part(**values)
@@ -130,14 +143,19 @@ def parts(path: Path = LIST) -> list[Part]:
 
 
 def project_minutes(parts: list[Part], cores: int) -> float:
-    """Sessions share `cores` workers; fixed parts add their 2-core wall time."""
+    """Each kind of session is a step of its own whose sessions share `cores` workers, so the
+    step takes its CPU over the cores, or its longest session where that is more; fixed parts
+    add their 2-core wall time."""
     if cores <= 0:
         raise OlraError(f"cannot project on {cores} cores")
     ci = [part for part in parts if part.set == "ci"]
-    cpu = math.fsum(part.transients * part.cpu_s_per_transient
-                    for part in ci if part.kind == "session")
+    steps = 0.0
+    for kind in SESSION_KINDS:
+        cpu = [part.transients * part.cpu_s_per_transient for part in ci if part.kind == kind]
+        if cpu:
+            steps += max(math.fsum(cpu) / cores, max(cpu))
     wall = math.fsum(part.wall_s for part in ci if part.kind == "fixed")
-    return (cpu / cores + wall) / 60
+    return (steps + wall) / 60
 
 
 def check(path: Path = LIST) -> float:
@@ -161,3 +179,17 @@ def cells(set_name: str, path: Path = LIST) -> tuple[str, ...]:
     if not built:
         raise OlraError(f"{path}: no session of set {set_name}, so it builds no cell")
     return tuple(cell for cell in CELLS if cell in built)
+
+
+def chains(set_name: str, path: Path = LIST) -> list[Part]:
+    """The chain sessions of a set, in list order; each one's cell must be characterised in
+    that set (a session part)."""
+    if set_name not in SETS:
+        raise OlraError(f"unknown set '{set_name}'; the sample list's sets are {', '.join(SETS)}")
+    found = [part for part in parts(path) if part.kind == "chain" and part.set == set_name]
+    built = {(p.cell, p.variant, p.corner) for p in parts(path) if p.kind == "session"}
+    for part in found:
+        if (part.cell, part.variant, part.corner) not in built:
+            raise OlraError(f"{path}: chain part {part.name}: no characterisation of "
+                            f"{part.cell} {part.variant} {part.corner} in the list")
+    return found

@@ -97,3 +97,21 @@ def test_liberty_in_another_build_folder_fails_naming_it(tmp_path):
     assert r.returncode == 1
     assert "no characterisation elsewhere/char/c/tt/sky130_fd_sc_hd__inv_1.json" in r.stderr
     assert not list(tmp_path.rglob("*.lib"))
+
+
+def test_drive_before_the_layer_fit_fails_and_writes_no_report(tmp_path):
+    r = olra(["drive", "--cell", "inv_1", "--layer", "met2"], tmp_path)
+    assert r.returncode == 1
+    assert "chain-rc-tt-inv_1" in r.stderr and "olra layers" in r.stderr
+    assert not (tmp_path / "build" / "report" / "drive.csv").exists()
+
+
+def test_drive_on_an_unknown_layer_is_refused(tmp_path):
+    r = olra(["drive", "--layer", "met6"], tmp_path)
+    assert r.returncode == 2 and "invalid choice: 'met6'" in r.stderr
+
+
+def test_intrinsic_before_characterise_fails(tmp_path):
+    r = olra(["intrinsic", "--cell", "inv_1", "--variant", "c"], tmp_path)
+    assert r.returncode == 1
+    assert "no characterisation" in r.stderr and "olra characterise" in r.stderr

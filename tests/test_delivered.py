@@ -28,7 +28,7 @@ def test_list_read_from_a_file(tmp_path):
 
 @pytest.mark.parametrize("text, words", [
     (pair("rc", "tt") + pair("c", "tt") + pair("rc", "tt"), "listed twice"),
-    (pair("rc", "tt", 'note = "x"'), r"corner, left_out and left_out_arcs only, not \['corner', 'note', 'variant'\]"),
+    (pair("rc", "tt", 'note = "x"'), r"corner, intrinsic_left_out, left_out, left_out_arcs only, not \['corner', 'note', 'variant'\]"),
     ('[[pair]]\nvariant = "rc"\n', r"not \['variant'\]"),
     ('[[pair]]\nvariant = "rc\ncorner = "tt"\n', "cannot read the delivered list"),
 ])
@@ -59,8 +59,10 @@ def test_pair_not_a_table_fails(tmp_path):
 
 def test_left_out_of_the_committed_list():
     from olra import delivered
-    assert delivered.left_out("rc", "tt") == ["nand3_2"]
-    assert delivered.left_out("c", "tt") == []
+    assert delivered.left_out("rc", "tt") == ["nand3_2", "mux2i_1"]
+    assert delivered.left_out_for("rc", "tt", "kit_median") == ["nand3_2"]
+    assert delivered.left_out("c", "tt") == ["nand3_2", "mux2i_1"]
+    assert delivered.left_out_for("c", "tt", "kit_median") == []
 
 
 def test_left_out_of_a_pair_not_delivered_fails():
@@ -122,4 +124,35 @@ def test_left_out_arcs_equal_the_committed_grids_that_miss():
         missing = {(e.cell, e.related_pin, e.output) for e in grids.read()
                    if (e.variant, e.corner) == (variant, corner) and not e.holds
                    and e.cell not in delivered.left_out(variant, corner)}
-        assert set(delivered.left_out_arcs(variant, corner)) == missing, (variant, corner)
+        assert set(delivered.left_out_arcs_for(variant, corner, "midpoint")) == missing, \
+            (variant, corner)
+
+
+def test_each_check_has_its_own_list_and_both_leave_the_liberty(tmp_path):
+    path = listed(tmp_path, pair("c", "tt", 'left_out = ["inv_1"]\nintrinsic_left_out = ["nand3_2"]\n'
+                                            'left_out_arcs = ["mux2i_1/S->Y"]'))
+    assert delivered.left_out_for("c", "tt", "kit_median", path) == ["inv_1"]
+    assert delivered.left_out_for("c", "tt", "intrinsic_self", path) == ["nand3_2"]
+    assert delivered.left_out("c", "tt", path) == ["inv_1", "nand3_2"]
+    assert delivered.left_out_arcs("c", "tt", path) == [("mux2i_1", "S", "Y")]
+
+
+@pytest.mark.parametrize("extra, words", [
+    ('left_out = ["inv_1"]\nintrinsic_left_out = ["inv_1"]', "left out for two checks"),
+    ('intrinsic_left_out = ["nand3_2"]\nleft_out_arcs = ["nand3_2/A->Y"]',
+     "arc of a cell left out whole"),
+    ('intrinsic_left_out = "nand3_2"', "list of cell names"),
+    ('intrinsic_left_out = ["nand3_2", "nand3_2"]', "names a cell twice"),
+    ('intrinsic_left_out_arcs = ["nand3_2/A->Y"]', "intrinsic_left_out_arcs"),
+])
+def test_a_cell_left_out_twice_or_garbled_fails(tmp_path, extra, words):
+    path = listed(tmp_path, pair("c", "tt", extra))
+    with pytest.raises(OlraError, match=words):
+        delivered.left_out_arcs("c", "tt", path)
+
+
+def test_unknown_check_fails():
+    with pytest.raises(OlraError, match="not 'arcs'"):
+        delivered.left_out_for("c", "tt", "arcs")
+    with pytest.raises(OlraError, match="not 'intrinsic_self'"):
+        delivered.left_out_arcs_for("c", "tt", "intrinsic_self")

@@ -1,7 +1,10 @@
-"""Cells left out of a delivered pair stay true: each stands on signoff/pending with the kit
-median that this build measured (build/report/kit_median.csv, written by olra compare), and a
-cell that now meets its bound must be delivered instead. CI checks its own rows here; `make
-release` runs this file as a script on the release's build and rows."""
+"""Cells and arcs left out of a delivered pair stay true: each stands on signoff/pending with the
+figure that this build measured, and one that now meets its bound must be delivered instead.
+A cell left out for the kit median quotes its median (build/report/kit_median.csv, written by
+olra compare); a cell left out for intrinsic_self quotes its largest |error| against the Liberty
+over its pins and edges (build/report/intrinsic.csv, written by olra intrinsic), and every
+delivered row of that report holds the bound. CI checks its own rows here; `make release`
+runs this file as a script on the release's build and rows."""
 import csv
 import re
 import sys
@@ -50,7 +53,7 @@ def row_key(variant: str, corner: str, cell: str, config: dict[str, str] = CONFI
 
 def problems(pending: str, left_out: dict[tuple[str, str], list[str]],
              medians: dict[tuple[str, str, str], float], limit: dict[str, float],
-             config: dict[str, str] = CONFIG) -> list[str]:
+             config: dict[str, str] = CONFIG, also_listed: frozenset = frozenset()) -> list[str]:
     """What is untrue of the left-out rows of one set's configurations: a row's first figure is
     the cell's kit median. Rows of the other set's configurations are not read."""
     rows = {}
@@ -81,21 +84,107 @@ def problems(pending: str, left_out: dict[tuple[str, str], list[str]],
                              f"{measured:.3f} %")
     for key in rows:
         if (key.split(":")[0] in config.values() and ":liberty:" in key
-                and key.endswith("/present") and key not in wanted):
+                and key.endswith("/present") and key not in wanted | also_listed):
             found.append(f"{key}: listed, and the cell is not left out")
     return found
 
 
 def left_out_built(medians: dict[tuple[str, str, str], float]) -> dict[tuple[str, str], list[str]]:
-    """The left-out cells of each delivered pair that this build measured."""
+    """The cells of each delivered pair left out for the kit median that this build measured."""
     built = {cell for _, _, cell in medians}
-    return {pair: [c for c in delivered.left_out(*pair) if kit.full_name(c) in built]
+    return {pair: [c for c in delivered.left_out_for(*pair, "kit_median")
+                   if kit.full_name(c) in built]
             for pair in delivered.pairs()}
 
 
 def test_left_out_rows_quote_this_runs_kit_median():
     medians = read_medians(MEDIANS)
-    assert problems(PENDING.read_text(), left_out_built(medians), medians, bounds()) == []
+    assert problems(PENDING.read_text(), left_out_built(medians), medians, bounds(),
+                    also_listed=intrinsic_keys(intrinsic_out_built(read_intrinsic(INTRINSIC)))) \
+        == []
+
+
+# ---------------------------------------------------------------- left out for intrinsic_self
+
+INTRINSIC = ROOT / "build" / "report" / "intrinsic.csv"
+RELEASE_INTRINSIC = ROOT / "build" / "release" / "report" / "intrinsic.csv"
+
+
+def self_bound() -> float:
+    """intrinsic_self's bound, as signoff/cells.toml's spec row gives it."""
+    specs = tomllib.loads((ROOT / "signoff" / "cells.toml").read_text())["spec"]
+    return next(s["max"] for s in specs if s["name"] == "intrinsic_self")
+
+
+def read_intrinsic(path: Path) -> list[dict]:
+    """The rows of build/report/intrinsic.csv, with |self error| as a number."""
+    lines = [ln for ln in Path(path).read_text().splitlines() if ln and not ln.startswith("#")]
+    found = list(csv.DictReader(lines))
+    if not found:
+        raise ValueError(f"{path}: no rows")
+    for row in found:
+        try:
+            row["self"] = abs(float(row["self_error_pct"]))
+            (row["variant"], row["corner"], row["cell"], row["pin"], row["delivered"])
+        except (KeyError, TypeError, ValueError):
+            raise ValueError(f"{path}: garbled row {row}") from None
+    return found
+
+
+def intrinsic_out_built(found: list[dict]) -> dict[tuple, list]:
+    """(variant, corner) -> cells left out for intrinsic_self that this build measured."""
+    built = {(r["variant"], r["corner"], r["cell"]) for r in found}
+    return {(variant, corner): [c for c in delivered.left_out_for(variant, corner, "intrinsic_self")
+                                if (variant, corner, c) in built]
+            for variant, corner in delivered.pairs()}
+
+
+def intrinsic_keys(left: dict, config=CONFIG) -> frozenset:
+    return frozenset(row_key(v, c, cell, config) for (v, c), cells in left.items()
+                     for cell in cells)
+
+
+def intrinsic_problems(pending: str, left: dict, found: list[dict], bound: float,
+                       config: dict[str, str] = CONFIG) -> list[str]:
+    """What is untrue of the intrinsic rows: each left-out cell quotes its largest |error|
+    first and still misses, and every delivered row holds the bound."""
+    rows = {}
+    for line in pending.splitlines():
+        if line.strip() and not line.lstrip().startswith("#"):
+            key, _, reason = line.strip().partition(" ")
+            rows[key] = reason
+    out = []
+    for (variant, corner), cells in left.items():
+        for cell in cells:
+            key = row_key(variant, corner, cell, config)
+            mine = [r for r in found
+                    if (r["variant"], r["corner"], r["cell"]) == (variant, corner, cell)]
+            if not mine:
+                out.append(f"{key}: the build measured no intrinsic delay")
+                continue
+            worst = max(r["self"] for r in mine)
+            if worst <= bound:
+                out.append(f"{key}: {worst:.2f} % meets {bound:g} %; deliver it")
+            if key not in rows:
+                out.append(f"{key}: left out and not listed")
+                continue
+            quoted = FIGURE.search(rows[key])
+            if quoted is None:
+                out.append(f"{key}: the row quotes no figure")
+            elif round(abs(float(quoted.group(1)) - worst), 6) > TOLERANCE:
+                out.append(f"{key}: the row quotes {quoted.group(1)} %, the build measured "
+                           f"{worst:.2f} %")
+    for r in found:
+        if r["delivered"] == "yes" and r["self"] > bound:
+            out.append(f"{r['variant']}/{r['corner']}/{r['cell']}/{r['pin']} {r['edge']}: "
+                       f"delivered at {r['self']:.2f} %, past {bound:g} %")
+    return out
+
+
+def test_intrinsic_rows_quote_this_runs_figure():
+    found = read_intrinsic(INTRINSIC)
+    assert intrinsic_problems(PENDING.read_text(), intrinsic_out_built(found), found,
+                              self_bound()) == []
 
 
 # ---------------------------------------------------------------- made-up rows
@@ -165,9 +254,86 @@ def test_rows_of_the_other_set_are_not_read():
         "12.000 %, the build measured 10.888 %"]
 
 
+# made-up intrinsic rows
+
+IKEY = "cells-c:liberty:sky130_fd_sc_hd__nand3_2/tt/present"
+MKEY = "cells-c:liberty:sky130_fd_sc_hd__mux2i_1/tt/present"
+ILEFT = {("c", "tt"): ["nand3_2", "mux2i_1"]}
+
+
+def irow(cell, pin, edge, err, status="no: left out"):
+    return {"variant": "c", "corner": "tt", "cell": cell, "pin": pin, "edge": edge,
+            "self": abs(err), "delivered": status}
+
+
+def ifound(nand=-10.49, mux=-5.71, inv=4.9):
+    return [irow("nand3_2", "C", "rise", nand), irow("nand3_2", "C", "fall", 9.03),
+            irow("mux2i_1", "A0", "rise", mux), irow("mux2i_1", "A0", "fall", -1.0),
+            irow("inv_1", "A", "rise", inv, "yes")]
+
+
+def ipending(nand="10.49", mux="5.71"):
+    return (f"{IKEY}  left out of the c tt Liberty: intrinsic_self {nand} % (run X)\n"
+            f"{MKEY}  left out: intrinsic_self {mux} % (run X)\n")
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_intrinsic_rows_that_quote_the_largest_error_hold(order):
+    assert intrinsic_problems(ipending(), ILEFT, ifound()[::order], 5.0) == []
+    assert intrinsic_problems(ipending(nand="10.39"), ILEFT, ifound()[::order], 5.0) == []
+
+
+def test_an_intrinsic_row_past_a_tenth_of_a_point_fails():
+    assert intrinsic_problems(ipending(nand="10.38"), ILEFT, ifound(), 5.0) == [
+        f"{IKEY}: the row quotes 10.38 %, the build measured 10.49 %"]
+
+
+def test_an_intrinsic_cell_that_meets_the_bound_fails():
+    assert intrinsic_problems(ipending(mux="5.00"), ILEFT, ifound(mux=5.0), 5.0) == [
+        f"{MKEY}: 5.00 % meets 5 %; deliver it"]
+    assert intrinsic_problems(ipending(mux="5.01"), ILEFT, ifound(mux=5.01), 5.0) == []
+
+
+def test_a_delivered_row_past_the_bound_fails():
+    assert intrinsic_problems(ipending(), ILEFT, ifound(inv=5.01), 5.0) == [
+        "c/tt/inv_1/A rise: delivered at 5.01 %, past 5 %"]
+    assert intrinsic_problems(ipending(), ILEFT, ifound(inv=-5.0), 5.0) == []
+
+
+def test_a_missing_intrinsic_row_or_measurement_fails():
+    assert intrinsic_problems(ipending().splitlines()[0] + "\n", ILEFT, ifound(), 5.0) == [
+        f"{MKEY}: left out and not listed"]
+    assert intrinsic_problems(ipending(), ILEFT, ifound()[2:], 5.0) == [
+        f"{IKEY}: the build measured no intrinsic delay"]
+
+
+def test_an_intrinsic_row_is_no_stale_kit_median_row():
+    # a cell left out for intrinsic_self stands under the same key as one left out for the
+    # kit median; the kit median check takes it as listed
+    assert problems(ipending(), {}, {}, LIMIT, also_listed=intrinsic_keys(ILEFT)) == []
+    assert problems(ipending(), {}, {}, LIMIT) == [
+        f"{IKEY}: listed, and the cell is not left out", f"{MKEY}: listed, and the cell is not left out"]
+
+
+def test_a_missing_or_garbled_intrinsic_report_fails(tmp_path):
+    with pytest.raises(FileNotFoundError):
+        read_intrinsic(tmp_path / "intrinsic.csv")
+    path = tmp_path / "intrinsic.csv"
+    path.write_text("# header\nvariant,corner,cell,pin,delivered,self_error_pct\n")
+    with pytest.raises(ValueError, match="no rows"):
+        read_intrinsic(path)
+    path.write_text("variant,corner,cell,pin,delivered,self_error_pct\nc,tt,x,A,yes,five\n")
+    with pytest.raises(ValueError, match="garbled row"):
+        read_intrinsic(path)
+
+
 if __name__ == "__main__" and sys.argv[1:] == ["release"]:
     release_medians = read_medians(RELEASE_MEDIANS)
+    release_intrinsic = read_intrinsic(RELEASE_INTRINSIC)
+    release_left = intrinsic_out_built(release_intrinsic)
     found = problems(PENDING.read_text(), left_out_built(release_medians), release_medians,
-                     bounds(), RELEASE_CONFIG)
-    print("\n".join(found) or "release: every left-out row quotes this build's kit median")
+                     bounds(), RELEASE_CONFIG, intrinsic_keys(release_left, RELEASE_CONFIG))
+    found += intrinsic_problems(PENDING.read_text(), release_left, release_intrinsic,
+                                self_bound(), RELEASE_CONFIG)
+    print("\n".join(found) or "release: every left-out row quotes this build's figure")
     sys.exit(1 if found else 0)

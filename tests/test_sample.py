@@ -17,6 +17,13 @@ def session(name, cell="inv_1", variant="rc", transients=1000, cpu=1.2, set_name
             f'transients = {transients}\ncpu_s_per_transient = {cpu}\nrun = "CI-9"\n{extra}\n')
 
 
+def chain(name, cell="inv_1", variant="rc", layers='["met2"]', transients=100, cpu=2.0,
+          set_name="ci", extra=""):
+    return (f'[[part]]\nname = "{name}"\nset = "{set_name}"\nkind = "chain"\n'
+            f'cell = "{cell}"\nvariant = "{variant}"\ncorner = "tt"\nlayers = {layers}\n'
+            f'transients = {transients}\ncpu_s_per_transient = {cpu}\nrun = "CI-9"\n{extra}\n')
+
+
 def fixed(name, wall_s, set_name="ci", extra=""):
     return (f'[[part]]\nname = "{name}"\nset = "{set_name}"\nkind = "fixed"\n'
             f'wall_s = {wall_s}\nrun = "CI-9"\n{extra}\n')
@@ -33,8 +40,10 @@ def listed(tmp_path, *parts, top="cores = 2\nbudget_min = 45\n"):
 @pytest.mark.parametrize("wall_s, fits", [(2099, True), (2101, False)])
 @pytest.mark.parametrize("reverse", [False, True])
 def test_projection_just_under_and_just_past_the_budget(tmp_path, wall_s, fits, reverse):
-    # 1000 transients of 1.2 s on 2 cores are 600 s, so 2100 s of fixed parts meet 45 min
-    parts = [session("char-rc-tt-inv_1"), fixed("pytest", wall_s)]
+    # two sessions of 500 transients of 1.2 s on 2 cores are 600 s, so 2100 s of fixed parts
+    # meet 45 min
+    parts = [session("char-rc-tt-inv_1", transients=500),
+             session("char-c-tt-inv_1", variant="c", transients=500), fixed("pytest", wall_s)]
     path = listed(tmp_path, *(reversed(parts) if reverse else parts))
     minutes = sample.project_minutes(sample.parts(path), 2)
     assert minutes == pytest.approx((600 + wall_s) / 60)
@@ -48,11 +57,12 @@ def test_projection_just_under_and_just_past_the_budget(tmp_path, wall_s, fits, 
 @pytest.mark.parametrize("reverse", [False, True])
 def test_release_parts_are_not_projected(tmp_path, reverse):
     parts = [session("char-rc-tt-inv_1", transients=100, cpu=0.6),
+             session("char-c-tt-inv_1", variant="c", transients=100, cpu=0.6),
              session("char-rc-tt-a22oi_1", cell="a22oi_1", transients=10000, cpu=3,
                      set_name="release", extra='reason = "18 CPU-minutes on its own"'),
              fixed("signoff-wires", 30)]
     path = listed(tmp_path, *(reversed(parts) if reverse else parts))
-    assert sample.check(path) == pytest.approx((100 * 0.6 / 2 + 30) / 60)
+    assert sample.check(path) == pytest.approx((2 * 100 * 0.6 / 2 + 30) / 60)
 
 
 def test_projection_on_no_cores_fails(tmp_path):
@@ -81,6 +91,59 @@ def test_a_set_with_no_session_fails(tmp_path):
 def test_unknown_set_fails(tmp_path):
     with pytest.raises(OlraError, match="unknown set 'nightly'"):
         sample.cells("nightly", listed(tmp_path, session("a")))
+
+
+# chain sessions
+
+@pytest.mark.parametrize("reverse", [False, True])
+def test_chain_sessions_are_projected_and_listed(tmp_path, reverse):
+    parts = [session("char-rc-tt-inv_1", transients=1000, cpu=0.6), chain("chain-rc-tt-inv_1"),
+             chain("chain-c-tt-inv_1", variant="c", layers="[]", set_name="release",
+                   extra='reason = "slow"'), session("char-c-tt-inv_1", variant="c", cpu=0.6)]
+    path = listed(tmp_path, *(reversed(parts) if reverse else parts))
+    # characterisation: twice 1000 x 0.6 s on 2 cores; the one chain session of CI, 200 s, runs
+    # alone
+    assert sample.check(path) == pytest.approx((1200 / 2 + 200) / 60)
+    assert [(p.name, p.layers) for p in sample.chains("ci", path)] == [
+        ("chain-rc-tt-inv_1", ("met2",))]
+
+
+@pytest.mark.parametrize("reverse", [False, True])
+def test_a_step_takes_its_longest_session_where_that_is_more(tmp_path, reverse):
+    parts = [chain("chain-rc-tt-inv_1", transients=100, cpu=4.0),
+             chain("chain-c-tt-inv_1", variant="c", transients=1, cpu=100.0),
+             session("char-rc-tt-inv_1", transients=1, cpu=1.0),
+             session("char-c-tt-inv_1", variant="c", transients=1, cpu=1.0)]
+    path = listed(tmp_path, *(reversed(parts) if reverse else parts))
+    # chains: 500 s of CPU on 2 cores is 250 s, but the 400 s session alone takes longer
+    assert sample.check(path) == pytest.approx((400 + 1) / 60)
+
+
+def test_a_chain_session_without_its_characterisation_fails(tmp_path):
+    path = listed(tmp_path, session("char-rc-tt-inv_1"), chain("chain-c-tt-inv_1", variant="c"))
+    with pytest.raises(OlraError, match="chain part chain-c-tt-inv_1: no characterisation of "
+                                        "inv_1 c tt"):
+        sample.chains("ci", path)
+
+
+@pytest.mark.parametrize("layers", ['["met6"]', '"met2"', '["met2", "met2"]', "[1]"])
+def test_a_chain_session_with_garbled_layers_fails(tmp_path, layers):
+    with pytest.raises(OlraError, match="layers is a list of distinct routing layers"):
+        sample.parts(listed(tmp_path, chain("chain-rc-tt-inv_1", layers=layers)))
+
+
+def test_committed_chain_sessions_bisect_inv_1_and_buf_8_on_the_first_delivered_pair():
+    from olra import delivered
+    first = delivered.pairs()[0]
+    parts = sample.chains("ci")
+    with_layers = {(p.cell, p.variant, p.corner) for p in parts if p.layers}
+    assert with_layers == {("inv_1", *first), ("buf_8", *first)}
+    assert all(p.layers == kit.LAYERS for p in parts if p.layers)
+    # a chain session for every cell that CI characterises on a delivered pair, at any corner
+    characterised = {(p.cell, p.variant, p.corner) for p in sample.parts()
+                     if p.kind == "session" and p.set == "ci"}
+    assert {(p.cell, p.variant, p.corner) for p in parts} == {
+        (c, v, corner) for c, v, corner in characterised if (v, corner) in delivered.pairs()}
 
 
 # missing and garbled lists

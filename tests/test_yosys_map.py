@@ -16,14 +16,16 @@ DESIGN = CASES / "olra_map.v"
 TOP = "olra_map"
 # ABC's mapper needs a 2-input AND, NAND, OR or NOR among the library's gates, and none of
 # OLRA's six cells is one. ABC's default script in Yosys (&nf) stops on an assertion there, so we
-# run its standard mapper, which gives the reason. On the plain library ABC stops earlier, on an
-# assertion that a gate's delay is positive, while it turns the tables into a gate library: plain
-# inv_1, buf_8 and nand3_2 have cell_rise or cell_fall below zero at slow inputs and small loads.
+# run its standard mapper, which gives the reason. The rc and c Liberties hold only inverters and
+# buffers (nand3_2 and mux2i_1 are left out), which ABC refuses first. On the plain Liberty ABC
+# stops on an assertion that a gate's delay is positive, while it turns the tables into a gate
+# library: plain inv_1's cell_fall and buf_8's cell_rise lie below zero at slow inputs and small
+# loads.
 ABC_SCRIPT = "+strash;map"
-NO_TWO_INPUT_GATE = "Please make sure that the supergate library has equivalents of AND2 or NAND2."
-CANNOT_MAP = {"rc": NO_TWO_INPUT_GATE, "c": NO_TWO_INPUT_GATE,
-              "plain": "Abc_SclProduceGenlibStr(SC_Lib*, float, float, int, int, int*): "
-                       "Assertion `Delay > 0' failed."}
+TWO_CLASSES = "Library with only 2 cell classes cannot be used."
+DELAY_ASSERTION = ("Abc_SclProduceGenlibStr(SC_Lib*, float, float, int, int, int*): "
+                   "Assertion `Delay > 0' failed.")
+CANNOT_MAP = {"rc": TWO_CLASSES, "c": TWO_CLASSES, "plain": DELAY_ASSERTION}
 YOSYS_TIMEOUT = 120
 
 
@@ -125,6 +127,7 @@ def test_opensta_times_the_library_cells_with_no_warning(variant, tmp_path):
     full = lambda *cells: frozenset(f"sky130_fd_sc_hd__{c}" for c in cells)
     cases = {full("inv_1"): CASES / "inv_1.v",
              full("inv_1", "nand3_2"): CASES / "inv_1_nand3_2.v",
+             full("inv_1", "clkbuf_4", "buf_8"): CASES / "inv_1_buffers.v",
              full("inv_1", "clkbuf_4", "buf_8", "mux2i_1"): CASES / "inv_1_buffers_mux2i_1.v",
              full("inv_1", "clkbuf_4", "buf_8", "nand3_2", "mux2i_1"): CASES / "five_cells.v"}
     usable = [cells for cells in cases if cells <= names]

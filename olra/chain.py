@@ -1,0 +1,496 @@
+"""Intrinsic delay and drive distance: the chain testbench (architecture section 4.7).
+
+One ngspice session a (cell, corner, variant), in pipe mode (olra.spice.Session), on the deck
+template decks/chain.sp: a chain of four identical cells for each side state of each input pin.
+The first point runs every chain with no wire. For each pin and edge it takes the side state
+whose middle cell is slowest, as the Liberty takes the slowest state at each point, and gives
+t_int(cell, pin, edge), the 50 % to 50 % delay of the middle cell, with the input slew and the
+load (charge over swing) that the middle cell saw. t_int(cell) is the mean of rise and fall of
+the slowest pin.
+
+Then, on each layer asked for, only the slowest pin's chains run (one, or one an edge where its
+rise and fall come from different states), with L of the layer's fitted r and c as 100 pi
+sections between the middle cell's output and the next cell's input. t_w(L) is the 50 % delay
+from the middle cell's output pin to the next cell's input pin, mean of rise and fall. L_d,
+where t_w = t_int(cell), is found by bisection on [L_rc / 4, 4 L_rc], L_rc = sqrt(t_int / (r c)),
+at most MAX_ITERATIONS midpoints, until the bracket is within REL_TOL of L; then one more point at
+L_d gives the stage delay there. Every evaluation is kept, and t_w must rise with L over all of
+them. The result is build/chain/<variant>/<corner>/<cell>.json.
+"""
+from __future__ import annotations
+
+import hashlib
+import json
+import math
+import resource
+import time
+from dataclasses import dataclass
+from pathlib import Path
+from typing import Callable
+
+from . import kit, liberty, tables
+from .errors import OlraError
+from .extract import netlist_path
+from .files import write_atomic
+from .layers import read_layers
+from .measure import C_SELF, R_EST, T_DELAY, Thresholds
+from .spice import Session, fill, spice_number
+
+SEGMENTS = 100
+NO_WIRE_R = 1e-3          # ohm a segment with no wire: 0.1 ohm in all
+INPUT_SLEW_NS = 0.05      # table slew of the ramp into the first cell (the path's, section 4.8)
+BRACKET = 4.0             # the bisection starts on [L_rc / BRACKET, BRACKET x L_rc]
+REL_TOL = 0.005           # stop when the bracket is within 0.5 % of L
+MAX_ITERATIONS = 30       # midpoints, a count
+SETTLED = 0.002           # share of vdd: the next cell's input at its rail at each window's end
+# Each window is WINDOW_DELAYS weak-guess delays of the chain (measure.R_EST, C_SELF), at most
+# 1 / STEPS_PER_DELAY of one a step: 4 and 100 where the characterisation takes 10 and 200. The
+# guess is two to three times the measured delay, and the settling check above holds every point
+# to its window. In run CHAIN-1 of reports/summary.md, buf_8 (rc) with no wire and with 2000 um
+# of met2 moved by at most 0.15 % on t_int and 0.04 % on t_w from 400 steps a delay to 100, and
+# took 2.3 s a point against 4.5 s at 200; its 10 mm met5 point gave the same delays to 0.002 ps
+# at 4 and 10 delays a window.
+WINDOW_DELAYS = 4
+STEPS_PER_DELAY = 100
+SECONDS_TO_LOAD = 120
+SECONDS_A_POINT = 300
+EDGES = ("rise", "fall")
+
+
+def result_path(build: Path, variant: str, corner: str, cell: str) -> Path:
+    return Path(build) / "chain" / variant / corner / f"{kit.full_name(cell)}.json"
+
+
+def sha256(path: Path) -> str:
+    return hashlib.sha256(Path(path).read_bytes()).hexdigest()
+
+
+# ---------------------------------------------------------------- bisection
+
+
+@dataclass(frozen=True)
+class Search:
+    root: float                               # the bracket's midpoint at the stop
+    lo: float
+    hi: float
+    iterations: int                           # midpoints run
+    evaluations: tuple[tuple[float, float], ...]   # (x, f(x)) in the order run
+
+
+def check_rising(points, label: str) -> None:
+    """f rises with x over every evaluation; otherwise an error naming the lengths."""
+    ordered = sorted(points)
+    for (x1, y1), (x2, y2) in zip(ordered, ordered[1:]):
+        if x1 == x2:
+            raise OlraError(f"{label}: two evaluations at {x1:.6g} um")
+        if not y2 > y1:
+            raise OlraError(f"{label}: t_w does not rise with L: {y1 * 1e12:.4f} ps at "
+                            f"{x1:.6g} um, {y2 * 1e12:.4f} ps at {x2:.6g} um")
+
+
+def bisect(f: Callable[[float], float], lo: float, hi: float, target: float, label: str,
+           rel_tol: float = REL_TOL, max_iterations: int = MAX_ITERATIONS) -> Search:
+    """x where f(x) = target, for f rising on [lo, hi] (given in either order). Stops when
+    hi - lo <= rel_tol x (lo + hi) / 2; more than max_iterations midpoints, no bracket, or f
+    not rising over the evaluations fails."""
+    for name, value in (("lo", lo), ("hi", hi), ("target", target)):
+        if not (isinstance(value, (int, float)) and math.isfinite(value) and value > 0):
+            raise OlraError(f"{label}: bisection {name} is {value!r}")
+    lo, hi = sorted((float(lo), float(hi)))
+    if lo == hi:
+        raise OlraError(f"{label}: an empty bracket at {lo:.6g} um")
+    evaluations: list[tuple[float, float]] = []
+
+    def run(x: float) -> float:
+        y = f(x)
+        if not (isinstance(y, float) and math.isfinite(y)):
+            raise OlraError(f"{label}: t_w at {x:.6g} um is {y!r}")
+        evaluations.append((x, y))
+        check_rising(evaluations, label)
+        return y
+
+    y_lo, y_hi = run(lo), run(hi)
+    if not y_lo < target < y_hi:
+        raise OlraError(f"{label}: no bracket: t_w is {y_lo * 1e12:.4f} ps at {lo:.6g} um and "
+                        f"{y_hi * 1e12:.4f} ps at {hi:.6g} um, t_int {target * 1e12:.4f} ps")
+    iterations = 0
+    while hi - lo > rel_tol * (lo + hi) / 2:
+        if iterations == max_iterations:
+            raise OlraError(f"{label}: no stop within {max_iterations} iterations: bracket "
+                            f"{lo:.6g} to {hi:.6g} um")
+        mid = (lo + hi) / 2
+        iterations += 1
+        if run(mid) < target:
+            lo = mid
+        else:
+            hi = mid
+    return Search((lo + hi) / 2, lo, hi, iterations, tuple(evaluations))
+
+
+def l_rc(t_int_s: float, r_ohm_per_um: float, c_ff_per_um: float) -> float:
+    """Bosshart's rule as Matzke states it: L = sqrt(t_int / (r c)), in um."""
+    for name, value in (("t_int", t_int_s), ("r", r_ohm_per_um), ("c", c_ff_per_um)):
+        if not (math.isfinite(value) and value > 0):
+            raise OlraError(f"L_rc: {name} is {value!r}")
+    return math.sqrt(t_int_s / (r_ohm_per_um * c_ff_per_um * 1e-15))
+
+
+# ---------------------------------------------------------------- the chains
+
+
+@dataclass(frozen=True)
+class Chain:
+    pin: str
+    side: dict          # the other inputs' levels
+    sense: str          # of the pin in that side state
+    state: int          # the side state's place among the pin's states
+    states: int         # how many states the pin has
+
+    @property
+    def tag(self) -> str:
+        """Node and parameter prefix: the pin, and the state where the pin has several."""
+        return self.pin.lower() + (f"_{self.state}" if self.states > 1 else "")
+
+    @property
+    def when(self) -> str:
+        return liberty.when_of(self.side)
+
+
+def chains(data: dict) -> list[Chain]:
+    """One chain for each side state of each input pin of the cell's single output, in the
+    cell's input order."""
+    if len(data["outputs"]) != 1:
+        raise OlraError(f"{data['cell']}: a chain cell has one output, not {data['outputs']}")
+    out = []
+    for pin in data["inputs"]:
+        arcs = [a for a in data["arcs"] if a["pin"] == pin]
+        if len(arcs) != 1:
+            raise OlraError(f"{data['cell']}: {len(arcs)} arcs from {pin}, one expected")
+        states = arcs[0]["states"]
+        for k, state in enumerate(states):
+            out.append(Chain(pin, dict(state["side"]), state["sense"], k, len(states)))
+    return out
+
+
+def slowest(found: list[Chain], got: dict[str, dict]) -> dict[str, dict[str, Chain]]:
+    """For each pin and edge, the chain (side state) whose measured delay is greatest, as the
+    Liberty takes the slowest state at each point; ties keep the first state."""
+    out: dict[str, dict[str, Chain]] = {}
+    for pin in dict.fromkeys(ch.pin for ch in found):
+        mine = [ch for ch in found if ch.pin == pin]
+        out[pin] = {}
+        for edge in EDGES:
+            k = tables.slowest([(got[ch.tag][edge]["delay_s"],) for ch in mine])
+            out[pin][edge] = mine[k]
+    return out
+
+
+def _instance(name: str, cell: str, nets: dict[str, str]) -> str:
+    supplies = {"VGND": "vgnd", "VNB": "vgnd", "VPB": "vpwr", "VPWR": "vpwr"}
+    ports = [supplies.get(p) or nets[p] for p in kit.port_order(cell)]
+    return f"{name} {' '.join(ports)} {kit.full_name(cell)}"
+
+
+def chain_lines(cell: str, output: str, ch: Chain) -> list[str]:
+    t = ch.tag
+    side = {p: ("vpwr" if v else "vgnd") for p, v in ch.side.items()}
+    ins = [f"{t}_in", f"{t}_1", f"{t}_w{SEGMENTS}", f"{t}_4"]
+    outs = [f"{t}_1", f"{t}_2", f"{t}_4", f"{t}_5"]
+    lines = [f"* pin {ch.pin}, side {ch.when or 'none'} ({ch.sense})",
+             f"Vin_{t} {t}_in 0 PULSE(0 {{amp_{t}}} {{td}} {{ramp}} {{ramp}} {{win}} {{per}})"]
+    for k, (a, y) in enumerate(zip(ins, outs), 1):
+        lines.append(_instance(f"X{k}_{t}", cell, {**side, ch.pin: a, output: y}))
+    lines.append(f"Vsense_{t} {t}_2 {t}_w0 0")
+    for k in range(1, SEGMENTS + 1):
+        lines.append(f"Rw_{t}_{k} {t}_w{k - 1} {t}_w{k} {{rseg_{t}}}")
+    for k in range(SEGMENTS + 1):
+        share = "/2" if k in (0, SEGMENTS) else ""
+        lines.append(f"Cw_{t}_{k} {t}_w{k} 0 {{cseg_{t}{share}}}")
+    return lines
+
+
+def deck(cell: str, corner: str, variant: str, netlist: Path, output: str,
+         found: list[Chain]) -> str:
+    c = kit.corner_of(corner)
+    params = " ".join(f"amp_{ch.tag}=0 rseg_{ch.tag}={spice_number(NO_WIRE_R)} cseg_{ch.tag}=0"
+                      for ch in found)
+    return fill("chain.sp", {
+        "title": f"{kit.full_name(cell)}, corner {corner}, variant {variant}",
+        "vdd": spice_number(c.vdd), "td": spice_number(T_DELAY),
+        "chain_params": f".param {params}", "models": str(kit.models_lib()),
+        "section": c.section, "netlist": str(Path(netlist).resolve()),
+        "temp": spice_number(c.temp),
+        "chains": "\n".join(line for ch in found for line in chain_lines(cell, output, ch))})
+
+
+# ---------------------------------------------------------------- one point
+
+
+@dataclass(frozen=True)
+class Timing:
+    ramp: float
+    win: float
+    tmax: float
+    tstop: float
+
+
+def timing(cell: str, sense: str, th: Thresholds, r_wire: float, c_wire: float) -> Timing:
+    """Window and step from a weak guess of the chain's delay: three stages of R_EST / N
+    driving C_SELF x N of its own and of the next cell, each with a first stage on positive
+    sense, and the middle cell's wire (its C through R_EST / N, and the wire's own R over half
+    its C and the next cell's input)."""
+    n = kit.drive_strength(cell)
+    ramp = th.ramp(INPUT_SLEW_NS * 1e-9)
+    stage = 0.6931 * (R_EST / n) * (2 * C_SELF * n)
+    if sense == "positive_unate":
+        stage += 0.6931 * R_EST * C_SELF
+    wire = 0.6931 * (R_EST / n) * c_wire + r_wire * (0.5 * c_wire + C_SELF * n)
+    expected = 0.5 * ramp + 3 * stage + wire
+    win = WINDOW_DELAYS * expected
+    tmax = expected / STEPS_PER_DELAY
+    return Timing(ramp, win, tmax, T_DELAY + 2 * (ramp + win) + 2 * tmax)
+
+
+def meas_lines(ch: Chain, vdd: float, th: Thresholds, t: Timing) -> tuple[list[str], list[str]]:
+    """The middle cell's delays, input slews and driven charge, and the wire's delay and far-end
+    slew, for the middle cell's output rise and fall. Its output rises on the ramp's first edge
+    whatever the sense (two stages before it), so its input edge is that of the first cell's
+    output: the same as the ramp's on positive sense, the other on negative."""
+    v = lambda share: spice_number(share * vdd)
+    tg = ch.tag
+    ends = (T_DELAY + t.ramp + t.win, T_DELAY + 2 * (t.ramp + t.win))
+    starts = (T_DELAY, ends[0])
+    lines, names = [], []
+    for k, out_edge in enumerate(EDGES):
+        in_edge = out_edge if ch.sense == "positive_unate" else EDGES[1 - k]
+        IN, OUT = in_edge.upper(), out_edge.upper()
+        vin = th.input_rise if in_edge == "rise" else th.input_fall
+        vout = th.output_rise if out_edge == "rise" else th.output_fall
+        far = th.input_rise if out_edge == "rise" else th.input_fall
+
+        def slew(node: str, edge: str) -> str:
+            low, high = ((th.slew_lower_rise, th.slew_upper_rise) if edge == "rise"
+                         else (th.slew_upper_fall, th.slew_lower_fall))
+            e = edge.upper()
+            return f"TRIG v({node}) VAL={v(low)} {e}=1 TARG v({node}) VAL={v(high)} {e}=1"
+
+        e = out_edge[0]
+        lines += [
+            f"meas tran d{e}_{tg} TRIG v({tg}_1) VAL={v(vin)} {IN}=1 "
+            f"TARG v({tg}_2) VAL={v(vout)} {OUT}=1",
+            f"meas tran s{e}_{tg} {slew(f'{tg}_1', in_edge)}",
+            f"meas tran q{e}_{tg} INTEG i(vsense_{tg}) FROM={spice_number(starts[k])} "
+            f"TO={spice_number(ends[k])}",
+            f"meas tran w{e}_{tg} TRIG v({tg}_2) VAL={v(vout)} {OUT}=1 "
+            f"TARG v({tg}_w{SEGMENTS}) VAL={v(far)} {OUT}=1",
+            f"meas tran f{e}_{tg} {slew(f'{tg}_w{SEGMENTS}', out_edge)}",
+            f"meas tran v{e}_{tg} FIND v({tg}_w{SEGMENTS}) AT={spice_number(ends[k])}",
+        ]
+        names += [f"{m}{e}_{tg}" for m in "dsqwfv"]
+    return lines, names
+
+
+def read_point(ch: Chain, values: dict, vdd: float, th: Thresholds, label: str) -> dict:
+    """One chain's figures at one point, by the middle cell's output edge; fails on a next-cell
+    input off its rail at a window's end, or on a delay, slew or charge that is no number."""
+    out = {}
+    for edge, rail in (("rise", vdd), ("fall", 0.0)):
+        e = edge[0]
+        got = {m: values[f"{m}{e}_{ch.tag}"] for m in "dsqwfv"}
+        if not all(math.isfinite(x) for x in got.values()):
+            raise OlraError(f"{label} pin {ch.pin} {edge}: a figure is not a number: {got}")
+        if abs(got["v"] - rail) > SETTLED * vdd:
+            raise OlraError(f"{label} pin {ch.pin} {edge}: the next cell's input is at "
+                            f"{got['v']:.4g} V, not within {SETTLED * 100:.1f} % of "
+                            f"{rail:.3g} V at its window's end")
+        if not (got["d"] > 0 and got["s"] > 0):
+            raise OlraError(f"{label} pin {ch.pin} {edge}: delay {got['d']} s, input slew "
+                            f"{got['s']} s")
+        out[edge] = {"delay_s": got["d"], "input_slew_s": got["s"],
+                     "load_pf": abs(got["q"]) / vdd * 1e12, "wire_s": got["w"],
+                     "far_slew_s": got["f"]}
+    return out
+
+
+# ---------------------------------------------------------------- one session
+
+
+def _child_cpu() -> float:
+    r = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return r.ru_utime + r.ru_stime
+
+
+def fits(build: Path) -> dict[str, tuple[float, float]]:
+    """The layer fit: ohm/um and fF/um of each layer (build/report/layers.csv)."""
+    out = {}
+    for row in read_layers(build):
+        try:
+            out[row["layer"]] = (float(row["r_fit_ohm_per_um"]), float(row["c_fit_ff_per_um"]))
+        except (KeyError, TypeError, ValueError):
+            raise OlraError(f"layer fit of {row.get('layer')}: no r and c") from None
+    return out
+
+
+def run(cell: str, corner: str, variant: str, build: Path, run_dir: Path,
+        layers: tuple[str, ...] = ()) -> Path:
+    """The chain session of one cell: t_int of every pin, then L_d on each of `layers`."""
+    build = Path(build)
+    out_path = result_path(build, variant, corner, cell)
+    out_path.unlink(missing_ok=True)
+    c = kit.corner_of(corner)
+    label = f"chain {kit.short_name(cell)} {variant} {corner}"
+    layer_fit = {}
+    if layers:
+        have = fits(build)
+        for layer in layers:
+            kit.check_layer(layer)
+            if layer not in have:
+                raise OlraError(f"{label}: no layer fit for {layer} in build/report/layers.csv "
+                                f"(run olra layers)")
+            layer_fit[layer] = have[layer]
+    char = tables.load_char(variant, corner, cell, build)
+    char_file = tables.characterise.result_path(build, variant, corner, cell)
+    th = Thresholds.from_header(liberty.read_kit_header(kit.kit_liberty(corner)))
+    netlist = netlist_path(cell, variant, build)
+    found = chains(char)
+    output = char["outputs"][0]
+    text = deck(cell, corner, variant, netlist, output, found)
+
+    cpu0, wall0 = _child_cpu(), time.monotonic()
+    transients = 0
+    with Session(text, Path(run_dir), label, SECONDS_TO_LOAD) as session:
+
+        def point(active: list[Chain], r_seg: float, c_seg: float) -> dict[str, dict]:
+            """One transient with the active chains switching, each with the wire given; the
+            figures of each active chain by tag and edge."""
+            nonlocal transients
+            sense = "positive_unate" if any(ch.sense == "positive_unate" for ch in active) \
+                else "negative_unate"
+            t = timing(cell, sense, th, r_seg * SEGMENTS, c_seg * SEGMENTS)
+            alters = {"ramp": t.ramp, "win": t.win}
+            lines, names = [], []
+            for ch in found:
+                on = ch in active
+                alters[f"amp_{ch.tag}"] = c.vdd if on else 0.0
+                alters[f"rseg_{ch.tag}"] = r_seg if on else NO_WIRE_R
+                alters[f"cseg_{ch.tag}"] = c_seg if on else 0.0
+                if on:
+                    more = meas_lines(ch, c.vdd, th, t)
+                    lines += more[0]
+                    names += more[1]
+            analysis = f"tran {spice_number(t.tmax)} {spice_number(t.tstop)} 0 " \
+                       f"{spice_number(t.tmax)}"
+            values = session.point(alters, analysis, lines, names, SECONDS_A_POINT)
+            transients += 1
+            return {ch.tag: read_point(ch, values, c.vdd, th, label) for ch in active}
+
+        # t_int: every side state of every pin in one transient
+        first = point(found, NO_WIRE_R, 0.0)
+        picked = slowest(found, first)
+        pins = []
+        for pin, by_edge in picked.items():
+            states = [{"when": ch.when, "sense": ch.sense,
+                       "t_int_s": {e: first[ch.tag][e]["delay_s"] for e in EDGES}}
+                      for ch in found if ch.pin == pin]
+            pins.append({"pin": pin,
+                         "side": {e: by_edge[e].side for e in EDGES},
+                         "when": {e: by_edge[e].when for e in EDGES},
+                         "sense": {e: by_edge[e].sense for e in EDGES},
+                         "t_int_s": {e: first[by_edge[e].tag][e]["delay_s"] for e in EDGES},
+                         "input_slew_s": {e: first[by_edge[e].tag][e]["input_slew_s"]
+                                          for e in EDGES},
+                         "load_pf": {e: first[by_edge[e].tag][e]["load_pf"] for e in EDGES},
+                         "states": states})
+        means = [(0.5 * (p["t_int_s"]["rise"] + p["t_int_s"]["fall"]),) for p in pins]
+        slow = tables.slowest(means)
+        t_int = means[slow][0]
+        slow_pin = pins[slow]["pin"]
+        edge_chain = picked[slow_pin]
+        slow_chains = [edge_chain["rise"]]
+        if edge_chain["fall"] is not edge_chain["rise"]:
+            slow_chains.append(edge_chain["fall"])
+
+        drive = {}
+        for layer, (r, cf) in layer_fit.items():
+            where = f"{label} {layer}"
+            records: dict[float, dict] = {}
+
+            def wired(length: float) -> dict[str, dict]:
+                """The slowest pin's figures by edge, each from its edge's chain."""
+                got = point(slow_chains, r * length / SEGMENTS, cf * 1e-15 * length / SEGMENTS)
+                return {e: got[edge_chain[e].tag][e] for e in EDGES}
+
+            def t_w(length: float) -> float:
+                got = wired(length)
+                records[length] = got
+                return 0.5 * (got["rise"]["wire_s"] + got["fall"]["wire_s"])
+
+            closed = l_rc(t_int, r, cf)
+            search = bisect(t_w, closed / BRACKET, closed * BRACKET, t_int, where)
+            at = wired(search.root)
+            evaluations = [{"length_um": x, "t_w_s": y, **_flat(records[x])}
+                           for x, y in search.evaluations]
+            check_rising([(search.root, 0.5 * (at["rise"]["wire_s"] + at["fall"]["wire_s"]))]
+                         + list(search.evaluations), where)
+            drive[layer] = {"r_ohm_per_um": r, "c_ff_per_um": cf, "l_rc_um": closed,
+                            "bracket_um": [closed / BRACKET, closed * BRACKET],
+                            "iterations": search.iterations, "l_d_um": search.root,
+                            "final_bracket_um": [search.lo, search.hi],
+                            "at_l_d": _flat(at), "evaluations": evaluations}
+    cost = {"transients": transients, "cpu_s": round(_child_cpu() - cpu0, 2),
+            "wall_s": round(time.monotonic() - wall0, 2)}
+    record = {"cell": kit.full_name(cell), "variant": variant, "corner": corner,
+              "vdd": c.vdd, "temp": c.temp, "section": c.section,
+              "netlist": str(netlist), "netlist_sha256": sha256(netlist),
+              "char_sha256": sha256(char_file), "thresholds": th.__dict__,
+              "input_slew_ns": INPUT_SLEW_NS, "output": output, "pins": pins,
+              "slowest_pin": slow_pin, "t_int_s": t_int, "layers": drive, "cost": cost}
+    return write_atomic(out_path, json.dumps(record, indent=1) + "\n", f"{label} result")
+
+
+def _flat(got: dict) -> dict:
+    """A chain's figures at one point as flat keys (delay_rise_s, wire_fall_s, ...)."""
+    return {_key(k, e): v for e in EDGES for k, v in got[e].items()}
+
+
+def _key(name: str, edge: str) -> str:
+    unit = "_s" if name.endswith("_s") else "_pf"
+    return f"{name[:-len(unit)]}_{edge}{unit}"
+
+
+def progress(path: Path) -> str:
+    data = json.loads(Path(path).read_text())
+    done = ", ".join(f"{layer} {d['l_d_um']:.0f} um in {d['iterations']}"
+                     for layer, d in data["layers"].items())
+    return (f"{kit.short_name(data['cell'])} {data['variant']} {data['corner']}, t_int "
+            f"{data['t_int_s'] * 1e12:.2f} ps (pin {data['slowest_pin']})"
+            + (f"; L_d {done}" if done else "")
+            + f" ({data['cost']['transients']} transients)")
+
+
+def load(build: Path, variant: str, corner: str, cell: str) -> dict:
+    """A chain result; a missing or garbled file fails."""
+    path = result_path(build, variant, corner, cell)
+    try:
+        data = json.loads(path.read_text())
+    except OSError:
+        raise OlraError(f"no chain result {path}: run olra intrinsic or olra drive") from None
+    except ValueError as exc:
+        raise OlraError(f"{path}: garbled ({exc})") from None
+    keys = ("cell", "variant", "corner", "pins", "slowest_pin", "t_int_s", "layers",
+            "netlist_sha256", "char_sha256", "thresholds", "vdd", "temp")
+    missing = [k for k in keys if k not in data] if isinstance(data, dict) else list(keys)
+    if missing:
+        raise OlraError(f"{path}: garbled: no {', '.join(missing)}")
+    if (data["cell"], data["variant"], data["corner"]) != (kit.full_name(cell), variant, corner):
+        raise OlraError(f"{path}: holds {data['cell']} {data['variant']} {data['corner']}")
+    try:
+        for p in data["pins"]:
+            for e in EDGES:
+                for key in ("t_int_s", "input_slew_s", "load_pf"):
+                    value = float(p[key][e])
+                    if not (math.isfinite(value) and value > 0):
+                        raise ValueError(f"pin {p['pin']} {key} {e} is {value}")
+    except (KeyError, TypeError, ValueError) as exc:
+        raise OlraError(f"{path}: garbled ({exc})") from None
+    return data

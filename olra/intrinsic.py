@@ -1,0 +1,281 @@
+"""t_int against OLRA's own Liberty and the kit's (architecture sections 4.7 and 5).
+
+Each t_int(cell, pin, edge) of a chain session (olra/chain.py) is set beside cell_rise or
+cell_fall of the same pin, interpolated at the input slew and load that the middle cell saw:
+  - OLRA's Liberty of the same variant and corner (build/lib/<variant>/olra_<corner>.lib; a cell
+    left out of it is read from left_out/ for the report only);
+  - the kit's Liberty of the corner, the timing group of the chain's sense.
+The measured 20 % to 80 % time becomes a table slew by each library's own thresholds and
+slew_derate_from_library, read from its header; a library whose thresholds differ from those
+the chain measured at fails. Error = (library - t_int) / t_int.
+
+The judged figures of a delivered pair (olra/delivered.toml) are intrinsic_self, the largest
+|error| against OLRA's Liberty over every delivered cell, pin and edge, and intrinsic_kit, the
+median |error| against the kit over the two edges of each delivered cell's slowest pin. A cell
+or arc that the list leaves out is measured and reported, and kept out of both figures.
+"""
+from __future__ import annotations
+
+import math
+import os
+import statistics
+from pathlib import Path
+
+from . import chain, delivered, kit, liberty, tables
+from .errors import OlraError
+from .extract import netlist_path
+from .files import csv_text, write_atomic
+from .measure import Thresholds
+
+REPORT = "intrinsic.csv"
+
+
+def lib_path(build: Path, variant: str, corner: str, left_out: bool = False) -> Path:
+    folder = Path(build) / "lib" / variant / ("left_out" if left_out else "")
+    return folder / f"olra_{corner}.lib"
+
+
+def _library(path: Path) -> liberty.Library:
+    if not path.is_file():
+        raise OlraError(f"no Liberty {path}: run olra liberty")
+    lib = liberty.read_library(path)
+    liberty.require_olra_units(lib.header, str(path))
+    return lib
+
+
+def _cell(lib: liberty.Library, cell: str, path: Path) -> liberty.Cell:
+    for c in lib.cells:
+        if c.name == kit.full_name(cell):
+            return c
+    raise OlraError(f"{path} has no cell {kit.full_name(cell)}")
+
+
+def check_thresholds(header: liberty.Header, measured: dict, where: str) -> Thresholds:
+    """The library's thresholds, which must be those the chain measured at."""
+    th = Thresholds.from_header(header)
+    mine = {k: v for k, v in th.__dict__.items() if k != "derate"}
+    theirs = {k: v for k, v in measured.items() if k != "derate"}
+    if mine != theirs:
+        raise OlraError(f"{where}: thresholds {mine} differ from the chain's {theirs}")
+    return th
+
+
+def kit_timing(kcell: liberty.Cell, output: str, pin: str, sense: str, kind: str) -> liberty.Table:
+    """The kit's table of the pin for the chain's sense; of two such groups, the slower entry."""
+    found = [t for t in liberty.arc_timings(kcell, output, pin) if t.timing_sense == sense]
+    if not found:
+        raise OlraError(f"kit {kcell.name} {pin}->{output}: no {sense} timing group")
+    first = getattr(found[0], kind)
+    rows = tuple(tuple(max(getattr(t, kind).values[i][j] for t in found)
+                       for j in range(len(first.index_2))) for i in range(len(first.index_1)))
+    return liberty.Table(first.index_1, first.index_2, rows, first.origin)
+
+
+def error_pct(value: float, reference: float) -> float:
+    if not (math.isfinite(reference) and reference > 0 and math.isfinite(value)):
+        raise OlraError(f"no error of {value} against {reference}")
+    return (value / reference - 1.0) * 100.0
+
+
+def status(variant: str, corner: str, cell: str, pin: str, output: str) -> str:
+    """'yes', or 'no: ' and why, from olra/delivered.toml."""
+    if not delivered.is_delivered(variant, corner):
+        return f"no: {variant}/{corner} is not a delivered pair"
+    short = kit.short_name(cell)
+    for check in delivered.CELL_KEYS:
+        if short in delivered.left_out_for(variant, corner, check):
+            return f"no: {short} is left out of the {variant} {corner} Liberty ({check})"
+    for check in delivered.ARC_KEYS:
+        if (short, pin, output) in delivered.left_out_arcs_for(variant, corner, check):
+            return f"no: {short}/{pin}->{output} is left out of the {variant} {corner} Liberty " \
+                   f"({check})"
+    return "yes"
+
+
+def _written_timing(build: Path, variant: str, corner: str, cell: str, output: str,
+                    libs: dict) -> dict[str, liberty.Timing]:
+    """The timing group of each pin in the pair's written Liberty, by related pin."""
+    path = lib_path(build, variant, corner)
+    if path not in libs:
+        libs[path] = _library(path)
+    ours = _cell(libs[path], cell, path)
+    out = {}
+    for t in liberty.output_pin(ours, output).timing:
+        if t.related_pin in out:
+            raise OlraError(f"{path}: two timing groups of {cell} {t.related_pin}->{output}")
+        out[t.related_pin] = t
+    return out
+
+
+def rows(build: Path, variant: str, corner: str, cells: list[str]) -> list[dict]:
+    """Every (cell, pin, edge) of the chain results, beside both libraries. OLRA's value comes
+    from the pair's written Liberty; for a cell or an arc that it leaves out, from the tables of
+    the characterisation that the writer would have written (olra.tables.arc_tables)."""
+    build = Path(build)
+    libs: dict[Path, liberty.Library] = {}
+    klib = kit.kit_liberty(corner)
+    th_kit = None
+    out = []
+    for cell in cells:
+        data = chain.load(build, variant, corner, cell)
+        output = data["output"]
+        states = {p["pin"]: status(variant, corner, cell, p["pin"], output) for p in data["pins"]}
+        th_kit = check_thresholds(liberty.read_kit_header(klib), data["thresholds"], str(klib))
+        written: dict[str, liberty.Timing] = {}
+        th_olra = th_kit
+        if any(st == "yes" for st in states.values()):
+            written = _written_timing(build, variant, corner, cell, output, libs)
+            path = lib_path(build, variant, corner)
+            th_olra = check_thresholds(libs[path].header, data["thresholds"], str(path))
+        char = None
+        kcell = liberty.read_kit_cell(klib, kit.full_name(cell))
+        for p in data["pins"]:
+            if states[p["pin"]] == "yes":
+                if p["pin"] not in written:
+                    raise OlraError(f"{lib_path(build, variant, corner)}: no timing group of "
+                                    f"{cell} {p['pin']}->{output}")
+                timing, source = written[p["pin"]], "liberty"
+            else:
+                char = char or tables.load_char(variant, corner, cell, build)
+                arc = next(a for a in char["arcs"] if a["pin"] == p["pin"])
+                timing, source = tables.arc_tables(char, arc)[0], "characterisation"
+            for edge in chain.EDGES:
+                t_int = p["t_int_s"][edge] * 1e9
+                slew_s = p["input_slew_s"][edge]
+                load = p["load_pf"][edge]
+                kind = f"cell_{edge}"
+                value = liberty.interpolate(getattr(timing, kind), th_olra.table_slew(slew_s) * 1e9,
+                                            load)
+                kvalue = liberty.interpolate(kit_timing(kcell, output, p["pin"],
+                                                        p["sense"][edge], kind),
+                                             th_kit.table_slew(slew_s) * 1e9, load)
+                out.append({
+                    "variant": variant, "corner": corner, "cell": kit.short_name(cell),
+                    "pin": p["pin"], "when": p["when"][edge], "sense": p["sense"][edge],
+                    "edge": edge, "t_int_ps": t_int * 1e3,
+                    "input_slew_ns": th_olra.table_slew(slew_s) * 1e9, "load_pf": load,
+                    "olra_ps": value * 1e3, "olra_from": source,
+                    "self_error_pct": error_pct(value, t_int), "kit_ps": kvalue * 1e3,
+                    "kit_error_pct": error_pct(kvalue, t_int),
+                    "slowest_pin": "yes" if p["pin"] == data["slowest_pin"] else "no",
+                    "delivered": states[p["pin"]]})
+    return out
+
+
+def figures(found: list[dict]) -> dict[str, float]:
+    """intrinsic_self, the largest |error| (%) over every delivered row, and intrinsic_kit, the
+    median |error| (%) over the two edges of each delivered cell's slowest pin, whose t_int is
+    the cell's."""
+    mine = [r for r in found if r["delivered"] == "yes"]
+    slow = [r for r in mine if r["slowest_pin"] == "yes"]
+    if not slow:
+        raise OlraError("no delivered intrinsic delay to judge")
+    return {"intrinsic_self": max(abs(r["self_error_pct"]) for r in mine),
+            "intrinsic_kit": statistics.median(abs(r["kit_error_pct"]) for r in slow)}
+
+
+def write_report(build: Path, pairs: list[tuple[str, str, list[str]]]) -> Path:
+    """build/report/intrinsic.csv: every measured row of the (variant, corner, cells) given."""
+    every = []
+    for variant, corner, cells in pairs:
+        every += rows(build, variant, corner, cells)
+    header = ("t_int against OLRA's Liberty (self) and the kit's (kit), error = (library - "
+              "t_int) / t_int: generated by olra intrinsic from build/chain/")
+    return write_atomic(Path(build) / "report" / REPORT, csv_text(every, header), "intrinsic report")
+
+
+def summary(found: list[dict]) -> list[str]:
+    """The judged figures of each delivered pair in the rows, and beside them the kit median over
+    every row measured (study), one line a pair."""
+    lines = []
+    for variant, corner in sorted({(r["variant"], r["corner"]) for r in found}):
+        pair = [r for r in found if (r["variant"], r["corner"]) == (variant, corner)]
+        every = statistics.median(abs(r["kit_error_pct"]) for r in pair)
+        if not any(r["delivered"] == "yes" and r["slowest_pin"] == "yes" for r in pair):
+            lines.append(f"{variant} {corner}: nothing delivered; kit median over all "
+                         f"{len(pair)} rows {every:.3f} %")
+            continue
+        f = figures(pair)
+        judged = sum(r["delivered"] == "yes" and r["slowest_pin"] == "yes" for r in pair)
+        lines.append(f"{variant} {corner}: intrinsic_self {f['intrinsic_self']:.3f} %, "
+                     f"intrinsic_kit {f['intrinsic_kit']:.3f} % over {judged} rows; kit median "
+                     f"over all {len(pair)} rows {every:.3f} %")
+    return lines
+
+
+# ---------------------------------------------------------------- the signoff bench
+
+
+def bench_corner() -> str:
+    corner = os.environ.get("SIGNOFF_CORNER")
+    if not corner:
+        raise OlraError("SIGNOFF_CORNER is not set: the intrinsic bench runs under signoff")
+    c = kit.corner_of(corner)
+    for name, value in (("SIGNOFF_VDD", c.vdd), ("SIGNOFF_TEMP", c.temp)):
+        got = os.environ.get(name)
+        if got is not None:
+            try:
+                same = math.isclose(float(got), value, abs_tol=1e-9)
+            except ValueError:
+                same = False
+            if not same:
+                raise OlraError(f"{name} is {got}; corner {corner} is at {value:g}")
+    return corner
+
+
+def bench_cells(build: Path, variant: str, corner: str, cells: list[str]) -> list[str]:
+    """The cells of the set that the pair delivers (olra/delivered.toml), each of which its
+    written Liberty must hold, as it must hold no other; each chain result must come from the
+    netlist and the characterisation on disk now."""
+    if not delivered.is_delivered(variant, corner):
+        raise OlraError(f"{variant}/{corner} is not a delivered pair (olra/delivered.toml)")
+    out = set(delivered.left_out(variant, corner))
+    wanted = [kit.short_name(c) for c in cells if kit.short_name(c) not in out]
+    if not wanted:
+        raise OlraError(f"{variant}/{corner} delivers none of {', '.join(cells)}")
+    path = lib_path(build, variant, corner)
+    held = [kit.short_name(c.name) for c in _library(path).cells]
+    if sorted(held) != sorted(wanted):
+        raise OlraError(f"{path} holds {', '.join(held) or 'no cell'}; the pair delivers "
+                        f"{', '.join(wanted)}")
+    for cell in wanted:
+        data = chain.load(build, variant, corner, cell)
+        now = {"netlist_sha256": chain.sha256(netlist_path(cell, variant, build)),
+               "char_sha256": chain.sha256(tables.characterise.result_path(build, variant,
+                                                                        corner, cell))}
+        for key, value in now.items():
+            if data[key] != value:
+                raise OlraError(f"chain result of {cell} {variant} {corner} is stale: its "
+                                f"{key.removesuffix('_sha256')} changed since (run olra "
+                                f"intrinsic)")
+    return wanted
+
+
+def bench(build: Path, variant: str, cells: list[str]) -> list[str]:
+    corner = bench_corner()
+    found = rows(build, variant, corner, bench_cells(build, variant, corner, cells))
+    f = figures(found)
+    return [f"intrinsic_self = {f['intrinsic_self']:.4f}",
+            f"intrinsic_kit = {f['intrinsic_kit']:.4f}"]
+
+
+# ---------------------------------------------------------------- every result on disk
+
+
+def on_disk(build: Path) -> list[tuple[str, str, str]]:
+    """(variant, corner, cell) of every chain result under build/chain/."""
+    found = []
+    for path in sorted((Path(build) / "chain").glob("*/*/*.json")):
+        variant, corner = path.parent.parent.name, path.parent.name
+        found.append((variant, corner, kit.short_name(path.stem)))
+    return found
+
+
+def write_from_disk(build: Path) -> Path:
+    """build/report/intrinsic.csv from every chain result on disk."""
+    pairs: dict[tuple[str, str], list[str]] = {}
+    for variant, corner, cell in on_disk(build):
+        pairs.setdefault((variant, corner), []).append(cell)
+    if not pairs:
+        raise OlraError(f"no chain result under {Path(build) / 'chain'}: run olra intrinsic")
+    return write_report(build, [(v, c, cells) for (v, c), cells in pairs.items()])

@@ -1,0 +1,362 @@
+"""olra.chain, olra.intrinsic and olra.drive on made-up inputs: the bisection, the closed form,
+the side state of each edge, the measurement lines, the figures, and missing or garbled inputs."""
+import json
+import math
+import shutil
+from pathlib import Path
+
+import pytest
+
+from olra import chain, drive, intrinsic, liberty, tables
+from olra.errors import OlraError
+from olra.measure import Thresholds
+
+ROOT = Path(__file__).parent.parent
+BUILD = ROOT / "build"
+CI_CELLS = ["inv_1", "clkbuf_4", "buf_8", "nand3_2", "mux2i_1"]
+TH = Thresholds(0.5, 0.5, 0.5, 0.5, 0.2, 0.8, 0.2, 0.8, 1.0)
+
+
+# ---------------------------------------------------------------- bisection
+
+
+def square(x):
+    return float(x * x)
+
+
+@pytest.mark.parametrize("lo, hi", [(1.0, 2.0), (2.0, 1.0)])
+def test_bisection_stops_within_half_a_percent_in_either_bracket_order(lo, hi):
+    got = chain.bisect(square, lo, hi, 2.0, "square")
+    assert got.hi - got.lo <= 0.005 * got.root
+    assert abs(got.root - math.sqrt(2)) <= 0.005 * math.sqrt(2)
+    assert got.iterations <= 30 and len(got.evaluations) == got.iterations + 2
+    assert got == chain.bisect(square, 1.0, 2.0, 2.0, "square")
+
+
+def _needs(hi):
+    return chain.bisect(float, 0.5, hi, 1.0, "line", max_iterations=1000).iterations
+
+
+def test_a_search_that_needs_31_iterations_fails_on_the_count():
+    his = [2.0 ** (k / 8) for k in range(8, 400)]
+    hi_31 = next(h for h in his if _needs(h) == 31)
+    hi_30 = next(h for h in his if _needs(h) == 30)
+    assert chain.bisect(float, 0.5, hi_30, 1.0, "line").iterations == 30
+    with pytest.raises(OlraError, match="line: no stop within 30 iterations"):
+        chain.bisect(float, 0.5, hi_31, 1.0, "line")
+
+
+@pytest.mark.parametrize("target", [0.9, 4.1, 1.0, 4.0])
+def test_no_bracket_fails(target):
+    with pytest.raises(OlraError, match="square: no bracket"):
+        chain.bisect(square, 1.0, 2.0, target, "square")
+
+
+def test_a_function_that_falls_in_the_bracket_fails():
+    def dip(x):
+        return float(x if x <= 1.5 else x - 0.4)
+    with pytest.raises(OlraError, match="dip: t_w does not rise with L: .* at 1.5 um, .* at 1.75 um"):
+        chain.bisect(dip, 1.0, 2.0, 1.55, "dip")
+
+
+@pytest.mark.parametrize("lo, hi, target", [(0.0, 2.0, 1.0), (1.0, 1.0, 1.0), (1.0, 2.0, math.nan)])
+def test_an_empty_or_garbled_bracket_fails(lo, hi, target):
+    with pytest.raises(OlraError, match="x: "):
+        chain.bisect(square, lo, hi, target, "x")
+
+
+def test_a_result_that_is_no_number_fails():
+    with pytest.raises(OlraError, match=r"t_w at 2 um is nan"):
+        chain.bisect(lambda x: math.nan if x > 1.5 else x, 1.0, 2.0, 1.2, "nan")
+
+
+# ---------------------------------------------------------------- closed form
+
+
+def test_l_rc_against_a_hand_calculation():
+    # inv_1 (rc) on met2, from run CHAIN-1: t_int 37.74 ps, r 0.892856 ohm/um, c 0.0779701 fF/um.
+    # r c = 0.892856 x 0.0779701e-15 = 6.96161e-17 s/um^2; t_int / (r c) = 542116 um^2;
+    # its root is 736.29 um.
+    assert chain.l_rc(37.74e-12, 0.892856, 0.0779701) == pytest.approx(736.29, abs=0.01)
+
+
+@pytest.mark.parametrize("args", [(0.0, 1.0, 1.0), (1e-11, -1.0, 1.0), (1e-11, 1.0, math.inf)])
+def test_l_rc_of_no_positive_input_fails(args):
+    with pytest.raises(OlraError, match="L_rc"):
+        chain.l_rc(*args)
+
+
+# ---------------------------------------------------------------- side states
+
+
+def made_up_char():
+    """A cell whose pin A has two side states of negative sense (B low, B high) and pin B one."""
+    states = [{"side": {"B": 0}, "sense": "negative_unate"},
+              {"side": {"B": 1}, "sense": "negative_unate"}]
+    arcs = [{"pin": "A", "output": "Y", "states": states},
+            {"pin": "B", "output": "Y", "states": [{"side": {"A": 1}, "sense": "negative_unate"}]}]
+    return {"cell": "sky130_fd_sc_hd__made_up", "inputs": ["A", "B"], "outputs": ["Y"],
+            "arcs": arcs}
+
+
+def test_every_side_state_of_every_pin_has_a_chain():
+    found = chain.chains(made_up_char())
+    assert [(c.tag, c.side, c.when) for c in found] == [
+        ("a_0", {"B": 0}, "!B"), ("a_1", {"B": 1}, "B"), ("b", {"A": 1}, "A")]
+
+
+def measured(a0, a1):
+    """Delays (rise, fall) of chains a_0 and a_1, and of b."""
+    def edges(rise, fall):
+        return {"rise": {"delay_s": rise}, "fall": {"delay_s": fall}}
+    return {"a_0": edges(*a0), "a_1": edges(*a1), "b": edges(1.0, 1.0)}
+
+
+@pytest.mark.parametrize("a0, a1, rise, fall", [
+    ((60, 30), (40, 50), "a_0", "a_1"),
+    ((40, 50), (60, 30), "a_1", "a_0"),
+    ((60, 50), (40, 30), "a_0", "a_0"),
+    ((50, 50), (50, 50), "a_0", "a_0"),
+])
+def test_each_edge_takes_its_slowest_side_state(a0, a1, rise, fall):
+    got = chain.slowest(chain.chains(made_up_char()), measured(a0, a1))
+    assert (got["A"]["rise"].tag, got["A"]["fall"].tag) == (rise, fall)
+    assert got["B"]["rise"].tag == got["B"]["fall"].tag == "b"
+
+
+# ---------------------------------------------------------------- measurement lines
+
+
+def one_chain(sense):
+    return chain.Chain("A", {}, sense, 0, 1)
+
+
+T = chain.Timing(1e-10, 1e-9, 1e-12, 3e-9)
+
+
+def test_inverter_chain_rise_is_timed_from_the_middle_inputs_fall():
+    lines, names = chain.meas_lines(one_chain("negative_unate"), 1.8, TH, T)
+    assert lines[0] == "meas tran dr_a TRIG v(a_1) VAL=0.9 FALL=1 TARG v(a_2) VAL=0.9 RISE=1"
+    assert lines[6] == "meas tran df_a TRIG v(a_1) VAL=0.9 RISE=1 TARG v(a_2) VAL=0.9 FALL=1"
+    assert lines[3] == "meas tran wr_a TRIG v(a_2) VAL=0.9 RISE=1 TARG v(a_w100) VAL=0.9 RISE=1"
+    assert names[:6] == ["dr_a", "sr_a", "qr_a", "wr_a", "fr_a", "vr_a"]
+
+
+def test_buffer_chain_rise_is_timed_from_the_middle_inputs_rise():
+    lines, _ = chain.meas_lines(one_chain("positive_unate"), 1.8, TH, T)
+    assert lines[0] == "meas tran dr_a TRIG v(a_1) VAL=0.9 RISE=1 TARG v(a_2) VAL=0.9 RISE=1"
+    assert lines[1] == ("meas tran sr_a TRIG v(a_1) VAL=0.36 RISE=1 TARG v(a_1) VAL=1.44 RISE=1")
+
+
+def values(v_rise=1.8, v_fall=0.0):
+    out = {}
+    for e, v in (("r", v_rise), ("f", v_fall)):
+        out.update({f"d{e}_a": 3e-11, f"s{e}_a": 2e-11, f"q{e}_a": 4e-15, f"w{e}_a": 1e-13,
+                    f"f{e}_a": 2e-11, f"v{e}_a": v})
+    return out
+
+
+def test_read_point_gives_load_from_the_charge():
+    got = chain.read_point(one_chain("negative_unate"), values(), 1.8, TH, "x")
+    assert got["rise"]["load_pf"] == pytest.approx(4e-15 / 1.8 * 1e12)
+
+
+@pytest.mark.parametrize("rise, fall, fails", [
+    (1.8 - 0.0035, 0.0, False), (1.8 - 0.0037, 0.0, True), (1.8, 0.0037, True)])
+def test_next_input_off_its_rail_just_past_the_bound_fails(rise, fall, fails):
+    # the bound is 0.2 % of 1.8 V, 3.6 mV
+    if fails:
+        with pytest.raises(OlraError, match="not within 0.2 %"):
+            chain.read_point(one_chain("negative_unate"), values(rise, fall), 1.8, TH, "x")
+    else:
+        chain.read_point(one_chain("negative_unate"), values(rise, fall), 1.8, TH, "x")
+
+
+def test_a_negative_delay_fails():
+    bad = values() | {"dr_a": -1e-12}
+    with pytest.raises(OlraError, match="pin A rise: delay"):
+        chain.read_point(one_chain("negative_unate"), bad, 1.8, TH, "x")
+
+
+# ---------------------------------------------------------------- figures
+
+
+def row(err_self, err_kit, status="yes", slowest="yes"):
+    return {"self_error_pct": err_self, "kit_error_pct": err_kit, "delivered": status,
+            "slowest_pin": slowest}
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_figures_take_the_largest_self_error_and_the_slowest_pins_median_kit_error(order):
+    found = [row(4.9, -2.0), row(-5.1, 8.0, slowest="no"), row(1.0, 3.0), row(2.0, -4.0),
+             row(50.0, 50.0, "no: left out")]
+    got = intrinsic.figures(found[::order])
+    assert got == {"intrinsic_self": 5.1, "intrinsic_kit": 3.0}
+
+
+def test_figures_of_nothing_delivered_fail():
+    with pytest.raises(OlraError, match="no delivered intrinsic delay"):
+        intrinsic.figures([row(1.0, 1.0, "no: left out"), row(1.0, 1.0, slowest="no")])
+
+
+def test_kit_timing_takes_the_slower_of_two_groups_of_that_sense():
+    def timing(sense, value):
+        t = liberty.Table((0.01, 0.1), (0.001, 0.01), ((value, value + 1), (value + 2, value + 3)))
+        return liberty.Timing("S", sense, t, t, t, t)
+    for groups in ([timing("positive_unate", 1.0), timing("positive_unate", 2.0)],
+                   [timing("positive_unate", 2.0), timing("positive_unate", 1.0)]):
+        out = liberty.OutputPin("Y", "x", 0.1, tuple(groups + [timing("negative_unate", 9.0)]))
+        cell = liberty.Cell("c", 1.0, (), (out,), (), 0.0)
+        got = intrinsic.kit_timing(cell, "Y", "S", "positive_unate", "cell_rise")
+        assert got.values == ((2.0, 3.0), (4.0, 5.0))
+    with pytest.raises(OlraError, match="no non_unate timing group"):
+        intrinsic.kit_timing(cell, "Y", "S", "non_unate", "cell_rise")
+
+
+def test_thresholds_that_differ_from_the_chains_fail():
+    measured = dict(TH.__dict__)
+    with pytest.raises(OlraError, match="differ from the chain's"):
+        intrinsic.check_thresholds(_header(0.5), measured | {"input_rise": 0.4}, "lib")
+    assert intrinsic.check_thresholds(_header(0.5), measured, "lib").derate == 1.0
+
+
+def _header(share):
+    from dataclasses import replace
+    from olra import kit
+    h = liberty.read_kit_header(kit.kit_liberty("tt"))
+    return replace(h, input_threshold_pct_rise=share * 100)
+
+
+# ---------------------------------------------------------------- the capacitance flag
+
+
+@pytest.mark.parametrize("limit, past", [(0.0800, "yes"), (0.0801, "no")])
+def test_net_c_just_past_max_capacitance_is_flagged(limit, past):
+    # 0.078 fF/um x 1000 um = 78 fF of wire, and 2.05 fF of pin: 80.05 fF
+    got = drive.capacitance(0.078, 1000.0, 0.00205, limit)
+    assert got["c_wire_pf"] == pytest.approx(0.078) and got["c_net_pf"] == pytest.approx(0.08005)
+    assert got["past_max_capacitance"] == past
+    assert got["c_over_max_capacitance"] == pytest.approx(0.08005 / limit)
+
+
+# ---------------------------------------------------------------- missing and garbled inputs
+
+
+def test_chain_without_a_layer_fit_fails(tmp_path):
+    with pytest.raises(OlraError, match="layers.csv.*olra layers"):
+        chain.run("inv_1", "tt", "rc", tmp_path, tmp_path / "run", ("met2",))
+
+
+def test_chain_without_a_characterisation_fails(tmp_path):
+    with pytest.raises(OlraError, match="no characterisation"):
+        chain.run("inv_1", "tt", "rc", tmp_path, tmp_path / "run")
+
+
+def test_missing_chain_result_fails(tmp_path):
+    with pytest.raises(OlraError, match="no chain result .*olra intrinsic"):
+        chain.load(tmp_path, "rc", "tt", "inv_1")
+
+
+@pytest.mark.parametrize("text, words", [
+    ("{", "garbled"),
+    ("[]", "garbled: no cell"),
+    ('{"cell": "x"}', "garbled: no variant"),
+])
+def test_garbled_chain_result_fails(tmp_path, text, words):
+    path = chain.result_path(tmp_path, "rc", "tt", "inv_1")
+    path.parent.mkdir(parents=True)
+    path.write_text(text)
+    with pytest.raises(OlraError, match=words):
+        chain.load(tmp_path, "rc", "tt", "inv_1")
+
+
+def built_chain(tmp_path, variant="rc", cell="inv_1"):
+    source = chain.result_path(BUILD, variant, "tt", cell)
+    if not source.is_file():
+        pytest.fail(f"missing {source}: run the flow first (make run)")
+    target = chain.result_path(tmp_path, variant, "tt", cell)
+    target.parent.mkdir(parents=True)
+    shutil.copy(source, target)
+    return target
+
+
+def test_a_chain_result_with_no_number_fails(tmp_path):
+    path = built_chain(tmp_path)
+    data = json.loads(path.read_text())
+    data["pins"][0]["t_int_s"]["fall"] = -1.0
+    path.write_text(json.dumps(data))
+    with pytest.raises(OlraError, match="garbled .*t_int_s fall is -1"):
+        chain.load(tmp_path, "rc", "tt", "inv_1")
+
+
+def test_a_chain_result_of_another_cell_fails(tmp_path):
+    path = built_chain(tmp_path)
+    path.rename(path.with_name("sky130_fd_sc_hd__buf_8.json"))
+    with pytest.raises(OlraError, match="holds sky130_fd_sc_hd__inv_1"):
+        chain.load(tmp_path, "rc", "tt", "buf_8")
+
+
+def test_intrinsic_without_the_liberty_fails(tmp_path):
+    built_chain(tmp_path)
+    with pytest.raises(OlraError, match="no Liberty .*olra_tt.lib: run olra liberty"):
+        intrinsic.rows(tmp_path, "rc", "tt", ["inv_1"])
+
+
+def test_drive_row_of_a_layer_not_run_fails(tmp_path):
+    path = built_chain(tmp_path, cell="clkbuf_4")
+    with pytest.raises(OlraError, match="has no met2 .*olra drive --layer met2"):
+        drive.rows(tmp_path, [("rc", "tt", "clkbuf_4")], ("met2",))
+    assert path.is_file()
+
+
+def test_bench_without_signoff_corner_fails(monkeypatch):
+    monkeypatch.delenv("SIGNOFF_CORNER", raising=False)
+    with pytest.raises(OlraError, match="SIGNOFF_CORNER is not set"):
+        intrinsic.bench(BUILD, "rc", CI_CELLS)
+
+
+@pytest.mark.parametrize("corner, variant, words", [
+    ("ss", "rc", "rc/ss is not a delivered pair"),
+    ("nokit", "rc", "unknown corner 'nokit'"),
+])
+def test_bench_of_a_pair_not_delivered_fails(monkeypatch, corner, variant, words):
+    monkeypatch.setenv("SIGNOFF_CORNER", corner)
+    monkeypatch.delenv("SIGNOFF_VDD", raising=False)
+    monkeypatch.delenv("SIGNOFF_TEMP", raising=False)
+    with pytest.raises(OlraError, match=words):
+        intrinsic.bench(BUILD, variant, CI_CELLS)
+
+
+@pytest.mark.parametrize("name, value", [("SIGNOFF_VDD", "1.6"), ("SIGNOFF_TEMP", "100"),
+                                         ("SIGNOFF_VDD", "x")])
+def test_bench_at_other_conditions_fails(monkeypatch, name, value):
+    monkeypatch.setenv("SIGNOFF_CORNER", "tt")
+    monkeypatch.setenv(name, value)
+    with pytest.raises(OlraError, match=f"{name} is {value}"):
+        intrinsic.bench(BUILD, "rc", CI_CELLS)
+
+
+def test_a_cell_left_out_is_reported_and_not_judged():
+    assert intrinsic.status("rc", "tt", "nand3_2", "A", "Y") == \
+        "no: nand3_2 is left out of the rc tt Liberty (kit_median)"
+    assert intrinsic.status("plain", "tt", "mux2i_1", "S", "Y") == \
+        "no: mux2i_1/S->Y is left out of the plain tt Liberty (midpoint)"
+    assert intrinsic.status("rc", "ss", "inv_1", "A", "Y") == "no: rc/ss is not a delivered pair"
+    assert intrinsic.status("rc", "tt", "inv_1", "A", "Y") == "yes"
+
+
+@pytest.mark.parametrize("cells, words", [
+    (["inv_1", "a22oi_1"], "holds .*; the pair delivers inv_1, a22oi_1"),
+    (["inv_1"], "holds .*; the pair delivers inv_1$"),
+    (["nand3_2", "mux2i_1"], "c/tt delivers none of nand3_2, mux2i_1"),
+])
+def test_bench_cells_are_the_sets_delivered_cells_and_the_liberty_holds_exactly_those(
+        cells, words):
+    with pytest.raises(OlraError, match=words):
+        intrinsic.bench_cells(BUILD, "c", "tt", cells)
+
+
+def test_a_stale_chain_result_fails_the_bench(tmp_path, monkeypatch):
+    monkeypatch.setattr(chain, "sha256", lambda path: "0" * 64)
+    with pytest.raises(OlraError, match="chain result of inv_1 c tt is stale: its netlist changed"):
+        intrinsic.bench_cells(BUILD, "c", "tt", CI_CELLS)

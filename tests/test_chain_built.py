@@ -1,0 +1,132 @@
+"""The chain sessions the flow ran (build/chain/, build/report/drive.csv): t_w rises with L over
+every bisection, the drive report holds CI's sample, the edges pair as the Liberty's do, and one
+L_d point measured again by a deck of this test's own with 200 segments and half the step."""
+import csv
+import json
+from pathlib import Path
+
+import pytest
+
+from olra import chain, drive, intrinsic, kit, liberty, sample
+from olra.measure import Thresholds
+
+from kitcheck import ngspice_values
+
+ROOT = Path(__file__).parent.parent
+BUILD = ROOT / "build"
+
+
+def results():
+    found = sorted((BUILD / "chain").glob("*/*/*.json"))
+    if not found:
+        pytest.fail(f"no chain result under {BUILD / 'chain'}: run the flow first (make run)")
+    return [json.loads(p.read_text()) for p in found]
+
+
+def drive_rows():
+    path = BUILD / "report" / "drive.csv"
+    if not path.is_file():
+        pytest.fail(f"missing {path}: run the flow first (make run)")
+    lines = [ln for ln in path.read_text().splitlines() if ln and not ln.startswith("#")]
+    return list(csv.DictReader(lines))
+
+
+def test_t_w_rises_with_length_over_every_bisection():
+    series = 0
+    for data in results():
+        for layer, d in data["layers"].items():
+            points = [(e["length_um"], e["t_w_s"]) for e in d["evaluations"]]
+            at = d["at_l_d"]
+            points.append((d["l_d_um"], 0.5 * (at["wire_rise_s"] + at["wire_fall_s"])))
+            chain.check_rising(points, f"{data['cell']} {data['variant']} {layer}")
+            series += 1
+    assert series >= 12
+
+
+def test_drive_report_holds_the_ci_bisections():
+    rows = drive_rows()
+    wanted = {(p.variant, p.corner, p.cell, layer) for p in sample.chains("ci")
+              for layer in p.layers}
+    assert wanted and {(r["variant"], r["corner"], r["cell"], r["layer"]) for r in rows} == wanted
+    for r in rows:
+        assert int(r["iterations"]) <= chain.MAX_ITERATIONS
+        assert float(r["l_d_over_l_rc"]) == pytest.approx(float(r["l_d_um"]) / float(r["l_rc_um"]),
+                                                          rel=1e-5)
+
+
+def test_drive_report_is_that_of_the_results_on_disk():
+    rows = drive_rows()
+    fresh = drive.rows(BUILD, drive.with_layers(BUILD))
+    assert len(rows) == len(fresh)
+    for written, now in zip(rows, fresh):
+        assert {k: written[k] for k in ("variant", "cell", "layer", "pin")} == \
+            {k: now[k] for k in ("variant", "cell", "layer", "pin")}
+        assert float(written["l_d_um"]) == pytest.approx(now["l_d_um"], rel=1e-5)
+
+
+def test_final_brackets_hold_l_d_within_half_a_percent():
+    for data in results():
+        for layer, d in data["layers"].items():
+            lo, hi = d["final_bracket_um"]
+            assert lo < d["l_d_um"] < hi and hi - lo <= chain.REL_TOL * d["l_d_um"], layer
+
+
+@pytest.mark.parametrize("variant", ["rc", "c", "plain"])
+@pytest.mark.parametrize("cell", ["inv_1", "buf_8"])
+def test_edges_pair_as_the_liberty_does(variant, cell):
+    """An inverter's and a buffer's t_int rise lie within 5 % of their Liberty's cell_rise and
+    their fall of cell_fall; rise against cell_fall (the edges swapped) lies further."""
+    lib = liberty.read_library(intrinsic.lib_path(BUILD, variant, "tt"))
+    ours = next(c for c in lib.cells if c.name == kit.full_name(cell))
+    timing = liberty.output_pin(ours, ours.output_pins[0].name).timing[0]
+    data = chain.load(BUILD, variant, "tt", cell)
+    th = Thresholds.from_header(lib.header)
+    pin = data["pins"][0]
+    for edge, other in (("rise", "fall"), ("fall", "rise")):
+        point = (th.table_slew(pin["input_slew_s"][edge]) * 1e9, pin["load_pf"][edge])
+        t_int = pin["t_int_s"][edge] * 1e9
+        same = liberty.interpolate(getattr(timing, f"cell_{edge}"), *point)
+        swapped = liberty.interpolate(getattr(timing, f"cell_{other}"), *point)
+        assert abs(same / t_int - 1) < 0.05, (edge, same, t_int)
+        assert abs(swapped / t_int - 1) > 0.05, (edge, swapped, t_int)
+
+
+def test_l_d_point_again_with_200_segments_and_half_the_step(tmp_path):
+    """Second simulation of one L_d point: inv_1 (rc) at its met2 L_d, in a deck written here,
+    the wire as 200 pi sections and the step half the chain's; t_w within 1 %."""
+    data = chain.load(BUILD, "rc", "tt", "inv_1")
+    d = data["layers"]["met2"]
+    length = d["l_d_um"]
+    r_total = d["r_ohm_per_um"] * length
+    c_total = d["c_ff_per_um"] * length * 1e-15
+    th = Thresholds(**data["thresholds"])
+    t = chain.timing("inv_1", "negative_unate", th, r_total, c_total)
+    netlist = (BUILD / "extract" / "rc" / "sky130_fd_sc_hd__inv_1.spice").resolve()
+    ports = kit.port_order("inv_1")
+
+    def inv(name, a, y):
+        nets = {"A": a, "Y": y, "VGND": "0", "VNB": "0", "VPB": "vp", "VPWR": "vp"}
+        return f"{name} {' '.join(nets[p] for p in ports)} sky130_fd_sc_hd__inv_1"
+
+    n = 200
+    wire = [f"R{k} w{k - 1} w{k} {r_total / n:.9g}" for k in range(1, n + 1)]
+    wire += [f"C{k} w{k} 0 {c_total / n / (2 if k in (0, n) else 1):.9g}" for k in range(n + 1)]
+    win = t.win
+    edge2 = 20e-12 + t.ramp + win
+    deck = "\n".join([
+        "* second simulation: inv_1 (rc) chain, met2 at L_d, 200 pi sections, half the step",
+        f'.lib "{kit.models_lib()}" tt', f'.include "{netlist}"', ".temp 25",
+        "Vp vp 0 1.8",
+        f"Vin in 0 PWL(0 0 20p 0 {20e-12 + t.ramp:.9g} 1.8 {edge2:.9g} 1.8 "
+        f"{edge2 + t.ramp:.9g} 0)",
+        inv("X1", "in", "m1"), inv("X2", "m1", "w0"), *wire, inv("X3", f"w{n}", "m4"),
+        inv("X4", "m4", "m5"),
+        ".control", f"tran {t.tmax / 2:.9g} {t.tstop:.9g} 0 {t.tmax / 2:.9g}",
+        f"meas tran wr TRIG v(w0) VAL=0.9 RISE=1 TARG v(w{n}) VAL=0.9 RISE=1",
+        f"meas tran wf TRIG v(w0) VAL=0.9 FALL=1 TARG v(w{n}) VAL=0.9 FALL=1",
+        "print wr", "print wf", "quit", ".endc", ".end", ""])
+    got = ngspice_values(deck, ["wr", "wf"], tmp_path)
+    mine = 0.5 * (got["wr"] + got["wf"])
+    at = d["at_l_d"]
+    olra = 0.5 * (at["wire_rise_s"] + at["wire_fall_s"])
+    assert mine == pytest.approx(olra, rel=0.01)

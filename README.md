@@ -71,9 +71,13 @@ a release run. Note that a row keyed by the file's name alone (`cells:` or `plai
     olra wires        [--study]                                     build/report/wires.csv, step_delay.csv
                                                                     (--study: wires_study.csv, wires_greatest.csv)
     olra rclass       [--cell nand3_2]                              build/report/rclass_<cell>.csv, rclass_r_<cell>.csv
+    olra intrinsic    [--cell C ...] [--corner tt] [--variant ...]  build/chain/, build/report/intrinsic.csv
+    olra drive        [--cell C ...] [--layer L ...] [--variant rc] build/chain/, build/report/drive.csv
     olra all          the cell steps on the default cells (CI's sample) at tt on the
                       committed grids, the midpoint sample, the route extraction and the layer fit, the rc extraction of the wire check's
-                      drivers (inv_1, buf_8), then reduce and wires
+                      drivers (inv_1, buf_8), reduce and wires, then the chain sessions of
+                      olra/sample.toml (t_int on every delivered pair; L_d of inv_1 and buf_8
+                      on all six layers for rc)
 
 (`python -m olra` is the same command.) Each step reads the files of the step before.
 `olra --build DIR STEP ...` reads and writes under DIR in place of `build/` (the release uses
@@ -130,15 +134,16 @@ CI-14 of `reports/summary.md`):
   at a large load the two integrals' errors cancel (buf_8 at 5 pF draws about 16 pJ for an
   internal energy of 0.05 pJ in run CI-13 of `reports/summary.md`).
 - The delivered (variant, corner) pairs are the fixed list `olra/delivered.toml`. Within a pair
-  it names the cells left out (`left_out`) and the arcs left out (`left_out_arcs`, as
-  `cell/pin->output`), which must be exactly the arcs whose committed grid misses. A cell left out
-  is written under `build/lib/<variant>/left_out/` for study, is still built and measured on every
-  run, and stands on `signoff/pending` with its kit median. `tests/test_left_out.py` fails when
-  that figure is more than 0.1 point from the one the build just measured, or when the cell now
-  meets its bound and should be delivered. The intrinsic-delay, reach and path benches
-  (architecture sections 4.7 and 4.8, not built yet) are to read their pairs, cells and arcs from
-  this list alone, so that they can neither go red on a missing file nor skip a part by
-  themselves.
+  it names the cells and arcs (as `cell/pin->output`) left out of the written Liberty, by the
+  check they miss: `left_out` for the kit median, `left_out_arcs` for exactly the arcs whose
+  committed grid misses a midpoint, and `intrinsic_left_out` and `intrinsic_left_out_arcs` for
+  `intrinsic_self`. A cell left out is written under `build/lib/<variant>/left_out/` for study, is
+  still built and measured on every run, and stands on `signoff/pending` with its figure.
+  `tests/test_left_out.py` fails when that figure is more than 0.1 point from the one the build
+  just measured, or when the cell or arc now meets its bound and should be delivered. The
+  intrinsic bench reads its pairs, cells and arcs from this list alone, and the reach and path
+  benches (architecture sections 4.7 and 4.8, not built yet) are to do the same, so that no bench
+  can go red on a missing file or skip a part by itself.
 
 ## Routes and layers (architecture sections 4.1 to 4.3)
 
@@ -214,6 +219,92 @@ of random trees from a fixed seed, is within its Elmore delay. For the second, e
 to T_D = 1 ns and driven by a step of T_D / 1000, with a maximum step of T_D / 1000. t50 / T_D is
 written to `build/report/step_delay.csv` and judged at 1 + 1e-3.
 
+## Intrinsic delay and drive distance (architecture section 4.7)
+
+The chain testbench (`olra/decks/chain.sp`, filled by `olra/chain.py`) places four identical
+cells in a row. A straight ramp of 50 ps table slew drives cell 1, cells 2 and 3 are each loaded
+by the next, and cell 4 loads cell 3. Cell 2 is the middle cell that is measured. Each side state
+of each input pin has a chain of its own, with the side inputs tied to the rails, and all of
+them run in one transient. For each pin and edge the slowest state is taken, as the Liberty
+writes the slowest state at each point. The rise and the fall of a pin can come from different
+states (mux2i_1's A0 and A1 do).
+
+t_int(cell, pin, edge) is the middle cell's delay, from its input's 50 % crossing to its
+output's. The input slew it saw (20 % to 80 %, over `slew_derate_from_library`) and its load
+(the charge through a 0 V source at its output, over vdd) are written beside it. t_int(cell) is
+the mean of rise and fall of the slowest pin.
+
+For the drive distance, 100 equal pi sections of the layer's fitted r and c are placed between
+the middle cell's output and cell 3's input. With no wire, each section is 1 mOhm and 0 F. t_w(L)
+is the delay from the middle cell's output (50 %) to cell 3's input (50 %), as the mean of rise
+and fall. L_d is the length at which t_w = t_int(cell). It is found by bisection on
+[L_rc / 4, 4 L_rc], where L_rc = sqrt(t_int / (r c)) is Bosshart's rule as Matzke states it in
+"Will Physical Scalability Sabotage Performance Gains?". The search stops when the bracket is
+within 0.5 % of L, and more than 30 midpoints, no bracket, or a t_w that does not rise with L over
+every evaluation is an error. One more point at L_d gives the stage delay there (middle input to
+cell 3's input) and the wire's share of it.
+
+A bisection needs each result before the next length is chosen, so the session runs ngspice in
+pipe mode (`ngspice -p`). The deck loads once, and each point's `alterparam`, `reset`, `tran`,
+`.meas` and `destroy all` lines are sent to it and read back (`olra.spice.Session`). One session
+runs per (cell, corner, variant). Windows are 4 weak-guess delays long, with at most 1/100 of one
+a step, and every point fails if cell 3's input is not within 0.2 % of its rail at each window's
+end.
+
+    olra intrinsic [--cell C ...] [--corner tt] [--variant rc c plain]    build/report/intrinsic.csv
+    olra drive     [--cell C ...] [--layer L ...] [--corner tt] [--variant rc]
+                                                                          build/report/drive.csv
+
+`signoff/cells.toml` and `signoff/plain.toml` run `python -m olra.bench intrinsic <variant>` at
+`SIGNOFF_CORNER` (the release adds `--build build/release --set release`). The bench takes the
+cells that the set builds and the pair delivers, fails unless the pair's Liberty holds exactly
+those, fails on a chain result older than its netlist or characterisation, and prints two
+figures:
+
+| row | figure | bound |
+|---|---|---|
+| `intrinsic_self` | largest \|error\| of OLRA's own `cell_rise` or `cell_fall` against t_int, interpolated at the slew and load the middle cell saw, over every delivered cell, pin and edge | 5 % |
+| `intrinsic_kit` | median \|error\| of the kit Liberty's tables of the corner at the same point (the timing group of the chain's sense), over both edges of each delivered cell's slowest pin | 10 % (a stretch row for plain) |
+
+A cell whose Liberty misses `intrinsic_self` on any pin and edge is left out of the written
+Liberty whole (`intrinsic_left_out` in `olra/delivered.toml`), because a Liberty with one arc
+missing would leave OpenSTA no path through that pin. It stands on `signoff/pending` with its
+figure. NLDM tables are characterised with a straight ramp, and in the chain the input edge is a
+real cell's output. For nand3_2 this shape difference alone moves the rise by about 10 %.
+
+Results at tt, run CHAIN-2 of `reports/summary.md` (nand3_2 in rc is left out for the kit
+median, and plain mux2i_1's slowest pin S for its midpoint miss):
+
+| variant | intrinsic_self | intrinsic_kit | left out for intrinsic_self |
+|---|---|---|---|
+| rc | 3.70 % | 1.88 % | mux2i_1 (6.73 %) |
+| c | 4.10 % | 5.90 % | nand3_2 (10.49 %), mux2i_1 (5.71 %) |
+| plain | 4.36 % | 26.17 % (stretch) | nand3_2 (10.09 %) |
+
+Drive distance in rc at tt, run CHAIN-2 (L in um; C(L_d) is the wire and the next cell's pin):
+
+| cell | t_int | layer | L_rc | L_d | L_d / L_rc | wire share at L_d | C(L_d) / max_capacitance |
+|---|---|---|---|---|---|---|---|
+| inv_1 | 37.74 ps | li1 | 76 | 85 | 1.120 | 37.9 % | 0.05 |
+| inv_1 | 37.74 ps | met1 | 706 | 962 | 1.361 | 7.6 % | 0.46 |
+| inv_1 | 37.74 ps | met2 | 736 | 1002 | 1.361 | 7.9 % | 0.44 |
+| inv_1 | 37.74 ps | met3 | 1677 | 2326 | 1.387 | 3.4 % | 1.11 (past) |
+| inv_1 | 37.74 ps | met4 | 1782 | 2471 | 1.387 | 3.6 % | 1.05 (past) |
+| inv_1 | 37.74 ps | met5 | 4870 | 6826 | 1.402 | 1.2 % | 3.32 (past) |
+| buf_8 | 89.28 ps | li1 | 116 | 125 | 1.076 | 50.6 % | 0.00 |
+| buf_8 | 89.28 ps | met1 | 1086 | 1451 | 1.336 | 38.2 % | 0.03 |
+| buf_8 | 89.28 ps | met2 | 1132 | 1513 | 1.336 | 38.8 % | 0.03 |
+| buf_8 | 89.28 ps | met3 | 2579 | 3502 | 1.358 | 25.4 % | 0.06 |
+| buf_8 | 89.28 ps | met4 | 2740 | 3721 | 1.358 | 26.4 % | 0.06 |
+| buf_8 | 89.28 ps | met5 | 7490 | 10416 | 1.391 | 11.6 % | 0.18 |
+
+L_d lies 1.08 to 1.40 times L_rc, because t_w at L_d is 0.51 to 0.56 r c L_d^2 on met1 to met5
+and 0.80 to 0.86 r c L_d^2 on li1, not r c L_d^2. A distributed line alone gives 0.38 (step
+response) to 0.5 (Elmore), and the next cell's pin C behind the wire's R adds to it, most on li1,
+whose r is 84 times met1's. At L_d, inv_1's stage on met1 to met5 is set by the gate loaded by
+the wire (the wire's share is 1 to 8 %), and on met3 to met5 the net's C is past inv_1's
+`max_capacitance`.
+
 ## Mapping with Yosys
 
 `tests/test_yosys_map.py` maps a small combinational design (`tests/cases/yosys/olra_map.v`) with
@@ -229,8 +320,8 @@ OpenSTA times a structural netlist of each library's own cells (`tests/cases/yos
 
     olra/            the package, one module a step (names, kit, sample, routes, extract, spice,
                      measure, characterise, refine, grids, tables, liberty, compare, layers,
-                     metrics, delivered, rctree, reduce, spef, scope, wires, rclass, bench, jobs,
-                     cli); decks/ and magic/ templates;
+                     metrics, delivered, rctree, reduce, spef, scope, wires, rclass, chain,
+                     intrinsic, drive, bench, jobs, cli); decks/ and magic/ templates;
                      delivered.toml, wires_scope.toml, sample.toml (CI's sample and its costs)
                      and grids.toml (generated by olra refine), the committed lists
     sta/             the two-cell stage (Verilog) and its OpenSTA Tcl

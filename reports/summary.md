@@ -137,6 +137,22 @@ signoff 1.6c).
   It used its own decks, outside the repository, with kit techlef r and c and the kit's plain
   netlists. doc/design_review.rst gives the set-up and the figures.
 
+- **CHAIN-1**: probes of the chain deck on the build of c3cd87b's flow, before issue 17's commit
+  (8 cores). The first chain run took one side state a pin, the slowest on the mean of rise and
+  fall, and gave mux2i_1 (rc) an A0 fall 28.8 % slower in its Liberty than in the chain, because
+  the Liberty takes that fall from the other A1 state. buf_8 (rc) with no wire and with 2000 um of
+  met2, at 400, 200, 100 and 50 steps a weak-guess delay, gave t_int rise 76.871, 76.895, 76.983
+  and 77.305 ps and t_w rise 164.631, 164.644, 164.698 and 164.903 ps, in 5.6, 4.5, 2.3 and 1.6 s
+  a wire point. buf_8 (rc) with 10 mm of met5 gave 874.878 ps and 82.331 ps at windows of 10 and
+  of 4 delays, in 14.6 and 5.7 s. A straight ramp of 45.2 ps table slew into a c-extracted
+  nand3_2 (pin C) loaded by the next nand3_2 gave 77.5 ps on the rise, and 79.2 ps with a
+  4.74 fF capacitor as load. The ramp of 62.4 ps gave 69.6 and 73.2 ps on the fall.
+- **CHAIN-2**: the chain step of `olra all` (olra/sample.toml's fifteen chain sessions, t_int on
+  rc, c and plain and L_d of inv_1 and buf_8 on six layers in rc) on the same build at the
+  working tree of issue 17, after `olra liberty` and `olra compare` with the new delivered list.
+  8 workers, 4 min 46 s wall, 542 s of ngspice CPU; buf_8's session took 282.5 s for 79
+  transients.
+
 ## Liberty at tt (B-2, on the refined grids)
 
 | configuration | verdict | kit median (signoff `reference`) | worst arc item of signoff `arcs` |
@@ -510,6 +526,58 @@ The planted fault `pi_c_far` puts all of pi1's C at the far end. In CI-5 it was 
 `spec:wires_pi1_met2` at 33.67 % against 5 %. Its build (`olra reduce && olra wires`) took about
 6 min 20 s on 2 cores.
 
+## Intrinsic delay (CHAIN-2)
+
+t_int of the slowest pin, and the two judged figures over the delivered cells, pins and edges:
+
+| cell | rc | c | plain |
+|---|---|---|---|
+| inv_1 (A) | 37.74 ps | 36.89 ps | 26.48 ps |
+| clkbuf_4 (A) | 115.42 ps | 112.47 ps | 83.68 ps |
+| buf_8 (A) | 89.28 ps | 84.68 ps | 66.96 ps |
+| nand3_2 (C) | 86.11 ps | 77.55 ps | 56.91 ps |
+| mux2i_1 (S) | 186.76 ps | 179.78 ps | 130.11 ps |
+| intrinsic_self | 3.70 % | 4.10 % | 4.36 % |
+| intrinsic_kit | 1.88 % | 5.90 % | 26.17 % (not bounded) |
+| kit median over every pin | 6.96 % | 6.42 % | 19.61 % |
+
+- **Judged rows:** `intrinsic_self` takes every delivered cell, pin and edge, and
+  `intrinsic_kit` the two edges of each delivered cell's slowest pin. That leaves inv_1, clkbuf_4
+  and buf_8 in each variant (plain mux2i_1's slowest pin, S, has its arc left out). The last row
+  is the kit median over every measured pin and edge, a study figure.
+- **Left out for intrinsic_self:** mux2i_1 in rc (A0 rise 6.73 %, A1 rise 6.25 %, S rise
+  5.09 %) and c (A0 rise 5.71 %), and nand3_2 in c (10.49 %) and plain (10.09 %). nand3_2 in
+  rc, already out for the kit median, lies 12.43 % off. Each cell goes whole, because a Liberty
+  with one arc missing would leave OpenSTA no path through that pin.
+- **Why:** in CHAIN-1 a straight ramp of the chain's slew into nand3_2 (c) gave 77.5 ps on its C
+  rise, within 2.1 % of the Liberty's 79.1 ps, against 88.4 ps in the chain. So the input edge's
+  shape, not the load, sets the difference on the rise. On the fall the real load alone moves the
+  ramp-driven delay 5 % from a capacitor's. NLDM, characterised with a ramp, carries neither.
+- **Closest to the bound:** plain inv_1's fall at +4.36 %, c buf_8's rise at -4.10 % and rc
+  buf_8's rise at -3.70 %.
+
+## Drive distance (CHAIN-2)
+
+L_d of inv_1 and buf_8 in rc at tt, with L_rc = sqrt(t_int / (r c)) beside it (um):
+
+| layer | inv_1 L_rc | inv_1 L_d | ratio | buf_8 L_rc | buf_8 L_d | ratio |
+|---|---|---|---|---|---|---|
+| li1 | 76 | 85 | 1.120 | 116 | 125 | 1.076 |
+| met1 | 706 | 962 | 1.361 | 1086 | 1451 | 1.336 |
+| met2 | 736 | 1002 | 1.361 | 1132 | 1513 | 1.336 |
+| met3 | 1677 | 2326 | 1.387 | 2579 | 3502 | 1.358 |
+| met4 | 1782 | 2471 | 1.387 | 2740 | 3721 | 1.358 |
+| met5 | 4870 | 6826 | 1.402 | 7490 | 10416 | 1.391 |
+
+- Every bisection took 10 midpoints and 13 transients with its final point. t_w rose with L over
+  every evaluation.
+- At L_d, inv_1's net C passes its `max_capacitance` (0.181 pF) on met3 (1.11 times), met4
+  (1.05) and met5 (3.32). buf_8 stays under 0.18 of its own.
+- The wire's share of the stage delay at L_d is 38 % (inv_1) and 51 % (buf_8) on li1, 8 % and
+  39 % on met2, and 1 % and 12 % on met5.
+- `tests/test_chain_built.py` measures inv_1's met2 L_d point again in its own deck, with 200 pi
+  sections and half the step, within 1 % of t_w.
+
 ## Figures that signoff does not re-simulate tightly (tests; each names its run)
 
 - **fall_power at inv_1's largest load (plain, 0.181 pF):** −1.43 to −1.26 fJ. C x V^2 is
@@ -547,12 +615,13 @@ The planted fault `pi_c_far` puts all of pi1's C at the far end. In CI-5 it was 
 - Corners ss and ff.
 - The buffered met2 path in OpenSTA. The SPEF has been read and timed only on the two-cell
   stage.
-- Intrinsic delay, drive distance and the path.
+- The path. Intrinsic delay and drive distance at corners other than tt.
+- Drive distance of every cell in c and plain, and of a22oi_1, in CI (the release runs them).
 - CharLib.
 
 - Mapping a design with Yosys to OLRA's libraries: ABC's mapper needs a 2-input AND, NAND, OR or
-  NOR gate, and none of the six cells is one (on plain it stops first on an assertion that every
-  gate delay is positive). `tests/test_yosys_map.py` checks the reason for each library and maps
+  NOR gate, and none of the six cells is one (on rc and c, which hold only inverters and buffers,
+  it stops first, and on plain on an assertion that every gate delay is positive). `tests/test_yosys_map.py` checks the reason for each library and maps
   the kit's tt Liberty as its control (B-3).
 
 All of these stand on `signoff/pending`.
