@@ -33,7 +33,7 @@ from .errors import OlraError
 from .extract import netlist_path
 from .files import write_atomic
 from .layers import read_layers
-from .measure import C_SELF, R_EST, T_DELAY, Thresholds
+from .measure import C_SELF, R_EST, T_DELAY, ArcPoint, Thresholds
 from .spice import Session, fill, spice_number
 
 SEGMENTS = 100
@@ -185,12 +185,6 @@ def slowest(found: list[Chain], got: dict[str, dict]) -> dict[str, dict[str, Cha
     return out
 
 
-def _instance(name: str, cell: str, nets: dict[str, str]) -> str:
-    supplies = {"VGND": "vgnd", "VNB": "vgnd", "VPB": "vpwr", "VPWR": "vpwr"}
-    ports = [supplies.get(p) or nets[p] for p in kit.port_order(cell)]
-    return f"{name} {' '.join(ports)} {kit.full_name(cell)}"
-
-
 def chain_lines(cell: str, output: str, ch: Chain) -> list[str]:
     t = ch.tag
     side = {p: ("vpwr" if v else "vgnd") for p, v in ch.side.items()}
@@ -199,7 +193,7 @@ def chain_lines(cell: str, output: str, ch: Chain) -> list[str]:
     lines = [f"* pin {ch.pin}, side {ch.when or 'none'} ({ch.sense})",
              f"Vin_{t} {t}_in 0 PULSE(0 {{amp_{t}}} {{td}} {{ramp}} {{ramp}} {{win}} {{per}})"]
     for k, (a, y) in enumerate(zip(ins, outs), 1):
-        lines.append(_instance(f"X{k}_{t}", cell, {**side, ch.pin: a, output: y}))
+        lines.append(kit.instance(f"X{k}_{t}", cell, {**side, ch.pin: a, output: y}))
     lines.append(f"Vsense_{t} {t}_2 {t}_w0 0")
     for k in range(1, SEGMENTS + 1):
         lines.append(f"Rw_{t}_{k} {t}_w{k - 1} {t}_w{k} {{rseg_{t}}}")
@@ -226,15 +220,7 @@ def deck(cell: str, corner: str, variant: str, netlist: Path, output: str,
 # ---------------------------------------------------------------- one point
 
 
-@dataclass(frozen=True)
-class Timing:
-    ramp: float
-    win: float
-    tmax: float
-    tstop: float
-
-
-def timing(cell: str, sense: str, th: Thresholds, r_wire: float, c_wire: float) -> Timing:
+def timing(cell: str, sense: str, th: Thresholds, r_wire: float, c_wire: float) -> ArcPoint:
     """Window and step from a weak guess of the chain's delay: three stages of R_EST / N
     driving C_SELF x N of its own and of the next cell, each with a first stage on positive
     sense, and the middle cell's wire (its C through R_EST / N, and the wire's own R over half
@@ -248,10 +234,10 @@ def timing(cell: str, sense: str, th: Thresholds, r_wire: float, c_wire: float) 
     expected = 0.5 * ramp + 3 * stage + wire
     win = WINDOW_DELAYS * expected
     tmax = expected / STEPS_PER_DELAY
-    return Timing(ramp, win, tmax, T_DELAY + 2 * (ramp + win) + 2 * tmax)
+    return ArcPoint(ramp, win, T_DELAY + 2 * (ramp + win) + 2 * tmax, tmax)
 
 
-def meas_lines(ch: Chain, vdd: float, th: Thresholds, t: Timing) -> tuple[list[str], list[str]]:
+def meas_lines(ch: Chain, vdd: float, th: Thresholds, t: ArcPoint) -> tuple[list[str], list[str]]:
     """The middle cell's delays, input slews and driven charge, and the wire's delay and far-end
     slew, for the middle cell's output rise and fall. Its output rises on the ramp's first edge
     whatever the sense (two stages before it), so its input edge is that of the first cell's

@@ -144,6 +144,13 @@ def _lef_sizes(lef_path: str) -> dict[str, tuple[float, float]]:
     return sizes
 
 
+def instance(name: str, cell: str, nets: dict[str, str]) -> str:
+    """A SPICE instance line of a kit cell: supplies on vpwr and vgnd, signals on `nets`."""
+    supplies = {"VGND": "vgnd", "VNB": "vgnd", "VPB": "vpwr", "VPWR": "vpwr"}
+    ports = [supplies.get(p) or nets[p] for p in port_order(cell)]
+    return f"{name} {' '.join(ports)} {full_name(cell)}"
+
+
 def cell_area(cell: str) -> float:
     """Cell area in um^2 from the kit LEF's SIZE (1.38 x 2.72 = 3.7536 for inv_1)."""
     name = full_name(cell)

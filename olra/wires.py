@@ -99,12 +99,6 @@ def netlist(cell: str, build: Path) -> Path:
     return path
 
 
-def _instance(name: str, cell: str, nets: dict[str, str]) -> str:
-    supplies = {"VGND": "vgnd", "VNB": "vgnd", "VPB": "vpwr", "VPWR": "vpwr"}
-    ports = [supplies.get(p) or nets[p] for p in kit.port_order(cell)]
-    return f"{name} {' '.join(ports)} {kit.full_name(cell)}"
-
-
 # wire networks as parameters
 
 def _signature(tree: rctree.RCTree, load: str) -> tuple:
@@ -222,10 +216,11 @@ def run_stage(driver: str, layer: str, corner: str, points: list[Point], build: 
     lines: list[str] = []
     for s in stages:
         tree, load = first.wires[s], first.loads[s]
-        lines += [f"* {s}", _instance(f"Xdrv_{s}", driver, {pin: "in", out: f"{s}_{tree.driver}"})]
+        lines += [f"* {s}",
+                  kit.instance(f"Xdrv_{s}", driver, {pin: "in", out: f"{s}_{tree.driver}"})]
         lines += _network(tree, classes[s], s)
-        lines.append(_instance(f"Xrcv_{s}", RECEIVER, {r_pin: f"{s}_{load}", r_out: f"{s}_out"}))
-        lines.append(_instance(f"Xld_{s}", RECEIVER, {r_pin: f"{s}_out", r_out: f"{s}_end"}))
+        lines.append(kit.instance(f"Xrcv_{s}", RECEIVER, {r_pin: f"{s}_{load}", r_out: f"{s}_out"}))
+        lines.append(kit.instance(f"Xld_{s}", RECEIVER, {r_pin: f"{s}_out", r_out: f"{s}_end"}))
 
     control: list[str] = []
     timings: list[Timing] = []

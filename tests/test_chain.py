@@ -9,7 +9,7 @@ import pytest
 
 from olra import chain, drive, intrinsic, liberty, tables
 from olra.errors import OlraError
-from olra.measure import Thresholds
+from olra.measure import ArcPoint, Thresholds
 
 ROOT = Path(__file__).parent.parent
 BUILD = ROOT / "build"
@@ -131,7 +131,7 @@ def one_chain(sense):
     return chain.Chain("A", {}, sense, 0, 1)
 
 
-T = chain.Timing(1e-10, 1e-9, 1e-12, 3e-9)
+T = ArcPoint(1e-10, 1e-9, 3e-9, 1e-12)
 
 
 def test_inverter_chain_rise_is_timed_from_the_middle_inputs_fall():

@@ -51,16 +51,38 @@ def row_key(variant: str, corner: str, cell: str, config: dict[str, str] = CONFI
     return f"{config[variant]}:liberty:{kit.full_name(cell)}/{corner}/present"
 
 
-def problems(pending: str, left_out: dict[tuple[str, str], list[str]],
-             medians: dict[tuple[str, str, str], float], limit: dict[str, float],
-             config: dict[str, str] = CONFIG, also_listed: frozenset = frozenset()) -> list[str]:
-    """What is untrue of the left-out rows of one set's configurations: a row's first figure is
-    the cell's kit median. Rows of the other set's configurations are not read."""
+def pending_rows(pending: str) -> dict[str, str]:
     rows = {}
     for line in pending.splitlines():
         if line.strip() and not line.lstrip().startswith("#"):
             key, _, reason = line.strip().partition(" ")
             rows[key] = reason
+    return rows
+
+
+def row_problems(key: str, rows: dict[str, str], measured: float, bound: float,
+                 digits: int) -> list[str]:
+    """A left-out item still misses its bound, and its row quotes the build's figure first."""
+    out = []
+    if measured <= bound:
+        out.append(f"{key}: {measured:.{digits}f} % meets {bound:g} %; deliver it")
+    if key not in rows:
+        return out + [f"{key}: left out and not listed"]
+    quoted = FIGURE.search(rows[key])
+    if quoted is None:
+        out.append(f"{key}: the row quotes no figure")
+    elif round(abs(float(quoted.group(1)) - measured), 6) > TOLERANCE:
+        out.append(f"{key}: the row quotes {quoted.group(1)} %, the build measured "
+                   f"{measured:.{digits}f} %")
+    return out
+
+
+def problems(pending: str, left_out: dict[tuple[str, str], list[str]],
+             medians: dict[tuple[str, str, str], float], limit: dict[str, float],
+             config: dict[str, str] = CONFIG, also_listed: frozenset = frozenset()) -> list[str]:
+    """What is untrue of the left-out rows of one set's configurations: a row's first figure is
+    the cell's kit median. Rows of the other set's configurations are not read."""
+    rows = pending_rows(pending)
     found = []
     wanted = set()
     for (variant, corner), cells in left_out.items():
@@ -71,17 +93,7 @@ def problems(pending: str, left_out: dict[tuple[str, str], list[str]],
             if measured is None:
                 found.append(f"{key}: the build measured no kit median")
                 continue
-            if measured <= limit[variant]:
-                found.append(f"{key}: {measured:.3f} % meets {limit[variant]:g} %; deliver it")
-            if key not in rows:
-                found.append(f"{key}: left out and not listed")
-                continue
-            quoted = FIGURE.search(rows[key])
-            if quoted is None:
-                found.append(f"{key}: the row quotes no figure")
-            elif round(abs(float(quoted.group(1)) - measured), 6) > TOLERANCE:
-                found.append(f"{key}: the row quotes {quoted.group(1)} %, the build measured "
-                             f"{measured:.3f} %")
+            found += row_problems(key, rows, measured, limit[variant], 3)
     for key in rows:
         if (key.split(":")[0] in config.values() and ":liberty:" in key
                 and key.endswith("/present") and key not in wanted | also_listed):
@@ -148,11 +160,7 @@ def intrinsic_problems(pending: str, left: dict, found: list[dict], bound: float
                        config: dict[str, str] = CONFIG) -> list[str]:
     """What is untrue of the intrinsic rows: each left-out cell quotes its largest |error|
     first and still misses, and every delivered row holds the bound."""
-    rows = {}
-    for line in pending.splitlines():
-        if line.strip() and not line.lstrip().startswith("#"):
-            key, _, reason = line.strip().partition(" ")
-            rows[key] = reason
+    rows = pending_rows(pending)
     out = []
     for (variant, corner), cells in left.items():
         for cell in cells:
@@ -162,18 +170,7 @@ def intrinsic_problems(pending: str, left: dict, found: list[dict], bound: float
             if not mine:
                 out.append(f"{key}: the build measured no intrinsic delay")
                 continue
-            worst = max(r["self"] for r in mine)
-            if worst <= bound:
-                out.append(f"{key}: {worst:.2f} % meets {bound:g} %; deliver it")
-            if key not in rows:
-                out.append(f"{key}: left out and not listed")
-                continue
-            quoted = FIGURE.search(rows[key])
-            if quoted is None:
-                out.append(f"{key}: the row quotes no figure")
-            elif round(abs(float(quoted.group(1)) - worst), 6) > TOLERANCE:
-                out.append(f"{key}: the row quotes {quoted.group(1)} %, the build measured "
-                           f"{worst:.2f} %")
+            out += row_problems(key, rows, max(r["self"] for r in mine), bound, 2)
     for r in found:
         if r["delivered"] == "yes" and r["self"] > bound:
             out.append(f"{r['variant']}/{r['corner']}/{r['cell']}/{r['pin']} {r['edge']}: "

@@ -48,11 +48,15 @@ CI can't build all six cells in every variant inside its budget, so it builds a 
 
 `olra/sample.toml` lists the parts that CI builds, each with its cost measured on 2 cores and the
 run of `reports/summary.md` that measured it. `tests/test_sample.py` projects `.ci/run` from it
-and fails above 45 minutes. A characterisation session counts its transients times the CPU
-seconds of one transient, shared by 2 workers, and the other parts count their 2-core wall time.
+and fails above 45 minutes. A characterisation or chain session counts its transients times the
+CPU seconds of one transient. Each kind of session is a step whose sessions share 2 workers, so a
+step takes its CPU over 2, or its longest session where that is more (buf_8's bisection). The
+other parts count their 2-core wall time.
 When a new part would pass 45 minutes, the next part moves to the release set with its measured
 cost as the reason. The planned sample is tt in rc, c and plain for inv_1, nand3_2, clkbuf_4,
-buf_8 and mux2i_1, and a22oi_1 is built in the release only. The release configurations are
+buf_8 and mux2i_1, with a chain session for each (t_int) and L_d of inv_1 and buf_8 on all six
+layers in rc. a22oi_1 is built in the release only, and the release runs L_d for every cell and
+delivered pair. The release configurations are
 named `cells-release-<variant>` and `plain-release`, so a pending row written for CI never covers
 a release run. Note that a row keyed by the file's name alone (`cells:` or `plain:`) covers both.
 
