@@ -66,9 +66,11 @@ release: venv
 	signoff run signoff/release/plain.toml --out build/release/signoff/plain-release
 	$(PY) tests/test_left_out.py release
 
-# The committed release samples (lib/release/<variant>/olra_tt.lib), from the last make release.
+# The committed release samples (lib/release/<variant>/olra_tt.lib) and drive report
+# (reports/drive_release.csv), from the last make release.
 release-samples:
 	for v in rc c plain; do mkdir -p lib/release/$$v && cp build/release/lib/$$v/olra_tt.lib lib/release/$$v/olra_tt.lib; done
+	cp build/release/report/drive.csv reports/drive_release.csv
 
 # The greatest lengths of pi1 and elmore (reports/wires_greatest.csv), from the study on a
 # build's layer fit; olra/wires_scope.toml must then carry the same lengths, and `make routes`

@@ -471,7 +471,7 @@ held by its ``signoff/pending`` row until it lands with its test.
        with a realistic input waveform, which the plan does not hold.
      - ``tests/test_left_out.py::test_intrinsic_rows_quote_this_runs_figure`` and the
        ``cells-*:liberty:...`` and ``plain:liberty:...`` rows of ``signoff/pending``. Runs
-       CHAIN-1 and CHAIN-2.
+       CHAIN-1 and CHAIN-3.
      - intrinsic and drive change
    * - I2
      - high
@@ -533,7 +533,7 @@ held by its ``signoff/pending`` row until it lands with its test.
    * - I8
      - low
      - The budget projection counted the chain step as its CPU over 2 cores, but buf_8's
-       bisection is one session of 283 s in run CHAIN-2, longer than that share (271 s).
+       bisection is one session of 155 s in run CHAIN-3, longer than that share (145 s).
      - Each kind of session is projected as a step of its own, taking the longer of its CPU over
        the cores and its longest session. A regula falsi search would need fewer points, but the
        plan names bisection.
@@ -556,4 +556,17 @@ held by its ``signoff/pending`` row until it lands with its test.
        0.04 % from 400 steps a delay.
      - ``tests/test_chain.py::test_next_input_off_its_rail_just_past_the_bound_fails`` and
        ``tests/test_chain_built.py::test_l_d_point_again_with_200_segments_and_half_the_step``.
+     - intrinsic and drive change
+   * - I11
+     - medium
+     - x1 cells with a stack drive more weakly than the window's guess of 20 kohm. In the first
+       drive step of run REL-4, mux2i_1's S and a22oi_1's A2 chains stood 0.4 to 0.9 % short of
+       vdd at the end of the window on long wires (mux2i_1 rc at 6283 um of met1: 1.791 V), so
+       the settling check stopped all six of their sessions.
+     - With a wire, the window also holds ln(500) Elmore delays to the next cell's input, taken
+       through the cell's own drive. That drive is the steepest delay-over-load slope of its
+       characterisation over ln 2 (23.1 kohm for mux2i_1 rc, 10.7 kohm for inv_1 rc). CI's
+       figures did not move at the digits printed (runs CHAIN-2 and CHAIN-3).
+     - ``tests/test_chain.py::test_window_holds_settling_of_a_weak_drive`` and
+       ``test_drive_resistance_takes_the_steepest_state_and_edge_in_either_order``. Run REL-4.
      - intrinsic and drive change

@@ -52,6 +52,7 @@ SETTLED = 0.002           # share of vdd: the next cell's input at its rail at e
 # at 4 and 10 delays a window.
 WINDOW_DELAYS = 4
 STEPS_PER_DELAY = 100
+SETTLE_TAUS = math.log(1 / SETTLED)
 SECONDS_TO_LOAD = 120
 SECONDS_A_POINT = 300
 EDGES = ("rise", "fall")
@@ -220,11 +221,31 @@ def deck(cell: str, corner: str, variant: str, netlist: Path, output: str,
 # ---------------------------------------------------------------- one point
 
 
-def timing(cell: str, sense: str, th: Thresholds, r_wire: float, c_wire: float) -> ArcPoint:
+def drive_resistance(data: dict) -> float:
+    """The cell's weakest drive (ohm) from its own characterisation: the largest slope of delay
+    over load, at the smallest input slew over the last load interval, of any arc, state and
+    edge, over ln 2."""
+    slopes = []
+    for arc in data["arcs"]:
+        loads = arc["index_2"]
+        step = (loads[-1] - loads[-2]) * 1e-12
+        for state in arc["points"]:
+            near, far = state[0][-2], state[0][-1]
+            slopes += [(far[m] - near[m]) / step for m in ("d1", "d2")]
+    if not slopes or not all(math.isfinite(x) for x in slopes) or max(slopes) <= 0:
+        raise OlraError(f"{data['cell']}: no drive resistance from its characterisation")
+    return max(slopes) / math.log(2)
+
+
+def timing(cell: str, sense: str, th: Thresholds, r_wire: float, c_wire: float,
+           r_drive: float) -> ArcPoint:
     """Window and step from a weak guess of the chain's delay: three stages of R_EST / N
     driving C_SELF x N of its own and of the next cell, each with a first stage on positive
     sense, and the middle cell's wire (its C through R_EST / N, and the wire's own R over half
-    its C and the next cell's input)."""
+    its C and the next cell's input). With a wire, the window also holds SETTLE_TAUS Elmore
+    delays to the next cell's input through the cell's own drive, r_drive, because x1 cells
+    with a stack (mux2i_1, a22oi_1) drive more weakly than the guess, and on long wires they did
+    not settle within 0.2 % of vdd in 4 weak-guess delays (run REL-4 of reports/summary.md)."""
     n = kit.drive_strength(cell)
     ramp = th.ramp(INPUT_SLEW_NS * 1e-9)
     stage = 0.6931 * (R_EST / n) * (2 * C_SELF * n)
@@ -233,6 +254,9 @@ def timing(cell: str, sense: str, th: Thresholds, r_wire: float, c_wire: float) 
     wire = 0.6931 * (R_EST / n) * c_wire + r_wire * (0.5 * c_wire + C_SELF * n)
     expected = 0.5 * ramp + 3 * stage + wire
     win = WINDOW_DELAYS * expected
+    if c_wire > 0:
+        elmore = r_drive * (c_wire + C_SELF * n) + r_wire * (0.5 * c_wire + C_SELF * n)
+        win = max(win, SETTLE_TAUS * elmore)
     tmax = expected / STEPS_PER_DELAY
     return ArcPoint(ramp, win, T_DELAY + 2 * (ramp + win) + 2 * tmax, tmax)
 
@@ -339,6 +363,7 @@ def run(cell: str, corner: str, variant: str, build: Path, run_dir: Path,
     th = Thresholds.from_header(liberty.read_kit_header(kit.kit_liberty(corner)))
     netlist = netlist_path(cell, variant, build)
     found = chains(char)
+    r_drive = drive_resistance(char)
     output = char["outputs"][0]
     text = deck(cell, corner, variant, netlist, output, found)
 
@@ -352,7 +377,7 @@ def run(cell: str, corner: str, variant: str, build: Path, run_dir: Path,
             nonlocal transients
             sense = "positive_unate" if any(ch.sense == "positive_unate" for ch in active) \
                 else "negative_unate"
-            t = timing(cell, sense, th, r_seg * SEGMENTS, c_seg * SEGMENTS)
+            t = timing(cell, sense, th, r_seg * SEGMENTS, c_seg * SEGMENTS, r_drive)
             alters = {"ramp": t.ramp, "win": t.win}
             lines, names = [], []
             for ch in found:

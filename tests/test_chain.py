@@ -74,7 +74,7 @@ def test_a_result_that_is_no_number_fails():
 
 
 def test_l_rc_against_a_hand_calculation():
-    # inv_1 (rc) on met2, from run CHAIN-1: t_int 37.74 ps, r 0.892856 ohm/um, c 0.0779701 fF/um.
+    # inv_1 (rc) on met2, from run CHAIN-3: t_int 37.74 ps, r 0.892856 ohm/um, c 0.0779701 fF/um.
     # r c = 0.892856 x 0.0779701e-15 = 6.96161e-17 s/um^2; t_int / (r c) = 542116 um^2;
     # its root is 736.29 um.
     assert chain.l_rc(37.74e-12, 0.892856, 0.0779701) == pytest.approx(736.29, abs=0.01)
@@ -176,6 +176,53 @@ def test_a_negative_delay_fails():
     bad = values() | {"dr_a": -1e-12}
     with pytest.raises(OlraError, match="pin A rise: delay"):
         chain.read_point(one_chain("negative_unate"), bad, 1.8, TH, "x")
+
+
+# ---------------------------------------------------------------- window and drive
+
+
+def arc_points(d1, d2):
+    """Two side states on a 2 x 2 grid whose smallest-slew row rises from (d1, d2) at 10 fF to
+    twice that at 20 fF; larger slews add 1 ns."""
+    def state(k):
+        rows = []
+        for i in range(2):
+            rows.append([{"d1": d1[k] * (1 + j) + i * 1e-9, "d2": d2[k] * (1 + j) + i * 1e-9}
+                         for j in range(2)])
+        return rows
+    return {"cell": "x", "arcs": [{"index_2": [0.01, 0.02], "points": [state(0), state(1)]}]}
+
+
+@pytest.mark.parametrize("d1, d2", [((1e-10, 3e-10), (2e-10, 1e-10)),
+                                    ((3e-10, 1e-10), (1e-10, 2e-10))])
+def test_drive_resistance_takes_the_steepest_state_and_edge_in_either_order(d1, d2):
+    # 300 ps over 10 fF is 30 kohm of slope, over ln 2
+    assert chain.drive_resistance(arc_points(d1, d2)) == pytest.approx(30e3 / math.log(2))
+
+
+def test_drive_resistance_of_a_flat_or_garbled_table_fails():
+    with pytest.raises(OlraError, match="no drive resistance"):
+        chain.drive_resistance(arc_points((0.0, 0.0), (0.0, 0.0)))
+    with pytest.raises(OlraError, match="no drive resistance"):
+        chain.drive_resistance(arc_points((math.nan, 1e-10), (1e-10, 1e-10)))
+
+
+@pytest.mark.parametrize("r_drive, floor", [(1e3, False), (60e3, True)])
+def test_window_holds_settling_of_a_weak_drive(r_drive, floor):
+    # inv_1 into 100 fF of wire of 1 kohm
+    t = chain.timing("inv_1", "negative_unate", TH, 1e3, 100e-15, r_drive)
+    elmore = r_drive * 105e-15 + 1e3 * 55e-15
+    guess = (0.5 * TH.ramp(50e-12) + 3 * 0.6931 * 20e3 * 10e-15
+             + 0.6931 * 20e3 * 100e-15 + 1e3 * 55e-15)
+    assert t.win == pytest.approx(max(4 * guess, math.log(500) * elmore))
+    assert (t.win > 4 * guess * 1.0001) == floor
+    assert t.tmax == pytest.approx(guess / 100)
+
+
+def test_no_wire_keeps_the_guess_window():
+    t = chain.timing("inv_1", "negative_unate", TH, 0.1, 0.0, 1e6)
+    guess = 0.5 * TH.ramp(50e-12) + 3 * 0.6931 * 20e3 * 10e-15 + 0.1 * 5e-15
+    assert t.win == pytest.approx(4 * guess)
 
 
 # ---------------------------------------------------------------- figures
@@ -345,13 +392,16 @@ def test_a_cell_left_out_is_reported_and_not_judged():
     assert intrinsic.status("rc", "tt", "inv_1", "A", "Y") == "yes"
 
 
-@pytest.mark.parametrize("cells, words", [
-    (["inv_1", "a22oi_1"], "holds .*; the pair delivers inv_1, a22oi_1"),
-    (["inv_1"], "holds .*; the pair delivers inv_1$"),
-    (["nand3_2", "mux2i_1"], "c/tt delivers none of nand3_2, mux2i_1"),
+@pytest.mark.parametrize("cells, kept, words", [
+    (["inv_1", "nand3_2"], True, "holds .*; the pair delivers inv_1, nand3_2"),
+    (["inv_1"], False, "holds .*; the pair delivers inv_1$"),
+    (["nand3_2", "mux2i_1"], False, "c/tt delivers none of nand3_2, mux2i_1"),
 ])
 def test_bench_cells_are_the_sets_delivered_cells_and_the_liberty_holds_exactly_those(
-        cells, words):
+        monkeypatch, cells, kept, words):
+    if kept:
+        # as if the list delivered nand3_2, which the written Liberty does not hold
+        monkeypatch.setattr(intrinsic.delivered, "left_out", lambda variant, corner: [])
     with pytest.raises(OlraError, match=words):
         intrinsic.bench_cells(BUILD, "c", "tt", cells)
 

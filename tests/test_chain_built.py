@@ -7,7 +7,7 @@ from pathlib import Path
 
 import pytest
 
-from olra import chain, drive, intrinsic, kit, liberty, sample
+from olra import chain, drive, intrinsic, kit, liberty, sample, tables
 from olra.measure import Thresholds
 
 from kitcheck import ngspice_values
@@ -93,14 +93,16 @@ def test_edges_pair_as_the_liberty_does(variant, cell):
 
 def test_l_d_point_again_with_200_segments_and_half_the_step(tmp_path):
     """Second simulation of one L_d point: inv_1 (rc) at its met2 L_d, in a deck written here,
-    the wire as 200 pi sections and the step half the chain's; t_w within 1 %."""
+    the wire as 200 pi sections and the step half the chain's; t_w and the stage delay within
+    1 %."""
     data = chain.load(BUILD, "rc", "tt", "inv_1")
     d = data["layers"]["met2"]
     length = d["l_d_um"]
     r_total = d["r_ohm_per_um"] * length
     c_total = d["c_ff_per_um"] * length * 1e-15
     th = Thresholds(**data["thresholds"])
-    t = chain.timing("inv_1", "negative_unate", th, r_total, c_total)
+    r_drive = chain.drive_resistance(tables.load_char("rc", "tt", "inv_1", BUILD))
+    t = chain.timing("inv_1", "negative_unate", th, r_total, c_total, r_drive)
     netlist = (BUILD / "extract" / "rc" / "sky130_fd_sc_hd__inv_1.spice").resolve()
     ports = kit.port_order("inv_1")
 
@@ -124,9 +126,14 @@ def test_l_d_point_again_with_200_segments_and_half_the_step(tmp_path):
         ".control", f"tran {t.tmax / 2:.9g} {t.tstop:.9g} 0 {t.tmax / 2:.9g}",
         f"meas tran wr TRIG v(w0) VAL=0.9 RISE=1 TARG v(w{n}) VAL=0.9 RISE=1",
         f"meas tran wf TRIG v(w0) VAL=0.9 FALL=1 TARG v(w{n}) VAL=0.9 FALL=1",
-        "print wr", "print wf", "quit", ".endc", ".end", ""])
-    got = ngspice_values(deck, ["wr", "wf"], tmp_path)
-    mine = 0.5 * (got["wr"] + got["wf"])
+        "meas tran gr TRIG v(m1) VAL=0.9 FALL=1 TARG v(w0) VAL=0.9 RISE=1",
+        "meas tran gf TRIG v(m1) VAL=0.9 RISE=1 TARG v(w0) VAL=0.9 FALL=1",
+        "print wr", "print wf", "print gr", "print gf", "quit", ".endc", ".end", ""])
+    got = ngspice_values(deck, ["wr", "wf", "gr", "gf"], tmp_path)
     at = d["at_l_d"]
-    olra = 0.5 * (at["wire_rise_s"] + at["wire_fall_s"])
-    assert mine == pytest.approx(olra, rel=0.01)
+    wire = 0.5 * (at["wire_rise_s"] + at["wire_fall_s"])
+    gate = 0.5 * (at["delay_rise_s"] + at["delay_fall_s"])
+    assert 0.5 * (got["wr"] + got["wf"]) == pytest.approx(wire, rel=0.01)
+    # the stage delay at L_d, the middle cell's input to the next cell's input
+    assert 0.5 * (got["gr"] + got["gf"] + got["wr"] + got["wf"]) == pytest.approx(gate + wire,
+                                                                                 rel=0.01)

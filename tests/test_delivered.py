@@ -59,9 +59,9 @@ def test_pair_not_a_table_fails(tmp_path):
 
 def test_left_out_of_the_committed_list():
     from olra import delivered
-    assert delivered.left_out("rc", "tt") == ["nand3_2", "mux2i_1"]
+    assert delivered.left_out("rc", "tt") == ["nand3_2", "mux2i_1", "a22oi_1"]
     assert delivered.left_out_for("rc", "tt", "kit_median") == ["nand3_2"]
-    assert delivered.left_out("c", "tt") == ["nand3_2", "mux2i_1"]
+    assert delivered.left_out("c", "tt") == ["nand3_2", "mux2i_1", "a22oi_1"]
     assert delivered.left_out_for("c", "tt", "kit_median") == []
 
 

@@ -276,7 +276,7 @@ missing would leave OpenSTA no path through that pin. It stands on `signoff/pend
 figure. NLDM tables are characterised with a straight ramp, and in the chain the input edge is a
 real cell's output. For nand3_2 this shape difference alone moves the rise by about 10 %.
 
-Results at tt, run CHAIN-2 of `reports/summary.md` (nand3_2 in rc is left out for the kit
+Results at tt, run CHAIN-3 of `reports/summary.md` (nand3_2 in rc is left out for the kit
 median, and plain mux2i_1's slowest pin S for its midpoint miss):
 
 | variant | intrinsic_self | intrinsic_kit | left out for intrinsic_self |
@@ -285,7 +285,7 @@ median, and plain mux2i_1's slowest pin S for its midpoint miss):
 | c | 4.10 % | 5.90 % | nand3_2 (10.49 %), mux2i_1 (5.71 %) |
 | plain | 4.36 % | 26.17 % (stretch) | nand3_2 (10.09 %) |
 
-Drive distance in rc at tt, run CHAIN-2 (L in um; C(L_d) is the wire and the next cell's pin):
+Drive distance in rc at tt, run CHAIN-3 (L in um; C(L_d) is the wire and the next cell's pin):
 
 | cell | t_int | layer | L_rc | L_d | L_d / L_rc | wire share at L_d | C(L_d) / max_capacitance |
 |---|---|---|---|---|---|---|---|
@@ -302,7 +302,9 @@ Drive distance in rc at tt, run CHAIN-2 (L in um; C(L_d) is the wire and the nex
 | buf_8 | 89.28 ps | met4 | 2740 | 3721 | 1.358 | 26.4 % | 0.06 |
 | buf_8 | 89.28 ps | met5 | 7490 | 10416 | 1.391 | 11.6 % | 0.18 |
 
-L_d lies 1.08 to 1.40 times L_rc, because t_w at L_d is 0.51 to 0.56 r c L_d^2 on met1 to met5
+The release (run REL-4) gives L_d of all six cells on every layer in rc, c and plain; the summary
+report holds its tables and `reports/drive_release.csv` its rows. In CI's rows above, L_d lies
+1.08 to 1.40 times L_rc, because t_w at L_d is 0.51 to 0.56 r c L_d^2 on met1 to met5
 and 0.80 to 0.86 r c L_d^2 on li1, not r c L_d^2. A distributed line alone gives 0.38 (step
 response) to 0.5 (Elmore), and the next cell's pin C behind the wire's R adds to it, most on li1,
 whose r is 84 times met1's. At L_d, inv_1's stage on met1 to met5 is set by the gate loaded by
@@ -338,5 +340,6 @@ OpenSTA times a structural netlist of each library's own cells (`tests/cases/yos
                      signoff/wires.toml
     doc/design_review.rst  the project's one review table: every review case, its severity,
                      fix and covering test or run
-    reports/         short committed reports (summary.md, wires_greatest.csv, rclass_*.csv);
+    reports/         short committed reports (summary.md, wires_greatest.csv, rclass_*.csv,
+                     drive_release.csv from make release-samples);
                      every figure names the run that made it

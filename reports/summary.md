@@ -149,9 +149,29 @@ signoff 1.6c).
   4.74 fF capacitor as load. The ramp of 62.4 ps gave 69.6 and 73.2 ps on the fall.
 - **CHAIN-2**: the chain step of `olra all` (olra/sample.toml's fifteen chain sessions, t_int on
   rc, c and plain and L_d of inv_1 and buf_8 on six layers in rc) on the same build at the
-  working tree of issue 17, after `olra liberty` and `olra compare` with the new delivered list.
-  8 workers, 4 min 46 s wall, 542 s of ngspice CPU; buf_8's session took 282.5 s for 79
-  transients.
+  working tree of issue 17, after `olra liberty` and `olra compare` with the new delivered list,
+  before the chain's window held the cell's own settling. 8 workers, 4 min 46 s wall, with a
+  review's ngspice runs and pytest on the same machine; buf_8's session took 282.5 s.
+- **CHAIN-3**: the same step with the code of issue 17's commit, whose window also holds
+  ln(500) Elmore delays through the cell's own drive. 6 workers on 6 cores beside CI-17, 2 min
+  38 s wall and 291 s of ngspice CPU; buf_8's session took 155.2 s for 79 transients. Every
+  t_int, L_d and intrinsic figure printed here equals CHAIN-2's to the digits shown.
+- **CI-17**: `bash .ci/run` on a clean clone of commit 0e558c3 beside the shared folder, empty
+  HOME, pinned to 2 cores while the release (REL-4) ran on the machine's other 6 cores. Exit 0
+  in 48 min 49 s wall. The release slowed it: characterise took 1114 s against CI-14's 747 s,
+  and the planted faults 571 s against 417 s. The chain step of `olra all` took 170 s, and
+  pytest 847 passed in 297 s. cells-rc, cells-c and plain SIGNOFF OPEN (only their left-out
+  cells' rows) with spec 2 of 2 each; wires SIGNOFF PASS with spec 48 of 48 and faults 4 of 4.
+- **REL-4**: `make release` on the tree of commit 0e558c3, 6 workers pinned to 6 cores beside
+  CI-17. Its cell steps, route extraction and layer fit ran, and its drive step stopped after
+  24 min 34 s: the chains of mux2i_1 (S) and a22oi_1 (A2), in every variant, stood 0.4 to 0.9 %
+  short of vdd at a window's end on long wires. With the window's settling floor of the next
+  commit, `olra --build build/release drive` on all six cells in rc, c and plain took 48 min
+  58 s wall and 13147 s of ngspice CPU (each a22oi_1 session about 48 min, twelve chains in its
+  deck). a22oi_1 then left the three Liberties for intrinsic_self, and `olra liberty`,
+  `olra compare`, the three release configurations and `tests/test_left_out.py release` ran on
+  that build: cells-release-rc, cells-release-c and plain-release SIGNOFF OPEN (only their
+  left-out cells' rows), spec 2 of 2, 2 of 2 and 1 of 1 (the plain kit row is a stretch row).
 
 ## Liberty at tt (B-2, on the refined grids)
 
@@ -526,7 +546,7 @@ The planted fault `pi_c_far` puts all of pi1's C at the far end. In CI-5 it was 
 `spec:wires_pi1_met2` at 33.67 % against 5 %. Its build (`olra reduce && olra wires`) took about
 6 min 20 s on 2 cores.
 
-## Intrinsic delay (CHAIN-2)
+## Intrinsic delay (CHAIN-3)
 
 t_int of the slowest pin, and the two judged figures over the delivered cells, pins and edges:
 
@@ -556,7 +576,7 @@ t_int of the slowest pin, and the two judged figures over the delivered cells, p
 - **Closest to the bound:** plain inv_1's fall at +4.36 %, c buf_8's rise at -4.10 % and rc
   buf_8's rise at -3.70 %.
 
-## Drive distance (CHAIN-2)
+## Drive distance (CHAIN-3)
 
 L_d of inv_1 and buf_8 in rc at tt, with L_rc = sqrt(t_int / (r c)) beside it (um):
 
@@ -575,8 +595,62 @@ L_d of inv_1 and buf_8 in rc at tt, with L_rc = sqrt(t_int / (r c)) beside it (u
   (1.05) and met5 (3.32). buf_8 stays under 0.18 of its own.
 - The wire's share of the stage delay at L_d is 38 % (inv_1) and 51 % (buf_8) on li1, 8 % and
   39 % on met2, and 1 % and 12 % on met5.
-- `tests/test_chain_built.py` measures inv_1's met2 L_d point again in its own deck, with 200 pi
-  sections and half the step, within 1 % of t_w.
+- **Second simulation:** `tests/test_chain_built.py` measures inv_1's met2 L_d point again in a
+  deck of its own, with 200 pi sections and half the step. On CHAIN-3's build it gave t_w
+  37.752 ps against 37.755 ps (-0.006 %) and a stage delay of 475.54 against 475.62 ps
+  (-0.015 %), with a test bound of 1 %.
+- **Closed form by hand:** `tests/test_chain.py` checks L_rc for inv_1 on met2 against a hand
+  calculation: 0.892856 ohm/um x 0.0779701 fF/um is 6.96161e-17 s/um^2, and 37.74 ps over that
+  is 542116 um^2, whose root is 736.29 um.
+
+## Drive distance, every cell (REL-4)
+
+L_d of every cell and layer at tt in each variant, from `build/release/report/drive.csv`
+(committed as `reports/drive_release.csv`). A star marks an L_d whose net C (wire and next pin)
+is past the driver's `max_capacitance`. "Not delivered" marks a cell left out of that Liberty,
+or whose slowest pin's arc is (plain mux2i_1's S). Every bisection took 10 midpoints, and L_d /
+L_rc lies between 1.04 and 1.41.
+
+rc (L_d in um, with L_d / L_rc):
+
+| cell (slowest pin) | t_int | li1 | met1 | met2 | met3 | met4 | met5 |
+|---|---|---|---|---|---|---|---|
+| inv_1 (A) | 37.74 ps | 85 (1.12) | 962 (1.36) | 1002 (1.36) | 2326 * (1.39) | 2471 * (1.39) | 6826 * (1.40) |
+| clkbuf_4 (A) | 115.42 ps | 182 (1.38) | 1690 (1.37) | 1762 (1.37) | 4089 (1.39) | 4333 (1.39) | 11968 * (1.41) |
+| buf_8 (A) | 89.28 ps | 125 (1.08) | 1451 (1.34) | 1513 (1.34) | 3502 (1.36) | 3721 (1.36) | 10416 (1.39) |
+| nand3_2 (C), not delivered | 86.11 ps | 121 (1.06) | 1441 (1.35) | 1502 (1.35) | 3504 * (1.38) | 3723 * (1.38) | 10311 * (1.40) |
+| mux2i_1 (S), not delivered | 186.76 ps | 190 (1.13) | 2133 * (1.36) | 2224 * (1.36) | 5187 * (1.39) | 5512 * (1.39) | 15263 * (1.41) |
+| a22oi_1 (A2), not delivered | 151.54 ps | 191 (1.26) | 1963 * (1.39) | 2047 * (1.39) | 4697 * (1.40) | 4991 * (1.40) | 13749 * (1.41) |
+
+c (L_d in um, with L_d / L_rc):
+
+| cell (slowest pin) | t_int | li1 | met1 | met2 | met3 | met4 | met5 |
+|---|---|---|---|---|---|---|---|
+| inv_1 (A) | 36.89 ps | 83 (1.12) | 951 (1.36) | 991 (1.36) | 2299 * (1.39) | 2443 * (1.39) | 6748 * (1.40) |
+| clkbuf_4 (A) | 112.47 ps | 181 (1.38) | 1673 (1.37) | 1744 (1.37) | 4036 (1.39) | 4289 (1.39) | 11814 * (1.41) |
+| buf_8 (A) | 84.68 ps | 122 (1.08) | 1429 (1.35) | 1489 (1.35) | 3438 (1.37) | 3653 (1.37) | 10171 (1.39) |
+| nand3_2 (C), not delivered | 77.55 ps | 115 (1.06) | 1367 (1.35) | 1421 (1.35) | 3325 * (1.38) | 3533 * (1.38) | 9784 * (1.40) |
+| mux2i_1 (S), not delivered | 179.78 ps | 188 (1.14) | 2093 * (1.36) | 2182 * (1.36) | 5089 * (1.39) | 5394 * (1.39) | 14976 * (1.41) |
+| a22oi_1 (A2), not delivered | 140.57 ps | 184 (1.26) | 1891 * (1.39) | 1971 * (1.39) | 4524 * (1.40) | 4807 * (1.40) | 13242 * (1.41) |
+
+plain (L_d in um, with L_d / L_rc):
+
+| cell (slowest pin) | t_int | li1 | met1 | met2 | met3 | met4 | met5 |
+|---|---|---|---|---|---|---|---|
+| inv_1 (A) | 26.48 ps | 70 (1.11) | 805 (1.36) | 837 (1.36) | 1948 (1.39) | 2070 (1.39) | 5718 * (1.40) |
+| clkbuf_4 (A) | 83.68 ps | 156 (1.38) | 1447 (1.38) | 1509 (1.38) | 3490 (1.40) | 3699 (1.39) | 10217 * (1.41) |
+| buf_8 (A) | 66.96 ps | 108 (1.08) | 1267 (1.35) | 1317 (1.34) | 3057 (1.37) | 3240 (1.37) | 9044 (1.39) |
+| nand3_2 (C), not delivered | 56.91 ps | 96 (1.04) | 1171 (1.35) | 1218 (1.35) | 2848 (1.38) | 3027 (1.38) | 8382 * (1.40) |
+| mux2i_1 (S), not delivered | 130.11 ps | 159 (1.13) | 1790 * (1.37) | 1861 * (1.36) | 4341 * (1.39) | 4613 * (1.39) | 12740 * (1.41) |
+| a22oi_1 (A2), not delivered | 97.12 ps | 152 (1.25) | 1571 * (1.39) | 1638 * (1.39) | 3770 * (1.40) | 3996 * (1.40) | 11036 * (1.41) |
+
+- **a22oi_1** misses intrinsic_self in every variant: its B2 fall (side A1&!A2&B1) lies +5.98 %
+  (rc), +6.12 % (c) and +9.45 % (plain) from the Liberty, and several rises 5 to 7 % the other
+  way. It is left out of the three Liberties and listed, as nand3_2 and mux2i_1 are.
+- **With a22oi_1 out,** the release's judged intrinsic figures equal CI's (CHAIN-3): rc 3.70 %
+  and 1.88 %, c 4.10 % and 5.90 %, plain 4.36 % and 26.17 %.
+- **Weak cells on low-r layers:** mux2i_1 and a22oi_1 pass their `max_capacitance` at L_d on
+  met1 and above in every variant, and inv_1 on met3 and above in rc and c.
 
 ## Figures that signoff does not re-simulate tightly (tests; each names its run)
 
