@@ -172,6 +172,14 @@ signoff 1.6c).
   `olra compare`, the three release configurations and `tests/test_left_out.py release` ran on
   that build: cells-release-rc, cells-release-c and plain-release SIGNOFF OPEN (only their
   left-out cells' rows), spec 2 of 2, 2 of 2 and 1 of 1 (the plain kit row is a stretch row).
+- **CI-18**: `bash .ci/run` on a clean clone of commit 05d86f6 beside the shared folder, empty
+  HOME, pinned to 2 cores, with nothing else running. Exit 0 in 41 min 26 s wall, 92 % of the
+  45 minutes. `olra all` took 1706 s (characterise 858 s, midpoints 149 s, wires 418 s, the chain
+  step 216 s), and pytest 853 passed in 322 s. cells-rc, cells-c and plain SIGNOFF OPEN (only
+  their left-out cells' rows) with spec 2 of 2, 2 of 2 and 1 of 1; wires SIGNOFF PASS with spec
+  48 of 48 and faults 4 of 4 in 388 s. olra/sample.toml takes every CI cost from this run. The
+  characterisation used 16 % more CPU a transient than in CI-14 (743 s against 638 s over 2
+  workers).
 
 ## Liberty at tt (B-2, on the refined grids)
 
