@@ -274,7 +274,9 @@ A cell whose Liberty misses `intrinsic_self` on any pin and edge is left out of 
 Liberty whole (`intrinsic_left_out` in `olra/delivered.toml`), because a Liberty with one arc
 missing would leave OpenSTA no path through that pin. It stands on `signoff/pending` with its
 figure. NLDM tables are characterised with a straight ramp, and in the chain the input edge is a
-real cell's output. For nand3_2 this shape difference alone moves the rise by about 10 %.
+real cell's output. For nand3_2 (c, pin C) a straight ramp of the chain's slew gives 77.5 ps on
+the rise, the Liberty 79.1 ps and the chain 88.4 ps (runs CHAIN-1 and CHAIN-3 of
+`reports/summary.md`).
 
 Results at tt, run CHAIN-3 of `reports/summary.md` (nand3_2 in rc is left out for the kit
 median, and plain mux2i_1's slowest pin S for its midpoint miss):
