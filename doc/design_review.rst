@@ -570,3 +570,63 @@ held by its ``signoff/pending`` row until it lands with its test.
      - ``tests/test_chain.py::test_window_holds_settling_of_a_weak_drive`` and
        ``test_drive_resistance_takes_the_steepest_state_and_edge_in_either_order``. Run REL-4.
      - intrinsic and drive change
+   * - D1
+     - high
+     - The proposal replaced the 5 % stage gate with a 10 % gate on each cell's three-stage chain
+       timed whole by OpenSTA. Cell 1 is ramp-driven, so a stage error e shows as about 2e/3 on
+       the path, and rise and fall errors of opposite sign cancel: nand3_2 c pin C (-10.49 % on
+       its rise, run CHAIN-3) lands at -6.9 % or -1.5 % on the path, so the path gate would pass
+       stage errors of 15 to 30 %.
+     - The proposal was withdrawn. The 5 % stage gate on every delivered cell, pin and edge
+       stands, and the cells that miss it stay out and listed.
+     - ``signoff/cells.toml`` and ``signoff/plain.toml`` (spec row ``intrinsic_self``);
+       ``tests/test_left_out.py::test_intrinsic_rows_quote_this_runs_figure``.
+     - chain check proposal (withdrawn)
+   * - D2
+     - high
+     - The cells back in the Liberty under the path gate would drop their pending rows, and a
+       stretch row can hold none, so failing cases would be swapped for passing ones.
+     - As D1: withdrawn.
+     - As D1.
+     - chain check proposal (withdrawn)
+   * - D3
+     - medium
+     - The chain holds one side state in all three cells, while the written table is the slowest
+       state at each point. For mux2i_1 rc A0 the fall in the state slowest on the mean is
+       28.8 % faster than the table (run CHAIN-1), so which state is compared can decide pass or
+       fail.
+     - ``build/report/intrinsic.csv`` has a row for every side state and edge: its t_int,
+       t_ramp, slew and load, its error against the Liberty and against that state's own
+       characterised table at its point, and which state the characterisation finds slowest
+       there. The gated row of each pin and edge is the state slowest in the chain, and the
+       summary names each pin and edge where that is not the characterisation's slowest (run
+       CHAIN-4).
+     - ``tests/test_chain.py::test_each_edge_takes_its_slowest_side_state`` (the slowest state
+       differing by edge, in both orders) and
+       ``tests/test_chain_built.py::test_two_side_states_swapped_change_the_reported_state``.
+     - chain check proposal (withdrawn)
+   * - D4
+     - medium
+     - ``intrinsic_self`` was the only check of the chain's measured slew and load. Doubling the
+       load moves inv_1's kit rows by about 30 %, but the six-row kit median stays under 5 %,
+       and swapping nand3_2 c's input-rise and input-fall figures gives 9.8 %.
+     - A test's own deck (its own instances, half the chain's step) measures t_int, the input
+       slew the middle cell saw, its load and t_ramp again, and a chain result with rise and
+       fall swapped must fail ``intrinsic_self``.
+     - ``tests/test_chain_built.py::test_t_int_slew_load_and_t_ramp_again_in_a_deck_of_this_tests_own``
+       (buf_8 rc A, both edges; nand3_2 c C rise) and
+       ``test_rise_and_fall_swapped_fail_intrinsic_self_of_inv_1``.
+     - chain check proposal (withdrawn)
+   * - E4
+     - medium
+     - The three figures of a miss were each taken against a different denominator and did not
+       add up: nand3_2 c C rise read -10.5 % gated, +2.1 % table, +14.1 % edge.
+     - All three are taken against t_int, so that the table's own error at the chain's point,
+       (Liberty - t_ramp) / t_int, and the edge's share, (t_ramp - t_int) / t_int, add up to the
+       gated error, (Liberty - t_int) / t_int. Each ``intrinsic_self`` row of
+       ``signoff/pending`` states all three from a named run.
+     - ``tests/test_chain.py::test_error_parts_against_a_hand_calculation`` and
+       ``test_parts_that_do_not_add_up_fail``; ``tests/test_left_out.py::test_every_row_of_the_report_adds_up``,
+       ``test_a_row_whose_parts_do_not_add_up_fails`` and
+       ``test_an_intrinsic_rows_parts_within_a_tenth_of_a_point_hold``.
+     - two-input cells and edge share

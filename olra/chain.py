@@ -2,11 +2,13 @@
 
 One ngspice session a (cell, corner, variant), in pipe mode (olra.spice.Session), on the deck
 template decks/chain.sp: a chain of four identical cells for each side state of each input pin.
-The first point runs every chain with no wire. For each pin and edge it takes the side state
-whose middle cell is slowest, as the Liberty takes the slowest state at each point, and gives
-t_int(cell, pin, edge), the 50 % to 50 % delay of the middle cell, with the input slew and the
-load (charge over swing) that the middle cell saw. t_int(cell) is the mean of rise and fall of
-the slowest pin.
+The first point runs every chain with no wire and gives, for each side state and edge, the 50 %
+to 50 % delay of the middle cell with the input slew and the load (charge over swing) that it
+saw. The second point cuts each middle cell's input from cell 1 and drives it by a straight ramp
+of the 20 % to 80 % slew it saw, with cells 3 and 4 still attached: t_ramp, the delay that a
+ramp-characterised table stands for at that point. For each pin and edge the side state whose
+middle cell is slowest in the chain (`chosen`) gives t_int(cell, pin, edge), as the Liberty takes
+the slowest state at each point; t_int(cell) is the mean of rise and fall of the slowest pin.
 
 Then, on each layer asked for, only the slowest pin's chains run (one, or one an edge where its
 rise and fall come from different states), with L of the layer's fitted r and c as 100 pi
@@ -53,6 +55,10 @@ SETTLED = 0.002           # share of vdd: the next cell's input at its rail at e
 WINDOW_DELAYS = 4
 STEPS_PER_DELAY = 100
 SETTLE_TAUS = math.log(1 / SETTLED)
+# The middle cell's input links: cell 1's output through rl_, the ramp source through rr_.
+LINK_ON = 1e-3            # ohm
+LINK_OFF = 1e9            # ohm
+RAMP_SLEW_TOL = 0.01      # the ramp point's measured slew against the chain's, a share
 SECONDS_TO_LOAD = 120
 SECONDS_A_POINT = 300
 EDGES = ("rise", "fall")
@@ -173,26 +179,30 @@ def chains(data: dict) -> list[Chain]:
     return out
 
 
-def slowest(found: list[Chain], got: dict[str, dict]) -> dict[str, dict[str, Chain]]:
-    """For each pin and edge, the chain (side state) whose measured delay is greatest, as the
-    Liberty takes the slowest state at each point; ties keep the first state."""
-    out: dict[str, dict[str, Chain]] = {}
-    for pin in dict.fromkeys(ch.pin for ch in found):
-        mine = [ch for ch in found if ch.pin == pin]
-        out[pin] = {}
-        for edge in EDGES:
-            k = tables.slowest([(got[ch.tag][edge]["delay_s"],) for ch in mine])
-            out[pin][edge] = mine[k]
-    return out
+def chosen(pin: dict) -> dict[str, int]:
+    """For each edge, the place of the pin's side state whose middle cell is slowest in the
+    chain, as the Liberty takes the slowest state at each point; ties keep the first state."""
+    return {edge: tables.slowest([(st[edge]["t_int_s"],) for st in pin["states"]])
+            for edge in EDGES}
+
+
+def pin_t_int(pin: dict) -> float:
+    """Mean of the pin's rise and fall t_int, each from its edge's chosen state."""
+    k = chosen(pin)
+    return 0.5 * sum(pin["states"][k[e]][e]["t_int_s"] for e in EDGES)
 
 
 def chain_lines(cell: str, output: str, ch: Chain) -> list[str]:
     t = ch.tag
     side = {p: ("vpwr" if v else "vgnd") for p, v in ch.side.items()}
     ins = [f"{t}_in", f"{t}_1", f"{t}_w{SEGMENTS}", f"{t}_4"]
-    outs = [f"{t}_1", f"{t}_2", f"{t}_4", f"{t}_5"]
+    outs = [f"{t}_1c", f"{t}_2", f"{t}_4", f"{t}_5"]
     lines = [f"* pin {ch.pin}, side {ch.when or 'none'} ({ch.sense})",
-             f"Vin_{t} {t}_in 0 PULSE(0 {{amp_{t}}} {{td}} {{ramp}} {{ramp}} {{win}} {{per}})"]
+             f"Vin_{t} {t}_in 0 PULSE(0 {{amp_{t}}} {{td}} {{ramp}} {{ramp}} {{win}} {{per}})",
+             f"Rl_{t} {t}_1c {t}_1 {{rl_{t}}}",
+             f"Vr_{t} {t}_r 0 PULSE({{rv1_{t}}} {{rv2_{t}}} {{td}} {{rtr_{t}}} {{rtf_{t}}} "
+             f"{{win}} {{per}})",
+             f"Rr_{t} {t}_r {t}_1 {{rr_{t}}}"]
     for k, (a, y) in enumerate(zip(ins, outs), 1):
         lines.append(kit.instance(f"X{k}_{t}", cell, {**side, ch.pin: a, output: y}))
     lines.append(f"Vsense_{t} {t}_2 {t}_w0 0")
@@ -207,7 +217,9 @@ def chain_lines(cell: str, output: str, ch: Chain) -> list[str]:
 def deck(cell: str, corner: str, variant: str, netlist: Path, output: str,
          found: list[Chain]) -> str:
     c = kit.corner_of(corner)
-    params = " ".join(f"amp_{ch.tag}=0 rseg_{ch.tag}={spice_number(NO_WIRE_R)} cseg_{ch.tag}=0"
+    params = " ".join(f"amp_{ch.tag}=0 rseg_{ch.tag}={spice_number(NO_WIRE_R)} cseg_{ch.tag}=0 "
+                      f"rl_{ch.tag}={spice_number(LINK_ON)} rr_{ch.tag}={spice_number(LINK_OFF)} "
+                      f"rv1_{ch.tag}=0 rv2_{ch.tag}=0 rtr_{ch.tag}=1e-11 rtf_{ch.tag}=1e-11"
                       for ch in found)
     return fill("chain.sp", {
         "title": f"{kit.full_name(cell)}, corner {corner}, variant {variant}",
@@ -261,14 +273,17 @@ def timing(cell: str, sense: str, th: Thresholds, r_wire: float, c_wire: float,
     return ArcPoint(ramp, win, T_DELAY + 2 * (ramp + win) + 2 * tmax, tmax)
 
 
-def meas_lines(ch: Chain, vdd: float, th: Thresholds, t: ArcPoint) -> tuple[list[str], list[str]]:
+def meas_lines(ch: Chain, vdd: float, th: Thresholds, t: ArcPoint,
+               ramps: tuple[float, float] | None = None) -> tuple[list[str], list[str]]:
     """The middle cell's delays, input slews and driven charge, and the wire's delay and far-end
     slew, for the middle cell's output rise and fall. Its output rises on the ramp's first edge
     whatever the sense (two stages before it), so its input edge is that of the first cell's
-    output: the same as the ramp's on positive sense, the other on negative."""
+    output: the same as the ramp's on positive sense, the other on negative. `ramps` are the
+    0 to 100 % times of the first and second edge where they are not t.ramp (the ramp point)."""
     v = lambda share: spice_number(share * vdd)
     tg = ch.tag
-    ends = (T_DELAY + t.ramp + t.win, T_DELAY + 2 * (t.ramp + t.win))
+    first, second = ramps or (t.ramp, t.ramp)
+    ends = (T_DELAY + first + t.win, T_DELAY + first + t.win + second + t.win)
     starts = (T_DELAY, ends[0])
     lines, names = [], []
     for k, out_edge in enumerate(EDGES):
@@ -371,22 +386,39 @@ def run(cell: str, corner: str, variant: str, build: Path, run_dir: Path,
     transients = 0
     with Session(text, Path(run_dir), label, SECONDS_TO_LOAD) as session:
 
-        def point(active: list[Chain], r_seg: float, c_seg: float) -> dict[str, dict]:
-            """One transient with the active chains switching, each with the wire given; the
-            figures of each active chain by tag and edge."""
+        def point(active: list[Chain], r_seg: float, c_seg: float,
+                  ramps: dict[str, tuple[float, float]] | None = None) -> dict[str, dict]:
+            """One transient with the active chains switching, each with the wire given; with
+            `ramps` (tag: 0 to 100 % times of the first and second edge), each active middle
+            cell driven by its ramp source in place of cell 1. The figures of each active chain
+            by tag and edge."""
             nonlocal transients
             sense = "positive_unate" if any(ch.sense == "positive_unate" for ch in active) \
                 else "negative_unate"
             t = timing(cell, sense, th, r_seg * SEGMENTS, c_seg * SEGMENTS, r_drive)
+            if ramps:
+                longest = max(max(r) for r in ramps.values())
+                t = ArcPoint(longest, t.win, T_DELAY + 2 * (longest + t.win) + 2 * t.tmax,
+                             t.tmax)
             alters = {"ramp": t.ramp, "win": t.win}
             lines, names = [], []
             for ch in found:
                 on = ch in active
-                alters[f"amp_{ch.tag}"] = c.vdd if on else 0.0
-                alters[f"rseg_{ch.tag}"] = r_seg if on else NO_WIRE_R
-                alters[f"cseg_{ch.tag}"] = c_seg if on else 0.0
+                tg = ch.tag
+                ramped = bool(ramps) and on
+                alters[f"amp_{tg}"] = c.vdd if on and not ramps else 0.0
+                alters[f"rseg_{tg}"] = r_seg if on else NO_WIRE_R
+                alters[f"cseg_{tg}"] = c_seg if on else 0.0
+                alters[f"rl_{tg}"] = LINK_OFF if ramped else LINK_ON
+                alters[f"rr_{tg}"] = LINK_ON if ramped else LINK_OFF
+                # the first edge of the middle cell's input gives its output rise
+                low, high = (0.0, c.vdd) if ch.sense == "positive_unate" else (c.vdd, 0.0)
+                alters[f"rv1_{tg}"] = low if ramped else 0.0
+                alters[f"rv2_{tg}"] = high if ramped else 0.0
+                alters[f"rtr_{tg}"] = ramps[tg][0] if ramped else t.ramp
+                alters[f"rtf_{tg}"] = ramps[tg][1] if ramped else t.ramp
                 if on:
-                    more = meas_lines(ch, c.vdd, th, t)
+                    more = meas_lines(ch, c.vdd, th, t, ramps[tg] if ramped else None)
                     lines += more[0]
                     names += more[1]
             analysis = f"tran {spice_number(t.tmax)} {spice_number(t.tstop)} 0 " \
@@ -397,26 +429,34 @@ def run(cell: str, corner: str, variant: str, build: Path, run_dir: Path,
 
         # t_int: every side state of every pin in one transient
         first = point(found, NO_WIRE_R, 0.0)
-        picked = slowest(found, first)
+        # t_ramp: each middle cell driven by a straight ramp of the slew it saw, by its edges
+        span = th.slew_upper_rise - th.slew_lower_rise
+        ramps = {ch.tag: tuple(first[ch.tag][e]["input_slew_s"] / span for e in EDGES)
+                 for ch in found}
+        ramped = point(found, NO_WIRE_R, 0.0, ramps)
         pins = []
-        for pin, by_edge in picked.items():
-            states = [{"when": ch.when, "sense": ch.sense,
-                       "t_int_s": {e: first[ch.tag][e]["delay_s"] for e in EDGES}}
-                      for ch in found if ch.pin == pin]
-            pins.append({"pin": pin,
-                         "side": {e: by_edge[e].side for e in EDGES},
-                         "when": {e: by_edge[e].when for e in EDGES},
-                         "sense": {e: by_edge[e].sense for e in EDGES},
-                         "t_int_s": {e: first[by_edge[e].tag][e]["delay_s"] for e in EDGES},
-                         "input_slew_s": {e: first[by_edge[e].tag][e]["input_slew_s"]
-                                          for e in EDGES},
-                         "load_pf": {e: first[by_edge[e].tag][e]["load_pf"] for e in EDGES},
-                         "states": states})
-        means = [(0.5 * (p["t_int_s"]["rise"] + p["t_int_s"]["fall"]),) for p in pins]
+        for pin in dict.fromkeys(ch.pin for ch in found):
+            states = []
+            for ch in (ch for ch in found if ch.pin == pin):
+                record = {"when": ch.when, "side": ch.side, "sense": ch.sense}
+                for e in EDGES:
+                    f, r = first[ch.tag][e], ramped[ch.tag][e]
+                    if abs(r["input_slew_s"] / f["input_slew_s"] - 1) > RAMP_SLEW_TOL:
+                        raise OlraError(f"{label} pin {pin} {ch.when or 'no side'} {e}: the "
+                                        f"ramp's slew is {r['input_slew_s']:.4g} s, the "
+                                        f"chain's {f['input_slew_s']:.4g} s")
+                    record[e] = {"t_int_s": f["delay_s"], "input_slew_s": f["input_slew_s"],
+                                 "load_pf": f["load_pf"], "t_ramp_s": r["delay_s"],
+                                 "ramp_slew_s": r["input_slew_s"],
+                                 "ramp_load_pf": r["load_pf"]}
+                states.append(record)
+            pins.append({"pin": pin, "states": states})
+        means = [(pin_t_int(p),) for p in pins]
         slow = tables.slowest(means)
         t_int = means[slow][0]
         slow_pin = pins[slow]["pin"]
-        edge_chain = picked[slow_pin]
+        mine = [ch for ch in found if ch.pin == slow_pin]
+        edge_chain = {e: mine[k] for e, k in chosen(pins[slow]).items()}
         slow_chains = [edge_chain["rise"]]
         if edge_chain["fall"] is not edge_chain["rise"]:
             slow_chains.append(edge_chain["fall"])
@@ -497,11 +537,42 @@ def load(build: Path, variant: str, corner: str, cell: str) -> dict:
         raise OlraError(f"{path}: holds {data['cell']} {data['variant']} {data['corner']}")
     try:
         for p in data["pins"]:
-            for e in EDGES:
-                for key in ("t_int_s", "input_slew_s", "load_pf"):
-                    value = float(p[key][e])
-                    if not (math.isfinite(value) and value > 0):
-                        raise ValueError(f"pin {p['pin']} {key} {e} is {value}")
+            if not (isinstance(p["states"], list) and p["states"]):
+                raise ValueError(f"pin {p['pin']} has no side state")
+            for k, st in enumerate(p["states"]):
+                check_state(st, f"pin {p['pin']} state {k}")
+        means = [pin_t_int(p) for p in data["pins"]]
+        slow = data["pins"][tables.slowest([(m,) for m in means])]["pin"]
+        if slow != data["slowest_pin"] or not math.isclose(max(means), data["t_int_s"],
+                                                           rel_tol=1e-12):
+            raise ValueError(f"slowest pin {data['slowest_pin']} at {data['t_int_s']} s, where "
+                             f"its states give {slow} at {max(means)} s")
     except (KeyError, TypeError, ValueError) as exc:
         raise OlraError(f"{path}: garbled ({exc})") from None
     return data
+
+
+STATE_FIGURES = ("t_int_s", "input_slew_s", "load_pf", "t_ramp_s", "ramp_slew_s", "ramp_load_pf")
+SENSES = ("positive_unate", "negative_unate")
+
+
+def check_state(st: dict, where: str) -> None:
+    """One side state of a chain result: its when, side and sense, and each edge's figures, each
+    a positive number; a state without t_ramp comes from before the ramp point."""
+    if not (isinstance(st, dict) and isinstance(st.get("when"), str)
+            and isinstance(st.get("side"), dict) and st.get("sense") in SENSES
+            and all(v in (0, 1) for v in st["side"].values())):
+        raise ValueError(f"{where}: no when, side and sense")
+    if st["when"] != liberty.when_of(st["side"]):
+        raise ValueError(f"{where}: when {st['when']!r} is not its side {st['side']}")
+    for e in EDGES:
+        got = st.get(e)
+        if not isinstance(got, dict):
+            raise ValueError(f"{where}: no {e}")
+        if "t_ramp_s" not in got:
+            raise ValueError(f"{where} {e}: no t_ramp_s (a result from before the ramp "
+                             f"point: run olra intrinsic)")
+        for key in STATE_FIGURES:
+            value = float(got[key])
+            if not (math.isfinite(value) and value > 0):
+                raise ValueError(f"{where} {key} {e} is {value}")

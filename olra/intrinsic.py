@@ -1,16 +1,24 @@
 """t_int against OLRA's own Liberty and the kit's (architecture sections 4.7 and 5).
 
-Each t_int(cell, pin, edge) of a chain session (olra/chain.py) is set beside cell_rise or
-cell_fall of the same pin, interpolated at the input slew and load that the middle cell saw:
-  - OLRA's Liberty of the same variant and corner (build/lib/<variant>/olra_<corner>.lib; a cell
-    left out of it is read from left_out/ for the report only);
-  - the kit's Liberty of the corner, the timing group of the chain's sense.
+Each side state's t_int(cell, pin, edge) of a chain session (olra/chain.py) is set beside
+cell_rise or cell_fall of the same pin, interpolated at the input slew and load that the middle
+cell saw:
+  - OLRA's Liberty of the same variant and corner (build/lib/<variant>/olra_<corner>.lib; for a
+    cell left out of it, the tables its characterisation would have written);
+  - the state's own characterised table (build/char/), before the writer takes the slowest
+    state at each point, and which state is slowest there;
+  - the kit's Liberty of the corner, the timing group of the state's sense.
+Beside t_int stands t_ramp, the same loaded middle cell driven by a straight ramp of the slew it
+saw, so that each error splits into the table's own error at that point and the input edge's
+share, both against t_int: (library - t_int) / t_int = (library - t_ramp) / t_int +
+(t_ramp - t_int) / t_int.
 The measured 20 % to 80 % time becomes a table slew by each library's own thresholds and
 slew_derate_from_library, read from its header; a library whose thresholds differ from those
 the chain measured at fails. Error = (library - t_int) / t_int.
 
-The judged figures of a delivered pair (olra/delivered.toml) are intrinsic_self, the largest
-|error| against OLRA's Liberty over every delivered cell, pin and edge, and intrinsic_kit, the
+The gated row of each pin and edge is the side state slowest in the chain. The judged figures of
+a delivered pair (olra/delivered.toml) are intrinsic_self, the largest |error| of the gated rows
+against OLRA's Liberty over every delivered cell, pin and edge, and intrinsic_kit, the
 median |error| against the kit over the two edges of each delivered cell's slowest pin. A cell
 or arc that the list leaves out is measured and reported, and kept out of both figures.
 """
@@ -107,17 +115,59 @@ def _written_timing(build: Path, variant: str, corner: str, cell: str, output: s
     return out
 
 
+def parts(olra: float, t_ramp: float, t_int: float) -> dict[str, float]:
+    """The gated error and its two parts, all against t_int so that they add up (%): the
+    table's own error at the chain's point, (library - t_ramp) / t_int, and the input edge's
+    share, (t_ramp - t_int) / t_int."""
+    for name, value in (("library", olra), ("t_ramp", t_ramp), ("t_int", t_int)):
+        if not math.isfinite(value) or (name != "library" and value <= 0):
+            raise OlraError(f"no error parts: {name} is {value}")
+    return {"self_error_pct": error_pct(olra, t_int),
+            "table_error_pct": (olra - t_ramp) / t_int * 100.0,
+            "edge_share_pct": (t_ramp - t_int) / t_int * 100.0}
+
+
+PARTS_TOL = 0.01   # points
+
+
+def parts_problem(row: dict) -> str | None:
+    """A row whose two parts do not add up to its gated figure within PARTS_TOL."""
+    total = float(row["table_error_pct"]) + float(row["edge_share_pct"])
+    gated = float(row["self_error_pct"])
+    if not abs(total - gated) <= PARTS_TOL:
+        return (f"{row['cell']} {row['pin']} {row['edge']} ({row['when'] or 'no side'}): "
+                f"{float(row['table_error_pct']):+.3f} % table and "
+                f"{float(row['edge_share_pct']):+.3f} % edge make {total:+.3f} %, not the gated "
+                f"{gated:+.3f} %")
+    return None
+
+
+def _char_states(char: dict, pin: str, states: list[dict], where: str) -> tuple[dict, list]:
+    """The pin's arc in the characterisation and each side state's own delay tables, in the
+    chain's state order, which must be the characterisation's."""
+    arc = next((a for a in char["arcs"] if a["pin"] == pin), None)
+    if arc is None:
+        raise OlraError(f"{where}: the characterisation has no arc from {pin}")
+    sides = [dict(st["side"]) for st in arc["states"]]
+    if sides != [dict(st["side"]) for st in states]:
+        raise OlraError(f"{where}: the chain's side states of {pin} are not the "
+                        f"characterisation's ({sides})")
+    return arc, [tables.state_delays(char, arc, k) for k in range(len(sides))]
+
+
 def rows(build: Path, variant: str, corner: str, cells: list[str]) -> list[dict]:
-    """Every (cell, pin, edge) of the chain results, beside both libraries. OLRA's value comes
-    from the pair's written Liberty; for a cell or an arc that it leaves out, from the tables of
-    the characterisation that the writer would have written (olra.tables.arc_tables)."""
+    """Every (cell, pin, side state, edge) of the chain results, beside both libraries and the
+    state's own characterisation. OLRA's value comes from the pair's written Liberty; for a cell
+    or an arc that it leaves out, from the tables of the characterisation that the writer would
+    have written (olra.tables.arc_tables). The row of each pin and edge whose state is slowest
+    in the chain is the gated one."""
     build = Path(build)
     libs: dict[Path, liberty.Library] = {}
     klib = kit.kit_liberty(corner)
-    th_kit = None
     out = []
     for cell in cells:
         data = chain.load(build, variant, corner, cell)
+        where = f"chain result of {cell} {variant} {corner}"
         output = data["output"]
         states = {p["pin"]: status(variant, corner, cell, p["pin"], output) for p in data["pins"]}
         th_kit = check_thresholds(liberty.read_kit_header(klib), data["thresholds"], str(klib))
@@ -127,46 +177,55 @@ def rows(build: Path, variant: str, corner: str, cells: list[str]) -> list[dict]
             written = _written_timing(build, variant, corner, cell, output, libs)
             path = lib_path(build, variant, corner)
             th_olra = check_thresholds(libs[path].header, data["thresholds"], str(path))
-        char = None
+        char = tables.load_char(variant, corner, cell, build)
         kcell = liberty.read_kit_cell(klib, kit.full_name(cell))
         for p in data["pins"]:
+            arc, own = _char_states(char, p["pin"], p["states"], where)
             if states[p["pin"]] == "yes":
                 if p["pin"] not in written:
                     raise OlraError(f"{lib_path(build, variant, corner)}: no timing group of "
                                     f"{cell} {p['pin']}->{output}")
                 timing, source = written[p["pin"]], "liberty"
             else:
-                char = char or tables.load_char(variant, corner, cell, build)
-                arc = next(a for a in char["arcs"] if a["pin"] == p["pin"])
                 timing, source = tables.arc_tables(char, arc)[0], "characterisation"
+            pick = chain.chosen(p)
             for edge in chain.EDGES:
-                t_int = p["t_int_s"][edge] * 1e9
-                slew_s = p["input_slew_s"][edge]
-                load = p["load_pf"][edge]
                 kind = f"cell_{edge}"
-                value = liberty.interpolate(getattr(timing, kind), th_olra.table_slew(slew_s) * 1e9,
-                                            load)
-                kvalue = liberty.interpolate(kit_timing(kcell, output, p["pin"],
-                                                        p["sense"][edge], kind),
-                                             th_kit.table_slew(slew_s) * 1e9, load)
-                out.append({
-                    "variant": variant, "corner": corner, "cell": kit.short_name(cell),
-                    "pin": p["pin"], "when": p["when"][edge], "sense": p["sense"][edge],
-                    "edge": edge, "t_int_ps": t_int * 1e3,
-                    "input_slew_ns": th_olra.table_slew(slew_s) * 1e9, "load_pf": load,
-                    "olra_ps": value * 1e3, "olra_from": source,
-                    "self_error_pct": error_pct(value, t_int), "kit_ps": kvalue * 1e3,
-                    "kit_error_pct": error_pct(kvalue, t_int),
-                    "slowest_pin": "yes" if p["pin"] == data["slowest_pin"] else "no",
-                    "delivered": states[p["pin"]]})
+                for k, st in enumerate(p["states"]):
+                    got = st[edge]
+                    t_int, t_ramp = got["t_int_s"] * 1e9, got["t_ramp_s"] * 1e9
+                    slew = th_olra.table_slew(got["input_slew_s"]) * 1e9
+                    load = got["load_pf"]
+                    value = liberty.interpolate(getattr(timing, kind), slew, load)
+                    at_point = [liberty.interpolate(t[kind], slew, load) for t in own]
+                    table_slow = tables.slowest([(x,) for x in at_point])
+                    kvalue = liberty.interpolate(
+                        kit_timing(kcell, output, p["pin"], st["sense"], kind),
+                        th_kit.table_slew(got["input_slew_s"]) * 1e9, load)
+                    gated = k == pick[edge]
+                    out.append({
+                        "variant": variant, "corner": corner, "cell": kit.short_name(cell),
+                        "pin": p["pin"], "when": st["when"], "sense": st["sense"],
+                        "edge": edge, "gated": "yes" if gated else "no",
+                        "t_int_ps": t_int * 1e3, "t_ramp_ps": t_ramp * 1e3,
+                        "input_slew_ns": slew, "load_pf": load,
+                        "olra_ps": value * 1e3, "olra_from": source,
+                        **parts(value, t_ramp, t_int),
+                        "state_char_ps": at_point[k] * 1e3,
+                        "state_error_pct": error_pct(at_point[k], t_int),
+                        "table_slowest_when": liberty.when_of(arc["states"][table_slow]["side"]),
+                        "slowest_agrees": ("yes" if table_slow == k else "no") if gated else "",
+                        "kit_ps": kvalue * 1e3, "kit_error_pct": error_pct(kvalue, t_int),
+                        "slowest_pin": "yes" if p["pin"] == data["slowest_pin"] else "no",
+                        "delivered": states[p["pin"]]})
     return out
 
 
 def figures(found: list[dict]) -> dict[str, float]:
-    """intrinsic_self, the largest |error| (%) over every delivered row, and intrinsic_kit, the
-    median |error| (%) over the two edges of each delivered cell's slowest pin, whose t_int is
-    the cell's."""
-    mine = [r for r in found if r["delivered"] == "yes"]
+    """intrinsic_self, the largest |error| (%) over every delivered gated row, and
+    intrinsic_kit, the median |error| (%) over the gated rows of the two edges of each delivered
+    cell's slowest pin, whose t_int is the cell's."""
+    mine = [r for r in found if r["delivered"] == "yes" and r["gated"] == "yes"]
     slow = [r for r in mine if r["slowest_pin"] == "yes"]
     if not slow:
         raise OlraError("no delivered intrinsic delay to judge")
@@ -179,27 +238,38 @@ def write_report(build: Path, pairs: list[tuple[str, str, list[str]]]) -> Path:
     every = []
     for variant, corner, cells in pairs:
         every += rows(build, variant, corner, cells)
-    header = ("t_int against OLRA's Liberty (self) and the kit's (kit), error = (library - "
-              "t_int) / t_int: generated by olra intrinsic from build/chain/")
+    header = ("t_int and t_ramp (a straight ramp of the same slew into the same loaded middle "
+              "cell) of every side state against OLRA's Liberty (self), the state's own "
+              "characterisation (state) and the kit's (kit); error = (library - t_int) / t_int = "
+              "table error (library - t_ramp) / t_int + edge share (t_ramp - t_int) / t_int; "
+              "gated rows are the chain's slowest state of each pin and edge: generated by olra "
+              "intrinsic from build/chain/")
     return write_atomic(Path(build) / "report" / REPORT, csv_text(every, header), "intrinsic report")
 
 
 def summary(found: list[dict]) -> list[str]:
     """The judged figures of each delivered pair in the rows, and beside them the kit median over
-    every row measured (study), one line a pair."""
+    every gated row measured (study), one line a pair; then each pin and edge whose slowest state
+    in the chain is not the characterisation's slowest at that point."""
     lines = []
     for variant, corner in sorted({(r["variant"], r["corner"]) for r in found}):
         pair = [r for r in found if (r["variant"], r["corner"]) == (variant, corner)]
-        every = statistics.median(abs(r["kit_error_pct"]) for r in pair)
-        if not any(r["delivered"] == "yes" and r["slowest_pin"] == "yes" for r in pair):
+        gated = [r for r in pair if r["gated"] == "yes"]
+        every = statistics.median(abs(r["kit_error_pct"]) for r in gated)
+        if not any(r["delivered"] == "yes" and r["slowest_pin"] == "yes" for r in gated):
             lines.append(f"{variant} {corner}: nothing delivered; kit median over all "
-                         f"{len(pair)} rows {every:.3f} %")
-            continue
-        f = figures(pair)
-        judged = sum(r["delivered"] == "yes" and r["slowest_pin"] == "yes" for r in pair)
-        lines.append(f"{variant} {corner}: intrinsic_self {f['intrinsic_self']:.3f} %, "
-                     f"intrinsic_kit {f['intrinsic_kit']:.3f} % over {judged} rows; kit median "
-                     f"over all {len(pair)} rows {every:.3f} %")
+                         f"{len(gated)} gated rows {every:.3f} %")
+        else:
+            f = figures(pair)
+            judged = sum(r["delivered"] == "yes" and r["slowest_pin"] == "yes" for r in gated)
+            lines.append(f"{variant} {corner}: intrinsic_self {f['intrinsic_self']:.3f} %, "
+                         f"intrinsic_kit {f['intrinsic_kit']:.3f} % over {judged} rows; kit "
+                         f"median over all {len(gated)} gated rows {every:.3f} %")
+        for r in gated:
+            if r["slowest_agrees"] == "no":
+                lines.append(f"  {r['cell']} {r['pin']} {r['edge']}: slowest in the chain "
+                             f"{r['when'] or 'no side'}, in the characterisation at that point "
+                             f"{r['table_slowest_when'] or 'no side'}")
     return lines
 
 

@@ -120,6 +120,29 @@ def arc_tables(data: dict, arc: dict) -> tuple[liberty.Timing, liberty.InternalP
     return timing, power
 
 
+def state_delays(data: dict, arc: dict, s: int) -> dict[str, liberty.Table]:
+    """Side state s's own cell_rise and cell_fall (ns) on the arc's grid, as measured, before the
+    writer takes the slowest state at each point."""
+    if not 0 <= s < len(arc["states"]):
+        raise OlraError(f"{data['cell']} {arc['pin']}: no side state {s}")
+    sense = arc["states"][s]["sense"]
+    i1, i2 = arc["index_1"], arc["index_2"]
+    out = {}
+    for edge in ("rise", "fall"):
+        rows = []
+        for i in range(len(i1)):
+            row = []
+            for j in range(len(i2)):
+                point = arc["points"][s][i][j]
+                if point is None:
+                    raise OlraError(f"{data['cell']} {arc['pin']}: point ({i},{j}) of state {s} "
+                                    f"not measured")
+                row.append(edges(point, sense)[edge][0] * S_TO_NS)
+            rows.append(tuple(row))
+        out[f"cell_{edge}"] = liberty.Table(tuple(i1), tuple(i2), tuple(rows))
+    return out
+
+
 def pin_capacitance(data: dict, pin: str) -> liberty.InputPin:
     """Charge over swing on the pin, rise and fall: the mean over the arc's grid, largest state."""
     vdd = data["vdd"]

@@ -11,7 +11,7 @@ from pathlib import Path
 import pytest
 
 from olra import grids, kit, liberty, rctree, reduce, refine, routes, scope, spef, wires
-from olra.extract import read_route
+from olra.extract import netlist_path, read_route
 
 from kitcheck import ngspice_value, ngspice_values
 
@@ -315,3 +315,159 @@ quit
 """
     got_ns = ngspice_value(deck, "d") * 1e9
     assert table.values[i][j] == pytest.approx(got_ns, rel=0.01), (slew, load)
+
+
+# ---------------------------------------------------------------- listed points between grid points
+
+POINTS = ROOT / "tests" / "cases" / "points.csv"
+PENDING = ROOT / "signoff" / "pending"
+CONFIG = {"rc": "cells-rc", "c": "cells-c", "plain": "plain"}
+
+
+def read_points(path=POINTS):
+    lines = [ln for ln in Path(path).read_text().splitlines() if ln and not ln.startswith("#")]
+    found = list(csv.DictReader(lines))
+    if not found:
+        raise ValueError(f"{path}: no points")
+    for row in found:
+        try:
+            row["slew"], row["load"] = float(row["slew_ns"]), float(row["load_pf"])
+            if row["kind"] not in refine.TIMING or row["corner"] != "tt":
+                raise ValueError(row["kind"])
+        except (KeyError, TypeError, ValueError):
+            raise ValueError(f"{path}: garbled point {row}") from None
+    return found
+
+
+def point_in_ngspice(char, arc, variant, kind, slew, load, folder):
+    """The written arc's `kind` at (slew ns, load pF) by the writer's rule, in a deck written
+    here: each side state's own instance driven by a PWL ramp of slew / 0.6 into its load; the
+    state with the greatest delay of the edge gives the transition."""
+    edge = "rise" if "rise" in kind else "fall"
+    cell = kit.short_name(char["cell"])
+    output = arc["output"] if "output" in arc else char["outputs"][0]
+    netlist = netlist_path(cell, variant, BUILD)
+    ramp = slew / 0.6
+    lines = [f"* second simulation: {cell} {arc['pin']}->{output} {kind} at {slew} ns, {load} pF",
+             f'.lib "{kit.models_lib()}" tt', f'.include "{netlist.resolve()}"', ".temp 25",
+             "Vp vp 0 1.8"]
+    meas = []
+    for k, st in enumerate(arc["states"]):
+        rising_in = (edge == "rise") == (st["sense"] == "positive_unate")
+        a, b = ("0", "1.8") if rising_in else ("1.8", "0")
+        lines.append(f"V{k} in{k} 0 PWL(0 {a} 50p {a} {50e-12 + ramp * 1e-9:.9g} {b})")
+        nets = {"VGND": "0", "VNB": "0", "VPB": "vp", "VPWR": "vp", arc["pin"]: f"in{k}",
+                output: f"y{k}", **{q: ("vp" if v else "0") for q, v in st["side"].items()}}
+        lines.append(f"X{k} {' '.join(nets[q] for q in kit.port_order(cell))} {char['cell']}")
+        lines.append(f"C{k} y{k} 0 {load}p")
+        IN, OUT = ("RISE" if rising_in else "FALL"), edge.upper()
+        lo, hi = (0.36, 1.44) if edge == "rise" else (1.44, 0.36)
+        meas += [f"meas tran d{k} TRIG v(in{k}) VAL=0.9 {IN}=1 TARG v(y{k}) VAL=0.9 {OUT}=1",
+                 f"meas tran t{k} TRIG v(y{k}) VAL={lo} {OUT}=1 TARG v(y{k}) VAL={hi} {OUT}=1"]
+    names = [f"{m}{k}" for k in range(len(arc["states"])) for m in "dt"]
+    deck = "\n".join(lines + [".control", f"tran 0.1p {0.05 + ramp + 3:.4f}n 0 0.1p", *meas,
+                              *[f"print {n}" for n in names], "quit", ".endc", ".end", ""])
+    got = ngspice_values(deck, names, folder)
+    k = max(range(len(arc["states"])), key=lambda s: (got[f"d{s}"], -s))
+    return (got[f"d{k}"] if kind.startswith("cell_") else got[f"t{k}"]) * 1e9
+
+
+def point_by_characterisation(case, char, folder):
+    """The written arc's value at the point, measured as the midpoints are: the characterisation's
+    own session (each state's transient, the related pin running 0 -> vdd -> 0) and the writer's
+    rule (olra.tables.point_values)."""
+    from olra import characterise, tables
+    cell, variant, corner = case["cell"], case["variant"], case["corner"]
+    need = [[(case["slew"], case["load"])] if a["pin"] == case["related_pin"] else []
+            for a in char["arcs"]]
+    got = characterise.session(cell, corner, variant, BUILD, folder / "run",
+                               characterise.plan(cell, corner), need, leakage=False)
+    a = next(k for k, arc in enumerate(char["arcs"]) if arc["pin"] == case["related_pin"])
+    return tables.point_values(char, char["arcs"][a], got["arcs"][a][0])[case["kind"]]
+
+
+def point_problems(case, table_ns, session_ns, settled_ns, left_out, reason):
+    """A listed point that misses (against the characterisation's own measurement, as the
+    midpoints are judged) keeps its cell out, and its row quotes that figure and the one from a
+    settled start; one that holds must leave the row."""
+    err = (table_ns / session_ns - 1) * 100
+    settled = (table_ns / settled_ns - 1) * 100
+    what = (f"{case['related_pin']}->{case['output']} {case['kind']} at {case['slew_ns']} ns and "
+            f"{case['load'] * 1e3:g} fF")
+    misses = refine.excess(table_ns, session_ns) > 1
+    quoted = re.search(re.escape(what) + r" lies ([+-]\d+\.\d+) % in the characterisation's "
+                       r"transient and ([+-]\d+\.\d+) % from a settled start", reason or "")
+    if not misses:
+        return [f"{what} holds at {err:+.2f} %"] + (
+            [f"{what}: the row still quotes it"] if quoted else [])
+    if not left_out:
+        return [f"{what} misses at {err:+.2f} % and {case['cell']} is delivered"]
+    if quoted is None:
+        return [f"{what} misses at {err:+.2f} % and the cell's row does not quote it"]
+    out = []
+    for name, q, built in (("transient", quoted.group(1), err), ("settled", quoted.group(2),
+                                                                  settled)):
+        if abs(float(q) - built) > 0.1:
+            out.append(f"{what}: the row quotes {q} % ({name}), the build measured {built:+.2f} %")
+    return out
+
+
+def test_listed_points_between_grid_points(tmp_path):
+    """Each listed point measured by the characterisation's own session and, as a second
+    simulation, by a deck of this test's own that starts settled."""
+    from olra import delivered, tables
+    from test_left_out import pending_rows
+    rows = pending_rows(PENDING.read_text())
+    found = []
+    for n, case in enumerate(read_points()):
+        char = tables.load_char(case["variant"], case["corner"], case["cell"], BUILD)
+        arc = next(a for a in char["arcs"] if a["pin"] == case["related_pin"])
+        timing = tables.arc_tables(char, arc)[0]
+        table_ns = liberty.interpolate(getattr(timing, case["kind"]), case["slew"], case["load"])
+        folder = tmp_path / str(n)
+        folder.mkdir()
+        session_ns = point_by_characterisation(case, char, folder)
+        settled_ns = point_in_ngspice(char, arc, case["variant"], case["kind"], case["slew"],
+                                      case["load"], folder)
+        left = any(case["cell"] in delivered.left_out_for(case["variant"], case["corner"], key)
+                   for key in delivered.CELL_KEYS)
+        key = f"{CONFIG[case['variant']]}:liberty:{kit.full_name(case['cell'])}/tt/present"
+        found += point_problems(case, table_ns, session_ns, settled_ns, left, rows.get(key))
+    assert found == []
+
+
+CASE = {"related_pin": "S", "output": "Y", "kind": "rise_transition", "slew_ns": "0.1745",
+        "load": 0.000682, "cell": "mux2i_1"}
+WHAT = "S->Y rise_transition at 0.1745 ns and 0.682 fF"
+QUOTE = f"{WHAT} lies +5.12 % in the characterisation's transient and +3.73 % from a settled start"
+
+
+@pytest.mark.parametrize("table, left, reason, words", [
+    (0.08317, True, f"{QUOTE} (run X)", None),
+    (0.08317, True, QUOTE.replace("+5.12", "+5.00"), "the row quotes +5.00 % (transient)"),
+    (0.08317, True, QUOTE.replace("+3.73", "+3.60"), "the row quotes +3.60 % (settled)"),
+    (0.08317, True, "no figure", "the cell's row does not quote it"),
+    (0.08317, False, QUOTE, "misses at +5.12 % and mux2i_1 is delivered"),
+    (0.08307, True, QUOTE, "holds at +4.99 %"),
+])
+def test_a_listed_point_stays_true(table, left, reason, words):
+    # 83.17 against 79.12 ps is +5.12 % and 4.05 ps, past 5 % and 2 ps; 83.07 is +4.99 %;
+    # 83.17 against 80.18 ps is +3.73 %
+    got = point_problems(CASE, table, 0.07912, 0.08018, left, reason)
+    if words is None:
+        assert got == []
+    else:
+        assert words in " ".join(got)
+
+
+def test_a_missing_or_garbled_points_list_fails(tmp_path):
+    with pytest.raises(FileNotFoundError):
+        read_points(tmp_path / "points.csv")
+    path = tmp_path / "points.csv"
+    path.write_text("# x\nvariant,corner,cell,related_pin,output,kind,slew_ns,load_pf,found_by\n")
+    with pytest.raises(ValueError, match="no points"):
+        read_points(path)
+    path.write_text("variant,corner,cell,related_pin,output,kind,slew_ns,load_pf,found_by\n"
+                    "c,tt,mux2i_1,S,Y,rise_slew,0.1,0.001,x\n")
+    with pytest.raises(ValueError, match="garbled point"):
+        read_points(path)

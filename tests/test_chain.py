@@ -105,23 +105,31 @@ def test_every_side_state_of_every_pin_has_a_chain():
         ("a_0", {"B": 0}, "!B"), ("a_1", {"B": 1}, "B"), ("b", {"A": 1}, "A")]
 
 
-def measured(a0, a1):
-    """Delays (rise, fall) of chains a_0 and a_1, and of b."""
-    def edges(rise, fall):
-        return {"rise": {"delay_s": rise}, "fall": {"delay_s": fall}}
-    return {"a_0": edges(*a0), "a_1": edges(*a1), "b": edges(1.0, 1.0)}
+def state(when, side, rise, fall):
+    """A side state of a chain result with t_int (ps) by edge."""
+    def edge(t):
+        return {"t_int_s": t * 1e-12, "input_slew_s": 3e-11, "load_pf": 0.002,
+                "t_ramp_s": t * 1e-12, "ramp_slew_s": 3e-11, "ramp_load_pf": 0.002}
+    return {"when": when, "side": side, "sense": "negative_unate", "rise": edge(rise),
+            "fall": edge(fall)}
+
+
+def pin_a(a0, a1):
+    return {"pin": "A", "states": [state("!B", {"B": 0}, *a0), state("B", {"B": 1}, *a1)]}
 
 
 @pytest.mark.parametrize("a0, a1, rise, fall", [
-    ((60, 30), (40, 50), "a_0", "a_1"),
-    ((40, 50), (60, 30), "a_1", "a_0"),
-    ((60, 50), (40, 30), "a_0", "a_0"),
-    ((50, 50), (50, 50), "a_0", "a_0"),
+    ((60, 30), (40, 50), 0, 1),
+    ((40, 50), (60, 30), 1, 0),
+    ((60, 50), (40, 30), 0, 0),
+    ((40, 30), (60, 50), 1, 1),
+    ((50, 50), (50, 50), 0, 0),
 ])
 def test_each_edge_takes_its_slowest_side_state(a0, a1, rise, fall):
-    got = chain.slowest(chain.chains(made_up_char()), measured(a0, a1))
-    assert (got["A"]["rise"].tag, got["A"]["fall"].tag) == (rise, fall)
-    assert got["B"]["rise"].tag == got["B"]["fall"].tag == "b"
+    pin = pin_a(a0, a1)
+    assert chain.chosen(pin) == {"rise": rise, "fall": fall}
+    slow = {"rise": max(a0[0], a1[0]), "fall": max(a0[1], a1[1])}
+    assert chain.pin_t_int(pin) == pytest.approx(0.5 * (slow["rise"] + slow["fall"]) * 1e-12)
 
 
 # ---------------------------------------------------------------- measurement lines
@@ -146,6 +154,17 @@ def test_buffer_chain_rise_is_timed_from_the_middle_inputs_rise():
     lines, _ = chain.meas_lines(one_chain("positive_unate"), 1.8, TH, T)
     assert lines[0] == "meas tran dr_a TRIG v(a_1) VAL=0.9 RISE=1 TARG v(a_2) VAL=0.9 RISE=1"
     assert lines[1] == ("meas tran sr_a TRIG v(a_1) VAL=0.36 RISE=1 TARG v(a_1) VAL=1.44 RISE=1")
+
+
+def test_ramp_point_windows_follow_each_edges_own_ramp():
+    # the second window starts after the first edge's ramp and one window; the charge of each
+    # edge is taken over its own window
+    lines, _ = chain.meas_lines(one_chain("negative_unate"), 1.8, TH, T, (3e-10, 5e-11))
+    from olra.measure import T_DELAY
+    end1, end2 = T_DELAY + 3e-10 + 1e-9, T_DELAY + 3e-10 + 1e-9 + 5e-11 + 1e-9
+    assert lines[2].endswith(f"FROM={chain.spice_number(T_DELAY)} TO={chain.spice_number(end1)}")
+    assert lines[8].endswith(f"FROM={chain.spice_number(end1)} TO={chain.spice_number(end2)}")
+    assert lines[11] == f"meas tran vf_a FIND v(a_w100) AT={chain.spice_number(end2)}"
 
 
 def values(v_rise=1.8, v_fall=0.0):
@@ -228,17 +247,48 @@ def test_no_wire_keeps_the_guess_window():
 # ---------------------------------------------------------------- figures
 
 
-def row(err_self, err_kit, status="yes", slowest="yes"):
+def row(err_self, err_kit, status="yes", slowest="yes", gated="yes"):
     return {"self_error_pct": err_self, "kit_error_pct": err_kit, "delivered": status,
-            "slowest_pin": slowest}
+            "slowest_pin": slowest, "gated": gated}
 
 
 @pytest.mark.parametrize("order", [1, -1])
 def test_figures_take_the_largest_self_error_and_the_slowest_pins_median_kit_error(order):
     found = [row(4.9, -2.0), row(-5.1, 8.0, slowest="no"), row(1.0, 3.0), row(2.0, -4.0),
-             row(50.0, 50.0, "no: left out")]
+             row(50.0, 50.0, "no: left out"), row(-9.0, 40.0, gated="no")]
     got = intrinsic.figures(found[::order])
     assert got == {"intrinsic_self": 5.1, "intrinsic_kit": 3.0}
+
+
+def test_error_parts_against_a_hand_calculation():
+    # nand3_2 c C rise as design review E4 states it: Liberty 79.1, chain 88.4, ramp 77.5 ps;
+    # (79.1 - 88.4) / 88.4 = -10.520 %, (79.1 - 77.5) / 88.4 = +1.810 %,
+    # (77.5 - 88.4) / 88.4 = -12.330 %
+    got = intrinsic.parts(79.1, 77.5, 88.4)
+    assert got["self_error_pct"] == pytest.approx(-10.520, abs=5e-4)
+    assert got["table_error_pct"] == pytest.approx(1.810, abs=5e-4)
+    assert got["edge_share_pct"] == pytest.approx(-12.330, abs=5e-4)
+
+
+def made_up_row(self_pct, table_pct, edge_pct):
+    return {"cell": "nand3_2", "pin": "C", "edge": "rise", "when": "A&B",
+            "self_error_pct": self_pct, "table_error_pct": table_pct, "edge_share_pct": edge_pct}
+
+
+@pytest.mark.parametrize("self_pct, fails", [(-10.52, False), (-10.53, False), (-10.5301, True),
+                                             (-10.5099, True)])
+def test_parts_that_do_not_add_up_fail(self_pct, fails):
+    # +1.81 - 12.33 = -10.52; the bound is 0.01 point
+    got = intrinsic.parts_problem(made_up_row(self_pct, 1.81, -12.33))
+    assert (got is not None) == fails
+    if fails:
+        assert "make -10.520 %, not the gated" in got
+
+
+@pytest.mark.parametrize("args", [(79.1, 0.0, 88.4), (79.1, 77.5, -1.0), (math.nan, 77.5, 88.4)])
+def test_parts_of_no_positive_delay_fail(args):
+    with pytest.raises(OlraError, match="no error parts"):
+        intrinsic.parts(*args)
 
 
 def test_figures_of_nothing_delivered_fail():
@@ -330,10 +380,46 @@ def built_chain(tmp_path, variant="rc", cell="inv_1"):
 def test_a_chain_result_with_no_number_fails(tmp_path):
     path = built_chain(tmp_path)
     data = json.loads(path.read_text())
-    data["pins"][0]["t_int_s"]["fall"] = -1.0
+    data["pins"][0]["states"][0]["fall"]["t_int_s"] = -1.0
     path.write_text(json.dumps(data))
-    with pytest.raises(OlraError, match="garbled .*t_int_s fall is -1"):
+    with pytest.raises(OlraError, match="garbled .*pin A state 0 t_int_s fall is -1"):
         chain.load(tmp_path, "rc", "tt", "inv_1")
+
+
+def test_a_chain_result_without_t_ramp_fails(tmp_path):
+    path = built_chain(tmp_path)
+    data = json.loads(path.read_text())
+    del data["pins"][0]["states"][0]["rise"]["t_ramp_s"]
+    path.write_text(json.dumps(data))
+    with pytest.raises(OlraError, match="garbled .*pin A state 0 rise: no t_ramp_s .*run olra "
+                                        "intrinsic"):
+        chain.load(tmp_path, "rc", "tt", "inv_1")
+
+
+@pytest.mark.parametrize("change, words", [
+    (lambda st: st.pop("sense"), "no when, side and sense"),
+    (lambda st: st.update(sense="non_unate"), "no when, side and sense"),
+    (lambda st: st.update(side={"S": 2}), "no when, side and sense"),
+    (lambda st: st.update(when="A0&A1"), "when 'A0&A1' is not its side"),
+    (lambda st: st.pop("fall"), "state 0: no fall"),
+    (lambda st: st["rise"].update(load_pf="x"), "could not convert"),
+])
+def test_a_chain_result_with_a_garbled_state_fails(tmp_path, change, words):
+    path = built_chain(tmp_path, "c", "mux2i_1")
+    data = json.loads(path.read_text())
+    change(data["pins"][0]["states"][0])
+    path.write_text(json.dumps(data))
+    with pytest.raises(OlraError, match=f"garbled .*{words}"):
+        chain.load(tmp_path, "c", "tt", "mux2i_1")
+
+
+def test_a_chain_result_whose_slowest_pin_is_not_its_states_fails(tmp_path):
+    path = built_chain(tmp_path, "c", "mux2i_1")
+    data = json.loads(path.read_text())
+    data["t_int_s"] *= 1.01
+    path.write_text(json.dumps(data))
+    with pytest.raises(OlraError, match="garbled .*slowest pin"):
+        chain.load(tmp_path, "c", "tt", "mux2i_1")
 
 
 def test_a_chain_result_of_another_cell_fails(tmp_path):

@@ -82,9 +82,11 @@ def test_edges_pair_as_the_liberty_does(variant, cell):
     data = chain.load(BUILD, variant, "tt", cell)
     th = Thresholds.from_header(lib.header)
     pin = data["pins"][0]
+    assert len(pin["states"]) == 1
     for edge, other in (("rise", "fall"), ("fall", "rise")):
-        point = (th.table_slew(pin["input_slew_s"][edge]) * 1e9, pin["load_pf"][edge])
-        t_int = pin["t_int_s"][edge] * 1e9
+        got = pin["states"][0][edge]
+        point = (th.table_slew(got["input_slew_s"]) * 1e9, got["load_pf"])
+        t_int = got["t_int_s"] * 1e9
         same = liberty.interpolate(getattr(timing, f"cell_{edge}"), *point)
         swapped = liberty.interpolate(getattr(timing, f"cell_{other}"), *point)
         assert abs(same / t_int - 1) < 0.05, (edge, same, t_int)
@@ -137,3 +139,125 @@ def test_l_d_point_again_with_200_segments_and_half_the_step(tmp_path):
     # the stage delay at L_d, the middle cell's input to the next cell's input
     assert 0.5 * (got["gr"] + got["gf"] + got["wr"] + got["wf"]) == pytest.approx(gate + wire,
                                                                                  rel=0.01)
+
+
+# ---------------------------------------------------------------- the chain's own figures again
+
+
+def _instance(cell, name, nets):
+    """An instance line in the kit's port order; power on vp and 0."""
+    rails = {"VGND": "0", "VNB": "0", "VPB": "vp", "VPWR": "vp"}
+    ports = kit.port_order(cell)
+    return f"{name} {' '.join({**rails, **nets}[p] for p in ports)} {kit.full_name(cell)}"
+
+
+def _own_chain(tmp_path, cell, variant, pin, edge):
+    """A deck written here: the chain of four cells of one side state of `pin` driven by the
+    library ramp of 50 ps, and beside it a copy of cells 2 to 4 whose middle cell an ideal
+    PWL ramp of the slew the chain's middle cell saw drives; half the chain's step. The middle
+    cell's delay, input slew and load (charge through a 0 V source over vdd) for the output
+    edge asked for, and the ramp copy's delay."""
+    data = chain.load(BUILD, variant, "tt", cell)
+    p = next(p for p in data["pins"] if p["pin"] == pin)
+    k = chain.chosen(p)[edge]
+    st = p["states"][k]
+    char = tables.load_char(variant, "tt", cell, BUILD)
+    output = char["outputs"][0]
+    th = Thresholds(**data["thresholds"])
+    assert (th.input_rise, th.slew_lower_rise, th.slew_upper_rise) == (0.5, 0.2, 0.8)
+    t = chain.timing(cell, st["sense"], th, 0.0, 0.0, chain.drive_resistance(char))
+    side = {q: ("vp" if v else "0") for q, v in st["side"].items()}
+    # the middle cell's input edge for this output edge, and whether the chain's ramp rise
+    # gives it first
+    rising_in = (edge == "rise") == (st["sense"] == "positive_unate")
+    first = edge == "rise"
+    ramp_in = st[edge]["input_slew_s"] / 0.6
+    level = {True: ("0", "1.8"), False: ("1.8", "0")}[rising_in]
+    e2 = 20e-12 + t.ramp + t.win
+    netlist = (BUILD / "extract" / variant / f"{kit.full_name(cell)}.spice").resolve()
+    IN, OUT = ("RISE" if rising_in else "FALL"), edge.upper()
+    lo, hi = (0.36, 1.44) if rising_in else (1.44, 0.36)
+    window = (f"FROM=20p TO={e2:.9g}" if first else f"FROM={e2:.9g} TO={e2 + t.ramp + t.win:.9g}")
+    deck = "\n".join([
+        f"* second simulation: {cell} ({variant}) chain, pin {pin}, side {st['when'] or 'none'}",
+        f'.lib "{kit.models_lib()}" tt', f'.include "{netlist}"', ".temp 25", "Vp vp 0 1.8",
+        f"Vin in 0 PWL(0 0 20p 0 {20e-12 + t.ramp:.9g} 1.8 {e2:.9g} 1.8 {e2 + t.ramp:.9g} 0)",
+        _instance(cell, "X1", {**side, pin: "in", output: "m1"}),
+        _instance(cell, "X2", {**side, pin: "m1", output: "m2"}),
+        "Vs m2 m3 0",
+        _instance(cell, "X3", {**side, pin: "m3", output: "m4"}),
+        _instance(cell, "X4", {**side, pin: "m4", output: "m5"}),
+        f"Vr r 0 PWL(0 {level[0]} 20p {level[0]} {20e-12 + ramp_in:.9g} {level[1]})",
+        _instance(cell, "XR2", {**side, pin: "r", output: "n2"}),
+        _instance(cell, "XR3", {**side, pin: "n2", output: "n4"}),
+        _instance(cell, "XR4", {**side, pin: "n4", output: "n5"}),
+        ".control", f"tran {t.tmax / 2:.9g} {t.tstop:.9g} 0 {t.tmax / 2:.9g}",
+        f"meas tran d TRIG v(m1) VAL=0.9 {IN}=1 TARG v(m2) VAL=0.9 {OUT}=1",
+        f"meas tran s TRIG v(m1) VAL={lo} {IN}=1 TARG v(m1) VAL={hi} {IN}=1",
+        f"meas tran q INTEG i(vs) {window}",
+        f"meas tran r TRIG v(r) VAL=0.9 {IN}=1 TARG v(n2) VAL=0.9 {OUT}=1",
+        "print d", "print s", "print q", "print r", "quit", ".endc", ".end", ""])
+    got = ngspice_values(deck, ["d", "s", "q", "r"], tmp_path)
+    return st[edge], got
+
+
+@pytest.mark.parametrize("cell, variant, pin, edge", [
+    ("buf_8", "rc", "A", "rise"), ("buf_8", "rc", "A", "fall"), ("nand3_2", "c", "C", "rise")])
+def test_t_int_slew_load_and_t_ramp_again_in_a_deck_of_this_tests_own(tmp_path, cell, variant,
+                                                                      pin, edge):
+    """Second simulation of the chain's own figures (design review D4): t_int, the input slew the
+    middle cell saw, its load and t_ramp within 1 %, for buf_8 rc A and one edge of nand3_2 c C,
+    a cell left out of the c Liberty that is still measured."""
+    want, got = _own_chain(tmp_path, cell, variant, pin, edge)
+    assert got["d"] == pytest.approx(want["t_int_s"], rel=0.01)
+    assert got["s"] == pytest.approx(want["input_slew_s"], rel=0.01)
+    assert abs(got["q"]) / 1.8 * 1e12 == pytest.approx(want["load_pf"], rel=0.01)
+    assert got["r"] == pytest.approx(want["t_ramp_s"], rel=0.01)
+
+
+# ---------------------------------------------------------------- swapped figures are caught
+
+
+def _tmp_build(tmp_path, variant, cell, change):
+    """A build folder whose Liberty and characterisation are this build's, with one chain result
+    changed by `change`."""
+    for part in ("lib", "char", "extract"):
+        (tmp_path / part).symlink_to(BUILD / part)
+    source = chain.result_path(BUILD, variant, "tt", cell)
+    target = chain.result_path(tmp_path, variant, "tt", cell)
+    target.parent.mkdir(parents=True)
+    data = json.loads(source.read_text())
+    change(data)
+    target.write_text(json.dumps(data))
+    return tmp_path
+
+
+def test_rise_and_fall_swapped_fail_intrinsic_self_of_inv_1(tmp_path):
+    def swap(data):
+        for p in data["pins"]:
+            for st in p["states"]:
+                st["rise"], st["fall"] = st["fall"], st["rise"]
+    build = _tmp_build(tmp_path, "rc", "inv_1", swap)
+    assert intrinsic.figures(intrinsic.rows(BUILD, "rc", "tt", ["inv_1"]))["intrinsic_self"] < 5
+    assert intrinsic.figures(intrinsic.rows(build, "rc", "tt", ["inv_1"]))["intrinsic_self"] > 5
+
+
+def test_two_side_states_swapped_change_the_reported_state(tmp_path):
+    data = chain.load(BUILD, "c", "tt", "mux2i_1")
+    pin = next(p for p in data["pins"] if len(p["states"]) == 2
+               and p["states"][0]["rise"]["t_int_s"] != p["states"][1]["rise"]["t_int_s"])
+
+    def swap(data):
+        p = next(q for q in data["pins"] if q["pin"] == pin["pin"])
+        a, b = p["states"]
+        for e in chain.EDGES:
+            a[e], b[e] = b[e], a[e]
+    build = _tmp_build(tmp_path, "c", "mux2i_1", swap)
+
+    def gated(found):
+        return {r["edge"]: r["when"] for r in found if r["pin"] == pin["pin"]
+                and r["gated"] == "yes"}
+    before = gated(intrinsic.rows(BUILD, "c", "tt", ["mux2i_1"]))
+    after = gated(intrinsic.rows(build, "c", "tt", ["mux2i_1"]))
+    whens = {st["when"] for st in pin["states"]}
+    assert before["rise"] != after["rise"] and {before["rise"], after["rise"]} == whens

@@ -2,7 +2,8 @@
 figure that this build measured, and one that now meets its bound must be delivered instead.
 A cell left out for the kit median quotes its median (build/report/kit_median.csv, written by
 olra compare); a cell left out for intrinsic_self quotes its largest |error| against the Liberty
-over its pins and edges (build/report/intrinsic.csv, written by olra intrinsic), and every
+over its pins and edges (build/report/intrinsic.csv, written by olra intrinsic), then that row's
+split into the table's own error at the chain's point and the input edge's share, and every
 delivered row of that report holds the bound. CI checks its own rows here; `make release`
 runs this file as a script on the release's build and rows."""
 import csv
@@ -13,7 +14,7 @@ from pathlib import Path
 
 import pytest
 
-from olra import delivered, kit
+from olra import delivered, intrinsic, kit
 
 ROOT = Path(__file__).parent.parent
 PENDING = ROOT / "signoff" / "pending"
@@ -129,18 +130,50 @@ def self_bound() -> float:
 
 
 def read_intrinsic(path: Path) -> list[dict]:
-    """The rows of build/report/intrinsic.csv, with |self error| as a number."""
+    """The gated rows of build/report/intrinsic.csv (the chain's slowest state of each pin and
+    edge), with |self error| and the two parts as numbers."""
     lines = [ln for ln in Path(path).read_text().splitlines() if ln and not ln.startswith("#")]
     found = list(csv.DictReader(lines))
     if not found:
         raise ValueError(f"{path}: no rows")
     for row in found:
         try:
-            row["self"] = abs(float(row["self_error_pct"]))
-            (row["variant"], row["corner"], row["cell"], row["pin"], row["delivered"])
+            row["signed"] = float(row["self_error_pct"])
+            row["self"] = abs(row["signed"])
+            row["table"] = float(row["table_error_pct"])
+            row["share"] = float(row["edge_share_pct"])
+            (row["variant"], row["corner"], row["cell"], row["pin"], row["edge"],
+             row["delivered"])
+            if row["gated"] not in ("yes", "no"):
+                raise ValueError(row["gated"])
         except (KeyError, TypeError, ValueError):
             raise ValueError(f"{path}: garbled row {row}") from None
-    return found
+    return [r for r in found if r["gated"] == "yes"]
+
+
+# "reads -10.52 % = +1.81 % table - 12.33 % edge": the gated error, the table's own error at
+# the chain's point and the input edge's share, all against t_int
+SPLIT = re.compile(r"reads ([+-]\d+\.\d+) % = ([+-]\d+\.\d+) % table ([+-]) (\d+\.\d+) % edge")
+ADD_UP = 0.01   # points: three figures of two decimals each
+
+
+def split_problems(key: str, reason: str, worst: dict) -> list[str]:
+    """The row splits its figure into its two parts, which add up, each within TOLERANCE of the
+    build's worst gated row."""
+    m = SPLIT.search(reason)
+    if m is None:
+        return [f"{key}: the row states no split of its figure"]
+    gated, table = float(m.group(1)), float(m.group(2))
+    share = float(m.group(3) + m.group(4))
+    out = []
+    if round(abs(gated - (table + share)), 6) > ADD_UP:
+        out.append(f"{key}: {table:+.2f} % and {share:+.2f} % do not add up to {gated:+.2f} %")
+    for name, quoted, built in (("gated", gated, worst["signed"]), ("table", table, worst["table"]),
+                                ("edge", share, worst["share"])):
+        if round(abs(quoted - built), 6) > TOLERANCE:
+            out.append(f"{key}: the row quotes {quoted:+.2f} % {name}, the build measured "
+                       f"{built:+.2f} % ({worst['pin']} {worst['edge']})")
+    return out
 
 
 def intrinsic_out_built(found: list[dict]) -> dict[tuple, list]:
@@ -171,6 +204,8 @@ def intrinsic_problems(pending: str, left: dict, found: list[dict], bound: float
                 out.append(f"{key}: the build measured no intrinsic delay")
                 continue
             out += row_problems(key, rows, max(r["self"] for r in mine), bound, 2)
+            if key in rows:
+                out += split_problems(key, rows[key], max(mine, key=lambda r: r["self"]))
     for r in found:
         if r["delivered"] == "yes" and r["self"] > bound:
             out.append(f"{r['variant']}/{r['corner']}/{r['cell']}/{r['pin']} {r['edge']}: "
@@ -258,20 +293,24 @@ MKEY = "cells-c:liberty:sky130_fd_sc_hd__mux2i_1/tt/present"
 ILEFT = {("c", "tt"): ["nand3_2", "mux2i_1"]}
 
 
-def irow(cell, pin, edge, err, status="no: left out"):
+def irow(cell, pin, edge, err, status="no: left out", table=1.0):
     return {"variant": "c", "corner": "tt", "cell": cell, "pin": pin, "edge": edge,
-            "self": abs(err), "delivered": status}
+            "signed": err, "self": abs(err), "table": table, "share": err - table,
+            "delivered": status}
 
 
-def ifound(nand=-10.49, mux=-5.71, inv=4.9):
-    return [irow("nand3_2", "C", "rise", nand), irow("nand3_2", "C", "fall", 9.03),
+def ifound(nand=-10.49, mux=-5.71, inv=4.9, nand_table=1.81):
+    return [irow("nand3_2", "C", "rise", nand, table=nand_table),
+            irow("nand3_2", "C", "fall", 9.03),
             irow("mux2i_1", "A0", "rise", mux), irow("mux2i_1", "A0", "fall", -1.0),
             irow("inv_1", "A", "rise", inv, "yes")]
 
 
-def ipending(nand="10.49", mux="5.71"):
-    return (f"{IKEY}  left out of the c tt Liberty: intrinsic_self {nand} % (run X)\n"
-            f"{MKEY}  left out: intrinsic_self {mux} % (run X)\n")
+def ipending(nand="10.49", mux="5.71", split="-10.49 % = +1.81 % table - 12.30 % edge"):
+    return (f"{IKEY}  left out of the c tt Liberty: intrinsic_self {nand} % against 5 %; its C "
+            f"rise reads {split} (run X)\n"
+            f"{MKEY}  left out: intrinsic_self {mux} %; its A0 rise reads "
+            f"-{mux} % = +1.00 % table - {float(mux) + 1:.2f} % edge (run X)\n")
 
 
 @pytest.mark.parametrize("order", [1, -1])
@@ -285,10 +324,36 @@ def test_an_intrinsic_row_past_a_tenth_of_a_point_fails():
         f"{IKEY}: the row quotes 10.38 %, the build measured 10.49 %"]
 
 
+@pytest.mark.parametrize("table, fails", [(1.81, False), (1.91, False), (1.71, False),
+                                          (1.92, True), (1.70, True)])
+def test_an_intrinsic_rows_parts_within_a_tenth_of_a_point_hold(table, fails):
+    # the row quotes +1.81 % table and -12.30 % edge; the build's edge share moves with its table
+    got = intrinsic_problems(ipending(), ILEFT, ifound(nand_table=table), 5.0)
+    assert bool(got) == fails
+    if fails:
+        assert f"the row quotes +1.81 % table, the build measured {table:+.2f} %" in got[0]
+        assert "the row quotes -12.30 % edge" in got[1]
+
+
+@pytest.mark.parametrize("split, words", [
+    ("-10.49 % = +1.81 % table - 12.31 % edge", None),
+    ("-10.49 % = +1.82 % table - 12.30 % edge", None),
+    ("-10.49 % = +1.81 % table - 12.32 % edge", "do not add up to -10.49 %"),
+    ("-10.49 % = +1.83 % table - 12.30 % edge", "do not add up to -10.49 %"),
+    ("-10.49 % from the edge's shape", "states no split"),
+])
+def test_a_row_whose_parts_do_not_add_up_fails(split, words):
+    got = intrinsic_problems(ipending(split=split), ILEFT, ifound(), 5.0)
+    if words is None:
+        assert got == []
+    else:
+        assert len(got) == 1 and words in got[0]
+
+
 def test_an_intrinsic_cell_that_meets_the_bound_fails():
-    assert intrinsic_problems(ipending(mux="5.00"), ILEFT, ifound(mux=5.0), 5.0) == [
+    assert intrinsic_problems(ipending(mux="5.00"), ILEFT, ifound(mux=-5.0), 5.0) == [
         f"{MKEY}: 5.00 % meets 5 %; deliver it"]
-    assert intrinsic_problems(ipending(mux="5.01"), ILEFT, ifound(mux=5.01), 5.0) == []
+    assert intrinsic_problems(ipending(mux="5.01"), ILEFT, ifound(mux=-5.01), 5.0) == []
 
 
 def test_a_delivered_row_past_the_bound_fails():
@@ -319,9 +384,32 @@ def test_a_missing_or_garbled_intrinsic_report_fails(tmp_path):
     path.write_text("# header\nvariant,corner,cell,pin,delivered,self_error_pct\n")
     with pytest.raises(ValueError, match="no rows"):
         read_intrinsic(path)
-    path.write_text("variant,corner,cell,pin,delivered,self_error_pct\nc,tt,x,A,yes,five\n")
+    head = "variant,corner,cell,pin,edge,delivered,gated,self_error_pct,table_error_pct," \
+           "edge_share_pct\n"
+    for line in ("c,tt,x,A,rise,yes,yes,five,1,2\n", "c,tt,x,A,rise,yes,maybe,3,1,2\n",
+                 "c,tt,x,A,rise,yes,yes,3,1,\n"):
+        path.write_text(head + line)
+        with pytest.raises(ValueError, match="garbled row"):
+            read_intrinsic(path)
+    path.write_text("variant,corner,cell,pin,delivered,self_error_pct\nc,tt,x,A,yes,3\n")
     with pytest.raises(ValueError, match="garbled row"):
         read_intrinsic(path)
+
+
+def test_every_row_of_the_report_adds_up():
+    lines = [ln for ln in INTRINSIC.read_text().splitlines() if ln and not ln.startswith("#")]
+    every = list(csv.DictReader(lines))
+    assert every and [p for p in map(intrinsic.parts_problem, every) if p] == []
+
+
+def test_the_report_splits_every_state():
+    # every side state of every pin has a row for each edge, one of them gated
+    lines = [ln for ln in INTRINSIC.read_text().splitlines() if ln and not ln.startswith("#")]
+    every = list(csv.DictReader(lines))
+    by = {}
+    for r in every:
+        by.setdefault((r["variant"], r["cell"], r["pin"], r["edge"]), []).append(r)
+    assert by and all(sum(r["gated"] == "yes" for r in group) == 1 for group in by.values())
 
 
 if __name__ == "__main__" and sys.argv[1:] == ["release"]:

@@ -238,6 +238,25 @@ output's. The input slew it saw (20 % to 80 %, over `slew_derate_from_library`) 
 (the charge through a 0 V source at its output, over vdd) are written beside it. t_int(cell) is
 the mean of rise and fall of the slowest pin.
 
+The second point of each session gives t_ramp. The middle cell's input hangs on cell 1's output
+through 1 mOhm and on a second source through 1 GOhm. For this point the two are swapped, and
+the source drives each middle cell, with cells 3 and 4 still attached, by a straight ramp of the
+20 % to 80 % time it saw on each edge. A measured ramp slew more than 1 % from the chain's is an
+error. t_ramp is what a ramp-characterised table stands for at the chain's point, so each error
+against t_int splits into two parts that add up:
+
+| figure | definition |
+|---|---|
+| gated error | (Liberty − t_int) / t_int |
+| table error | (Liberty − t_ramp) / t_int: the table's own error at the chain's slew and load |
+| edge share | (t_ramp − t_int) / t_int: what the input edge's shape adds, which NLDM does not carry |
+
+`build/report/intrinsic.csv` has a row for every side state and edge. Each row holds t_int,
+t_ramp, the slew, the load, the three figures, the state's error against its own characterised
+table at its point, and the state that the characterisation finds slowest there. The gated row
+(`gated = yes`) is the state slowest in the chain, and `olra intrinsic` names each pin and edge
+where that is not the characterisation's slowest.
+
 For the drive distance, 100 equal pi sections of the layer's fitted r and c are placed between
 the middle cell's output and cell 3's input. With no wire, each section is 1 mOhm and 0 F. t_w(L)
 is the delay from the middle cell's output (50 %) to cell 3's input (50 %), as the mean of rise
@@ -273,19 +292,25 @@ figures:
 A cell whose Liberty misses `intrinsic_self` on any pin and edge is left out of the written
 Liberty whole (`intrinsic_left_out` in `olra/delivered.toml`), because a Liberty with one arc
 missing would leave OpenSTA no path through that pin. It stands on `signoff/pending` with its
-figure. NLDM tables are characterised with a straight ramp, and in the chain the input edge is a
-real cell's output. For nand3_2 (c, pin C) a straight ramp of the chain's slew gives 77.5 ps on
-the rise, the Liberty 79.1 ps and the chain 88.4 ps (runs CHAIN-1 and CHAIN-3 of
-`reports/summary.md`).
+figure and its split. NLDM tables are characterised with a straight ramp, and in the chain the
+input edge is a real cell's output. For nand3_2 (c, pin C) a straight ramp of the chain's slew
+gives 77.5 ps on the rise, the Liberty 79.1 ps and the chain 88.4 ps, so its -10.49 % is
++1.87 % table and -12.36 % edge (run CHAIN-4 of `reports/summary.md`, whose section on the
+edge's share gives every cell, pin and edge).
 
-Results at tt, run CHAIN-3 of `reports/summary.md` (nand3_2 in rc is left out for the kit
+`tests/cases/points.csv` lists points between grid points that a test measures again, both with
+the characterisation's own session and in a deck that starts settled. c mux2i_1's S->Y
+rise_transition at 0.1745 ns and 0.682 fF lies +5.11 % from the first and +3.73 % from the
+second, and stands in the cell's pending row.
+
+Results at tt, run CHAIN-4 of `reports/summary.md` (nand3_2 in rc is left out for the kit
 median, and plain mux2i_1's slowest pin S for its midpoint miss):
 
 | variant | intrinsic_self | intrinsic_kit | left out for intrinsic_self |
 |---|---|---|---|
 | rc | 3.70 % | 1.88 % | mux2i_1 (6.73 %) |
 | c | 4.10 % | 5.90 % | nand3_2 (10.49 %), mux2i_1 (5.71 %) |
-| plain | 4.36 % | 26.17 % (stretch) | nand3_2 (10.09 %) |
+| plain | 4.36 % | 26.17 % (stretch) | nand3_2 (10.08 %) |
 
 Drive distance in rc at tt, run CHAIN-3 (L in um; C(L_d) is the wire and the next cell's pin):
 

@@ -177,9 +177,23 @@ signoff 1.6c).
   45 minutes. `olra all` took 1706 s (characterise 858 s, midpoints 149 s, wires 418 s, the chain
   step 216 s), and pytest 853 passed in 322 s. cells-rc, cells-c and plain SIGNOFF OPEN (only
   their left-out cells' rows) with spec 2 of 2, 2 of 2 and 1 of 1; wires SIGNOFF PASS with spec
-  48 of 48 and faults 4 of 4 in 388 s. olra/sample.toml takes every CI cost from this run. The
-  characterisation used 16 % more CPU a transient than in CI-14 (743 s against 638 s over 2
-  workers).
+  48 of 48 and faults 4 of 4 in 388 s. olra/sample.toml took every CI cost from this run until
+  CHAIN-4. The characterisation used 16 % more CPU a transient than in CI-14 (743 s against
+  638 s over 2 workers).
+- **CHAIN-4**: the chain step of `olra all` (the fifteen chain sessions of olra/sample.toml) with
+  the code of issue 25, whose session adds one transient, t_ramp, after the no-wire point, on a
+  build of `make run` at that tree (extraction to the wire check unchanged). 8 workers on the
+  machine's 8 cores, the release (REL-5) starting on 6 of them for its last 100 s. 3 min 24 s
+  wall and 446 s of ngspice CPU against CI-18's 395 s for the same sessions; buf_8's session
+  took 202.6 s for 80 transients. Every t_int and L_d that the step prints equals CHAIN-3's;
+  plain nand3_2's intrinsic_self moved from 10.09 to 10.08 % (10.0849 % now). Each t_ramp
+  point's measured input slew lay within 1 % of the chain's. olra/sample.toml
+  takes the chain sessions' costs from this run.
+- **HIST-1**: a deck of mux2i_1 (c) with A0 low and A1 high, S rising and then falling after
+  0.5, 1, 3 and 10 ns, 0.682 fF on Y and a ramp of 0.1745 ns table slew, beside a copy whose S
+  starts high. The S-fall-to-Y-rise delay is 157.0, 158.5, 160.2 and 161.6 ps after the four
+  holds, and 166.7 ps from the settled start: an inner node of the cell still moves 10 ns after
+  S rises. The characterisation's session at that point gives 160.0 ps for the state.
 
 ## Liberty at tt (B-2, on the refined grids)
 
@@ -583,6 +597,59 @@ t_int of the slowest pin, and the two judged figures over the delivered cells, p
   ramp-driven delay 5 % from a capacitor's. NLDM, characterised with a ramp, carries neither.
 - **Closest to the bound:** plain inv_1's fall at +4.36 %, c buf_8's rise at -4.10 % and rc
   buf_8's rise at -3.70 %.
+
+## The edge's share and the side states (CHAIN-4)
+
+Each gated row (the side state slowest in the chain, for each pin and edge) split into the
+table's own error at the chain's point and the input edge's share, all three against t_int:
+(Liberty − t_int) / t_int = (Liberty − t_ramp) / t_int + (t_ramp − t_int) / t_int, in %.
+t_ramp is the same loaded middle cell driven by a straight ramp of the slew it saw. "(out)"
+marks a cell that the pair's Liberty leaves out; its value is the table its characterisation
+would have written. Rows from `build/report/intrinsic.csv` of run CHAIN-4.
+
+| cell | pin | edge | rc | c | plain |
+|---|---|---|---|---|---|
+| inv_1 | A | rise | +2.55 = +5.98 - 3.43 | +2.72 = +5.41 - 2.69 | +3.61 = +7.29 - 3.68 |
+| inv_1 | A | fall | +0.72 = +5.79 - 5.07 | +0.13 = +5.02 - 4.89 | +4.36 = +7.46 - 3.10 |
+| clkbuf_4 | A | rise | -2.77 = +0.84 - 3.61 | -2.61 = +0.70 - 3.31 | -2.90 = +0.57 - 3.47 |
+| clkbuf_4 | A | fall | +0.05 = +1.56 - 1.51 | +0.08 = +1.51 - 1.43 | +0.26 = +1.72 - 1.46 |
+| buf_8 | A | rise | -3.70 = +1.67 - 5.37 | -4.10 = +1.33 - 5.43 | -3.76 = +1.47 - 5.24 |
+| buf_8 | A | fall | -0.18 = +1.86 - 2.04 | +0.11 = +1.62 - 1.50 | +0.60 = +2.20 - 1.60 |
+| nand3_2 | A | rise | -11.64 = +3.59 - 15.23 (out) | -10.25 = +3.54 - 13.79 (out) | -7.79 = +5.00 - 12.79 (out) |
+| nand3_2 | A | fall | +0.23 = +9.37 - 9.14 (out) | -0.46 = +8.17 - 8.63 (out) | +3.40 = +11.30 - 7.90 (out) |
+| nand3_2 | B | rise | -12.17 = +2.73 - 14.89 (out) | -10.43 = +2.72 - 13.16 (out) | -9.43 = +3.33 - 12.76 (out) |
+| nand3_2 | B | fall | +7.23 = +9.47 - 2.24 (out) | +6.61 = +8.69 - 2.08 (out) | +7.09 = +9.05 - 1.96 (out) |
+| nand3_2 | C | rise | -12.43 = +1.84 - 14.26 (out) | -10.49 = +1.87 - 12.36 (out) | -10.08 = +2.25 - 12.33 (out) |
+| nand3_2 | C | fall | +9.89 = +10.03 - 0.13 (out) | +9.03 = +9.15 - 0.11 (out) | +9.33 = +9.46 - 0.13 (out) |
+| mux2i_1 | A0 | rise | -6.73 = +3.53 - 10.26 (out) | -5.71 = +3.31 - 9.02 (out) | -2.69 = +4.69 - 7.37 |
+| mux2i_1 | A0 | fall | -1.29 = +4.78 - 6.08 (out) | -0.53 = +4.65 - 5.19 (out) | -2.22 = +3.81 - 6.03 |
+| mux2i_1 | A1 | rise | -6.25 = +4.17 - 10.42 (out) | -4.63 = +4.18 - 8.81 (out) | -2.69 = +4.68 - 7.36 |
+| mux2i_1 | A1 | fall | -0.79 = +4.21 - 5.01 (out) | +1.22 = +4.17 - 2.95 (out) | -2.21 = +3.83 - 6.03 |
+| mux2i_1 | S | rise | +5.09 = +4.99 + 0.10 (out) | +4.13 = +3.96 + 0.17 (out) | +1.84 = +1.64 + 0.20 (out) |
+| mux2i_1 | S | fall | -2.32 = +3.68 - 6.01 (out) | -2.27 = +3.19 - 5.46 (out) | -1.76 = +3.42 - 5.18 (out) |
+
+- **The edge's share** is negative on every row but mux2i_1's S rise: a real cell's output edge
+  is slower through the middle cell than a straight ramp of the same 20 % to 80 % time, by 1.4
+  to 5.4 % on the three buffers and inverters and by 7.4 to 15.2 % on the rises of the stacked
+  cells' data pins.
+- **Misses that are the edge's shape:** every rise that misses 5 % (nand3_2's rises in every
+  variant, mux2i_1's A0 and A1 rises in rc and c) has a table error of +1.84 to +5.00 %, under or
+  at the bound, and an edge share of -9.02 to -15.23 %.
+- **Misses that carry table error:** nand3_2's B and C falls (+8.69 to +10.03 % table, edge
+  -0.11 to -2.24 %), and mux2i_1's S rise in rc (+4.99 % table, +0.10 % edge, +5.09 % in all).
+  The table's error at the chain's point includes the load's shape: the table is measured into a
+  capacitor and the chain's middle cell drives the next cell's pin, whose charge over vdd is the
+  load given.
+- **The ramp-based figure is not a better gate:** inv_1's table error is +5.02 to +7.46 % while
+  its gated error stays within 4.36 %, because the edge's share cancels part of it.
+
+Per side state (design review D3), the report gives each state's own error against its own
+characterised table at its own point. For mux2i_1's A0 and A1 in rc and c the state that is
+not gated lies within -1.61 to +9.36 % of its own table, and its Liberty error (+28 to +34 %)
+only says that the Liberty holds the slower state's delay. The slowest state in the chain is not
+the characterisation's slowest at that point for one pin and edge, mux2i_1's S rise in rc and
+plain: in rc the chain's slowest state (A0&!A1) lies +0.70 % from its own table, and the
+Liberty's +5.09 % comes from the other state's table (!A0&A1).
 
 ## Drive distance (CHAIN-3)
 

@@ -7,6 +7,9 @@
   (its own README says which).
 - `liberty/`: a made-up Liberty header for the measurement tests.
 - `units/`: a cut of one OLRA run (inv_1, plain, tt) for the table and parser tests.
+- `points.csv`: points between the grid points of a table, each measured again by
+  `tests/test_built.py` in a deck of its own; a point that misses keeps its cell out and on
+  `signoff/pending` with its figure.
 - `yosys/`: the Yosys mapping case (`olra_map.v`, a small combinational design) and structural
   netlists of OLRA's cells for OpenSTA (`inv_1.v`, `inv_1_nand3_2.v`), read by
   `tests/test_yosys_map.py`.
