@@ -140,7 +140,7 @@ CI-14 of `reports/summary.md`):
 - The delivered (variant, corner) pairs are the fixed list `olra/delivered.toml`. Within a pair
   it names the cells and arcs (as `cell/pin->output`) left out of the written Liberty, by the
   check they miss: `left_out` for the kit median, `left_out_arcs` for exactly the arcs whose
-  committed grid misses a midpoint, and `intrinsic_left_out` and `intrinsic_left_out_arcs` for
+  committed grid misses a midpoint, and `intrinsic_left_out` for the whole cells that miss
   `intrinsic_self`. A cell left out is written under `build/lib/<variant>/left_out/` for study, is
   still built and measured on every run, and stands on `signoff/pending` with its figure.
   `tests/test_left_out.py` fails when that figure is more than 0.1 point from the one the build

@@ -189,6 +189,20 @@ signoff 1.6c).
   plain nand3_2's intrinsic_self moved from 10.09 to 10.08 % (10.0849 % now). Each t_ramp
   point's measured input slew lay within 1 % of the chain's. olra/sample.toml
   takes the chain sessions' costs from this run.
+- **REL-5**: `make release` on the working tree whose olra/ became commit 7ffc58b, 6 workers
+  on 6 cores beside CHAIN-4 and CI-19. 1 h 7 min wall; in the drive step each a22oi_1 session
+  took 35 to 54 min. Every L_d, t_int and stage delay lies within 0.001 % of REL-4's
+  (`reports/drive_release.csv`), and the c and plain Liberties equal the committed release
+  samples byte for byte (rc differs in the seventh digit of three entries). cells-release-rc,
+  cells-release-c and plain-release SIGNOFF OPEN (only their left-out cells' rows), spec 2 of 2,
+  2 of 2 and 1 of 1. `tests/test_left_out.py release` then failed only because the release rows
+  did not yet state the split of their figures; with the rows of the next commit it passes.
+- **CI-19**: `bash .ci/run` on a clean clone of commit 7ffc58b beside the shared folder, empty
+  HOME, pinned to 2 cores while the release (REL-5) ran on the machine's other 6 cores. Exit 0 in
+  56 min 19 s wall; the release slowed it (characterise 1275 s against CI-18's 858 s, the wire
+  check with its planted faults 514 s against 388 s). The chain step took 266 s, and pytest 896
+  passed in 414 s. cells-rc, cells-c and plain SIGNOFF OPEN (only their left-out cells' rows)
+  with spec 2 of 2, 2 of 2 and 1 of 1; wires SIGNOFF PASS with spec 48 of 48 and faults 4 of 4.
 - **HIST-1**: a deck of mux2i_1 (c) with A0 low and A1 high, S rising and then falling after
   0.5, 1, 3 and 10 ns, 0.682 fF on Y and a ramp of 0.1745 ns table slew, beside a copy whose S
   starts high. The S-fall-to-Y-rise delay is 157.0, 158.5, 160.2 and 161.6 ps after the four
