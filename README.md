@@ -301,7 +301,8 @@ edge's share gives every cell, pin and edge).
 `tests/cases/points.csv` lists points between grid points that a test measures again, both with
 the characterisation's own session and in a deck that starts settled. c mux2i_1's S->Y
 rise_transition at 0.1745 ns and 0.682 fF lies +5.11 % from the first and +3.73 % from the
-second, and stands in the cell's pending row.
+second (tests/test_built.py on the build of run CHAIN-4; run HIST-1 gives the cause), and stands
+in the cell's pending row.
 
 Results at tt, run CHAIN-4 of `reports/summary.md` (nand3_2 in rc is left out for the kit
 median, and plain mux2i_1's slowest pin S for its midpoint miss):
