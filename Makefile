@@ -23,8 +23,9 @@ build/.flow: $(VENV)/.installed $(wildcard olra/*.py olra/decks/*.sp olra/magic/
 	$(OLRA) all
 	touch $@
 
+# two workers for CI's two cores; worksteal evens out the long ngspice tests (run PYT-1)
 pytest: venv build/.flow
-	$(PY) -m pytest -q
+	$(PY) -m pytest -q -n 2 --dist worksteal
 
 signoff: build/.flow
 	signoff run signoff/cells.toml -D variant=rc
@@ -47,10 +48,10 @@ samples: build/.flow
 
 # The release: every cell of olra/sample.toml's two sets at tt, built under build/release/ and
 # judged by signoff/release/, with t_int and L_d of every cell on all six layers for every
-# delivered pair (build/release/report/intrinsic.csv and drive.csv). CI builds only its sample
-# (make test).
+# delivered pair (build/release/report/intrinsic.csv and drive.csv), and the Yosys mapping of
+# each release Liberty. CI builds only its sample (make test).
 RELEASE       := $(OLRA) --build build/release
-RELEASE_CELLS := inv_1 clkbuf_4 buf_8 nand3_2 mux2i_1 a22oi_1
+RELEASE_CELLS := inv_1 clkbuf_4 buf_8 nand3_2 mux2i_1 a22oi_1 nor2_1 and2_2
 RELEASE_ARGS  := $(foreach cell,$(RELEASE_CELLS),--cell $(cell))
 
 release: venv
@@ -65,6 +66,7 @@ release: venv
 	signoff run signoff/release/cells.toml -D variant=c --out build/release/signoff/cells-release-c
 	signoff run signoff/release/plain.toml --out build/release/signoff/plain-release
 	$(PY) tests/test_left_out.py release
+	$(PY) tests/test_yosys_map.py release
 
 # The committed release samples (lib/release/<variant>/olra_tt.lib) and drive report
 # (reports/drive_release.csv), from the last make release.

@@ -630,3 +630,53 @@ held by its ``signoff/pending`` row until it lands with its test.
        ``test_a_row_whose_parts_do_not_add_up_fails`` and
        ``test_an_intrinsic_rows_parts_within_a_tenth_of_a_point_hold``.
      - two-input cells and edge share
+   * - E1
+     - high
+     - ABC takes each pin's delay from its timing group at zero load and a middle slew. Every arc
+       that plain held gave a positive delay there, but mux2i_1's S pin had no timing group
+       (its S->Y arc was left out), gave 0 and tripped ABC's ``Delay > 0`` assertion. The pending
+       row blamed negative table entries, and a left-out arc of a new cell would break rc the
+       same way.
+     - A cell with a left-out arc leaves the Liberty whole, as a cell that misses the chain check
+       does (``olra.delivered.left_out``); plain mux2i_1 stands on the list as a cell with its
+       arc's figure. With mux2i_1 in a copy of the plain Liberty ABC stopped on the assertion,
+       and without it on "Library with only 2 cell classes" (run ABC-1).
+     - ``tests/test_yosys_map.py::test_a_pin_without_a_timing_group_fails``,
+       ``tests/test_delivered.py::test_each_check_has_its_own_list_and_a_cell_with_an_arc_out_leaves_whole``
+       and ``tests/test_pending.py::test_arc_rows_catch_a_missing_a_stale_and_a_wrong_row``.
+     - two-input cells and edge share
+   * - E2
+     - high
+     - The projection ran 2 minutes short of a real 2-core run (39.3 against 41.4 min in
+       CI-18), and the two cells, six chain sessions and ``t_ramp`` add 4 to 6 minutes, so the
+       45-minute test could pass while a real run lands at 45.5 to 47.5.
+     - CI's sample gains nor2_1 and, because nor2_1 is left out of every variant, and2_2. Each
+       session step's measured overrun (CI-18: characterise 115 s, the chain step 12 s) enters
+       the projection as a part of its own. Past 45 minutes (45.34), buf_8's bisection (200.7 s
+       of ngspice CPU in CHAIN-4) moved to the release. The clean 2-core run that followed
+       (CI-21) took 48 min 53 s, and with its own costs the list projects 48.89 minutes, so the
+       change does not land until the sample fits.
+     - ``tests/test_sample.py::test_projection_with_each_steps_overrun_just_under_and_just_past``
+       and ``test_committed_list_fits_the_budget``.
+     - two-input cells and edge share
+   * - E3
+     - high
+     - Making room by moving the CI builds of left-out cells to the release would take failing
+       cases out of CI and contradict section 4.7.
+     - Left-out cells (nand3_2, mux2i_1, nor2_1) stay in CI; only a passing part (buf_8's
+       bisection) moved, with its measured cost.
+     - ``olra/sample.toml`` (the release part's reason) and
+       ``tests/test_sample.py::test_committed_chain_sessions_bisect_inv_1_on_the_first_delivered_pair``.
+     - two-input cells and edge share
+   * - E5
+     - medium
+     - The two cells' 3 % gaps were measured on plain netlists; inv_1 shows 3.2 % plain against
+       5.1 % in c, so either may miss the 5 % gate in c.
+     - Both cells were measured in rc, c and plain with the chain before the sample grew (run
+       TWO-1): and2_2's edge share is -0.60 to -3.19 % and its gated error within 1.81 %;
+       nor2_1's edge share is -0.01 to -3.09 %, but its B rise misses the gate on the table's own
+       error at the chain's point (+6.60 to +8.25 %), so nor2_1 is left out of c and plain for
+       ``intrinsic_self`` and of rc for the kit median (10.081 %), and listed.
+     - ``tests/test_left_out.py`` (rows held to each build) and
+       ``tests/test_chain.py::test_either_pin_of_nor2_1_is_picked_slowest_in_either_order``.
+     - two-input cells and edge share

@@ -192,6 +192,12 @@ def pin_t_int(pin: dict) -> float:
     return 0.5 * sum(pin["states"][k[e]][e]["t_int_s"] for e in EDGES)
 
 
+def slowest_pin(pins: list[dict]) -> int:
+    """The place of the pin whose mean t_int is greatest, the cell's t_int; ties keep the
+    first pin."""
+    return tables.slowest([(pin_t_int(p),) for p in pins])
+
+
 def chain_lines(cell: str, output: str, ch: Chain) -> list[str]:
     t = ch.tag
     side = {p: ("vpwr" if v else "vgnd") for p, v in ch.side.items()}
@@ -451,9 +457,8 @@ def run(cell: str, corner: str, variant: str, build: Path, run_dir: Path,
                                  "ramp_load_pf": r["load_pf"]}
                 states.append(record)
             pins.append({"pin": pin, "states": states})
-        means = [(pin_t_int(p),) for p in pins]
-        slow = tables.slowest(means)
-        t_int = means[slow][0]
+        slow = slowest_pin(pins)
+        t_int = pin_t_int(pins[slow])
         slow_pin = pins[slow]["pin"]
         mine = [ch for ch in found if ch.pin == slow_pin]
         edge_chain = {e: mine[k] for e, k in chosen(pins[slow]).items()}
@@ -541,12 +546,11 @@ def load(build: Path, variant: str, corner: str, cell: str) -> dict:
                 raise ValueError(f"pin {p['pin']} has no side state")
             for k, st in enumerate(p["states"]):
                 check_state(st, f"pin {p['pin']} state {k}")
-        means = [pin_t_int(p) for p in data["pins"]]
-        slow = data["pins"][tables.slowest([(m,) for m in means])]["pin"]
-        if slow != data["slowest_pin"] or not math.isclose(max(means), data["t_int_s"],
-                                                           rel_tol=1e-12):
+        k = slowest_pin(data["pins"])
+        slow, mean = data["pins"][k]["pin"], pin_t_int(data["pins"][k])
+        if slow != data["slowest_pin"] or not math.isclose(mean, data["t_int_s"], rel_tol=1e-12):
             raise ValueError(f"slowest pin {data['slowest_pin']} at {data['t_int_s']} s, where "
-                             f"its states give {slow} at {max(means)} s")
+                             f"its states give {slow} at {mean} s")
     except (KeyError, TypeError, ValueError) as exc:
         raise OlraError(f"{path}: garbled ({exc})") from None
     return data

@@ -12,7 +12,10 @@
     olra extract --routes [--layer L ...]                    Magic: build/extract/routes/
     olra layers                                              build/report/layers.csv
     olra reduce                                              build/reduce/, build/spef/<model>/
-    olra wires        [--study] [--corner tt]                build/report/wires.csv
+    olra wires        [--study] [--corner tt] [--layer L ...]
+                                                             build/report/wires.csv: --layer runs
+                      those layers' sessions again; the report takes the others from disk as
+                      they are
     olra rclass       [--cell nand3_2]                       build/report/rclass_<cell>.csv: each class
                       of extracted R shorted in turn, cell_fall at tt on the rc grids
     olra intrinsic    [--cell C ...] [--corner tt] [--variant rc c plain]
@@ -168,13 +171,17 @@ def cmd_reduce(args) -> None:
 def cmd_wires(args) -> None:
     for corner in args.corner:
         kind = "wires_study" if args.study else "wires"
-        jobs.run(wires.jobs(kind, args.build, corner))
+        todo = wires.jobs(kind, args.build, corner, layers=tuple(args.layer or kit.LAYERS))
+        if not args.study:
+            # the step-delay invariant shares the pool with the sessions
+            todo.append(jobs.Job("step-delay", wires.step_check, (args.build,)))
+        done = jobs.run(todo)
         if args.study:
             print(wires.write_study(args.build))
             print(wires.write_greatest(args.build))
             continue
         print(wires.write_report(args.build))
-        print(wires.step_check(args.build))
+        print(done["step-delay"])
 
 
 def cmd_rclass(args) -> None:
@@ -262,7 +269,7 @@ def cmd_all(args) -> None:
     _timed("extract --routes", cmd_extract, args)
     _timed("layers", cmd_layers, args)
     _timed("reduce", cmd_reduce, args)
-    args.study = False
+    args.study, args.layer = False, None
     _timed("wires", cmd_wires, args)
     _timed("intrinsic and drive", cmd_chains_of_sample, args)
 
@@ -285,6 +292,8 @@ def parser() -> argparse.ArgumentParser:
             p.add_argument("--study", action="store_true",
                            help="pi1 and elmore against the fitted wire at 10 to 10240 um")
             p.add_argument("--corner", nargs="+", default=["tt"])
+            p.add_argument("--layer", action="append", choices=kit.LAYERS,
+                           help="run this layer's sessions only (repeatable; default all six)")
             continue
         if name in ("routes", "layers", "reduce", "midpoints"):
             if name == "routes":

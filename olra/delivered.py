@@ -1,7 +1,8 @@
 """The fixed list of delivered (variant, corner) pairs, olra/delivered.toml, with the cells and
 arcs each pair leaves out of its written Liberty, by the check that they miss: left_out for the
 kit median, left_out_arcs for a committed grid's midpoint, and intrinsic_left_out for
-intrinsic_self (architecture sections 4.7 and 5)."""
+intrinsic_self (architecture sections 4.7 and 5). A cell with an arc left out leaves the Liberty
+whole, because a pin without a timing group gives OpenSTA no path and ABC a zero delay."""
 from __future__ import annotations
 
 import re
@@ -64,13 +65,23 @@ def left_out_for(variant: str, corner: str, check: str, path: Path = LIST) -> li
     return _cells(variant, corner, CELL_KEYS[check], path)
 
 
-def left_out(variant: str, corner: str, path: Path = LIST) -> list[str]:
-    """Cells (short names) of a delivered pair that are left out of its written Liberty."""
+def left_out_listed(variant: str, corner: str, path: Path = LIST) -> list[str]:
+    """Cells listed whole, for the cell checks."""
     out: list[str] = []
     for check in CELL_KEYS:
         for cell in left_out_for(variant, corner, check, path):
             if cell in out:
                 raise OlraError(f"{path}: {cell} of {variant}/{corner} is left out for two checks")
+            out.append(cell)
+    return out
+
+
+def left_out(variant: str, corner: str, path: Path = LIST) -> list[str]:
+    """Cells (short names) of a delivered pair that are left out of its written Liberty: those
+    listed whole, then each cell with an arc left out."""
+    out = left_out_listed(variant, corner, path)
+    for cell, _, _ in left_out_arcs(variant, corner, path):
+        if cell not in out:
             out.append(cell)
     return out
 
@@ -88,14 +99,15 @@ def left_out_arcs_for(variant: str, corner: str, check: str,
         raise OlraError(f"{where} is a list of arc names (cell/pin->output)")
     if len(set(names)) != len(names):
         raise OlraError(f"{where}: an arc is named twice")
-    cells = left_out(variant, corner, path)
+    cells = left_out_listed(variant, corner, path)
     out = []
     for name in names:
         m = _ARC.match(name)
         if not m:
             raise OlraError(f"{where}: '{name}' is not cell/pin->output (nand3_2/A->Y)")
         if m.group(1) in cells:
-            raise OlraError(f"{where}: {name} is an arc of a cell left out whole")
+            raise OlraError(f"{where}: {name} is an arc of a cell already left out for a cell "
+                            f"check")
         out.append((m.group(1), m.group(2), m.group(3)))
     return out
 

@@ -94,9 +94,11 @@ def status(variant: str, corner: str, cell: str, pin: str, output: str) -> str:
         if short in delivered.left_out_for(variant, corner, check):
             return f"no: {short} is left out of the {variant} {corner} Liberty ({check})"
     for check in delivered.ARC_KEYS:
-        if (short, pin, output) in delivered.left_out_arcs_for(variant, corner, check):
-            return f"no: {short}/{pin}->{output} is left out of the {variant} {corner} Liberty " \
-                   f"({check})"
+        arcs = [f"{p}->{o}" for c, p, o in delivered.left_out_arcs_for(variant, corner, check)
+                if c == short]
+        if arcs:
+            return f"no: {short} is left out of the {variant} {corner} Liberty ({check}: " \
+                   f"{', '.join(arcs)})"
     return "yes"
 
 

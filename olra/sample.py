@@ -15,11 +15,13 @@ SETS = ("ci", "release")
 TOP_KEYS = ("cores", "budget_min", "part")
 COMMON_KEYS = ("name", "set", "kind", "run")
 # session: a characterisation; chain: a chain session (t_int, and L_d on its layers); fixed: a
-# step's 2-core wall time
+# step's 2-core wall time; overrun: a session step's measured wall time less its projection on
+# 2 cores (its last sessions run alone)
 KIND_KEYS = {"session": ("cell", "variant", "corner", "transients", "cpu_s_per_transient"),
              "chain": ("cell", "variant", "corner", "layers", "transients",
                        "cpu_s_per_transient"),
-             "fixed": ("wall_s",)}
+             "fixed": ("wall_s",),
+             "overrun": ("step", "wall_s")}
 SESSION_KINDS = ("session", "chain")
 
 
@@ -37,6 +39,7 @@ class Part:
     cpu_s_per_transient: float = 0.0
     wall_s: float = 0.0
     layers: tuple = ()
+    step: str = ""
 
 
 @dataclass(frozen=True)
@@ -106,6 +109,11 @@ def _part(entry, path: Path) -> Part:
             values["layers"] = tuple(layers)
     else:
         values["wall_s"] = _number(entry["wall_s"], f"{where}: wall_s")
+        if entry["kind"] == "overrun":
+            if entry["step"] not in SESSION_KINDS:
+                raise OlraError(f"{where}: step {entry['step']!r} is not one of "
+                                f"{', '.join(SESSION_KINDS)}")
+            values["step"] = entry["step"]
     return Part(**values)
 
 
@@ -144,8 +152,8 @@ def parts(path: Path = LIST) -> list[Part]:
 
 def project_minutes(parts: list[Part], cores: int) -> float:
     """Each kind of session is a step of its own whose sessions share `cores` workers, so the
-    step takes its CPU over the cores, or its longest session where that is more; fixed parts
-    add their 2-core wall time."""
+    step takes its CPU over the cores, or its longest session where that is more, and its
+    measured overrun; fixed parts add their 2-core wall time."""
     if cores <= 0:
         raise OlraError(f"cannot project on {cores} cores")
     ci = [part for part in parts if part.set == "ci"]
@@ -154,7 +162,7 @@ def project_minutes(parts: list[Part], cores: int) -> float:
         cpu = [part.transients * part.cpu_s_per_transient for part in ci if part.kind == kind]
         if cpu:
             steps += max(math.fsum(cpu) / cores, max(cpu))
-    wall = math.fsum(part.wall_s for part in ci if part.kind == "fixed")
+    wall = math.fsum(part.wall_s for part in ci if part.kind in ("fixed", "overrun"))
     return (steps + wall) / 60
 
 

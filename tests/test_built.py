@@ -84,6 +84,12 @@ def test_step_delay_report_covers_every_route_within_elmore():
         assert float(r["t50_over_elmore"]) <= 1 + wires.STEP_RESOLUTION, r
 
 
+def test_wires_of_one_layer_are_that_layers_sessions_only():
+    todo = wires.jobs("wires", BUILD, layers=("met2",))
+    assert [j.name for j in todo] == ["wires-tt-inv_1-met2", "wires-tt-buf_8-met2"]
+    assert all(j.args[2] == "met2" for j in todo)
+
+
 def test_wire_delays_rise_with_length_on_every_set_b_series():
     rows = report(wires.REPORT)
     for r in rows:

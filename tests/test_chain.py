@@ -13,7 +13,7 @@ from olra.measure import ArcPoint, Thresholds
 
 ROOT = Path(__file__).parent.parent
 BUILD = ROOT / "build"
-CI_CELLS = ["inv_1", "clkbuf_4", "buf_8", "nand3_2", "mux2i_1"]
+CI_CELLS = ["inv_1", "clkbuf_4", "buf_8", "nand3_2", "mux2i_1", "nor2_1", "and2_2"]
 TH = Thresholds(0.5, 0.5, 0.5, 0.5, 0.2, 0.8, 0.2, 0.8, 1.0)
 
 
@@ -130,6 +130,24 @@ def test_each_edge_takes_its_slowest_side_state(a0, a1, rise, fall):
     assert chain.chosen(pin) == {"rise": rise, "fall": fall}
     slow = {"rise": max(a0[0], a1[0]), "fall": max(a0[1], a1[1])}
     assert chain.pin_t_int(pin) == pytest.approx(0.5 * (slow["rise"] + slow["fall"]) * 1e-12)
+
+
+def nor2_1_pins(a, b):
+    """nor2_1's two pins, each with one side state (the other input low), t_int (ps) by edge."""
+    return [{"pin": "A", "states": [state("!B", {"B": 0}, *a)]},
+            {"pin": "B", "states": [state("!A", {"A": 0}, *b)]}]
+
+
+@pytest.mark.parametrize("a, b, slow, t_int", [
+    ((97.1, 51.6), (81.7, 45.2), 0, 74.35),
+    ((81.7, 45.2), (97.1, 51.6), 1, 74.35),
+    ((60.0, 40.0), (40.0, 60.0), 0, 50.0),
+])
+def test_either_pin_of_nor2_1_is_picked_slowest_in_either_order(a, b, slow, t_int):
+    # nor2_1 c in run TWO-1: A 97.1 and 51.6 ps, B 81.7 and 45.2 ps; a tie keeps the first
+    pins = nor2_1_pins(a, b)
+    assert chain.slowest_pin(pins) == slow
+    assert chain.pin_t_int(pins[slow]) == pytest.approx(t_int * 1e-12)
 
 
 # ---------------------------------------------------------------- measurement lines
@@ -473,7 +491,7 @@ def test_a_cell_left_out_is_reported_and_not_judged():
     assert intrinsic.status("rc", "tt", "nand3_2", "A", "Y") == \
         "no: nand3_2 is left out of the rc tt Liberty (kit_median)"
     assert intrinsic.status("plain", "tt", "mux2i_1", "S", "Y") == \
-        "no: mux2i_1/S->Y is left out of the plain tt Liberty (midpoint)"
+        "no: mux2i_1 is left out of the plain tt Liberty (midpoint: S->Y)"
     assert intrinsic.status("rc", "ss", "inv_1", "A", "Y") == "no: rc/ss is not a delivered pair"
     assert intrinsic.status("rc", "tt", "inv_1", "A", "Y") == "yes"
 

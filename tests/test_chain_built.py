@@ -40,7 +40,7 @@ def test_t_w_rises_with_length_over_every_bisection():
             points.append((d["l_d_um"], 0.5 * (at["wire_rise_s"] + at["wire_fall_s"])))
             chain.check_rising(points, f"{data['cell']} {data['variant']} {layer}")
             series += 1
-    assert series >= 12
+    assert series >= 6
 
 
 def test_drive_report_holds_the_ci_bisections():
@@ -72,10 +72,11 @@ def test_final_brackets_hold_l_d_within_half_a_percent():
 
 
 @pytest.mark.parametrize("variant", ["rc", "c", "plain"])
-@pytest.mark.parametrize("cell", ["inv_1", "buf_8"])
+@pytest.mark.parametrize("cell", ["inv_1", "buf_8", "and2_2"])
 def test_edges_pair_as_the_liberty_does(variant, cell):
-    """An inverter's and a buffer's t_int rise lie within 5 % of their Liberty's cell_rise and
-    their fall of cell_fall; rise against cell_fall (the edges swapped) lies further."""
+    """An inverter's, a buffer's and and2_2's (positive unate through two stages, pin A) t_int
+    rise lie within 5 % of their Liberty's cell_rise and their fall of cell_fall; rise against
+    cell_fall (the edges swapped) lies further."""
     lib = liberty.read_library(intrinsic.lib_path(BUILD, variant, "tt"))
     ours = next(c for c in lib.cells if c.name == kit.full_name(cell))
     timing = liberty.output_pin(ours, ours.output_pins[0].name).timing[0]

@@ -115,3 +115,8 @@ def test_intrinsic_before_characterise_fails(tmp_path):
     r = olra(["intrinsic", "--cell", "inv_1", "--variant", "c"], tmp_path)
     assert r.returncode == 1
     assert "no characterisation" in r.stderr and "olra characterise" in r.stderr
+
+
+def test_wires_on_an_unknown_layer_is_refused(tmp_path):
+    r = olra(["wires", "--layer", "met6"], tmp_path)
+    assert r.returncode == 2 and "invalid choice: 'met6'" in r.stderr

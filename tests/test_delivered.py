@@ -59,10 +59,12 @@ def test_pair_not_a_table_fails(tmp_path):
 
 def test_left_out_of_the_committed_list():
     from olra import delivered
-    assert delivered.left_out("rc", "tt") == ["nand3_2", "mux2i_1", "a22oi_1"]
-    assert delivered.left_out_for("rc", "tt", "kit_median") == ["nand3_2"]
-    assert delivered.left_out("c", "tt") == ["nand3_2", "mux2i_1", "a22oi_1"]
+    assert delivered.left_out("rc", "tt") == ["nand3_2", "nor2_1", "mux2i_1", "a22oi_1"]
+    assert delivered.left_out_for("rc", "tt", "kit_median") == ["nand3_2", "nor2_1"]
+    assert delivered.left_out("c", "tt") == ["nand3_2", "mux2i_1", "a22oi_1", "nor2_1"]
     assert delivered.left_out_for("c", "tt", "kit_median") == []
+    # a cell with an arc left out goes whole
+    assert delivered.left_out("plain", "tt") == ["nand3_2", "a22oi_1", "nor2_1", "mux2i_1"]
 
 
 def test_left_out_of_a_pair_not_delivered_fails():
@@ -107,7 +109,7 @@ def test_left_out_arcs_are_read_and_checked(tmp_path):
     ('["nand3_2/A->Y", "nand3_2/A->Y"]', "named twice"),
     ('["nand3_2:A->Y"]', "is not cell/pin->output"),
     ('["nand3_2/A"]', "is not cell/pin->output"),
-    ('["inv_1/A->Y"]', "arc of a cell left out whole"),
+    ('["inv_1/A->Y"]', "arc of a cell already left out for a cell check"),
     ('[3]', "list of arc names"),
 ])
 def test_garbled_left_out_arcs_fail(tmp_path, arcs, words):
@@ -123,24 +125,25 @@ def test_left_out_arcs_equal_the_committed_grids_that_miss():
     for variant, corner in delivered.pairs():
         missing = {(e.cell, e.related_pin, e.output) for e in grids.read()
                    if (e.variant, e.corner) == (variant, corner) and not e.holds
-                   and e.cell not in delivered.left_out(variant, corner)}
+                   and e.cell not in delivered.left_out_listed(variant, corner)}
         assert set(delivered.left_out_arcs_for(variant, corner, "midpoint")) == missing, \
             (variant, corner)
 
 
-def test_each_check_has_its_own_list_and_both_leave_the_liberty(tmp_path):
+def test_each_check_has_its_own_list_and_a_cell_with_an_arc_out_leaves_whole(tmp_path):
     path = listed(tmp_path, pair("c", "tt", 'left_out = ["inv_1"]\nintrinsic_left_out = ["nand3_2"]\n'
                                             'left_out_arcs = ["mux2i_1/S->Y"]'))
     assert delivered.left_out_for("c", "tt", "kit_median", path) == ["inv_1"]
     assert delivered.left_out_for("c", "tt", "intrinsic_self", path) == ["nand3_2"]
-    assert delivered.left_out("c", "tt", path) == ["inv_1", "nand3_2"]
+    assert delivered.left_out_listed("c", "tt", path) == ["inv_1", "nand3_2"]
+    assert delivered.left_out("c", "tt", path) == ["inv_1", "nand3_2", "mux2i_1"]
     assert delivered.left_out_arcs("c", "tt", path) == [("mux2i_1", "S", "Y")]
 
 
 @pytest.mark.parametrize("extra, words", [
     ('left_out = ["inv_1"]\nintrinsic_left_out = ["inv_1"]', "left out for two checks"),
     ('intrinsic_left_out = ["nand3_2"]\nleft_out_arcs = ["nand3_2/A->Y"]',
-     "arc of a cell left out whole"),
+     "arc of a cell already left out for a cell check"),
     ('intrinsic_left_out = "nand3_2"', "list of cell names"),
     ('intrinsic_left_out = ["nand3_2", "nand3_2"]', "names a cell twice"),
     ('intrinsic_left_out_arcs = ["nand3_2/A->Y"]', "intrinsic_left_out_arcs"),

@@ -113,8 +113,8 @@ def left_out_built(medians: dict[tuple[str, str, str], float]) -> dict[tuple[str
 def test_left_out_rows_quote_this_runs_kit_median():
     medians = read_medians(MEDIANS)
     assert problems(PENDING.read_text(), left_out_built(medians), medians, bounds(),
-                    also_listed=intrinsic_keys(intrinsic_out_built(read_intrinsic(INTRINSIC)))) \
-        == []
+                    also_listed=intrinsic_keys(intrinsic_out_built(read_intrinsic(INTRINSIC)))
+                    | arc_keys()) == []
 
 
 # ---------------------------------------------------------------- left out for intrinsic_self
@@ -182,6 +182,12 @@ def intrinsic_out_built(found: list[dict]) -> dict[tuple, list]:
     return {(variant, corner): [c for c in delivered.left_out_for(variant, corner, "intrinsic_self")
                                 if (variant, corner, c) in built]
             for variant, corner in delivered.pairs()}
+
+
+def arc_keys(config=CONFIG) -> frozenset:
+    """Rows of cells left out whole for an arc (tests/test_pending.py holds their figures)."""
+    return frozenset(row_key(v, c, cell, config) for v, c in delivered.pairs()
+                     for cell in {a[0] for a in delivered.left_out_arcs_for(v, c, "midpoint")})
 
 
 def intrinsic_keys(left: dict, config=CONFIG) -> frozenset:
@@ -417,7 +423,8 @@ if __name__ == "__main__" and sys.argv[1:] == ["release"]:
     release_intrinsic = read_intrinsic(RELEASE_INTRINSIC)
     release_left = intrinsic_out_built(release_intrinsic)
     found = problems(PENDING.read_text(), left_out_built(release_medians), release_medians,
-                     bounds(), RELEASE_CONFIG, intrinsic_keys(release_left, RELEASE_CONFIG))
+                     bounds(), RELEASE_CONFIG,
+                     intrinsic_keys(release_left, RELEASE_CONFIG) | arc_keys(RELEASE_CONFIG))
     found += intrinsic_problems(PENDING.read_text(), release_left, release_intrinsic,
                                 self_bound(), RELEASE_CONFIG)
     print("\n".join(found) or "release: every left-out row quotes this build's figure")

@@ -4,7 +4,7 @@ from pathlib import Path
 
 import pytest
 
-from olra import grids
+from olra import grids, kit
 
 PENDING = Path(__file__).parent.parent / "signoff" / "pending"
 # Gate rows of architecture section 5 and the signoff checks that gate delays, slews and medians.
@@ -62,30 +62,33 @@ def test_a_row_without_reason_fails():
 
 # ---------------------------------------------------------------- arcs left out by refinement
 
+# CI's configuration of each variant; a cell with an arc left out leaves the Liberty whole and
+# stands under its cell's row, quoting the arc's worst midpoint
+CONFIG = {"rc": "cells-rc", "c": "cells-c", "plain": "plain"}
+
+
 def arc_key(entry) -> str:
-    return f"olra:arcs:{entry.name}"
+    return f"{CONFIG[entry.variant]}:liberty:{kit.full_name(entry.cell)}/{entry.corner}/present"
 
 
 def arc_figure(entry) -> str:
     after = entry.figures["after"]
-    return f"{after['kind']} {after['error_pct']:+.2f} %"
+    return f"{entry.related_pin}->{entry.output} {after['kind']} {after['error_pct']:+.2f} %"
 
 
 def arc_row_problems(text: str, entries) -> list[str]:
-    """An arc whose committed grid misses stands here by name with its worst midpoint; no row
-    names an arc that holds or has no grid."""
-    listed = {k: reason for k, reason in rows(text) if k.startswith("olra:arcs:")}
+    """A cell with an arc whose committed grid misses stands here under its cell's row, which
+    quotes the arc's worst midpoint; no row is keyed by an arc."""
+    listed = dict(rows(text))
     problems = []
     for e in entries:
         key = arc_key(e)
         if not e.holds and key not in listed:
-            problems.append(f"{key} misses and is not listed")
+            problems.append(f"{key}: {arc_figure(e)} misses and the cell is not listed")
         elif not e.holds and arc_figure(e) not in listed[key]:
             problems.append(f"{key} does not quote {arc_figure(e)}")
-        elif e.holds and key in listed:
-            problems.append(f"{key} holds and is still listed")
-    known = {arc_key(e) for e in entries}
-    problems += [f"{k} names no committed grid" for k in listed if k not in known]
+    problems += [f"{k}: an arc left out stands under its cell's row" for k in listed
+                 if k.startswith("olra:arcs:")]
     return problems
 
 
@@ -103,10 +106,13 @@ def made_entry(holds, error_pct=6.21):
 
 def test_arc_rows_catch_a_missing_a_stale_and_a_wrong_row():
     miss = made_entry(False)
-    assert arc_row_problems("", [miss]) == [f"{arc_key(miss)} misses and is not listed"]
-    good = f"{arc_key(miss)}  left out: worst midpoint cell_fall +6.21 % (olra refine)\n"
+    key = "cells-c:liberty:sky130_fd_sc_hd__nand3_2/tt/present"
+    assert arc_row_problems("", [miss]) == [
+        f"{key}: A->Y cell_fall +6.21 % misses and the cell is not listed"]
+    good = f"{key}  left out whole: its A->Y cell_fall +6.21 % at a midpoint (olra refine)\n"
     assert arc_row_problems(good, [miss]) == []
     assert arc_row_problems(good, [made_entry(False, 7.5)]) == [
-        f"{arc_key(miss)} does not quote cell_fall +7.50 %"]
-    assert arc_row_problems(good, [made_entry(True)]) == [f"{arc_key(miss)} holds and is still listed"]
-    assert arc_row_problems(good, []) == [f"{arc_key(miss)} names no committed grid"]
+        f"{key} does not quote A->Y cell_fall +7.50 %"]
+    assert arc_row_problems(good, [made_entry(True)]) == []
+    assert arc_row_problems("olra:arcs:c/tt/nand3_2/A->Y  x\n", [made_entry(True)]) == [
+        "olra:arcs:c/tt/nand3_2/A->Y: an arc left out stands under its cell's row"]

@@ -54,6 +54,29 @@ def test_projection_just_under_and_just_past_the_budget(tmp_path, wall_s, fits, 
             sample.check(path)
 
 
+@pytest.mark.parametrize("overrun_s, fits", [(119, True), (121, False)])
+def test_projection_with_each_steps_overrun_just_under_and_just_past(tmp_path, overrun_s, fits):
+    # 600 s of sessions, 1980 s of fixed parts and a characterisation overrun: 2700 s is 45 min
+    parts = [session("char-rc-tt-inv_1", transients=500),
+             session("char-c-tt-inv_1", variant="c", transients=500), fixed("pytest", 1980),
+             f'[[part]]\nname = "overrun-session"\nset = "ci"\nkind = "overrun"\n'
+             f'step = "session"\nwall_s = {overrun_s}\nrun = "CI-18"\n\n']
+    path = listed(tmp_path, *parts)
+    assert sample.project_minutes(sample.parts(path), 2) == pytest.approx((2580 + overrun_s) / 60)
+    if fits:
+        sample.check(path)
+    else:
+        with pytest.raises(OlraError, match="past the budget"):
+            sample.check(path)
+
+
+def test_an_overrun_of_no_session_step_fails(tmp_path):
+    text = ('[[part]]\nname = "overrun-x"\nset = "ci"\nkind = "overrun"\nstep = "pytest"\n'
+            'wall_s = 10\nrun = "CI-18"\n')
+    with pytest.raises(OlraError, match="step 'pytest' is not one of session, chain"):
+        sample.parts(listed(tmp_path, text))
+
+
 @pytest.mark.parametrize("reverse", [False, True])
 def test_release_parts_are_not_projected(tmp_path, reverse):
     parts = [session("char-rc-tt-inv_1", transients=100, cpu=0.6),
@@ -132,12 +155,15 @@ def test_a_chain_session_with_garbled_layers_fails(tmp_path, layers):
         sample.parts(listed(tmp_path, chain("chain-rc-tt-inv_1", layers=layers)))
 
 
-def test_committed_chain_sessions_bisect_inv_1_and_buf_8_on_the_first_delivered_pair():
+def test_committed_chain_sessions_bisect_inv_1_on_the_first_delivered_pair():
+    # buf_8's bisection moved to the release with its measured cost as the reason
     from olra import delivered
     first = delivered.pairs()[0]
     parts = sample.chains("ci")
     with_layers = {(p.cell, p.variant, p.corner) for p in parts if p.layers}
-    assert with_layers == {("inv_1", *first), ("buf_8", *first)}
+    assert with_layers == {("inv_1", *first)}
+    moved = [p for p in sample.chains("release") if p.cell == "buf_8" and p.layers]
+    assert moved and "CHAIN-4" in moved[0].run and moved[0].reason
     assert all(p.layers == kit.LAYERS for p in parts if p.layers)
     # a chain session for every cell that CI characterises on a delivered pair, at any corner
     characterised = {(p.cell, p.variant, p.corner) for p in sample.parts()

@@ -261,3 +261,24 @@ def test_missing_driver_netlist_fails(tmp_path):
 def test_stage_with_no_point_fails(tmp_path):
     with pytest.raises(OlraError, match="no point"):
         wires.run_stage("inv_1", "met2", "tt", [], tmp_path, tmp_path / "run")
+
+
+def job_record(driver, layer):
+    stage = {"delay_rise": 1e-10, "slew_rise": 1e-10, "delay_fall": 1e-10, "slew_fall": 1e-10}
+    point = {"length_um": 700, "set": "B", "net": f"{layer}_700um", "tstop": 1e-9, "tmax": 1e-12,
+             "stages": {s: dict(stage) for s in wires.STAGES}}
+    return {"driver": driver, "layer": layer, "corner": "tt", "variant": "rc",
+            "input_slew_s": wires.INPUT_SLEW, "points": [point]}
+
+
+def test_report_after_one_layer_takes_the_others_from_disk_and_fails_on_a_missing_one(tmp_path):
+    import json
+    for driver in wires.DRIVERS:
+        for layer in ("met1", "met2"):
+            path = wires._job_file(tmp_path, "wires", driver, layer)
+            path.parent.mkdir(parents=True, exist_ok=True)
+            path.write_text(json.dumps(job_record(driver, layer)))
+    rows = wires.error_rows(tmp_path, layers=("met1", "met2"))
+    assert {r["layer"] for r in rows} == {"met1", "met2"}
+    with pytest.raises(OlraError, match=r"inv_1/li1.json.*run olra wires"):
+        wires.error_rows(tmp_path)

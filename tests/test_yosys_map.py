@@ -2,6 +2,7 @@
 import os
 import re
 import subprocess
+import sys
 import tempfile
 from pathlib import Path
 
@@ -14,18 +15,16 @@ BUILD = ROOT / "build"
 CASES = ROOT / "tests" / "cases" / "yosys"
 DESIGN = CASES / "olra_map.v"
 TOP = "olra_map"
-# ABC's mapper needs a 2-input AND, NAND, OR or NOR among the library's gates, and none of
-# OLRA's six cells is one. ABC's default script in Yosys (&nf) stops on an assertion there, so we
-# run its standard mapper, which gives the reason. The rc and c Liberties hold only inverters and
-# buffers (nand3_2 and mux2i_1 are left out), which ABC refuses first. On the plain Liberty ABC
-# stops on an assertion that a gate's delay is positive, while it turns the tables into a gate
-# library: plain inv_1's cell_fall and buf_8's cell_rise lie below zero at slow inputs and small
-# loads.
+# ABC's mapper needs three cell classes and a 2-input AND, NAND, OR or NOR gate; and2_2 gives
+# every written Liberty one (nor2_1 is left out of each). ABC's default script in Yosys (&nf)
+# stops on an assertion where no such gate is found, so we run its standard mapper, which gives
+# the reason. A library whose cells have a pin with no timing group stops ABC on its assertion
+# that a gate's delay is positive (run ABC-1 of reports/summary.md).
 ABC_SCRIPT = "+strash;map"
 TWO_CLASSES = "Library with only 2 cell classes cannot be used."
 DELAY_ASSERTION = ("Abc_SclProduceGenlibStr(SC_Lib*, float, float, int, int, int*): "
                    "Assertion `Delay > 0' failed.")
-CANNOT_MAP = {"rc": TWO_CLASSES, "c": TWO_CLASSES, "plain": DELAY_ASSERTION}
+CANNOT_MAP: dict[str, str] = {}
 YOSYS_TIMEOUT = 120
 
 
@@ -138,10 +137,53 @@ def test_opensta_times_the_library_cells_with_no_warning(variant, tmp_path):
 
 
 def test_mapping_check_fails_on_a_cell_outside_the_library(tmp_path):
-    """The cell-set check bites: the kit-mapped netlist is not made of OLRA's rc cells."""
+    """The cell-set check bites: the kit-mapped netlist holds cells that OLRA's rc Liberty does
+    not have."""
     run, mapped, _ = yosys_map(kit.kit_liberty("tt"), tmp_path)
     assert run.returncode == 0
-    assert not instances(mapped) <= {"sky130_fd_sc_hd__inv_1"}
+    outside = instances(mapped) - cell_names(built_library("rc"))
+    assert outside and all(c.startswith("sky130_fd_sc_hd__") for c in outside)
+
+
+def _cut(text: str, cell: str) -> str:
+    """A Liberty's text without one cell group."""
+    start = text.index(f'cell ("{cell}")')
+    depth, k = 0, text.index("{", start)
+    while True:
+        depth += {"{": 1, "}": -1}.get(text[k], 0)
+        if depth == 0:
+            return text[:start] + text[k + 1:]
+        k += 1
+
+
+def test_a_library_without_a_two_input_gate_fails(tmp_path):
+    text = built_library("rc").read_text()
+    for cell in ("sky130_fd_sc_hd__nor2_1", "sky130_fd_sc_hd__and2_2"):
+        if f'cell ("{cell}")' in text:
+            text = _cut(text, cell)
+    lib = tmp_path / "no_two_input.lib"
+    lib.write_text(text)
+    run, _, _ = yosys_map(lib, tmp_path / "work")
+    assert run.returncode != 0 and TWO_CLASSES in run.stdout + run.stderr
+
+
+def test_a_pin_without_a_timing_group_fails(tmp_path):
+    """and2_2's B->X timing group taken out of a copy of the rc Liberty: ABC's pin delay of B is
+    zero and it stops on its assertion."""
+    text = built_library("rc").read_text()
+    cell = text.index('cell ("sky130_fd_sc_hd__and2_2")')
+    start = text.index('related_pin : "B"', cell)
+    group = text.rindex("timing ()", cell, start)
+    depth, k = 0, text.index("{", group)
+    while True:
+        depth += {"{": 1, "}": -1}.get(text[k], 0)
+        if depth == 0:
+            break
+        k += 1
+    lib = tmp_path / "no_timing.lib"
+    lib.write_text(text[:group] + text[k + 1:])
+    run, _, _ = yosys_map(lib, tmp_path / "work")
+    assert run.returncode != 0 and DELAY_ASSERTION in run.stdout + run.stderr
 
 
 def test_garbled_library_fails_in_yosys(tmp_path):
@@ -156,3 +198,18 @@ def test_pending_row_stands_while_a_library_cannot_map():
                  for line in (ROOT / "signoff" / "pending").read_text().splitlines()
                  if line.strip() and not line.startswith("#"))
     assert listed == bool(CANNOT_MAP)
+
+
+if __name__ == "__main__" and sys.argv[1:] == ["release"]:
+    # make release: the same mapping and timing on each Liberty of the release build
+    found = []
+    for variant in [v for v, corner in delivered.pairs() if corner == "tt"]:
+        lib = BUILD / "release" / "lib" / variant / "olra_tt.lib"
+        with tempfile.TemporaryDirectory(prefix="map", dir="/tmp") as work:
+            try:
+                check_maps(lib, Path(work))
+                print(f"release {variant}: {lib} maps the design and OpenSTA times it")
+            except (Exception, pytest.fail.Exception) as exc:
+                found.append(f"release {variant}: {lib}: {exc}")
+    print("\n".join(found))
+    sys.exit(1 if found else 0)

@@ -36,7 +36,7 @@ row.
 
 ### CI's sample and the release
 
-CI can't build all six cells in every variant inside its budget, so it builds a fixed sample and
+CI can't build all eight cells in every variant inside its budget, so it builds a fixed sample and
 `make release` builds the whole set:
 
 | | CI (`make test`) | release (`make release`) |
@@ -50,13 +50,18 @@ CI can't build all six cells in every variant inside its budget, so it builds a 
 run of `reports/summary.md` that measured it. `tests/test_sample.py` projects `.ci/run` from it
 and fails above 45 minutes. A characterisation or chain session counts its transients times the
 CPU seconds of one transient. Each kind of session is a step whose sessions share 2 workers, so a
-step takes its CPU over 2, or its longest session where that is more (buf_8's bisection). The
-other parts count their 2-core wall time.
-When a new part would pass 45 minutes, the next part moves to the release set with its measured
-cost as the reason. The planned sample is tt in rc, c and plain for inv_1, nand3_2, clkbuf_4,
-buf_8 and mux2i_1, with a chain session for each (t_int) and L_d of inv_1 and buf_8 on all six
-layers in rc. a22oi_1 is built in the release only, and the release runs L_d for every cell and
-delivered pair. The release configurations are
+step takes its CPU over 2, or its longest session where that is more, and adds its measured
+overrun: the step's wall time less that projection in a named run, because its last sessions run
+alone (CI-21: characterise 83 s, the chain step 5 s). The other parts count their 2-core wall
+time. pytest runs in two workers (`-n 2 --dist worksteal`, 247 s in run PYT-1 against 411 s in
+one worker in CI-21), and the wire faults take 146 s (FLT-1) because `pi_c_far` rebuilds met2's
+sessions only. With both, the list projects 41.87 minutes. When a new part would pass 45 minutes, a passing part moves to the release set with its
+measured cost as the reason; a part whose cell is left out stays in CI, because its pending row
+must stay measured. The sample is tt in rc, c and plain for inv_1, nand3_2, clkbuf_4, buf_8,
+mux2i_1, nor2_1 and and2_2, with a chain session for each (t_int and t_ramp) and L_d of inv_1 on
+all six layers in rc. buf_8's L_d moved to the release when nor2_1 and and2_2 joined (200.7 s of
+ngspice CPU, run CHAIN-4). a22oi_1 is built in the release only, and the release runs L_d for
+every cell and delivered pair. The release configurations are
 named `cells-release-<variant>` and `plain-release`, so a pending row written for CI never covers
 a release run. Note that a row keyed by the file's name alone (`cells:` or `plain:`) covers both.
 
@@ -72,7 +77,7 @@ a release run. Note that a row keyed by the file's name alone (`cells:` or `plai
     olra extract --routes [--layer L ...]                           build/extract/routes/<route>.json
     olra layers                                                     build/report/layers.csv, routes.csv
     olra reduce                                                     build/reduce/, build/spef/<model>/<net>.spef
-    olra wires        [--study]                                     build/report/wires.csv, step_delay.csv
+    olra wires        [--study] [--layer L ...]                     build/report/wires.csv, step_delay.csv
                                                                     (--study: wires_study.csv, wires_greatest.csv)
     olra rclass       [--cell nand3_2]                              build/report/rclass_<cell>.csv, rclass_r_<cell>.csv
     olra intrinsic    [--cell C ...] [--corner tt] [--variant ...]  build/chain/, build/report/intrinsic.csv
@@ -80,7 +85,7 @@ a release run. Note that a row keyed by the file's name alone (`cells:` or `plai
     olra all          the cell steps on the default cells (CI's sample) at tt on the
                       committed grids, the midpoint sample, the route extraction and the layer fit, the rc extraction of the wire check's
                       drivers (inv_1, buf_8), reduce and wires, then the chain sessions of
-                      olra/sample.toml (t_int on every delivered pair; L_d of inv_1 and buf_8
+                      olra/sample.toml (t_int and t_ramp on every delivered pair; L_d of inv_1
                       on all six layers for rc)
 
 (`python -m olra` is the same command.) Each step reads the files of the step before.
@@ -198,7 +203,9 @@ own extraction as 100 segments. Each check length is a set-B length (30, 150, 70
 10 % past it. They are drawn and extracted like the other routes, and no fit reads them. One
 ngspice session a (driver, layer) simulates the reference and the three models side by side in
 each transient, both edges in one. Figures are the stage delay (driver input 50 % to receiver
-input 50 %) and the receiver-input slew (20 % to 80 %).
+input 50 %) and the receiver-input slew (20 % to 80 %). `--layer` runs the sessions of the
+layers named again and takes the others from disk as they were built, which is what the planted
+fault `pi_c_far` does on met2, the layer its row judges.
 
 | figure | bound | lengths judged |
 |---|---|---|
@@ -330,8 +337,9 @@ Drive distance in rc at tt, run CHAIN-3 (L in um; C(L_d) is the wire and the nex
 | buf_8 | 89.28 ps | met4 | 2740 | 3721 | 1.358 | 26.4 % | 0.06 |
 | buf_8 | 89.28 ps | met5 | 7490 | 10416 | 1.391 | 11.6 % | 0.18 |
 
-The release (run REL-4) gives L_d of all six cells on every layer in rc, c and plain; the summary
-report holds its tables and `reports/drive_release.csv` its rows. In CI's rows above, L_d lies
+The release (runs REL-4 and REL-6) gives L_d of all eight cells on every layer in rc, c and plain;
+the summary report holds its tables and `reports/drive_release.csv` its rows. In the rows above
+(run CHAIN-3; buf_8's L_d is now built in the release only), L_d lies
 1.08 to 1.40 times L_rc, because t_w at L_d is 0.51 to 0.56 r c L_d^2 on met1 to met5
 and 0.80 to 0.86 r c L_d^2 on li1, not r c L_d^2. A distributed line alone gives 0.38 (step
 response) to 0.5 (Elmore), and the next cell's pin C behind the wire's R adds to it, most on li1,
@@ -346,9 +354,16 @@ the wire (the wire's share is 1 to 8 %), and on met3 to met5 the net's C is past
 each written library, checks that the netlist uses only that library's cells and that the area is
 not zero, and times it in OpenSTA (`read_liberty`, `read_verilog`, `link_design`, `report_checks`)
 with no warning. The kit's tt Liberty maps the same design as a control of the script. ABC's
-mapper needs a 2-input AND, NAND, OR or NOR gate, and none of OLRA's six cells is one, so no OLRA
-library maps today. The test names the reason ABC prints for each library and checks it, and
-OpenSTA times a structural netlist of each library's own cells (`tests/cases/yosys/`) instead.
+mapper needs three cell classes and a 2-input AND, NAND, OR or NOR gate: nor2_1 and and2_2 are
+OLRA's two-input gates (architecture section 1). nor2_1 is left out of every Liberty (the kit
+median in rc, `intrinsic_self` in c and plain), so and2_2 is the gate; each written Liberty maps
+the design to 9 and2_2 and 11 inv_1, and OpenSTA times it with no warning (run MAP-1 of
+`reports/summary.md`). The test also fails on a copy of the rc Liberty without a two-input gate
+("Library with only 2 cell classes cannot be used."), on a copy where and2_2's B pin has no
+timing group (ABC's assertion that a gate's delay is positive), and on a netlist mapped with the
+kit's cells. A cell with a left-out arc therefore leaves the Liberty whole: with plain mux2i_1
+held without its S->Y arc, ABC stopped on that assertion (run ABC-1). OpenSTA also times a
+structural netlist of each library's own cells (`tests/cases/yosys/`).
 
 ## Layout
 

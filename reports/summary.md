@@ -203,6 +203,46 @@ signoff 1.6c).
   check with its planted faults 514 s against 388 s). The chain step took 266 s, and pytest 896
   passed in 414 s. cells-rc, cells-c and plain SIGNOFF OPEN (only their left-out cells' rows)
   with spec 2 of 2, 2 of 2 and 1 of 1; wires SIGNOFF PASS with spec 48 of 48 and faults 4 of 4.
+- **TWO-1**: nor2_1 and and2_2 through `olra extract`, `olra refine` (rc, c, plain at tt; every
+  grid holds after at most 2 rounds), `olra characterise`, `olra liberty`, `olra compare` and
+  `olra intrinsic` on the build of CHAIN-4, 6 workers, while the machine ran 1.3 times CI-18's
+  CPU a transient on buf_8 c (1.147 s against 0.859 s). olra/sample.toml takes the two cells'
+  session and chain costs from this run, and buf_8 rc's chain session without layers (2
+  transients, 17.2 s).
+- **ABC-1**: Yosys 0.69's `abc -liberty` with `+strash;map` on the test design
+  (`tests/cases/yosys/olra_map.v`) and a copy of the plain Liberty of CHAIN-4 (inv_1, clkbuf_4,
+  buf_8 and mux2i_1 without its S->Y arc): ABC stopped on its assertion that a gate's delay is
+  positive. On the same copy without mux2i_1 it stopped on "Library with only 2 cell classes
+  cannot be used."
+- **CHAIN-5**: the chain step of `olra all` with the sample of TWO-1 (buf_8's bisection moved to
+  the release; nor2_1 and and2_2 in rc, c and plain), after inv_1 rc and buf_8 c were
+  characterised again for a speed check: 8 workers, 56 s wall.
+- **MAP-1**: the mapping of `tests/test_yosys_map.py` by hand on the Liberties of TWO-1 (inv_1,
+  clkbuf_4, buf_8 and and2_2 in each of rc, c and plain): each maps the test design to 9
+  and2_2 and 11 inv_1, chip area 108.85 um^2, and OpenSTA 3.1.0 times it with no warning, the
+  longest path 0.59 ns (rc), 0.57 ns (c) and 0.42 ns (plain) against a 10 ns clock.
+- **REL-6**: the release steps for the two new cells on REL-5's build (`olra --build
+  build/release` extract, characterise for nor2_1 and and2_2; liberty and compare for all eight
+  cells; drive for the two cells in rc, c and plain on six layers), 6 workers, 15 min wall.
+  `tests/test_left_out.py release` passes with the release rows of nor2_1.
+- **CI-21**: `bash .ci/run` on a clean clone of the two-input cells' tree (branch commit d5603bc,
+  not on main), empty HOME, pinned to 2 cores with nothing else heavy running. Exit 0 in 48 min
+  53 s wall, past the 45 minutes: characterise 1087 s (1004 s of CPU over 2 workers), midpoints
+  258 s (149 s in CI-18), wires 438 s, the chain step 171 s, pytest 907 passed in 411 s, the
+  signoff runs and set-up 486 s. cells-rc, cells-c and plain SIGNOFF OPEN (only their left-out
+  cells' rows), wires SIGNOFF PASS. olra/sample.toml takes every CI cost from this run, and
+  projects 48.89 min.
+- **PYT-1**: `pytest -q -n 2 --dist worksteal` in the work tree of the two-input cells with
+  that tree's CI build, pinned to 2 cores with nothing else heavy on them. 909 passed and
+  `test_committed_list_fits_the_budget` failed (the list then projected 48.89 min), in 247 s.
+  With `--dist loadfile` the same took 295 s, because tests/test_sessions.py (about 200 s)
+  started late and ran alone. In one worker it took 441 s.
+- **FLT-1**: `signoff run signoff/wires.toml --only faults` in the same tree, pinned to 2 cores,
+  with `pi_c_far` rebuilding met2's wire sessions only and the step-delay invariant in the
+  sessions' pool. The four faults each failed their row (pi_c_far: wires_pi1_met2 at 9.6858 %)
+  in 146 s, signoff running them two at a time. pi_c_far's build took 119 s: buf_8's met2
+  session (110.5 s) on one worker, inv_1's (27.3 s) and the invariant (56.5 s) on the other.
+  With the invariant run after the sessions the faults took 189 s.
 - **HIST-1**: a deck of mux2i_1 (c) with A0 low and A1 high, S rising and then falling after
   0.5, 1, 3 and 10 ns, 0.682 fF on Y and a ramp of 0.1745 ns table slew, beside a copy whose S
   starts high. The S-fall-to-Y-rise delay is 157.0, 158.5, 160.2 and 161.6 ps after the four
@@ -664,6 +704,39 @@ only says that the Liberty holds the slower state's delay. The slowest state in 
 the characterisation's slowest at that point for one pin and edge, mux2i_1's S rise in rc and
 plain: in rc the chain's slowest state (A0&!A1) lies +0.70 % from its own table, and the
 Liberty's +5.09 % comes from the other state's table (!A0&A1).
+
+## Two-input cells (TWO-1, REL-6)
+
+Kit median (`olra compare`, bound 10 % extracted and 25 % plain) and `intrinsic_self` with its
+split (the worst gated row; Liberty − t_int = table error + edge share, against t_int):
+
+| cell | variant | kit median | worst row | gated = table + edge | Liberty |
+|---|---|---|---|---|---|
+| nor2_1 | rc | 10.081 % | B rise | +5.19 = +6.90 - 1.70 | left out (kit median) |
+| nor2_1 | c | 9.737 % | B rise | +5.38 = +6.60 - 1.22 | left out (intrinsic_self) |
+| nor2_1 | plain | 8.861 % | B rise | +7.00 = +8.25 - 1.25 | left out (intrinsic_self) |
+| and2_2 | rc | 4.751 % | A rise | -1.74 = +1.37 - 3.11 | delivered |
+| and2_2 | c | 2.713 % | A rise | -1.59 = +1.33 - 2.92 | delivered |
+| and2_2 | plain | 11.214 % | A rise | -1.81 = +1.39 - 3.19 | delivered |
+
+- nor2_1's edge share is small (-0.01 to -3.09 % on every row), as the plain study predicted,
+  but its B pin's table error at the chain's point is +5.5 to +8.9 %: the next nor2_1's B input
+  is not the capacitor of the same charge that the table was measured into.
+- With and2_2 in, every written Liberty (inv_1, clkbuf_4, buf_8, and2_2) maps the test design in
+  Yosys (run MAP-1), and `intrinsic_kit` over the delivered cells' slowest pins is 1.88 % (rc),
+  4.29 % (c) and 26.17 % (plain, a stretch row).
+
+L_d (um) of the two cells in the release (REL-6), "(past)" where C(L_d) passes the driver's
+`max_capacitance`:
+
+| variant | cell | t_int | li1 | met1 | met2 | met3 | met4 | met5 |
+|---|---|---|---|---|---|---|---|---|
+| rc | nor2_1 | 75.54 ps | 130 | 1371 (past) | 1430 (past) | 3308 (past) | 3515 (past) | 9707 (past) |
+| rc | and2_2 | 150.14 ps | 211 | 1949 | 2032 | 4675 (past) | 4968 (past) | 13686 (past) |
+| c | nor2_1 | 74.35 ps | 129 | 1360 (past) | 1418 (past) | 3281 (past) | 3478 (past) | 9630 (past) |
+| c | and2_2 | 147.32 ps | 211 | 1935 | 2018 | 4643 (past) | 4921 (past) | 13556 (past) |
+| plain | nor2_1 | 54.63 ps | 111 | 1166 (past) | 1216 (past) | 2813 (past) | 2989 (past) | 8255 (past) |
+| plain | and2_2 | 108.69 ps | 181 | 1662 | 1733 | 3988 (past) | 4238 (past) | 11644 (past) |
 
 ## Drive distance (CHAIN-3)
 
