@@ -680,3 +680,56 @@ held by its ``signoff/pending`` row until it lands with its test.
      - ``tests/test_left_out.py`` (rows held to each build) and
        ``tests/test_chain.py::test_either_pin_of_nor2_1_is_picked_slowest_in_either_order``.
      - two-input cells and edge share
+   * - E6
+     - high
+     - ``olra wires --layer met2`` wrote the report from every layer's session file on disk, so
+       after a change to reduce or to the layer fit the other five layers were judged from
+       sessions of the old models and passed. With every li1 pi1 model rewritten in the shape of
+       ``pi_c_far``, the report came out byte for byte as before (``wires_pi1_li1`` 0.4997 %,
+       where met2 gave 9.6858 % in run FLT-1).
+     - A run of ``olra wires --layer`` writes the report and figures of its own layers only,
+       and the bench prints the layers that the figures hold. A layer left out has no value, and
+       signoff fails its rows ("no line ... was printed"). ``pi_c_far`` keeps its narrowed build:
+       signoff simulates the fault's row alone, so met2's figures are all it reads. ``--study``
+       with ``--layer`` is refused, because the greatest lengths take every layer.
+     - ``tests/test_wires.py::test_bench_prints_the_layers_the_report_holds_and_fails_on_a_gap_in_one``,
+       ``tests/test_cli.py::test_wires_study_of_one_layer_is_refused`` and run FLT-2.
+     - CI budget measures
+   * - E7
+     - medium
+     - The 41.87-minute projection stood on two runs measured apart (PYT-1, FLT-1) put in place
+       of CI-21's parts, with a 188 s margin, while E2 saw the projection run 2 minutes short
+       of a real run.
+     - A clean 2-core run of the whole ``.ci/run`` confirms it before the change lands, and the
+       cost list takes pytest and the signoff parts from that run.
+     - runs CI-22 and CI-23 and ``tests/test_sample.py::test_committed_list_fits_the_budget``.
+     - CI budget measures
+   * - E8
+     - low
+     - The layer of ``pi_c_far``'s build and the layer of the row it must fail are written in
+       two places. A row moved to met3 with the build left on met2 fails the fault, loudly but
+       confusingly.
+     - A test holds each narrowed fault's build layer to the layer of its row.
+     - ``tests/test_wires.py::test_a_fault_rebuilding_one_layer_fails_a_row_of_that_layer``.
+     - CI budget measures
+   * - E9
+     - low
+     - With the step-delay invariant in the sessions' pool, a failed invariant stopped
+       ``olra wires`` after every session had been rewritten but before the report, so the last
+       good run's figures stayed beside new sessions for a signoff run by hand.
+     - ``olra wires`` removes the report and its figures before its pool starts.
+     - ``tests/test_wires.py::test_a_failed_wire_run_leaves_no_figures``.
+     - CI budget measures
+   * - E10
+     - low
+     - ``olra wires --layer met2 --layer met2`` stopped on "two jobs share a name".
+     - A layer given twice runs once.
+     - ``tests/test_built.py::test_wires_of_one_layer_are_that_layers_sessions_only``.
+     - CI budget measures
+   * - E11
+     - low
+     - The rule that a skip fails was tested in one process only, while ``make pytest`` now runs
+       two workers.
+     - The test runs in one process and in two workers.
+     - ``tests/test_conftest.py::test_a_skipped_test_fails_the_run``.
+     - CI budget measures

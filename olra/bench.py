@@ -28,11 +28,16 @@ def layers(build: Path = BUILD) -> list[str]:
 
 def wire_models(build: Path = BUILD) -> list[str]:
     """The judged figures of the wire check, stage delay and receiver slew of every pair of the
-    wire scope."""
+    wire scope on the layers that the report holds. A layer it does not hold (a run of
+    `olra wires --layer`) prints nothing, and signoff fails its rows for want of a value."""
     wires.signoff_corner(build)
     found = {row["figure"]: row for row in wires.read_figures(build)}
+    held = {pair.layer for pair in scope.pairs()
+            if any(f"{prefix}_{pair.model}_{pair.layer}" in found for prefix, _ in wires.KINDS)}
     lines = []
     for pair in scope.pairs():
+        if pair.layer not in held:
+            continue
         for prefix, _ in wires.KINDS:
             name = f"{prefix}_{pair.model}_{pair.layer}"
             row = found.get(name)

@@ -13,9 +13,8 @@
     olra layers                                              build/report/layers.csv
     olra reduce                                              build/reduce/, build/spef/<model>/
     olra wires        [--study] [--corner tt] [--layer L ...]
-                                                             build/report/wires.csv: --layer runs
-                      those layers' sessions again; the report takes the others from disk as
-                      they are
+                                                             build/report/wires.csv: with
+                      --layer, the sessions and the report of those layers only
     olra rclass       [--cell nand3_2]                       build/report/rclass_<cell>.csv: each class
                       of extracted R shorted in turn, cell_fall at tt on the rc grids
     olra intrinsic    [--cell C ...] [--corner tt] [--variant rc c plain]
@@ -171,8 +170,13 @@ def cmd_reduce(args) -> None:
 def cmd_wires(args) -> None:
     for corner in args.corner:
         kind = "wires_study" if args.study else "wires"
-        todo = wires.jobs(kind, args.build, corner, layers=tuple(args.layer or kit.LAYERS))
+        if args.study and args.layer:
+            raise OlraError("--layer is for the check: the study and its greatest lengths take "
+                            "every layer")
+        layers = tuple(dict.fromkeys(args.layer or kit.LAYERS))
+        todo = wires.jobs(kind, args.build, corner, layers=layers)
         if not args.study:
+            wires.clear_report(args.build)
             # the step-delay invariant shares the pool with the sessions
             todo.append(jobs.Job("step-delay", wires.step_check, (args.build,)))
         done = jobs.run(todo)
@@ -180,7 +184,7 @@ def cmd_wires(args) -> None:
             print(wires.write_study(args.build))
             print(wires.write_greatest(args.build))
             continue
-        print(wires.write_report(args.build))
+        print(wires.write_report(args.build, layers=layers))
         print(done["step-delay"])
 
 

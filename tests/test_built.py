@@ -85,7 +85,7 @@ def test_step_delay_report_covers_every_route_within_elmore():
 
 
 def test_wires_of_one_layer_are_that_layers_sessions_only():
-    todo = wires.jobs("wires", BUILD, layers=("met2",))
+    todo = wires.jobs("wires", BUILD, layers=("met2", "met2"))
     assert [j.name for j in todo] == ["wires-tt-inv_1-met2", "wires-tt-buf_8-met2"]
     assert all(j.args[2] == "met2" for j in todo)
 

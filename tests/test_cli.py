@@ -120,3 +120,8 @@ def test_intrinsic_before_characterise_fails(tmp_path):
 def test_wires_on_an_unknown_layer_is_refused(tmp_path):
     r = olra(["wires", "--layer", "met6"], tmp_path)
     assert r.returncode == 2 and "invalid choice: 'met6'" in r.stderr
+
+
+def test_wires_study_of_one_layer_is_refused(tmp_path):
+    r = olra(["wires", "--study", "--layer", "met2"], tmp_path)
+    assert r.returncode == 1 and "the study and its greatest lengths take every layer" in r.stderr

@@ -271,7 +271,7 @@ def job_record(driver, layer):
             "input_slew_s": wires.INPUT_SLEW, "points": [point]}
 
 
-def test_report_after_one_layer_takes_the_others_from_disk_and_fails_on_a_missing_one(tmp_path):
+def test_rows_of_the_layers_given_only_and_a_missing_session_fails(tmp_path):
     import json
     for driver in wires.DRIVERS:
         for layer in ("met1", "met2"):
@@ -282,3 +282,45 @@ def test_report_after_one_layer_takes_the_others_from_disk_and_fails_on_a_missin
     assert {r["layer"] for r in rows} == {"met1", "met2"}
     with pytest.raises(OlraError, match=r"inv_1/li1.json.*run olra wires"):
         wires.error_rows(tmp_path)
+
+
+def test_bench_prints_the_layers_the_report_holds_and_fails_on_a_gap_in_one(tmp_path,
+                                                                          monkeypatch):
+    from olra import bench
+    monkeypatch.delenv("SIGNOFF_CORNER", raising=False)
+    met2 = [r for r in scope_rows() if r[0].endswith("_met2")]
+    write_figures(tmp_path, met2)
+    lines = bench.wire_models(tmp_path)
+    assert len(lines) == len(met2) and all("_met2 = " in line for line in lines)
+    write_figures(tmp_path, met2[1:])
+    with pytest.raises(OlraError, match=f"no judged figure {met2[0][0]}"):
+        bench.wire_models(tmp_path)
+
+
+def test_a_failed_wire_run_leaves_no_figures(tmp_path, monkeypatch):
+    import argparse
+    from olra import cli
+    write_figures(tmp_path, scope_rows())
+    (tmp_path / "report" / wires.REPORT).write_text("# an older report\n")
+
+    def broken(build, cases=None):
+        raise OlraError("step-delay invariant broken")
+    monkeypatch.setattr(wires, "jobs", lambda *a, **k: [])
+    monkeypatch.setattr(wires, "step_check", broken)
+    args = argparse.Namespace(build=tmp_path, corner=["tt"], study=False, layer=None)
+    with pytest.raises(OlraError, match="step-delay invariant broken"):
+        cli.cmd_wires(args)
+    assert not (tmp_path / "report" / wires.FIGURES).exists()
+    assert not (tmp_path / "report" / wires.REPORT).exists()
+
+
+def test_a_fault_rebuilding_one_layer_fails_a_row_of_that_layer():
+    import re
+    import tomllib
+    from pathlib import Path
+    config = tomllib.loads((Path(__file__).parents[1] / "signoff" / "wires.toml").read_text())
+    narrowed = [f for f in config["fault"] if "--layer" in f["build"]]
+    assert narrowed
+    for fault in narrowed:
+        layers = re.findall(r"--layer (\w+)", fault["build"])
+        assert len(layers) == 1 and fault["fails"].endswith(f"_{layers[0]}"), fault["name"]

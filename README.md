@@ -204,8 +204,9 @@ own extraction as 100 segments. Each check length is a set-B length (30, 150, 70
 ngspice session a (driver, layer) simulates the reference and the three models side by side in
 each transient, both edges in one. Figures are the stage delay (driver input 50 % to receiver
 input 50 %) and the receiver-input slew (20 % to 80 %). `--layer` runs the sessions of the
-layers named again and takes the others from disk as they were built, which is what the planted
-fault `pi_c_far` does on met2, the layer its row judges.
+layers named and writes the report of those layers only. signoff then fails the other layers'
+rows for want of a value, and a report never mixes sessions of two runs. The planted fault
+`pi_c_far` rebuilds this way on met2, because signoff simulates the fault's row alone.
 
 | figure | bound | lengths judged |
 |---|---|---|

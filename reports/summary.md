@@ -243,6 +243,9 @@ signoff 1.6c).
   in 146 s, signoff running them two at a time. pi_c_far's build took 119 s: buf_8's met2
   session (110.5 s) on one worker, inv_1's (27.3 s) and the invariant (56.5 s) on the other.
   With the invariant run after the sessions the faults took 189 s.
+- **FLT-2**: as FLT-1 with the report of `olra wires --layer met2` holding met2 alone (review
+  E6), pinned to 2 cores that a helper's tests shared. The four faults each failed their row,
+  pi_c_far on wires_pi1_met2 with signoff simulating that row alone, in 180 s.
 - **HIST-1**: a deck of mux2i_1 (c) with A0 low and A1 high, S rising and then falling after
   0.5, 1, 3 and 10 ns, 0.682 fF on Y and a ramp of 0.1745 ns table slew, beside a copy whose S
   starts high. The S-fall-to-Y-rise delay is 157.0, 158.5, 160.2 and 161.6 ps after the four
