@@ -700,9 +700,11 @@ held by its ``signoff/pending`` row until it lands with its test.
      - The 41.87-minute projection stood on two runs measured apart (PYT-1, FLT-1) put in place
        of CI-21's parts, with a 188 s margin, while E2 saw the projection run 2 minutes short
        of a real run.
-     - A clean 2-core run of the whole ``.ci/run`` confirms it before the change lands, and the
-       cost list takes pytest and the signoff parts from that run.
-     - runs CI-22 and CI-23 and ``tests/test_sample.py::test_committed_list_fits_the_budget``.
+     - A clean 2-core run of the whole ``.ci/run`` confirms it before the change lands. CI-22
+       was stopped because other runs shared the machine; CI-23 took 44 min 53 s, its
+       characterisation 18 % slower than CI-21's, pytest 260 s and the wire faults 143 s. The
+       next change's cost list takes its parts from CI-23.
+     - run CI-23 and ``tests/test_sample.py::test_committed_list_fits_the_budget``.
      - CI budget measures
    * - E8
      - low

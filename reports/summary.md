@@ -246,6 +246,17 @@ signoff 1.6c).
 - **FLT-2**: as FLT-1 with the report of `olra wires --layer met2` holding met2 alone (review
   E6), pinned to 2 cores that a helper's tests shared. The four faults each failed their row,
   pi_c_far on wires_pi1_met2 with signoff simulating that row alone, in 180 s.
+- **CI-22**: `bash .ci/run` on a clean clone of commit 86c2f13, pinned to 2 cores. Stopped
+  after 16 minutes, in its characterisation: other runs shared the machine (LX-1, FLT-2 and unit
+  tests), and its sessions ran 20 to 30 % slower than CI-21's, so it could not confirm the
+  projection. No figure is taken from it.
+- **CI-23**: `bash .ci/run` on a clean clone of commit 4e04802, empty HOME, pinned to 2 cores.
+  Exit 0 in 44 min 53 s (2693 s). During its first 20 minutes LX-2 ran on one other core and a
+  helper ran single tests on another. `olra all` took 2212 s: characterise 1286 s (the sessions'
+  wall times over 2 workers come to 1199 s), midpoints 218 s, wires 433 s (the step-delay
+  invariant ran last, alone, 51 s), the chain step 193 s. pytest 915 passed in 260 s in two
+  workers. cells-rc, cells-c and plain SIGNOFF OPEN (only their left-out cells' rows), wires
+  SIGNOFF PASS with its four faults in 143 s.
 - **HIST-1**: a deck of mux2i_1 (c) with A0 low and A1 high, S rising and then falling after
   0.5, 1, 3 and 10 ns, 0.682 fF on Y and a ramp of 0.1745 ns table slew, beside a copy whose S
   starts high. The S-fall-to-Y-rise delay is 157.0, 158.5, 160.2 and 161.6 ps after the four
