@@ -7,7 +7,7 @@ PY     := $(VENV)/bin/python
 OLRA   := $(PY) -m olra
 LIBS   := build/lib/rc/olra_tt.lib build/lib/c/olra_tt.lib build/lib/plain/olra_tt.lib
 
-.PHONY: run test pytest signoff venv clean samples routes refine study rclass release release-samples
+.PHONY: run test pytest signoff signoff-cells-rc signoff-cells-c signoff-plain signoff-wires venv clean samples routes refine study rclass release release-samples
 
 venv: $(VENV)/.installed
 $(VENV)/.installed: pyproject.toml
@@ -27,10 +27,18 @@ build/.flow: $(VENV)/.installed $(wildcard olra/*.py olra/decks/*.sp olra/magic/
 pytest: venv build/.flow
 	$(PY) -m pytest -q -n 2 --dist worksteal
 
+# the four configurations two at a time for CI's two cores, the longest first; -O keeps each
+# run's lines together
 signoff: build/.flow
-	signoff run signoff/cells.toml -D variant=rc
-	signoff run signoff/cells.toml -D variant=c
+	$(MAKE) --no-print-directory -j2 -O signoff-wires signoff-cells-rc signoff-cells-c signoff-plain
+
+signoff-cells-rc signoff-cells-c: signoff-cells-%:
+	signoff run signoff/cells.toml -D variant=$*
+
+signoff-plain:
 	signoff run signoff/plain.toml
+
+signoff-wires:
 	signoff run signoff/wires.toml
 
 test: pytest signoff
@@ -62,6 +70,7 @@ release: venv
 	$(RELEASE) extract --routes
 	$(RELEASE) layers
 	$(RELEASE) drive $(RELEASE_ARGS) --variant rc c plain
+	$(RELEASE) reach
 	signoff run signoff/release/cells.toml -D variant=rc --out build/release/signoff/cells-release-rc
 	signoff run signoff/release/cells.toml -D variant=c --out build/release/signoff/cells-release-c
 	signoff run signoff/release/plain.toml --out build/release/signoff/plain-release
@@ -69,10 +78,11 @@ release: venv
 	$(PY) tests/test_yosys_map.py release
 
 # The committed release samples (lib/release/<variant>/olra_tt.lib) and drive report
-# (reports/drive_release.csv), from the last make release.
+# (reports/drive_release.csv) and reach report (reports/reach_release.csv), from the last make release.
 release-samples:
 	for v in rc c plain; do mkdir -p lib/release/$$v && cp build/release/lib/$$v/olra_tt.lib lib/release/$$v/olra_tt.lib; done
 	cp build/release/report/drive.csv reports/drive_release.csv
+	cp build/release/report/reach.csv reports/reach_release.csv
 
 # The greatest lengths of pi1 and elmore (reports/wires_greatest.csv), from the study on a
 # build's layer fit; olra/wires_scope.toml must then carry the same lengths, and `make routes`

@@ -147,9 +147,10 @@ held by its ``signoff/pending`` row until it lands with its test.
      - low
      - floor(G x s) in binary floats gives 28 for G = 100 and s = 0.29.
      - Exact decimal arithmetic, with that case as a test (the architecture, section 4.7).
-     - ``olra/metrics.py`` ``clock_hops`` and
-       ``tests/test_metrics.py::test_clock_hops_where_binary_floats_fall_one_short``. The reach
-       step that uses it is not built, row ``olra:reach``.
+     - ``olra/metrics.py`` ``clock_hops``, which ``olra reach`` uses,
+       ``tests/test_metrics.py::test_clock_hops_where_binary_floats_fall_one_short`` and
+       ``tests/test_reach.py`` (100 x 0.29 and 30 x 0.1 through the command's own functions,
+       and just past each).
      - plan
    * - B1
      - high
@@ -373,7 +374,9 @@ held by its ``signoff/pending`` row until it lands with its test.
      - Both session states are reported beside OLRA's ngspice L_s at the matching input slew.
        Units are converted, and explicit techlef r and c must reproduce the ``-layer`` figure
        (buf_8 met2 2,646.2 um) (the architecture, sections 4.7 and 9).
-     - Not built, rows ``olra:split_even`` and ``olra:peers``.
+     - OLRA's L_s is in ``build/report/drive.csv`` with the input slew it was measured at
+       (``l_s_input_slew_ps``, the table's 50 ps); the Resizer's side is not built, row
+       ``olra:peers``.
      - plan after wire models
    * - W3
      - medium
@@ -391,7 +394,11 @@ held by its ``signoff/pending`` row until it lands with its test.
      - L_cap and L_slew stand beside L_s. An L_s past either is flagged and kept out of the
        headline table, and the report says where the Resizer read past a table (the
        architecture, sections 4.7 and 9).
-     - Not built, row ``olra:split_even``.
+     - ``olra/drive.py`` (``l_cap_um``, ``l_slew_um`` and the flags ``l_d_past``, ``l_x_past`` and
+       ``l_s_past``), ``tests/test_chain.py::test_a_length_past_l_cap_or_l_slew_is_flagged``,
+       ``tests/test_chain_built.py::test_l_cap_of_each_row_is_the_liberty_limit_over_c`` and
+       ``test_l_slew_point_again_in_a_deck_of_this_tests_own``; the headline table of the
+       summary (run LX-1) leaves flagged rows out. The Resizer's side is row ``olra:peers``.
      - plan after wire models
    * - W5
      - medium
@@ -735,3 +742,98 @@ held by its ``signoff/pending`` row until it lands with its test.
      - The test runs in one process and in two workers.
      - ``tests/test_conftest.py::test_a_skipped_test_fails_the_run``.
      - CI budget measures
+   * - F1
+     - medium
+     - ``reach.csv`` carried L_x and L_s without their flags, and its reach stood on an L_d past
+       L_cap (inv_1 met5: L_d 6826 um against L_cap 2064 um, reach 81.9 mm). The headline table
+       that leaves flagged L_s out was written by hand in the summary only.
+     - ``reach.csv`` carries ``l_s_input_slew_ps`` and the three flags of each row, and
+       ``olra drive`` writes the headline itself (``build/report/split_even.csv``: the delivered
+       rows whose L_s lies within L_cap and L_slew).
+     - ``tests/test_reach.py::test_paper_figures_through_the_command`` (a flagged row keeps its
+       flags) and ``tests/test_chain.py::test_headline_leaves_out_a_flagged_l_s_and_an_undelivered_row``.
+     - crossover and split-even lengths
+   * - F2
+     - medium
+     - L_s is measured at the table's 50 ps input only, while the Resizer takes its input slew
+       from its session's target slews, and removing ``olra:split_even`` dropped the comparison
+       that rows W2 to W4 ask for.
+     - ``olra:peers`` now names the Resizer's runs and OLRA's L_s at their slews. The input slew
+       is stored with each L_s (``l_s_input_slew_s``), ready for the peer step.
+     - ``signoff/pending`` row ``olra:peers``.
+     - crossover and split-even lengths
+   * - F3
+     - medium
+     - The toy-session test passed with ``point`` still sending every chain's parameters to the
+       lengths' deck, and with the second session never put in place, because CI runs no
+       multi-chain bisection in ngspice.
+     - The toy session refuses a parameter its deck lacks and a point after close, and the test
+       counts the points of each session.
+     - ``tests/test_chain_built.py::test_lengths_run_on_a_deck_of_the_slowest_pins_chains_alone``.
+     - crossover and split-even lengths
+   * - F4
+     - medium
+     - The projection rose to 42.49 minutes on a session measured on one core beside CI-22
+       (LX-1), and the three new own decks add some 35 s of pytest CPU.
+     - The change lands only after a clean 2-core run of this tree, and the list takes pytest
+       from that tree's runs.
+     - the landing CI run of this tree and
+       ``tests/test_sample.py::test_committed_list_fits_the_budget``.
+     - crossover and split-even lengths
+   * - F5
+     - low
+     - For a multi-chain cell, L_d's target comes from the first deck and t_w from the lengths'
+       deck, and one timestep serves every chain of a deck, so the two could differ.
+     - The lengths' deck first runs a point with no wire, and its delays must lie within 0.5 %
+       of the first deck's (``SESSION_TOL``); the gap is kept as ``lengths_deck_gap``.
+     - run LX-2 (mux2i_1 rc met2: L_d as in REL-5) and the toy-session test.
+     - crossover and split-even lengths
+   * - F6
+     - low
+     - A search that stepped exactly onto the target stopped on "no bracket", because the
+       bisection needs strict inequalities.
+     - The search returns a step point that meets the target, as it does its start.
+     - ``tests/test_chain.py::test_search_that_steps_onto_the_root_stops_there``.
+     - crossover and split-even lengths
+   * - F7
+     - low
+     - L_x can never lie below L_d, because the gate's delay with a wire is never below t_int
+       and t_w rises with L, so "which pairs have L_x < L_d" is empty by construction.
+     - ``olra drive`` fails on an L_x below L_d (swapped figures), and the summary says why
+       none is.
+     - ``tests/test_chain.py::test_l_x_below_l_d_fails``.
+     - crossover and split-even lengths
+   * - F8
+     - low
+     - The longest points (met5's L_x, some 365 mm, 32 pF on inv_1) were never simulated again.
+     - The own deck checks L_x on met5 as well as met1.
+     - ``tests/test_chain_built.py::test_l_x_point_again_in_a_deck_of_this_tests_own``.
+     - crossover and split-even lengths
+   * - F9
+     - low
+     - ``l_d_past`` takes L_cap of the wire alone and ``past_max_capacitance`` the wire and the
+       next pin, and a slew derate applied the wrong way would pass a derate of 1.
+     - The README says which counts the pin, and the far end's transition is one function
+       tested with a derate of 0.5.
+     - ``tests/test_chain.py::test_far_transition_is_the_worse_edge_over_the_derate``.
+     - crossover and split-even lengths
+   * - F10
+     - low
+     - With a die side below L_d, ``gates_reached`` exceeded what the die holds (inv_1 met5 on a
+       5 mm die: 6.2 M gates against 3.3 M).
+     - Given a die side, the region stops at the die.
+     - ``tests/test_reach.py::test_gates_reached_on_a_die_smaller_than_the_region_stop_at_the_die``.
+     - crossover and split-even lengths
+   * - F11
+     - medium
+     - The last jobs of a step ran alone: in CI-23 the step-delay invariant started after every
+       wire session and ran 51 s on one core, characterise overran its CPU over 2 workers by
+       100 s, and the four signoff configurations ran one after another.
+     - Jobs start heaviest first by a weight: the listed cost of a session or chain part in
+       ``olra/sample.toml``, and for the wire check the seconds CI-23 measured. ``make signoff``
+       runs the configurations two at a time, the longest first, each run's lines kept together
+       (``make -O``). The overruns in the list stay those measured before the change.
+     - ``tests/test_jobs.py::test_heavier_jobs_start_first_and_results_keep_the_list_order``
+       (unequal weights in both orders), ``test_a_listed_session_weighs_its_cost_and_an_unlisted_one_nothing``
+       and the landing CI run.
+     - crossover and split-even lengths

@@ -17,7 +17,19 @@ from the middle cell's output pin to the next cell's input pin, mean of rise and
 where t_w = t_int(cell), is found by bisection on [L_rc / 4, 4 L_rc], L_rc = sqrt(t_int / (r c)),
 at most MAX_ITERATIONS midpoints, until the bracket is within REL_TOL of L; then one more point at
 L_d gives the stage delay there. Every evaluation is kept, and t_w must rise with L over all of
-them. The result is build/chain/<variant>/<corner>/<cell>.json.
+them.
+
+On the same chains three more lengths are searched, each bracketed by doubling or halving from a
+closed form (at most MAX_DOUBLINGS steps) and then bisected as L_d: the crossover L_x, where t_w
+equals the middle cell's own delay with that wire (mean of rise and fall); L_slew, where the far
+end's transition of the worse edge reaches the Liberty's default_max_transition; and the
+split-even L_s, where one stage of L is as slow as two of L / 2. For L_s the middle cell is
+driven by the table's input ramp (INPUT_SLEW_NS) in place of cell 1, a stage runs from that ramp
+to the next cell's input, and each length takes its worse edge, as OpenROAD's Resizer does for its
+buffer wire length. Where the cell has more chains than its slowest pin's, the lengths run in a
+second session on a deck of those chains alone (the run folder's lengths/), whose first point,
+with no wire, must give the first deck's delays within SESSION_TOL. The result is
+build/chain/<variant>/<corner>/<cell>.json.
 """
 from __future__ import annotations
 
@@ -26,6 +38,7 @@ import json
 import math
 import resource
 import time
+from contextlib import ExitStack
 from dataclasses import dataclass
 from pathlib import Path
 from typing import Callable
@@ -44,6 +57,7 @@ INPUT_SLEW_NS = 0.05      # table slew of the ramp into the first cell (the path
 BRACKET = 4.0             # the bisection starts on [L_rc / BRACKET, BRACKET x L_rc]
 REL_TOL = 0.005           # stop when the bracket is within 0.5 % of L
 MAX_ITERATIONS = 30       # midpoints, a count
+MAX_DOUBLINGS = 12        # bracketing steps of L_x, L_s and L_slew from their closed forms
 SETTLED = 0.002           # share of vdd: the next cell's input at its rail at each window's end
 # Each window is WINDOW_DELAYS weak-guess delays of the chain (measure.R_EST, C_SELF), at most
 # 1 / STEPS_PER_DELAY of one a step: 4 and 100 where the characterisation takes 10 and 200. The
@@ -59,6 +73,7 @@ SETTLE_TAUS = math.log(1 / SETTLED)
 LINK_ON = 1e-3            # ohm
 LINK_OFF = 1e9            # ohm
 RAMP_SLEW_TOL = 0.01      # the ramp point's measured slew against the chain's, a share
+SESSION_TOL = 0.005       # the lengths' deck against the first at no wire, a share
 SECONDS_TO_LOAD = 120
 SECONDS_A_POINT = 300
 EDGES = ("rise", "fall")
@@ -84,19 +99,38 @@ class Search:
     evaluations: tuple[tuple[float, float], ...]   # (x, f(x)) in the order run
 
 
-def check_rising(points, label: str) -> None:
+@dataclass(frozen=True)
+class Quantity:
+    """How a searched figure and its target are named and printed."""
+    name: str
+    target: str
+    scale: float = 1e12
+    unit: str = "ps"
+
+    def show(self, value: float) -> str:
+        return f"{value * self.scale:.4f}{' ' + self.unit if self.unit else ''}"
+
+
+T_W = Quantity("t_w", "t_int")
+CROSSING = Quantity("t_w / gate delay", "1", 1.0, "")
+SPLIT = Quantity("delay(L) / 2 delay(L/2)", "1", 1.0, "")
+FAR_SLEW = Quantity("far-end transition", "default_max_transition")
+
+
+def check_rising(points, label: str, what: Quantity = T_W) -> None:
     """f rises with x over every evaluation; otherwise an error naming the lengths."""
     ordered = sorted(points)
     for (x1, y1), (x2, y2) in zip(ordered, ordered[1:]):
         if x1 == x2:
             raise OlraError(f"{label}: two evaluations at {x1:.6g} um")
         if not y2 > y1:
-            raise OlraError(f"{label}: t_w does not rise with L: {y1 * 1e12:.4f} ps at "
-                            f"{x1:.6g} um, {y2 * 1e12:.4f} ps at {x2:.6g} um")
+            raise OlraError(f"{label}: {what.name} does not rise with L: {what.show(y1)} at "
+                            f"{x1:.6g} um, {what.show(y2)} at {x2:.6g} um")
 
 
 def bisect(f: Callable[[float], float], lo: float, hi: float, target: float, label: str,
-           rel_tol: float = REL_TOL, max_iterations: int = MAX_ITERATIONS) -> Search:
+           rel_tol: float = REL_TOL, max_iterations: int = MAX_ITERATIONS,
+           what: Quantity = T_W) -> Search:
     """x where f(x) = target, for f rising on [lo, hi] (given in either order). Stops when
     hi - lo <= rel_tol x (lo + hi) / 2; more than max_iterations midpoints, no bracket, or f
     not rising over the evaluations fails."""
@@ -111,15 +145,16 @@ def bisect(f: Callable[[float], float], lo: float, hi: float, target: float, lab
     def run(x: float) -> float:
         y = f(x)
         if not (isinstance(y, float) and math.isfinite(y)):
-            raise OlraError(f"{label}: t_w at {x:.6g} um is {y!r}")
+            raise OlraError(f"{label}: {what.name} at {x:.6g} um is {y!r}")
         evaluations.append((x, y))
-        check_rising(evaluations, label)
+        check_rising(evaluations, label, what)
         return y
 
     y_lo, y_hi = run(lo), run(hi)
     if not y_lo < target < y_hi:
-        raise OlraError(f"{label}: no bracket: t_w is {y_lo * 1e12:.4f} ps at {lo:.6g} um and "
-                        f"{y_hi * 1e12:.4f} ps at {hi:.6g} um, t_int {target * 1e12:.4f} ps")
+        raise OlraError(f"{label}: no bracket: {what.name} is {what.show(y_lo)} at {lo:.6g} um "
+                        f"and {what.show(y_hi)} at {hi:.6g} um, {what.target} "
+                        f"{what.show(target)}")
     iterations = 0
     while hi - lo > rel_tol * (lo + hi) / 2:
         if iterations == max_iterations:
@@ -132,6 +167,81 @@ def bisect(f: Callable[[float], float], lo: float, hi: float, target: float, lab
         else:
             hi = mid
     return Search((lo + hi) / 2, lo, hi, iterations, tuple(evaluations))
+
+
+def search(f: Callable[[float], float], start: float, target: float, label: str,
+           what: Quantity, max_steps: int = MAX_DOUBLINGS) -> Search:
+    """x where f(x) = target, for f rising: from `start`, double (or halve) x until f crosses
+    the target, at most max_steps times, then bisect that last step as bisect does. Each x
+    runs once; f must rise over every evaluation, the bracketing ones included."""
+    if not (isinstance(start, (int, float)) and math.isfinite(start) and start > 0):
+        raise OlraError(f"{label}: search start is {start!r}")
+    seen: dict[float, float] = {}
+
+    def once(x: float) -> float:
+        if x not in seen:
+            y = f(x)
+            if not (isinstance(y, float) and math.isfinite(y)):
+                raise OlraError(f"{label}: {what.name} at {x:.6g} um is {y!r}")
+            seen[x] = y
+            check_rising(list(seen.items()), label, what)
+        return seen[x]
+
+    x = float(start)
+    if once(x) == target:
+        return Search(x, x, x, 0, tuple(seen.items()))
+    step = 2.0 if once(x) < target else 0.5
+    for _ in range(max_steps):
+        nxt = x * step
+        if once(nxt) == target:
+            return Search(nxt, nxt, nxt, 0, tuple(seen.items()))
+        if (once(nxt) < target) != (step > 1):
+            lo, hi = sorted((x, nxt))
+            found = bisect(once, lo, hi, target, label, what=what)
+            return Search(found.root, found.lo, found.hi, found.iterations,
+                          tuple(seen.items()))
+        x = nxt
+    raise OlraError(f"{label}: no bracket within {max_steps} "
+                    f"{'doublings' if step > 1 else 'halvings'} of {start:.6g} um: "
+                    f"{what.name} {what.show(seen[x])} at {x:.6g} um, {what.target} "
+                    f"{what.show(target)}")
+
+
+def split_even(stage_delay: Callable[[float], float], start: float, label: str,
+               max_steps: int = MAX_DOUBLINGS) -> Search:
+    """L_s, where one stage of L is as slow as two of L / 2: delay(L) = 2 delay(L / 2). Each
+    length's stage delay runs once, so a doubling step reuses its half."""
+    memo: dict[float, float] = {}
+
+    def delay(x: float) -> float:
+        if x not in memo:
+            memo[x] = stage_delay(x)
+            if not (math.isfinite(memo[x]) and memo[x] > 0):
+                raise OlraError(f"{label}: stage delay at {x:.6g} um is {memo[x]!r}")
+        return memo[x]
+
+    return search(lambda x: delay(x) / (2 * delay(x / 2)), start, 1.0, label, SPLIT, max_steps)
+
+
+def l_x_start(t_int_s: float, r_drive_ohm: float, r_ohm_per_um: float,
+              c_ff_per_um: float) -> float:
+    """Where the wire's Elmore delay r c L^2 / 2 meets the gate's t_int + ln 2 R c L, in um."""
+    rc = r_ohm_per_um * c_ff_per_um * 1e-15
+    gate = math.log(2) * r_drive_ohm * c_ff_per_um * 1e-15
+    return (gate + math.sqrt(gate ** 2 + 2 * rc * t_int_s)) / rc
+
+
+def l_slew_start(limit_s: float, r_drive_ohm: float, r_ohm_per_um: float,
+                 c_ff_per_um: float) -> float:
+    """Where a single pole's 20 to 80 % time, ln 4 (R c L + r c L^2 / 2), reaches the limit."""
+    c = c_ff_per_um * 1e-15
+    a, b = 0.5 * r_ohm_per_um * c, r_drive_ohm * c
+    return (-b + math.sqrt(b ** 2 + 4 * a * limit_s / math.log(4))) / (2 * a)
+
+
+def far_transition(th: Thresholds, got: dict) -> float:
+    """The far end's Liberty transition (measured over the derate) of the worse edge."""
+    return max(th.table_slew(got[e]["far_slew_s"]) for e in EDGES)
 
 
 def l_rc(t_int_s: float, r_ohm_per_um: float, c_ff_per_um: float) -> float:
@@ -390,7 +500,10 @@ def run(cell: str, corner: str, variant: str, build: Path, run_dir: Path,
 
     cpu0, wall0 = _child_cpu(), time.monotonic()
     transients = 0
-    with Session(text, Path(run_dir), label, SECONDS_TO_LOAD) as session:
+    with ExitStack() as stack:
+        live = {"session": stack.enter_context(Session(text, Path(run_dir), label,
+                                                       SECONDS_TO_LOAD)),
+                "chains": found}
 
         def point(active: list[Chain], r_seg: float, c_seg: float,
                   ramps: dict[str, tuple[float, float]] | None = None) -> dict[str, dict]:
@@ -408,7 +521,7 @@ def run(cell: str, corner: str, variant: str, build: Path, run_dir: Path,
                              t.tmax)
             alters = {"ramp": t.ramp, "win": t.win}
             lines, names = [], []
-            for ch in found:
+            for ch in live["chains"]:
                 on = ch in active
                 tg = ch.tag
                 ramped = bool(ramps) and on
@@ -429,7 +542,7 @@ def run(cell: str, corner: str, variant: str, build: Path, run_dir: Path,
                     names += more[1]
             analysis = f"tran {spice_number(t.tmax)} {spice_number(t.tstop)} 0 " \
                        f"{spice_number(t.tmax)}"
-            values = session.point(alters, analysis, lines, names, SECONDS_A_POINT)
+            values = live["session"].point(alters, analysis, lines, names, SECONDS_A_POINT)
             transients += 1
             return {ch.tag: read_point(ch, values, c.vdd, th, label) for ch in active}
 
@@ -466,33 +579,103 @@ def run(cell: str, corner: str, variant: str, build: Path, run_dir: Path,
         if edge_chain["fall"] is not edge_chain["rise"]:
             slow_chains.append(edge_chain["fall"])
 
+        lengths_gap = 0.0
+        if layer_fit and len(slow_chains) < len(found):
+            # The lengths switch only the slowest pin's chains, so a deck of those alone runs
+            # them: a22oi_1's twelve chains made every point of its bisection slow.
+            live["session"].close()
+            live["session"] = stack.enter_context(Session(
+                deck(cell, corner, variant, netlist, output, slow_chains),
+                Path(run_dir) / "lengths", f"{label} lengths", SECONDS_TO_LOAD))
+            live["chains"] = slow_chains
+            again = point(slow_chains, NO_WIRE_R, 0.0)
+            for e, ch in edge_chain.items():
+                gap = again[ch.tag][e]["delay_s"] / first[ch.tag][e]["delay_s"] - 1
+                if abs(gap) > SESSION_TOL:
+                    raise OlraError(f"{label}: the lengths' deck gives pin {slow_pin} {e} "
+                                    f"{again[ch.tag][e]['delay_s'] * 1e12:.3f} ps with no wire, "
+                                    f"the first deck {first[ch.tag][e]['delay_s'] * 1e12:.3f} "
+                                    f"ps ({gap * 100:+.3f} %)")
+                lengths_gap = max(lengths_gap, abs(gap))
+
+        ramp_in = th.ramp(INPUT_SLEW_NS * 1e-9)
+        slew_limit = liberty.corner_header(liberty.read_kit_header(kit.kit_liberty(corner)),
+                                           c).default_max_transition * 1e-9
         drive = {}
         for layer, (r, cf) in layer_fit.items():
             where = f"{label} {layer}"
             records: dict[float, dict] = {}
+            staged_records: dict[float, dict] = {}
 
             def wired(length: float) -> dict[str, dict]:
-                """The slowest pin's figures by edge, each from its edge's chain."""
-                got = point(slow_chains, r * length / SEGMENTS, cf * 1e-15 * length / SEGMENTS)
-                return {e: got[edge_chain[e].tag][e] for e in EDGES}
+                """The slowest pin's figures by edge, each from its edge's chain; each length
+                runs once."""
+                if length not in records:
+                    got = point(slow_chains, r * length / SEGMENTS,
+                                cf * 1e-15 * length / SEGMENTS)
+                    records[length] = {e: got[edge_chain[e].tag][e] for e in EDGES}
+                return records[length]
 
-            def t_w(length: float) -> float:
-                got = wired(length)
-                records[length] = got
-                return 0.5 * (got["rise"]["wire_s"] + got["fall"]["wire_s"])
+            def staged(length: float) -> dict[str, dict]:
+                """The same chains with their middle cell driven by the table's input ramp:
+                one stage of the cell, its wire and a copy of itself."""
+                if length not in staged_records:
+                    got = point(slow_chains, r * length / SEGMENTS,
+                                cf * 1e-15 * length / SEGMENTS,
+                                {ch.tag: (ramp_in, ramp_in) for ch in slow_chains})
+                    staged_records[length] = {e: got[edge_chain[e].tag][e] for e in EDGES}
+                return staged_records[length]
 
+            def mean(got: dict, key: str) -> float:
+                return 0.5 * (got["rise"][key] + got["fall"][key])
+
+            def stage_delay(length: float) -> float:
+                """Input 50 % to the copy's input 50 %, the worse edge."""
+                got = staged(length)
+                return max(got[e]["delay_s"] + got[e]["wire_s"] for e in EDGES)
+
+            # L_d: t_w = t_int
             closed = l_rc(t_int, r, cf)
-            search = bisect(t_w, closed / BRACKET, closed * BRACKET, t_int, where)
-            at = wired(search.root)
-            evaluations = [{"length_um": x, "t_w_s": y, **_flat(records[x])}
-                           for x, y in search.evaluations]
-            check_rising([(search.root, 0.5 * (at["rise"]["wire_s"] + at["fall"]["wire_s"]))]
-                         + list(search.evaluations), where)
-            drive[layer] = {"r_ohm_per_um": r, "c_ff_per_um": cf, "l_rc_um": closed,
-                            "bracket_um": [closed / BRACKET, closed * BRACKET],
-                            "iterations": search.iterations, "l_d_um": search.root,
-                            "final_bracket_um": [search.lo, search.hi],
-                            "at_l_d": _flat(at), "evaluations": evaluations}
+            reach = bisect(lambda x: mean(wired(x), "wire_s"), closed / BRACKET,
+                           closed * BRACKET, t_int, where)
+            at = wired(reach.root)
+            check_rising([(x, mean(wired(x), "wire_s")) for x in records], where)
+
+            # L_x: t_w = the gate's own delay with that wire
+            x_start = l_x_start(t_int, r_drive, r, cf)
+            cross = search(lambda x: mean(wired(x), "wire_s") / mean(wired(x), "delay_s"),
+                           x_start, 1.0, f"{where} L_x", CROSSING)
+            at_x = wired(cross.root)
+
+            # L_slew: the far end's transition at default_max_transition, the worse edge
+            slew_start = l_slew_start(slew_limit, r_drive, r, cf)
+            slew = search(lambda x: far_transition(th, wired(x)), slew_start, slew_limit,
+                          f"{where} L_slew", FAR_SLEW)
+            at_slew = wired(slew.root)
+
+            # L_s: one stage of L as slow as two of L / 2, from the table's input ramp
+            split = split_even(stage_delay, 2 * closed, f"{where} L_s")
+            at_s, at_half = staged(split.root), staged(split.root / 2)
+
+            check_rising([(x, mean(wired(x), "wire_s")) for x in records], where)
+            drive[layer] = {
+                "r_ohm_per_um": r, "c_ff_per_um": cf, "l_rc_um": closed,
+                "bracket_um": [closed / BRACKET, closed * BRACKET],
+                "iterations": reach.iterations, "l_d_um": reach.root,
+                "final_bracket_um": [reach.lo, reach.hi], "at_l_d": _flat(at),
+                "evaluations": [{"length_um": x, "t_w_s": y, **_flat(records[x])}
+                                for x, y in reach.evaluations],
+                "l_x_start_um": x_start, "l_x_um": cross.root,
+                "l_x_iterations": cross.iterations, "at_l_x": _flat(at_x),
+                "l_slew_start_um": slew_start, "l_slew_um": slew.root,
+                "slew_limit_s": slew_limit, "l_slew_iterations": slew.iterations,
+                "at_l_slew": _flat(at_slew),
+                "l_s_start_um": 2 * closed, "l_s_um": split.root,
+                "l_s_input_slew_s": INPUT_SLEW_NS * 1e-9, "l_s_iterations": split.iterations,
+                "at_l_s": _flat(at_s), "at_half_l_s": _flat(at_half),
+                "stage_delay_at_l_s_s": stage_delay(split.root),
+                "stage_delay_at_half_l_s_s": stage_delay(split.root / 2),
+                "wired_points": len(records), "staged_points": len(staged_records)}
     cost = {"transients": transients, "cpu_s": round(_child_cpu() - cpu0, 2),
             "wall_s": round(time.monotonic() - wall0, 2)}
     record = {"cell": kit.full_name(cell), "variant": variant, "corner": corner,
@@ -500,7 +683,8 @@ def run(cell: str, corner: str, variant: str, build: Path, run_dir: Path,
               "netlist": str(netlist), "netlist_sha256": sha256(netlist),
               "char_sha256": sha256(char_file), "thresholds": th.__dict__,
               "input_slew_ns": INPUT_SLEW_NS, "output": output, "pins": pins,
-              "slowest_pin": slow_pin, "t_int_s": t_int, "layers": drive, "cost": cost}
+              "slowest_pin": slow_pin, "t_int_s": t_int, "layers": drive,
+              "lengths_deck_gap": lengths_gap, "cost": cost}
     return write_atomic(out_path, json.dumps(record, indent=1) + "\n", f"{label} result")
 
 

@@ -20,11 +20,15 @@
     olra intrinsic    [--cell C ...] [--corner tt] [--variant rc c plain]
                                                              ngspice chains: build/report/intrinsic.csv
     olra drive        [--cell C ...] [--layer L ...] [--corner tt] [--variant rc]
-                                                             t_int and L_d: build/report/drive.csv
+                                                             t_int, L_d, L_x, L_s and L_slew:
+                                                             build/report/drive.csv
+    olra reach        [--gates-per-clock 25] [--wire-share 0.5] [--die-side-mm D] [--density N]
+                                                             build/report/reach.csv
     olra all          the cell steps on the default cells at tt on the committed grids (not
                       refine), the midpoint sample, then routes, layers, the
                       wire-check drivers (rc), reduce and wires, then the chain sessions of
-                      olra/sample.toml (t_int on every delivered pair, L_d where it names layers)
+                      olra/sample.toml (t_int on every delivered pair, L_d, L_x, L_s and L_slew
+                      where it names layers), then reach with its defaults
 
 Each step reads what the step before wrote under build/ and fails if it is missing.
 `olra --build DIR STEP ...` reads and writes under DIR in place of build/ (the release uses
@@ -40,7 +44,7 @@ import time
 from pathlib import Path
 
 from . import (chain, characterise, compare, delivered, drive, extract, intrinsic, jobs, kit,
-               layers, rclass, refine, routes, sample, spef, tables, wires)
+               layers, rclass, reach, refine, routes, sample, spef, tables, wires)
 from .errors import OlraError
 from .files import csv_text, write_atomic
 
@@ -83,7 +87,10 @@ def _per_cell(args, step: str, call, describe=None) -> dict:
         for corner in args.corner:
             for c in _cells(args):
                 name = f"{step}-{v}-{corner}-{c}"
-                todo.append(jobs.Job(name, *call(c, v, corner, args.build / "run" / name)))
+                weight = sample.cost_s("session", kit.short_name(c), v, corner) \
+                    if step == "char" else 0.0
+                todo.append(jobs.Job(name, *call(c, v, corner, args.build / "run" / name),
+                                     weight=weight))
     return jobs.run(todo, describe=describe)
 
 
@@ -178,7 +185,8 @@ def cmd_wires(args) -> None:
         if not args.study:
             wires.clear_report(args.build)
             # the step-delay invariant shares the pool with the sessions
-            todo.append(jobs.Job("step-delay", wires.step_check, (args.build,)))
+            todo.append(jobs.Job("step-delay", wires.step_check, (args.build,),
+                                 weight=wires.SESSION_SECONDS["step-delay"]))
         done = jobs.run(todo)
         if args.study:
             print(wires.write_study(args.build))
@@ -199,7 +207,9 @@ def _chains(build: Path, todo: list[tuple[str, str, str, tuple]]) -> list[tuple[
     for variant, corner, cell, layer_list in todo:
         name = f"chain-{variant}-{corner}-{cell}"
         runs.append(jobs.Job(name, chain.run, (cell, corner, variant, build,
-                                               build / "run" / name, tuple(layer_list))))
+                                               build / "run" / name, tuple(layer_list)),
+                             weight=sample.cost_s("chain", kit.short_name(cell), variant,
+                                                  corner)))
     jobs.run(runs, describe=chain.progress)
     return [(v, corner, c) for v, corner, c, _ in todo]
 
@@ -234,6 +244,11 @@ def cmd_drive(args) -> None:
             for c in cells]
     _chains(args.build, todo)
     _reports(args.build)
+
+
+def cmd_reach(args) -> None:
+    print(reach.write_report(args.build, args.gates_per_clock, args.wire_share, args.die_side_mm,
+                             args.density))
 
 
 def cmd_chains_of_sample(args) -> None:
@@ -276,6 +291,9 @@ def cmd_all(args) -> None:
     args.study, args.layer = False, None
     _timed("wires", cmd_wires, args)
     _timed("intrinsic and drive", cmd_chains_of_sample, args)
+    args.gates_per_clock, args.wire_share = reach.GATES_PER_CLOCK, reach.WIRE_SHARE
+    args.die_side_mm = args.density = None
+    _timed("reach", cmd_reach, args)
 
 
 def parser() -> argparse.ArgumentParser:
@@ -288,7 +306,7 @@ def parser() -> argparse.ArgumentParser:
              "compare": cmd_compare, "refine": cmd_refine, "midpoints": cmd_midpoints,
              "routes": cmd_routes, "layers": cmd_layers,
              "reduce": cmd_reduce, "wires": cmd_wires, "rclass": cmd_rclass,
-             "intrinsic": cmd_intrinsic, "drive": cmd_drive, "all": cmd_all}
+             "intrinsic": cmd_intrinsic, "drive": cmd_drive, "reach": cmd_reach, "all": cmd_all}
     for name, func in steps.items():
         p = sub.add_parser(name)
         p.set_defaults(func=func)
@@ -298,6 +316,19 @@ def parser() -> argparse.ArgumentParser:
             p.add_argument("--corner", nargs="+", default=["tt"])
             p.add_argument("--layer", action="append", choices=kit.LAYERS,
                            help="run this layer's sessions only (repeatable; default all six)")
+            continue
+        if name == "reach":
+            # numbers stay text here, so that olra/reach.py takes G x s in exact decimals
+            p.add_argument("--gates-per-clock", default=reach.GATES_PER_CLOCK, metavar="G",
+                           help=f"gate delays per clock (default {reach.GATES_PER_CLOCK})")
+            p.add_argument("--wire-share", default=reach.WIRE_SHARE, metavar="S",
+                           help="share of them spent in wires, above 0 and at most 1 "
+                                f"(default {reach.WIRE_SHARE})")
+            p.add_argument("--die-side-mm", metavar="D",
+                           help="die side in mm, for the reach as a share of it")
+            p.add_argument("--density", metavar="N",
+                           help="gates per mm^2 (default: nand2_1 of the kit's tt Liberty at "
+                                "utilisation 0.5)")
             continue
         if name in ("routes", "layers", "reduce", "midpoints"):
             if name == "routes":

@@ -1,7 +1,9 @@
 """A thin job list and its executor: one job a ngspice or Magic session, one run folder a job.
 
 Workers = min(nproc (the affinity mask), free memory / 2 GB, OLRA_WORKERS if set). Every job runs; the failures are
-gathered and raised together, each naming its job. Nothing is retried (retries = 0).
+gathered and raised together, each naming its job. Nothing is retried (retries = 0). Jobs start
+heaviest first by their weight (a measured cost where one is known), so that the last jobs to
+run alone are short ones; equal weights keep the list's order, and results keep it always.
 Each finished or failed job prints one line to stderr with its seconds and the count done.
 """
 from __future__ import annotations
@@ -24,6 +26,7 @@ class Job:
     func: Callable[..., Any]
     args: tuple = ()
     kwargs: dict = field(default_factory=dict)
+    weight: float = 0.0            # expected cost, any unit; heavier jobs start first
 
 
 def free_memory() -> int:
@@ -95,12 +98,13 @@ def run(jobs: list[Job], limit: int | None = None,
         print(progress_line(count, len(jobs), name, seconds, text), file=sys.stderr, flush=True)
 
     n = workers(limit)
+    ordered = sorted(jobs, key=lambda j: -j.weight)
     if n == 1 or len(jobs) == 1:
-        for job in jobs:
+        for job in ordered:
             finished(job.name, lambda: _call(job))
     else:
         with ProcessPoolExecutor(max_workers=n) as pool:
-            futures = {pool.submit(_call, job): job.name for job in jobs}
+            futures = {pool.submit(_call, job): job.name for job in ordered}
             for fut in as_completed(futures):
                 finished(futures[fut], fut.result)
     if failures:

@@ -2,7 +2,7 @@
 from __future__ import annotations
 
 import math
-from decimal import Decimal
+from decimal import MAX_EMAX, MIN_EMIN, Context, Decimal, Inexact
 
 import numpy as np
 from scipy.optimize import minimize
@@ -69,12 +69,25 @@ def reachable_gates(drive_distance: float, die_side: float, gates_on_die: float)
     return gates_on_die * min(1.0, (drive_distance / die_side) ** 2)
 
 
-def clock_hops(gate_delays_per_clock: float, wire_share: float) -> int:
+def exact_product(a, b) -> Decimal:
+    """a x b of two decimals (or their text) without rounding."""
+    a, b = Decimal(a), Decimal(b)
+    # The default context keeps 28 digits and would round a long share up to the next integer.
+    digits = len(a.as_tuple().digits) + len(b.as_tuple().digits)
+    exact = Context(prec=digits, Emax=MAX_EMAX, Emin=MIN_EMIN, traps=[Inexact])
+    return exact.multiply(a, b)
+
+
+def _decimal(value) -> Decimal:
+    return value if isinstance(value, Decimal) else Decimal(str(value))
+
+
+def clock_hops(gate_delays_per_clock, wire_share) -> int:
     """Whole drive distances a signal covers in one clock (Clock speed trends)."""
+    _non_negative("gate delays per clock", gate_delays_per_clock)
+    _share("wire share", wire_share)
     # Floor in decimal, because binary floats put 100 x 0.29 at 28.999999999999996.
-    gates = Decimal(str(_non_negative("gate delays per clock", gate_delays_per_clock)))
-    share = Decimal(str(_share("wire share", wire_share)))
-    return math.floor(gates * share)
+    return math.floor(exact_product(_decimal(gate_delays_per_clock), _decimal(wire_share)))
 
 
 def clock_reach(gate_delays_per_clock: float, wire_share: float, drive_distance: float) -> float:

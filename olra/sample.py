@@ -201,3 +201,11 @@ def chains(set_name: str, path: Path = LIST) -> list[Part]:
             raise OlraError(f"{path}: chain part {part.name}: no characterisation of "
                             f"{part.cell} {part.variant} {part.corner} in the list")
     return found
+
+
+def cost_s(kind: str, cell: str, variant: str, corner: str, path: Path = LIST) -> float:
+    """The listed ngspice CPU seconds of a session or chain part, or 0 where none is listed."""
+    for part in parts(path):
+        if (part.kind, part.cell, part.variant, part.corner) == (kind, cell, variant, corner):
+            return part.transients * part.cpu_s_per_transient
+    return 0.0

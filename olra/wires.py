@@ -57,6 +57,8 @@ STEP_T_D = 1e-9
 STEP_RESOLUTION = 1e-3
 RANDOM_TREES = 12
 RANDOM_SEED = 20261219
+# seconds a session took in run CI-23, which order the pool heaviest first
+SESSION_SECONDS = {"inv_1": 27.0, "buf_8": 104.0, "step-delay": 50.0}
 
 
 @dataclass
@@ -354,7 +356,8 @@ def jobs(kind: str, build: Path, corner: str = "tt", layers=kit.LAYERS,
             name = f"{kind}-{corner}-{driver}-{layer}"
             todo.append(job_list.Job(name, stage_job,
                                      (kind, driver, layer, corner, build,
-                                      Path(build) / "run" / name, fits[layer])))
+                                      Path(build) / "run" / name, fits[layer]),
+                                     weight=SESSION_SECONDS.get(driver, 0.0)))
     return todo
 
 

@@ -88,6 +88,8 @@ def test_wires_of_one_layer_are_that_layers_sessions_only():
     todo = wires.jobs("wires", BUILD, layers=("met2", "met2"))
     assert [j.name for j in todo] == ["wires-tt-inv_1-met2", "wires-tt-buf_8-met2"]
     assert all(j.args[2] == "met2" for j in todo)
+    # buf_8's sessions are the heaviest, so they start first
+    assert todo[1].weight > wires.SESSION_SECONDS["step-delay"] > todo[0].weight > 0
 
 
 def test_wire_delays_rise_with_length_on_every_set_b_series():

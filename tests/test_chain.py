@@ -70,6 +70,89 @@ def test_a_result_that_is_no_number_fails():
         chain.bisect(lambda x: math.nan if x > 1.5 else x, 1.0, 2.0, 1.2, "nan")
 
 
+# ---------------------------------------------------------------- bracketing by doubling
+
+
+def test_search_doubles_up_or_halves_down_to_the_same_root():
+    for start in (1.0, 100.0):
+        got = chain.search(square, start, 10.0, "square", chain.SPLIT)
+        assert abs(got.root - math.sqrt(10)) <= 0.005 * math.sqrt(10)
+        assert got.hi / got.lo <= 2
+
+
+def test_search_that_starts_on_the_root_stops_there():
+    got = chain.search(float, 4.0, 4.0, "line", chain.SPLIT)
+    assert (got.root, got.iterations, got.evaluations) == (4.0, 0, ((4.0, 4.0),))
+
+
+@pytest.mark.parametrize("start", [1.0, 16.0])
+def test_search_that_steps_onto_the_root_stops_there(start):
+    got = chain.search(float, start, 4.0, "line", chain.SPLIT)
+    assert got.root == 4.0 and got.iterations == 0
+
+
+def test_far_transition_is_the_worse_edge_over_the_derate():
+    half = Thresholds(0.5, 0.5, 0.5, 0.5, 0.2, 0.8, 0.2, 0.8, 0.5)
+    got = {"rise": {"far_slew_s": 1e-9}, "fall": {"far_slew_s": 0.4e-9}}
+    assert chain.far_transition(half, got) == pytest.approx(2e-9)
+    swapped = {"rise": got["fall"], "fall": got["rise"]}
+    assert chain.far_transition(TH, swapped) == pytest.approx(1e-9)
+
+
+def test_search_runs_each_length_once():
+    calls = []
+
+    def counted(x):
+        calls.append(x)
+        return float(x)
+    chain.search(counted, 1.0, 5.0, "line", chain.SPLIT)
+    assert len(calls) == len(set(calls))
+
+
+@pytest.mark.parametrize("start, target", [(1.0, 4096.5), (1.0, 1 / 8192 - 1e-9)])
+def test_search_past_its_count_of_steps_fails(start, target):
+    # 12 steps reach 4096 (or 1 / 4096); the target lies one step further
+    with pytest.raises(OlraError, match="line: no bracket within 12"):
+        chain.search(float, start, target, "line", chain.SPLIT)
+    nearer = 4095.5 if target > 1 else 1 / 4096 + 1e-9
+    assert chain.search(float, start, nearer, "line", chain.SPLIT).root == pytest.approx(
+        nearer, rel=0.005)
+
+
+def test_search_over_a_function_that_falls_fails():
+    with pytest.raises(OlraError, match="dip: t_w / gate delay does not rise with L"):
+        chain.search(lambda x: float(1 / x), 1.0, 0.1, "dip", chain.CROSSING)
+
+
+def test_split_even_against_the_elmore_closed_form():
+    # A linear driver R with its own C0, t0 of fixed delay and a wire into Cin, by Elmore:
+    # D(L) = t0 + R (C0 + Cin) + R c L + r c L^2 / 2 + r L Cin, so D(L) - 2 D(L / 2) =
+    # r c L^2 / 4 - t0 - R (C0 + Cin), and L_s = 2 sqrt((t0 + R (C0 + Cin)) / (r c)).
+    # R 5 kohm, C0 = Cin = 2 fF, t0 10 ps, r 0.9 ohm/um, c 0.08 fF/um: 30 ps over
+    # 7.2e-17 s/um^2 is 416,667 um^2, so L_s = 2 x 645.5 = 1291.0 um.
+    big_r, c0, c_in, t0, r, c = 5e3, 2e-15, 2e-15, 10e-12, 0.9, 0.08e-15
+
+    def elmore(length):
+        return (t0 + big_r * (c0 + c_in) + big_r * c * length + r * c * length ** 2 / 2
+                + r * length * c_in)
+    got = chain.split_even(elmore, 100.0, "elmore")
+    assert got.root == pytest.approx(1291.0, rel=0.005)
+
+
+def test_split_even_of_a_stage_delay_that_is_no_number_fails():
+    with pytest.raises(OlraError, match="stage delay at .* is -1"):
+        chain.split_even(lambda x: -1.0, 100.0, "bad")
+
+
+def test_l_x_and_l_slew_starts_against_hand_calculations():
+    # L_x: r c L^2 / 2 = t_int + ln 2 R c L with R 5 kohm, r 0.9 ohm/um, c 0.08 fF/um, t_int
+    # 40 ps: 3.6e-17 L^2 - 2.7726e-13 L - 4e-11 = 0, L = (2.7726e-13 + 2.8746e-13) / 7.2e-17
+    assert chain.l_x_start(40e-12, 5e3, 0.9, 0.08) == pytest.approx(7843.3, rel=1e-3)
+    # L_slew: ln 4 (R c L + r c L^2 / 2) = 1.5 ns: 3.6e-17 L^2 + 4e-13 L - 1.0820e-9 = 0,
+    # L = (-4e-13 + 5.6198e-13) / 7.2e-17
+    assert chain.l_slew_start(1.5e-9, 5e3, 0.9, 0.08) == pytest.approx(2249.7, rel=1e-3)
+
+
 # ---------------------------------------------------------------- closed form
 
 
@@ -514,3 +597,49 @@ def test_a_stale_chain_result_fails_the_bench(tmp_path, monkeypatch):
     monkeypatch.setattr(chain, "sha256", lambda path: "0" * 64)
     with pytest.raises(OlraError, match="chain result of inv_1 c tt is stale: its netlist changed"):
         intrinsic.bench_cells(BUILD, "c", "tt", CI_CELLS)
+
+
+# ---------------------------------------------------------------- L_cap and L_slew flags
+
+
+@pytest.mark.parametrize("length, l_cap, l_slew, flag", [
+    (100.0, 100.0, 200.0, "no"), (100.001, 100.0, 200.0, "L_cap"),
+    (200.001, 300.0, 200.0, "L_slew"), (150.0, 100.0, 120.0, "L_cap and L_slew"),
+    (150.0, 120.0, 100.0, "L_cap and L_slew")])
+def test_a_length_past_l_cap_or_l_slew_is_flagged(length, l_cap, l_slew, flag):
+    assert drive.past(length, l_cap, l_slew) == flag
+
+
+def test_l_x_below_l_d_fails():
+    d = {"c_ff_per_um": 0.08, "l_d_um": 900.0, "l_x_um": 899.0, "l_slew_um": 1500.0,
+         "l_s_um": 2600.0, "l_s_input_slew_s": 5e-11, "stage_delay_at_l_s_s": 3e-10,
+         "stage_delay_at_half_l_s_s": 1.5e-10, "at_l_x": {}}
+    with pytest.raises(OlraError, match="L_x 899 um lies below L_d 900 um"):
+        drive.lengths(d, 0.18)
+
+
+def test_headline_leaves_out_a_flagged_l_s_and_an_undelivered_row():
+    base = {"variant": "rc", "corner": "tt", "cell": "inv_1", "l_d_um": 1.0, "l_s_um": 2.0,
+            "l_s_input_slew_ps": 50.0, "l_cap_um": 3.0, "l_slew_um": 4.0}
+    rows = [{**base, "layer": "li1", "l_s_past": "no", "delivered": "yes"},
+            {**base, "layer": "met1", "l_s_past": "L_slew", "delivered": "yes"},
+            {**base, "layer": "met2", "l_s_past": "no", "delivered": "no: left out"}]
+    assert [r["layer"] for r in drive.headline(rows)] == ["li1"]
+
+
+def test_lengths_of_a_result_from_before_l_x_fail():
+    with pytest.raises(OlraError, match="no l_x_um .* run olra drive"):
+        drive.lengths({"c_ff_per_um": 0.1, "l_d_um": 100.0}, 0.2)
+
+
+def test_l_cap_is_max_capacitance_over_c():
+    d = {"c_ff_per_um": 0.08, "l_d_um": 900.0, "l_x_um": 5000.0, "l_slew_um": 1500.0,
+         "l_s_um": 2600.0, "l_s_input_slew_s": 5e-11, "stage_delay_at_l_s_s": 3e-10,
+         "stage_delay_at_half_l_s_s": 1.5e-10,
+         "at_l_x": {"wire_rise_s": 1e-10, "wire_fall_s": 1e-10, "delay_rise_s": 1e-10,
+                    "delay_fall_s": 1e-10}}
+    got = drive.lengths(d, 0.18)
+    # 0.18 pF is 180 fF, over 0.08 fF/um: 2250 um
+    assert got["l_cap_um"] == pytest.approx(2250.0)
+    assert (got["l_d_past"], got["l_x_past"], got["l_s_past"]) == (
+        "no", "L_cap and L_slew", "L_cap and L_slew")

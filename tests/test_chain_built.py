@@ -3,6 +3,7 @@ every bisection, the drive report holds CI's sample, the edges pair as the Liber
 L_d point measured again by a deck of this test's own with 200 segments and half the step."""
 import csv
 import json
+import re
 from pathlib import Path
 
 import pytest
@@ -262,3 +263,208 @@ def test_two_side_states_swapped_change_the_reported_state(tmp_path):
     after = gated(intrinsic.rows(build, "c", "tt", ["mux2i_1"]))
     whens = {st["when"] for st in pin["states"]}
     assert before["rise"] != after["rise"] and {before["rise"], after["rise"]} == whens
+
+
+# ---------------------------------------------------------------- L_x and L_s again
+
+
+def _inv_1_stage(tmp_path, layer, lengths, driven_by_ramp, ramp_s, t):
+    """inv_1 (rc) stages written here, one a length, each wire as 200 pi sections into cells 3
+    and 4: fed by cell 1 (the chain) or by an ideal ramp. Per length, by the middle cell's output
+    edge, its delay from its input and the wire's delay, and the input to far-end delay."""
+    data = chain.load(BUILD, "rc", "tt", "inv_1")
+    d = data["layers"][layer]
+    netlist = (BUILD / "extract" / "rc" / "sky130_fd_sc_hd__inv_1.spice").resolve()
+    e2 = 20e-12 + ramp_s + t.win
+    lines = [f"* second simulation: inv_1 (rc) stages on {layer}",
+             f'.lib "{kit.models_lib()}" tt', f'.include "{netlist}"', ".temp 25", "Vp vp 0 1.8",
+             f"Vin in 0 PWL(0 0 20p 0 {20e-12 + ramp_s:.9g} 1.8 {e2:.9g} 1.8 "
+             f"{e2 + ramp_s:.9g} 0)"]
+    n = 200
+    names = []
+    meas = []
+    for j, length in enumerate(lengths):
+        r_total = d["r_ohm_per_um"] * length
+        c_total = d["c_ff_per_um"] * length * 1e-15
+        source = "in" if driven_by_ramp else f"m1_{j}"
+        if not driven_by_ramp:
+            lines.append(_instance("inv_1", f"X1_{j}", {"A": "in", "Y": source}))
+        lines.append(_instance("inv_1", f"X2_{j}", {"A": source, "Y": f"w{j}_0"}))
+        lines += [f"R{j}_{k} w{j}_{k - 1} w{j}_{k} {r_total / n:.9g}" for k in range(1, n + 1)]
+        lines += [f"C{j}_{k} w{j}_{k} 0 {c_total / n / (2 if k in (0, n) else 1):.9g}"
+                  for k in range(n + 1)]
+        lines.append(_instance("inv_1", f"X3_{j}", {"A": f"w{j}_{n}", "Y": f"m4_{j}"}))
+        lines.append(_instance("inv_1", f"X4_{j}", {"A": f"m4_{j}", "Y": f"m5_{j}"}))
+        # the middle output rises on the input's fall when ramp-driven, on its rise via cell 1
+        for out, into in (("RISE", "FALL" if driven_by_ramp else "RISE"),
+                          ("FALL", "RISE" if driven_by_ramp else "FALL")):
+            e = out[0].lower()
+            meas += [f"meas tran g{e}{j} TRIG v({source}) VAL=0.9 {'FALL' if out == 'RISE' else 'RISE'}=1 "
+                     f"TARG v(w{j}_0) VAL=0.9 {out}=1",
+                     f"meas tran w{e}{j} TRIG v(w{j}_0) VAL=0.9 {out}=1 "
+                     f"TARG v(w{j}_{n}) VAL=0.9 {out}=1",
+                     f"meas tran s{e}{j} TRIG v(in) VAL=0.9 {into}=1 "
+                     f"TARG v(w{j}_{n}) VAL=0.9 {out}=1",
+                     f"meas tran f{e}{j} TRIG v(w{j}_{n}) VAL={0.36 if out == 'RISE' else 1.44} "
+                     f"{out}=1 TARG v(w{j}_{n}) VAL={1.44 if out == 'RISE' else 0.36} {out}=1"]
+            names += [f"g{e}{j}", f"w{e}{j}", f"s{e}{j}", f"f{e}{j}"]
+    deck = "\n".join(lines + [".control", f"tran {t.tmax / 2:.9g} {t.tstop:.9g} 0 "
+                              f"{t.tmax / 2:.9g}", *meas, *[f"print {m}" for m in names],
+                              "quit", ".endc", ".end", ""])
+    return ngspice_values(deck, names, tmp_path)
+
+
+def _stage_timing(layer, length, ramp_s):
+    data = chain.load(BUILD, "rc", "tt", "inv_1")
+    d = data["layers"][layer]
+    th = Thresholds(**data["thresholds"])
+    r_drive = chain.drive_resistance(tables.load_char("rc", "tt", "inv_1", BUILD))
+    t = chain.timing("inv_1", "negative_unate", th, d["r_ohm_per_um"] * length,
+                     d["c_ff_per_um"] * length * 1e-15, r_drive)
+    return d, th, chain.ArcPoint(ramp_s, t.win, 20e-12 + 2 * (ramp_s + t.win) + 2 * t.tmax,
+                                 t.tmax)
+
+
+@pytest.mark.parametrize("layer", ["met1", "met5"])
+def test_l_x_point_again_in_a_deck_of_this_tests_own(tmp_path, layer):
+    """inv_1 (rc) at its L_x on met1 and on met5 (the longest point of any search, some 365 mm),
+    200 pi sections and half the step: the wire's delay and the gate's own delay with that wire
+    each within 1 % of the chain's, and equal within 1 %."""
+    data = chain.load(BUILD, "rc", "tt", "inv_1")
+    th = Thresholds(**data["thresholds"])
+    ramp = th.ramp(chain.INPUT_SLEW_NS * 1e-9)
+    d, _, t = _stage_timing(layer, data["layers"][layer]["l_x_um"], ramp)
+    got = _inv_1_stage(tmp_path, layer, [d["l_x_um"]], False, ramp, t)
+    wire = 0.5 * (got["wr0"] + got["wf0"])
+    gate = 0.5 * (got["gr0"] + got["gf0"])
+    at = d["at_l_x"]
+    assert wire == pytest.approx(0.5 * (at["wire_rise_s"] + at["wire_fall_s"]), rel=0.01)
+    assert gate == pytest.approx(0.5 * (at["delay_rise_s"] + at["delay_fall_s"]), rel=0.01)
+    assert wire / gate == pytest.approx(1.0, rel=0.01)
+
+
+def test_l_s_point_again_in_a_deck_of_this_tests_own(tmp_path):
+    """inv_1 (rc) at its met1 L_s, fed by the table's 50 ps ramp, one stage of L_s beside one of
+    L_s / 2: each worse-edge stage delay within 1 % of the chain's, and delay(L_s) within 1 % of
+    twice delay(L_s / 2)."""
+    data = chain.load(BUILD, "rc", "tt", "inv_1")
+    d = data["layers"]["met1"]
+    th = Thresholds(**data["thresholds"])
+    ramp = th.ramp(d["l_s_input_slew_s"])
+    _, _, t = _stage_timing("met1", d["l_s_um"], ramp)
+    got = _inv_1_stage(tmp_path, "met1", [d["l_s_um"], d["l_s_um"] / 2], True, ramp, t)
+    whole = max(got["sr0"], got["sf0"])
+    half = max(got["sr1"], got["sf1"])
+    assert whole == pytest.approx(d["stage_delay_at_l_s_s"], rel=0.01)
+    assert half == pytest.approx(d["stage_delay_at_half_l_s_s"], rel=0.01)
+    assert whole / (2 * half) == pytest.approx(1.0, rel=0.01)
+
+
+def test_l_slew_point_again_in_a_deck_of_this_tests_own(tmp_path):
+    """inv_1 (rc) at its met2 L_slew, 200 pi sections and half the step: the far end's 20 to
+    80 % transition of the worse edge within 1 % of default_max_transition."""
+    data = chain.load(BUILD, "rc", "tt", "inv_1")
+    th = Thresholds(**data["thresholds"])
+    ramp = th.ramp(chain.INPUT_SLEW_NS * 1e-9)
+    d, _, t = _stage_timing("met2", data["layers"]["met2"]["l_slew_um"], ramp)
+    got = _inv_1_stage(tmp_path, "met2", [d["l_slew_um"]], False, ramp, t)
+    assert d["slew_limit_s"] == pytest.approx(1.5e-9)
+    assert max(got["fr0"], got["ff0"]) == pytest.approx(d["slew_limit_s"], rel=0.01)
+
+
+def test_l_cap_of_each_row_is_the_liberty_limit_over_c():
+    """L_cap against the written Liberty read here: inv_1's max_capacitance over each layer's c."""
+    text = (BUILD / "lib" / "rc" / "olra_tt.lib").read_text()
+    block = text[text.index('cell ("sky130_fd_sc_hd__inv_1")'):]
+    limit_pf = float(re.search(r"max_capacitance : ([0-9.eE+-]+);", block).group(1))
+    rows = [r for r in drive_rows() if r["cell"] == "inv_1" and r["variant"] == "rc"]
+    assert len(rows) == 6
+    for row in rows:
+        assert float(row["l_cap_um"]) == pytest.approx(limit_pf * 1e3 / float(row["c_ff_per_um"]),
+                                                       rel=1e-5)
+
+
+def test_reach_of_the_build_against_a_hand_calculation():
+    """build/report/reach.csv at its defaults: inv_1 rc met2 crosses floor(25 x 0.5) = 12 drive
+    distances, and its region holds L_d^2 x 1e6 / area x 0.5 gates, nand2_1's area read here
+    from the kit's tt Liberty."""
+    kit_text = kit.kit_liberty("tt").read_text()
+    cell = kit_text[kit_text.index('cell ("sky130_fd_sc_hd__nand2_1")'):]
+    area = float(re.search(r"area : ([0-9.]+);", cell).group(1))
+    path = BUILD / "report" / "reach.csv"
+    lines = [ln for ln in path.read_text().splitlines() if ln and not ln.startswith("#")]
+    rows = {(r["variant"], r["cell"], r["layer"]): r for r in csv.DictReader(lines)}
+    row = rows[("rc", "inv_1", "met2")]
+    l_d_mm = float(row["l_d_um"]) / 1000
+    assert int(row["hops"]) == 12
+    assert float(row["reach_mm"]) == pytest.approx(12 * l_d_mm, rel=1e-5)
+    assert float(row["gates_reached"]) == pytest.approx(l_d_mm ** 2 * 1e6 / area * 0.5,
+                                                        rel=1e-5)
+    assert set(rows) == {(r["variant"], r["cell"], r["layer"]) for r in drive_rows()
+                         if r["delivered"] == "yes"}
+
+
+# ---------------------------------------------------------------- the lengths' own deck
+
+
+class ToySession:
+    """Stands in for ngspice: each chain's figures from an RC toy whose slowest pin is B. The
+    middle cell's delay is its own plus ln 2 x 5 kohm x the wire's C, the wire's delay half its
+    R C, the far end's transition ln 4 times the two. A parameter its deck lacks, or a point
+    after close, fails as ngspice would."""
+    events: list = []
+
+    def __init__(self, deck, run_dir, label, seconds_to_load):
+        self.deck, self.label, self.closed, self.points = deck, label, False, 0
+        ToySession.events.append(("open", label, deck, self))
+
+    def __enter__(self):
+        return self
+
+    def __exit__(self, *exc):
+        self.close()
+
+    def close(self, failed=False):
+        if not self.closed:
+            ToySession.events.append(("close", self.label, None, self))
+        self.closed = True
+
+    def point(self, alters, analysis, lines, names, seconds):
+        assert not self.closed, f"{self.label}: a point after close"
+        params = self.deck.split(".param", 2)[2]
+        for name in alters:
+            if name not in ("ramp", "win"):
+                assert f" {name}=" in f" {params}", f"{self.label}: no parameter {name}"
+        self.points += 1
+        values = {}
+        for name in names:
+            m, e, tag = name[0], name[1], name[3:]
+            r_total = alters[f"rseg_{tag}"] * chain.SEGMENTS
+            c_total = alters[f"cseg_{tag}"] * chain.SEGMENTS
+            own = {"a": 41e-12, "b": 63e-12}[tag[0]]
+            gate = own + 0.6931 * 5e3 * c_total
+            wire = 0.5 * r_total * c_total
+            values[name] = {"d": gate, "s": 30e-12, "q": (2e-15 + c_total) * 1.8,
+                            "w": wire, "f": 1.3863 * (5e3 * c_total + wire) + 20e-12,
+                            "v": 1.8 if e == "r" else 0.0}[m]
+        return values
+
+
+def test_lengths_run_on_a_deck_of_the_slowest_pins_chains_alone(tmp_path, monkeypatch):
+    """nor2_1 (two pins, a chain each): the session that found t_int closes, and the lengths
+    run in a second session whose deck holds pin B's chain only."""
+    for part in ("char", "extract", "report"):
+        (tmp_path / part).symlink_to(BUILD / part)
+    ToySession.events = []
+    monkeypatch.setattr(chain, "Session", ToySession)
+    path = chain.run("nor2_1", "tt", "rc", tmp_path, tmp_path / "run", ("met2",))
+    kinds = [(k, label.endswith("lengths")) for k, label, _, _ in ToySession.events]
+    assert kinds == [("open", False), ("close", False), ("open", True), ("close", True)]
+    first, second = ToySession.events[0][3], ToySession.events[2][3]
+    assert "Vin_b " in second.deck and "Vin_a " not in second.deck
+    assert "Vin_a " in first.deck
+    data = json.loads(path.read_text())
+    # t_int and t_ramp in the first deck; a no-wire point and every length in the second
+    assert first.points == 2 and second.points == data["cost"]["transients"] - 2
+    assert data["slowest_pin"] == "B" and data["layers"]["met2"]["l_d_um"] > 0
+    assert data["lengths_deck_gap"] == 0.0

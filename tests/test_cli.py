@@ -125,3 +125,40 @@ def test_wires_on_an_unknown_layer_is_refused(tmp_path):
 def test_wires_study_of_one_layer_is_refused(tmp_path):
     r = olra(["wires", "--study", "--layer", "met2"], tmp_path)
     assert r.returncode == 1 and "the study and its greatest lengths take every layer" in r.stderr
+
+
+DRIVE_CSV = ("# drive distances for the reach tests\n"
+             "variant,corner,cell,layer,l_d_um,l_x_um,l_s_um,l_s_input_slew_ps,l_d_past,"
+             "l_x_past,l_s_past,delivered\n"
+             "rc,tt,inv_1,met2,125,96.5,310,50,no,no,no,yes\n")
+
+
+def test_reach_before_drive_fails_and_writes_no_report(tmp_path):
+    r = olra(["reach"], tmp_path)
+    assert r.returncode == 1
+    assert r.stderr.startswith("olra reach: error: cannot read build/report/drive.csv")
+    assert "(run olra drive)" in r.stderr
+    assert not (tmp_path / "build").exists()
+
+
+def test_reach_with_a_wire_share_past_one_fails_in_one_line(tmp_path):
+    drive_csv = tmp_path / "build" / "report" / "drive.csv"
+    drive_csv.parent.mkdir(parents=True)
+    drive_csv.write_text(DRIVE_CSV)
+    r = olra(["reach", "--wire-share", "1.0001"], tmp_path)
+    assert r.returncode == 1
+    assert r.stderr == ("olra reach: error: wire share (--wire-share) must be above 0 and at "
+                        "most 1, not '1.0001'\n")
+    assert not (drive_csv.parent / "reach.csv").exists()
+
+
+def test_reach_writes_under_the_build_folder_given(tmp_path):
+    drive_csv = tmp_path / "build" / "release" / "report" / "drive.csv"
+    drive_csv.parent.mkdir(parents=True)
+    drive_csv.write_text(DRIVE_CSV)
+    r = olra(["--build", "build/release", "reach", "--die-side-mm", "32", "--density", "1e5"],
+             tmp_path)
+    assert r.returncode == 0, r.stderr
+    assert r.stdout == "build/release/report/reach.csv\n"
+    assert (drive_csv.parent / "reach.csv").is_file()
+    assert not (tmp_path / "build" / "report").exists()

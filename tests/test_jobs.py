@@ -135,3 +135,23 @@ def test_a_describe_that_cannot_read_the_result_fails_the_job(machine, monkeypat
     monkeypatch.setenv("OLRA_WORKERS", "1")
     with pytest.raises(OlraError, match="a: KeyError"):
         jobs.run([Job("a", ok, (1,))], describe=lambda r: {}["cost"])
+
+
+@pytest.mark.parametrize("weights, started", [([1.0, 2.0, 0.0], ["b", "a", "c"]),
+                                               ([2.0, 1.0, 0.0], ["a", "b", "c"]),
+                                               ([0.0, 0.0, 3.0], ["c", "a", "b"])])
+def test_heavier_jobs_start_first_and_results_keep_the_list_order(machine, capsys, weights,
+                                                                  started):
+    machine(1, 20)
+    todo = [Job(name, ok, (k,), weight=w) for k, (name, w) in enumerate(zip("abc", weights))]
+    got = jobs.run(todo)
+    assert list(got) == ["a", "b", "c"] and list(got.values()) == [0, 2, 4]
+    lines = capsys.readouterr().err.splitlines()
+    assert [line.split("] ")[1].split(":")[0] for line in lines] == started
+
+
+def test_a_listed_session_weighs_its_cost_and_an_unlisted_one_nothing():
+    from olra import sample
+    # mux2i_1 plain in CI-21: 564 transients at 0.46950 s
+    assert sample.cost_s("session", "mux2i_1", "plain", "tt") == pytest.approx(264.798)
+    assert sample.cost_s("session", "mux2i_1", "plain", "ss") == 0.0

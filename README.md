@@ -52,16 +52,20 @@ and fails above 45 minutes. A characterisation or chain session counts its trans
 CPU seconds of one transient. Each kind of session is a step whose sessions share 2 workers, so a
 step takes its CPU over 2, or its longest session where that is more, and adds its measured
 overrun: the step's wall time less that projection in a named run, because its last sessions run
-alone (CI-21: characterise 83 s, the chain step 5 s). The other parts count their 2-core wall
-time. pytest runs in two workers (`-n 2 --dist worksteal`, 247 s in run PYT-1 against 411 s in
-one worker in CI-21), and the wire faults take 146 s (FLT-1) because `pi_c_far` rebuilds met2's
-sessions only. With both, the list projects 41.87 minutes. When a new part would pass 45 minutes, a passing part moves to the release set with its
-measured cost as the reason; a part whose cell is left out stays in CI, because its pending row
+alone (characterise 83 s in CI-21, the chain step 6 s in CI-23). The other parts count their
+2-core wall time. pytest runs in two workers (`-n 2 --dist worksteal`, 260 s in CI-23 against
+411 s in one worker in CI-21), and the wire faults take 143 s (CI-23) because `pi_c_far`
+rebuilds met2's sessions only. Jobs start heaviest first by the list's costs, and `make signoff`
+runs the four configurations two at a time. With inv_1's four lengths on six layers (326
+transients, run LX-1) the list projects 42.13 minutes. The characterisation's figures stay
+CI-21's, because CI-23's shared the machine with other runs. When a new part would pass 45
+minutes, a passing part moves to the
+release set with its measured cost as the reason; a part whose cell is left out stays in CI, because its pending row
 must stay measured. The sample is tt in rc, c and plain for inv_1, nand3_2, clkbuf_4, buf_8,
-mux2i_1, nor2_1 and and2_2, with a chain session for each (t_int and t_ramp) and L_d of inv_1 on
-all six layers in rc. buf_8's L_d moved to the release when nor2_1 and and2_2 joined (200.7 s of
-ngspice CPU, run CHAIN-4). a22oi_1 is built in the release only, and the release runs L_d for
-every cell and delivered pair. The release configurations are
+mux2i_1, nor2_1 and and2_2, with a chain session for each (t_int and t_ramp) and L_d, L_x, L_s
+and L_slew of inv_1 on all six layers in rc. buf_8's L_d moved to the release when nor2_1 and and2_2 joined (200.7 s of
+ngspice CPU, run CHAIN-4). a22oi_1 is built in the release only, and the release runs the four
+lengths for every cell and delivered pair. The release configurations are
 named `cells-release-<variant>` and `plain-release`, so a pending row written for CI never covers
 a release run. Note that a row keyed by the file's name alone (`cells:` or `plain:`) covers both.
 
@@ -82,11 +86,13 @@ a release run. Note that a row keyed by the file's name alone (`cells:` or `plai
     olra rclass       [--cell nand3_2]                              build/report/rclass_<cell>.csv, rclass_r_<cell>.csv
     olra intrinsic    [--cell C ...] [--corner tt] [--variant ...]  build/chain/, build/report/intrinsic.csv
     olra drive        [--cell C ...] [--layer L ...] [--variant rc] build/chain/, build/report/drive.csv
+    olra reach        [--gates-per-clock 25] [--wire-share 0.5] [--die-side-mm D] [--density N]
+                                                                    build/report/reach.csv
     olra all          the cell steps on the default cells (CI's sample) at tt on the
                       committed grids, the midpoint sample, the route extraction and the layer fit, the rc extraction of the wire check's
                       drivers (inv_1, buf_8), reduce and wires, then the chain sessions of
-                      olra/sample.toml (t_int and t_ramp on every delivered pair; L_d of inv_1
-                      on all six layers for rc)
+                      olra/sample.toml (t_int and t_ramp on every delivered pair; L_d, L_x,
+                      L_s and L_slew of inv_1 on all six layers for rc), then reach at its defaults
 
 (`python -m olra` is the same command.) Each step reads the files of the step before.
 `olra --build DIR STEP ...` reads and writes under DIR in place of `build/` (the release uses
@@ -275,10 +281,42 @@ within 0.5 % of L, and more than 30 midpoints, no bracket, or a t_w that does no
 every evaluation is an error. One more point at L_d gives the stage delay there (middle input to
 cell 3's input) and the wire's share of it.
 
+The same session then searches three more lengths on the same chains. Each is bracketed by
+doubling or halving from a closed form (at most 12 steps) and then bisected as L_d is:
+
+| length | where | closed form it starts from |
+|---|---|---|
+| L_x | t_w equals the middle cell's own delay with that wire (input 50 % to output 50 %), both as the mean of rise and fall | r c L^2 / 2 = t_int + ln 2 R c L |
+| L_slew | the far end's transition, the worse edge, reaches the Liberty's `default_max_transition` (1.5 ns) | ln 4 (R c L + r c L^2 / 2) = 1.5 ns |
+| L_s | one stage of L is as slow as two of L / 2, delay(L) = 2 delay(L / 2) | 2 L_rc |
+
+R is the cell's weakest drive from its own characterisation. For L_s the middle cell is fed by
+the table's 50 ps ramp in place of cell 1, a stage runs from that ramp to cell 3's input, and
+each length takes its worse edge, which is how OpenROAD's Resizer defines its buffer wire
+length. Every length of a search runs once, so a doubling step reuses its half. Beside them
+`olra drive` writes L_cap = `max_capacitance` / c from OLRA's Liberty, and flags each of L_d,
+L_x and L_s that lies past L_cap or L_slew (`l_d_past`, `l_x_past`, `l_s_past`). L_cap counts
+the wire alone, where the older `past_max_capacitance` counts the wire and the next cell's pin.
+The headline table, `build/report/split_even.csv`, holds the delivered rows whose L_s is not
+flagged.
+
+`olra reach` reads the delivered rows of `drive.csv`. The drive region is a square of side L_d
+holding L_d^2 times the density, whose default is 1e6 over nand2_1's area in the kit's tt
+Liberty, times a utilisation of 0.5 (133,205 gates per mm^2). In one clock a signal crosses
+n = floor(G x s) drive distances, where G is the gate delays per clock and s the wire's share
+(25 and 0.5 by default, as in "Will Physical Scalability Sabotage Performance Gains?"), and G x
+s is taken in exact decimals from the command line's text, so 100 x 0.29 gives 29. The reach is
+n x L_d, and with `--die-side-mm` a share of the die side. A bad input (G not above 0, s outside
+(0, 1], a die side or density not above 0, text for a number, or G x s below 1) ends with a
+one-line error and writes nothing.
+
 A bisection needs each result before the next length is chosen, so the session runs ngspice in
 pipe mode (`ngspice -p`). The deck loads once, and each point's `alterparam`, `reset`, `tran`,
 `.meas` and `destroy all` lines are sent to it and read back (`olra.spice.Session`). One session
-runs per (cell, corner, variant). Windows are 4 weak-guess delays long, with at most 1/100 of one
+runs per (cell, corner, variant). Where the cell has more chains than its slowest pin's, the
+lengths then run in a second session on a deck of those chains alone, because every chain of a
+deck is simulated at every point (mux2i_1 rc on met2 gave REL-5's L_d of 2223.9 um that way, run
+LX-2). Windows are 4 weak-guess delays long, with at most 1/100 of one
 a step, and every point fails if cell 3's input is not within 0.2 % of its rail at each window's
 end.
 
@@ -347,6 +385,22 @@ response) to 0.5 (Elmore), and the next cell's pin C behind the wire's R adds to
 whose r is 84 times met1's. At L_d, inv_1's stage on met1 to met5 is set by the gate loaded by
 the wire (the wire's share is 1 to 8 %), and on met3 to met5 the net's C is past inv_1's
 `max_capacitance`.
+
+inv_1 in rc at tt with the lengths beside L_d, run LX-1 (um):
+
+| layer | L_d | L_x | L_s | L_cap | L_slew | past L_cap or L_slew |
+|---|---|---|---|---|---|---|
+| li1 | 84.7 | 117.8 | 238.0 | 2067 | 539.8 | none |
+| met1 | 961.5 | 7462 | 2588 | 2139 | 1566 | L_x, L_s |
+| met2 | 1002.4 | 7464 | 2698 | 2325 | 1701 | L_x, L_s |
+| met3 | 2325.7 | 42401 | 6013 | 2116 | 1591 | L_d, L_x, L_s |
+| met4 | 2471.4 | 42404 | 6417 | 2389 | 1794 | L_d, L_x, L_s |
+| met5 | 6825.9 | 364699 | 17995 | 2064 | 1560 | L_d, L_x, L_s |
+
+L_x can never lie below L_d, because the gate's delay with a wire is never below t_int and t_w
+rises with L (`olra drive` fails on a row where it does). On metal, L_x is where the wire's own
+resistance reaches about 6.6 kOhm (r x L_x is 6.66 kOhm on met1 and 6.61 kOhm on met5), so it
+follows r and hardly c. The release has not run these lengths yet (`olra:release:lengths`).
 
 ## Mapping with Yosys
 

@@ -257,6 +257,20 @@ signoff 1.6c).
   invariant ran last, alone, 51 s), the chain step 193 s. pytest 915 passed in 260 s in two
   workers. cells-rc, cells-c and plain SIGNOFF OPEN (only their left-out cells' rows), wires
   SIGNOFF PASS with its four faults in 143 s.
+- **LX-1**: the chain session of inv_1 (rc, tt) on all six layers with the code of the
+  crossover and split-even lengths, on a build of the two-input cells' tree, pinned to one core
+  while CI-22 ran on two others. 326 transients in 105.9 s wall and 102.9 s of ngspice CPU,
+  where L_d alone took 80 transients (CI-21). Every L_d equals CI-21's to the micrometre. Each
+  layer took 35 points of the chain (L_d 13, L_x 10, L_slew 11, with one shared) and 19 points
+  of the ramp-fed stage (L_s), each search 7 or 8 midpoints after 2 or 3 doublings. olra/sample.toml
+  takes the session's cost from this run. The own decks of `tests/test_chain_built.py` on this
+  build gave, at met1's L_x, t_w 2208.05 against 2208.57 ps and the gate's delay 2206.65 against
+  2206.58 ps; at met1's L_s, 1811.65 against 1809.13 ps for one stage and 904.83 against 904.63
+  ps for a stage of L_s / 2; at met2's L_slew, a far-end rise of 1501.1 ps against the 1.5 ns
+  limit (the fall 626.3 ps).
+- **LX-2**: the chain session of mux2i_1 (rc, tt) on met2 with the lengths' second session (a
+  deck of pin S's chains alone), pinned to one core while CI-23 ran on two others. L_d 2223.9 um,
+  as in REL-5; L_x 14750, L_slew 798.5 and L_s 5336 um; 56 transients in 172.2 s wall.
 - **HIST-1**: a deck of mux2i_1 (c) with A0 low and A1 high, S rising and then falling after
   0.5, 1, 3 and 10 ns, 0.682 fF on Y and a ramp of 0.1745 ns table slew, beside a copy whose S
   starts high. The S-fall-to-Y-rise delay is 157.0, 158.5, 160.2 and 161.6 ps after the four
@@ -778,6 +792,33 @@ L_d of inv_1 and buf_8 in rc at tt, with L_rc = sqrt(t_int / (r c)) beside it (u
 - **Closed form by hand:** `tests/test_chain.py` checks L_rc for inv_1 on met2 against a hand
   calculation: 0.892856 ohm/um x 0.0779701 fF/um is 6.96161e-17 s/um^2, and 37.74 ps over that
   is 542116 um^2, whose root is 736.29 um.
+
+## Where the wire takes over (LX-1)
+
+inv_1 in rc at tt, lengths in um. L_x is where the wire's own delay t_w equals the gate's delay
+with that wire. L_s is where one stage of L (from a 50 ps table ramp to the copy's input, the
+worse edge) is as slow as two stages of L / 2. L_cap is `max_capacitance` (0.1813 pF) over the
+layer's c, and L_slew is where the far end's transition reaches `default_max_transition` (1.5 ns).
+
+| layer | L_d | L_x | L_s | L_cap | L_slew | flagged past L_cap or L_slew |
+|---|---|---|---|---|---|---|
+| li1 | 84.7 | 117.8 | 238.0 | 2067 | 539.8 | none |
+| met1 | 961.5 | 7462 | 2588 | 2139 | 1566 | L_x, L_s |
+| met2 | 1002.4 | 7464 | 2698 | 2325 | 1701 | L_x, L_s |
+| met3 | 2325.7 | 42401 | 6013 | 2116 | 1591 | L_d, L_x, L_s |
+| met4 | 2471.4 | 42404 | 6417 | 2389 | 1794 | L_d, L_x, L_s |
+| met5 | 6825.9 | 364699 | 17995 | 2064 | 1560 | L_d, L_x, L_s |
+
+The headline, with every flagged length left out, is li1: L_s 238 um at a 50 ps input. On the
+metal layers the split-even length of inv_1 lies past both its capacitance and its slew limit,
+so no flow would build such a stage, and `repair_design` splits those nets on slew and
+capacitance first. L_x can never fall below L_d, because the gate's delay with a wire is never
+less than t_int and t_w rises with L. On metal, L_x is where the wire's own resistance reaches
+about 6.6 kOhm (r x L_x: 6.66 kOhm on met1, 6.64 on met3, 6.61 on met5), so it follows r and
+hardly c: 7.5 mm on met1 and 365 mm on met5. On li1 (8.87 kOhm) L_x lies 39 % past L_d. With the defaults (25 gate
+delays a clock, half in wires, so 12 drive distances), inv_1's reach is 1.02 mm on li1 and
+11.5 mm on met1, and its drive region holds 955 gates on li1 and 123,148 on met1 at 133,205
+gates per mm^2 (`build/report/reach.csv`).
 
 ## Drive distance, every cell (REL-4)
 
