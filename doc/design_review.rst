@@ -398,7 +398,8 @@ held by its ``signoff/pending`` row until it lands with its test.
        ``l_s_past``), ``tests/test_chain.py::test_a_length_past_l_cap_or_l_slew_is_flagged``,
        ``tests/test_chain_built.py::test_l_cap_of_each_row_is_the_liberty_limit_over_c`` and
        ``test_l_slew_point_again_in_a_deck_of_this_tests_own``; the headline table of the
-       summary (run LX-1) leaves flagged rows out. The Resizer's side is row ``olra:peers``.
+       summary (run LX-3) and ``build/report/split_even.csv`` leave flagged rows out. The
+       Resizer's side is row ``olra:peers``.
      - plan after wire models
    * - W5
      - medium
@@ -775,10 +776,9 @@ held by its ``signoff/pending`` row until it lands with its test.
      - medium
      - The projection rose to 42.49 minutes on a session measured on one core beside CI-22
        (LX-1), and the three new own decks add some 35 s of pytest CPU.
-     - The change lands only after a clean 2-core run of this tree, and the list takes pytest
-       from that tree's runs.
-     - the landing CI run of this tree and
-       ``tests/test_sample.py::test_committed_list_fits_the_budget``.
+     - The change lands only after a clean 2-core run of this tree. CI-24 took 36 min 42 s,
+       pytest 209 s with the new decks, and the chain step 184 s with inv_1's session at 87.8 s.
+     - run CI-24 and ``tests/test_sample.py::test_committed_list_fits_the_budget``.
      - crossover and split-even lengths
    * - F5
      - low
@@ -835,5 +835,24 @@ held by its ``signoff/pending`` row until it lands with its test.
        (``make -O``). The overruns in the list stay those measured before the change.
      - ``tests/test_jobs.py::test_heavier_jobs_start_first_and_results_keep_the_list_order``
        (unequal weights in both orders), ``test_a_listed_session_weighs_its_cost_and_an_unlisted_one_nothing``
-       and the landing CI run.
+       and run CI-24, whose characterisation overran its sessions over 2 workers by 2 s.
+     - crossover and split-even lengths
+   * - F12
+     - high
+     - L_s taken from the ratio of the larger edge's delay at L to twice the larger edge's at
+       L / 2 (the Resizer's form) is not monotonic where the larger edge changes between L / 2
+       and L. nand3_2 rc on met2 read 0.9989 at 3128 um and 0.9986 at 3163 um, and the release
+       run stopped on it for nand3_2 in rc and plain (run REL-7).
+     - Each edge is searched on its own, and the worse edge is the one whose stage is slower at
+       its own L_s, which is the Resizer's length wherever one edge is the slower at both L and
+       L / 2. Both are reported (``l_s_rise_um``, ``l_s_fall_um``, ``l_s_edge``). One edge's
+       ratio still carries about 3e-4 of step noise where it is nearly flat (inv_1 rc met5
+       fall: 0.9999 at 13924 um, 0.9996 at 13962 um, run LX-3), so the L_s search stops at a
+       midpoint within 1e-3 of 1 and tolerates a fall of up to 1e-3 (``SPLIT_RESOLUTION``), and
+       keeps the bracket it reached.
+     - ``tests/test_chain.py::test_the_worse_edge_is_the_slower_stage_in_either_order``,
+       ``test_a_dip_within_the_resolution_passes_and_one_just_past_it_fails``,
+       ``test_split_even_against_the_elmore_closed_form``,
+       ``tests/test_chain_built.py::test_l_s_point_again_in_a_deck_of_this_tests_own`` and
+       run REL-8 (nand3_2 in every variant).
      - crossover and split-even lengths

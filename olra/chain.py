@@ -25,8 +25,8 @@ equals the middle cell's own delay with that wire (mean of rise and fall); L_sle
 end's transition of the worse edge reaches the Liberty's default_max_transition; and the
 split-even L_s, where one stage of L is as slow as two of L / 2. For L_s the middle cell is
 driven by the table's input ramp (INPUT_SLEW_NS) in place of cell 1, a stage runs from that ramp
-to the next cell's input, and each length takes its worse edge, as OpenROAD's Resizer does for its
-buffer wire length. Where the cell has more chains than its slowest pin's, the lengths run in a
+to the next cell's input, each edge is searched on its own, and the worse edge, the one whose
+stage is slower at its own L_s, gives L_s. Where the cell has more chains than its slowest pin's, the lengths run in a
 second session on a deck of those chains alone (the run folder's lengths/), whose first point,
 with no wire, must give the first deck's delays within SESSION_TOL. The result is
 build/chain/<variant>/<corner>/<cell>.json.
@@ -58,6 +58,11 @@ BRACKET = 4.0             # the bisection starts on [L_rc / BRACKET, BRACKET x L
 REL_TOL = 0.005           # stop when the bracket is within 0.5 % of L
 MAX_ITERATIONS = 30       # midpoints, a count
 MAX_DOUBLINGS = 12        # bracketing steps of L_x, L_s and L_slew from their closed forms
+# The ratio delay(L) / 2 delay(L / 2) of two transients carries about 3e-4 of step noise: it fell
+# by that much between neighbouring midpoints on weak drivers and long low-r wires, where it is
+# nearly flat (inv_1 rc met5 fall, nand3_2 rc met2; runs LX-3 and REL-7). The L_s search takes
+# three times that as its resolution.
+SPLIT_RESOLUTION = 1e-3
 SETTLED = 0.002           # share of vdd: the next cell's input at its rail at each window's end
 # Each window is WINDOW_DELAYS weak-guess delays of the chain (measure.R_EST, C_SELF), at most
 # 1 / STEPS_PER_DELAY of one a step: 4 and 100 where the characterisation takes 10 and 200. The
@@ -117,23 +122,25 @@ SPLIT = Quantity("delay(L) / 2 delay(L/2)", "1", 1.0, "")
 FAR_SLEW = Quantity("far-end transition", "default_max_transition")
 
 
-def check_rising(points, label: str, what: Quantity = T_W) -> None:
-    """f rises with x over every evaluation; otherwise an error naming the lengths."""
+def check_rising(points, label: str, what: Quantity = T_W, resolution: float = 0.0) -> None:
+    """f rises with x over every evaluation, or falls by no more than the figure's resolution;
+    otherwise an error naming the lengths."""
     ordered = sorted(points)
     for (x1, y1), (x2, y2) in zip(ordered, ordered[1:]):
         if x1 == x2:
             raise OlraError(f"{label}: two evaluations at {x1:.6g} um")
-        if not y2 > y1:
+        if not (y2 > y1 if resolution == 0 else y2 >= y1 - resolution):
             raise OlraError(f"{label}: {what.name} does not rise with L: {what.show(y1)} at "
                             f"{x1:.6g} um, {what.show(y2)} at {x2:.6g} um")
 
 
 def bisect(f: Callable[[float], float], lo: float, hi: float, target: float, label: str,
            rel_tol: float = REL_TOL, max_iterations: int = MAX_ITERATIONS,
-           what: Quantity = T_W) -> Search:
+           what: Quantity = T_W, resolution: float = 0.0) -> Search:
     """x where f(x) = target, for f rising on [lo, hi] (given in either order). Stops when
-    hi - lo <= rel_tol x (lo + hi) / 2; more than max_iterations midpoints, no bracket, or f
-    not rising over the evaluations fails."""
+    hi - lo <= rel_tol x (lo + hi) / 2, or at a midpoint whose f lies within the figure's
+    resolution of the target, since past that the simulation cannot place the root; more than
+    max_iterations midpoints, no bracket, or f not rising over the evaluations fails."""
     for name, value in (("lo", lo), ("hi", hi), ("target", target)):
         if not (isinstance(value, (int, float)) and math.isfinite(value) and value > 0):
             raise OlraError(f"{label}: bisection {name} is {value!r}")
@@ -147,7 +154,7 @@ def bisect(f: Callable[[float], float], lo: float, hi: float, target: float, lab
         if not (isinstance(y, float) and math.isfinite(y)):
             raise OlraError(f"{label}: {what.name} at {x:.6g} um is {y!r}")
         evaluations.append((x, y))
-        check_rising(evaluations, label, what)
+        check_rising(evaluations, label, what, resolution)
         return y
 
     y_lo, y_hi = run(lo), run(hi)
@@ -162,7 +169,10 @@ def bisect(f: Callable[[float], float], lo: float, hi: float, target: float, lab
                             f"{lo:.6g} to {hi:.6g} um")
         mid = (lo + hi) / 2
         iterations += 1
-        if run(mid) < target:
+        y = run(mid)
+        if resolution and abs(y - target) <= resolution:
+            return Search(mid, lo, hi, iterations, tuple(evaluations))
+        if y < target:
             lo = mid
         else:
             hi = mid
@@ -170,7 +180,7 @@ def bisect(f: Callable[[float], float], lo: float, hi: float, target: float, lab
 
 
 def search(f: Callable[[float], float], start: float, target: float, label: str,
-           what: Quantity, max_steps: int = MAX_DOUBLINGS) -> Search:
+           what: Quantity, max_steps: int = MAX_DOUBLINGS, resolution: float = 0.0) -> Search:
     """x where f(x) = target, for f rising: from `start`, double (or halve) x until f crosses
     the target, at most max_steps times, then bisect that last step as bisect does. Each x
     runs once; f must rise over every evaluation, the bracketing ones included."""
@@ -184,7 +194,7 @@ def search(f: Callable[[float], float], start: float, target: float, label: str,
             if not (isinstance(y, float) and math.isfinite(y)):
                 raise OlraError(f"{label}: {what.name} at {x:.6g} um is {y!r}")
             seen[x] = y
-            check_rising(list(seen.items()), label, what)
+            check_rising(list(seen.items()), label, what, resolution)
         return seen[x]
 
     x = float(start)
@@ -197,7 +207,7 @@ def search(f: Callable[[float], float], start: float, target: float, label: str,
             return Search(nxt, nxt, nxt, 0, tuple(seen.items()))
         if (once(nxt) < target) != (step > 1):
             lo, hi = sorted((x, nxt))
-            found = bisect(once, lo, hi, target, label, what=what)
+            found = bisect(once, lo, hi, target, label, what=what, resolution=resolution)
             return Search(found.root, found.lo, found.hi, found.iterations,
                           tuple(seen.items()))
         x = nxt
@@ -208,7 +218,7 @@ def search(f: Callable[[float], float], start: float, target: float, label: str,
 
 
 def split_even(stage_delay: Callable[[float], float], start: float, label: str,
-               max_steps: int = MAX_DOUBLINGS) -> Search:
+               max_steps: int = MAX_DOUBLINGS, resolution: float = SPLIT_RESOLUTION) -> Search:
     """L_s, where one stage of L is as slow as two of L / 2: delay(L) = 2 delay(L / 2). Each
     length's stage delay runs once, so a doubling step reuses its half."""
     memo: dict[float, float] = {}
@@ -220,7 +230,14 @@ def split_even(stage_delay: Callable[[float], float], start: float, label: str,
                 raise OlraError(f"{label}: stage delay at {x:.6g} um is {memo[x]!r}")
         return memo[x]
 
-    return search(lambda x: delay(x) / (2 * delay(x / 2)), start, 1.0, label, SPLIT, max_steps)
+    return search(lambda x: delay(x) / (2 * delay(x / 2)), start, 1.0, label, SPLIT, max_steps,
+                  resolution)
+
+
+def slower(delays: dict[str, float]) -> str:
+    """The worse edge: the one whose stage is slower at its own L_s, as the Resizer takes the
+    larger edge's delay; a tie keeps rise."""
+    return EDGES[tables.slowest([(delays[e],) for e in EDGES])]
 
 
 def l_x_start(t_int_s: float, r_drive_ohm: float, r_ohm_per_um: float,
@@ -629,10 +646,10 @@ def run(cell: str, corner: str, variant: str, build: Path, run_dir: Path,
             def mean(got: dict, key: str) -> float:
                 return 0.5 * (got["rise"][key] + got["fall"][key])
 
-            def stage_delay(length: float) -> float:
-                """Input 50 % to the copy's input 50 %, the worse edge."""
-                got = staged(length)
-                return max(got[e]["delay_s"] + got[e]["wire_s"] for e in EDGES)
+            def stage_delay(edge: str) -> Callable[[float], float]:
+                """Input 50 % to the copy's input 50 % on the middle cell's output edge."""
+                return lambda length: (staged(length)[edge]["delay_s"]
+                                       + staged(length)[edge]["wire_s"])
 
             # L_d: t_w = t_int
             closed = l_rc(t_int, r, cf)
@@ -653,8 +670,14 @@ def run(cell: str, corner: str, variant: str, build: Path, run_dir: Path,
                           f"{where} L_slew", FAR_SLEW)
             at_slew = wired(slew.root)
 
-            # L_s: one stage of L as slow as two of L / 2, from the table's input ramp
-            split = split_even(stage_delay, 2 * closed, f"{where} L_s")
+            # L_s: one stage of L as slow as two of L / 2, from the table's input ramp, each
+            # edge on its own; the worse edge is the one whose stage is slower there. A ratio of
+            # the two edges' larger delays is not monotonic where the larger edge changes
+            # between L / 2 and L (nand3_2 rc met2 near 3.1 mm, run REL-7).
+            splits = {e: split_even(stage_delay(e), 2 * closed, f"{where} L_s {e}")
+                      for e in EDGES}
+            edge = slower({e: stage_delay(e)(splits[e].root) for e in EDGES})
+            split = splits[edge]
             at_s, at_half = staged(split.root), staged(split.root / 2)
 
             check_rising([(x, mean(wired(x), "wire_s")) for x in records], where)
@@ -670,11 +693,13 @@ def run(cell: str, corner: str, variant: str, build: Path, run_dir: Path,
                 "l_slew_start_um": slew_start, "l_slew_um": slew.root,
                 "slew_limit_s": slew_limit, "l_slew_iterations": slew.iterations,
                 "at_l_slew": _flat(at_slew),
-                "l_s_start_um": 2 * closed, "l_s_um": split.root,
+                "l_s_start_um": 2 * closed, "l_s_um": split.root, "l_s_edge": edge,
+                "l_s_by_edge_um": {e: splits[e].root for e in EDGES},
                 "l_s_input_slew_s": INPUT_SLEW_NS * 1e-9, "l_s_iterations": split.iterations,
+                "l_s_bracket_um": [split.lo, split.hi],
                 "at_l_s": _flat(at_s), "at_half_l_s": _flat(at_half),
-                "stage_delay_at_l_s_s": stage_delay(split.root),
-                "stage_delay_at_half_l_s_s": stage_delay(split.root / 2),
+                "stage_delay_at_l_s_s": stage_delay(edge)(split.root),
+                "stage_delay_at_half_l_s_s": stage_delay(edge)(split.root / 2),
                 "wired_points": len(records), "staged_points": len(staged_records)}
     cost = {"transients": transients, "cpu_s": round(_child_cpu() - cpu0, 2),
             "wall_s": round(time.monotonic() - wall0, 2)}

@@ -57,8 +57,9 @@ def past(length_um: float, l_cap_um: float, l_slew_um: float) -> str:
 def lengths(d: dict, limit_pf: float) -> dict:
     """L_x, L_slew, L_cap and L_s beside L_d, each of L_d, L_x and L_s flagged past L_cap or
     L_slew."""
-    for key in ("l_x_um", "l_slew_um", "l_s_um", "at_l_x", "stage_delay_at_l_s_s",
-                "stage_delay_at_half_l_s_s", "l_s_input_slew_s"):
+    for key in ("l_x_um", "l_slew_um", "l_s_um", "l_s_edge", "l_s_by_edge_um", "l_s_bracket_um",
+                "at_l_x",
+                "stage_delay_at_l_s_s", "stage_delay_at_half_l_s_s", "l_s_input_slew_s"):
         if key not in d:
             raise OlraError(f"chain result has no {key} (a result from before L_x and L_s: "
                             f"run olra drive)")
@@ -72,7 +73,10 @@ def lengths(d: dict, limit_pf: float) -> dict:
         "l_x_um": d["l_x_um"],
         "t_w_at_l_x_ps": 0.5 * (at_x["wire_rise_s"] + at_x["wire_fall_s"]) * 1e12,
         "gate_delay_at_l_x_ps": 0.5 * (at_x["delay_rise_s"] + at_x["delay_fall_s"]) * 1e12,
-        "l_s_um": d["l_s_um"], "l_s_input_slew_ps": d["l_s_input_slew_s"] * 1e12,
+        "l_s_um": d["l_s_um"], "l_s_edge": d["l_s_edge"],
+        "l_s_rise_um": d["l_s_by_edge_um"]["rise"], "l_s_fall_um": d["l_s_by_edge_um"]["fall"],
+        "l_s_bracket_pct": (d["l_s_bracket_um"][1] - d["l_s_bracket_um"][0]) / d["l_s_um"] * 100,
+        "l_s_input_slew_ps": d["l_s_input_slew_s"] * 1e12,
         "stage_delay_at_l_s_ps": d["stage_delay_at_l_s_s"] * 1e12,
         "stage_delay_at_half_l_s_ps": d["stage_delay_at_half_l_s_s"] * 1e12,
         "l_cap_um": l_cap, "l_slew_um": d["l_slew_um"],
@@ -121,7 +125,7 @@ def headline(rows: list[dict]) -> list[dict]:
     """The delivered rows whose L_s lies within L_cap and L_slew, the split-even table a flow
     can build."""
     return [{k: r[k] for k in ("variant", "corner", "cell", "layer", "l_d_um", "l_s_um",
-                               "l_s_input_slew_ps", "l_cap_um", "l_slew_um")}
+                               "l_s_edge", "l_s_input_slew_ps", "l_cap_um", "l_slew_um")}
             for r in rows if r["delivered"] == "yes" and r["l_s_past"] == "no"]
 
 

@@ -135,8 +135,27 @@ def test_split_even_against_the_elmore_closed_form():
     def elmore(length):
         return (t0 + big_r * (c0 + c_in) + big_r * c * length + r * c * length ** 2 / 2
                 + r * length * c_in)
-    got = chain.split_even(elmore, 100.0, "elmore")
+    got = chain.split_even(elmore, 100.0, "elmore", resolution=0.0)
     assert got.root == pytest.approx(1291.0, rel=0.005)
+    # at the search's resolution the ratio is within 1e-3 of 1; its slope here is 2 t0' /
+    # (3 t0' + R c L) = 0.1 a unit of relative L (t0' = 30 ps), so L_s lies within 1 %
+    coarse = chain.split_even(elmore, 100.0, "elmore")
+    assert coarse.root == pytest.approx(1291.0, rel=0.011)
+    assert elmore(coarse.root) / (2 * elmore(coarse.root / 2)) == pytest.approx(1.0, abs=1e-3)
+
+
+def test_a_dip_within_the_resolution_passes_and_one_just_past_it_fails():
+    chain.check_rising([(1.0, 1.0), (2.0, 0.9995)], "flat", chain.SPLIT, 5e-4)
+    with pytest.raises(OlraError, match="flat: delay.* does not rise with L"):
+        chain.check_rising([(1.0, 1.0), (2.0, 0.99949)], "flat", chain.SPLIT, 5e-4)
+    with pytest.raises(OlraError, match="does not rise"):
+        chain.check_rising([(1.0, 1.0), (2.0, 1.0)], "flat", chain.SPLIT)
+
+
+@pytest.mark.parametrize("rise, fall, edge", [(2.0, 3.0, "fall"), (3.0, 2.0, "rise"),
+                                              (2.0, 2.0, "rise")])
+def test_the_worse_edge_is_the_slower_stage_in_either_order(rise, fall, edge):
+    assert chain.slower({"rise": rise, "fall": fall}) == edge
 
 
 def test_split_even_of_a_stage_delay_that_is_no_number_fails():
@@ -612,7 +631,9 @@ def test_a_length_past_l_cap_or_l_slew_is_flagged(length, l_cap, l_slew, flag):
 
 def test_l_x_below_l_d_fails():
     d = {"c_ff_per_um": 0.08, "l_d_um": 900.0, "l_x_um": 899.0, "l_slew_um": 1500.0,
-         "l_s_um": 2600.0, "l_s_input_slew_s": 5e-11, "stage_delay_at_l_s_s": 3e-10,
+         "l_s_um": 2600.0, "l_s_edge": "rise", "l_s_by_edge_um": {"rise": 2600.0, "fall": 2900.0},
+         "l_s_bracket_um": [2590.0, 2610.0],
+         "l_s_input_slew_s": 5e-11, "stage_delay_at_l_s_s": 3e-10,
          "stage_delay_at_half_l_s_s": 1.5e-10, "at_l_x": {}}
     with pytest.raises(OlraError, match="L_x 899 um lies below L_d 900 um"):
         drive.lengths(d, 0.18)
@@ -620,7 +641,7 @@ def test_l_x_below_l_d_fails():
 
 def test_headline_leaves_out_a_flagged_l_s_and_an_undelivered_row():
     base = {"variant": "rc", "corner": "tt", "cell": "inv_1", "l_d_um": 1.0, "l_s_um": 2.0,
-            "l_s_input_slew_ps": 50.0, "l_cap_um": 3.0, "l_slew_um": 4.0}
+            "l_s_edge": "rise", "l_s_input_slew_ps": 50.0, "l_cap_um": 3.0, "l_slew_um": 4.0}
     rows = [{**base, "layer": "li1", "l_s_past": "no", "delivered": "yes"},
             {**base, "layer": "met1", "l_s_past": "L_slew", "delivered": "yes"},
             {**base, "layer": "met2", "l_s_past": "no", "delivered": "no: left out"}]
@@ -634,7 +655,9 @@ def test_lengths_of_a_result_from_before_l_x_fail():
 
 def test_l_cap_is_max_capacitance_over_c():
     d = {"c_ff_per_um": 0.08, "l_d_um": 900.0, "l_x_um": 5000.0, "l_slew_um": 1500.0,
-         "l_s_um": 2600.0, "l_s_input_slew_s": 5e-11, "stage_delay_at_l_s_s": 3e-10,
+         "l_s_um": 2600.0, "l_s_edge": "rise", "l_s_by_edge_um": {"rise": 2600.0, "fall": 2900.0},
+         "l_s_bracket_um": [2590.0, 2610.0],
+         "l_s_input_slew_s": 5e-11, "stage_delay_at_l_s_s": 3e-10,
          "stage_delay_at_half_l_s_s": 1.5e-10,
          "at_l_x": {"wire_rise_s": 1e-10, "wire_fall_s": 1e-10, "delay_rise_s": 1e-10,
                     "delay_fall_s": 1e-10}}

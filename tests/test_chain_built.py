@@ -345,16 +345,16 @@ def test_l_x_point_again_in_a_deck_of_this_tests_own(tmp_path, layer):
 
 def test_l_s_point_again_in_a_deck_of_this_tests_own(tmp_path):
     """inv_1 (rc) at its met1 L_s, fed by the table's 50 ps ramp, one stage of L_s beside one of
-    L_s / 2: each worse-edge stage delay within 1 % of the chain's, and delay(L_s) within 1 % of
-    twice delay(L_s / 2)."""
+    L_s / 2: the stage delay of L_s's edge within 1 % of the chain's at both lengths, and
+    delay(L_s) within 1 % of twice delay(L_s / 2)."""
     data = chain.load(BUILD, "rc", "tt", "inv_1")
     d = data["layers"]["met1"]
     th = Thresholds(**data["thresholds"])
     ramp = th.ramp(d["l_s_input_slew_s"])
     _, _, t = _stage_timing("met1", d["l_s_um"], ramp)
     got = _inv_1_stage(tmp_path, "met1", [d["l_s_um"], d["l_s_um"] / 2], True, ramp, t)
-    whole = max(got["sr0"], got["sf0"])
-    half = max(got["sr1"], got["sf1"])
+    e = d["l_s_edge"][0]
+    whole, half = got[f"s{e}0"], got[f"s{e}1"]
     assert whole == pytest.approx(d["stage_delay_at_l_s_s"], rel=0.01)
     assert half == pytest.approx(d["stage_delay_at_half_l_s_s"], rel=0.01)
     assert whole / (2 * half) == pytest.approx(1.0, rel=0.01)

@@ -56,8 +56,8 @@ alone (characterise 83 s in CI-21, the chain step 6 s in CI-23). The other parts
 2-core wall time. pytest runs in two workers (`-n 2 --dist worksteal`, 260 s in CI-23 against
 411 s in one worker in CI-21), and the wire faults take 143 s (CI-23) because `pi_c_far`
 rebuilds met2's sessions only. Jobs start heaviest first by the list's costs, and `make signoff`
-runs the four configurations two at a time. With inv_1's four lengths on six layers (326
-transients, run LX-1) the list projects 42.13 minutes. The characterisation's figures stay
+runs the four configurations two at a time. With inv_1's four lengths on six layers (316
+transients, run LX-3) the list projects 41.96 minutes. The characterisation's figures stay
 CI-21's, because CI-23's shared the machine with other runs. When a new part would pass 45
 minutes, a passing part moves to the
 release set with its measured cost as the reason; a part whose cell is left out stays in CI, because its pending row
@@ -288,12 +288,20 @@ doubling or halving from a closed form (at most 12 steps) and then bisected as L
 |---|---|---|
 | L_x | t_w equals the middle cell's own delay with that wire (input 50 % to output 50 %), both as the mean of rise and fall | r c L^2 / 2 = t_int + ln 2 R c L |
 | L_slew | the far end's transition, the worse edge, reaches the Liberty's `default_max_transition` (1.5 ns) | ln 4 (R c L + r c L^2 / 2) = 1.5 ns |
-| L_s | one stage of L is as slow as two of L / 2, delay(L) = 2 delay(L / 2) | 2 L_rc |
+| L_s | one stage of L is as slow as two of L / 2, delay(L) = 2 delay(L / 2), on each edge; the slower edge's is taken | 2 L_rc |
 
 R is the cell's weakest drive from its own characterisation. For L_s the middle cell is fed by
-the table's 50 ps ramp in place of cell 1, a stage runs from that ramp to cell 3's input, and
-each length takes its worse edge, which is how OpenROAD's Resizer defines its buffer wire
-length. Every length of a search runs once, so a doubling step reuses its half. Beside them
+the table's 50 ps ramp in place of cell 1, and a stage runs from that ramp to cell 3's input.
+Each edge is searched on its own, and the worse edge is the one whose stage is slower at its own
+L_s (`l_s_edge`, with both lengths in `l_s_rise_um` and `l_s_fall_um`). OpenROAD's Resizer
+compares the larger of the two edges' delays at L with that at L / 2, which gives the same
+length wherever one edge is the slower at both. Where the slower edge changes between L / 2 and
+L, that ratio need not rise with L: for nand3_2 rc on met2 it fell from 0.9989 at 3128 um to
+0.9986 at 3163 um (run REL-7), so no bisection could stand on it. The ratio of two transients
+also carries about 3e-4 of step noise, which matters where it is nearly flat (a weak driver on a
+long low-r wire), so the L_s search stops at a midpoint whose ratio lies within 1e-3 of 1 and
+tolerates a fall of up to 1e-3 between neighbours; `l_s_bracket_um` keeps the bracket it reached.
+Every length of a search runs once, so a doubling step reuses its half. Beside them
 `olra drive` writes L_cap = `max_capacitance` / c from OLRA's Liberty, and flags each of L_d,
 L_x and L_s that lies past L_cap or L_slew (`l_d_past`, `l_x_past`, `l_s_past`). L_cap counts
 the wire alone, where the older `past_max_capacitance` counts the wire and the next cell's pin.
@@ -386,16 +394,16 @@ whose r is 84 times met1's. At L_d, inv_1's stage on met1 to met5 is set by the 
 the wire (the wire's share is 1 to 8 %), and on met3 to met5 the net's C is past inv_1's
 `max_capacitance`.
 
-inv_1 in rc at tt with the lengths beside L_d, run LX-1 (um):
+inv_1 in rc at tt with the lengths beside L_d, run LX-3 (um; the L_s bracket is the one the search stopped in):
 
-| layer | L_d | L_x | L_s | L_cap | L_slew | past L_cap or L_slew |
-|---|---|---|---|---|---|---|
-| li1 | 84.7 | 117.8 | 238.0 | 2067 | 539.8 | none |
-| met1 | 961.5 | 7462 | 2588 | 2139 | 1566 | L_x, L_s |
-| met2 | 1002.4 | 7464 | 2698 | 2325 | 1701 | L_x, L_s |
-| met3 | 2325.7 | 42401 | 6013 | 2116 | 1591 | L_d, L_x, L_s |
-| met4 | 2471.4 | 42404 | 6417 | 2389 | 1794 | L_d, L_x, L_s |
-| met5 | 6825.9 | 364699 | 17995 | 2064 | 1560 | L_d, L_x, L_s |
+| layer | L_d | L_x | L_s (rise / fall) | L_s bracket | L_cap | L_slew | flagged past L_cap or L_slew |
+|---|---|---|---|---|---|---|---|
+| li1 | 84.7 | 118 | 239 (239 / 177) | 2.0 % | 2067 | 539.8 | none |
+| met1 | 961.5 | 7462 | 2560 (2560 / 2097) | 6.9 % | 2139 | 1566 | L_x, L_s |
+| met2 | 1002.4 | 7464 | 2669 (2669 / 2186) | 6.9 % | 2325 | 1701 | L_x, L_s |
+| met3 | 2325.7 | 42401 | 5868 (5868 / 4820) | 28.6 % | 2116 | 1591 | L_d, L_x, L_s |
+| met4 | 2471.4 | 42404 | 6459 (6459 / 5122) | 6.9 % | 2389 | 1794 | L_d, L_x, L_s |
+| met5 | 6825.9 | 364699 | 17044 (17044 / 14609) | 28.6 % | 2064 | 1560 | L_d, L_x, L_s |
 
 L_x can never lie below L_d, because the gate's delay with a wire is never below t_int and t_w
 rises with L (`olra drive` fails on a row where it does). On metal, L_x is where the wire's own

@@ -257,6 +257,13 @@ signoff 1.6c).
   invariant ran last, alone, 51 s), the chain step 193 s. pytest 915 passed in 260 s in two
   workers. cells-rc, cells-c and plain SIGNOFF OPEN (only their left-out cells' rows), wires
   SIGNOFF PASS with its four faults in 143 s.
+- **CI-24**: `bash .ci/run` on a clean clone of commit dd9cc25 (the crossover and split-even
+  lengths), empty HOME, pinned to 2 cores with nothing else heavy running. Exit 0 in 36 min 42 s
+  (2202 s). characterise 883 s, its sessions' wall times over 2 workers 881 s (heaviest first:
+  2 s of overrun, where CI-21 had 83 s), midpoints 224 s, wires 447 s, the chain step 184 s
+  (inv_1 rc's session, 326 transients, 87.8 s). pytest 995 passed in 209 s in two workers. The
+  four signoff configurations ran two at a time: cells-rc, cells-c and plain SIGNOFF OPEN (only
+  their left-out cells' rows), wires SIGNOFF PASS with its four faults in 138 s.
 - **LX-1**: the chain session of inv_1 (rc, tt) on all six layers with the code of the
   crossover and split-even lengths, on a build of the two-input cells' tree, pinned to one core
   while CI-22 ran on two others. 326 transients in 105.9 s wall and 102.9 s of ngspice CPU,
@@ -271,6 +278,12 @@ signoff 1.6c).
 - **LX-2**: the chain session of mux2i_1 (rc, tt) on met2 with the lengths' second session (a
   deck of pin S's chains alone), pinned to one core while CI-23 ran on two others. L_d 2223.9 um,
   as in REL-5; L_x 14750, L_slew 798.5 and L_s 5336 um; 56 transients in 172.2 s wall.
+- **LX-3**: as LX-1 with L_s searched on each edge, the slower edge's taken, and the search's
+  resolution of 1e-3 on the ratio (the code of the landing commit). 316 transients, 85.1 s wall
+  and 82.7 s of ngspice CPU on one core with nothing else heavy running. L_d and L_x as in LX-1;
+  the rise edge gives L_s on every layer. A first attempt with the shorter edge's L_s and no
+  resolution stopped on met5's fall (0.9999 at 13924 um, 0.9996 at 13962 um). olra/sample.toml
+  takes the session's cost from this run.
 - **HIST-1**: a deck of mux2i_1 (c) with A0 low and A1 high, S rising and then falling after
   0.5, 1, 3 and 10 ns, 0.682 fF on Y and a ramp of 0.1745 ns table slew, beside a copy whose S
   starts high. The S-fall-to-Y-rise delay is 157.0, 158.5, 160.2 and 161.6 ps after the four
@@ -793,23 +806,27 @@ L_d of inv_1 and buf_8 in rc at tt, with L_rc = sqrt(t_int / (r c)) beside it (u
   calculation: 0.892856 ohm/um x 0.0779701 fF/um is 6.96161e-17 s/um^2, and 37.74 ps over that
   is 542116 um^2, whose root is 736.29 um.
 
-## Where the wire takes over (LX-1)
+## Where the wire takes over (LX-3)
 
 inv_1 in rc at tt, lengths in um. L_x is where the wire's own delay t_w equals the gate's delay
-with that wire. L_s is where one stage of L (from a 50 ps table ramp to the copy's input, the
-worse edge) is as slow as two stages of L / 2. L_cap is `max_capacitance` (0.1813 pF) over the
+with that wire. L_s is where one stage of L (from a 50 ps table ramp to the copy's input) is as
+slow as two stages of L / 2, searched on each edge, the slower edge's taken (rise, for inv_1 on
+every layer); the bracket is the one its search stopped in, at a ratio within 1e-3 of 1. L_cap is `max_capacitance` (0.1813 pF) over the
 layer's c, and L_slew is where the far end's transition reaches `default_max_transition` (1.5 ns).
 
-| layer | L_d | L_x | L_s | L_cap | L_slew | flagged past L_cap or L_slew |
-|---|---|---|---|---|---|---|
-| li1 | 84.7 | 117.8 | 238.0 | 2067 | 539.8 | none |
-| met1 | 961.5 | 7462 | 2588 | 2139 | 1566 | L_x, L_s |
-| met2 | 1002.4 | 7464 | 2698 | 2325 | 1701 | L_x, L_s |
-| met3 | 2325.7 | 42401 | 6013 | 2116 | 1591 | L_d, L_x, L_s |
-| met4 | 2471.4 | 42404 | 6417 | 2389 | 1794 | L_d, L_x, L_s |
-| met5 | 6825.9 | 364699 | 17995 | 2064 | 1560 | L_d, L_x, L_s |
+| layer | L_d | L_x | L_s (rise / fall) | L_s bracket | L_cap | L_slew | flagged past L_cap or L_slew |
+|---|---|---|---|---|---|---|---|
+| li1 | 84.7 | 118 | 239 (239 / 177) | 2.0 % | 2067 | 539.8 | none |
+| met1 | 961.5 | 7462 | 2560 (2560 / 2097) | 6.9 % | 2139 | 1566 | L_x, L_s |
+| met2 | 1002.4 | 7464 | 2669 (2669 / 2186) | 6.9 % | 2325 | 1701 | L_x, L_s |
+| met3 | 2325.7 | 42401 | 5868 (5868 / 4820) | 28.6 % | 2116 | 1591 | L_d, L_x, L_s |
+| met4 | 2471.4 | 42404 | 6459 (6459 / 5122) | 6.9 % | 2389 | 1794 | L_d, L_x, L_s |
+| met5 | 6825.9 | 364699 | 17044 (17044 / 14609) | 28.6 % | 2064 | 1560 | L_d, L_x, L_s |
 
-The headline, with every flagged length left out, is li1: L_s 238 um at a 50 ps input. On the
+The headline (`build/report/split_even.csv`), with every flagged length left out, is li1: L_s
+239 um at a 50 ps input. On met3 and met5 the ratio stays within 1e-3 of 1 over a wide span,
+because the gate's R times the wire's C sets nearly all of both sides, so L_s is resolved only to
+the 28.6 % bracket given. On the
 metal layers the split-even length of inv_1 lies past both its capacitance and its slew limit,
 so no flow would build such a stage, and `repair_design` splits those nets on slew and
 capacitance first. L_x can never fall below L_d, because the gate's delay with a wire is never
