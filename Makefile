@@ -78,11 +78,13 @@ release: venv
 	$(PY) tests/test_yosys_map.py release
 
 # The committed release samples (lib/release/<variant>/olra_tt.lib) and drive report
-# (reports/drive_release.csv) and reach report (reports/reach_release.csv), from the last make release.
+# (reports/drive_release.csv), reach report (reports/reach_release.csv) and split-even table
+# (reports/split_even_release.csv), from the last make release.
 release-samples:
 	for v in rc c plain; do mkdir -p lib/release/$$v && cp build/release/lib/$$v/olra_tt.lib lib/release/$$v/olra_tt.lib; done
 	cp build/release/report/drive.csv reports/drive_release.csv
 	cp build/release/report/reach.csv reports/reach_release.csv
+	cp build/release/report/split_even.csv reports/split_even_release.csv
 
 # The greatest lengths of pi1 and elmore (reports/wires_greatest.csv), from the study on a
 # build's layer fit; olra/wires_scope.toml must then carry the same lengths, and `make routes`

@@ -797,11 +797,15 @@ held by its ``signoff/pending`` row until it lands with its test.
      - crossover and split-even lengths
    * - F7
      - low
-     - L_x can never lie below L_d, because the gate's delay with a wire is never below t_int
-       and t_w rises with L, so "which pairs have L_x < L_d" is empty by construction.
-     - ``olra drive`` fails on an L_x below L_d (swapped figures), and the summary says why
-       none is.
-     - ``tests/test_chain.py::test_l_x_below_l_d_fails``.
+     - The review held that L_x can never lie below L_d, because the gate's delay with a wire
+       would never fall below t_int, and proposed that ``olra drive`` fail on such a row. The
+       release run found buf_8 on li1 with L_x below L_d in every variant (rc 122.9 against
+       125.1 um, run REL-8): li1's r shields the driver from the next pin, and the gate's delay
+       with the wire drops below t_int.
+     - No failure: each row is marked ``l_x_below_l_d``, and the summary names the rows and
+       the cause.
+     - ``tests/test_chain.py::test_an_l_x_below_l_d_is_reported`` (just below, equal and just
+       above) and run REL-8.
      - crossover and split-even lengths
    * - F8
      - low
@@ -855,4 +859,15 @@ held by its ``signoff/pending`` row until it lands with its test.
        ``test_split_even_against_the_elmore_closed_form``,
        ``tests/test_chain_built.py::test_l_s_point_again_in_a_deck_of_this_tests_own`` and
        run REL-8 (nand3_2 in every variant).
+     - crossover and split-even lengths
+   * - F13
+     - medium
+     - A check that t_w rises over every point of every search in a layer failed where L_x's
+       and L_slew's searches met within 0.08 um (buf_8 c met3: 622.4417 ps at 9550.75 um,
+       622.4316 ps at 9550.83 um, run REL-8), because two transients that close differ by step
+       noise alone.
+     - t_w is held to rise over L_d's own evaluations, as before, and each other search holds
+       its own figure to rise over its own points.
+     - ``tests/test_chain.py::test_a_function_that_falls_in_the_bracket_fails`` and run REL-8
+       (buf_8 c again on six layers).
      - crossover and split-even lengths

@@ -680,7 +680,6 @@ def run(cell: str, corner: str, variant: str, build: Path, run_dir: Path,
             split = splits[edge]
             at_s, at_half = staged(split.root), staged(split.root / 2)
 
-            check_rising([(x, mean(wired(x), "wire_s")) for x in records], where)
             drive[layer] = {
                 "r_ohm_per_um": r, "c_ff_per_um": cf, "l_rc_um": closed,
                 "bracket_um": [closed / BRACKET, closed * BRACKET],

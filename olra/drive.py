@@ -63,14 +63,10 @@ def lengths(d: dict, limit_pf: float) -> dict:
         if key not in d:
             raise OlraError(f"chain result has no {key} (a result from before L_x and L_s: "
                             f"run olra drive)")
-    # the gate's delay with a wire is never below t_int, and t_w rises with L
-    if d["l_x_um"] < d["l_d_um"]:
-        raise OlraError(f"L_x {d['l_x_um']:.6g} um lies below L_d {d['l_d_um']:.6g} um: t_w "
-                        f"and the gate's delay are swapped")
     l_cap = limit_pf * 1e3 / d["c_ff_per_um"]
     at_x = d["at_l_x"]
     return {
-        "l_x_um": d["l_x_um"],
+        "l_x_um": d["l_x_um"], "l_x_below_l_d": "yes" if d["l_x_um"] < d["l_d_um"] else "no",
         "t_w_at_l_x_ps": 0.5 * (at_x["wire_rise_s"] + at_x["wire_fall_s"]) * 1e12,
         "gate_delay_at_l_x_ps": 0.5 * (at_x["delay_rise_s"] + at_x["delay_fall_s"]) * 1e12,
         "l_s_um": d["l_s_um"], "l_s_edge": d["l_s_edge"],

@@ -629,14 +629,19 @@ def test_a_length_past_l_cap_or_l_slew_is_flagged(length, l_cap, l_slew, flag):
     assert drive.past(length, l_cap, l_slew) == flag
 
 
-def test_l_x_below_l_d_fails():
+@pytest.mark.parametrize("l_x, below", [(899.0, "yes"), (900.0, "no"), (901.0, "no")])
+def test_an_l_x_below_l_d_is_reported(l_x, below):
+    # a wire's R can shield the driver from the next pin, so the gate's delay with a wire may
+    # fall below t_int (buf_8 c li1 in run REL-8)
     d = {"c_ff_per_um": 0.08, "l_d_um": 900.0, "l_x_um": 899.0, "l_slew_um": 1500.0,
          "l_s_um": 2600.0, "l_s_edge": "rise", "l_s_by_edge_um": {"rise": 2600.0, "fall": 2900.0},
          "l_s_bracket_um": [2590.0, 2610.0],
          "l_s_input_slew_s": 5e-11, "stage_delay_at_l_s_s": 3e-10,
          "stage_delay_at_half_l_s_s": 1.5e-10, "at_l_x": {}}
-    with pytest.raises(OlraError, match="L_x 899 um lies below L_d 900 um"):
-        drive.lengths(d, 0.18)
+    d["l_x_um"] = l_x
+    d["at_l_x"] = {"wire_rise_s": 1e-10, "wire_fall_s": 1e-10, "delay_rise_s": 1e-10,
+                   "delay_fall_s": 1e-10}
+    assert drive.lengths(d, 0.18)["l_x_below_l_d"] == below
 
 
 def test_headline_leaves_out_a_flagged_l_s_and_an_undelivered_row():

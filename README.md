@@ -405,10 +405,13 @@ inv_1 in rc at tt with the lengths beside L_d, run LX-3 (um; the L_s bracket is 
 | met4 | 2471.4 | 42404 | 6459 (6459 / 5122) | 6.9 % | 2389 | 1794 | L_d, L_x, L_s |
 | met5 | 6825.9 | 364699 | 17044 (17044 / 14609) | 28.6 % | 2064 | 1560 | L_d, L_x, L_s |
 
-L_x can never lie below L_d, because the gate's delay with a wire is never below t_int and t_w
-rises with L (`olra drive` fails on a row where it does). On metal, L_x is where the wire's own
-resistance reaches about 6.6 kOhm (r x L_x is 6.66 kOhm on met1 and 6.61 kOhm on met5), so it
-follows r and hardly c. The release has not run these lengths yet (`olra:release:lengths`).
+For inv_1, L_x lies past L_d on every layer. On metal, L_x is where the wire's own resistance
+reaches about 6.6 kOhm (r x L_x is 6.66 kOhm on met1 and 6.61 kOhm on met5), so it follows r and
+hardly c. L_x can lie below L_d where a wire's r shields a strong driver from the next cell's
+pin, so that the gate's delay with the wire drops below t_int: buf_8 on li1 in every variant
+(rc 122.9 against 125.1 um, run REL-8), marked `l_x_below_l_d`. The release's rows of all eight
+cells are in `reports/drive_release.csv`, `reports/reach_release.csv` and
+`reports/split_even_release.csv` (run REL-8).
 
 ## Mapping with Yosys
 

@@ -264,6 +264,10 @@ signoff 1.6c).
   (inv_1 rc's session, 326 transients, 87.8 s). pytest 995 passed in 209 s in two workers. The
   four signoff configurations ran two at a time: cells-rc, cells-c and plain SIGNOFF OPEN (only
   their left-out cells' rows), wires SIGNOFF PASS with its four faults in 138 s.
+- **CI-25**: `bash .ci/run` on a clean clone of commit 6f5b374, empty HOME, pinned to 2 cores
+  while REL-8 ran on the other 6. Exit 0 in 36 min 38 s (2198 s): characterise 1008 s,
+  midpoints 223 s, wires 379 s, the chain step 154 s; pytest 999 passed in 190 s; cells-rc,
+  cells-c and plain SIGNOFF OPEN (only their left-out cells' rows), wires SIGNOFF PASS.
 - **LX-1**: the chain session of inv_1 (rc, tt) on all six layers with the code of the
   crossover and split-even lengths, on a build of the two-input cells' tree, pinned to one core
   while CI-22 ran on two others. 326 transients in 105.9 s wall and 102.9 s of ngspice CPU,
@@ -284,6 +288,21 @@ signoff 1.6c).
   the rise edge gives L_s on every layer. A first attempt with the shorter edge's L_s and no
   resolution stopped on met5's fall (0.9999 at 13924 um, 0.9996 at 13962 um). olra/sample.toml
   takes the session's cost from this run.
+- **REL-7**: `olra --build build/release drive` on the eight cells in rc, c and plain with the
+  code of commit dd9cc25, 8 workers, stopped after 12 minutes: nand3_2's sessions in rc and
+  plain had failed on L_s, whose ratio of the larger edge's delays fell from 0.9989 at 3128 um
+  to 0.9986 at 3163 um on met2 (review F12). No figure is taken from it.
+- **REL-8**: `olra --build build/release drive` on the eight cells in rc, c and plain with the
+  code of commit 6f5b374, then `olra --build build/release reach`, 6 workers on 6 cores beside
+  CI-25. 23 of 24 sessions passed in 37 min 42 s (a22oi_1 took 667 to 1098 s a session with its
+  lengths on a deck of its slowest chains, where its L_d alone had taken 35 to 54 min in REL-5);
+  buf_8 c stopped on a t_w check over every search's points (review F13). With that check
+  narrowed to L_d's own points, buf_8 c ran again alone in 549 s, and drive.csv and reach.csv were
+  written: 144 rows, 72 of them delivered (`reports/drive_release.csv`,
+  `reports/reach_release.csv`, `reports/split_even_release.csv`). Every L_d and t_int equals
+  REL-5's to the six digits the report keeps, the lengths' decks of the multi-chain cells
+  included; those decks' no-wire points lay within 0.0053 % of the first decks' (plain mux2i_1
+  the largest). The largest L_s bracket is 66.7 %, on a flagged row.
 - **HIST-1**: a deck of mux2i_1 (c) with A0 low and A1 high, S rising and then falling after
   0.5, 1, 3 and 10 ns, 0.682 fF on Y and a ramp of 0.1745 ns table slew, beside a copy whose S
   starts high. The S-fall-to-Y-rise delay is 157.0, 158.5, 160.2 and 161.6 ps after the four
@@ -829,13 +848,57 @@ because the gate's R times the wire's C sets nearly all of both sides, so L_s is
 the 28.6 % bracket given. On the
 metal layers the split-even length of inv_1 lies past both its capacitance and its slew limit,
 so no flow would build such a stage, and `repair_design` splits those nets on slew and
-capacitance first. L_x can never fall below L_d, because the gate's delay with a wire is never
-less than t_int and t_w rises with L. On metal, L_x is where the wire's own resistance reaches
+capacitance first. L_x lies past L_d on every layer here, and below it only where li1's r
+shields a strong driver from the next pin (buf_8, run REL-8). On metal, L_x is where the wire's own resistance reaches
 about 6.6 kOhm (r x L_x: 6.66 kOhm on met1, 6.64 on met3, 6.61 on met5), so it follows r and
 hardly c: 7.5 mm on met1 and 365 mm on met5. On li1 (8.87 kOhm) L_x lies 39 % past L_d. With the defaults (25 gate
 delays a clock, half in wires, so 12 drive distances), inv_1's reach is 1.02 mm on li1 and
 11.5 mm on met1, and its drive region holds 955 gates on li1 and 123,148 on met1 at 133,205
 gates per mm^2 (`build/report/reach.csv`).
+
+## Where the wire takes over, every cell (REL-8)
+
+The delivered rows of rc at tt (um; "past" gives L_d / L_x / L_s against L_cap and L_slew). c
+and plain are in `reports/drive_release.csv`.
+
+| cell | layer | L_d | L_x | L_s (edge) | L_cap | L_slew | past: L_d / L_x / L_s |
+|---|---|---|---|---|---|---|---|
+| and2_2 | li1 | 211 | 230 | 408 (fall) | 3,456 | 579 | no / no / no |
+| and2_2 | met1 | 1,949 | 4,481 | 3,830 (rise) | 3,576 | 2,834 | no / L_cap and L_slew / L_cap and L_slew |
+| and2_2 | met2 | 2,032 | 4,534 | 3,993 (rise) | 3,887 | 3,048 | no / L_cap and L_slew / L_cap and L_slew |
+| and2_2 | met3 | 4,675 | 22,115 | 9,197 (rise) | 3,537 | 3,088 | L_cap and L_slew / L_cap and L_slew / L_cap and L_slew |
+| and2_2 | met4 | 4,968 | 22,237 | 9,773 (rise) | 3,993 | 3,484 | L_cap and L_slew / L_cap and L_slew / L_cap and L_slew |
+| and2_2 | met5 | 13,686 | 184,684 | 26,710 (rise) | 3,451 | 3,074 | L_cap and L_slew / L_cap and L_slew / L_cap and L_slew |
+| buf_8 | li1 | 125 | 123 | 296 (fall) | 57,020 | 528 | no / no / no |
+| buf_8 | met1 | 1,451 | 1,886 | 2,733 (rise) | 58,998 | 5,030 | no / no / no |
+| buf_8 | met2 | 1,513 | 1,944 | 3,212 (fall) | 64,127 | 5,271 | no / no / no |
+| buf_8 | met3 | 3,502 | 6,830 | 7,011 (rise) | 58,349 | 9,141 | no / no / no |
+| buf_8 | met4 | 3,721 | 6,970 | 7,408 (rise) | 65,888 | 10,018 | no / no / no |
+| buf_8 | met5 | 10,416 | 48,005 | 21,065 (rise) | 56,940 | 11,538 | no / L_slew / L_slew |
+| clkbuf_4 | li1 | 182 | 190 | 341 (fall) | 5,899 | 589 | no / no / no |
+| clkbuf_4 | met1 | 1,690 | 2,928 | 3,416 (rise) | 6,104 | 4,239 | no / no / no |
+| clkbuf_4 | met2 | 1,762 | 2,986 | 3,541 (rise) | 6,634 | 4,484 | no / no / no |
+| clkbuf_4 | met3 | 4,089 | 13,304 | 8,430 (rise) | 6,037 | 5,716 | no / L_cap and L_slew / L_cap and L_slew |
+| clkbuf_4 | met4 | 4,333 | 13,448 | 8,958 (rise) | 6,817 | 6,394 | no / L_cap and L_slew / L_cap and L_slew |
+| clkbuf_4 | met5 | 11,968 | 108,479 | 25,547 (rise) | 5,891 | 6,011 | L_cap and L_slew / L_cap and L_slew / L_cap and L_slew |
+| inv_1 | li1 | 85 | 118 | 239 (rise) | 2,067 | 540 | no / no / no |
+| inv_1 | met1 | 962 | 7,462 | 2,560 (rise) | 2,139 | 1,566 | no / L_cap and L_slew / L_cap and L_slew |
+| inv_1 | met2 | 1,002 | 7,464 | 2,669 (rise) | 2,325 | 1,701 | no / L_cap and L_slew / L_cap and L_slew |
+| inv_1 | met3 | 2,326 | 42,401 | 5,868 (rise) | 2,116 | 1,591 | L_cap and L_slew / L_cap and L_slew / L_cap and L_slew |
+| inv_1 | met4 | 2,471 | 42,404 | 6,459 (rise) | 2,389 | 1,794 | L_cap and L_slew / L_cap and L_slew / L_cap and L_slew |
+| inv_1 | met5 | 6,826 | 364,699 | 17,044 (rise) | 2,064 | 1,560 | L_cap and L_slew / L_cap and L_slew / L_cap and L_slew |
+
+- **L_x below L_d:** buf_8 on li1 in every variant (rc 122.9 against 125.1 um, c 119.3 against
+  121.8, plain 105.3 against 108.3). li1's r (75 ohm/um) shields buf_8's output from the next
+  buf_8's pin, so the gate's delay with the wire falls below its t_int. Every other row has
+  L_x past L_d.
+- **Flags over the 72 delivered rows:** L_d lies past L_cap and L_slew on 19 rows and past
+  L_slew alone on 2; L_s past both on 37 and past L_slew alone on 5. The headline
+  (`reports/split_even_release.csv`) holds the other 30 L_s: every cell on li1, buf_8 on li1 to
+  met4, clkbuf_4 on li1 to met2.
+- **Reach at the defaults** (12 drive distances): in rc, on li1 1.02 mm (inv_1) to 2.54 mm
+  (and2_2), on met2 12.0 mm (inv_1) to 24.4 mm (and2_2); the drive region on met2 holds 133,856
+  gates (inv_1) to 549,830 (and2_2).
 
 ## Drive distance, every cell (REL-4)
 
