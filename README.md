@@ -298,9 +298,10 @@ compares the larger of the two edges' delays at L with that at L / 2, which give
 length wherever one edge is the slower at both. Where the slower edge changes between L / 2 and
 L, that ratio need not rise with L: for nand3_2 rc on met2 it fell from 0.9989 at 3128 um to
 0.9986 at 3163 um (run REL-7), so no bisection could stand on it. The ratio of two transients
-also carries about 3e-4 of step noise, which matters where it is nearly flat (a weak driver on a
-long low-r wire), so the L_s search stops at a midpoint whose ratio lies within 1e-3 of 1 and
-tolerates a fall of up to 1e-3 between neighbours; `l_s_bracket_um` keeps the bracket it reached.
+also carries about 3e-4 of step noise (runs LX-3 and REL-7), which matters where it is nearly
+flat (a weak driver on a long low-r wire), so the L_s search stops at a midpoint whose ratio lies
+within 1e-3 of 1 and tolerates a fall of up to 1e-3 between neighbours. The chain result keeps
+the bracket it reached (`l_s_bracket_um`), and `drive.csv` its width (`l_s_bracket_pct`).
 Every length of a search runs once, so a doubling step reuses its half. Beside them
 `olra drive` writes L_cap = `max_capacitance` / c from OLRA's Liberty, and flags each of L_d,
 L_x and L_s that lies past L_cap or L_slew (`l_d_past`, `l_x_past`, `l_s_past`). L_cap counts
@@ -406,7 +407,7 @@ inv_1 in rc at tt with the lengths beside L_d, run LX-3 (um; the L_s bracket is 
 | met5 | 6825.9 | 364699 | 17044 (17044 / 14609) | 28.6 % | 2064 | 1560 | L_d, L_x, L_s |
 
 For inv_1, L_x lies past L_d on every layer. On metal, L_x is where the wire's own resistance
-reaches about 6.6 kOhm (r x L_x is 6.66 kOhm on met1 and 6.61 kOhm on met5), so it follows r and
+reaches about 6.6 kOhm (r x L_x is 6.66 kOhm on met1 and 6.61 kOhm on met5, run LX-3), so it follows r and
 hardly c. L_x can lie below L_d where a wire's r shields a strong driver from the next cell's
 pin, so that the gate's delay with the wire drops below t_int: buf_8 on li1 in every variant
 (rc 122.9 against 125.1 um, run REL-8), marked `l_x_below_l_d`. The release's rows of all eight
