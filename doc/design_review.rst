@@ -871,3 +871,97 @@ held by its ``signoff/pending`` row until it lands with its test.
      - ``tests/test_chain.py::test_a_function_that_falls_in_the_bracket_fails`` and run REL-8
        (buf_8 c again on six layers).
      - crossover and split-even lengths
+   * - G1
+     - high
+     - The path adds an ngspice run, a fault rebuild and tests to CI. With windows of five
+       guessed path delays (7.66 ns for a path of 0.98 ns) the ngspice run took 28 s of the
+       step's 31 s, and each path fault rebuilds it again, which would leave about 0.4 min of
+       the 45-minute budget.
+     - Each window is two guessed path delays, and every pin must still settle within 0.2 % of a
+       rail at its end. The arrivals did not move in the six digits the report keeps. The step,
+       its two fault rebuilds and its tests are parts of ``olra/sample.toml``, measured in
+       run PATH-1.
+     - ``tests/test_sample.py::test_committed_list_fits_the_budget``,
+       ``tests/test_path.py::test_unsettled_or_negative_deck_figures_fail`` and run PATH-1.
+     - buffered met2 path
+   * - G2
+     - medium
+     - ``sta/path.tcl`` left the delay calculator to OpenSTA's default (``dmp_ceff_elmore`` in
+       3.1.0). With ``arnoldi`` the pi3 path reads 964.8 and 959.5 ps against 951.0 and
+       928.4 ps, and ``dmp_ceff_two_pole`` reads 905.1 ps on the fall, so a new OpenSTA default
+       could move the gate by up to 3 points with no change here. pi1 reading closer than pi3
+       is the calculator's doing, not the model's.
+     - The calculator is set in the script from ``OLRA_DELAY_CALC``, and the script prints it
+       back. A run that does not confirm it fails. ``dmp_ceff_elmore`` is gated and ``arnoldi``
+       is reported beside it on pi3 with OLRA's Liberty, each with its SDF read back.
+     - ``tests/test_path.py::test_configurations_gate_one_and_report_the_rest``,
+       ``test_unknown_calculator_fails``,
+       ``tests/test_path_built.py::test_report_holds_each_configuration`` and run PATH-1.
+     - buffered met2 path
+   * - G3
+     - medium
+     - ``olra path`` removed only its reports. An SDF or SPEF left by an earlier variant or by a
+       model that has since left the wire scope stayed in ``build/sdf/`` and
+       ``build/spef/path/``, and the test that every SDF written was read back then failed on
+       its own.
+     - The step clears its reports, the path's SDF and the path's SPEF before it runs.
+     - ``tests/test_path.py::test_clear_removes_the_last_runs_files`` and
+       ``tests/test_path_built.py::test_every_sdf_written_was_read_back``.
+     - buffered met2 path
+   * - G4
+     - medium
+     - The ngspice edge at each pin was copied from the expected edge, so the edge checks of the
+       comparison could never fire on real data. A swapped receiver edge in the deck was caught
+       only indirectly, by the settling check.
+     - Each pin's ngspice edge is the rail it settles to at its window's end, and a pin at
+       neither rail fails. The comparison then sets OpenSTA's edge against what ngspice did.
+     - ``tests/test_path.py::test_a_deck_whose_receiver_settles_high_after_a_falling_input_is_caught``,
+       ``test_compare_catches_a_swapped_receiver_edge`` and
+       ``test_report_with_a_swapped_receiver_edge_fails``.
+     - buffered met2 path
+   * - G5
+     - low
+     - The input slew was written twice, as ``INPUT_SLEW`` in ``olra/path.py`` and as
+       ``set_input_transition 0.05`` in the Liberty's time unit, and nothing tied them. A
+       Liberty in ps would have given OpenSTA a 0.05 ps input.
+     - The slew at u0/A must equal 50 ps within 0.1 % in both tools' results, or the step
+       fails.
+     - ``tests/test_path.py::test_report_with_another_input_slew_fails`` and
+       ``test_deck_at_another_input_slew_fails``.
+     - buffered met2 path
+   * - G6
+     - low
+     - The only planted fault sat in the ngspice reference (half the wires' C), which shows the
+       comparison works but not that the gate sees a model fault. The SPEF's R scaled shows
+       that the 10 % bound on a whole path is not sensitive to R alone: R x 0.5 reads -7.49 and
+       -11.58 %, R x 2 reads +6.88 and +10.12 % (run PATH-2).
+     - A second fault, ``path_spef_r_kohm``, writes the path's SPEF with its R in the wrong
+       unit. No fix for the bound's sensitivity, because the bound is the specification's for
+       whole timed paths. The wire rows judge each model's R at 3 to 5 % on their own.
+     - signoff's faults check in run PATH-1 (both path faults caught) and run PATH-2.
+     - buffered met2 path
+   * - G7
+     - low
+     - The refusal of a model past its stated length was keyed on the constant 1000 um, not on
+       the route's own length, and its test varied only the scope file.
+     - ``not_timed`` and the path's SPEF writer take the route's length from its extraction.
+     - ``tests/test_path.py::test_spef_refuses_a_model_past_its_stated_length`` (each stated
+       met2 length and 1 um past it) and ``test_not_timed_follows_the_wire_scope``.
+     - buffered met2 path
+   * - G8
+     - low
+     - Two tests expected elmore's 453 um and pi1 timed, so a new greatest length in
+       ``olra/wires_scope.toml`` would have failed them on their own.
+     - The tests take what they expect from the wire scope.
+     - ``tests/test_path_built.py::test_report_holds_each_configuration`` and
+       ``tests/test_path.py::test_not_timed_follows_the_wire_scope``.
+     - buffered met2 path
+   * - G9
+     - low
+     - The ``path_met2`` row stands in ``signoff/wires.toml``, which the project edits, and not
+       in the locked limits file.
+     - None in the project, because the locked file is the specification's and is only copied
+       in. Section 8 places the path's row in the wires configuration. Once the locked file
+       holds it, the row leaves ``signoff/wires.toml``.
+     - signoff's ``lock`` check, which fails when the locked file changes.
+     - buffered met2 path

@@ -2,6 +2,7 @@
 
     python -m olra.bench layers
     python -m olra.bench wires
+    python -m olra.bench path                                  (architecture 4.8, tt only)
     python -m olra.bench intrinsic VARIANT [--build DIR --set SET]   at SIGNOFF_CORNER
                                    (architecture 4.7; SET is ci or release, olra/sample.toml)
 """
@@ -12,6 +13,7 @@ from pathlib import Path
 
 from . import intrinsic as intrinsic_check
 from . import layers as layer_report
+from . import path as path_check
 from . import sample, scope, wires
 from .errors import OlraError
 
@@ -53,8 +55,13 @@ def intrinsic(variant: str, build: Path = BUILD, set_name: str = "ci") -> list[s
     return intrinsic_check.bench(build, variant, list(sample.cells(set_name)))
 
 
-BENCHES = {"layers": layers, "wires": wire_models, "intrinsic": intrinsic}
-USAGE = ("usage: python -m olra.bench layers | wires | intrinsic VARIANT "
+def path(build: Path = BUILD) -> list[str]:
+    """path_met2: the worst |error| of OpenSTA's path delay against ngspice over both edges."""
+    return [f"path_met2 = {path_check.figure(build):.4f}"]
+
+
+BENCHES = {"layers": layers, "wires": wire_models, "path": path, "intrinsic": intrinsic}
+USAGE = ("usage: python -m olra.bench layers | wires | path | intrinsic VARIANT "
          "[--build DIR --set ci|release]")
 
 

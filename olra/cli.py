@@ -15,6 +15,9 @@
     olra wires        [--study] [--corner tt] [--layer L ...]
                                                              build/report/wires.csv: with
                       --layer, the sessions and the report of those layers only
+    olra path                                                build/report/path.csv: the buffered
+                      met2 path in OpenSTA (each model's SPEF, OLRA's and the kit's Liberty)
+                      against ngspice, and each SDF written read back (architecture 4.8)
     olra rclass       [--cell nand3_2]                       build/report/rclass_<cell>.csv: each class
                       of extracted R shorted in turn, cell_fall at tt on the rc grids
     olra intrinsic    [--cell C ...] [--corner tt] [--variant rc c plain]
@@ -26,7 +29,7 @@
                                                              build/report/reach.csv
     olra all          the cell steps on the default cells at tt on the committed grids (not
                       refine), the midpoint sample, then routes, layers, the
-                      wire-check drivers (rc), reduce and wires, then the chain sessions of
+                      wire-check drivers (rc), reduce, wires and the path, then the chain sessions of
                       olra/sample.toml (t_int on every delivered pair, L_d, L_x, L_s and L_slew
                       where it names layers), then reach with its defaults
 
@@ -44,7 +47,7 @@ import time
 from pathlib import Path
 
 from . import (chain, characterise, compare, delivered, drive, extract, intrinsic, jobs, kit,
-               layers, rclass, reach, refine, routes, sample, spef, tables, wires)
+               layers, path, rclass, reach, refine, routes, sample, spef, tables, wires)
 from .errors import OlraError
 from .files import csv_text, write_atomic
 
@@ -196,6 +199,11 @@ def cmd_wires(args) -> None:
         print(done["step-delay"])
 
 
+def cmd_path(args) -> None:
+    print(path.run(args.build))
+    print((args.build / "report" / path.REPORT).read_text(), end="")
+
+
 def cmd_rclass(args) -> None:
     for cell in args.cell or ["nand3_2"]:
         print(rclass.run(cell, args.build).read_text(), end="")
@@ -290,6 +298,7 @@ def cmd_all(args) -> None:
     _timed("reduce", cmd_reduce, args)
     args.study, args.layer = False, None
     _timed("wires", cmd_wires, args)
+    _timed("path", cmd_path, args)
     _timed("intrinsic and drive", cmd_chains_of_sample, args)
     args.gates_per_clock, args.wire_share = reach.GATES_PER_CLOCK, reach.WIRE_SHARE
     args.die_side_mm = args.density = None
@@ -305,7 +314,7 @@ def parser() -> argparse.ArgumentParser:
     steps = {"extract": cmd_extract, "characterise": cmd_characterise, "liberty": cmd_liberty,
              "compare": cmd_compare, "refine": cmd_refine, "midpoints": cmd_midpoints,
              "routes": cmd_routes, "layers": cmd_layers,
-             "reduce": cmd_reduce, "wires": cmd_wires, "rclass": cmd_rclass,
+             "reduce": cmd_reduce, "wires": cmd_wires, "path": cmd_path, "rclass": cmd_rclass,
              "intrinsic": cmd_intrinsic, "drive": cmd_drive, "reach": cmd_reach, "all": cmd_all}
     for name, func in steps.items():
         p = sub.add_parser(name)
@@ -330,7 +339,7 @@ def parser() -> argparse.ArgumentParser:
                            help="gates per mm^2 (default: nand2_1 of the kit's tt Liberty at "
                                 "utilisation 0.5)")
             continue
-        if name in ("routes", "layers", "reduce", "midpoints"):
+        if name in ("routes", "layers", "reduce", "midpoints", "path"):
             if name == "routes":
                 p.add_argument("--check", action="store_true",
                                help="compare tests/cases with the generator; write nothing")

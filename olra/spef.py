@@ -29,10 +29,10 @@ LOAD_CELL = "sky130_fd_sc_hd__inv_1"
 C_UNIT = 1e-15    # FF
 R_UNIT = 1.0      # OHM
 HEADER = """*SPEF "IEEE 1481-1998"
-*DESIGN "olra_stage"
+*DESIGN "{design}"
 *DATE "not recorded"
 *VENDOR "OLRA"
-*PROGRAM "olra reduce"
+*PROGRAM "{program}"
 *VERSION "{version}"
 *DESIGN_FLOW "PIN_CAP NONE"
 *DIVIDER /
@@ -55,20 +55,21 @@ def _number(x: float) -> str:
     return f"{x:.12g}"
 
 
-def spef_text(model: reduce.Model, comment: str, net: str = NET) -> str:
-    """One *D_NET of the model; the model's driver and load nodes become the two pins."""
+def d_net(model: reduce.Model, net: str, driver: tuple[str, str],
+          load: tuple[str, str]) -> list[str]:
+    """One *D_NET of the model, its driver and load nodes the two pins; driver and load are
+    (instance:pin, full cell name)."""
     def name(node: str) -> str:
         if node == reduce.DRIVER:
-            return DRIVER_PIN
+            return driver[0]
         if node == reduce.LOAD:
-            return LOAD_PIN
+            return load[0]
         return f"{net}:{node}"
 
     tree = model.tree
-    lines = [f"// {comment}", HEADER.format(version=__version__).rstrip("\n"), ""]
-    lines.append(f"*D_NET {net} {_number(tree.c_total() / C_UNIT)}")
-    lines += ["*CONN", f"*I {DRIVER_PIN} O *D {DRIVER_CELL}", f"*I {LOAD_PIN} I *D {LOAD_CELL}"]
-    lines.append("*CAP")
+    lines = [f"*D_NET {net} {_number(tree.c_total() / C_UNIT)}",
+             "*CONN", f"*I {driver[0]} O *D {driver[1]}", f"*I {load[0]} I *D {load[1]}",
+             "*CAP"]
     k = 0
     for node in tree.nodes:
         c = tree.cap(node)
@@ -78,8 +79,19 @@ def spef_text(model: reduce.Model, comment: str, net: str = NET) -> str:
     lines.append("*RES")
     for k, (a, b, r) in enumerate(tree.resistors, 1):
         lines.append(f"{k} {name(a)} {name(b)} {_number(r / R_UNIT)}")
-    lines += ["*END", ""]
-    return "\n".join(lines)
+    lines.append("*END")
+    return lines
+
+
+def header(design: str, program: str) -> str:
+    return HEADER.format(design=design, program=program, version=__version__).rstrip("\n")
+
+
+def spef_text(model: reduce.Model, comment: str, net: str = NET) -> str:
+    """The two-cell stage's one *D_NET (sta/stage.v)."""
+    lines = [f"// {comment}", header("olra_stage", "olra reduce"), ""]
+    lines += d_net(model, net, (DRIVER_PIN, DRIVER_CELL), (LOAD_PIN, LOAD_CELL))
+    return "\n".join(lines + [""])
 
 
 def write_net(build: Path, model: reduce.Model, net: str, layer: str, length_um: float,
@@ -186,14 +198,17 @@ _STA_UNIT = re.compile(r"^\s*capacitance\s+1(fF|pF)\s*$")
 _STA_WARN = re.compile(r"^(Warning|Error)\b", re.IGNORECASE)
 
 
-def run_sta(script: Path, run_dir: Path, env: dict | None = None) -> str:
-    """Run one OpenSTA script in run_dir; its output, kept as sta.out. A non-zero exit, a
-    time-out or any Warning or Error line fails."""
+def run_sta(script: Path, run_dir: Path, env: dict | None = None,
+            base: dict | None = None) -> str:
+    """Run one OpenSTA script in run_dir, in `base` (default this process's environment) with
+    `env` added; its output, kept as sta.out. A non-zero exit, a time-out or any Warning or
+    Error line fails."""
     run_dir.mkdir(parents=True, exist_ok=True)
     command = ["sta", "-no_init", "-no_splash", "-exit", str(Path(script).resolve())]
     try:
         proc = subprocess.run(command, cwd=run_dir, capture_output=True, text=True,
-                              timeout=STA_TIMEOUT, env=dict(os.environ, **(env or {})))
+                              timeout=STA_TIMEOUT,
+                              env=dict(os.environ if base is None else base, **(env or {})))
     except FileNotFoundError:
         raise OlraError("OpenSTA (sta) is not on PATH") from None
     except subprocess.TimeoutExpired:

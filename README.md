@@ -28,7 +28,7 @@ write, wrap or test the checks it makes. `make test` runs:
     signoff run signoff/cells.toml -D variant=rc   # Liberty of Magic RC extractions
     signoff run signoff/cells.toml -D variant=c    # Liberty of Magic C-only extractions
     signoff run signoff/plain.toml                 # the same method on the kit's plain netlists
-    signoff run signoff/wires.toml                 # layer r and c against the kit; wire models; faults
+    signoff run signoff/wires.toml                 # layer r and c against the kit; wire models; the path; faults
 
 Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means every failing item stands
 on `signoff/pending`, the one list of unmet figures and unbuilt parts; no release while it holds a
@@ -57,7 +57,8 @@ alone (characterise 83 s in CI-21, the chain step 6 s in CI-23). The other parts
 411 s in one worker in CI-21), and the wire faults take 143 s (CI-23) because `pi_c_far`
 rebuilds met2's sessions only. Jobs start heaviest first by the list's costs, and `make signoff`
 runs the four configurations two at a time. With inv_1's four lengths on six layers (316
-transients, run LX-3) the list projects 41.96 minutes. The characterisation's figures stay
+transients, run LX-3) and the buffered path (`olra path`, the rebuilds of its two planted faults
+and its tests, 84 s in run PATH-1) the list projects 43.36 minutes. The characterisation's figures stay
 CI-21's, because CI-23's shared the machine with other runs. When a new part would pass 45
 minutes, a passing part moves to the
 release set with its measured cost as the reason; a part whose cell is left out stays in CI, because its pending row
@@ -83,6 +84,7 @@ a release run. Note that a row keyed by the file's name alone (`cells:` or `plai
     olra reduce                                                     build/reduce/, build/spef/<model>/<net>.spef
     olra wires        [--study] [--layer L ...]                     build/report/wires.csv, step_delay.csv
                                                                     (--study: wires_study.csv, wires_greatest.csv)
+    olra path                                                       build/report/path.csv, path_stages.csv, build/sdf/
     olra rclass       [--cell nand3_2]                              build/report/rclass_<cell>.csv, rclass_r_<cell>.csv
     olra intrinsic    [--cell C ...] [--corner tt] [--variant ...]  build/chain/, build/report/intrinsic.csv
     olra drive        [--cell C ...] [--layer L ...] [--variant rc] build/chain/, build/report/drive.csv
@@ -90,7 +92,7 @@ a release run. Note that a row keyed by the file's name alone (`cells:` or `plai
                                                                     build/report/reach.csv
     olra all          the cell steps on the default cells (CI's sample) at tt on the
                       committed grids, the midpoint sample, the route extraction and the layer fit, the rc extraction of the wire check's
-                      drivers (inv_1, buf_8), reduce and wires, then the chain sessions of
+                      drivers (inv_1, buf_8), reduce, wires and the path, then the chain sessions of
                       olra/sample.toml (t_int and t_ramp on every delivered pair; L_d, L_x,
                       L_s and L_slew of inv_1 on all six layers for rc), then reach at its defaults
 
@@ -236,6 +238,59 @@ length on every set-B series. The second is that the 50 % step delay of each rou
 of random trees from a fixed seed, is within its Elmore delay. For the second, each tree is scaled
 to T_D = 1 ns and driven by a step of T_D / 1000, with a maximum step of T_D / 1000. t50 / T_D is
 written to `build/report/step_delay.csv` and judged at 1 + 1e-3.
+
+## Buffered met2 path (architecture section 4.8)
+
+The path is a `clkbuf_4` driving three `buf_8` repeaters and an `inv_1` receiver over four met2
+nets (`sta/path.v`). Each net is the Magic extraction of the 1000 um met2 test route (892.8 ohm,
+77.98 fF), so OpenSTA and ngspice see the same R and C. `olra path` times it both ways.
+
+| tool | cells | nets | input |
+|---|---|---|---|
+| ngspice (`olra/decks/path.sp`) | the path variant's Magic extractions | 100 equal segments each | a straight ramp of 50 ps table slew, both edges in one transient |
+| OpenSTA (`sta/path.tcl`) | the path variant's tt Liberty, and the kit's tt Liberty beside it | `pi3` SPEF, and `pi1` and `elmore` where their stated met2 length reaches 1000 um | `set_input_transition 0.05` |
+
+OpenSTA's delay calculator is set in the script, because the default may change between
+versions. The gated timing uses `dmp_ceff_elmore` (the default of OpenSTA 3.1.0), and `arnoldi`
+is reported beside it.
+
+The path variant is the first of rc and c whose delivered list (`olra/delivered.toml`) keeps
+every arc of the three cells, and whose written Liberty holds them. The path delay runs from
+u0/A at 50 % to the receiver's input u4/A at 50 %, for a rising and a falling input. The gated
+figure is signoff's `path_met2`, the larger |error| of the two edges of OpenSTA
+(`dmp_ceff_elmore`) with OLRA's Liberty and the `pi3` SPEF against ngspice, bound 10 %, at tt.
+The input slew at u0/A must read 50 ps in both tools, and each pin's ngspice edge is the rail it
+settles to, so a swapped edge in either tool is an error. elmore's greatest met2 length is
+453 um, so its row in `build/report/path.csv` says it was not timed and why. pi1 reaches 1280 um
+and is timed. Every OpenSTA run through a SPEF writes the path's SDF, and a second run reads it
+back in place of the SPEF. Its path delay must lie within 0.1 % of the first's, and any warning
+from either run is an error. OpenSTA's `report_net` must give each net the route's C.
+`build/report/path_stages.csv` sets the two tools side by side pin by pin (arrival, the stage's
+own delay, and slew), so a miss can be placed.
+
+Run PATH-1 (`olra path` on the rc build, 20.5 s on one core):
+
+| input edge | Liberty | SPEF | calculator | OpenSTA | ngspice | error | SDF read back |
+|---|---|---|---|---|---|---|---|
+| rise | OLRA rc | pi3 (judged) | dmp_ceff_elmore | 950.99 ps | 979.34 ps | -2.89 % | +0.0001 % |
+| fall | OLRA rc | pi3 (judged) | dmp_ceff_elmore | 928.35 ps | 979.56 ps | -5.23 % | +0.0001 % |
+| rise | OLRA rc | pi3 | arnoldi | 964.81 ps | 979.34 ps | -1.48 % | -0.0001 % |
+| fall | OLRA rc | pi3 | arnoldi | 959.46 ps | 979.56 ps | -2.05 % | 0 % |
+| rise | OLRA rc | pi1 | dmp_ceff_elmore | 965.82 ps | 979.34 ps | -1.38 % | 0 % |
+| fall | OLRA rc | pi1 | dmp_ceff_elmore | 939.54 ps | 979.56 ps | -4.09 % | 0 % |
+| rise | kit tt | pi3 | dmp_ceff_elmore | 999.18 ps | 979.34 ps | +2.03 % | 0 % |
+| fall | kit tt | pi3 | dmp_ceff_elmore | 935.27 ps | 979.56 ps | -4.52 % | -0.0001 % |
+
+Most of the fall edge's miss is in the repeaters. OpenSTA gives each buf_8 stage 7.0 to 8.5 %
+less delay than ngspice and an output slew 10.5 to 12.3 % smaller, while each wire's own delay
+lies 3.6 to 7.3 % short (PATH-1, `path_stages.csv`). The first stage simulated again in a deck of the test's
+own (`tests/test_path_built.py`) gives 298.94 ps rising and 284.32 ps falling at u1/A, against
+the path deck's 298.94 and 284.29 ps. Two planted faults guard the gate (PATH-1). In
+`path_half_wire_c` the ngspice nets carry half their inner C, and signoff catches it at 35.5 %.
+In `path_spef_r_kohm` the path's SPEF declares kohm over values in ohm, and signoff catches it
+at 14001 %. A fault of R alone is a weak test of this gate: with the SPEF's R halved the path
+reads -7.5 and -11.6 % (run PATH-2), because each wire's own delay is only about a sixth of its
+stage.
 
 ## Intrinsic delay and drive distance (architecture section 4.7)
 

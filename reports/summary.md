@@ -308,6 +308,18 @@ signoff 1.6c).
   starts high. The S-fall-to-Y-rise delay is 157.0, 158.5, 160.2 and 161.6 ps after the four
   holds, and 166.7 ps from the settled start: an inner node of the cell still moves 10 ns after
   S rises. The characterisation's session at that point gives 160.0 ps for the state.
+- **PATH-1**: `olra path` on the rc build of the working tree before the commit that added it
+  (the buffered met2 path), 20.5 s wall on one core. Then `signoff run signoff/wires.toml` on
+  that build: SIGNOFF PASS, spec 49 of 49 with `path_met2` at 5.2281 %, faults 6 of 6 in 114 s,
+  `path_half_wire_c` caught at 35.4584 % and `path_spef_r_kohm` at 14000.6 %. `pytest -n 2` on
+  the path's two test files took 21.0 s wall on 2 cores. olra/sample.toml takes the path's
+  three parts from this run. An earlier run of the same step with windows of five guessed path
+  delays took 32.4 s and gave the same arrivals to the six digits the report keeps.
+- **PATH-2**: the pi3 SPEF of PATH-1 with every R scaled by 0.5 and by 2, timed by
+  `olra.path.time_path` with OLRA's rc Liberty and set against PATH-1's ngspice delays. R x 0.5
+  reads 905.97 and 866.15 ps (-7.49 % rising, -11.58 % falling), R x 2 reads 1046.75 and
+  1078.71 ps (+6.88 %, +10.12 %). A fault of R alone is a weak test of the path's 10 % bound
+  (review G6).
 
 ## Liberty at tt (B-2, on the refined grids)
 
@@ -949,6 +961,41 @@ plain (L_d in um, with L_d / L_rc):
 - **Weak cells on low-r layers:** mux2i_1 and a22oi_1 pass their `max_capacitance` at L_d on
   met1 and above in every variant, and inv_1 on met3 and above in rc and c.
 
+## Buffered met2 path (PATH-1)
+
+clkbuf_4, three buf_8 and an inv_1 on four nets of the 1000 um met2 route, rc cells, tt. The
+path delay runs from u0/A to u4/A. ngspice takes the Magic extractions with each net as 100
+segments, and OpenSTA takes a Liberty and a SPEF of the same route.
+
+| input edge | Liberty | SPEF | calculator | OpenSTA | ngspice | error |
+|---|---|---|---|---|---|---|
+| rise | OLRA rc | pi3 (judged) | dmp_ceff_elmore | 950.99 ps | 979.34 ps | -2.89 % |
+| fall | OLRA rc | pi3 (judged) | dmp_ceff_elmore | 928.35 ps | 979.56 ps | -5.23 % |
+| rise | OLRA rc | pi3 | arnoldi | 964.81 ps | 979.34 ps | -1.48 % |
+| fall | OLRA rc | pi3 | arnoldi | 959.46 ps | 979.56 ps | -2.05 % |
+| rise | OLRA rc | pi1 | dmp_ceff_elmore | 965.82 ps | 979.34 ps | -1.38 % |
+| fall | OLRA rc | pi1 | dmp_ceff_elmore | 939.54 ps | 979.56 ps | -4.09 % |
+| rise | kit tt | pi3 | dmp_ceff_elmore | 999.18 ps | 979.34 ps | +2.03 % |
+| fall | kit tt | pi3 | dmp_ceff_elmore | 935.27 ps | 979.56 ps | -4.52 % |
+
+elmore was not timed, because its greatest met2 length is 453 um. Stage by stage with pi3 and
+OLRA's rc Liberty (own delay of each cell and wire, OpenSTA against ngspice):
+
+| stage | rise | fall |
+|---|---|---|
+| u0 clkbuf_4 | 259.66 / 256.17 ps (+1.36 %) | 246.32 / 243.66 ps (+1.09 %) |
+| n1 | 40.18 / 42.76 ps (-6.03 %) | 39.16 / 40.63 ps (-3.62 %) |
+| u1 buf_8 | 196.42 / 200.17 ps (-1.87 %) | 206.01 / 221.49 ps (-6.99 %) |
+| n2 | 38.51 / 42.90 ps (-10.22 %) | 36.34 / 38.12 ps (-4.66 %) |
+| u2 buf_8 | 172.92 / 178.73 ps (-3.25 %) | 166.13 / 181.38 ps (-8.41 %) |
+| n3 | 38.47 / 43.02 ps (-10.57 %) | 36.36 / 38.37 ps (-5.24 %) |
+| u3 buf_8 | 170.20 / 176.83 ps (-3.75 %) | 165.45 / 180.77 ps (-8.47 %) |
+| n4 | 34.62 / 38.76 ps (-10.67 %) | 32.58 / 35.14 ps (-7.29 %) |
+
+The buf_8 output slews lie 10.5 to 12.3 % below ngspice's on both edges. On the rise the wires'
+own delays lie about 10 % short and the repeaters near, and on the fall the repeaters carry
+most of the miss.
+
 ## Figures that signoff does not re-simulate tightly (tests; each names its run)
 
 - **fall_power at inv_1's largest load (plain, 0.181 pF):** −1.43 to −1.26 fJ. C x V^2 is
@@ -973,6 +1020,13 @@ plain (L_d in um, with L_d / L_rc):
   driving the pi1 model of 150 um of li1 into an inv_1 loaded by an inv_1, with one rising
   input. It gives a receiver-input slew of 158.646 ps and a stage delay of 160.833 ps, against
   the check's 158.661 and 160.835 ps (-0.01 % and -0.002 %), with a test bound of 1 %.
+- **The path's first stage (PATH-1):** `tests/test_path_built.py` simulates clkbuf_4 driving
+  the 100-segment met2_1000um net into a buf_8, whose output carries the route's C as one
+  capacitor, in a deck of its own. It gives 298.944 ps rising and 284.317 ps falling at u1/A,
+  against the path deck's 298.936 and 284.294 ps (+0.003 % and +0.008 %, test bound 1 %).
+- **The path's SDF (PATH-1):** OpenSTA reads each SDF it wrote back in place of the SPEF and
+  times the path within 0.00011 % of the SPEF's timing (bound 0.1 %). An SDF without its
+  INTERCONNECT lines misses that bound (`tests/test_path_built.py`).
 - **Session memory (design review B4):** peak resident size with `destroy all` is 79.9 MB at 20
   points and 79.8 MB at 200. Without it, 95.3 MB at 20 points and 114.0 MB at 40. These sizes come
   from `_session_peak_mb` of `tests/test_sessions.py`, run once at commit 33e248d. Measured again
@@ -983,16 +1037,10 @@ plain (L_d in um, with L_d / L_rc):
 
 ## Not run
 
-- Corners ss and ff.
-- The buffered met2 path in OpenSTA. The SPEF has been read and timed only on the two-cell
-  stage.
-- The path. Intrinsic delay and drive distance at corners other than tt.
-- Drive distance of every cell in c and plain, and of a22oi_1, in CI (the release runs them).
-- CharLib.
-
-- Mapping a design with Yosys to OLRA's libraries: ABC's mapper needs a 2-input AND, NAND, OR or
-  NOR gate, and none of the six cells is one (on rc and c, which hold only inverters and buffers,
-  it stops first, and on plain on an assertion that every gate delay is positive). `tests/test_yosys_map.py` checks the reason for each library and maps
-  the kit's tt Liberty as its control (B-3).
-
-All of these stand on `signoff/pending`.
+- Corners ss and ff, for every step (`signoff/pending` rows `olra:corners:ss` and
+  `olra:corners:ff`).
+- CharLib, and the Resizer's buffer wire length beside OLRA's L_s (`olra:peers`).
+- The rc variant with supply-net R kept (`olra:extract:rc_supply`).
+- The report with error histograms (`olra:report`), and the job list on Dask (`olra:jobs:dask`).
+- Drive distance of every cell in c and plain, and of a22oi_1, in CI. The release runs them
+  (REL-8), so no pending row stands for this.
