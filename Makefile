@@ -1,6 +1,7 @@
 # OLRA: two commands set everything up on a fresh machine.
 #   make run    the venv, then `olra all` on the default cells at tt into build/
-#   make test   the flow's build, pytest (some tests read build/), then the signoff configurations
+#   make test   the flow's build, pytest (some tests read build/), the signoff configurations, then
+#               olra report
 PYTHON ?= python3
 VENV   := .venv
 PY     := $(VENV)/bin/python
@@ -41,7 +42,9 @@ signoff-plain:
 signoff-wires:
 	signoff run signoff/wires.toml
 
+# the report reads signoff's reports, so it comes last
 test: pytest signoff
+	$(OLRA) report
 
 # The committed index grids (olra/grids.toml): every arc of the default cells refined from the
 # kit's 7 x 7 on this machine's extractions (architecture section 4.4). Then `make samples`.
@@ -56,8 +59,9 @@ samples: build/.flow
 
 # The release: every cell of olra/sample.toml's two sets at tt, built under build/release/ and
 # judged by signoff/release/, with t_int and L_d of every cell on all six layers for every
-# delivered pair (build/release/report/intrinsic.csv and drive.csv), and the Yosys mapping of
-# each release Liberty. CI builds only its sample (make test).
+# delivered pair (build/release/report/intrinsic.csv and drive.csv), the Resizer's lengths beside
+# L_s at its input slews (peers.csv), and the Yosys mapping of each release Liberty. CI builds
+# only its sample (make test).
 RELEASE       := $(OLRA) --build build/release
 RELEASE_CELLS := inv_1 clkbuf_4 buf_8 nand3_2 mux2i_1 a22oi_1 nor2_1 and2_2
 RELEASE_ARGS  := $(foreach cell,$(RELEASE_CELLS),--cell $(cell))
@@ -69,22 +73,27 @@ release: venv
 	$(RELEASE) compare $(RELEASE_ARGS)
 	$(RELEASE) extract --routes
 	$(RELEASE) layers
+	$(RELEASE) resizer
 	$(RELEASE) drive $(RELEASE_ARGS) --variant rc c plain
 	$(RELEASE) reach
+	$(RELEASE) peers
 	signoff run signoff/release/cells.toml -D variant=rc --out build/release/signoff/cells-release-rc
 	signoff run signoff/release/cells.toml -D variant=c --out build/release/signoff/cells-release-c
 	signoff run signoff/release/plain.toml --out build/release/signoff/plain-release
 	$(PY) tests/test_left_out.py release
 	$(PY) tests/test_yosys_map.py release
+	$(RELEASE) report --set release
 
 # The committed release samples (lib/release/<variant>/olra_tt.lib) and drive report
-# (reports/drive_release.csv), reach report (reports/reach_release.csv) and split-even table
-# (reports/split_even_release.csv), from the last make release.
+# (reports/drive_release.csv), reach report (reports/reach_release.csv), split-even table
+# (reports/split_even_release.csv) and peer report (reports/peers_release.csv), from the last
+# make release.
 release-samples:
 	for v in rc c plain; do mkdir -p lib/release/$$v && cp build/release/lib/$$v/olra_tt.lib lib/release/$$v/olra_tt.lib; done
 	cp build/release/report/drive.csv reports/drive_release.csv
 	cp build/release/report/reach.csv reports/reach_release.csv
 	cp build/release/report/split_even.csv reports/split_even_release.csv
+	cp build/release/report/peers.csv reports/peers_release.csv
 
 # The greatest lengths of pi1 and elmore (reports/wires_greatest.csv), from the study on a
 # build's layer fit; olra/wires_scope.toml must then carry the same lengths, and `make routes`

@@ -965,3 +965,94 @@ held by its ``signoff/pending`` row until it lands with its test.
        holds it, the row leaves ``signoff/wires.toml``.
      - signoff's ``lock`` check, which fails when the locked file changes.
      - buffered met2 path
+   * - P1
+     - high
+     - ``olra report`` drew only CI's three signoff configurations, and the release never ran
+       it, so no report could show the release's c and plain rows or a peer row of clkbuf_4 or
+       buf_8, although the release builds them. On the release's build every error builder
+       stopped on a missing CI file.
+     - ``olra report --set release`` draws the release's configurations and says that the
+       midpoint sample, the wire check and the path are CI's. ``make release`` runs it, and
+       ``make release-samples`` keeps the release's ``peers.csv`` as
+       ``reports/peers_release.csv``.
+     - ``tests/test_report.py::test_release_sets_leave_ci_only_parts_out`` and run PEER-1.
+     - report and peers
+   * - P2
+     - medium
+     - The Liberty histograms binned the percentage alone, where the bound is 5 % or 2 ps, and
+       a ratio on the bound (105 against 100 ps) came out at 5.000000000000004 % and past it.
+       A slew item was set against the slowest state, where signoff takes the states' span.
+     - Each Liberty error is the difference over its tolerance, max(5 % of the reference,
+       2 ps), within the bound at magnitude 1 or less. A delay is set against the slowest
+       state and a slew against the nearer end of the span, with no error inside it.
+     - ``tests/test_report.py::test_arc_errors_as_a_share_of_the_tolerance`` and
+       ``test_tolerance_share_on_and_past_the_bound``.
+     - report and peers
+   * - P3
+     - medium
+     - Cells left out of a Liberty dropped out of its signoff and intrinsic histograms without a
+       word (18 gated rc rows, self errors down to -12.4 %).
+     - The report's list of what was not run names every left-out cell of each delivered pair,
+       and points to its row on ``signoff/pending``.
+     - ``tests/test_report.py::test_not_run_names_the_left_out_cells``.
+     - report and peers
+   * - P4
+     - medium
+     - Any end of a multi-input cell's run other than a signal (an exit, a time-out, or a run
+       that works after an openroad fix) failed the whole Resizer step.
+     - A cell of more inputs stands as not run however its run ends, with the way it ended, and
+       a run of one that works is noted as having no L_s of OLRA's beside it. A crash or exit
+       of inv_1, clkbuf_4 or buf_8 fails the step, because their lengths are the peer's
+       figures.
+     - ``tests/test_peers.py::test_a_known_crash_cell_stands_as_not_run_however_it_ends``,
+       ``test_an_exit_of_a_buffer_cell_fails``, ``test_a_crash_of_a_buffer_fails_the_step``
+       and ``test_a_known_crash_stands_as_its_rows``.
+     - report and peers
+   * - P5
+     - medium
+     - The report said that each figure named its run, but it printed the commit at HEAD with no
+       mark of a changed tree, its images named no source, and it read ``signoff/pending`` from
+       the working folder.
+     - The report names the tree (``git describe --dirty``) and, for each table and histogram,
+       the step and file that made it, in the table and on each image. ``signoff/pending`` is
+       read from the repository.
+     - The report of run PEER-1 (``build/report/report.md``).
+     - report and peers
+   * - P6
+     - low
+     - A fresh session's row reads the tables at 0 ps, below their first slew index, so the
+       Resizer extrapolates there, and OLRA's L_s at that slew is a 1 ps ramp. Some errors lie
+       inside OLRA's own L_s bracket (inv_1 olra li1 fresh, +1.5 % in a 15.4 % bracket).
+     - No row leaves the headline for it, because the plan's rule keeps out only rows past the
+       tables or past L_cap or L_slew. The table gives each row's slew against the tables and
+       OLRA's bracket, and the text states the 1 ps ramp.
+     - ``tests/test_chain.py::test_stage_ramps_put_each_target_slew_on_its_input_edge``.
+     - report and peers
+   * - P7
+     - low
+     - ``past_load`` compares the wire and pin C at the Resizer's length with the last table
+       load, where the Resizer reads the tables at its effective C. inv_1 kit met1 after holds
+       0.206 pF in all against an effective 0.178 and 0.191 pF and a last load of 0.1813 pF.
+     - None: the flag stands on the total C, as the report's header says, so a row whose
+       effective C lies just inside the table can be flagged. No row changed sides in run
+       PEER-1 at that example.
+     - ``tests/test_peers.py::test_report_sets_each_length_beside_olra`` and
+       ``test_report_load_at_the_last_index_is_inside``.
+     - report and peers
+   * - P8
+     - low
+     - The mapping of the Resizer's rise and fall slews onto the chain's ramp edges was a closure
+       that no test reached.
+     - ``chain.stage_ramps`` is a function of its own, with a test on an inverting and a
+       buffering chain.
+     - ``tests/test_chain.py::test_stage_ramps_put_each_target_slew_on_its_input_edge``.
+     - report and peers
+   * - P9
+     - low
+     - openroad inherited any ``OLRA_*`` variable of the caller's, ``resizer.csv`` named the
+       wrong step in its header, and the report's crash text was fixed words, not the run's
+       own ending.
+     - The variables are stripped, the header names ``olra resizer``, and the report quotes each
+       run's ending.
+     - ``tests/test_peers.py::test_report_sets_each_length_beside_olra``.
+     - report and peers

@@ -82,6 +82,8 @@ SESSION_TOL = 0.005       # the lengths' deck against the first at no wire, a sh
 SECONDS_TO_LOAD = 120
 SECONDS_A_POINT = 300
 EDGES = ("rise", "fall")
+# a peer's input slew of 0 (the Resizer's fresh session) runs as a ramp of this table slew
+LEAST_SLEW_S = 1e-12
 
 
 def result_path(build: Path, variant: str, corner: str, cell: str) -> Path:
@@ -406,6 +408,18 @@ def timing(cell: str, sense: str, th: Thresholds, r_wire: float, c_wire: float,
     return ArcPoint(ramp, win, T_DELAY + 2 * (ramp + win) + 2 * tmax, tmax)
 
 
+def stage_ramps(found: list[Chain], th: Thresholds, ramp_in: float,
+                slews: tuple[float, float] | None) -> dict[str, tuple[float, float]]:
+    """Each chain's ramp times (0 to 100 %), first and second edge, for input table slews
+    (rise, fall); without them the table ramp on both. The first edge gives the middle cell's
+    output rise, so it is the input's rise on positive sense and its fall on negative."""
+    if slews is None:
+        return {ch.tag: (ramp_in, ramp_in) for ch in found}
+    rise, fall = (th.ramp(max(x, LEAST_SLEW_S)) for x in slews)
+    return {ch.tag: (rise, fall) if ch.sense == "positive_unate" else (fall, rise)
+            for ch in found}
+
+
 def meas_lines(ch: Chain, vdd: float, th: Thresholds, t: ArcPoint,
                ramps: tuple[float, float] | None = None) -> tuple[list[str], list[str]]:
     """The middle cell's delays, input slews and driven charge, and the wire's delay and far-end
@@ -490,8 +504,10 @@ def fits(build: Path) -> dict[str, tuple[float, float]]:
 
 
 def run(cell: str, corner: str, variant: str, build: Path, run_dir: Path,
-        layers: tuple[str, ...] = ()) -> Path:
-    """The chain session of one cell: t_int of every pin, then L_d on each of `layers`."""
+        layers: tuple[str, ...] = (), l_s_slews: tuple[tuple[float, float], ...] = ()) -> Path:
+    """The chain session of one cell: t_int of every pin, then L_d, L_x, L_slew and L_s on each
+    of `layers`, and L_s again at each (rise, fall) input slew of `l_s_slews` (s, table slews of
+    the middle cell's input edges)."""
     build = Path(build)
     out_path = result_path(build, variant, corner, cell)
     out_path.unlink(missing_ok=True)
@@ -633,23 +649,27 @@ def run(cell: str, corner: str, variant: str, build: Path, run_dir: Path,
                     records[length] = {e: got[edge_chain[e].tag][e] for e in EDGES}
                 return records[length]
 
-            def staged(length: float) -> dict[str, dict]:
-                """The same chains with their middle cell driven by the table's input ramp:
-                one stage of the cell, its wire and a copy of itself."""
-                if length not in staged_records:
+            def staged(length: float, slews: tuple[float, float] | None = None
+                       ) -> dict[str, dict]:
+                """The same chains with their middle cell driven by the table's input ramp, or
+                by ramps of the given input slews: one stage of the cell, its wire and a copy
+                of itself."""
+                key = (length, slews)
+                if key not in staged_records:
                     got = point(slow_chains, r * length / SEGMENTS,
                                 cf * 1e-15 * length / SEGMENTS,
-                                {ch.tag: (ramp_in, ramp_in) for ch in slow_chains})
-                    staged_records[length] = {e: got[edge_chain[e].tag][e] for e in EDGES}
-                return staged_records[length]
+                                stage_ramps(slow_chains, th, ramp_in, slews))
+                    staged_records[key] = {e: got[edge_chain[e].tag][e] for e in EDGES}
+                return staged_records[key]
 
             def mean(got: dict, key: str) -> float:
                 return 0.5 * (got["rise"][key] + got["fall"][key])
 
-            def stage_delay(edge: str) -> Callable[[float], float]:
+            def stage_delay(edge: str, slews: tuple[float, float] | None = None
+                            ) -> Callable[[float], float]:
                 """Input 50 % to the copy's input 50 % on the middle cell's output edge."""
-                return lambda length: (staged(length)[edge]["delay_s"]
-                                       + staged(length)[edge]["wire_s"])
+                return lambda length: (staged(length, slews)[edge]["delay_s"]
+                                       + staged(length, slews)[edge]["wire_s"])
 
             # L_d: t_w = t_int
             closed = l_rc(t_int, r, cf)
@@ -680,6 +700,18 @@ def run(cell: str, corner: str, variant: str, build: Path, run_dir: Path,
             split = splits[edge]
             at_s, at_half = staged(split.root), staged(split.root / 2)
 
+            # L_s at a peer's input slews, each search from the table ramp's L_s
+            at_slews = []
+            for slews in l_s_slews:
+                found_at = {e: split_even(stage_delay(e, slews), split.root,
+                                          f"{where} L_s {e} at {slews[0] * 1e12:.4g} and "
+                                          f"{slews[1] * 1e12:.4g} ps") for e in EDGES}
+                worse = slower({e: stage_delay(e, slews)(found_at[e].root) for e in EDGES})
+                at_slews.append({"rise_slew_s": slews[0], "fall_slew_s": slews[1],
+                                 "l_s_um": found_at[worse].root, "l_s_edge": worse,
+                                 "l_s_by_edge_um": {e: found_at[e].root for e in EDGES},
+                                 "l_s_bracket_um": [found_at[worse].lo, found_at[worse].hi]})
+
             drive[layer] = {
                 "r_ohm_per_um": r, "c_ff_per_um": cf, "l_rc_um": closed,
                 "bracket_um": [closed / BRACKET, closed * BRACKET],
@@ -699,6 +731,7 @@ def run(cell: str, corner: str, variant: str, build: Path, run_dir: Path,
                 "at_l_s": _flat(at_s), "at_half_l_s": _flat(at_half),
                 "stage_delay_at_l_s_s": stage_delay(edge)(split.root),
                 "stage_delay_at_half_l_s_s": stage_delay(edge)(split.root / 2),
+                "l_s_at_slews": at_slews,
                 "wired_points": len(records), "staged_points": len(staged_records)}
     cost = {"transients": transients, "cpu_s": round(_child_cpu() - cpu0, 2),
             "wall_s": round(time.monotonic() - wall0, 2)}

@@ -27,11 +27,20 @@
                                                              build/report/drive.csv
     olra reach        [--gates-per-clock 25] [--wire-share 0.5] [--die-side-mm D] [--density N]
                                                              build/report/reach.csv
+    olra resizer                                             build/report/resizer.csv: the
+                      Resizer's buffer wire length of inv_1, clkbuf_4 and buf_8 three ways,
+                      fresh and after rsz::find_max_wire_length, one openroad run a cell and way
+    olra peers                                               build/report/peers.csv: each length
+                      beside OLRA's L_s at the Resizer's input slews (olra drive after
+                      olra resizer runs them)
+    olra report       [--set ci|release]                     build/report/report.md and its
+                      histograms (hist_*.png), from the build and its signoff reports
     olra all          the cell steps on the default cells at tt on the committed grids (not
                       refine), the midpoint sample, then routes, layers, the
-                      wire-check drivers (rc), reduce, wires and the path, then the chain sessions of
-                      olra/sample.toml (t_int on every delivered pair, L_d, L_x, L_s and L_slew
-                      where it names layers), then reach with its defaults
+                      wire-check drivers (rc), reduce, wires, the path and the Resizer, then the
+                      chain sessions of olra/sample.toml (t_int on every delivered pair, L_d,
+                      L_x, L_s and L_slew where it names layers, and L_s at the Resizer's input
+                      slews), then reach with its defaults and the peer report
 
 Each step reads what the step before wrote under build/ and fails if it is missing.
 `olra --build DIR STEP ...` reads and writes under DIR in place of build/ (the release uses
@@ -47,7 +56,8 @@ import time
 from pathlib import Path
 
 from . import (chain, characterise, compare, delivered, drive, extract, intrinsic, jobs, kit,
-               layers, path, rclass, reach, refine, routes, sample, spef, tables, wires)
+               layers, path, peers, rclass, reach, refine, report, routes, sample, spef, tables,
+               wires)
 from .errors import OlraError
 from .files import csv_text, write_atomic
 
@@ -204,9 +214,32 @@ def cmd_path(args) -> None:
     print((args.build / "report" / path.REPORT).read_text(), end="")
 
 
+def cmd_resizer(args) -> None:
+    print(peers.run_resizer(args.build))
+
+
+def cmd_peers(args) -> None:
+    """Each of the Resizer's lengths beside OLRA's L_s at its input slews."""
+    print(peers.write_report(args.build))
+
+
+def cmd_report(args) -> None:
+    print(report.write(args.build, args.set))
+
+
 def cmd_rclass(args) -> None:
     for cell in args.cell or ["nand3_2"]:
         print(rclass.run(cell, args.build).read_text(), end="")
+
+
+def _l_s_slews(build: Path, variant: str, corner: str, cell: str, layer_list) -> tuple:
+    """The Resizer's input slews for a cell with lengths on the first delivered pair at tt,
+    where olra peers has run in this build."""
+    if not layer_list or kit.short_name(cell) not in peers.CELLS \
+            or (variant, corner) != (peers.olra_variant(), peers.CORNER) \
+            or not (build / "report" / peers.RESIZER).is_file():
+        return ()
+    return peers.slews_for(build, cell)
 
 
 def _chains(build: Path, todo: list[tuple[str, str, str, tuple]]) -> list[tuple[str, str, str]]:
@@ -214,8 +247,9 @@ def _chains(build: Path, todo: list[tuple[str, str, str, tuple]]) -> list[tuple[
     runs = []
     for variant, corner, cell, layer_list in todo:
         name = f"chain-{variant}-{corner}-{cell}"
+        slews = _l_s_slews(build, variant, corner, cell, layer_list)
         runs.append(jobs.Job(name, chain.run, (cell, corner, variant, build,
-                                               build / "run" / name, tuple(layer_list)),
+                                               build / "run" / name, tuple(layer_list), slews),
                              weight=sample.cost_s("chain", kit.short_name(cell), variant,
                                                   corner)))
     jobs.run(runs, describe=chain.progress)
@@ -299,7 +333,10 @@ def cmd_all(args) -> None:
     args.study, args.layer = False, None
     _timed("wires", cmd_wires, args)
     _timed("path", cmd_path, args)
+    # the chain step takes the Resizer's input slews for L_s, so the Resizer runs first
+    _timed("resizer", cmd_resizer, args)
     _timed("intrinsic and drive", cmd_chains_of_sample, args)
+    _timed("peers", cmd_peers, args)
     args.gates_per_clock, args.wire_share = reach.GATES_PER_CLOCK, reach.WIRE_SHARE
     args.die_side_mm = args.density = None
     _timed("reach", cmd_reach, args)
@@ -315,7 +352,9 @@ def parser() -> argparse.ArgumentParser:
              "compare": cmd_compare, "refine": cmd_refine, "midpoints": cmd_midpoints,
              "routes": cmd_routes, "layers": cmd_layers,
              "reduce": cmd_reduce, "wires": cmd_wires, "path": cmd_path, "rclass": cmd_rclass,
-             "intrinsic": cmd_intrinsic, "drive": cmd_drive, "reach": cmd_reach, "all": cmd_all}
+             "intrinsic": cmd_intrinsic, "drive": cmd_drive, "reach": cmd_reach, "resizer": cmd_resizer, "peers": cmd_peers,
+             "report": cmd_report,
+             "all": cmd_all}
     for name, func in steps.items():
         p = sub.add_parser(name)
         p.set_defaults(func=func)
@@ -339,7 +378,11 @@ def parser() -> argparse.ArgumentParser:
                            help="gates per mm^2 (default: nand2_1 of the kit's tt Liberty at "
                                 "utilisation 0.5)")
             continue
-        if name in ("routes", "layers", "reduce", "midpoints", "path"):
+        if name == "report":
+            p.add_argument("--set", choices=report.SETS, default="ci",
+                           help="the build's set: ci (make test) or release (make release)")
+            continue
+        if name in ("routes", "layers", "reduce", "midpoints", "path", "resizer", "peers"):
             if name == "routes":
                 p.add_argument("--check", action="store_true",
                                help="compare tests/cases with the generator; write nothing")

@@ -671,3 +671,19 @@ def test_l_cap_is_max_capacitance_over_c():
     assert got["l_cap_um"] == pytest.approx(2250.0)
     assert (got["l_d_past"], got["l_x_past"], got["l_s_past"]) == (
         "no", "L_cap and L_slew", "L_cap and L_slew")
+
+
+def test_stage_ramps_put_each_target_slew_on_its_input_edge():
+    """The Resizer's rise slew drives the input's rise: on inv_1 that is the second ramp edge,
+    because the first gives the middle cell's output rise."""
+    from olra.measure import Thresholds
+    th = Thresholds(0.5, 0.5, 0.5, 0.5, 0.2, 0.8, 0.2, 0.8, 1.0)
+    inverting = chain.Chain("A", {}, "negative_unate", 0, 1)
+    buffering = chain.Chain("B", {}, "positive_unate", 0, 1)
+    got = chain.stage_ramps([inverting, buffering], th, 50e-12 / 0.6, (132.9e-12, 83.7e-12))
+    assert got["a"] == pytest.approx((83.7e-12 / 0.6, 132.9e-12 / 0.6))
+    assert got["b"] == pytest.approx((132.9e-12 / 0.6, 83.7e-12 / 0.6))
+    # a slew of 0 runs as the least ramp; no slews, the table's ramp on both edges
+    assert chain.stage_ramps([buffering], th, 1.0, (0.0, 0.0))["b"] == \
+        pytest.approx((chain.LEAST_SLEW_S / 0.6,) * 2)
+    assert chain.stage_ramps([buffering], th, 1.0, None)["b"] == (1.0, 1.0)

@@ -13,11 +13,12 @@ from a shipped library; a failed run is an error, never a default value.
 ## Set-up: two commands
 
     make run     # a venv in .venv, then `olra all`: the default cells at tt into build/
-    make test    # the flow's build, pytest, then the signoff configurations
+    make test    # the flow's build, pytest, the signoff configurations, then olra report
 
-Both need the machine's tools: `ngspice`, `magic`, `sta` (OpenSTA), `yosys`, `python3`, `patch`,
-the sky130A kit under `$PDK_ROOT`, and OpenROAD's flow scripts under `$FLOW_HOME` (for the
-sky130hd `setRC.tcl` values shown beside the layer fit). `.ci/run` checks each, prints
+Both need the machine's tools: `ngspice`, `magic`, `sta` (OpenSTA), `openroad` (the Resizer
+peer), `yosys`, `python3`, `patch`, the sky130A kit under `$PDK_ROOT`, and OpenROAD's flow
+scripts under `$FLOW_HOME` (the sky130hd `setRC.tcl`, shown beside the layer fit and read by the
+Resizer peer). `.ci/run` checks each, prints
 `signoff/pending`, and runs `make test`.
 
 ## Sign-off
@@ -57,8 +58,10 @@ alone (characterise 83 s in CI-21, the chain step 6 s in CI-23). The other parts
 411 s in one worker in CI-21), and the wire faults take 143 s (CI-23) because `pi_c_far`
 rebuilds met2's sessions only. Jobs start heaviest first by the list's costs, and `make signoff`
 runs the four configurations two at a time. With inv_1's four lengths on six layers (316
-transients, run LX-3) and the buffered path (`olra path`, the rebuilds of its two planted faults
-and its tests, 84 s in run PATH-1) the list projects 43.36 minutes. The characterisation's figures stay
+transients, run LX-3, and 570 with L_s at the Resizer's slews, run LX-4), the buffered path
+(`olra path`, the rebuilds of its two planted faults and its tests, 84 s in run PATH-1), and
+the Resizer, the peer report and `olra report` (21 s in run PEER-1) the list projects 43.89
+minutes. The characterisation's figures stay
 CI-21's, because CI-23's shared the machine with other runs. When a new part would pass 45
 minutes, a passing part moves to the
 release set with its measured cost as the reason; a part whose cell is left out stays in CI, because its pending row
@@ -90,11 +93,32 @@ a release run. Note that a row keyed by the file's name alone (`cells:` or `plai
     olra drive        [--cell C ...] [--layer L ...] [--variant rc] build/chain/, build/report/drive.csv
     olra reach        [--gates-per-clock 25] [--wire-share 0.5] [--die-side-mm D] [--density N]
                                                                     build/report/reach.csv
+    olra resizer                                                    build/report/resizer.csv
+    olra peers                                                      build/report/peers.csv
+    olra report                                                     build/report/report.md, hist_*.png
     olra all          the cell steps on the default cells (CI's sample) at tt on the
                       committed grids, the midpoint sample, the route extraction and the layer fit, the rc extraction of the wire check's
-                      drivers (inv_1, buf_8), reduce, wires and the path, then the chain sessions of
+                      drivers (inv_1, buf_8), reduce, wires, the path and the Resizer, then the chain sessions of
                       olra/sample.toml (t_int and t_ramp on every delivered pair; L_d, L_x,
-                      L_s and L_slew of inv_1 on all six layers for rc), then reach at its defaults
+                      L_s and L_slew of inv_1 on all six layers for rc, and L_s at the Resizer's
+                      input slews), then reach at its defaults and the peer report
+
+`olra report` reads signoff's reports as well as the build, so `make test` runs it after the
+signoff configurations. It writes `build/report/report.md` with the answer first (L_d, L_x, L_s
+and the reach of each delivered pair), then one histogram a kind of error (`hist_*.png`, each
+with its bound drawn at both signs and its point count in the title), the layer table, the
+peers, and what the build did not run, with the project's own rows of `signoff/pending`.
+
+| histogram | errors | bound drawn |
+|---|---|---|
+| `liberty_midpoints` | Liberty against ngspice at the committed sample's midpoints (`olra midpoints`) | 5 % (the bound is 5 % or 2 ps) |
+| `liberty_signoff_<configuration>` | Liberty against ngspice at signoff's arc points (its `report.json`, the slowest state's ngspice figure) | 5 % |
+| `kit_tables_<configuration>` | Liberty against the kit's tt tables, every entry signoff's reference check read | 10 % (25 % plain), a bound on the median |
+| `wires_<model>_<delay or slew>` | each reduced model against the 100-segment wire at its judged lengths, six layers | 3 % (pi3 delay), else 5 % |
+| `intrinsic_self`, `intrinsic_kit` | intrinsic delay of the delivered cells against OLRA's and the kit's Liberty | 5 %, and 10 % on the median |
+| `path_stages_<delay or slew>` | the path pin by pin, OpenSTA against ngspice | 10 %, the whole path's bound |
+
+The axis runs to four bounds either side, and the title counts the points past it.
 
 (`python -m olra` is the same command.) Each step reads the files of the step before.
 `olra --build DIR STEP ...` reads and writes under DIR in place of `build/` (the release uses
@@ -468,6 +492,63 @@ pin, so that the gate's delay with the wire drops below t_int: buf_8 on li1 in e
 (rc 122.9 against 125.1 um, run REL-8), marked `l_x_below_l_d`. The release's rows of all eight
 cells are in `reports/drive_release.csv`, `reports/reach_release.csv` and
 `reports/split_even_release.csv` (run REL-8).
+
+## Peers (architecture section 9)
+
+OpenROAD's Resizer is the open flow's own answer to the split-even question.
+`rsz::find_buffer_max_wire_length` gives the length at which a cell driving a wire into a copy
+of itself is as slow as two copies each driving half of it, bisected to 1 %. It is
+`repair_clock_nets`' default buffer length and the floor of `repair_design`'s RSZ-0065 warning.
+`repair_design` itself splits signal nets only on slew, capacitance and fanout.
+
+`olra resizer` (`sta/resizer.tcl`) runs it for inv_1, clkbuf_4 and buf_8 on every layer, one
+`openroad` process a cell and way, each row written as it comes, because the command stops
+`openroad` with signal 11 on a cell of more than one input (nand3_2, mux2i_1 and a22oi_1 are
+run to record it). A crash of one of the three buffer-like cells fails the step.
+
+| way | Liberty | wire r and c |
+|---|---|---|
+| `kit_layer` | the kit's tt | `set_wire_rc -layer` (techlef nom, the isolated wire) |
+| `setrc` | the kit's tt | the flow's `platforms/sky130hd/setRC.tcl`, a wire among neighbours (met2 c 0.136 against 0.078 fF/um isolated) |
+| `olra` | OLRA's, of the first delivered pair | OLRA's fit, given in the Liberty's units (kOhm/um and pF/um) |
+
+The result moves with the Resizer's target slews. In a fresh session they are zero and every
+arc is read at 0 ps, below the tables' first index. After `rsz::find_max_wire_length` they are
+the averages over the library's buffers (132.9 and 83.7 ps with the kit's Liberty, 117.6 and
+60.4 ps with OLRA's, where buf_8 is its only buffer). Both states are reported. The chain step
+measures OLRA's L_s again at each pair of those slews (a 0 ps slew runs as a 1 ps ramp), and
+`olra peers` sets each length beside it in `build/report/peers.csv`. A row is flagged where the
+wire and pin C at the Resizer's length pass the driver's last table load (`past_load`), and
+where OLRA's L_s lies past L_cap or L_slew. Only rows with neither flag are a headline.
+
+With OLRA's Liberty and fitted r and c, the Resizer lands within 1 % of OLRA's ngspice L_s on
+metal after `rsz::find_max_wire_length`, where its tables are read inside their slew range. In
+a fresh session buf_8 on met1 and met2 comes out 12.9 % short, where the Resizer extrapolates
+its tables to 0 ps. Headline rows, in um, with OLRA's rc L_s and its search bracket (run
+PEER-1, `reports/peers_release.csv`):
+
+| cell | layer | Resizer fresh | OLRA L_s at 1 ps (bracket) | error | Resizer after | OLRA L_s at its target slews (bracket) | error |
+|---|---|---|---|---|---|---|---|
+| inv_1 | li1 | 197 | 194 (15.4 %) | +1.5 % | 247 | 247 (0.8 %) | -0.0 % |
+| clkbuf_4 | li1 | 319 | 314 (3.4 %) | +1.5 % | 352 | 346 (3.1 %) | +1.6 % |
+| clkbuf_4 | met1 | 3,167 | 3,175 (1.7 %) | -0.3 % | 3,707 | 3,723 (0.7 %) | -0.4 % |
+| clkbuf_4 | met2 | 3,290 | 3,292 (1.7 %) | -0.1 % | 3,854 | 3,873 (5.7 %) | -0.5 % |
+| buf_8 | li1 | 280 | 268 (6.9 %) | +4.2 % | 319 | 302 (0.8 %) | +5.8 % |
+| buf_8 | met1 | 2,482 | 2,850 (0.7 %) | -12.9 % | 3,047 | 3,042 (0.7 %) | +0.2 % |
+| buf_8 | met2 | 2,580 | 2,961 (3.4 %) | -12.9 % | 3,145 | 3,161 (3.2 %) | -0.5 % |
+| buf_8 | met3 | 6,267 | 6,299 (1.7 %) | -0.5 % | 7,842 | 7,833 (1.4 %) | +0.1 % |
+| buf_8 | met4 | 6,687 | 6,655 (1.7 %) | +0.5 % | 8,262 | 8,276 (1.4 %) | -0.2 % |
+
+The rows left out have the Resizer reading past the driver's last table load or OLRA's L_s past
+L_cap or L_slew (54 of the 108 rows that ran; inv_1 on metal, clkbuf_4 on met3 to met5 and
+buf_8 on met5). The kit's Liberty with techlef r and c gives the same lengths within 2 % for
+clkbuf_4 and buf_8 after `rsz::find_max_wire_length` on metal, and setRC.tcl's wires come out 17
+to 38 % shorter, because their c is that of a wire among neighbours (run PEER-1).
+
+CharLib, the second peer, does not run here as published. Its `pip` package imports PySpice but
+does not declare it, and with PyPI's PySpice it stops after its transients, because it reads
+each measurement back by name, which only its authors' PySpice fork returns (run CHARLIB-1). The
+cause stands on `signoff/pending` as `olra:peers`.
 
 ## Mapping with Yosys
 

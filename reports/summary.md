@@ -320,6 +320,33 @@ signoff 1.6c).
   reads 905.97 and 866.15 ps (-7.49 % rising, -11.58 % falling), R x 2 reads 1046.75 and
   1078.71 ps (+6.88 %, +10.12 %). A fault of R alone is a weak test of the path's 10 % bound
   (review G6).
+- **LX-4**: the chain session of inv_1 (rc, tt) on six layers with L_s again at the Resizer's
+  three pairs of input slews (0 and 0, 132.938 and 83.7096, 117.558 and 60.402 ps, from
+  `build/report/resizer.csv`), with the code of the commit that added them, on one core beside
+  a release run on three others. 570 transients, 103.85 s of ngspice CPU, 107.1 s wall. Its
+  L_d, L_x and L_s at the table's 50 ps equal LX-3's. olra/sample.toml takes the session's
+  cost from this run.
+- **CHARLIB-1**: CharLib 1.0.0 from PyPI in a scratch venv outside the project (Python 3.11.7),
+  on OLRA's rc netlist of inv_1 at tt, 2 input slews by 2 loads, one core. pip installed no
+  PySpice, which charlib imports but does not declare. With PyPI's PySpice 1.5 the 9
+  simulations ran in 13 min 22 s and the run stopped on `IndexError: prop_in_out` in
+  `Harness.average_propagation_delay`: CharLib reads each `.meas` result back from the analysis
+  by name, which only its authors' PySpice fork returns, and that fork is published as a git
+  address only. With PySpice 1.4.3 it stopped at once on `AttributeError: lib` (no
+  `Circuit.lib`), and with PySpice 1.5's ngspice subprocess runner on ngspice 45's `Note:` line
+  (`NameError: Expected label Circuit instead of Note`). A local adapter outside the project,
+  which read the `.meas` lines from ngspice's output, let the 2 x 2 run finish in 10 min 41 s,
+  each transient slower than the one before (29 s to 115 s), with cell_rise within 1 % and the
+  other tables within about 2 % of OLRA's at the same points. That adapter is not CharLib as
+  published, so no figure of it stands as the peer's.
+- **PEER-1**: the Resizer peer with the code of the commit that added it. On the release's
+  build, `olra --build build/release resizer`, then `drive` of inv_1, clkbuf_4 and buf_8 in rc
+  with the Resizer's input slews, then `peers`, 3 workers on 3 cores: 1750 s wall, buf_8's
+  session 794 transients in 1738 s and clkbuf_4's 730 in 581 s. Its `peers.csv` is
+  `reports/peers_release.csv`: 144 rows, 108 that ran, 54 of them headline rows. On the main
+  build (CI's sample, 2 cores): `olra resizer` 6.3 s, `olra peers` 1.4 s, `olra report` 7.4 s,
+  and `pytest -n 2` on the two new test files 4.3 s. olra/sample.toml takes those parts from
+  this run. nand3_2, mux2i_1 and a22oi_1 stopped openroad with signal 11 in both builds.
 
 ## Liberty at tt (B-2, on the refined grids)
 
@@ -996,6 +1023,32 @@ The buf_8 output slews lie 10.5 to 12.3 % below ngspice's on both edges. On the 
 own delays lie about 10 % short and the repeaters near, and on the fall the repeaters carry
 most of the miss.
 
+## Peers (PEER-1, CHARLIB-1)
+
+The Resizer's `rsz::find_buffer_max_wire_length` with OLRA's rc Liberty and fitted r and c,
+beside OLRA's ngspice L_s (rc, tt) at the Resizer's own input slews, in um. Only rows with
+neither flag (the Resizer past the driver's last table load, OLRA's L_s past L_cap or L_slew)
+are shown; all 144 are in `reports/peers_release.csv`.
+
+| cell | layer | Resizer fresh | OLRA L_s at 1 ps (bracket) | error | Resizer after | OLRA L_s at its target slews (bracket) | error |
+|---|---|---|---|---|---|---|---|
+| inv_1 | li1 | 197 | 194 (15.4 %) | +1.5 % | 247 | 247 (0.8 %) | -0.0 % |
+| clkbuf_4 | li1 | 319 | 314 (3.4 %) | +1.5 % | 352 | 346 (3.1 %) | +1.6 % |
+| clkbuf_4 | met1 | 3,167 | 3,175 (1.7 %) | -0.3 % | 3,707 | 3,723 (0.7 %) | -0.4 % |
+| clkbuf_4 | met2 | 3,290 | 3,292 (1.7 %) | -0.1 % | 3,854 | 3,873 (5.7 %) | -0.5 % |
+| buf_8 | li1 | 280 | 268 (6.9 %) | +4.2 % | 319 | 302 (0.8 %) | +5.8 % |
+| buf_8 | met1 | 2,482 | 2,850 (0.7 %) | -12.9 % | 3,047 | 3,042 (0.7 %) | +0.2 % |
+| buf_8 | met2 | 2,580 | 2,961 (3.4 %) | -12.9 % | 3,145 | 3,161 (3.2 %) | -0.5 % |
+| buf_8 | met3 | 6,267 | 6,299 (1.7 %) | -0.5 % | 7,842 | 7,833 (1.4 %) | +0.1 % |
+| buf_8 | met4 | 6,687 | 6,655 (1.7 %) | +0.5 % | 8,262 | 8,276 (1.4 %) | -0.2 % |
+
+After `rsz::find_max_wire_length` the Resizer reads its tables inside their slew range and
+lands within 1 % of OLRA's L_s on metal. In a fresh session it reads them at 0 ps, below their
+first index, and buf_8 on met1 and met2 comes out 12.9 % short. The kit's Liberty with techlef r
+and c gives clkbuf_4 and buf_8 on metal within 1.7 % after, and setRC.tcl's wires (c of a wire
+among neighbours) 16.6 to 38.3 % shorter than OLRA's isolated route. CharLib did not run as
+published (CHARLIB-1).
+
 ## Figures that signoff does not re-simulate tightly (tests; each names its run)
 
 - **fall_power at inv_1's largest load (plain, 0.181 pF):** −1.43 to −1.26 fJ. C x V^2 is
@@ -1039,8 +1092,8 @@ most of the miss.
 
 - Corners ss and ff, for every step (`signoff/pending` rows `olra:corners:ss` and
   `olra:corners:ff`).
-- CharLib, and the Resizer's buffer wire length beside OLRA's L_s (`olra:peers`).
+- CharLib, and the Resizer on nand3_2, mux2i_1 and a22oi_1 (`olra:peers`).
 - The rc variant with supply-net R kept (`olra:extract:rc_supply`).
-- The report with error histograms (`olra:report`), and the job list on Dask (`olra:jobs:dask`).
+- The job list on Dask (`olra:jobs:dask`).
 - Drive distance of every cell in c and plain, and of a22oi_1, in CI. The release runs them
   (REL-8), so no pending row stands for this.
