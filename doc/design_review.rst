@@ -46,8 +46,8 @@ held by its ``signoff/pending`` row until it lands with its test.
      - The path is timed with the tt Liberty of each delivered variant (rc first, c where rc is
        left out), and ngspice runs that variant's netlists (the architecture, section 4.8).
      - The delivered list is built in ``olra/delivered.toml``
-       (``tests/test_delivered.py::test_committed_list``). The path is not built, row
-       ``olra:path``.
+       (``tests/test_delivered.py::test_committed_list``). The path takes its variant from it
+       (``tests/test_path.py::test_variant_is_rc_first_then_c``, run PATH-1 on rc).
      - plan
    * - O1, L3
      - high
@@ -73,7 +73,8 @@ held by its ``signoff/pending`` row until it lands with its test.
        architecture, sections 4.8 and 5).
      - ``tests/test_wires.py::test_bench_at_another_corner_fails`` (the ``wires`` bench and its
        one corner, tt). The ``layers`` bench says ``no_corners`` in ``signoff/wires.toml``. The
-       intrinsic and path benches are not built, rows ``olra:intrinsic`` and ``olra:path``.
+       path's row runs at tt only, with its reason, and its bench fails at another corner
+       (``tests/test_path.py::test_figure_at_another_corner_fails``).
      - plan
    * - L4, O1
      - medium
@@ -183,7 +184,8 @@ held by its ``signoff/pending`` row until it lands with its test.
        at tt (the architecture, section 8).
      - ``make signoff`` runs ``signoff/wires.toml`` once whatever the cell variants, with
        ``layers`` as ``no_corners`` and ``wires`` at tt (run CI-9, spec 48 of 48 and faults 4
-       of 4 in 503 s). The path bench is not built, row ``olra:path``.
+       of 4 in 503 s). The path's row joined it at tt (run PATH-1, spec 49 of 49 and faults 6
+       of 6).
      - plan
    * - B4
      - high
@@ -300,7 +302,7 @@ held by its ``signoff/pending`` row until it lands with its test.
      - ``olra/delivered.py`` with
        ``tests/test_delivered.py::test_left_out_of_the_committed_list`` and
        ``tests/test_delivered.py::test_left_out_arcs_are_read_and_checked``. Intrinsic, reach
-       and path are not built, rows ``olra:intrinsic``, ``olra:reach`` and ``olra:path``.
+       and path take their cells from it (``tests/test_path.py::test_no_variant_fails``).
      - plan after first cells
    * - R3
      - medium
@@ -328,7 +330,9 @@ held by its ``signoff/pending`` row until it lands with its test.
      - ``tests/test_routes.py::test_limit_lengths_are_each_greatest_length_and_ten_percent_past``,
        ``tests/test_wires.py::test_no_run_past_the_greatest_length_fails`` and
        ``tests/test_built.py::test_every_greatest_length_stands_on_pending_with_the_run_figure``.
-       Run W-2 judged every limit (spec 48 of 48). The path is not built, row ``olra:path``.
+       Run W-2 judged every limit (spec 48 of 48). The path's report says elmore was not timed
+       at 1000 um and why (``tests/test_path_built.py::test_report_holds_each_configuration``,
+       run PATH-1).
      - plan after first cells
    * - R5
      - high
@@ -374,9 +378,10 @@ held by its ``signoff/pending`` row until it lands with its test.
      - Both session states are reported beside OLRA's ngspice L_s at the matching input slew.
        Units are converted, and explicit techlef r and c must reproduce the ``-layer`` figure
        (buf_8 met2 2,646.2 um) (the architecture, sections 4.7 and 9).
-     - OLRA's L_s is in ``build/report/drive.csv`` with the input slew it was measured at
-       (``l_s_input_slew_ps``, the table's 50 ps); the Resizer's side is not built, row
-       ``olra:peers``.
+     - ``olra resizer`` and ``olra peers`` (``build/report/resizer.csv`` and ``peers.csv``),
+       with ``tests/test_peers.py::test_the_script_gives_a_direct_runs_length`` and
+       ``test_explicit_techlef_rc_in_liberty_units_gives_the_layer_figure``, and run PEER-1
+       (``reports/peers_release.csv``).
      - plan after wire models
    * - W3
      - medium
@@ -385,7 +390,9 @@ held by its ``signoff/pending`` row until it lands with its test.
      - One process for each (cell, Liberty), with each result written at once. The three cells
        stand as not run, with the crash, and a crash fails its row rather than skipping it (the
        architecture, section 9).
-     - Not built, row ``olra:peers``.
+     - ``tests/test_peers.py::test_a_crash_is_a_failed_row_not_a_skip``,
+       ``test_a_known_crash_stands_as_its_rows`` and run PEER-1. The three cells stand on
+       ``signoff/pending`` row ``olra:peers``.
      - plan after wire models
    * - W4
      - medium
@@ -399,7 +406,9 @@ held by its ``signoff/pending`` row until it lands with its test.
        ``tests/test_chain_built.py::test_l_cap_of_each_row_is_the_liberty_limit_over_c`` and
        ``test_l_slew_point_again_in_a_deck_of_this_tests_own``; the headline table of the
        summary (run LX-3) and ``build/report/split_even.csv`` leave flagged rows out. The
-       Resizer's side is row ``olra:peers``.
+       Resizer's rows carry ``past_load`` and ``olra_l_s_past``, and only rows with neither are
+       headline rows (``tests/test_peers.py::test_report_sets_each_length_beside_olra``, run
+       PEER-1).
      - plan after wire models
    * - W5
      - medium
@@ -761,7 +770,8 @@ held by its ``signoff/pending`` row until it lands with its test.
        that rows W2 to W4 ask for.
      - ``olra:peers`` now names the Resizer's runs and OLRA's L_s at their slews. The input slew
        is stored with each L_s (``l_s_input_slew_s``), ready for the peer step.
-     - ``signoff/pending`` row ``olra:peers``.
+     - ``tests/test_chain.py::test_stage_ramps_put_each_target_slew_on_its_input_edge`` and
+       runs LX-4 and PEER-1 (L_s at each of the Resizer's slew pairs).
      - crossover and split-even lengths
    * - F3
      - medium

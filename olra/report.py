@@ -371,8 +371,15 @@ def peer_table(build: Path) -> list[str]:
     missing = sorted({r["cell"] for r in rows if r["note"].startswith("OLRA's L_s: not run")})
     lines += ["", f"Of {len(rows)} rows, {past} have the Resizer reading past the driver's last "
               f"table load and {flagged} have OLRA's L_s past L_cap or L_slew; they stay out of "
-              f"the table above and stand in `build/report/peers.csv` (olra resizer and olra "
-              f"peers)."]
+              f"the table above and stand in `{path}` (olra resizer and olra peers)."]
+    where = {}
+    for r in rows:
+        if r.get("past_load") == "yes":
+            where.setdefault(f"{r['cell']} ({WAYS.get(r['way'], r['way'])}, {r['state']})",
+                             []).append(r["layer"])
+    if where:
+        lines.append("The Resizer read past the driver's last table load on: "
+                     + "; ".join(f"{k} {', '.join(v)}" for k, v in where.items()) + ".")
     if missing:
         lines.append(f"OLRA's L_s at the Resizer's slews was not run in this build for "
                      f"{', '.join(missing)}.")

@@ -111,8 +111,8 @@ peers, and what the build did not run, with the project's own rows of `signoff/p
 
 | histogram | errors | bound drawn |
 |---|---|---|
-| `liberty_midpoints` | Liberty against ngspice at the committed sample's midpoints (`olra midpoints`) | 5 % (the bound is 5 % or 2 ps) |
-| `liberty_signoff_<configuration>` | Liberty against ngspice at signoff's arc points (its `report.json`, the slowest state's ngspice figure) | 5 % |
+| `liberty_midpoints` | Liberty against ngspice at the committed sample's midpoints (`olra midpoints`), as a share of the tolerance max(5 %, 2 ps) | 1 |
+| `liberty_signoff_<configuration>` | Liberty against ngspice at signoff's arc points (its `report.json`), a delay against the slowest state, a slew against the states' span, as a share of the same tolerance | 1 |
 | `kit_tables_<configuration>` | Liberty against the kit's tt tables, every entry signoff's reference check read | 10 % (25 % plain), a bound on the median |
 | `wires_<model>_<delay or slew>` | each reduced model against the 100-segment wire at its judged lengths, six layers | 3 % (pi3 delay), else 5 % |
 | `intrinsic_self`, `intrinsic_kit` | intrinsic delay of the delivered cells against OLRA's and the kit's Liberty | 5 %, and 10 % on the median |
@@ -267,7 +267,7 @@ written to `build/report/step_delay.csv` and judged at 1 + 1e-3.
 
 The path is a `clkbuf_4` driving three `buf_8` repeaters and an `inv_1` receiver over four met2
 nets (`sta/path.v`). Each net is the Magic extraction of the 1000 um met2 test route (892.8 ohm,
-77.98 fF), so OpenSTA and ngspice see the same R and C. `olra path` times it both ways.
+77.98 fF, run CI-4), so OpenSTA and ngspice see the same R and C. `olra path` times it both ways.
 
 | tool | cells | nets | input |
 |---|---|---|---|
@@ -307,9 +307,9 @@ Run PATH-1 (`olra path` on the rc build, 20.5 s on one core):
 
 Most of the fall edge's miss is in the repeaters. OpenSTA gives each buf_8 stage 7.0 to 8.5 %
 less delay than ngspice and an output slew 10.5 to 12.3 % smaller, while each wire's own delay
-lies 3.6 to 7.3 % short (PATH-1, `path_stages.csv`). The first stage simulated again in a deck of the test's
-own (`tests/test_path_built.py`) gives 298.94 ps rising and 284.32 ps falling at u1/A, against
-the path deck's 298.94 and 284.29 ps. Two planted faults guard the gate (PATH-1). In
+lies 3.6 to 7.3 % short (PATH-1, `path_stages.csv`). The first stage simulated again in a deck
+of the test's own (`tests/test_path_built.py`, on PATH-1's build) gives 298.94 ps rising and
+284.32 ps falling at u1/A, against the path deck's 298.94 and 284.29 ps. Two planted faults guard the gate (PATH-1). In
 `path_half_wire_c` the ngspice nets carry half their inner C, and signoff catches it at 35.5 %.
 In `path_spef_r_kohm` the path's SPEF declares kohm over values in ohm, and signoff catches it
 at 14001 %. A fault of R alone is a weak test of this gate: with the SPEF's R halved the path
@@ -509,13 +509,13 @@ run to record it). A crash of one of the three buffer-like cells fails the step.
 | way | Liberty | wire r and c |
 |---|---|---|
 | `kit_layer` | the kit's tt | `set_wire_rc -layer` (techlef nom, the isolated wire) |
-| `setrc` | the kit's tt | the flow's `platforms/sky130hd/setRC.tcl`, a wire among neighbours (met2 c 0.136 against 0.078 fF/um isolated) |
+| `setrc` | the kit's tt | the flow's `platforms/sky130hd/setRC.tcl`, a wire among neighbours (met2 c 0.136 against OLRA's 0.078 fF/um isolated, `build/report/layers.csv` of run PEER-1) |
 | `olra` | OLRA's, of the first delivered pair | OLRA's fit, given in the Liberty's units (kOhm/um and pF/um) |
 
 The result moves with the Resizer's target slews. In a fresh session they are zero and every
 arc is read at 0 ps, below the tables' first index. After `rsz::find_max_wire_length` they are
 the averages over the library's buffers (132.9 and 83.7 ps with the kit's Liberty, 117.6 and
-60.4 ps with OLRA's, where buf_8 is its only buffer). Both states are reported. The chain step
+60.4 ps with OLRA's, where buf_8 is its only buffer, run PEER-1). Both states are reported. The chain step
 measures OLRA's L_s again at each pair of those slews (a 0 ps slew runs as a 1 ps ramp), and
 `olra peers` sets each length beside it in `build/report/peers.csv`. A row is flagged where the
 wire and pin C at the Resizer's length pass the driver's last table load (`past_load`), and

@@ -336,7 +336,7 @@ signoff 1.6c).
   `Circuit.lib`), and with PySpice 1.5's ngspice subprocess runner on ngspice 45's `Note:` line
   (`NameError: Expected label Circuit instead of Note`). A local adapter outside the project,
   which read the `.meas` lines from ngspice's output, let the 2 x 2 run finish in 10 min 41 s,
-  each transient slower than the one before (29 s to 115 s), with cell_rise within 1 % and the
+  its transients growing from 29 s to 115 s over the run, with cell_rise within 1 % and the
   other tables within about 2 % of OLRA's at the same points. That adapter is not CharLib as
   published, so no figure of it stands as the peer's.
 - **PEER-1**: the Resizer peer with the code of the commit that added it. On the release's
