@@ -56,6 +56,14 @@ def read_csv(path: Path, step: str) -> list[dict]:
     return list(csv.DictReader(lines))
 
 
+def read_rows(path: Path, step: str) -> list[dict]:
+    """read_csv of a table that must hold a row."""
+    rows = read_csv(path, step)
+    if not rows:
+        raise OlraError(f"{path}: no row (run {step})")
+    return rows
+
+
 def read_toml_tables(path: Path, key: str, what: str) -> list[dict]:
     """The [[key]] tables of a committed TOML list; any other top-level key fails."""
     try:

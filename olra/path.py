@@ -9,8 +9,8 @@ from pathlib import Path
 
 from . import delivered, kit, liberty, rctree, reduce, routes, scope, spef, wires
 from .errors import OlraError
-from .extract import read_route
-from .files import csv_text, read_csv, write_atomic
+from .extract import netlist_path, read_route
+from .files import csv_text, read_rows, write_atomic
 from .measure import C_SELF, R_EST, T_DELAY, Thresholds
 from .spice import fill, point_block, run_deck, spice_number
 
@@ -211,14 +211,6 @@ def timing(tree: rctree.RCTree, th: Thresholds) -> tuple[float, float, float, fl
     return ramp, win, tmax, T_DELAY + 2 * (ramp + win) + 2 * tmax
 
 
-def netlist(build: Path, variant_name: str, cell: str) -> Path:
-    path = Path(build) / "extract" / variant_name / f"{kit.full_name(cell)}.spice"
-    if not path.is_file():
-        raise OlraError(f"no extracted netlist {path}: run `olra extract --cell "
-                        f"{kit.short_name(cell)} --variant {variant_name}`")
-    return path
-
-
 def _wire_lines(net: str) -> list[str]:
     n = rctree.SEGMENTS
     lines = [f"* {net}: {n} segments"]
@@ -286,7 +278,8 @@ def simulate(build: Path, variant_name: str, run_dir: Path, corner: str = CORNER
     path_pins = pins(corner)
     ramp, win, tmax, tstop = timing(tree, th)
     segments = rctree.SEGMENTS
-    includes = sorted({str(netlist(build, variant_name, s.cell).resolve()) for s in STAGES})
+    includes = sorted({str(netlist_path(s.cell, variant_name, build).resolve())
+                       for s in STAGES})
     meas = _meas(path_pins, c.vdd, th, ramp, win)
     names = _names(path_pins)
     analysis = f"tran {spice_number(tmax)} {spice_number(tstop)} 0 {spice_number(tmax)}"
@@ -337,7 +330,6 @@ def read_values(values: dict[str, float], path_pins: list[Pin], vdd: float, th: 
 # OpenSTA
 
 _EDGE = re.compile(r"^@olra edge (rise|fall)\s*$")
-_NET = re.compile(r"^@olra net (\S+)\s*$")
 _MARK = {"^": "rise", "v": "fall"}
 
 
@@ -404,27 +396,12 @@ def check_input_slew(slew: float, where: str) -> None:
 
 def parse_wire_caps(out: str, where: str) -> dict[str, float]:
     """report_net's wire capacitance (F) of each net."""
-    scale = None
-    net = None
     caps: dict[str, float] = {}
-    for line in out.splitlines():
-        m = spef._STA_UNIT.match(line)
-        if m:
-            scale = {"fF": 1e-15, "pF": 1e-12}[m.group(1)]
-            continue
-        m = _NET.match(line)
-        if m:
-            net = m.group(1)
-            continue
-        m = spef._STA_CAP.match(line)
-        if m and net is not None:
-            if scale is None:
-                raise OlraError(f"{where}: OpenSTA printed no capacitance unit")
-            low, high = float(m.group(1)), float(m.group(2) or m.group(1))
-            if abs(high - low) > 1e-6:
-                raise OlraError(f"{where}: wire capacitance of {net} spans {low} to {high}")
-            caps[net] = low * scale
-            net = None
+    for net, (low, high) in spef.report_net_caps(out, where).items():
+        # report_net prints six decimals of the library's unit (pF)
+        if abs(high - low) > 1e-6 * 1e-12:
+            raise OlraError(f"{where}: wire capacitance of {net} spans {low} to {high} F")
+        caps[net] = low
     missing = [n for n in NETS if n not in caps]
     if missing:
         raise OlraError(f"{where}: no wire capacitance of {', '.join(missing)}")
@@ -476,12 +453,6 @@ def _delay(got: dict, edge: str) -> float:
     return got[edge][receiver()]["arrival"] - got[edge][pins()[0].name]["arrival"]
 
 
-def error_pct(value: float, reference: float) -> float:
-    if not (math.isfinite(reference) and reference > 0) or not math.isfinite(value):
-        raise OlraError(f"no error of {value} against reference {reference}")
-    return (value / reference - 1.0) * 100.0
-
-
 def compare(sta: dict, spice: dict) -> list[dict]:
     """Path delay of each input edge, OpenSTA against ngspice; each tool's receiver edge must be
     the same."""
@@ -493,7 +464,7 @@ def compare(sta: dict, spice: dict) -> list[dict]:
                             f"{mine['edge']} edge, ngspice's on its {ref['edge']} edge")
         rows.append({"edge": edge, "receiver_edge": ref["edge"],
                      "sta_ps": _delay(sta, edge) * 1e12, "ngspice_ps": _delay(spice, edge) * 1e12,
-                     "error_pct": error_pct(_delay(sta, edge), _delay(spice, edge))})
+                     "error_pct": wires.error_pct(_delay(sta, edge), _delay(spice, edge))})
     return rows
 
 
@@ -513,13 +484,13 @@ def stage_rows(sta: dict, spice: dict) -> list[dict]:
                    "ngspice_arrival_ps": b["arrival"] * 1e12,
                    "sta_incr_ps": "", "ngspice_incr_ps": "", "incr_error_pct": "",
                    "sta_slew_ps": a["slew"] * 1e12, "ngspice_slew_ps": b["slew"] * 1e12,
-                   "slew_error_pct": error_pct(a["slew"], b["slew"])}
+                   "slew_error_pct": wires.error_pct(a["slew"], b["slew"])}
             if j:
                 prev = path_pins[j - 1].name
                 da = a["arrival"] - sta[edge][prev]["arrival"]
                 db = b["arrival"] - spice[edge][prev]["arrival"]
                 row.update(sta_incr_ps=da * 1e12, ngspice_incr_ps=db * 1e12,
-                           incr_error_pct=error_pct(da, db))
+                           incr_error_pct=wires.error_pct(da, db))
             rows.append(row)
     return rows
 
@@ -539,7 +510,7 @@ def check_sdf(spef_timed: dict, sdf_timed: dict, where: str,
     errors = []
     for edge in EDGES:
         a, b = _delay(sdf_timed, edge), _delay(spef_timed, edge)
-        e = error_pct(a, b)
+        e = wires.error_pct(a, b)
         if not abs(e) <= tolerance * 100:
             raise OlraError(f"{where}: the read-back SDF times the {edge} path at "
                             f"{a * 1e12:.3f} ps, the SPEF at {b * 1e12:.3f} ps ({e:+.4f} %, "
@@ -622,11 +593,7 @@ def run(build: Path, corner: str = CORNER, cases: Path = routes.CASES) -> Path:
 
 
 def read_report(build: Path) -> list[dict]:
-    path = Path(build) / "report" / REPORT
-    rows = read_csv(path, "olra path")
-    if not rows:
-        raise OlraError(f"{path}: no row")
-    return rows
+    return read_rows(Path(build) / "report" / REPORT, "olra path")
 
 
 def figure(build: Path) -> float:

@@ -10,7 +10,7 @@ from pathlib import Path
 
 from . import chain, delivered, drive, jobs, kit, liberty
 from .errors import OlraError
-from .files import csv_text, read_csv, write_atomic
+from .files import csv_text, read_csv, read_rows, write_atomic
 from .layers import read_layers
 
 # one input and one output: the Resizer's length takes a buffer-like cell
@@ -157,11 +157,7 @@ def run_resizer(build: Path) -> Path:
 
 
 def read_resizer(build: Path) -> list[dict]:
-    path = Path(build) / "report" / RESIZER
-    rows = read_csv(path, "olra peers")
-    if not rows:
-        raise OlraError(f"{path}: no row")
-    return rows
+    return read_rows(Path(build) / "report" / RESIZER, "olra resizer")
 
 
 def slews_for(build: Path, cell: str) -> tuple[tuple[float, float], ...]:

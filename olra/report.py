@@ -10,7 +10,7 @@ from pathlib import Path
 
 from . import delivered, reduce, sample, scope
 from .errors import OlraError
-from .files import read_csv, write_atomic
+from .files import read_rows, write_atomic
 
 REPORT = "report.md"
 ROOT = Path(__file__).parent.parent
@@ -127,15 +127,6 @@ def _float(row: dict, key: str, where: str) -> float:
     return x
 
 
-def _rows(path: Path, step: str) -> list[dict]:
-    if not Path(path).is_file():
-        raise OlraError(f"missing {path} (run {step})")
-    rows = read_csv(path, step)
-    if not rows:
-        raise OlraError(f"{path}: no row (run {step})")
-    return rows
-
-
 def _signoff(build: Path, name: str) -> dict:
     path = Path(build) / "signoff" / name / "report.json"
     try:
@@ -155,7 +146,7 @@ def midpoint_errors(build: Path) -> Errors:
         raise OlraError(f"no midpoints_*.csv under {Path(build) / 'report'} (run olra midpoints)")
     values = []
     for f in files:
-        for r in _rows(f, "olra midpoints"):
+        for r in read_rows(f, "olra midpoints"):
             values.append(tolerance_share(_float(r, "table_ps", str(f)),
                                           _float(r, "ngspice_ps", str(f))))
     return Errors("liberty_midpoints", "Liberty against ngspice at the committed sample's "
@@ -205,7 +196,7 @@ def arc_errors(build: Path, name: str) -> Errors:
 
 def kit_errors(build: Path, name: str, corner: str = "tt") -> Errors:
     path = Path(build) / "signoff" / name / "models" / f"reference.{corner}.csv"
-    rows = _rows(path, f"signoff run for {name}")
+    rows = read_rows(path, f"signoff run for {name}")
     values = []
     for r in rows:
         own, kit = _float(r, "own_ps", str(path)), _float(r, "kit_ps", str(path))
@@ -221,7 +212,7 @@ def kit_errors(build: Path, name: str, corner: str = "tt") -> Errors:
 def wire_errors(build: Path, model: str, kind: str, scope_list: Path = scope.LIST) -> Errors:
     """A model's delay or slew error at every judged length, over layers, drivers and edges."""
     path = Path(build) / "report" / "wires.csv"
-    rows = _rows(path, "olra wires")
+    rows = read_rows(path, "olra wires")
     key = {"delay": "delay_error_pct", "slew": "slew_error_pct"}[kind]
     values = []
     for r in rows:
@@ -238,7 +229,7 @@ def wire_errors(build: Path, model: str, kind: str, scope_list: Path = scope.LIS
 
 def intrinsic_errors(build: Path, against: str) -> Errors:
     path = Path(build) / "report" / "intrinsic.csv"
-    rows = [r for r in _rows(path, "olra intrinsic") if r.get("gated") == "yes"
+    rows = [r for r in read_rows(path, "olra intrinsic") if r.get("gated") == "yes"
             and r.get("delivered") == "yes"]
     key = {"self": "self_error_pct", "kit": "kit_error_pct"}[against]
     values = tuple(_float(r, key, str(path)) for r in rows)
@@ -253,7 +244,7 @@ def intrinsic_errors(build: Path, against: str) -> Errors:
 def path_errors(build: Path, kind: str) -> Errors:
     path = Path(build) / "report" / "path_stages.csv"
     key = {"delay": "incr_error_pct", "slew": "slew_error_pct"}[kind]
-    rows = _rows(path, "olra path")
+    rows = read_rows(path, "olra path")
     values = tuple(_float(r, key, str(path)) for r in rows
                    if r.get(key) not in ("", None) and r.get("pin") != "u0/A")
     return Errors(f"path_stages_{kind}", f"Path stage by stage, {kind}, OpenSTA against ngspice",
@@ -299,7 +290,7 @@ def _um(x: str) -> str:
 def answer(build: Path) -> list[str]:
     """L_d, L_x and L_s of each cell and layer for each delivered pair, with the reach."""
     path = Path(build) / "report" / "reach.csv"
-    rows = _rows(path, "olra reach")
+    rows = read_rows(path, "olra reach")
     lines = []
     for variant, corner in delivered.pairs():
         mine = [r for r in rows if (r["variant"], r["corner"]) == (variant, corner)]
@@ -324,7 +315,7 @@ def answer(build: Path) -> list[str]:
 
 def layer_table(build: Path) -> list[str]:
     path = Path(build) / "report" / "layers.csv"
-    rows = _rows(path, "olra layers")
+    rows = read_rows(path, "olra layers")
     table = []
     for r in rows:
         table.append([r["layer"], f"{float(r['r_fit_ohm_per_um']):.4g}",
@@ -341,7 +332,7 @@ def layer_table(build: Path) -> list[str]:
 def peer_table(build: Path) -> list[str]:
     """The Resizer's lengths beside OLRA's L_s: the headline rows, then what stands apart."""
     path = Path(build) / "report" / "peers.csv"
-    rows = _rows(path, "olra peers")
+    rows = read_rows(path, "olra peers")
     head = [r for r in rows if r.get("headline") == "yes"]
     table = [[r["cell"], WAYS.get(r["way"], r["way"]), r["layer"], r["state"],
               f"{float(r['target_rise_ps']):.1f} / {float(r['target_fall_ps']):.1f}",

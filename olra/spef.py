@@ -192,7 +192,7 @@ def read_spef_file(path: Path) -> dict[str, Net]:
 
 # OpenSTA
 
-_STA_NET = re.compile(r"^@olra net (\S+) (\S+)\s*$")
+_STA_NET = re.compile(r"^@olra net (\S+)\s*$")
 _STA_CAP = re.compile(r"^\s*Wire capacitance:\s*([0-9.eE+]+)(?:-([0-9.eE+]+))?\s*$")
 _STA_UNIT = re.compile(r"^\s*capacitance\s+1(fF|pF)\s*$")
 _STA_WARN = re.compile(r"^(Warning|Error)\b", re.IGNORECASE)
@@ -239,15 +239,31 @@ def sta_wire_capacitance(files: list[Path], liberty: Path, verilog: Path = STA_D
              "link_design stage", "report_units"]
     for k, path in enumerate(files):
         lines.append(f"read_spef {Path(path).resolve()}")
-        lines.append(f'puts "@olra net {k} {NET}"')
+        lines.append(f'puts "@olra net {k}"')
         lines.append(f"report_net -digits 6 {NET}")
     lines.append("exit")
     script = run_dir / "spef.tcl"
     script.write_text("\n".join(lines) + "\n")
     out = run_sta(script, run_dir)
     found: dict[str, float] = {}
-    current = None
+    for label, (low, high) in report_net_caps(out, f"OpenSTA ({run_dir / 'sta.out'})").items():
+        current = files[int(label)]
+        if low != high:
+            raise OlraError(f"OpenSTA: wire capacitance of {current} spans {low} to {high}")
+        found[str(current)] = low
+    missing = [str(f) for f in files if str(f) not in found]
+    if missing:
+        raise OlraError(f"OpenSTA gave no wire capacitance for {', '.join(missing[:3])} "
+                        f"({run_dir / 'sta.out'})")
+    return found
+
+
+def report_net_caps(out: str, where: str) -> dict[str, tuple[float, float]]:
+    """report_net's wire capacitance (F, low and high) after each "@olra net LABEL" line of an
+    OpenSTA run, by label."""
     scale = None
+    label = None
+    caps: dict[str, tuple[float, float]] = {}
     for line in out.splitlines():
         m = _STA_UNIT.match(line)
         if m:
@@ -255,22 +271,15 @@ def sta_wire_capacitance(files: list[Path], liberty: Path, verilog: Path = STA_D
             continue
         m = _STA_NET.match(line)
         if m:
-            current = files[int(m.group(1))]
+            label = m.group(1)
             continue
         m = _STA_CAP.match(line)
-        if m and current is not None:
+        if m and label is not None:
             if scale is None:
-                raise OlraError(f"OpenSTA printed no capacitance unit ({run_dir / 'sta.out'})")
-            low, high = float(m.group(1)), float(m.group(2) or m.group(1))
-            if low != high:
-                raise OlraError(f"OpenSTA: wire capacitance of {current} spans {low} to {high}")
-            found[str(current)] = low * scale
-            current = None
-    missing = [str(f) for f in files if str(f) not in found]
-    if missing:
-        raise OlraError(f"OpenSTA gave no wire capacitance for {', '.join(missing[:3])} "
-                        f"({run_dir / 'sta.out'})")
-    return found
+                raise OlraError(f"{where}: OpenSTA printed no capacitance unit")
+            caps[label] = (float(m.group(1)) * scale, float(m.group(2) or m.group(1)) * scale)
+            label = None
+    return caps
 
 
 _STA_TIME_UNIT = re.compile(r"^\s*time\s+1(ps|ns)\s*$")

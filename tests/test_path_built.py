@@ -7,7 +7,7 @@ import pytest
 
 from olra import kit, liberty, path, routes
 from olra.errors import OlraError
-from olra.extract import read_route
+from olra.extract import netlist_path, read_route
 from olra.measure import T_DELAY, Thresholds
 
 from kitcheck import ngspice_values
@@ -103,7 +103,7 @@ def first_stage_deck(v, route, th, c):
     lines = [f"* test_path_built: the path's first stage alone, variant {v}",
              f'.lib "{kit.models_lib()}" {c.section}']
     for cell in ("clkbuf_4", "buf_8"):
-        lines.append(f'.include "{path.netlist(BUILD, v, cell).resolve()}"')
+        lines.append(f'.include "{netlist_path(cell, v, BUILD).resolve()}"')
     lines += [f".temp {c.temp}", f"Vdd vpwr 0 {c.vdd}", "Vgnd vgnd 0 0",
               f"Vin in 0 PULSE(0 {c.vdd} {T_DELAY} {ramp} {ramp} {win} 1)",
               kit.instance("Xd", "clkbuf_4", {"A": "in", "X": "w0"}),
