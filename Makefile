@@ -20,7 +20,7 @@ $(VENV)/.installed: pyproject.toml
 run: venv
 	$(OLRA) all
 
-build/.flow: $(VENV)/.installed $(wildcard olra/*.py olra/decks/*.sp olra/magic/*.tcl olra/*.toml sta/*.v sta/*.tcl tests/cases/*.gds tests/cases/routes.csv)
+build/.flow: $(VENV)/.installed $(wildcard olra/*.py olra/*/*.py olra/decks/*.sp olra/magic/*.tcl olra/*.toml sta/*.v sta/*.tcl tests/cases/*.gds tests/cases/routes.csv)
 	$(OLRA) all
 	touch $@
 

@@ -1066,3 +1066,16 @@ held by its ``signoff/pending`` row until it lands with its test.
        run's ending.
      - ``tests/test_peers.py::test_report_sets_each_length_beside_olra``.
      - report and peers
+   * - H8
+     - medium
+     - Every committed grid digest holds the Magic scripts' path as text
+       (``olra/magic/load.tcl`` and ``olra/magic/cell.tcl``) and reads the scripts beside
+       ``grids.py``, so moving either changes or crashes every digest. The Makefile's
+       ``olra/*.py`` prerequisites stop seeing the modules that move into folders.
+     - The digest keeps the scripts' path text ``olra/magic/...`` and reads the scripts from the
+       package's ``magic/`` folder wherever ``grids.py`` lies. The Makefile's prerequisites
+       follow the modules into their folders.
+     - ``tests/test_layout.py::test_committed_digest_recomputes_after_move`` (one committed
+       digest per variant recomputed from the build) and
+       ``tests/test_layout.py::test_makefile_sees_every_module``.
+     - house, corners and the model's limits

@@ -11,11 +11,12 @@ from __future__ import annotations
 import sys
 from pathlib import Path
 
-from . import intrinsic as intrinsic_check
-from . import layers as layer_report
-from . import path as path_check
-from . import sample, scope, wires
-from .errors import OlraError
+from .chain import intrinsic as intrinsic_check
+from .wires import layers as layer_report
+from .timing import path as path_check
+from . import sample
+from .wires import scope, check as wires
+from .core.errors import OlraError
 
 BUILD = Path("build")
 

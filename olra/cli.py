@@ -55,11 +55,14 @@ import tempfile
 import time
 from pathlib import Path
 
-from . import (chain, characterise, compare, delivered, drive, extract, intrinsic, jobs, kit,
-               layers, path, peers, rclass, reach, refine, report, routes, sample, spef, tables,
-               wires)
-from .errors import OlraError
-from .files import csv_text, write_atomic
+from .chain import session as chain, drive, intrinsic, reach
+from .cells import characterise, compare, delivered, extract, rclass, refine, tables
+from .core import jobs, kit
+from .wires import layers, route_extract, routes, spef, check as wires
+from .timing import path, peers
+from . import report, sample
+from .core.errors import OlraError
+from .core.files import csv_text, write_atomic
 
 
 def _argv(args) -> list[str]:
@@ -73,7 +76,7 @@ def _argv(args) -> list[str]:
 
 
 def _cells(args) -> list[str]:
-    return [kit.short_name(c) for c in (args.cell or kit.DEFAULT_CELLS)]
+    return [kit.short_name(c) for c in (args.cell or sample.cells("ci"))]
 
 
 def cmd_extract(args) -> None:
@@ -82,7 +85,7 @@ def cmd_extract(args) -> None:
                  if not args.layer or r.layer in args.layer]
         if not table:
             raise OlraError(f"no route on layers {' '.join(args.layer)}")
-        todo = [jobs.Job(f"extract-route-{r.name}", extract.extract_route,
+        todo = [jobs.Job(f"extract-route-{r.name}", route_extract.extract_route,
                          (r, args.build, routes.CASES))
                 for r in table]
     else:
@@ -316,7 +319,7 @@ def cmd_all(args) -> None:
     args.routes, args.layer = False, None
     _timed("extract", cmd_extract, args)
     extra = [c for c in wires.DRIVERS if c not in (kit.short_name(x) for x in args.cell or
-                                                   kit.DEFAULT_CELLS)]
+                                                   sample.cells("ci"))]
     if extra:
         _timed("extract of the wire drivers", cmd_extract,
                argparse.Namespace(build=args.build, routes=False, layer=None, cell=extra,
@@ -366,7 +369,7 @@ def parser() -> argparse.ArgumentParser:
                            help="run this layer's sessions only (repeatable; default all six)")
             continue
         if name == "reach":
-            # numbers stay text here, so that olra/reach.py takes G x s in exact decimals
+            # numbers stay text here, so that olra/chain/reach.py takes G x s in exact decimals
             p.add_argument("--gates-per-clock", default=reach.GATES_PER_CLOCK, metavar="G",
                            help=f"gate delays per clock (default {reach.GATES_PER_CLOCK})")
             p.add_argument("--wire-share", default=reach.WIRE_SHARE, metavar="S",

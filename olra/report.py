@@ -8,9 +8,11 @@ import subprocess
 from dataclasses import dataclass
 from pathlib import Path
 
-from . import delivered, reduce, sample, scope
-from .errors import OlraError
-from .files import read_rows, write_atomic
+from .cells import delivered
+from .wires import reduce, scope
+from . import sample
+from .core.errors import OlraError
+from .core.files import read_rows, write_atomic
 
 REPORT = "report.md"
 ROOT = Path(__file__).parent.parent

@@ -6,9 +6,9 @@ import tomllib
 from dataclasses import dataclass
 from pathlib import Path
 
-from .delivered import CORNERS, VARIANTS
-from .errors import OlraError
-from .names import CELLS, LAYERS
+from .cells.delivered import CORNERS, VARIANTS
+from .core.errors import OlraError
+from .core.names import CELLS, LAYERS
 
 LIST = Path(__file__).parent / "sample.toml"
 SETS = ("ci", "release")

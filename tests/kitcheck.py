@@ -10,8 +10,8 @@ from pathlib import Path
 
 import pytest
 
-from olra.errors import OlraError
-from olra.spice import SPICEINIT
+from olra.core.errors import OlraError
+from olra.core.spice import SPICEINIT
 
 
 def found(*getters) -> bool:

@@ -10,10 +10,15 @@ from pathlib import Path
 
 import pytest
 
-from olra import grids, kit, liberty, rctree, reduce, refine, routes, scope, spef, wires
-from olra.extract import netlist_path, read_route
+from olra.cells import grids, refine
+from olra.core import kit
+from olra.wires import rctree, reduce, routes, scope, spef, check as wires
+from olra.cells.extract import netlist_path
+from olra.wires.route_extract import read_route
 
 from kitcheck import ngspice_value, ngspice_values
+from olra.cells import liberty_model
+from olra.cells import nldm
 
 ROOT = Path(__file__).parent.parent
 BUILD = ROOT / "build"
@@ -107,7 +112,7 @@ def test_stage_delay_against_olra_liberty():
     lib = BUILD / "lib" / "rc" / "olra_tt.lib"
     if not lib.is_file():
         pytest.fail(f"missing {lib}: run the flow first")
-    cell = liberty.read_kit_cell(lib, "sky130_fd_sc_hd__inv_1")
+    cell = liberty_model.read_kit_cell(lib, "sky130_fd_sc_hd__inv_1")
     timing = cell.output_pins[0].timing[0]
     pin = {p.name: p for p in cell.input_pins}["A"]
     data = json.loads((BUILD / "wires" / "inv_1" / "met5.json").read_text())
@@ -118,7 +123,7 @@ def test_stage_delay_against_olra_liberty():
     # input rises: the inverter's output (the receiver's input) falls
     for edge, table, pin_c in (("fall", timing.cell_fall, pin.fall_capacitance),
                                ("rise", timing.cell_rise, pin.rise_capacitance)):
-        expected = liberty.interpolate(table, wires.INPUT_SLEW * 1e9, wire_c + pin_c) * 1e-9
+        expected = nldm.interpolate(table, wires.INPUT_SLEW * 1e9, wire_c + pin_c) * 1e-9
         assert ref[f"delay_{edge}"] == pytest.approx(expected, rel=0.05), edge
 
 
@@ -175,7 +180,7 @@ def built_libraries():
         path = BUILD / "lib" / variant / "olra_tt.lib"
         if not path.is_file():
             pytest.fail(f"missing {path}: run the flow first (make run)")
-        out.append((variant, liberty.read_library(path)))
+        out.append((variant, liberty_model.read_library(path)))
     return out
 
 
@@ -192,7 +197,7 @@ def test_written_tables_stand_on_committed_grids_of_this_build():
                     entry = committed[(variant, "tt", short, t.related_pin, pin.name)]
                     assert entry.digest == grids.digest(inputs), entry.name
                     assert entry.holds, f"{entry.name} is written but its grid misses"
-                    for kind in liberty.TABLES:
+                    for kind in liberty_model.TABLES:
                         table = getattr(t, kind)
                         assert table.index_1 == pytest.approx(entry.index_1, rel=1e-9)
                         assert table.index_2 == pytest.approx(entry.index_2, rel=1e-9)
@@ -297,7 +302,7 @@ def test_buf_8_cell_rise_at_a_large_load_against_a_second_simulation():
     lib = BUILD / "lib" / "rc" / "olra_tt.lib"
     if not lib.is_file():
         pytest.fail(f"missing {lib}: run the flow first")
-    timing = liberty.read_kit_cell(lib, "sky130_fd_sc_hd__buf_8").output_pins[0].timing[0]
+    timing = liberty_model.read_kit_cell(lib, "sky130_fd_sc_hd__buf_8").output_pins[0].timing[0]
     table = timing.cell_rise
     i, j = (len(table.index_1) - 1) // 2, len(table.index_2) - 1
     slew, load = table.index_1[i], table.index_2[j]
@@ -384,7 +389,7 @@ def point_by_characterisation(case, char, folder):
     """The written arc's value at the point, measured as the midpoints are: the characterisation's
     own session (each state's transient, the related pin running 0 -> vdd -> 0) and the writer's
     rule (olra.tables.point_values)."""
-    from olra import characterise, tables
+    from olra.cells import characterise, tables
     cell, variant, corner = case["cell"], case["variant"], case["corner"]
     need = [[(case["slew"], case["load"])] if a["pin"] == case["related_pin"] else []
             for a in char["arcs"]]
@@ -423,7 +428,7 @@ def point_problems(case, table_ns, session_ns, settled_ns, left_out, reason):
 def test_listed_points_between_grid_points(tmp_path):
     """Each listed point measured by the characterisation's own session and, as a second
     simulation, by a deck of this test's own that starts settled."""
-    from olra import delivered, tables
+    from olra.cells import delivered, tables
     from test_left_out import pending_rows
     rows = pending_rows(PENDING.read_text())
     found = []
@@ -431,7 +436,7 @@ def test_listed_points_between_grid_points(tmp_path):
         char = tables.load_char(case["variant"], case["corner"], case["cell"], BUILD)
         arc = next(a for a in char["arcs"] if a["pin"] == case["related_pin"])
         timing = tables.arc_tables(char, arc)[0]
-        table_ns = liberty.interpolate(getattr(timing, case["kind"]), case["slew"], case["load"])
+        table_ns = nldm.interpolate(getattr(timing, case["kind"]), case["slew"], case["load"])
         folder = tmp_path / str(n)
         folder.mkdir()
         session_ns = point_by_characterisation(case, char, folder)

@@ -7,9 +7,13 @@ from pathlib import Path
 
 import pytest
 
-from olra import chain, drive, intrinsic, liberty, tables
-from olra.errors import OlraError
-from olra.measure import ArcPoint, Thresholds
+from olra.chain import session as chain, drive, intrinsic
+from olra.cells import tables
+from olra.core.errors import OlraError
+from olra.core.measure import ArcPoint, Thresholds
+from olra.cells import liberty_model
+from olra.cells import nldm
+from olra.core import liberty_header
 
 ROOT = Path(__file__).parent.parent
 BUILD = ROOT / "build"
@@ -280,7 +284,7 @@ def test_ramp_point_windows_follow_each_edges_own_ramp():
     # the second window starts after the first edge's ramp and one window; the charge of each
     # edge is taken over its own window
     lines, _ = chain.meas_lines(one_chain("negative_unate"), 1.8, TH, T, (3e-10, 5e-11))
-    from olra.measure import T_DELAY
+    from olra.core.measure import T_DELAY
     end1, end2 = T_DELAY + 3e-10 + 1e-9, T_DELAY + 3e-10 + 1e-9 + 5e-11 + 1e-9
     assert lines[2].endswith(f"FROM={chain.spice_number(T_DELAY)} TO={chain.spice_number(end1)}")
     assert lines[8].endswith(f"FROM={chain.spice_number(end1)} TO={chain.spice_number(end2)}")
@@ -418,12 +422,12 @@ def test_figures_of_nothing_delivered_fail():
 
 def test_kit_timing_takes_the_slower_of_two_groups_of_that_sense():
     def timing(sense, value):
-        t = liberty.Table((0.01, 0.1), (0.001, 0.01), ((value, value + 1), (value + 2, value + 3)))
-        return liberty.Timing("S", sense, t, t, t, t)
+        t = nldm.Table((0.01, 0.1), (0.001, 0.01), ((value, value + 1), (value + 2, value + 3)))
+        return liberty_model.Timing("S", sense, t, t, t, t)
     for groups in ([timing("positive_unate", 1.0), timing("positive_unate", 2.0)],
                    [timing("positive_unate", 2.0), timing("positive_unate", 1.0)]):
-        out = liberty.OutputPin("Y", "x", 0.1, tuple(groups + [timing("negative_unate", 9.0)]))
-        cell = liberty.Cell("c", 1.0, (), (out,), (), 0.0)
+        out = liberty_model.OutputPin("Y", "x", 0.1, tuple(groups + [timing("negative_unate", 9.0)]))
+        cell = liberty_model.Cell("c", 1.0, (), (out,), (), 0.0)
         got = intrinsic.kit_timing(cell, "Y", "S", "positive_unate", "cell_rise")
         assert got.values == ((2.0, 3.0), (4.0, 5.0))
     with pytest.raises(OlraError, match="no non_unate timing group"):
@@ -439,8 +443,8 @@ def test_thresholds_that_differ_from_the_chains_fail():
 
 def _header(share):
     from dataclasses import replace
-    from olra import kit
-    h = liberty.read_kit_header(kit.kit_liberty("tt"))
+    from olra.core import kit
+    h = liberty_header.read_kit_header(kit.kit_liberty("tt"))
     return replace(h, input_threshold_pct_rise=share * 100)
 
 
@@ -676,7 +680,7 @@ def test_l_cap_is_max_capacitance_over_c():
 def test_stage_ramps_put_each_target_slew_on_its_input_edge():
     """The Resizer's rise slew drives the input's rise: on inv_1 that is the second ramp edge,
     because the first gives the middle cell's output rise."""
-    from olra.measure import Thresholds
+    from olra.core.measure import Thresholds
     th = Thresholds(0.5, 0.5, 0.5, 0.5, 0.2, 0.8, 0.2, 0.8, 1.0)
     inverting = chain.Chain("A", {}, "negative_unate", 0, 1)
     buffering = chain.Chain("B", {}, "positive_unate", 0, 1)

@@ -8,10 +8,15 @@ from pathlib import Path
 
 import pytest
 
-from olra import chain, drive, intrinsic, kit, liberty, sample, tables
-from olra.measure import Thresholds
+from olra.chain import session as chain, drive, intrinsic
+from olra.core import kit
+from olra.cells import tables
+from olra import sample
+from olra.core.measure import Thresholds
 
 from kitcheck import ngspice_values
+from olra.cells import liberty_model
+from olra.cells import nldm
 
 ROOT = Path(__file__).parent.parent
 BUILD = ROOT / "build"
@@ -78,9 +83,9 @@ def test_edges_pair_as_the_liberty_does(variant, cell):
     """An inverter's, a buffer's and and2_2's (positive unate through two stages, pin A) t_int
     rise lie within 5 % of their Liberty's cell_rise and their fall of cell_fall; rise against
     cell_fall (the edges swapped) lies further."""
-    lib = liberty.read_library(intrinsic.lib_path(BUILD, variant, "tt"))
+    lib = liberty_model.read_library(intrinsic.lib_path(BUILD, variant, "tt"))
     ours = next(c for c in lib.cells if c.name == kit.full_name(cell))
-    timing = liberty.output_pin(ours, ours.output_pins[0].name).timing[0]
+    timing = liberty_model.output_pin(ours, ours.output_pins[0].name).timing[0]
     data = chain.load(BUILD, variant, "tt", cell)
     th = Thresholds.from_header(lib.header)
     pin = data["pins"][0]
@@ -89,8 +94,8 @@ def test_edges_pair_as_the_liberty_does(variant, cell):
         got = pin["states"][0][edge]
         point = (th.table_slew(got["input_slew_s"]) * 1e9, got["load_pf"])
         t_int = got["t_int_s"] * 1e9
-        same = liberty.interpolate(getattr(timing, f"cell_{edge}"), *point)
-        swapped = liberty.interpolate(getattr(timing, f"cell_{other}"), *point)
+        same = nldm.interpolate(getattr(timing, f"cell_{edge}"), *point)
+        swapped = nldm.interpolate(getattr(timing, f"cell_{other}"), *point)
         assert abs(same / t_int - 1) < 0.05, (edge, same, t_int)
         assert abs(swapped / t_int - 1) > 0.05, (edge, swapped, t_int)
 

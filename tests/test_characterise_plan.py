@@ -9,9 +9,10 @@ from pathlib import Path
 
 import pytest
 
-from olra import characterise as C
-from olra import extract, kit
-from olra.errors import OlraError
+from olra.cells import characterise as C
+from olra.cells import extract
+from olra.core import kit
+from olra.core.errors import OlraError
 
 KIT = Path(os.environ.get("PDK_ROOT", "/nokit")) / "sky130A"
 needs_kit = pytest.mark.skipif(not KIT.is_dir(),

@@ -68,8 +68,8 @@ def test_netlist_other_than_the_grid_was_refined_on_fails(tmp_path):
 
 def test_garbled_netlist_fails_naming_the_deck(tmp_path, monkeypatch):
     """On a grid given for a study, the session itself fails and names its deck."""
-    from olra import characterise
-    from olra.errors import OlraError
+    from olra.cells import characterise
+    from olra.core.errors import OlraError
     stale = garbled_build(tmp_path)
     monkeypatch.chdir(tmp_path)
     try:

@@ -1,9 +1,9 @@
 """The kit comparison: relative errors at OLRA's points against the kit's table, interpolated."""
 import pytest
 
-from olra import compare
-from olra.errors import OlraError
-from olra.liberty import Table
+from olra.cells import compare
+from olra.core.errors import OlraError
+from olra.cells.nldm import Table
 
 KIT = Table((0.1, 0.3), (0.01, 0.05), ((1.0, 3.0), (2.0, 6.0)), "kit test")
 
@@ -37,6 +37,6 @@ def test_worst_kit_timing_takes_the_slower_group_at_each_point(monkeypatch):
     b = Table((0.1, 0.3), (0.01, 0.05), ((2.0, 4.0), (1.0, 7.0)), "kit b")
     for order in ((a, b), (b, a)):
         groups = tuple(NS(cell_rise=t) for t in order)
-        monkeypatch.setattr(compare.liberty, "arc_timings", lambda *args, g=groups: g)
+        monkeypatch.setattr(compare.liberty_model, "arc_timings", lambda *args, g=groups: g)
         got = compare.worst_kit_timing(None, "Y", "S", "cell_rise")
         assert got.values == ((2.0, 5.0), (2.0, 7.0))

@@ -1,8 +1,8 @@
 """olra.delivered: the committed list of delivered (variant, corner) pairs, and garbled copies."""
 import pytest
 
-from olra import delivered
-from olra.errors import OlraError
+from olra.cells import delivered
+from olra.core.errors import OlraError
 
 
 def pair(variant, corner, extra=""):
@@ -58,7 +58,7 @@ def test_pair_not_a_table_fails(tmp_path):
 
 
 def test_left_out_of_the_committed_list():
-    from olra import delivered
+    from olra.cells import delivered
     assert delivered.left_out("rc", "tt") == ["nand3_2", "nor2_1", "mux2i_1", "a22oi_1"]
     assert delivered.left_out_for("rc", "tt", "kit_median") == ["nand3_2", "nor2_1"]
     assert delivered.left_out("c", "tt") == ["nand3_2", "mux2i_1", "a22oi_1", "nor2_1"]
@@ -68,13 +68,13 @@ def test_left_out_of_the_committed_list():
 
 
 def test_left_out_of_a_pair_not_delivered_fails():
-    from olra import delivered
+    from olra.cells import delivered
     with pytest.raises(OlraError, match="not a delivered pair"):
         delivered.left_out("rc", "ss")
 
 
 def test_left_out_not_a_list_fails(tmp_path):
-    from olra import delivered
+    from olra.cells import delivered
     path = tmp_path / "d.toml"
     path.write_text('[[pair]]\nvariant = "rc"\ncorner = "tt"\nleft_out = "nand3_2"\n')
     with pytest.raises(OlraError, match="list of cell names"):
@@ -121,7 +121,7 @@ def test_garbled_left_out_arcs_fail(tmp_path, arcs, words):
 def test_left_out_arcs_equal_the_committed_grids_that_miss():
     """An arc whose committed grid misses (holds false) is left out of the Liberty; the
     delivered list must name exactly those arcs, so that the benches can read it alone."""
-    from olra import grids
+    from olra.cells import grids
     for variant, corner in delivered.pairs():
         missing = {(e.cell, e.related_pin, e.output) for e in grids.read()
                    if (e.variant, e.corner) == (variant, corner) and not e.holds

@@ -1,4 +1,4 @@
-"""Tests of olra/extract.py: Magic cell extraction, its failures and its post-processing.
+"""Tests of olra/cells/extract.py: Magic cell extraction, its failures and its post-processing.
 
 Real Magic and ngspice run on inv_1 when both tools and $PDK_ROOT/sky130A are there; the
 tool faults run a fake magic (tests/cases/extract/fake_magic.sh) on hand-written fixtures.
@@ -14,8 +14,9 @@ from pathlib import Path
 
 import pytest
 
-from olra import extract, kit
-from olra.errors import OlraError
+from olra.cells import extract, netlist
+from olra.core import kit
+from olra.core.errors import OlraError
 
 DATA = Path(__file__).parent / "cases" / "extract"
 INV = "sky130_fd_sc_hd__inv_1"
@@ -50,10 +51,10 @@ def real_inv(tmp_path_factory):
 def test_real_ports_devices_and_c(real_inv, variant):
     path = real_inv[variant]
     assert path == path.parent.parent.parent / "extract" / variant / f"{INV}.spice"
-    net = extract.read_netlist(path)
+    net = netlist.read_netlist(path)
     assert net.name == INV
     assert net.ports == kit.port_order("inv_1") == ["A", "VGND", "VNB", "VPB", "VPWR", "Y"]
-    assert len(net.devices) == 2 == extract.kit_device_count("inv_1")
+    assert len(net.devices) == 2 == netlist.kit_device_count("inv_1")
     assert net.capacitors and all(c.value > 0 for c in net.capacitors)
     text = path.read_text()
     assert "FLOATING" not in text
@@ -64,26 +65,26 @@ def test_real_ports_devices_and_c(real_inv, variant):
 
 @needs_magic
 def test_real_rc_r_on_signal_nets_only(real_inv):
-    net = extract.read_netlist(real_inv["rc"])
+    net = netlist.read_netlist(real_inv["rc"])
     r = net.r_by_net()
     assert r.get("A", 0) > 0 and r.get("Y", 0) > 0
     for res in net.resistors:
-        assert extract.net_of(res.a) not in SUPPLIES and extract.net_of(res.b) not in SUPPLIES
+        assert netlist.net_of(res.a) not in SUPPLIES and netlist.net_of(res.b) not in SUPPLIES
     # supply pieces merged: no VGND.t0 and the like anywhere
-    assert not [n for n in net.nodes if extract.net_of(n) in SUPPLIES and n not in SUPPLIES]
+    assert not [n for n in net.nodes if netlist.net_of(n) in SUPPLIES and n not in SUPPLIES]
     assert (Path(real_inv["rc"]).parents[2] / "run" / "extract-rc-inv_1" / f"{INV}.res.ext").is_file()
 
 
 @needs_magic
 def test_real_c_has_no_r(real_inv):
-    assert extract.read_netlist(real_inv["c"]).resistors == []
+    assert netlist.read_netlist(real_inv["c"]).resistors == []
 
 
 @needs_magic
 def test_real_rc_c_per_net_matches_c(real_inv):
     """Magic's rc C counts coupling C twice; after OLRA's rebuild each net's C is that of c."""
-    rc = extract.read_netlist(real_inv["rc"]).c_by_net()
-    c = extract.read_netlist(real_inv["c"]).c_by_net()
+    rc = netlist.read_netlist(real_inv["rc"]).c_by_net()
+    c = netlist.read_netlist(real_inv["c"]).c_by_net()
     assert set(rc) == set(c)
     for n in c:
         assert rc[n] == pytest.approx(c[n], rel=0.02), n
@@ -159,7 +160,7 @@ def _fails(run, mode, variant="rc", timeout_s=30, what=""):
 @pytest.mark.parametrize("variant", ["rc", "c"])
 def test_fake_ok(fake, variant):
     path = fake("ok", variant)
-    net = extract.read_netlist(path)
+    net = netlist.read_netlist(path)
     assert net.ports == kit.port_order("inv_1")
     assert len(net.devices) == 2
     assert bool(net.resistors) == (variant == "rc")
@@ -169,7 +170,7 @@ def test_fake_ok(fake, variant):
 
 def test_fake_ok_rc_c_from_ext(fake):
     """rc C per net = .ext ground C + .ext coupling C (fixture inv_1.ext, aF)."""
-    net = extract.read_netlist(fake("ok", "rc"))
+    net = netlist.read_netlist(fake("ok", "rc"))
     c = {n: v * 1e18 for n, v in net.c_by_net().items()}
     want = {"A": 120 + 50, "Y": 100 + 50 + 100 + 80, "VGND": 200 + 80, "VPWR": 200 + 100 + 60,
             "VPB": 300 + 60, "VNB": 200 + 100 + 200 + 120 + 300}
@@ -308,7 +309,7 @@ C4 A VNB.t0 0.015f
 
 
 def test_merge_supplies():
-    net, removed = extract.merge_supplies(extract.parse_netlist(MERGE_IN))
+    net, removed = netlist.merge_supplies(netlist.parse_netlist(MERGE_IN))
     assert removed == 6
     assert [(r.name, r.a, r.b, r.value) for r in net.resistors] == [
         ("R6", "A", "A.t0", 7.5), ("R7", "A.t1", "A", 8.5),
@@ -335,9 +336,9 @@ C1 a_1.t0 VNB 5f $ **FLOATING
 
 
 def _rebuild(shares):
-    ext = extract.ExtC("VNB", {"A": 10.0, "Y": 20.0, "a_1#": 30.0, "VGND": 40.0},
+    ext = netlist.ExtC("VNB", {"A": 10.0, "Y": 20.0, "a_1#": 30.0, "VGND": 40.0},
                        [("A", "Y", 7.0), ("a_1#", "Y", 3.0), ("a_1#", "A", 2.0)])
-    net = extract.rebuild_capacitance(extract.parse_netlist(REBUILD_IN), ext, shares, "test")
+    net = netlist.rebuild_capacitance(netlist.parse_netlist(REBUILD_IN), ext, shares, "test")
     return {(c.a, c.b): round(c.value * 1e18, 9) for c in net.capacitors}, net
 
 
@@ -365,7 +366,7 @@ def test_rebuild_unknown_rnode_fails():
 
 
 def test_parse_values_comments_continuations():
-    net = extract.parse_netlist("""* x
+    net = netlist.parse_netlist("""* x
 .subckt s a b
 X0 a b
 + nfet w=1 l=0.15
@@ -379,16 +380,16 @@ C2 a b 0
     assert net.resistors[0].value == 1500
     assert [c.value for c in net.capacitors] == pytest.approx([2.5e-15, 3e-12, 0.0])
     with pytest.raises(OlraError, match="no .ends"):
-        extract.parse_netlist(".subckt s a\nR0 a b 1\n")
+        netlist.parse_netlist(".subckt s a\nR0 a b 1\n")
     with pytest.raises(OlraError, match="no .subckt"):
-        extract.parse_netlist("R0 a b 1\n")
+        netlist.parse_netlist("R0 a b 1\n")
 
 
 def test_capacitors_written_in_one_order_whatever_magic_gave():
-    caps = [extract.Element("C0", "Y", "A", 2e-15), extract.Element("C1", "A", "VGND", 1e-15),
-            extract.Element("C2", "VPWR", "Y", 3e-15)]
-    one = extract.canonical_capacitors(extract.Netlist("x", ["A", "Y"], [], [], caps))
-    two = extract.canonical_capacitors(extract.Netlist("x", ["A", "Y"], [], [], caps[::-1]))
+    caps = [netlist.Element("C0", "Y", "A", 2e-15), netlist.Element("C1", "A", "VGND", 1e-15),
+            netlist.Element("C2", "VPWR", "Y", 3e-15)]
+    one = netlist.canonical_capacitors(netlist.Netlist("x", ["A", "Y"], [], [], caps))
+    two = netlist.canonical_capacitors(netlist.Netlist("x", ["A", "Y"], [], [], caps[::-1]))
     assert one == two
     assert [(c.name, c.a, c.b) for c in one.capacitors] == [
         ("C0", "A", "VGND"), ("C1", "A", "Y"), ("C2", "VPWR", "Y")]

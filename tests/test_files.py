@@ -1,8 +1,8 @@
 """Atomic writes leave the whole new file or nothing."""
 import pytest
 
-from olra.errors import OlraError
-from olra.files import write_atomic
+from olra.core.errors import OlraError
+from olra.core.files import write_atomic
 
 
 def test_write_and_replace(tmp_path):
@@ -19,7 +19,7 @@ def test_failure_leaves_the_old_file_and_no_temporary(tmp_path, monkeypatch):
 
     def broken(src, dst):
         raise OSError("disk full")
-    monkeypatch.setattr("olra.files.os.replace", broken)
+    monkeypatch.setattr("olra.core.files.os.replace", broken)
     with pytest.raises(OlraError, match="cannot write Liberty .*x.lib: disk full"):
         write_atomic(path, "new", "Liberty")
     assert path.read_text() == "old"

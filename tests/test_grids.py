@@ -4,8 +4,9 @@ from pathlib import Path
 
 import pytest
 
-from olra import grids, kit
-from olra.errors import OlraError
+from olra.cells import grids
+from olra.core import kit
+from olra.core.errors import OlraError
 
 KIT = Path(os.environ.get("PDK_ROOT", "/nokit")) / "sky130A"
 needs_kit = pytest.mark.skipif(not KIT.is_dir(), reason="$PDK_ROOT/sky130A not found")

@@ -3,9 +3,9 @@ import os
 
 import pytest
 
-from olra import jobs
-from olra.errors import OlraError
-from olra.jobs import GB, Job
+from olra.core import jobs
+from olra.core.errors import OlraError
+from olra.core.jobs import GB, Job
 
 
 def ok(x):

@@ -7,8 +7,8 @@ from __future__ import annotations
 
 import pytest
 
-from olra import kit
-from olra.errors import OlraError
+from olra.core import kit
+from olra.core.errors import OlraError
 
 from kitcheck import needs
 

@@ -12,8 +12,10 @@ from pathlib import Path
 
 import pytest
 
-from olra import bench, kit, layers, routes
-from olra.errors import OlraError
+from olra import bench
+from olra.core import kit
+from olra.wires import layers, routes
+from olra.core.errors import OlraError
 
 from kitcheck import needs
 

@@ -14,7 +14,9 @@ from pathlib import Path
 
 import pytest
 
-from olra import delivered, intrinsic, kit
+from olra.cells import delivered
+from olra.chain import intrinsic
+from olra.core import kit
 
 ROOT = Path(__file__).parent.parent
 PENDING = ROOT / "signoff" / "pending"

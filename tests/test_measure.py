@@ -8,11 +8,13 @@ from pathlib import Path
 
 import pytest
 
-from olra import liberty, measure
-from olra.errors import OlraError
-from olra.measure import Thresholds
+from olra.core import measure
+from olra.core.errors import OlraError
+from olra.core.measure import Thresholds
+from olra.core import liberty_header
+from olra.core import liberty_syntax
 
-HEADER = liberty.header_of(liberty.read_liberty(
+HEADER = liberty_header.header_of(liberty_syntax.read_liberty(
     Path(__file__).parent / "cases" / "liberty" / "small_header.lib"))
 TH = Thresholds.from_header(HEADER)
 # Unequal delay thresholds, so that a swapped rise and fall shows in the .meas lines.

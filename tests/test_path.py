@@ -4,8 +4,10 @@ from pathlib import Path
 
 import pytest
 
-from olra import kit, path, rctree, reduce, scope, spef
-from olra.errors import OlraError
+from olra.core import kit
+from olra.timing import path
+from olra.wires import rctree, reduce, scope, spef
+from olra.core.errors import OlraError
 
 ROOT = Path(__file__).parent.parent
 CASES = ROOT / "tests" / "cases" / "path"
@@ -310,7 +312,7 @@ def values(settled=True, slew=30e-12, input_slew=50e-12, receiver_fall_rail=0.0)
 
 
 def thresholds():
-    from olra.measure import Thresholds
+    from olra.core.measure import Thresholds
     return Thresholds(0.5, 0.5, 0.5, 0.5, 0.2, 0.8, 0.2, 0.8, 1.0)
 
 

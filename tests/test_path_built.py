@@ -5,12 +5,16 @@ from pathlib import Path
 
 import pytest
 
-from olra import kit, liberty, path, routes
-from olra.errors import OlraError
-from olra.extract import netlist_path, read_route
-from olra.measure import T_DELAY, Thresholds
+from olra.core import kit
+from olra.timing import path
+from olra.wires import routes
+from olra.core.errors import OlraError
+from olra.cells.extract import netlist_path
+from olra.wires.route_extract import read_route
+from olra.core.measure import T_DELAY, Thresholds
 
 from kitcheck import ngspice_values
+from olra.core import liberty_header
 
 ROOT = Path(__file__).parent.parent
 BUILD = ROOT / "build"
@@ -124,7 +128,7 @@ def first_stage_deck(v, route, th, c):
 def test_first_stage_again_in_a_deck_of_its_own():
     v = path.variant(BUILD)
     c = kit.corner_of(path.CORNER)
-    th = Thresholds.from_header(liberty.read_kit_header(kit.kit_liberty(path.CORNER)))
+    th = Thresholds.from_header(liberty_header.read_kit_header(kit.kit_liberty(path.CORNER)))
     assert th.input_rise == th.input_fall == 0.5
     route = read_route(BUILD, next(r for r in routes.read_table(routes.CASES)
                                    if r.name == "met2_1000um"))

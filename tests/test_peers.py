@@ -6,8 +6,9 @@ from pathlib import Path
 
 import pytest
 
-from olra import kit, peers
-from olra.errors import OlraError
+from olra.core import kit
+from olra.timing import peers
+from olra.core.errors import OlraError
 
 ROOT = Path(__file__).parent.parent
 BUILD = ROOT / "build"

@@ -4,7 +4,8 @@ from pathlib import Path
 
 import pytest
 
-from olra import grids, kit
+from olra.cells import grids
+from olra.core import kit
 
 PENDING = Path(__file__).parent.parent / "signoff" / "pending"
 # Gate rows of architecture section 5 and the signoff checks that gate delays, slews and medians.

@@ -4,10 +4,13 @@ from pathlib import Path
 
 import pytest
 
-from olra import extract, kit, liberty, rclass
-from olra.errors import OlraError
+from olra.cells import extract, netlist, rclass
+from olra.core import magic
+from olra.core import kit
+from olra.core.errors import OlraError
 
 from kitcheck import needs
+from olra.cells import nldm
 
 TECH = """tech
   sky130A
@@ -103,7 +106,7 @@ def test_share_where_rc_is_not_slower_fails(d_rc, d_c):
 
 
 def table(values, index_1=(0.01, 0.5), index_2=(0.001, 0.1)):
-    return liberty.Table(index_1, index_2, values)
+    return nldm.Table(index_1, index_2, values)
 
 
 def falls(copy_values):
@@ -157,7 +160,7 @@ def test_study_magicrc_points_its_tech_load_line_at_the_copy(tmp_path, monkeypat
     rc = tmp_path / "sky130A.magicrc"
     rc.write_text("drc off\ntech load $PDK_ROOT/sky130A/libs.tech/magic/sky130A.tech\nsnap lambda\n")
     monkeypatch.setattr(kit, "magicrc", lambda: rc)
-    text = extract.study_magicrc(tmp_path / "copy.tech", lambda w: pytest.fail(w))
+    text = magic.study_magicrc(tmp_path / "copy.tech", lambda w: pytest.fail(w))
     assert text == f"drc off\ntech load {{{tmp_path / 'copy.tech'}}}\nsnap lambda\n"
 
 
@@ -170,7 +173,7 @@ def test_study_magicrc_without_one_tech_load_line_fails(tmp_path, monkeypatch, b
     def fail(what):
         raise OlraError(what)
     with pytest.raises(OlraError, match="'tech load' lines, not one"):
-        extract.study_magicrc(tmp_path / "copy.tech", fail)
+        magic.study_magicrc(tmp_path / "copy.tech", fail)
 
 
 needs_magic = needs(kit.cell_gds, kit.magicrc, kit.magic_tech, tools=("magic",))
@@ -178,19 +181,19 @@ needs_magic = needs(kit.cell_gds, kit.magicrc, kit.magic_tech, tools=("magic",))
 
 @needs_magic
 def test_magic_with_the_unchanged_copy_gives_the_rc_netlist(tmp_path):
-    plain = extract.read_netlist(extract.extract_cell("inv_1", "rc", tmp_path / "a"))
+    plain = netlist.read_netlist(extract.extract_cell("inv_1", "rc", tmp_path / "a"))
     tech = tmp_path / "sky130A.tech"
     tech.write_text(rclass.tech_copy(kit.magic_tech().read_text(), "none"))
     copy = extract.extract_cell("inv_1", "rc", tmp_path / "b", tech=tech)
     assert "in place of the kit's (a study)" in copy.read_text()
-    assert extract.read_netlist(copy).r_by_net() == pytest.approx(plain.r_by_net(), rel=1e-6)
+    assert netlist.read_netlist(copy).r_by_net() == pytest.approx(plain.r_by_net(), rel=1e-6)
 
 
 @needs_magic
 def test_magic_with_every_class_zero_leaves_no_r_and_r_left_fails(tmp_path):
     tech = tmp_path / "sky130A.tech"
     tech.write_text(rclass.tech_copy(kit.magic_tech().read_text(), "all"))
-    net = extract.read_netlist(extract.extract_cell("inv_1", "rc", tmp_path / "a", tech=tech,
+    net = netlist.read_netlist(extract.extract_cell("inv_1", "rc", tmp_path / "a", tech=tech,
                                                     signal_r=False))
     assert net.resistors == [] and net.devices
     tech.write_text(rclass.tech_copy(kit.magic_tech().read_text(), "none"))
@@ -202,8 +205,8 @@ def test_magic_with_every_class_zero_leaves_no_r_and_r_left_fails(tmp_path):
 
 def stack_strap(path: Path) -> float:
     """The one R between the two pieces of nand3_2's stack node a_277_47 that have no device."""
-    found = [r.value for r in extract.read_netlist(path).resistors
-             if {extract.net_of(r.a), extract.net_of(r.b)} == {"a_277_47"}
+    found = [r.value for r in netlist.read_netlist(path).resistors
+             if {netlist.net_of(r.a), netlist.net_of(r.b)} == {"a_277_47"}
              and r.a.startswith("a_277_47.n") and r.b.startswith("a_277_47.n")]
     assert len(found) == 1, found
     return found[0]
@@ -223,7 +226,7 @@ def test_nand3_2_stack_strap_is_two_licon_contacts_and_li1_by_hand(tmp_path):
     assert whole - li1 == pytest.approx(2 * 185.0, rel=1e-4)
 
 
-def netlist(tmp_path, name, r_y, c_y):
+def inv_netlist(tmp_path, name, r_y, c_y):
     path = tmp_path / f"{name}.spice"
     path.write_text(".subckt sky130_fd_sc_hd__inv_1 A VGND VNB VPB VPWR Y\n"
                     "X0 Y A VGND VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15\n"
@@ -235,7 +238,7 @@ def netlist(tmp_path, name, r_y, c_y):
     (50.0, 2.0, False), (50.004, 2.0, False), (49.996, 2.0, False),
     (50.011, 2.0, True), (49.989, 2.0, True), (50.0, 2.0003, True), (50.0, 1.9997, True)])
 def test_the_unchanged_copy_must_give_each_nets_r_and_c(tmp_path, r_y, c_y, fails):
-    ours, theirs = netlist(tmp_path, "ours", r_y, c_y), netlist(tmp_path, "theirs", 50.0, 2.0)
+    ours, theirs = inv_netlist(tmp_path, "ours", r_y, c_y), inv_netlist(tmp_path, "theirs", 50.0, 2.0)
     if fails:
         with pytest.raises(OlraError, match="no value changed gives net (Y|VGND)"):
             rclass._same_netlist(ours, theirs)

@@ -3,8 +3,8 @@ import math
 
 import pytest
 
-from olra import rctree
-from olra.errors import OlraError
+from olra.wires import rctree
+from olra.core.errors import OlraError
 
 
 def branched():

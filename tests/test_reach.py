@@ -5,7 +5,10 @@ from decimal import Decimal
 
 import pytest
 
-from olra import cli, kit, metrics, reach
+from olra import cli
+from olra.core import kit
+from olra.wires import metrics
+from olra.chain import reach
 
 COLUMNS = ["variant", "corner", "cell", "layer", "pin", "l_d_um", "l_x_um", "l_s_um",
            "l_s_input_slew_ps", "l_d_past", "l_x_past", "l_s_past", "delivered"]

@@ -3,9 +3,9 @@ import random
 
 import pytest
 
-from olra import rctree, reduce, spef
-from olra.errors import OlraError
-from olra.wires import random_tree
+from olra.wires import rctree, reduce, spef
+from olra.core.errors import OlraError
+from olra.wires.check import random_tree
 
 SEED = 4242
 

@@ -4,8 +4,8 @@ import math
 
 import pytest
 
-from olra import characterise, grids, refine, tables
-from olra.errors import OlraError
+from olra.cells import characterise, grids, refine, tables
+from olra.core.errors import OlraError
 
 I1 = [0.01, 0.05, 0.2, 0.6, 1.5]              # ns
 I2 = [0.0005, 0.002, 0.008, 0.03, 0.18]       # pF

@@ -6,7 +6,7 @@ from pathlib import Path
 import pytest
 
 from olra import report
-from olra.errors import OlraError
+from olra.core.errors import OlraError
 
 ROOT = Path(__file__).parent.parent
 BUILD = ROOT / "build"

@@ -11,8 +11,10 @@ from pathlib import Path
 
 import pytest
 
-from olra import extract, kit, routes
-from olra.errors import OlraError
+from olra.wires import route_extract
+from olra.core import kit
+from olra.wires import routes
+from olra.core.errors import OlraError
 
 from kitcheck import found, needs
 
@@ -192,13 +194,13 @@ def test_route_without_a_label_or_wire_fails(tmp_path, drop, what):
 
 def test_series_and_parallel():
     net = [("A", "n1", 100.0), ("n1", "B", 50.0), ("A", "B", 300.0)]
-    assert extract.resistance_between(net, "A", "B", "t") == pytest.approx(150 * 300 / 450)
-    assert extract.resistance_between(net, "B", "A", "t") == pytest.approx(100.0)
+    assert route_extract.resistance_between(net, "A", "B", "t") == pytest.approx(150 * 300 / 450)
+    assert route_extract.resistance_between(net, "B", "A", "t") == pytest.approx(100.0)
 
 
 def test_zero_ohm_joins_nodes_and_dangling_branch_is_ignored():
     net = [("A", "n1", 0.0), ("n1", "B", 80.0), ("n1", "stub", 7.0)]
-    assert extract.resistance_between(net, "A", "B", "t") == pytest.approx(80.0)
+    assert route_extract.resistance_between(net, "A", "B", "t") == pytest.approx(80.0)
 
 
 @pytest.mark.parametrize("net, what", [
@@ -210,13 +212,13 @@ def test_zero_ohm_joins_nodes_and_dangling_branch_is_ignored():
 ])
 def test_bad_networks_fail(net, what):
     with pytest.raises(OlraError, match=what):
-        extract.resistance_between(net, "A", "B", "t")
+        route_extract.resistance_between(net, "A", "B", "t")
 
 
 def test_capacitance_from_fixture():
-    assert extract.route_capacitance(DATA / "route.ext", "m2") == pytest.approx(7.8005)
+    assert route_extract.route_capacitance(DATA / "route.ext", "m2") == pytest.approx(7.8005)
     with pytest.raises(OlraError, match="Magic type m2, not li"):
-        extract.route_capacitance(DATA / "route.ext", "li")
+        route_extract.route_capacitance(DATA / "route.ext", "li")
 
 
 # ---------------------------------------------------------------- real Magic, hand calculation
@@ -226,8 +228,8 @@ def test_real_met2_1000um_against_hand_numbers(tmp_path):
     """Magic's own values for met2 (sky130A.tech, extract style ngspice()): 125 mohm/sq,
     17.5 aF/um^2 area and 37.76 aF/um perimeter C. The pin label A sits at x = 0 and B at
     1000 - 0.07 um, so R spans 999.93 um of 0.14 um wire; C counts the whole perimeter."""
-    path = extract.extract_route(MET2, tmp_path / "build", CASES)
-    data = extract.read_route(tmp_path / "build", MET2)
+    path = route_extract.extract_route(MET2, tmp_path / "build", CASES)
+    data = route_extract.read_route(tmp_path / "build", MET2)
     assert path.name == "met2_1000um.json"
     r_hand = 0.125 * 999.93 / 0.14                                   # 892.80 ohm
     c_hand = (17.5 * 0.14 * 1000 + 37.76 * 2 * (1000 + 0.14)) * 1e-3  # 77.98 fF
@@ -255,7 +257,7 @@ def fake(tmp_path, monkeypatch):
 
     def run(mode: str, timeout_s: float = 30):
         monkeypatch.setenv("OLRA_FAKE_MODE", mode)
-        return extract.extract_route(route, tmp_path / "build", CASES, magic=str(exe),
+        return route_extract.extract_route(route, tmp_path / "build", CASES, magic=str(exe),
                                      timeout_s=timeout_s)
     run.build = tmp_path / "build"
     run.route = route
@@ -264,7 +266,7 @@ def fake(tmp_path, monkeypatch):
 
 def test_fake_ok(fake):
     fake("ok")
-    data = extract.read_route(fake.build, fake.route)
+    data = route_extract.read_route(fake.build, fake.route)
     assert (data["r_ohm"], data["c_ff"]) == (pytest.approx(89.25), pytest.approx(7.8005))
 
 
@@ -288,7 +290,7 @@ def test_fake_tool_faults(fake, mode, what):
     msg = str(err.value)
     assert "route met2_100um" in msg and "run/extract-route-met2_100um" in msg, msg
     assert what in msg, msg
-    assert not extract.route_output(fake.build, fake.route).exists()
+    assert not route_extract.route_output(fake.build, fake.route).exists()
 
 
 def test_fake_hang_times_out(fake):
@@ -298,15 +300,15 @@ def test_fake_hang_times_out(fake):
 
 def test_missing_or_garbled_result_fails(fake):
     with pytest.raises(OlraError, match="no extraction"):
-        extract.read_route(fake.build, fake.route)
+        route_extract.read_route(fake.build, fake.route)
     fake("ok")
-    path = extract.route_output(fake.build, fake.route)
+    path = route_extract.route_output(fake.build, fake.route)
     path.write_text(path.read_text()[:40])
     with pytest.raises(OlraError, match="garbled"):
-        extract.read_route(fake.build, fake.route)
+        route_extract.read_route(fake.build, fake.route)
     path.write_text('{"route": "met2_100um", "length_um": 100, "r_ohm": "x", "c_ff": 1}')
     with pytest.raises(OlraError, match="no number 'r_ohm'"):
-        extract.read_route(fake.build, fake.route)
+        route_extract.read_route(fake.build, fake.route)
     path.write_text('{"route": "met2_200um", "length_um": 200, "r_ohm": 1, "c_ff": 1}')
     with pytest.raises(OlraError, match="another route"):
-        extract.read_route(fake.build, fake.route)
+        route_extract.read_route(fake.build, fake.route)

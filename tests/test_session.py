@@ -4,8 +4,8 @@ import math
 
 import pytest
 
-from olra import spice
-from olra.errors import OlraError
+from olra.core import spice
+from olra.core.errors import OlraError
 
 from kitcheck import needs
 

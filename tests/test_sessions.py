@@ -12,9 +12,10 @@ from pathlib import Path
 
 import pytest
 
-from olra import characterise, kit, tables
-from olra.liberty import interpolate
-from olra.spice import SPICEINIT, point_block
+from olra.cells import characterise, tables
+from olra.core import kit
+from olra.cells.nldm import interpolate
+from olra.core.spice import SPICEINIT, point_block
 
 from kitcheck import ngspice_value
 

@@ -5,8 +5,9 @@ from pathlib import Path
 
 import pytest
 
-from olra import liberty, rctree, reduce, spef
-from olra.errors import OlraError
+from olra.wires import rctree, reduce, spef
+from olra.core.errors import OlraError
+from olra.cells import liberty_model
 
 ROOT = Path(__file__).parent.parent
 SAMPLE = ROOT / "lib" / "rc" / "olra_tt.lib"
@@ -106,7 +107,7 @@ def test_opensta_pi1_wire_delay_against_the_hand_formula(tmp_path):
     m = model("pi1", r=1000.0, c=100e-15)
     path = tmp_path / "pi1.spef"
     path.write_text(spef.spef_text(m, "hand calculation"))
-    cell = liberty.read_kit_cell(SAMPLE, spef.LOAD_CELL)
+    cell = liberty_model.read_kit_cell(SAMPLE, spef.LOAD_CELL)
     pin = {p.name: p for p in cell.input_pins}["A"]
     c_far = m.tree.cap(reduce.LOAD)
     got = spef.sta_wire_delay(path, SAMPLE, tmp_path / "run")

@@ -8,9 +8,9 @@ from pathlib import Path
 
 import pytest
 
-from olra import spice
-from olra.errors import OlraError
-from olra.measure import ARC_NAMES
+from olra.core import spice
+from olra.core.errors import OlraError
+from olra.core.measure import ARC_NAMES
 
 OUT = (Path(__file__).parent / "cases" / "units" / "inv_1_plain_tt_head.out").read_text()
 TWO = [ARC_NAMES, ARC_NAMES]

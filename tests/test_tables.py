@@ -12,8 +12,10 @@ from pathlib import Path
 
 import pytest
 
-from olra import liberty, kit, tables
-from olra.errors import OlraError
+from olra.cells import tables
+from olra.core import kit
+from olra.core.errors import OlraError
+from olra.cells import liberty_model
 
 FIXTURE = Path(__file__).parent / "cases" / "units" / "inv_1_plain_tt_2x2.json"
 PS, FC = 1e-12, 1e-15
@@ -169,7 +171,7 @@ def test_cell_group_of_made_arc(monkeypatch):
     # B has no arc in MADE, so its pin capacitance is stood in for; A's is measured.
     real = tables.pin_capacitance
     monkeypatch.setattr(tables, "pin_capacitance", lambda data, pin: real(data, pin)
-                        if pin == "A" else liberty.InputPin(pin, 1e-3, 1e-3, 1e-3))
+                        if pin == "A" else liberty_model.InputPin(pin, 1e-3, 1e-3, 1e-3))
     cell = tables.cell_group(MADE)
     out = cell.output_pins[0]
     assert (out.name, out.function, out.max_capacitance) == ("Y", "!A", 0.001)

@@ -6,8 +6,8 @@ import shutil
 
 import pytest
 
-from olra import rctree, scope, wires
-from olra.errors import OlraError
+from olra.wires import rctree, scope, check as wires
+from olra.core.errors import OlraError
 
 
 def row(model="pi1", layer="met2", length=700, driver="inv_1", edge="rise", delay=0.0,

@@ -8,7 +8,10 @@ from pathlib import Path
 
 import pytest
 
-from olra import delivered, kit, liberty, spef
+from olra.cells import delivered
+from olra.core import kit
+from olra.wires import spef
+from olra.cells import liberty_model
 
 ROOT = Path(__file__).parent.parent
 BUILD = ROOT / "build"
@@ -83,7 +86,7 @@ def sta_times(lib: Path, netlist: Path, top: str, work: Path) -> str:
 
 
 def cell_names(lib: Path) -> set[str]:
-    return {c.name for c in liberty.read_library(lib).cells}
+    return {c.name for c in liberty_model.read_library(lib).cells}
 
 
 def check_maps(lib: Path, work: Path) -> None:

@@ -1,5 +1,5 @@
 * OLRA cell deck template: <<title>>
-* Filled by olra/spice.py. One session loads the models once; its control block sets each point
+* Filled by olra/core/spice.py. One session loads the models once; its control block sets each point
 * with alterparam and reset, then runs a transient (arcs) or an operating point (leakage).
 * Each input pin P has a PULSE source from {P_0} to {P_1}: the related pin of an arc runs 0 -> vdd
 * -> 0, so one transient carries both edges; a side input or a leakage state has P_0 = P_1.

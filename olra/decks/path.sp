@@ -1,5 +1,5 @@
 * OLRA path deck template: <<title>>
-* Filled by olra/path.py. The buffered met2 path of architecture section 4.8: one input ramp
+* Filled by olra/timing/path.py. The buffered met2 path of architecture section 4.8: one input ramp
 * drives the driver; four wires, each the route's extraction as 100 equal segments, join it, the
 * three repeaters and the receiver. One transient carries both edges.
 .param vdd=<<vdd>> ramp=<<ramp>> td=<<td>> win=<<win>>

@@ -1,5 +1,5 @@
 * OLRA stage deck template: <<title>>
-* Filled by olra/wires.py. One input ramp drives several copies of the stage side by side:
+* Filled by olra/wires/check.py. One input ramp drives several copies of the stage side by side:
 * driver cell, wire network, receiver inv_1, load inv_1. Copy ref carries the 100-segment wire,
 * the others one reduced model each. The wire values are parameters, set for each point with
 * alterparam. One transient carries both edges.

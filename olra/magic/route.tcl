@@ -1,5 +1,5 @@
 # OLRA route extraction: one straight wire, its R between the labels A and B, its C to substrate.
-# olra/extract.py writes this text into the run folder after a comment, two lines and
+# olra/wires/route_extract.py writes this text into the run folder after a comment, two lines and
 # olra/magic/load.tcl:
 #   set olra_gds  <the route's GDS file>
 #   set olra_cell <the route's top cell, li1_1000um>

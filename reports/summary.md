@@ -7,17 +7,8 @@ signoff 1.6c).
 ## Runs
 
 - **CI-1**: `bash .ci/run` on a clean clone of commit 33e248d, with an empty HOME. Exit 0. It took
-  6 min 56 s wall, 11 min 40 s CPU. Parts: pytest 245 passed in 192 s; `olra all`; three signoff runs
-  (no shared folder beside that clone, so signoff's `lock` check said N/A).
-- **CI-2**: the same at commit 5a66949, in a clone beside the shared folder, so signoff's `lock`
-  check ran (PASS in all three configurations). Exit 0, 8 min 2 s wall; pytest 258 passed in 237 s.
-  Verdicts, kit medians and arc items equal CI-1's to the digit.
-- **CI-3**: the same at commit 7220e86, pinned to 2 cores (`taskset -c 0,1`), so `olra` ran 2
-  workers. Exit 0, 9 min 55 s wall, 12 min 32 s CPU: 17 % of the 60-minute CI budget of
-  architecture section 10. pytest 260 passed in 251 s. Verdicts and figures equal CI-1's.
-- **CHAR-2**: `OLRA_WORKERS=2 olra characterise` in the CI-1 clone (commit 33e248d): rc, c and
-  plain at tt on inv_1 and nand3_2. It ran 6 jobs, 588 transients and 30 operating points.
-  It took 4 min 20 s wall, 6 min 52 s CPU, on 2 workers.
+  6 min 56 s wall, 11 min 40 s CPU. Parts: pytest 245 passed in 192 s; `olra all`; three signoff
+  runs (no shared folder beside that clone, so signoff's `lock` check said N/A).
 - **CI-4**: `bash .ci/run` on a clean clone of commit 5f77284 beside the shared folder, empty
   HOME, pinned to 2 cores (`taskset -c 0,1`). Exit 0 in 9 min 21 s wall, 12 min 0 s CPU: 16 % of
   the 60-minute CI budget. pytest 426 passed in 201 s. Cell verdicts as in CI-1; the new
@@ -38,7 +29,8 @@ signoff 1.6c).
   written the same C elements in another order, and `extresist` prints some rnode C a unit apart
   in the sixth digit from run to run (46.1663 against 46.1662 aF on nand3_2's Y, seen in four
   extractions in a row). OLRA now writes C in a fixed order and digests the netlist's topology,
-  with each net's R and C compared within 1e-4 (README, Method).
+  with each net's R and C compared within 1e-4 (doc/method.md, Characterisation and index
+  grids).
 - **REF-2**: `olra extract` then `olra refine`, as REF-1, on the tree of commit 895e378: 8 min
   23 s wall, 28 min 8 s CPU on 6 jobs. It wrote the committed `olra/grids.toml`. Every grid and
   every figure of "Index grids" below equals REF-1's to the printed digit.
@@ -46,22 +38,17 @@ signoff 1.6c).
   `olra midpoints` on 8 cores (4 min 55 s wall, 14 min 56 s CPU), then the three cell signoff
   configurations and pytest (607 passed). Signoff and the Liberty samples are as in "Liberty at
   tt" below; the samples equalled the REF-1 build's byte for byte.
-- A clean-clone `.ci/run` of commit 895e378 (empty HOME, 2 cores) built every cell and route step,
-  and pytest passed 602 tests, but the five Yosys tests hung. Yosys 0.69 and its `yosys-abc`
-  deadlock on their pipe when TERM is unset (as under `env -i`) and the temporary folder's path
-  is longer than about 35 characters (pytest's are about 60). In this machine's shell, TERM is
-  xterm and the same tests passed. The test now gives ABC a short temporary folder. The run was
-  stopped after 41 min and is not counted.
 - **CI-7**: `bash .ci/run` on a clean clone of commit 3290774 beside the shared folder, empty
   HOME, pinned to 2 cores. Exit 0 in 30 min 56 s wall and 50 min 22 s CPU: 52 % of the
   60-minute CI budget, and 69 % of the 45 minutes that architecture section 10 keeps it under.
   `olra all` took 18 min 16 s of it, pytest 607 passed in 259 s. Verdicts as in B-2; wires
   SIGNOFF PASS with spec 36 of 36 and faults 4 of 4 in 440 s. Kit medians, the midpoint
   sample and the Liberty samples equal B-2's.
-- **S-2**: `olra wires --study` on the build of `make run` from the working tree just before commit 1354e54 (8 cores, 7 min
-  31 s wall, 34 min 44 s CPU, the last minutes beside that build's own `olra wires`). Same
-  drivers, edges and 21 lengths as S-1. It wrote `build/report/wires_greatest.csv`, committed as
-  `reports/wires_greatest.csv`, whose `greatest_um` column `olra/wires_scope.toml` now carries.
+- **S-2**: `olra wires --study` on the build of `make run` from the working tree just before
+  commit 1354e54 (8 cores, 7 min 31 s wall, 34 min 44 s CPU, the last minutes beside that build's
+  own `olra wires`). Same drivers, edges and 21 lengths as S-1. It wrote
+  `build/report/wires_greatest.csv`, committed as `reports/wires_greatest.csv`, whose
+  `greatest_um` column `olra/wires_scope.toml` now carries.
 - **W-2**: on the same build with set L redrawn for S-2's lengths, `olra extract --routes`,
   `olra layers`, `olra reduce` and `olra wires` (8 cores, 3 min 25 s wall, 15 min 12 s CPU).
   `signoff run signoff/wires.toml` on it ended SIGNOFF PASS, with spec 48 of 48 and faults 4 of
@@ -81,21 +68,10 @@ signoff 1.6c).
   took about 3 min 10 s (7 Magic runs of 5 s, then 8 ngspice sessions of 136 to 179 s on 8
   workers). The kit medians of its `olra compare` equal B-2's to the digit. A first run of the
   same study on the build before it gave the same table.
-- **CI-12**: `bash .ci/run` on a clean clone of commit 40c25d6 beside the shared folder, empty
-  HOME, pinned to 2 cores. Exit 0 in 28 min 56 s wall and 45 min 58 s CPU. pytest 683 passed in
-  282 s, and `tests/test_left_out.py` read nand3_2's rc kit median of that run (10.888 %) from
-  its own `olra compare`. cells-rc SIGNOFF OPEN (only nand3_2's row), cells-c and plain SIGNOFF
-  PASS, wires SIGNOFF PASS with spec 48 of 48 and faults 4 of 4 in 402 s. `olra characterise`
-  printed one progress line a job.
 - **REF-3**: `olra refine --cell clkbuf_4 --cell buf_8 --cell mux2i_1 --cell a22oi_1` (rc, c and
   plain at tt) on the extraction of the working tree after commit 949fae5, 12 jobs on 6 workers
   (cores 2 to 7): 26 min 38 s wall, 1 h 49 min 54 s CPU. It added the four cells' grids to
   `olra/grids.toml`.
-- **B-3**: on the same build, `olra characterise --cell clkbuf_4 --cell buf_8 --cell mux2i_1` (9 jobs,
-  8 workers), then `olra liberty` and `olra compare` on CI's five cells, then the three cell
-  signoff configurations pinned to 2 cores (13.5 s, 14.4 s and 12.6 s wall) and pytest pinned to
-  2 cores (732 passed, 2 failed only on the lists this run was to fill, in 309 s). Its figures
-  fill `olra/sample.toml`.
 - **REL-1**: `make release` on the same tree (six cells, rc, c and plain at tt, under
   build/release/; 18 jobs on 6 workers): 10 min 36 s wall and 47 min 10 s CPU to `olra compare`.
   The release's signoff runs were then made again with the release samples committed and
@@ -113,26 +89,16 @@ signoff 1.6c).
   them. With the drive-scaled sizing as well it differed by 0.19 %, and every delay, slew and
   fall_power was equal to the printed digit. The new sizing moved buf_8's delays by up to 1.80 %
   from the old (the output fall at 5 pF), where the old maximum step was 345 ps.
-- **B-4**: the new deck on the build of b094aaf: `olra characterise`, `liberty`, `compare` and
-  `midpoints` on CI's five cells (8 workers, 7 min 23 s; 2120 midpoints hold), then the three
-  cell signoff configurations pinned to 2 cores (10.5 s, 11.1 s and 10.8 s wall): cells-rc SIGNOFF
-  OPEN (only nand3_2's row), cells-c and plain SIGNOFF PASS. Its Liberty is committed as the
-  samples of `lib/`.
-- **REL-3**: the release's cell steps on the new deck (8 workers, 6 min 56 s), then its three
-  signoff runs: cells-release-rc SIGNOFF OPEN (only nand3_2's row), cells-release-c and
-  plain-release SIGNOFF PASS; the left-out check passed. Its Liberty is committed under
-  `lib/release/`.
-- **REP-1**: CI's five cells in rc and c characterised with the new deck on CI-13's extraction,
-  and their Liberty set beside B-4's: no entry more than 1 % apart, the worst buf_8 rise_power at
-  0.191 % (the c netlists were equal).
+- **REL-3**: the release's cell steps on the deck of the internal-power fix (PWR-1; 8 workers, 6
+  min 56 s), then its three signoff runs: cells-release-rc SIGNOFF OPEN (only nand3_2's row),
+  cells-release-c and plain-release SIGNOFF PASS; the left-out check passed. Its Liberty is
+  committed under `lib/release/`.
 - **CI-14**: `bash .ci/run` on a clean clone of commit 9b1b331 beside the shared folder, empty
   HOME, pinned to 2 cores. Exit 0 in 35 min 17 s wall and 58 min 54 s CPU: 59 % of the
   60-minute CI budget and 78 % of the 45 minutes. `olra all` took 1374 s (characterise 747 s on
   2 workers, midpoints 165 s, wires 399 s), pytest 745 passed in 251 s. cells-rc SIGNOFF OPEN
   (only nand3_2's row), cells-c and plain SIGNOFF PASS with `rebuilt` holding on a fresh
   extraction, wires SIGNOFF PASS with spec 48 of 48 and faults 4 of 4 in 417 s.
-- **REL-2**: the release's characterisation on 2 workers pinned to 2 cores, with the deck of
-  b094aaf: 18 min 49 s wall, 4842 transients, 2104 s of ngspice CPU.
 - **STUDY-1**: the case-1 study of the second review of the plan (pi1 and elmore on long li1).
   It used its own decks, outside the repository, with kit techlef r and c and the kit's plain
   netlists. doc/design_review.rst gives the set-up and the figures.
@@ -214,9 +180,6 @@ signoff 1.6c).
   buf_8 and mux2i_1 without its S->Y arc): ABC stopped on its assertion that a gate's delay is
   positive. On the same copy without mux2i_1 it stopped on "Library with only 2 cell classes
   cannot be used."
-- **CHAIN-5**: the chain step of `olra all` with the sample of TWO-1 (buf_8's bisection moved to
-  the release; nor2_1 and and2_2 in rc, c and plain), after inv_1 rc and buf_8 c were
-  characterised again for a speed check: 8 workers, 56 s wall.
 - **MAP-1**: the mapping of `tests/test_yosys_map.py` by hand on the Liberties of TWO-1 (inv_1,
   clkbuf_4, buf_8 and and2_2 in each of rc, c and plain): each maps the test design to 9
   and2_2 and 11 inv_1, chip area 108.85 um^2, and OpenSTA 3.1.0 times it with no warning, the
@@ -356,7 +319,7 @@ signoff 1.6c).
 | `cells.toml -D variant=c` | SIGNOFF PASS | 5.538 % | -2.10 %: nand3_2 A->Y fall, between points, 445.24 ps against 454.78 ps |
 | `plain.toml` | SIGNOFF PASS | 8.561 % (bound 25 %) | +3.43 % (0.14 ps): inv_1 A->Y fall at a grid point, 4.13 ps against 4.00 ps |
 
-On the kit's 7 x 7 grid (CI-1, CI-2 and CI-3 gave the same) the medians were 9.175 % (rc,
+On the kit's 7 x 7 grid (CI-1) the medians were 9.175 % (rc,
 inv_1 only), 5.426 % (c) and 9.479 % (plain), and the worst arc items 2.61 %, 3.71 % and 4.45 %,
 the last two between points. Each configuration took about 7 s wall in CI-1; the `arcs` check
 took 3.4 s (rc), 5.1 s (c) and 5.0 s (plain), and the `reference` check 3 to 4 s.
@@ -431,7 +394,7 @@ physical. nand3_2 therefore stays out of the rc tt Liberty, and its `signoff/pen
 the cause. The kit's tt falls are matched by a netlist without these contacts (1.39 %) or
 without any R (3.31 %), and not by the layout's own R (11.65 %).
 
-## Six cells (REF-3, B-3, REL-1)
+## Six cells (REF-3, REL-1, REL-3)
 
 clkbuf_4, buf_8, mux2i_1 and a22oi_1 go through the same method as the first two cells. The
 buffers are positive_unate two-stage cells, and buf_8's kit grid reaches 5 pF. mux2i_1's S->Y is
@@ -439,9 +402,8 @@ non_unate, so each edge of Y is taken from the slower of its two data states. a2
 side states for each of its four inputs, and the slowest is written at each point. Every cell
 extracts with the kit's device count and ports, in rc and in c.
 
-Kit median of delays and slews by cell (`olra compare`; CI's five cells in B-4 and all six in
-REL-3, which gave the same figure for each of the five; B-3 and REL-1, before the internal-power
-fix, were within 0.075 point of these):
+Kit median of delays and slews by cell (`olra compare` on the six cells in REL-3; REL-1, before
+the internal-power fix, was within 0.075 point of these):
 
 | cell | rc | c | plain |
 |---|---|---|---|
@@ -451,7 +413,6 @@ fix, were within 0.075 point of these):
 | nand3_2 | 10.888 % (left out) | 5.221 % | 7.788 % |
 | mux2i_1 | 6.844 % | 4.918 % | 8.249 % (S->Y left out) |
 | a22oi_1 (release) | 8.292 % | 3.345 % | 9.761 % |
-| all, CI's five | 7.843 % | 5.601 % | 10.668 % |
 | all, six | 7.889 % | 5.043 % | 10.581 % |
 
 The bound is 10 % for rc and c and 25 % for plain. Note that the plain buffers run faster than
@@ -472,28 +433,22 @@ point is that of the slower data state, and the two states' delays cross near th
 transition table steps from one state's value to the other's. The arc is left out of the plain
 Liberty (`olra/delivered.toml`, `left_out_arcs`) and stands on `signoff/pending`.
 
-Signoff's `arcs` check re-simulated every new arc and passed all of them: 70 items in CI's rc
-(nand3_2 left out), 101 in c and 93 in plain in B-3 and again in B-4, and 111, 142 and 134 in
-REL-1 and again in REL-3. The
+Signoff's `arcs` check re-simulated every new arc and passed all of them: 111 items in rc
+(nand3_2 left out), 142 in c and 134 in plain in REL-1 and again in REL-3. The
 `rebuilt` samples are `lib/<variant>/olra_tt.lib` (CI's five cells) and
 `lib/release/<variant>/olra_tt.lib` (six).
 
-Characterisation cost at tt before the internal-power fix, ngspice CPU of each set (B-3 and
-CI-12 for CI's sessions, REL-1 for a22oi_1), with its share of 2 workers:
+Characterisation cost of a22oi_1 at tt before the internal-power fix (REL-1): 2109 transients
+and 998 s of ngspice CPU in its three variants, 8.3 min on 2 workers. It is built in the release
+only.
 
-| set | transients | ngspice CPU | on 2 workers |
-|---|---|---|---|
-| CI's five cells, three variants | 2733 | 1390 s | 11.6 min |
-| a22oi_1, three variants (release only) | 2109 | 998 s | 8.3 min |
-| the release's six cells | 4842 | 2388 s | 19.9 min |
+Measured on 2 workers pinned to 2 cores: `olra characterise` of CI's set took 747 s in CI-14 (754
+s in CI-13, before the internal-power fix). `olra/sample.toml` then held CI-14's own parts and
+projected 33.5 minutes on 2 cores, against the 35.3 minutes that CI-14 took. The difference is the
+characterisation's wall time past its CPU shared by 2 workers (747 against 638 s), because the
+last sessions run alone.
 
-Measured on 2 workers pinned to 2 cores: `olra characterise` of CI's set took 747 s in CI-14
-(754 s in CI-13, before the internal-power fix), and the release's set 18 min 49 s in REL-2
-(before the fix). `olra/sample.toml` holds CI-14's own parts and projects 33.5 minutes on 2
-cores, against the 35.3 minutes that CI-14 took. The difference is the characterisation's wall
-time past its CPU shared by 2 workers (747 against 638 s), because the last sessions run alone.
-
-## Internal power at large loads (CI-13, PWR-1, REP-1)
+## Internal power at large loads (CI-13, PWR-1)
 
 CI-13 showed that `internal_power` of a strong cell at a large load did not repeat between two
 extractions. buf_8 at 5 pF draws about 9.03 pC from VPWR on the output rise, of which 8.999 pC
@@ -506,23 +461,21 @@ is vdd times the charge measured into the load on the same time points, so the t
 errors cancel. The expected delay that sizes each transient now scales with the cell's drive
 strength (R = 20 kohm / N, C = 5 fF x N) and adds one x1 stage on a path of positive sense. For
 buf_8 at 5 pF the maximum step falls from 345 ps to 44 ps, and the count of steps a transient is
-the same. With both, buf_8's rise_power moved by 0.19 % between the two extractions, and REP-1
-found no entry of CI's five cells more than 1 % from the build of the other extraction.
+the same. With both, buf_8's rise_power moved by 0.19 % between the two extractions.
 
 The committed index grids were refined with the earlier sizing (REF-2, REF-3). Their digest does
-not cover the sizing, and they were not refined again. With the new sizing the midpoint sample
-(nand3_2 c, 2120 midpoints) held 5 % or 2 ps in B-4, signoff's `arcs` passed every arc of B-4
-and REL-3, and the kit medians moved by at most 0.075 point (plain buf_8).
+not cover the sizing, and they were not refined again. With the new sizing signoff's `arcs`
+passed every arc of REL-3, and the kit medians moved by at most 0.075 point (plain buf_8).
 
 ## Index grids (REF-2; judged again in B-2)
 
 `olra refine` starts each arc from the kit's 7 x 7 index, measures the arithmetic midpoint of
 every interval (every point off the grid once a midpoint is set between each two index points),
-and adds index points where cell_rise, cell_fall, rise_transition or fall_transition misses
-4 % or 1.6 ps (README, Method). Every arc now holds 5 % or 2 ps at every midpoint of its final
-grid; no arc is left out. "Before" is the worst midpoint of the kit's 7 x 7 grid, "after" that
-of the final grid, each as (table - ngspice) / ngspice at (input_net_transition,
-total_output_net_capacitance). Every worst midpoint is a cell_fall.
+and adds index points where cell_rise, cell_fall, rise_transition or fall_transition misses 4 % or
+1.6 ps (doc/method.md, Characterisation and index grids). Every arc now holds 5 % or 2 ps at every
+midpoint of its final grid; no arc is left out. "Before" is the worst midpoint of the kit's 7 x 7
+grid, "after" that of the final grid, each as (table - ngspice) / ngspice at
+(input_net_transition, total_output_net_capacitance). Every worst midpoint is a cell_fall.
 
 | variant | cell | arc | grid | added (slew, load) | rounds | worst before | worst after |
 |---|---|---|---|---|---|---|---|
@@ -572,8 +525,7 @@ total_output_net_capacitance). Every worst midpoint is a cell_fall.
 | CI-7 | plain | 419 | 173 s |
 | CI-7 (`olra midpoints`) | c | 530 | 384 s |
 
-On the kit's 7 x 7 grids the three variants took 588 transients together (CHAR-2). A transient
-costs 0.19 to 0.21 s of CPU on inv_1 and 0.53 to 0.73 s on nand3_2 (REF-2), against
+A transient costs 0.19 to 0.21 s of CPU on inv_1 and 0.53 to 0.73 s on nand3_2 (REF-2), against
 the 0.33 s that architecture section 10 counts. At 70 to 100 points a table (this run's grids
 hold 56 to 156) and 0.6 s a transient, the 22 arc states of six cells would take 1,540 to 2,200
 transients and 15 to 22 CPU-minutes a variant at tt: 23 to 33 minutes on 2 cores for rc, c and
@@ -674,7 +626,6 @@ with the length and driver where it occurs:
 | met3 | 5120 um | +4.96 % (5632 um, buf_8) | 2560 um | -5.01 % (2816 um, buf_8) |
 | met4 | 7241 um | +5.09 % (7965 um, buf_8) | 2560 um | -4.69 % (2816 um, buf_8) |
 | met5 | 10240 um | +2.40 % (11264 um, buf_8) | 10240 um | -4.66 % (11264 um, buf_8) |
-
 
 ## Greatest lengths held on slew (S-2, W-2)
 
@@ -869,8 +820,9 @@ L_d of inv_1 and buf_8 in rc at tt, with L_rc = sqrt(t_int / (r c)) beside it (u
 inv_1 in rc at tt, lengths in um. L_x is where the wire's own delay t_w equals the gate's delay
 with that wire. L_s is where one stage of L (from a 50 ps table ramp to the copy's input) is as
 slow as two stages of L / 2, searched on each edge, the slower edge's taken (rise, for inv_1 on
-every layer); the bracket is the one its search stopped in, at a ratio within 1e-3 of 1. L_cap is `max_capacitance` (0.1813 pF) over the
-layer's c, and L_slew is where the far end's transition reaches `default_max_transition` (1.5 ns).
+every layer); the bracket is the one its search stopped in, at a ratio within 1e-3 of 1. L_cap is
+`max_capacitance` (0.1813 pF) over the layer's c, and L_slew is where the far end's transition
+reaches `default_max_transition` (1.5 ns).
 
 | layer | L_d | L_x | L_s (rise / fall) | L_s bracket | L_cap | L_slew | flagged past L_cap or L_slew |
 |---|---|---|---|---|---|---|---|
@@ -881,19 +833,18 @@ layer's c, and L_slew is where the far end's transition reaches `default_max_tra
 | met4 | 2471.4 | 42404 | 6459 (6459 / 5122) | 6.9 % | 2389 | 1794 | L_d, L_x, L_s |
 | met5 | 6825.9 | 364699 | 17044 (17044 / 14609) | 28.6 % | 2064 | 1560 | L_d, L_x, L_s |
 
-The headline (`build/report/split_even.csv`), with every flagged length left out, is li1: L_s
-239 um at a 50 ps input. On met3 and met5 the ratio stays within 1e-3 of 1 over a wide span,
-because the gate's R times the wire's C sets nearly all of both sides, so L_s is resolved only to
-the 28.6 % bracket given. On the
-metal layers the split-even length of inv_1 lies past both its capacitance and its slew limit,
-so no flow would build such a stage, and `repair_design` splits those nets on slew and
-capacitance first. L_x lies past L_d on every layer here, and below it only where li1's r
-shields a strong driver from the next pin (buf_8, run REL-8). On metal, L_x is where the wire's own resistance reaches
-about 6.6 kOhm (r x L_x: 6.66 kOhm on met1, 6.64 on met3, 6.61 on met5), so it follows r and
-hardly c: 7.5 mm on met1 and 365 mm on met5. On li1 (8.87 kOhm) L_x lies 39 % past L_d. With the defaults (25 gate
-delays a clock, half in wires, so 12 drive distances), inv_1's reach is 1.02 mm on li1 and
-11.5 mm on met1, and its drive region holds 955 gates on li1 and 123,148 on met1 at 133,205
-gates per mm^2 (`build/report/reach.csv`).
+The headline (`build/report/split_even.csv`), with every flagged length left out, is li1: L_s 239
+um at a 50 ps input. On met3 and met5 the ratio stays within 1e-3 of 1 over a wide span, because
+the gate's R times the wire's C sets nearly all of both sides, so L_s is resolved only to the 28.6
+% bracket given. On the metal layers the split-even length of inv_1 lies past both its capacitance
+and its slew limit, so no flow would build such a stage, and `repair_design` splits those nets on
+slew and capacitance first. L_x lies past L_d on every layer here, and below it only where li1's r
+shields a strong driver from the next pin (buf_8, run REL-8). On metal, L_x is where the wire's
+own resistance reaches about 6.6 kOhm (r x L_x: 6.66 kOhm on met1, 6.64 on met3, 6.61 on met5), so
+it follows r and hardly c: 7.5 mm on met1 and 365 mm on met5. On li1 (8.87 kOhm) L_x lies 39 %
+past L_d. With the defaults (25 gate delays a clock, half in wires, so 12 drive distances),
+inv_1's reach is 1.02 mm on li1 and 11.5 mm on met1, and its drive region holds 955 gates on li1
+and 123,148 on met1 at 133,205 gates per mm^2 (`build/report/reach.csv`).
 
 ## Where the wire takes over, every cell (REL-8)
 
