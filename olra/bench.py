@@ -13,10 +13,11 @@ from pathlib import Path
 
 from .chain import intrinsic as intrinsic_check
 from .wires import layers as layer_report
-from .timing import path as path_check
 from . import sample
-from .wires import scope, check as wires
+from .wires import scope
 from .core.errors import OlraError
+from .timing import path as path_check
+from .wires import check
 
 BUILD = Path("build")
 
@@ -33,15 +34,15 @@ def wire_models(build: Path = BUILD) -> list[str]:
     """The judged figures of the wire check, stage delay and receiver slew of every pair of the
     wire scope on the layers that the report holds. A layer it does not hold (a run of
     `olra wires --layer`) prints nothing, and signoff fails its rows for want of a value."""
-    wires.signoff_corner(build)
-    found = {row["figure"]: row for row in wires.read_figures(build)}
+    check.signoff_corner(build)
+    found = {row["figure"]: row for row in check.read_figures(build)}
     held = {pair.layer for pair in scope.pairs()
-            if any(f"{prefix}_{pair.model}_{pair.layer}" in found for prefix, _ in wires.KINDS)}
+            if any(f"{prefix}_{pair.model}_{pair.layer}" in found for prefix, _ in check.KINDS)}
     lines = []
     for pair in scope.pairs():
         if pair.layer not in held:
             continue
-        for prefix, _ in wires.KINDS:
+        for prefix, _ in check.KINDS:
             name = f"{prefix}_{pair.model}_{pair.layer}"
             row = found.get(name)
             if row is None or row.get("judged") != "yes":

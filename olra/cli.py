@@ -55,14 +55,15 @@ import tempfile
 import time
 from pathlib import Path
 
-from .chain import session as chain, drive, intrinsic, reach
-from .cells import characterise, compare, delivered, extract, rclass, refine, tables
-from .core import jobs, kit
-from .wires import layers, route_extract, routes, spef, check as wires
-from .timing import path, peers
 from . import report, sample
+from .cells import characterise, compare, delivered, extract, rclass, refine, tables
+from .chain import drive, intrinsic, reach, results, session
+from .core import jobs, kit
+from .core.corner import Corner, resolve
 from .core.errors import OlraError
 from .core.files import csv_text, write_atomic
+from .timing import path, path_design, peers
+from .wires import check, layers, route_extract, routes, spef, stage, step, study
 
 
 def _argv(args) -> list[str]:
@@ -71,7 +72,7 @@ def _argv(args) -> list[str]:
     for c in args.cell or []:
         out += ["--cell", c]
     out += ["--variant", *args.variant] if getattr(args, "variant", None) else []
-    out += ["--corner", *args.corner] if getattr(args, "corner", None) else []
+    out += ["--corner", *(c.name for c in args.corner)] if getattr(args, "corner", None) else []
     return out
 
 
@@ -102,8 +103,8 @@ def _per_cell(args, step: str, call, describe=None) -> dict:
     for v in args.variant:
         for corner in args.corner:
             for c in _cells(args):
-                name = f"{step}-{v}-{corner}-{c}"
-                weight = sample.cost_s("session", kit.short_name(c), v, corner) \
+                name = f"{step}-{v}-{corner.name}-{c}"
+                weight = sample.cost_s("session", kit.short_name(c), v, corner.name) \
                     if step == "char" else 0.0
                 todo.append(jobs.Job(name, *call(c, v, corner, args.build / "run" / name),
                                      weight=weight))
@@ -140,14 +141,16 @@ def cmd_refine(args) -> None:
 
 def cmd_midpoints(args) -> None:
     build = args.build
-    for c, v, corner in refine.SAMPLE:
+    for c, v, corner_name in refine.SAMPLE:
+        corner = resolve(corner_name)
         pins = [arc["pin"] for arc in characterise.plan(c, corner)["arcs"]]
-        todo = [jobs.Job(f"midpoints-{v}-{corner}-{c}-{pin}", refine.measure_midpoints,
-                         (c, v, corner, build, build / "run" / f"midpoints-{v}-{corner}-{c}-{pin}",
+        todo = [jobs.Job(f"midpoints-{v}-{corner.name}-{c}-{pin}", refine.measure_midpoints,
+                         (c, v, corner, build,
+                          build / "run" / f"midpoints-{v}-{corner.name}-{c}-{pin}",
                           pin)) for pin in pins]
         done = list(jobs.run(todo).values())
         rows = [row for got in done for row in got["rows"]]
-        path = refine.write_midpoints(rows, c, v, corner, build)
+        path = refine.write_midpoints(rows, c, v, corner.name, build)
         print(f"{path}: {len(rows)} midpoints of {c} {v} {corner} hold 5 % or 2 ps "
               f"({sum(g['cost']['transients'] for g in done)} transients, "
               f"{sum(g['cost']['cpu_s'] for g in done):.0f} s ngspice CPU)")
@@ -197,33 +200,33 @@ def cmd_wires(args) -> None:
             raise OlraError("--layer is for the check: the study and its greatest lengths take "
                             "every layer")
         layers = tuple(dict.fromkeys(args.layer or kit.LAYERS))
-        todo = wires.jobs(kind, args.build, corner, layers=layers)
+        todo = check.jobs(kind, args.build, corner, layers=layers)
         if not args.study:
-            wires.clear_report(args.build)
+            check.clear_report(args.build)
             # the step-delay invariant shares the pool with the sessions
-            todo.append(jobs.Job("step-delay", wires.step_check, (args.build,),
-                                 weight=wires.SESSION_SECONDS["step-delay"]))
+            todo.append(jobs.Job("step-delay", step.step_check, (args.build,),
+                                 weight=check.SESSION_SECONDS["step-delay"]))
         done = jobs.run(todo)
         if args.study:
-            print(wires.write_study(args.build))
-            print(wires.write_greatest(args.build))
+            print(study.write_study(args.build))
+            print(study.write_greatest(args.build))
             continue
-        print(wires.write_report(args.build, layers=layers))
+        print(check.write_report(args.build, layers=layers))
         print(done["step-delay"])
 
 
 def cmd_path(args) -> None:
-    print(path.run(args.build))
+    print(path.run(args.build, resolve(path_design.CORNER)))
     print((args.build / "report" / path.REPORT).read_text(), end="")
 
 
 def cmd_resizer(args) -> None:
-    print(peers.run_resizer(args.build))
+    print(peers.run_resizer(args.build, resolve(peers.CORNER)))
 
 
 def cmd_peers(args) -> None:
     """Each of the Resizer's lengths beside OLRA's L_s at its input slews."""
-    print(peers.write_report(args.build))
+    print(peers.write_report(args.build, resolve(peers.CORNER)))
 
 
 def cmd_report(args) -> None:
@@ -232,31 +235,30 @@ def cmd_report(args) -> None:
 
 def cmd_rclass(args) -> None:
     for cell in args.cell or ["nand3_2"]:
-        print(rclass.run(cell, args.build).read_text(), end="")
+        print(rclass.run(cell, resolve(rclass.CORNER), args.build).read_text(), end="")
 
 
-def _l_s_slews(build: Path, variant: str, corner: str, cell: str, layer_list) -> tuple:
+def _l_s_slews(build: Path, variant: str, corner: Corner, cell: str, layer_list) -> tuple:
     """The Resizer's input slews for a cell with lengths on the first delivered pair at tt,
     where olra peers has run in this build."""
     if not layer_list or kit.short_name(cell) not in peers.CELLS \
-            or (variant, corner) != (peers.olra_variant(), peers.CORNER) \
+            or (variant, corner.name) != (peers.olra_variant(), peers.CORNER) \
             or not (build / "report" / peers.RESIZER).is_file():
         return ()
     return peers.slews_for(build, cell)
 
 
-def _chains(build: Path, todo: list[tuple[str, str, str, tuple]]) -> list[tuple[str, str, str]]:
-    """Chain sessions, one job a (variant, corner, cell, layers); the results run."""
+def _chains(build: Path, todo: list[tuple[str, Corner, str, tuple]]) -> None:
+    """Chain sessions, one job a (variant, corner, cell, layers)."""
     runs = []
     for variant, corner, cell, layer_list in todo:
-        name = f"chain-{variant}-{corner}-{cell}"
+        name = f"chain-{variant}-{corner.name}-{cell}"
         slews = _l_s_slews(build, variant, corner, cell, layer_list)
-        runs.append(jobs.Job(name, chain.run, (cell, corner, variant, build,
+        runs.append(jobs.Job(name, session.run, (cell, corner, variant, build,
                                                build / "run" / name, tuple(layer_list), slews),
                              weight=sample.cost_s("chain", kit.short_name(cell), variant,
-                                                  corner)))
-    jobs.run(runs, describe=chain.progress)
-    return [(v, corner, c) for v, corner, c, _ in todo]
+                                                  corner.name)))
+    jobs.run(runs, describe=results.progress)
 
 
 def _reports(build: Path) -> None:
@@ -302,7 +304,7 @@ def cmd_chains_of_sample(args) -> None:
     parts = sample.chains("ci")
     if not parts:
         raise OlraError("olra/sample.toml names no chain session for CI")
-    _chains(args.build, [(p.variant, p.corner, p.cell, p.layers) for p in parts])
+    _chains(args.build, [(p.variant, resolve(p.corner), p.cell, p.layers) for p in parts])
     _reports(args.build)
 
 
@@ -318,7 +320,7 @@ def cmd_all(args) -> None:
     args.variant = ["rc", "c"]
     args.routes, args.layer = False, None
     _timed("extract", cmd_extract, args)
-    extra = [c for c in wires.DRIVERS if c not in (kit.short_name(x) for x in args.cell or
+    extra = [c for c in stage.DRIVERS if c not in (kit.short_name(x) for x in args.cell or
                                                    sample.cells("ci"))]
     if extra:
         _timed("extract of the wire drivers", cmd_extract,
@@ -414,6 +416,8 @@ def parser() -> argparse.ArgumentParser:
 def main(argv: list[str] | None = None) -> int:
     args = parser().parse_args(argv)
     try:
+        if getattr(args, "corner", None):
+            args.corner = [resolve(name) for name in args.corner]
         args.func(args)
     except OlraError as exc:
         print(f"olra {args.step}: error: {exc}", file=sys.stderr)

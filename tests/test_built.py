@@ -10,15 +10,19 @@ from pathlib import Path
 
 import pytest
 
+from olra.core.corner import resolve
 from olra.cells import grids, refine
 from olra.core import kit
-from olra.wires import rctree, reduce, routes, scope, spef, check as wires
+from olra.wires import rctree, reduce, routes, scope, spef
 from olra.cells.extract import netlist_path
 from olra.wires.route_extract import read_route
 
 from kitcheck import ngspice_value, ngspice_values
 from olra.cells import liberty_model
 from olra.cells import nldm
+from olra.wires import check
+from olra.wires import stage
+from olra.wires import step
 
 ROOT = Path(__file__).parent.parent
 BUILD = ROOT / "build"
@@ -62,7 +66,7 @@ def test_reduce_report_keeps_every_figure():
 def test_spef_written_exactly_where_the_scope_allows_and_equals_its_model():
     pairs = {(p.model, p.layer): p for p in scope.pairs()}
     checked = 0
-    for route in [r for r in routes.read_table(CASES) if r.set in wires.CHECK_SETS]:
+    for route in [r for r in routes.read_table(CASES) if r.set in stage.CHECK_SETS]:
         net = reduce.net_name(route.layer, route.length_um)
         for model in reduce.MODELS:
             pair = pairs.get((model, route.layer))
@@ -81,28 +85,28 @@ def test_spef_written_exactly_where_the_scope_allows_and_equals_its_model():
 
 
 def test_step_delay_report_covers_every_route_within_elmore():
-    rows = report(wires.STEP_REPORT)
+    rows = report(step.STEP_REPORT)
     names = {r["tree"] for r in rows if r["kind"] == "route"}
     assert names == {r.name for r in routes.read_table(CASES)}
     assert any(r["kind"] == "random" for r in rows)
     for r in rows:
-        assert float(r["t50_over_elmore"]) <= 1 + wires.STEP_RESOLUTION, r
+        assert float(r["t50_over_elmore"]) <= 1 + step.STEP_RESOLUTION, r
 
 
 def test_wires_of_one_layer_are_that_layers_sessions_only():
-    todo = wires.jobs("wires", BUILD, layers=("met2", "met2"))
+    todo = check.jobs("wires", BUILD, resolve("tt"), layers=("met2", "met2"))
     assert [j.name for j in todo] == ["wires-tt-inv_1-met2", "wires-tt-buf_8-met2"]
     assert all(j.args[2] == "met2" for j in todo)
     # buf_8's sessions are the heaviest, so they start first
-    assert todo[1].weight > wires.SESSION_SECONDS["step-delay"] > todo[0].weight > 0
+    assert todo[1].weight > check.SESSION_SECONDS["step-delay"] > todo[0].weight > 0
 
 
 def test_wire_delays_rise_with_length_on_every_set_b_series():
-    rows = report(wires.REPORT)
+    rows = report(check.REPORT)
     for r in rows:
         for key in ("length_um", "ref_delay_ps", "model_delay_ps"):
             r[key] = float(r[key])
-    wires.check_rising(rows)
+    check.check_rising(rows)
 
 
 def test_stage_delay_against_olra_liberty():
@@ -123,7 +127,7 @@ def test_stage_delay_against_olra_liberty():
     # input rises: the inverter's output (the receiver's input) falls
     for edge, table, pin_c in (("fall", timing.cell_fall, pin.fall_capacitance),
                                ("rise", timing.cell_rise, pin.rise_capacitance)):
-        expected = nldm.interpolate(table, wires.INPUT_SLEW * 1e9, wire_c + pin_c) * 1e-9
+        expected = nldm.interpolate(table, stage.INPUT_SLEW * 1e9, wire_c + pin_c) * 1e-9
         assert ref[f"delay_{edge}"] == pytest.approx(expected, rel=0.05), edge
 
 
@@ -154,7 +158,7 @@ def test_scope_row_figures_are_read_and_a_stale_slew_is_caught():
 def test_every_greatest_length_stands_on_pending_with_the_run_figure():
     """Each pi1 and elmore pair past its greatest length has its row, and the row's delay and
     slew figures are the ones this build measured, within 0.1 point."""
-    rows = {r["figure"]: r for r in report(wires.FIGURES)}
+    rows = {r["figure"]: r for r in report(check.FIGURES)}
     pending = (ROOT / "signoff" / "pending").read_text()
     for pair in scope.pairs():
         if pair.greatest_um is None:
@@ -191,7 +195,7 @@ def test_written_tables_stand_on_committed_grids_of_this_build():
     for variant, lib in built_libraries():
         for cell in lib.cells:
             short = kit.short_name(cell.name)
-            inputs = grids.inputs_of(short, variant, "tt", BUILD)
+            inputs = grids.inputs_of(short, variant, resolve("tt"), BUILD)
             for pin in cell.output_pins:
                 for t in pin.timing:
                     entry = committed[(variant, "tt", short, t.related_pin, pin.name)]
@@ -263,7 +267,7 @@ def test_receiver_slew_against_a_second_simulation():
     model = reduce.read_model(BUILD, "pi1", "li1_150um").tree
     assert model.resistors[0][:2] == ("drv", "load") and len(model.resistors) == 1
     r_wire = model.resistors[0][2]
-    ramp_ns = wires.INPUT_SLEW * 1e9 / 0.6
+    ramp_ns = stage.INPUT_SLEW * 1e9 / 0.6
     extract = BUILD / "extract" / "rc"
     deck = f"""* second simulation: buf_8, pi1 of li1_150um, inv_1 receiver loaded by an inv_1
 .lib "{kit.models_lib()}" tt
@@ -393,8 +397,8 @@ def point_by_characterisation(case, char, folder):
     cell, variant, corner = case["cell"], case["variant"], case["corner"]
     need = [[(case["slew"], case["load"])] if a["pin"] == case["related_pin"] else []
             for a in char["arcs"]]
-    got = characterise.session(cell, corner, variant, BUILD, folder / "run",
-                               characterise.plan(cell, corner), need, leakage=False)
+    got = characterise.session(cell, resolve(corner), variant, BUILD, folder / "run",
+                               characterise.plan(cell, resolve(corner)), need, leakage=False)
     a = next(k for k, arc in enumerate(char["arcs"]) if arc["pin"] == case["related_pin"])
     return tables.point_values(char, char["arcs"][a], got["arcs"][a][0])[case["kind"]]
 

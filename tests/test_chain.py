@@ -7,10 +7,12 @@ from pathlib import Path
 
 import pytest
 
-from olra.chain import session as chain, drive, intrinsic
+from olra.chain import deck, drive, intrinsic, results, search, session
 from olra.cells import tables
+from olra.core.corner import resolve
 from olra.core.errors import OlraError
 from olra.core.measure import ArcPoint, Thresholds
+from olra.core.spice import spice_number
 from olra.cells import liberty_model
 from olra.cells import nldm
 from olra.core import liberty_header
@@ -30,48 +32,48 @@ def square(x):
 
 @pytest.mark.parametrize("lo, hi", [(1.0, 2.0), (2.0, 1.0)])
 def test_bisection_stops_within_half_a_percent_in_either_bracket_order(lo, hi):
-    got = chain.bisect(square, lo, hi, 2.0, "square")
+    got = search.bisect(square, lo, hi, 2.0, "square")
     assert got.hi - got.lo <= 0.005 * got.root
     assert abs(got.root - math.sqrt(2)) <= 0.005 * math.sqrt(2)
     assert got.iterations <= 30 and len(got.evaluations) == got.iterations + 2
-    assert got == chain.bisect(square, 1.0, 2.0, 2.0, "square")
+    assert got == search.bisect(square, 1.0, 2.0, 2.0, "square")
 
 
 def _needs(hi):
-    return chain.bisect(float, 0.5, hi, 1.0, "line", max_iterations=1000).iterations
+    return search.bisect(float, 0.5, hi, 1.0, "line", max_iterations=1000).iterations
 
 
 def test_a_search_that_needs_31_iterations_fails_on_the_count():
     his = [2.0 ** (k / 8) for k in range(8, 400)]
     hi_31 = next(h for h in his if _needs(h) == 31)
     hi_30 = next(h for h in his if _needs(h) == 30)
-    assert chain.bisect(float, 0.5, hi_30, 1.0, "line").iterations == 30
+    assert search.bisect(float, 0.5, hi_30, 1.0, "line").iterations == 30
     with pytest.raises(OlraError, match="line: no stop within 30 iterations"):
-        chain.bisect(float, 0.5, hi_31, 1.0, "line")
+        search.bisect(float, 0.5, hi_31, 1.0, "line")
 
 
 @pytest.mark.parametrize("target", [0.9, 4.1, 1.0, 4.0])
 def test_no_bracket_fails(target):
     with pytest.raises(OlraError, match="square: no bracket"):
-        chain.bisect(square, 1.0, 2.0, target, "square")
+        search.bisect(square, 1.0, 2.0, target, "square")
 
 
 def test_a_function_that_falls_in_the_bracket_fails():
     def dip(x):
         return float(x if x <= 1.5 else x - 0.4)
     with pytest.raises(OlraError, match="dip: t_w does not rise with L: .* at 1.5 um, .* at 1.75 um"):
-        chain.bisect(dip, 1.0, 2.0, 1.55, "dip")
+        search.bisect(dip, 1.0, 2.0, 1.55, "dip")
 
 
 @pytest.mark.parametrize("lo, hi, target", [(0.0, 2.0, 1.0), (1.0, 1.0, 1.0), (1.0, 2.0, math.nan)])
 def test_an_empty_or_garbled_bracket_fails(lo, hi, target):
     with pytest.raises(OlraError, match="x: "):
-        chain.bisect(square, lo, hi, target, "x")
+        search.bisect(square, lo, hi, target, "x")
 
 
 def test_a_result_that_is_no_number_fails():
     with pytest.raises(OlraError, match=r"t_w at 2 um is nan"):
-        chain.bisect(lambda x: math.nan if x > 1.5 else x, 1.0, 2.0, 1.2, "nan")
+        search.bisect(lambda x: math.nan if x > 1.5 else x, 1.0, 2.0, 1.2, "nan")
 
 
 # ---------------------------------------------------------------- bracketing by doubling
@@ -79,28 +81,28 @@ def test_a_result_that_is_no_number_fails():
 
 def test_search_doubles_up_or_halves_down_to_the_same_root():
     for start in (1.0, 100.0):
-        got = chain.search(square, start, 10.0, "square", chain.SPLIT)
+        got = search.search(square, start, 10.0, "square", search.SPLIT)
         assert abs(got.root - math.sqrt(10)) <= 0.005 * math.sqrt(10)
         assert got.hi / got.lo <= 2
 
 
 def test_search_that_starts_on_the_root_stops_there():
-    got = chain.search(float, 4.0, 4.0, "line", chain.SPLIT)
+    got = search.search(float, 4.0, 4.0, "line", search.SPLIT)
     assert (got.root, got.iterations, got.evaluations) == (4.0, 0, ((4.0, 4.0),))
 
 
 @pytest.mark.parametrize("start", [1.0, 16.0])
 def test_search_that_steps_onto_the_root_stops_there(start):
-    got = chain.search(float, start, 4.0, "line", chain.SPLIT)
+    got = search.search(float, start, 4.0, "line", search.SPLIT)
     assert got.root == 4.0 and got.iterations == 0
 
 
 def test_far_transition_is_the_worse_edge_over_the_derate():
     half = Thresholds(0.5, 0.5, 0.5, 0.5, 0.2, 0.8, 0.2, 0.8, 0.5)
     got = {"rise": {"far_slew_s": 1e-9}, "fall": {"far_slew_s": 0.4e-9}}
-    assert chain.far_transition(half, got) == pytest.approx(2e-9)
+    assert search.far_transition(half, got) == pytest.approx(2e-9)
     swapped = {"rise": got["fall"], "fall": got["rise"]}
-    assert chain.far_transition(TH, swapped) == pytest.approx(1e-9)
+    assert search.far_transition(TH, swapped) == pytest.approx(1e-9)
 
 
 def test_search_runs_each_length_once():
@@ -109,7 +111,7 @@ def test_search_runs_each_length_once():
     def counted(x):
         calls.append(x)
         return float(x)
-    chain.search(counted, 1.0, 5.0, "line", chain.SPLIT)
+    search.search(counted, 1.0, 5.0, "line", search.SPLIT)
     assert len(calls) == len(set(calls))
 
 
@@ -117,15 +119,15 @@ def test_search_runs_each_length_once():
 def test_search_past_its_count_of_steps_fails(start, target):
     # 12 steps reach 4096 (or 1 / 4096); the target lies one step further
     with pytest.raises(OlraError, match="line: no bracket within 12"):
-        chain.search(float, start, target, "line", chain.SPLIT)
+        search.search(float, start, target, "line", search.SPLIT)
     nearer = 4095.5 if target > 1 else 1 / 4096 + 1e-9
-    assert chain.search(float, start, nearer, "line", chain.SPLIT).root == pytest.approx(
+    assert search.search(float, start, nearer, "line", search.SPLIT).root == pytest.approx(
         nearer, rel=0.005)
 
 
 def test_search_over_a_function_that_falls_fails():
     with pytest.raises(OlraError, match="dip: t_w / gate delay does not rise with L"):
-        chain.search(lambda x: float(1 / x), 1.0, 0.1, "dip", chain.CROSSING)
+        search.search(lambda x: float(1 / x), 1.0, 0.1, "dip", search.CROSSING)
 
 
 def test_split_even_against_the_elmore_closed_form():
@@ -139,41 +141,41 @@ def test_split_even_against_the_elmore_closed_form():
     def elmore(length):
         return (t0 + big_r * (c0 + c_in) + big_r * c * length + r * c * length ** 2 / 2
                 + r * length * c_in)
-    got = chain.split_even(elmore, 100.0, "elmore", resolution=0.0)
+    got = search.split_even(elmore, 100.0, "elmore", resolution=0.0)
     assert got.root == pytest.approx(1291.0, rel=0.005)
     # at the search's resolution the ratio is within 1e-3 of 1; its slope here is 2 t0' /
     # (3 t0' + R c L) = 0.1 a unit of relative L (t0' = 30 ps), so L_s lies within 1 %
-    coarse = chain.split_even(elmore, 100.0, "elmore")
+    coarse = search.split_even(elmore, 100.0, "elmore")
     assert coarse.root == pytest.approx(1291.0, rel=0.011)
     assert elmore(coarse.root) / (2 * elmore(coarse.root / 2)) == pytest.approx(1.0, abs=1e-3)
 
 
 def test_a_dip_within_the_resolution_passes_and_one_just_past_it_fails():
-    chain.check_rising([(1.0, 1.0), (2.0, 0.9995)], "flat", chain.SPLIT, 5e-4)
+    search.check_rising([(1.0, 1.0), (2.0, 0.9995)], "flat", search.SPLIT, 5e-4)
     with pytest.raises(OlraError, match="flat: delay.* does not rise with L"):
-        chain.check_rising([(1.0, 1.0), (2.0, 0.99949)], "flat", chain.SPLIT, 5e-4)
+        search.check_rising([(1.0, 1.0), (2.0, 0.99949)], "flat", search.SPLIT, 5e-4)
     with pytest.raises(OlraError, match="does not rise"):
-        chain.check_rising([(1.0, 1.0), (2.0, 1.0)], "flat", chain.SPLIT)
+        search.check_rising([(1.0, 1.0), (2.0, 1.0)], "flat", search.SPLIT)
 
 
 @pytest.mark.parametrize("rise, fall, edge", [(2.0, 3.0, "fall"), (3.0, 2.0, "rise"),
                                               (2.0, 2.0, "rise")])
 def test_the_worse_edge_is_the_slower_stage_in_either_order(rise, fall, edge):
-    assert chain.slower({"rise": rise, "fall": fall}) == edge
+    assert search.slower({"rise": rise, "fall": fall}) == edge
 
 
 def test_split_even_of_a_stage_delay_that_is_no_number_fails():
     with pytest.raises(OlraError, match="stage delay at .* is -1"):
-        chain.split_even(lambda x: -1.0, 100.0, "bad")
+        search.split_even(lambda x: -1.0, 100.0, "bad")
 
 
 def test_l_x_and_l_slew_starts_against_hand_calculations():
     # L_x: r c L^2 / 2 = t_int + ln 2 R c L with R 5 kohm, r 0.9 ohm/um, c 0.08 fF/um, t_int
     # 40 ps: 3.6e-17 L^2 - 2.7726e-13 L - 4e-11 = 0, L = (2.7726e-13 + 2.8746e-13) / 7.2e-17
-    assert chain.l_x_start(40e-12, 5e3, 0.9, 0.08) == pytest.approx(7843.3, rel=1e-3)
+    assert search.l_x_start(40e-12, 5e3, 0.9, 0.08) == pytest.approx(7843.3, rel=1e-3)
     # L_slew: ln 4 (R c L + r c L^2 / 2) = 1.5 ns: 3.6e-17 L^2 + 4e-13 L - 1.0820e-9 = 0,
     # L = (-4e-13 + 5.6198e-13) / 7.2e-17
-    assert chain.l_slew_start(1.5e-9, 5e3, 0.9, 0.08) == pytest.approx(2249.7, rel=1e-3)
+    assert search.l_slew_start(1.5e-9, 5e3, 0.9, 0.08) == pytest.approx(2249.7, rel=1e-3)
 
 
 # ---------------------------------------------------------------- closed form
@@ -183,13 +185,13 @@ def test_l_rc_against_a_hand_calculation():
     # inv_1 (rc) on met2, from run CHAIN-3: t_int 37.74 ps, r 0.892856 ohm/um, c 0.0779701 fF/um.
     # r c = 0.892856 x 0.0779701e-15 = 6.96161e-17 s/um^2; t_int / (r c) = 542116 um^2;
     # its root is 736.29 um.
-    assert chain.l_rc(37.74e-12, 0.892856, 0.0779701) == pytest.approx(736.29, abs=0.01)
+    assert search.l_rc(37.74e-12, 0.892856, 0.0779701) == pytest.approx(736.29, abs=0.01)
 
 
 @pytest.mark.parametrize("args", [(0.0, 1.0, 1.0), (1e-11, -1.0, 1.0), (1e-11, 1.0, math.inf)])
 def test_l_rc_of_no_positive_input_fails(args):
     with pytest.raises(OlraError, match="L_rc"):
-        chain.l_rc(*args)
+        search.l_rc(*args)
 
 
 # ---------------------------------------------------------------- side states
@@ -206,7 +208,7 @@ def made_up_char():
 
 
 def test_every_side_state_of_every_pin_has_a_chain():
-    found = chain.chains(made_up_char())
+    found = deck.chains(made_up_char())
     assert [(c.tag, c.side, c.when) for c in found] == [
         ("a_0", {"B": 0}, "!B"), ("a_1", {"B": 1}, "B"), ("b", {"A": 1}, "A")]
 
@@ -233,9 +235,9 @@ def pin_a(a0, a1):
 ])
 def test_each_edge_takes_its_slowest_side_state(a0, a1, rise, fall):
     pin = pin_a(a0, a1)
-    assert chain.chosen(pin) == {"rise": rise, "fall": fall}
+    assert results.chosen(pin) == {"rise": rise, "fall": fall}
     slow = {"rise": max(a0[0], a1[0]), "fall": max(a0[1], a1[1])}
-    assert chain.pin_t_int(pin) == pytest.approx(0.5 * (slow["rise"] + slow["fall"]) * 1e-12)
+    assert results.pin_t_int(pin) == pytest.approx(0.5 * (slow["rise"] + slow["fall"]) * 1e-12)
 
 
 def nor2_1_pins(a, b):
@@ -252,22 +254,22 @@ def nor2_1_pins(a, b):
 def test_either_pin_of_nor2_1_is_picked_slowest_in_either_order(a, b, slow, t_int):
     # nor2_1 c in run TWO-1: A 97.1 and 51.6 ps, B 81.7 and 45.2 ps; a tie keeps the first
     pins = nor2_1_pins(a, b)
-    assert chain.slowest_pin(pins) == slow
-    assert chain.pin_t_int(pins[slow]) == pytest.approx(t_int * 1e-12)
+    assert results.slowest_pin(pins) == slow
+    assert results.pin_t_int(pins[slow]) == pytest.approx(t_int * 1e-12)
 
 
 # ---------------------------------------------------------------- measurement lines
 
 
 def one_chain(sense):
-    return chain.Chain("A", {}, sense, 0, 1)
+    return deck.Chain("A", {}, sense, 0, 1)
 
 
 T = ArcPoint(1e-10, 1e-9, 3e-9, 1e-12)
 
 
 def test_inverter_chain_rise_is_timed_from_the_middle_inputs_fall():
-    lines, names = chain.meas_lines(one_chain("negative_unate"), 1.8, TH, T)
+    lines, names = deck.meas_lines(one_chain("negative_unate"), 1.8, TH, T)
     assert lines[0] == "meas tran dr_a TRIG v(a_1) VAL=0.9 FALL=1 TARG v(a_2) VAL=0.9 RISE=1"
     assert lines[6] == "meas tran df_a TRIG v(a_1) VAL=0.9 RISE=1 TARG v(a_2) VAL=0.9 FALL=1"
     assert lines[3] == "meas tran wr_a TRIG v(a_2) VAL=0.9 RISE=1 TARG v(a_w100) VAL=0.9 RISE=1"
@@ -275,7 +277,7 @@ def test_inverter_chain_rise_is_timed_from_the_middle_inputs_fall():
 
 
 def test_buffer_chain_rise_is_timed_from_the_middle_inputs_rise():
-    lines, _ = chain.meas_lines(one_chain("positive_unate"), 1.8, TH, T)
+    lines, _ = deck.meas_lines(one_chain("positive_unate"), 1.8, TH, T)
     assert lines[0] == "meas tran dr_a TRIG v(a_1) VAL=0.9 RISE=1 TARG v(a_2) VAL=0.9 RISE=1"
     assert lines[1] == ("meas tran sr_a TRIG v(a_1) VAL=0.36 RISE=1 TARG v(a_1) VAL=1.44 RISE=1")
 
@@ -283,12 +285,12 @@ def test_buffer_chain_rise_is_timed_from_the_middle_inputs_rise():
 def test_ramp_point_windows_follow_each_edges_own_ramp():
     # the second window starts after the first edge's ramp and one window; the charge of each
     # edge is taken over its own window
-    lines, _ = chain.meas_lines(one_chain("negative_unate"), 1.8, TH, T, (3e-10, 5e-11))
+    lines, _ = deck.meas_lines(one_chain("negative_unate"), 1.8, TH, T, (3e-10, 5e-11))
     from olra.core.measure import T_DELAY
     end1, end2 = T_DELAY + 3e-10 + 1e-9, T_DELAY + 3e-10 + 1e-9 + 5e-11 + 1e-9
-    assert lines[2].endswith(f"FROM={chain.spice_number(T_DELAY)} TO={chain.spice_number(end1)}")
-    assert lines[8].endswith(f"FROM={chain.spice_number(end1)} TO={chain.spice_number(end2)}")
-    assert lines[11] == f"meas tran vf_a FIND v(a_w100) AT={chain.spice_number(end2)}"
+    assert lines[2].endswith(f"FROM={spice_number(T_DELAY)} TO={spice_number(end1)}")
+    assert lines[8].endswith(f"FROM={spice_number(end1)} TO={spice_number(end2)}")
+    assert lines[11] == f"meas tran vf_a FIND v(a_w100) AT={spice_number(end2)}"
 
 
 def values(v_rise=1.8, v_fall=0.0):
@@ -300,7 +302,7 @@ def values(v_rise=1.8, v_fall=0.0):
 
 
 def test_read_point_gives_load_from_the_charge():
-    got = chain.read_point(one_chain("negative_unate"), values(), 1.8, TH, "x")
+    got = deck.read_point(one_chain("negative_unate"), values(), 1.8, TH, "x")
     assert got["rise"]["load_pf"] == pytest.approx(4e-15 / 1.8 * 1e12)
 
 
@@ -310,15 +312,15 @@ def test_next_input_off_its_rail_just_past_the_bound_fails(rise, fall, fails):
     # the bound is 0.2 % of 1.8 V, 3.6 mV
     if fails:
         with pytest.raises(OlraError, match="not within 0.2 %"):
-            chain.read_point(one_chain("negative_unate"), values(rise, fall), 1.8, TH, "x")
+            deck.read_point(one_chain("negative_unate"), values(rise, fall), 1.8, TH, "x")
     else:
-        chain.read_point(one_chain("negative_unate"), values(rise, fall), 1.8, TH, "x")
+        deck.read_point(one_chain("negative_unate"), values(rise, fall), 1.8, TH, "x")
 
 
 def test_a_negative_delay_fails():
     bad = values() | {"dr_a": -1e-12}
     with pytest.raises(OlraError, match="pin A rise: delay"):
-        chain.read_point(one_chain("negative_unate"), bad, 1.8, TH, "x")
+        deck.read_point(one_chain("negative_unate"), bad, 1.8, TH, "x")
 
 
 # ---------------------------------------------------------------- window and drive
@@ -340,20 +342,20 @@ def arc_points(d1, d2):
                                     ((3e-10, 1e-10), (1e-10, 2e-10))])
 def test_drive_resistance_takes_the_steepest_state_and_edge_in_either_order(d1, d2):
     # 300 ps over 10 fF is 30 kohm of slope, over ln 2
-    assert chain.drive_resistance(arc_points(d1, d2)) == pytest.approx(30e3 / math.log(2))
+    assert deck.drive_resistance(arc_points(d1, d2)) == pytest.approx(30e3 / math.log(2))
 
 
 def test_drive_resistance_of_a_flat_or_garbled_table_fails():
     with pytest.raises(OlraError, match="no drive resistance"):
-        chain.drive_resistance(arc_points((0.0, 0.0), (0.0, 0.0)))
+        deck.drive_resistance(arc_points((0.0, 0.0), (0.0, 0.0)))
     with pytest.raises(OlraError, match="no drive resistance"):
-        chain.drive_resistance(arc_points((math.nan, 1e-10), (1e-10, 1e-10)))
+        deck.drive_resistance(arc_points((math.nan, 1e-10), (1e-10, 1e-10)))
 
 
 @pytest.mark.parametrize("r_drive, floor", [(1e3, False), (60e3, True)])
 def test_window_holds_settling_of_a_weak_drive(r_drive, floor):
     # inv_1 into 100 fF of wire of 1 kohm
-    t = chain.timing("inv_1", "negative_unate", TH, 1e3, 100e-15, r_drive)
+    t = deck.timing("inv_1", "negative_unate", TH, 1e3, 100e-15, r_drive)
     elmore = r_drive * 105e-15 + 1e3 * 55e-15
     guess = (0.5 * TH.ramp(50e-12) + 3 * 0.6931 * 20e3 * 10e-15
              + 0.6931 * 20e3 * 100e-15 + 1e3 * 55e-15)
@@ -363,7 +365,7 @@ def test_window_holds_settling_of_a_weak_drive(r_drive, floor):
 
 
 def test_no_wire_keeps_the_guess_window():
-    t = chain.timing("inv_1", "negative_unate", TH, 0.1, 0.0, 1e6)
+    t = deck.timing("inv_1", "negative_unate", TH, 0.1, 0.0, 1e6)
     guess = 0.5 * TH.ramp(50e-12) + 3 * 0.6931 * 20e3 * 10e-15 + 0.1 * 5e-15
     assert t.win == pytest.approx(4 * guess)
 
@@ -444,7 +446,7 @@ def test_thresholds_that_differ_from_the_chains_fail():
 def _header(share):
     from dataclasses import replace
     from olra.core import kit
-    h = liberty_header.read_kit_header(kit.kit_liberty("tt"))
+    h = liberty_header.read_kit_header(resolve("tt").kit_lib)
     return replace(h, input_threshold_pct_rise=share * 100)
 
 
@@ -465,17 +467,17 @@ def test_net_c_just_past_max_capacitance_is_flagged(limit, past):
 
 def test_chain_without_a_layer_fit_fails(tmp_path):
     with pytest.raises(OlraError, match="layers.csv.*olra layers"):
-        chain.run("inv_1", "tt", "rc", tmp_path, tmp_path / "run", ("met2",))
+        session.run("inv_1", resolve("tt"), "rc", tmp_path, tmp_path / "run", ("met2",))
 
 
 def test_chain_without_a_characterisation_fails(tmp_path):
     with pytest.raises(OlraError, match="no characterisation"):
-        chain.run("inv_1", "tt", "rc", tmp_path, tmp_path / "run")
+        session.run("inv_1", resolve("tt"), "rc", tmp_path, tmp_path / "run")
 
 
 def test_missing_chain_result_fails(tmp_path):
     with pytest.raises(OlraError, match="no chain result .*olra intrinsic"):
-        chain.load(tmp_path, "rc", "tt", "inv_1")
+        results.load(tmp_path, "rc", "tt", "inv_1")
 
 
 @pytest.mark.parametrize("text, words", [
@@ -484,18 +486,18 @@ def test_missing_chain_result_fails(tmp_path):
     ('{"cell": "x"}', "garbled: no variant"),
 ])
 def test_garbled_chain_result_fails(tmp_path, text, words):
-    path = chain.result_path(tmp_path, "rc", "tt", "inv_1")
+    path = results.result_path(tmp_path, "rc", "tt", "inv_1")
     path.parent.mkdir(parents=True)
     path.write_text(text)
     with pytest.raises(OlraError, match=words):
-        chain.load(tmp_path, "rc", "tt", "inv_1")
+        results.load(tmp_path, "rc", "tt", "inv_1")
 
 
 def built_chain(tmp_path, variant="rc", cell="inv_1"):
-    source = chain.result_path(BUILD, variant, "tt", cell)
+    source = results.result_path(BUILD, variant, "tt", cell)
     if not source.is_file():
         pytest.fail(f"missing {source}: run the flow first (make run)")
-    target = chain.result_path(tmp_path, variant, "tt", cell)
+    target = results.result_path(tmp_path, variant, "tt", cell)
     target.parent.mkdir(parents=True)
     shutil.copy(source, target)
     return target
@@ -507,7 +509,7 @@ def test_a_chain_result_with_no_number_fails(tmp_path):
     data["pins"][0]["states"][0]["fall"]["t_int_s"] = -1.0
     path.write_text(json.dumps(data))
     with pytest.raises(OlraError, match="garbled .*pin A state 0 t_int_s fall is -1"):
-        chain.load(tmp_path, "rc", "tt", "inv_1")
+        results.load(tmp_path, "rc", "tt", "inv_1")
 
 
 def test_a_chain_result_without_t_ramp_fails(tmp_path):
@@ -517,7 +519,7 @@ def test_a_chain_result_without_t_ramp_fails(tmp_path):
     path.write_text(json.dumps(data))
     with pytest.raises(OlraError, match="garbled .*pin A state 0 rise: no t_ramp_s .*run olra "
                                         "intrinsic"):
-        chain.load(tmp_path, "rc", "tt", "inv_1")
+        results.load(tmp_path, "rc", "tt", "inv_1")
 
 
 @pytest.mark.parametrize("change, words", [
@@ -534,7 +536,7 @@ def test_a_chain_result_with_a_garbled_state_fails(tmp_path, change, words):
     change(data["pins"][0]["states"][0])
     path.write_text(json.dumps(data))
     with pytest.raises(OlraError, match=f"garbled .*{words}"):
-        chain.load(tmp_path, "c", "tt", "mux2i_1")
+        results.load(tmp_path, "c", "tt", "mux2i_1")
 
 
 def test_a_chain_result_whose_slowest_pin_is_not_its_states_fails(tmp_path):
@@ -543,14 +545,14 @@ def test_a_chain_result_whose_slowest_pin_is_not_its_states_fails(tmp_path):
     data["t_int_s"] *= 1.01
     path.write_text(json.dumps(data))
     with pytest.raises(OlraError, match="garbled .*slowest pin"):
-        chain.load(tmp_path, "c", "tt", "mux2i_1")
+        results.load(tmp_path, "c", "tt", "mux2i_1")
 
 
 def test_a_chain_result_of_another_cell_fails(tmp_path):
     path = built_chain(tmp_path)
     path.rename(path.with_name("sky130_fd_sc_hd__buf_8.json"))
     with pytest.raises(OlraError, match="holds sky130_fd_sc_hd__inv_1"):
-        chain.load(tmp_path, "rc", "tt", "buf_8")
+        results.load(tmp_path, "rc", "tt", "buf_8")
 
 
 def test_intrinsic_without_the_liberty_fails(tmp_path):
@@ -617,7 +619,7 @@ def test_bench_cells_are_the_sets_delivered_cells_and_the_liberty_holds_exactly_
 
 
 def test_a_stale_chain_result_fails_the_bench(tmp_path, monkeypatch):
-    monkeypatch.setattr(chain, "sha256", lambda path: "0" * 64)
+    monkeypatch.setattr(results, "sha256", lambda path: "0" * 64)
     with pytest.raises(OlraError, match="chain result of inv_1 c tt is stale: its netlist changed"):
         intrinsic.bench_cells(BUILD, "c", "tt", CI_CELLS)
 
@@ -682,12 +684,12 @@ def test_stage_ramps_put_each_target_slew_on_its_input_edge():
     because the first gives the middle cell's output rise."""
     from olra.core.measure import Thresholds
     th = Thresholds(0.5, 0.5, 0.5, 0.5, 0.2, 0.8, 0.2, 0.8, 1.0)
-    inverting = chain.Chain("A", {}, "negative_unate", 0, 1)
-    buffering = chain.Chain("B", {}, "positive_unate", 0, 1)
-    got = chain.stage_ramps([inverting, buffering], th, 50e-12 / 0.6, (132.9e-12, 83.7e-12))
+    inverting = deck.Chain("A", {}, "negative_unate", 0, 1)
+    buffering = deck.Chain("B", {}, "positive_unate", 0, 1)
+    got = deck.stage_ramps([inverting, buffering], th, 50e-12 / 0.6, (132.9e-12, 83.7e-12))
     assert got["a"] == pytest.approx((83.7e-12 / 0.6, 132.9e-12 / 0.6))
     assert got["b"] == pytest.approx((132.9e-12 / 0.6, 83.7e-12 / 0.6))
     # a slew of 0 runs as the least ramp; no slews, the table's ramp on both edges
-    assert chain.stage_ramps([buffering], th, 1.0, (0.0, 0.0))["b"] == \
-        pytest.approx((chain.LEAST_SLEW_S / 0.6,) * 2)
-    assert chain.stage_ramps([buffering], th, 1.0, None)["b"] == (1.0, 1.0)
+    assert deck.stage_ramps([buffering], th, 1.0, (0.0, 0.0))["b"] == \
+        pytest.approx((deck.LEAST_SLEW_S / 0.6,) * 2)
+    assert deck.stage_ramps([buffering], th, 1.0, None)["b"] == (1.0, 1.0)

@@ -8,11 +8,15 @@ from pathlib import Path
 
 import pytest
 
-from olra.chain import session as chain, drive, intrinsic
+from olra.core.corner import resolve
+from olra.chain import drive, intrinsic, session
+from olra.chain.deck import EDGES, INPUT_SLEW_NS, SEGMENTS, drive_resistance, timing
+from olra.chain.results import chosen, load, result_path
+from olra.chain.search import MAX_ITERATIONS, REL_TOL, check_rising
 from olra.core import kit
 from olra.cells import tables
 from olra import sample
-from olra.core.measure import Thresholds
+from olra.core.measure import ArcPoint, Thresholds
 
 from kitcheck import ngspice_values
 from olra.cells import liberty_model
@@ -44,7 +48,7 @@ def test_t_w_rises_with_length_over_every_bisection():
             points = [(e["length_um"], e["t_w_s"]) for e in d["evaluations"]]
             at = d["at_l_d"]
             points.append((d["l_d_um"], 0.5 * (at["wire_rise_s"] + at["wire_fall_s"])))
-            chain.check_rising(points, f"{data['cell']} {data['variant']} {layer}")
+            check_rising(points, f"{data['cell']} {data['variant']} {layer}")
             series += 1
     assert series >= 6
 
@@ -55,7 +59,7 @@ def test_drive_report_holds_the_ci_bisections():
               for layer in p.layers}
     assert wanted and {(r["variant"], r["corner"], r["cell"], r["layer"]) for r in rows} == wanted
     for r in rows:
-        assert int(r["iterations"]) <= chain.MAX_ITERATIONS
+        assert int(r["iterations"]) <= MAX_ITERATIONS
         assert float(r["l_d_over_l_rc"]) == pytest.approx(float(r["l_d_um"]) / float(r["l_rc_um"]),
                                                           rel=1e-5)
 
@@ -74,7 +78,7 @@ def test_final_brackets_hold_l_d_within_half_a_percent():
     for data in results():
         for layer, d in data["layers"].items():
             lo, hi = d["final_bracket_um"]
-            assert lo < d["l_d_um"] < hi and hi - lo <= chain.REL_TOL * d["l_d_um"], layer
+            assert lo < d["l_d_um"] < hi and hi - lo <= REL_TOL * d["l_d_um"], layer
 
 
 @pytest.mark.parametrize("variant", ["rc", "c", "plain"])
@@ -86,7 +90,7 @@ def test_edges_pair_as_the_liberty_does(variant, cell):
     lib = liberty_model.read_library(intrinsic.lib_path(BUILD, variant, "tt"))
     ours = next(c for c in lib.cells if c.name == kit.full_name(cell))
     timing = liberty_model.output_pin(ours, ours.output_pins[0].name).timing[0]
-    data = chain.load(BUILD, variant, "tt", cell)
+    data = load(BUILD, variant, "tt", cell)
     th = Thresholds.from_header(lib.header)
     pin = data["pins"][0]
     assert len(pin["states"]) == 1
@@ -104,14 +108,14 @@ def test_l_d_point_again_with_200_segments_and_half_the_step(tmp_path):
     """Second simulation of one L_d point: inv_1 (rc) at its met2 L_d, in a deck written here,
     the wire as 200 pi sections and the step half the chain's; t_w and the stage delay within
     1 %."""
-    data = chain.load(BUILD, "rc", "tt", "inv_1")
+    data = load(BUILD, "rc", "tt", "inv_1")
     d = data["layers"]["met2"]
     length = d["l_d_um"]
     r_total = d["r_ohm_per_um"] * length
     c_total = d["c_ff_per_um"] * length * 1e-15
     th = Thresholds(**data["thresholds"])
-    r_drive = chain.drive_resistance(tables.load_char("rc", "tt", "inv_1", BUILD))
-    t = chain.timing("inv_1", "negative_unate", th, r_total, c_total, r_drive)
+    r_drive = drive_resistance(tables.load_char("rc", "tt", "inv_1", BUILD))
+    t = timing("inv_1", "negative_unate", th, r_total, c_total, r_drive)
     netlist = (BUILD / "extract" / "rc" / "sky130_fd_sc_hd__inv_1.spice").resolve()
     ports = kit.port_order("inv_1")
 
@@ -164,15 +168,15 @@ def _own_chain(tmp_path, cell, variant, pin, edge):
     PWL ramp of the slew the chain's middle cell saw drives; half the chain's step. The middle
     cell's delay, input slew and load (charge through a 0 V source over vdd) for the output
     edge asked for, and the ramp copy's delay."""
-    data = chain.load(BUILD, variant, "tt", cell)
+    data = load(BUILD, variant, "tt", cell)
     p = next(p for p in data["pins"] if p["pin"] == pin)
-    k = chain.chosen(p)[edge]
+    k = chosen(p)[edge]
     st = p["states"][k]
     char = tables.load_char(variant, "tt", cell, BUILD)
     output = char["outputs"][0]
     th = Thresholds(**data["thresholds"])
     assert (th.input_rise, th.slew_lower_rise, th.slew_upper_rise) == (0.5, 0.2, 0.8)
-    t = chain.timing(cell, st["sense"], th, 0.0, 0.0, chain.drive_resistance(char))
+    t = timing(cell, st["sense"], th, 0.0, 0.0, drive_resistance(char))
     side = {q: ("vp" if v else "0") for q, v in st["side"].items()}
     # the middle cell's input edge for this output edge, and whether the chain's ramp rise
     # gives it first
@@ -230,8 +234,8 @@ def _tmp_build(tmp_path, variant, cell, change):
     changed by `change`."""
     for part in ("lib", "char", "extract"):
         (tmp_path / part).symlink_to(BUILD / part)
-    source = chain.result_path(BUILD, variant, "tt", cell)
-    target = chain.result_path(tmp_path, variant, "tt", cell)
+    source = result_path(BUILD, variant, "tt", cell)
+    target = result_path(tmp_path, variant, "tt", cell)
     target.parent.mkdir(parents=True)
     data = json.loads(source.read_text())
     change(data)
@@ -250,14 +254,14 @@ def test_rise_and_fall_swapped_fail_intrinsic_self_of_inv_1(tmp_path):
 
 
 def test_two_side_states_swapped_change_the_reported_state(tmp_path):
-    data = chain.load(BUILD, "c", "tt", "mux2i_1")
+    data = load(BUILD, "c", "tt", "mux2i_1")
     pin = next(p for p in data["pins"] if len(p["states"]) == 2
                and p["states"][0]["rise"]["t_int_s"] != p["states"][1]["rise"]["t_int_s"])
 
     def swap(data):
         p = next(q for q in data["pins"] if q["pin"] == pin["pin"])
         a, b = p["states"]
-        for e in chain.EDGES:
+        for e in EDGES:
             a[e], b[e] = b[e], a[e]
     build = _tmp_build(tmp_path, "c", "mux2i_1", swap)
 
@@ -277,7 +281,7 @@ def _inv_1_stage(tmp_path, layer, lengths, driven_by_ramp, ramp_s, t):
     """inv_1 (rc) stages written here, one a length, each wire as 200 pi sections into cells 3
     and 4: fed by cell 1 (the chain) or by an ideal ramp. Per length, by the middle cell's output
     edge, its delay from its input and the wire's delay, and the input to far-end delay."""
-    data = chain.load(BUILD, "rc", "tt", "inv_1")
+    data = load(BUILD, "rc", "tt", "inv_1")
     d = data["layers"][layer]
     netlist = (BUILD / "extract" / "rc" / "sky130_fd_sc_hd__inv_1.spice").resolve()
     e2 = 20e-12 + ramp_s + t.win
@@ -320,13 +324,13 @@ def _inv_1_stage(tmp_path, layer, lengths, driven_by_ramp, ramp_s, t):
 
 
 def _stage_timing(layer, length, ramp_s):
-    data = chain.load(BUILD, "rc", "tt", "inv_1")
+    data = load(BUILD, "rc", "tt", "inv_1")
     d = data["layers"][layer]
     th = Thresholds(**data["thresholds"])
-    r_drive = chain.drive_resistance(tables.load_char("rc", "tt", "inv_1", BUILD))
-    t = chain.timing("inv_1", "negative_unate", th, d["r_ohm_per_um"] * length,
+    r_drive = drive_resistance(tables.load_char("rc", "tt", "inv_1", BUILD))
+    t = timing("inv_1", "negative_unate", th, d["r_ohm_per_um"] * length,
                      d["c_ff_per_um"] * length * 1e-15, r_drive)
-    return d, th, chain.ArcPoint(ramp_s, t.win, 20e-12 + 2 * (ramp_s + t.win) + 2 * t.tmax,
+    return d, th, ArcPoint(ramp_s, t.win, 20e-12 + 2 * (ramp_s + t.win) + 2 * t.tmax,
                                  t.tmax)
 
 
@@ -335,9 +339,9 @@ def test_l_x_point_again_in_a_deck_of_this_tests_own(tmp_path, layer):
     """inv_1 (rc) at its L_x on met1 and on met5 (the longest point of any search, some 365 mm),
     200 pi sections and half the step: the wire's delay and the gate's own delay with that wire
     each within 1 % of the chain's, and equal within 1 %."""
-    data = chain.load(BUILD, "rc", "tt", "inv_1")
+    data = load(BUILD, "rc", "tt", "inv_1")
     th = Thresholds(**data["thresholds"])
-    ramp = th.ramp(chain.INPUT_SLEW_NS * 1e-9)
+    ramp = th.ramp(INPUT_SLEW_NS * 1e-9)
     d, _, t = _stage_timing(layer, data["layers"][layer]["l_x_um"], ramp)
     got = _inv_1_stage(tmp_path, layer, [d["l_x_um"]], False, ramp, t)
     wire = 0.5 * (got["wr0"] + got["wf0"])
@@ -352,7 +356,7 @@ def test_l_s_point_again_in_a_deck_of_this_tests_own(tmp_path):
     """inv_1 (rc) at its met1 L_s, fed by the table's 50 ps ramp, one stage of L_s beside one of
     L_s / 2: the stage delay of L_s's edge within 1 % of the chain's at both lengths, and
     delay(L_s) within 1 % of twice delay(L_s / 2)."""
-    data = chain.load(BUILD, "rc", "tt", "inv_1")
+    data = load(BUILD, "rc", "tt", "inv_1")
     d = data["layers"]["met1"]
     th = Thresholds(**data["thresholds"])
     ramp = th.ramp(d["l_s_input_slew_s"])
@@ -368,9 +372,9 @@ def test_l_s_point_again_in_a_deck_of_this_tests_own(tmp_path):
 def test_l_slew_point_again_in_a_deck_of_this_tests_own(tmp_path):
     """inv_1 (rc) at its met2 L_slew, 200 pi sections and half the step: the far end's 20 to
     80 % transition of the worse edge within 1 % of default_max_transition."""
-    data = chain.load(BUILD, "rc", "tt", "inv_1")
+    data = load(BUILD, "rc", "tt", "inv_1")
     th = Thresholds(**data["thresholds"])
-    ramp = th.ramp(chain.INPUT_SLEW_NS * 1e-9)
+    ramp = th.ramp(INPUT_SLEW_NS * 1e-9)
     d, _, t = _stage_timing("met2", data["layers"]["met2"]["l_slew_um"], ramp)
     got = _inv_1_stage(tmp_path, "met2", [d["l_slew_um"]], False, ramp, t)
     assert d["slew_limit_s"] == pytest.approx(1.5e-9)
@@ -393,7 +397,7 @@ def test_reach_of_the_build_against_a_hand_calculation():
     """build/report/reach.csv at its defaults: inv_1 rc met2 crosses floor(25 x 0.5) = 12 drive
     distances, and its region holds L_d^2 x 1e6 / area x 0.5 gates, nand2_1's area read here
     from the kit's tt Liberty."""
-    kit_text = kit.kit_liberty("tt").read_text()
+    kit_text = resolve("tt").kit_lib.read_text()
     cell = kit_text[kit_text.index('cell ("sky130_fd_sc_hd__nand2_1")'):]
     area = float(re.search(r"area : ([0-9.]+);", cell).group(1))
     path = BUILD / "report" / "reach.csv"
@@ -444,8 +448,8 @@ class ToySession:
         values = {}
         for name in names:
             m, e, tag = name[0], name[1], name[3:]
-            r_total = alters[f"rseg_{tag}"] * chain.SEGMENTS
-            c_total = alters[f"cseg_{tag}"] * chain.SEGMENTS
+            r_total = alters[f"rseg_{tag}"] * SEGMENTS
+            c_total = alters[f"cseg_{tag}"] * SEGMENTS
             own = {"a": 41e-12, "b": 63e-12}[tag[0]]
             gate = own + 0.6931 * 5e3 * c_total
             wire = 0.5 * r_total * c_total
@@ -461,8 +465,8 @@ def test_lengths_run_on_a_deck_of_the_slowest_pins_chains_alone(tmp_path, monkey
     for part in ("char", "extract", "report"):
         (tmp_path / part).symlink_to(BUILD / part)
     ToySession.events = []
-    monkeypatch.setattr(chain, "Session", ToySession)
-    path = chain.run("nor2_1", "tt", "rc", tmp_path, tmp_path / "run", ("met2",))
+    monkeypatch.setattr(session, "Session", ToySession)
+    path = session.run("nor2_1", resolve("tt"), "rc", tmp_path, tmp_path / "run", ("met2",))
     kinds = [(k, label.endswith("lengths")) for k, label, _, _ in ToySession.events]
     assert kinds == [("open", False), ("close", False), ("open", True), ("close", True)]
     first, second = ToySession.events[0][3], ToySession.events[2][3]

@@ -9,6 +9,7 @@ from pathlib import Path
 
 import pytest
 
+from olra.core.corner import resolve
 from olra.cells import characterise as C
 from olra.cells import extract
 from olra.core import kit
@@ -26,7 +27,7 @@ def test_levels_switching_pin_runs_0_to_vdd_side_pins_hold():
 
 @needs_kit
 def test_plan_inv_1():
-    p = C.plan("inv_1", "tt")
+    p = C.plan("inv_1", resolve("tt"))
     assert (p["cell"], p["inputs"], p["outputs"]) == ("sky130_fd_sc_hd__inv_1", ["A"], ["Y"])
     (arc,) = p["arcs"]
     assert (arc["pin"], arc["timing_sense"]) == ("A", "negative_unate")
@@ -37,7 +38,7 @@ def test_plan_inv_1():
 
 @needs_kit
 def test_plan_nand3_2_one_state_each_pin_others_high():
-    p = C.plan("nand3_2", "tt")
+    p = C.plan("nand3_2", resolve("tt"))
     assert [(a["pin"], a["states"]) for a in p["arcs"]] == [
         ("A", [{"side": {"B": 1, "C": 1}, "sense": "negative_unate"}]),
         ("B", [{"side": {"A": 1, "C": 1}, "sense": "negative_unate"}]),
@@ -47,7 +48,7 @@ def test_plan_nand3_2_one_state_each_pin_others_high():
 
 @needs_kit
 def test_plan_mux2i_1_select_has_both_senses():
-    s = [a for a in C.plan("mux2i_1", "tt")["arcs"] if a["pin"] == "S"][0]
+    s = [a for a in C.plan("mux2i_1", resolve("tt"))["arcs"] if a["pin"] == "S"][0]
     assert s["timing_sense"] == "non_unate"
     assert sorted(st["sense"] for st in s["states"]) == ["negative_unate", "positive_unate"]
 
@@ -55,15 +56,15 @@ def test_plan_mux2i_1_select_has_both_senses():
 def test_plan_without_the_kit_fails(tmp_path, monkeypatch):
     monkeypatch.setenv("PDK_ROOT", str(tmp_path / "nokit"))
     with pytest.raises(OlraError, match="no sky130A under PDK_ROOT"):
-        C.plan("inv_1", "tt")
+        C.plan("inv_1", resolve("tt"))
 
 
 @needs_kit
 def test_plan_unknown_cell_or_corner_fails():
     with pytest.raises(OlraError, match="unknown cell 'nokit_1'"):
-        C.plan("nokit_1", "tt")
+        C.plan("nokit_1", resolve("tt"))
     with pytest.raises(OlraError, match="unknown corner 'nokit'"):
-        C.plan("inv_1", "nokit")
+        resolve("nokit")
 
 
 def test_netlist_path_unknown_variant_or_missing_extraction_fails(tmp_path):

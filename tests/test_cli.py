@@ -5,6 +5,8 @@ import subprocess
 import sys
 from pathlib import Path
 
+from olra.core.corner import resolve
+
 ROOT = Path(__file__).parent.parent
 
 
@@ -73,7 +75,7 @@ def test_garbled_netlist_fails_naming_the_deck(tmp_path, monkeypatch):
     stale = garbled_build(tmp_path)
     monkeypatch.chdir(tmp_path)
     try:
-        characterise.characterise("inv_1", "tt", "c", Path("build"), Path("build/run/char"),
+        characterise.characterise("inv_1", resolve("tt"), "c", Path("build"), Path("build/run/char"),
                                   arc_grids={"A": ([0.01, 0.1], [0.001, 0.01])})
     except OlraError as exc:
         said = str(exc)

@@ -4,6 +4,7 @@ from pathlib import Path
 
 import pytest
 
+from olra.core.corner import resolve
 from olra.cells import grids
 from olra.core import kit
 from olra.core.errors import OlraError
@@ -153,17 +154,17 @@ def test_digest_follows_the_netlist_and_not_its_header(tmp_path):
     out = tmp_path / "extract" / "c" / "sky130_fd_sc_hd__inv_1.spice"
     out.parent.mkdir(parents=True)
     out.write_text("* header one\n" + subckt)
-    first = grids.inputs_of("inv_1", "c", "tt", tmp_path)
+    first = grids.inputs_of("inv_1", "c", resolve("tt"), tmp_path)
     out.write_text("* another header\n" + subckt)
-    assert grids.inputs_of("inv_1", "c", "tt", tmp_path) == first
+    assert grids.inputs_of("inv_1", "c", resolve("tt"), tmp_path) == first
     out.write_text(subckt.replace("w=", "w=1.01*", 1))
-    moved = grids.inputs_of("inv_1", "c", "tt", tmp_path)
+    moved = grids.inputs_of("inv_1", "c", resolve("tt"), tmp_path)
     assert moved["netlist"] != first["netlist"] and moved["models"] == first["models"]
     assert grids.digest(moved) != grids.digest(first)
 
 
 @needs_kit
 def test_digest_names_the_corner_and_the_extraction(tmp_path):
-    plain = grids.inputs_of("inv_1", "plain", "tt", tmp_path)
+    plain = grids.inputs_of("inv_1", "plain", resolve("tt"), tmp_path)
     assert plain["corner"] == "tt 1.8 V 25 degC" and plain["extraction"].startswith("none")
-    assert grids.digest(plain) != grids.digest(grids.inputs_of("inv_1", "plain", "ss", tmp_path))
+    assert grids.digest(plain) != grids.digest(grids.inputs_of("inv_1", "plain", resolve("ss"), tmp_path))

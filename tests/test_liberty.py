@@ -12,6 +12,7 @@ from pathlib import Path
 import pytest
 
 from olra.core import kit
+from olra.core.corner import resolve
 from olra.core.errors import OlraError
 from olra.cells import functions
 from olra.cells import liberty_writer
@@ -93,17 +94,17 @@ def test_header_missing_attribute_fails_naming_it(name):
 
 def test_read_kit_header_is_quick_and_complete():
     start = time.monotonic()
-    h = liberty_header.read_kit_header(kit.kit_liberty("tt"))
+    h = liberty_header.read_kit_header(resolve("tt").kit_lib)
     assert time.monotonic() - start < 2.0
     assert (h.time_unit, h.voltage_unit, h.leakage_power_unit) == ("1ns", "1V", "1nW")
     assert h.default_operating_conditions == h.operating_conditions.name == "tt_025C_1v80"
     assert ("VPWR", 1.8) in h.voltage_map and h.delay_model == "table_lookup"
-    assert [len(i) for i in liberty_header.kit_template(kit.kit_liberty("tt"))] == [7, 7]
+    assert [len(i) for i in liberty_header.kit_template(resolve("tt").kit_lib)] == [7, 7]
 
 
 def test_read_kit_cell_pins_function_grid():
     start = time.monotonic()
-    cell = liberty_model.read_kit_cell(kit.kit_liberty("tt"), kit.full_name("nand3_2"))
+    cell = liberty_model.read_kit_cell(resolve("tt").kit_lib, kit.full_name("nand3_2"))
     assert time.monotonic() - start < 5.0
     assert liberty_model.pin_directions(cell) == {"A": "input", "B": "input", "C": "input", "Y": "output"}
     y = liberty_model.output_pin(cell, "Y")
@@ -115,11 +116,11 @@ def test_read_kit_cell_pins_function_grid():
 
 def test_kit_cell_not_found_fails():
     with pytest.raises(OlraError, match="no cell nokit__inv_1"):
-        liberty_model.read_kit_cell(kit.kit_liberty("tt"), "nokit__inv_1")
+        liberty_model.read_kit_cell(resolve("tt").kit_lib, "nokit__inv_1")
 
 
 def test_kit_table_is_never_written(tmp_path):
-    kit_cell = liberty_model.read_kit_cell(kit.kit_liberty("tt"), kit.full_name("inv_1"))
+    kit_cell = liberty_model.read_kit_cell(resolve("tt").kit_lib, kit.full_name("inv_1"))
     lib = replace(_library(), cells=(kit_cell,))
     with pytest.raises(OlraError, match="only its own measured tables"):
         liberty_writer.write_library(lib, tmp_path / "x.lib", "test")
@@ -303,17 +304,17 @@ def test_failed_write_leaves_old_file_and_no_temporary(tmp_path, monkeypatch):
 
 
 def test_corner_header_moves_power_rails_only():
-    h = liberty_header.corner_header(liberty_header.read_kit_header(kit.kit_liberty("tt")), kit.corner_of("ss"))
+    h = liberty_header.corner_header(liberty_header.read_kit_header(resolve("tt").kit_lib), resolve("ss"))
     assert (h.nom_voltage, h.nom_temperature, h.default_operating_conditions) == (1.6, 100.0, "ss_100C_1v60")
     assert h.operating_conditions.name == "ss_100C_1v60" and h.operating_conditions.voltage == 1.6
     assert dict(h.voltage_map)["VPWR"] == 1.6 and dict(h.voltage_map)["VGND"] == 0.0
-    assert liberty_header.conditions_name(kit.corner_of("ff")) == "ff_n40C_1v95"
+    assert liberty_header.conditions_name(resolve("ff")) == "ff_n40C_1v95"
 
 
 # ---------------------------------------------------------------- the real tools
 
 def _corner_library(tmp_path) -> Path:
-    header = liberty_header.corner_header(liberty_header.read_kit_header(kit.kit_liberty("tt")), kit.corner_of("tt"))
+    header = liberty_header.corner_header(liberty_header.read_kit_header(resolve("tt").kit_lib), resolve("tt"))
     return liberty_writer.write_library(replace(_library(), header=header), tmp_path / "olra_test.lib", "pytest")
 
 

@@ -4,10 +4,14 @@ from pathlib import Path
 
 import pytest
 
+from olra.core.corner import resolve
 from olra.core import kit
-from olra.timing import path
 from olra.wires import rctree, reduce, scope, spef
 from olra.core.errors import OlraError
+from olra.timing import path
+from olra.timing import path_design
+from olra.timing import path_spice
+from olra.timing import path_sta
 
 ROOT = Path(__file__).parent.parent
 CASES = ROOT / "tests" / "cases" / "path"
@@ -18,7 +22,7 @@ PINS = ["u0/A", "u0/X", "u1/A", "u1/X", "u2/A", "u2/X", "u3/A", "u3/X", "u4/A"]
 
 
 def test_pins_run_from_the_driver_input_to_the_receiver_input():
-    got = path.pins()
+    got = path_design.pins(resolve("tt"))
     assert [p.name for p in got] == PINS
     assert got[0].node == "in" and got[1].node == "n1_n0" and got[-1].node == "n4_n100"
     # every stage up to u4/A is positive unate: each pin takes the input's edge
@@ -29,12 +33,12 @@ def test_verilog_holds_the_stages_in_order():
     text = (ROOT / "sta" / "path.v").read_text()
     found = re.findall(r"^\s*(sky130_fd_sc_hd__\w+)\s+(u\d)\s*\(\.A\((\w+)\),\s*\.[XY]\((\w+)\)\);",
                        text, re.M)
-    assert found == [(kit.full_name(s.cell), s.inst, s.net_in, s.net_out) for s in path.STAGES]
+    assert found == [(kit.full_name(s.cell), s.inst, s.net_in, s.net_out) for s in path_design.STAGES]
 
 
 def test_spef_holds_four_nets_of_the_route():
-    nets = spef.read_spef(path.spef_text(TREE, "pi3", "test", LENGTH))
-    assert sorted(nets) == list(path.NETS)
+    nets = spef.read_spef(path_sta.spef_text(TREE, "pi3", "test", LENGTH, resolve("tt")))
+    assert sorted(nets) == list(path_design.NETS)
     drivers = {"n1": "u0:X", "n2": "u1:X", "n3": "u2:X", "n4": "u3:X"}
     loads = {"n1": "u1:A", "n2": "u2:A", "n3": "u3:A", "n4": "u4:A"}
     for name, net in nets.items():
@@ -55,29 +59,29 @@ def scope_file(tmp_path, pi1_met2):
 
 def test_spef_refuses_a_model_past_its_stated_length(tmp_path):
     for pair in scope.pairs():
-        if pair.layer != path.LAYER or pair.greatest_um is None:
+        if pair.layer != path_design.LAYER or pair.greatest_um is None:
             continue
         # at its stated length the net is written; 1 um past it the net is refused
-        assert "*D_NET n1" in path.spef_text(TREE, pair.model, "test", pair.greatest_um)
+        assert "*D_NET n1" in path_sta.spef_text(TREE, pair.model, "test", pair.greatest_um, resolve("tt"))
         with pytest.raises(OlraError, match=rf"{pair.model} on met2 is judged and written up to "
                                             rf"{pair.greatest_um:g} um \(olra/wires_scope.toml\), "
                                             rf"not {pair.greatest_um + 1:g} um"):
-            path.spef_text(TREE, pair.model, "test", pair.greatest_um + 1)
+            path_sta.spef_text(TREE, pair.model, "test", pair.greatest_um + 1, resolve("tt"))
     with pytest.raises(OlraError, match=r"up to 999 um \(.*scope.toml\), not 1000 um"):
-        path.spef_text(TREE, "pi1", "test", LENGTH, scope_file(tmp_path, 999))
-    assert "*D_NET n4" in path.spef_text(TREE, "pi1", "test", LENGTH, scope_file(tmp_path, 1000))
+        path_sta.spef_text(TREE, "pi1", "test", LENGTH, resolve("tt"), scope_file(tmp_path, 999))
+    assert "*D_NET n4" in path_sta.spef_text(TREE, "pi1", "test", LENGTH, resolve("tt"), scope_file(tmp_path, 1000))
 
 
 def test_not_timed_follows_the_wire_scope():
-    assert path.not_timed("pi3", 1e6) is None
+    assert path_sta.not_timed("pi3", 1e6) is None
     for pair in scope.pairs():
-        if pair.layer == path.LAYER and pair.greatest_um is not None:
-            assert path.not_timed(pair.model, pair.greatest_um) is None
-            assert f"{pair.greatest_um:g} um" in path.not_timed(pair.model, pair.greatest_um + 1)
+        if pair.layer == path_design.LAYER and pair.greatest_um is not None:
+            assert path_sta.not_timed(pair.model, pair.greatest_um) is None
+            assert f"{pair.greatest_um:g} um" in path_sta.not_timed(pair.model, pair.greatest_um + 1)
 
 
 def test_report_is_read_pin_by_pin():
-    got = path.parse_report(REPORT, path.pins(), "test")
+    got = path_sta.parse_report(REPORT, path_design.pins(resolve("tt")), "test")
     assert list(got["rise"]) == PINS and list(got["fall"]) == PINS
     assert got["rise"]["u4/A"]["arrival"] == pytest.approx(0.950988e-9, rel=1e-9)
     assert got["rise"]["u1/X"]["slew"] == pytest.approx(0.130873e-9, rel=1e-9)
@@ -86,16 +90,16 @@ def test_report_is_read_pin_by_pin():
 
 
 def test_wire_caps_are_read_from_report_net():
-    caps = path.parse_wire_caps(REPORT, "test")
-    assert caps == {n: pytest.approx(77.981e-15, rel=1e-9) for n in path.NETS}
-    path.check_wire_c(caps, TREE, "test")
+    caps = path_sta.parse_wire_caps(REPORT, "test")
+    assert caps == {n: pytest.approx(77.981e-15, rel=1e-9) for n in path_design.NETS}
+    path_sta.check_wire_c(caps, TREE, "test")
 
 
 def test_wire_c_off_by_a_factor_fails():
     with pytest.raises(OlraError, match="wire C on n1"):
-        path.check_wire_c({"n1": TREE.c_total() * 2}, TREE, "test")
+        path_sta.check_wire_c({"n1": TREE.c_total() * 2}, TREE, "test")
     with pytest.raises(OlraError, match="wire C on n2"):
-        path.check_wire_c({"n2": TREE.c_total() / 1000}, TREE, "test")
+        path_sta.check_wire_c({"n2": TREE.c_total() / 1000}, TREE, "test")
 
 
 def swapped(text, pin, new):
@@ -108,12 +112,12 @@ def swapped(text, pin, new):
 def test_report_with_another_input_slew_fails():
     text = REPORT.replace("0.050000    0.000000    0.000000 ^ u0/A", "0.060000    0.000000    0.000000 ^ u0/A")
     with pytest.raises(OlraError, match="rise: the input slew at u0 is 60 ps, not 50 ps"):
-        path.parse_report(text, path.pins(), "test")
+        path_sta.parse_report(text, path_design.pins(resolve("tt")), "test")
 
 
 def test_report_with_a_swapped_receiver_edge_fails():
     with pytest.raises(OlraError, match="reaches u4/A on its fall edge, not its rise edge"):
-        path.parse_report(swapped(REPORT, "u4/A", "v"), path.pins(), "test")
+        path_sta.parse_report(swapped(REPORT, "u4/A", "v"), path_design.pins(resolve("tt")), "test")
 
 
 @pytest.mark.parametrize("change, message", [
@@ -128,8 +132,8 @@ def test_report_with_a_swapped_receiver_edge_fails():
 def test_garbled_report_fails(change, message):
     text = change(REPORT)
     with pytest.raises(OlraError, match=message):
-        path.parse_report(text, path.pins(), "test")
-        path.parse_wire_caps(text, "test")
+        path_sta.parse_report(text, path_design.pins(resolve("tt")), "test")
+        path_sta.parse_wire_caps(text, "test")
 
 
 def timed(rise_ps, fall_ps, receiver_edge=None):
@@ -137,7 +141,7 @@ def timed(rise_ps, fall_ps, receiver_edge=None):
     out = {}
     for edge, d in (("rise", rise_ps), ("fall", fall_ps)):
         out[edge] = {}
-        for k, p in enumerate(path.pins()):
+        for k, p in enumerate(path_design.pins(resolve("tt"))):
             e = p.edge[edge]
             if p.name == "u4/A" and receiver_edge:
                 e = receiver_edge[edge]
@@ -146,7 +150,7 @@ def timed(rise_ps, fall_ps, receiver_edge=None):
 
 
 def test_compare_gives_each_edge_its_error():
-    rows = path.compare(timed(1100, 900), timed(1000, 1000))
+    rows = path.compare(timed(1100, 900), timed(1000, 1000), resolve("tt"))
     assert [(r["edge"], round(r["error_pct"], 9)) for r in rows] == [("rise", 10.0),
                                                                     ("fall", -10.0)]
     assert rows[0]["sta_ps"] == pytest.approx(1100) and rows[0]["ngspice_ps"] == pytest.approx(1000)
@@ -157,13 +161,13 @@ def test_compare_catches_a_swapped_receiver_edge():
     # equal delays: only the edge tells them apart
     with pytest.raises(OlraError, match="OpenSTA's path reaches u4/A on its fall edge, "
                                         "ngspice's on its rise edge"):
-        path.compare(timed(1000, 1000, swap), timed(1000, 1000))
+        path.compare(timed(1000, 1000, swap), timed(1000, 1000), resolve("tt"))
     with pytest.raises(OlraError, match="u4/A on its rise edge in OpenSTA, its fall edge"):
-        path.stage_rows(timed(1000, 1000), timed(1000, 1000, swap))
+        path.stage_rows(timed(1000, 1000), timed(1000, 1000, swap), resolve("tt"))
 
 
 def test_stage_rows_add_up_to_the_path():
-    rows = path.stage_rows(timed(1100, 900), timed(1000, 1000))
+    rows = path.stage_rows(timed(1100, 900), timed(1000, 1000), resolve("tt"))
     rise = [r for r in rows if r["edge"] == "rise"]
     assert [r["pin"] for r in rise] == PINS
     assert sum(r["sta_incr_ps"] for r in rise[1:]) == pytest.approx(1100)
@@ -174,11 +178,11 @@ def test_stage_rows_add_up_to_the_path():
 def test_sdf_read_back_bound():
     base = timed(1000, 1000)
     inside = timed(1000 * (1 + 0.99e-3), 1000 * (1 - 0.99e-3))
-    assert path.check_sdf(base, inside, "test") == [pytest.approx(0.099), pytest.approx(-0.099)]
+    assert path_sta.check_sdf(base, inside, "test", resolve("tt")) == [pytest.approx(0.099), pytest.approx(-0.099)]
     with pytest.raises(OlraError, match="the read-back SDF times the rise path"):
-        path.check_sdf(base, timed(1000 * (1 + 1.01e-3), 1000), "test")
+        path_sta.check_sdf(base, timed(1000 * (1 + 1.01e-3), 1000), "test", resolve("tt"))
     with pytest.raises(OlraError, match="the read-back SDF times the fall path"):
-        path.check_sdf(base, timed(1000, 1000 * (1 - 1.01e-3)), "test")
+        path_sta.check_sdf(base, timed(1000, 1000 * (1 - 1.01e-3)), "test", resolve("tt"))
 
 
 def report(tmp_path, rows, corner="tt"):
@@ -260,44 +264,44 @@ def sample_libraries(tmp_path):
 
 def test_variant_is_rc_first_then_c(tmp_path):
     sample_libraries(tmp_path)
-    assert path.variant(tmp_path, delivered_list(tmp_path)) == "rc"
-    assert path.variant(tmp_path, delivered_list(tmp_path, ["buf_8"])) == "c"
+    assert path_design.variant(tmp_path, resolve("tt"), delivered_list(tmp_path)) == "rc"
+    assert path_design.variant(tmp_path, resolve("tt"), delivered_list(tmp_path, ["buf_8"])) == "c"
 
 
 def test_variant_skips_a_liberty_without_a_path_cell(tmp_path):
     sample_libraries(tmp_path)
     liberty_without(tmp_path, "buf_8")
-    assert path.missing_arcs(tmp_path / "lib" / "rc" / "olra_tt.lib") == ["buf_8/A->X"]
-    assert path.variant(tmp_path, delivered_list(tmp_path)) == "c"
+    assert path_design.missing_arcs(tmp_path / "lib" / "rc" / "olra_tt.lib", resolve("tt")) == ["buf_8/A->X"]
+    assert path_design.variant(tmp_path, resolve("tt"), delivered_list(tmp_path)) == "c"
 
 
 def test_no_variant_fails(tmp_path):
     sample_libraries(tmp_path)
     liberty_without(tmp_path, "clkbuf_4", "c")
     with pytest.raises(OlraError, match="rc: leaves inv_1 out; c: .*lacks clkbuf_4/A->X"):
-        path.variant(tmp_path, delivered_list(tmp_path, ["inv_1"]))
+        path_design.variant(tmp_path, resolve("tt"), delivered_list(tmp_path, ["inv_1"]))
 
 
 def test_missing_liberty_fails(tmp_path):
     with pytest.raises(OlraError, match="no Liberty"):
-        path.variant(tmp_path, delivered_list(tmp_path))
+        path_design.variant(tmp_path, resolve("tt"), delivered_list(tmp_path))
 
 
 def test_time_path_needs_one_source_and_its_files(tmp_path):
     lib = ROOT / "lib" / "rc" / "olra_tt.lib"
     with pytest.raises(OlraError, match="one of a SPEF and an SDF"):
-        path.time_path(lib, tmp_path, spef_path=tmp_path / "a", sdf_in=tmp_path / "b")
+        path_sta.time_path(lib, tmp_path, spef_path=tmp_path / "a", sdf_in=tmp_path / "b", corner=resolve("tt"))
     with pytest.raises(OlraError, match="missing SPEF"):
-        path.time_path(lib, tmp_path, spef_path=tmp_path / "none.spef", sdf_out=tmp_path / "o")
+        path_sta.time_path(lib, tmp_path, spef_path=tmp_path / "none.spef", sdf_out=tmp_path / "o", corner=resolve("tt"))
     with pytest.raises(OlraError, match="missing SDF"):
-        path.time_path(lib, tmp_path, sdf_in=tmp_path / "none.sdf")
+        path_sta.time_path(lib, tmp_path, sdf_in=tmp_path / "none.sdf", corner=resolve("tt"))
     with pytest.raises(OlraError, match="missing Liberty"):
-        path.time_path(tmp_path / "none.lib", tmp_path, sdf_in=lib)
+        path_sta.time_path(tmp_path / "none.lib", tmp_path, sdf_in=lib, corner=resolve("tt"))
 
 
 def values(settled=True, slew=30e-12, input_slew=50e-12, receiver_fall_rail=0.0):
     """A deck's measurements: every pin 100 ps after the one before, settled at its rail."""
-    pins = path.pins()
+    pins = path_design.pins(resolve("tt"))
     out = {}
     for k, edge in ((1, "rise"), (2, "fall")):
         for j, p in enumerate(pins):
@@ -317,7 +321,7 @@ def thresholds():
 
 
 def test_read_values_of_the_deck():
-    got = path.read_values(values(), path.pins(), 1.8, thresholds(), "test")
+    got = path_spice.read_values(values(), path_design.pins(resolve("tt")), 1.8, thresholds(), "test")
     assert got["fall"]["u4/A"]["arrival"] == pytest.approx(800e-12)
     assert got["rise"]["u0/A"]["arrival"] == 0.0
     assert got["rise"]["u1/A"]["slew"] == pytest.approx(30e-12)
@@ -325,38 +329,38 @@ def test_read_values_of_the_deck():
 
 def test_deck_at_another_input_slew_fails():
     with pytest.raises(OlraError, match="rise: the input slew at u0 is 50.06 ps, not 50 ps"):
-        path.read_values(values(input_slew=50.06e-12), path.pins(), 1.8, thresholds(), "test")
-    got = path.read_values(values(input_slew=50.04e-12), path.pins(), 1.8, thresholds(), "test")
+        path_spice.read_values(values(input_slew=50.06e-12), path_design.pins(resolve("tt")), 1.8, thresholds(), "test")
+    got = path_spice.read_values(values(input_slew=50.04e-12), path_design.pins(resolve("tt")), 1.8, thresholds(), "test")
     assert got["rise"]["u0/A"]["slew"] == pytest.approx(50.04e-12)
 
 
 def test_a_deck_whose_receiver_settles_high_after_a_falling_input_is_caught():
     """The deck's edge at each pin is the rail it settles to, so a swapped receiver edge in
     ngspice reaches the comparison."""
-    spice = path.read_values(values(receiver_fall_rail=1.8), path.pins(), 1.8, thresholds(),
+    spice = path_spice.read_values(values(receiver_fall_rail=1.8), path_design.pins(resolve("tt")), 1.8, thresholds(),
                              "test")
     assert spice["fall"]["u4/A"]["edge"] == "rise"
-    sta = path.read_values(values(), path.pins(), 1.8, thresholds(), "test")
+    sta = path_spice.read_values(values(), path_design.pins(resolve("tt")), 1.8, thresholds(), "test")
     with pytest.raises(OlraError, match="input fall: OpenSTA's path reaches u4/A on its fall "
                                         "edge, ngspice's on its rise edge"):
-        path.compare(sta, spice)
+        path.compare(sta, spice, resolve("tt"))
 
 
 def test_unsettled_or_negative_deck_figures_fail():
     with pytest.raises(OlraError, match="u4/A at 0.01 V, not within 0.2 % of a rail"):
-        path.read_values(values(settled=False), path.pins(), 1.8, thresholds(), "test")
+        path_spice.read_values(values(settled=False), path_design.pins(resolve("tt")), 1.8, thresholds(), "test")
     bad = values()
     bad["a1_3"] = -1e-12
     with pytest.raises(OlraError, match="u1/X rise arrival is -1e-12"):
-        path.read_values(bad, path.pins(), 1.8, thresholds(), "test")
+        path_spice.read_values(bad, path_design.pins(resolve("tt")), 1.8, thresholds(), "test")
     with pytest.raises(OlraError, match="slew is 0"):
-        path.read_values(values(slew=0.0), path.pins(), 1.8, thresholds(), "test")
+        path_spice.read_values(values(slew=0.0), path_design.pins(resolve("tt")), 1.8, thresholds(), "test")
 
 
 def test_unknown_calculator_fails(tmp_path):
     with pytest.raises(OlraError, match="delay calculator lumped is not one of"):
-        path.time_path(ROOT / "lib" / "rc" / "olra_tt.lib", tmp_path, sdf_in=tmp_path / "x",
-                       calculator="lumped")
+        path_sta.time_path(ROOT / "lib" / "rc" / "olra_tt.lib", tmp_path, sdf_in=tmp_path / "x",
+                       calculator="lumped", corner=resolve("tt"))
 
 
 def test_configurations_gate_one_and_report_the_rest():

@@ -6,8 +6,8 @@ from pathlib import Path
 import pytest
 
 from olra.core import kit
-from olra.timing import path
 from olra.wires import routes
+from olra.core.corner import resolve
 from olra.core.errors import OlraError
 from olra.cells.extract import netlist_path
 from olra.wires.route_extract import read_route
@@ -15,6 +15,9 @@ from olra.core.measure import T_DELAY, Thresholds
 
 from kitcheck import ngspice_values
 from olra.core import liberty_header
+from olra.timing import path
+from olra.timing import path_design
+from olra.timing import path_sta
 
 ROOT = Path(__file__).parent.parent
 BUILD = ROOT / "build"
@@ -34,19 +37,19 @@ def need_sta():
 
 
 def test_report_holds_each_configuration():
-    v = path.variant(BUILD)
+    v = path_design.variant(BUILD, resolve("tt"))
     got = {(r["library"], r["model"], r["calculator"], r["edge"]): r for r in rows(path.REPORT)}
     assert len(got) == 2 * len(path.configurations(v))
     for library, model, calc in path.configurations(v):
-        for edge in path.EDGES:
+        for edge in path_design.EDGES:
             row = got[(library, model, calc, edge)]
-            why = path.not_timed(model, path.SEGMENT_UM)
+            why = path_sta.not_timed(model, path_design.SEGMENT_UM)
             assert row["timed"] == ("no" if why else "yes")
             assert row["reason"] == (why or "")
-            gated = (library, model, calc) == (f"olra_{v}", path.MODEL, path.CALCULATORS[0])
+            gated = (library, model, calc) == (f"olra_{v}", path_design.MODEL, path_sta.CALCULATORS[0])
             assert row["judged"] == ("yes" if gated else "no")
     # one ngspice run: every timed row has the same reference for its edge
-    for edge in path.EDGES:
+    for edge in path_design.EDGES:
         refs = {r["ngspice_ps"] for r in got.values() if r["edge"] == edge and r["timed"] == "yes"}
         assert len(refs) == 1
 
@@ -57,7 +60,7 @@ def test_every_sdf_written_was_read_back():
     assert written == sorted({f"path-{r['library']}-{r['model']}-{r['calculator']}"
                               for r in timed})
     for r in timed:
-        assert abs(float(r["sdf_error_pct"])) <= path.SDF_TOLERANCE * 100
+        assert abs(float(r["sdf_error_pct"])) <= path_sta.SDF_TOLERANCE * 100
     for name in written:
         out = (BUILD / "run" / f"{name}-sdf" / "sta.out").read_text()
         assert "@olra edge fall" in out and "Warning" not in out
@@ -67,28 +70,28 @@ def test_an_sdf_without_its_delays_misses_the_read_back_bound(tmp_path):
     """OpenSTA falls back on its own calculation for what an SDF leaves out, so the read-back
     comparison sees an SDF that lost its interconnect delays."""
     need_sta()
-    v = path.variant(BUILD)
-    name = f"path-olra_{v}-{path.MODEL}-{path.CALCULATORS[0]}"
+    v = path_design.variant(BUILD, resolve("tt"))
+    name = f"path-olra_{v}-{path_design.MODEL}-{path_sta.CALCULATORS[0]}"
     good = BUILD / "sdf" / f"{name}.sdf"
     if not good.is_file():
         pytest.fail(f"missing {good}: run the flow first (make run)")
     lines = good.read_text().splitlines()
     bad = tmp_path / "no_interconnect.sdf"
     bad.write_text("\n".join(ln for ln in lines if "INTERCONNECT" not in ln) + "\n")
-    lib = path.liberty_path(BUILD, v)
-    back = path.time_path(lib, tmp_path / "sdf", sdf_in=bad)
-    spef_timed = path.time_path(lib, tmp_path / "spef", spef_path=path.spef_file(BUILD, path.MODEL),
-                                sdf_out=tmp_path / "again.sdf")
+    lib = path_design.liberty_path(BUILD, v)
+    back = path_sta.time_path(lib, tmp_path / "sdf", sdf_in=bad, corner=resolve("tt"))
+    spef_timed = path_sta.time_path(lib, tmp_path / "spef", spef_path=path_sta.spef_file(BUILD, path_design.MODEL),
+                                sdf_out=tmp_path / "again.sdf", corner=resolve("tt"))
     with pytest.raises(OlraError, match="the read-back SDF times the rise path"):
-        path.check_sdf(spef_timed["pins"], back["pins"], "test")
+        path_sta.check_sdf(spef_timed["pins"], back["pins"], "test", resolve("tt"))
 
 
 def test_stage_breakdown_adds_up_to_the_path():
     stages = rows(path.STAGE_REPORT)
     judged = {r["edge"]: r for r in rows(path.REPORT) if r["judged"] == "yes"}
-    for edge in path.EDGES:
+    for edge in path_design.EDGES:
         mine = [r for r in stages if r["edge"] == edge]
-        assert [r["pin"] for r in mine] == [p.name for p in path.pins()]
+        assert [r["pin"] for r in mine] == [p.name for p in path_design.pins(resolve("tt"))]
         for tool in ("sta", "ngspice"):
             total = sum(float(r[f"{tool}_incr_ps"]) for r in mine[1:])
             assert total == pytest.approx(float(mine[-1][f"{tool}_arrival_ps"]), rel=1e-5)
@@ -100,7 +103,7 @@ def test_stage_breakdown_adds_up_to_the_path():
 def first_stage_deck(v, route, th, c):
     """clkbuf_4 driving the route as 100 segments into buf_8, whose output carries the route's C
     as one capacitor; the path deck's ramp; both edges."""
-    ramp = th.ramp(path.INPUT_SLEW)
+    ramp = th.ramp(path_design.INPUT_SLEW)
     win = 5e-9
     n = 100
     r, cap = route["r_ohm"] / n, route["c_ff"] * 1e-15 / n
@@ -126,15 +129,15 @@ def first_stage_deck(v, route, th, c):
 
 
 def test_first_stage_again_in_a_deck_of_its_own():
-    v = path.variant(BUILD)
-    c = kit.corner_of(path.CORNER)
-    th = Thresholds.from_header(liberty_header.read_kit_header(kit.kit_liberty(path.CORNER)))
+    v = path_design.variant(BUILD, resolve("tt"))
+    c = resolve(path_design.CORNER)
+    th = Thresholds.from_header(liberty_header.read_kit_header(resolve(path_design.CORNER).kit_lib))
     assert th.input_rise == th.input_fall == 0.5
     route = read_route(BUILD, next(r for r in routes.read_table(routes.CASES)
                                    if r.name == "met2_1000um"))
     got = ngspice_values(first_stage_deck(v, route, th, c), ["rise", "fall"])
     stages = {(r["edge"], r["pin"]): r for r in rows(path.STAGE_REPORT)}
-    for edge in path.EDGES:
+    for edge in path_design.EDGES:
         deck = float(stages[(edge, "u1/A")]["ngspice_arrival_ps"]) * 1e-12
         assert got[edge] == pytest.approx(deck, rel=0.01), edge
 
@@ -142,19 +145,19 @@ def test_first_stage_again_in_a_deck_of_its_own():
 def test_sta_warning_on_reading_a_spef_fails(tmp_path):
     """A SPEF naming a pin the netlist lacks: OpenSTA warns, and the timing fails on it."""
     need_sta()
-    good = path.spef_file(BUILD, "pi3")
+    good = path_sta.spef_file(BUILD, "pi3")
     if not good.is_file():
         pytest.fail(f"missing {good}: run the flow first (make run)")
     bad = tmp_path / "bad.spef"
     bad.write_text(good.read_text().replace("*I u4:A I", "*I u9:A I"))
-    lib = path.liberty_path(BUILD, path.variant(BUILD))
+    lib = path_design.liberty_path(BUILD, path_design.variant(BUILD, resolve("tt")))
     with pytest.raises(OlraError, match="OpenSTA: 'Warning"):
-        path.time_path(lib, tmp_path / "run", spef_path=bad, sdf_out=tmp_path / "out.sdf")
+        path_sta.time_path(lib, tmp_path / "run", spef_path=bad, sdf_out=tmp_path / "out.sdf", corner=resolve("tt"))
 
 
 def test_sta_warning_on_reading_an_sdf_fails(tmp_path):
     need_sta()
-    good = BUILD / "sdf" / f"path-kit-{path.MODEL}-{path.CALCULATORS[0]}.sdf"
+    good = BUILD / "sdf" / f"path-kit-{path_design.MODEL}-{path_sta.CALCULATORS[0]}.sdf"
     if not good.is_file():
         pytest.fail(f"missing {good}: run the flow first (make run)")
     bad = tmp_path / "bad.sdf"
@@ -162,4 +165,4 @@ def test_sta_warning_on_reading_an_sdf_fails(tmp_path):
     assert '(INSTANCE u3)' in text
     bad.write_text(text.replace("(INSTANCE u3)", "(INSTANCE u9)"))
     with pytest.raises(OlraError, match="OpenSTA: '(Warning|Error)"):
-        path.time_path(kit.kit_liberty(path.CORNER), tmp_path / "run", sdf_in=bad)
+        path_sta.time_path(resolve(path_design.CORNER).kit_lib, tmp_path / "run", sdf_in=bad, corner=resolve("tt"))

@@ -8,6 +8,7 @@ import pytest
 
 from olra.core import kit
 from olra.timing import peers
+from olra.core.corner import resolve
 from olra.core.errors import OlraError
 
 ROOT = Path(__file__).parent.parent
@@ -47,7 +48,7 @@ def test_garbled_openroad_row_fails(fields, message):
 
 
 def fake_runs(monkeypatch, crashed):
-    def run_one(cell, way, build, run_dir):
+    def run_one(cell, way, build, run_dir, corner):
         if cell in crashed:
             return {"cell": cell, "way": way, "rows": [], "status": "crash: signal 11 (SIGSEGV)"}
         rows = full_rows(cell, way)
@@ -62,7 +63,7 @@ def fake_runs(monkeypatch, crashed):
 
 def test_a_known_crash_stands_as_its_rows(tmp_path, monkeypatch):
     fake_runs(monkeypatch, crashed=peers.CRASHES)
-    peers.run_resizer(tmp_path)
+    peers.run_resizer(tmp_path, resolve("tt"))
     rows = list(csv.DictReader(ln for ln in (tmp_path / "report" / peers.RESIZER).open()
                                if not ln.startswith("#")))
     crashed = [r for r in rows if r["cell"] in peers.CRASHES]
@@ -75,7 +76,7 @@ def test_a_known_crash_stands_as_its_rows(tmp_path, monkeypatch):
 def test_a_crash_of_a_buffer_fails_the_step(tmp_path, monkeypatch):
     fake_runs(monkeypatch, crashed=("clkbuf_4",))
     with pytest.raises(OlraError, match="openroad clkbuf_4 kit_layer: crash: signal 11"):
-        peers.run_resizer(tmp_path)
+        peers.run_resizer(tmp_path, resolve("tt"))
 
 
 def test_matching_slews():
@@ -90,12 +91,12 @@ def test_matching_slews():
 
 def report_rows(tmp_path, monkeypatch, length_um, edges, olra=2000.0):
     fake_runs(monkeypatch, crashed=peers.CRASHES)
-    peers.run_resizer(tmp_path)
+    peers.run_resizer(tmp_path, resolve("tt"))
     path = tmp_path / "report" / peers.RESIZER
     text = path.read_text().replace(",1000,", f",{length_um:g},")
     path.write_text(text)
-    monkeypatch.setattr(peers, "table_edges", lambda lib, cell: edges)
-    monkeypatch.setattr(peers, "liberty_of", lambda way, build: Path("x"))
+    monkeypatch.setattr(peers, "table_edges", lambda lib, cell, corner: edges)
+    monkeypatch.setattr(peers, "liberty_of", lambda way, build, corner: Path("x"))
     layers = {layer: {"l_s_at_slews": [
         {"rise_slew_s": a, "fall_slew_s": b, "l_s_um": olra, "l_s_edge": "rise",
          "l_s_bracket_um": [olra * 0.95, olra * 1.05]}
@@ -106,7 +107,7 @@ def report_rows(tmp_path, monkeypatch, length_um, edges, olra=2000.0):
     monkeypatch.setattr(peers, "drive_limits", lambda build: {
         ("inv_1", layer): (3000.0, 1999.0 if layer == "met2" else 2000.0)
         for layer in kit.LAYERS})
-    peers.write_report(tmp_path)
+    peers.write_report(tmp_path, resolve("tt"))
     return list(csv.DictReader(ln for ln in (tmp_path / "report" / peers.REPORT).open()
                                if not ln.startswith("#")))
 
@@ -150,7 +151,7 @@ def direct_length(tmp_path, cell, rc_line):
     script.write_text("\n".join([
         f"read_lef {lef}/techlef/sky130_fd_sc_hd__nom.tlef",
         f"read_lef {lef}/lef/sky130_fd_sc_hd.lef",
-        f"read_liberty {kit.kit_liberty('tt')}",
+        f"read_liberty {resolve('tt').kit_lib}",
         f"read_verilog {ROOT / 'sta' / 'empty.v'}", "link_design empty", rc_line,
         f"puts \"length [rsz::find_buffer_max_wire_length [get_lib_cells */sky130_fd_sc_hd__{cell}]"
         f" [sta::cmd_scene]]\"", "exit", ""]))
@@ -203,11 +204,11 @@ def fake_openroad(tmp_path, monkeypatch, body):
 ])
 def test_a_known_crash_cell_stands_as_not_run_however_it_ends(tmp_path, monkeypatch, body, ended):
     fake_openroad(tmp_path, monkeypatch, body)
-    got = peers.run_one("nand3_2", "kit_layer", tmp_path, tmp_path / "run")
+    got = peers.run_one("nand3_2", "kit_layer", tmp_path, tmp_path / "run", resolve("tt"))
     assert got["status"].startswith(ended) and got["rows"] == []
 
 
 def test_an_exit_of_a_buffer_cell_fails(tmp_path, monkeypatch):
     fake_openroad(tmp_path, monkeypatch, "exit 1")
     with pytest.raises(OlraError, match="exit 1"):
-        peers.run_one("buf_8", "kit_layer", tmp_path, tmp_path / "run")
+        peers.run_one("buf_8", "kit_layer", tmp_path, tmp_path / "run", resolve("tt"))

@@ -6,6 +6,7 @@ from decimal import Decimal
 import pytest
 
 from olra import cli
+from olra.core.corner import resolve
 from olra.core import kit
 from olra.wires import metrics
 from olra.chain import reach
@@ -212,7 +213,7 @@ def test_drive_report_without_a_delivered_row_fails(tmp_path, capsys):
 
 def test_default_density_is_nand2_1_at_half_utilisation(tmp_path, capsys):
     # the area read again by a pattern on the Liberty text, not by olra.liberty
-    text = kit.kit_liberty("tt").read_text()
+    text = resolve("tt").kit_lib.read_text()
     start = text.index('cell ("sky130_fd_sc_hd__nand2_1")')
     area = float(re.compile(r"\barea\s*:\s*([0-9.]+)\s*;").search(text, start).group(1))
     by_hand = 1e6 / area * 0.5

@@ -5,7 +5,7 @@ import pytest
 
 from olra.wires import rctree, reduce, spef
 from olra.core.errors import OlraError
-from olra.wires.check import random_tree
+from olra.wires.step import random_tree
 
 SEED = 4242
 

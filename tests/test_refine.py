@@ -4,6 +4,7 @@ import math
 
 import pytest
 
+from olra.core.corner import resolve
 from olra.cells import characterise, grids, refine, tables
 from olra.core.errors import OlraError
 
@@ -174,7 +175,7 @@ def fake_cell(monkeypatch, f, calls):
 def test_cell_whose_midpoints_hold_runs_one_session(monkeypatch, tmp_path):
     calls = []
     fake_cell(monkeypatch, bilinear, calls)
-    path = refine.refine_cell("inv_1", "plain", "tt", tmp_path, tmp_path / "run")
+    path = refine.refine_cell("inv_1", "plain", resolve("tt"), tmp_path, tmp_path / "run")
     (entry,) = refine.entries_of(path)
     assert (entry.index_1, entry.index_2, entry.holds) == (tuple(I1), tuple(I2), True)
     assert entry.figures["rounds"] == 0 and len(calls) == 1 and len(calls[0][0]) == 81
@@ -186,7 +187,7 @@ def test_cell_with_one_pyramid_adds_one_point_and_measures_only_new_points(monke
     at = refine.midpoint(I1[2], I1[3])
     fake_cell(monkeypatch, lambda x1, x2: bilinear(x1, x2) + 0.1 * tent(x1, I1[2], at, I1[3])
               * tent(x2, I2[0], I2[1], I2[2]), calls)
-    (entry,) = refine.entries_of(refine.refine_cell("inv_1", "plain", "tt", tmp_path,
+    (entry,) = refine.entries_of(refine.refine_cell("inv_1", "plain", resolve("tt"), tmp_path,
                                                     tmp_path / "run"))
     assert entry.index_1 == tuple(sorted(I1 + [at])) and entry.index_2 == tuple(I2)
     assert (entry.figures["added_1"], entry.figures["added_2"], entry.figures["rounds"]) == (1, 0, 1)
@@ -200,7 +201,7 @@ def test_cell_that_never_holds_stops_at_the_round_and_point_limits(monkeypatch, 
     calls = []
     rough = lambda x1, x2: bilinear(x1, x2) + 0.05 * math.sin(1e3 * x1) * math.sin(1e5 * x2)
     fake_cell(monkeypatch, rough, calls)
-    (entry,) = refine.entries_of(refine.refine_cell("inv_1", "plain", "tt", tmp_path,
+    (entry,) = refine.entries_of(refine.refine_cell("inv_1", "plain", resolve("tt"), tmp_path,
                                                     tmp_path / "run"))
     assert not entry.holds
     assert len(entry.index_1) <= refine.MAX_POINTS and len(entry.index_2) <= refine.MAX_POINTS
@@ -209,7 +210,7 @@ def test_cell_that_never_holds_stops_at_the_round_and_point_limits(monkeypatch, 
 
 def test_negative_rounds_fail(tmp_path):
     with pytest.raises(OlraError, match="not negative"):
-        refine.refine_cell("inv_1", "plain", "tt", tmp_path, tmp_path / "run", rounds=-1)
+        refine.refine_cell("inv_1", "plain", resolve("tt"), tmp_path, tmp_path / "run", rounds=-1)
 
 
 # ---------------------------------------------------------------- results on disk
@@ -229,7 +230,7 @@ def test_garbled_refined_result_fails(tmp_path, text):
 
 def test_refined_result_whose_digest_is_not_its_inputs_fails(monkeypatch, tmp_path):
     fake_cell(monkeypatch, bilinear, [])
-    path = refine.refine_cell("inv_1", "plain", "tt", tmp_path, tmp_path / "run")
+    path = refine.refine_cell("inv_1", "plain", resolve("tt"), tmp_path, tmp_path / "run")
     data = json.loads(path.read_text())
     data["inputs"]["netlist"] = "another netlist"
     path.write_text(json.dumps(data))
@@ -239,7 +240,7 @@ def test_refined_result_whose_digest_is_not_its_inputs_fails(monkeypatch, tmp_pa
 
 def test_write_grids_merges_and_reports(monkeypatch, tmp_path):
     fake_cell(monkeypatch, bilinear, [])
-    path = refine.refine_cell("inv_1", "plain", "tt", tmp_path, tmp_path / "run")
+    path = refine.refine_cell("inv_1", "plain", resolve("tt"), tmp_path, tmp_path / "run")
     grid_file = tmp_path / "grids.toml"
     refine.write_grids([path], "olra refine --cell inv_1", grid_file, tmp_path)
     (entry,) = grids.read(grid_file)
@@ -281,9 +282,9 @@ def test_midpoints_of_a_build_not_on_committed_grids_fail(tmp_path):
                                 "leakage": [], "inputs": [], "outputs": ["Y"],
                                 "thresholds": {}, "grids": "given"}))
     with pytest.raises(OlraError, match="not characterised on the committed grids"):
-        refine.measure_midpoints("nand3_2", "c", "tt", tmp_path, tmp_path / "run", "A")
+        refine.measure_midpoints("nand3_2", "c", resolve("tt"), tmp_path, tmp_path / "run", "A")
 
 
 def test_midpoints_of_a_missing_build_fail(tmp_path):
     with pytest.raises(OlraError, match="no characterisation"):
-        refine.measure_midpoints("nand3_2", "c", "tt", tmp_path, tmp_path / "run", "A")
+        refine.measure_midpoints("nand3_2", "c", resolve("tt"), tmp_path, tmp_path / "run", "A")

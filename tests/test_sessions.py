@@ -12,6 +12,7 @@ from pathlib import Path
 
 import pytest
 
+from olra.core.corner import resolve
 from olra.cells import characterise, tables
 from olra.core import kit
 from olra.cells.nldm import interpolate
@@ -25,7 +26,7 @@ CELL = "inv_1"
 @pytest.fixture(scope="module")
 def inv1(tmp_path_factory) -> tuple[dict, object]:
     build = tmp_path_factory.mktemp("build")
-    path = characterise.characterise(CELL, "tt", "plain", build, build / "run" / "char")
+    path = characterise.characterise(CELL, resolve("tt"), "plain", build, build / "run" / "char")
     data = tables.load_char("plain", "tt", CELL, build)
     return data, tables.cell_group(data)
 

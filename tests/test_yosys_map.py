@@ -8,9 +8,9 @@ from pathlib import Path
 
 import pytest
 
+from olra.core.corner import resolve
 from olra.cells import delivered
-from olra.core import kit
-from olra.wires import spef
+from olra.core import kit, sta
 from olra.cells import liberty_model
 
 ROOT = Path(__file__).parent.parent
@@ -79,7 +79,7 @@ def sta_times(lib: Path, netlist: Path, top: str, work: Path) -> str:
         "set_input_delay 0 -clock vclk [all_inputs]",
         "set_output_delay 0 -clock vclk [all_outputs]",
         "report_checks -path_delay max -format full", ""]))
-    out = spef.run_sta(script, work)
+    out = sta.run_sta(script, work)
     if "slack" not in out or "data arrival time" not in out:
         pytest.fail(f"OpenSTA reported no path ({work / 'sta.out'})")
     return out
@@ -101,7 +101,7 @@ def check_maps(lib: Path, work: Path) -> None:
 
 def test_design_maps_with_the_kit_library(tmp_path):
     """Control: the script maps the design with the kit's tt Liberty and OpenSTA times it."""
-    lib = kit.kit_liberty("tt")
+    lib = resolve("tt").kit_lib
     run, mapped, stat = yosys_map(lib, tmp_path)
     assert run.returncode == 0, run.stdout[-2000:] + run.stderr[-2000:]
     used = instances(mapped)
@@ -142,7 +142,7 @@ def test_opensta_times_the_library_cells_with_no_warning(variant, tmp_path):
 def test_mapping_check_fails_on_a_cell_outside_the_library(tmp_path):
     """The cell-set check bites: the kit-mapped netlist holds cells that OLRA's rc Liberty does
     not have."""
-    run, mapped, _ = yosys_map(kit.kit_liberty("tt"), tmp_path)
+    run, mapped, _ = yosys_map(resolve("tt").kit_lib, tmp_path)
     assert run.returncode == 0
     outside = instances(mapped) - cell_names(built_library("rc"))
     assert outside and all(c.startswith("sky130_fd_sc_hd__") for c in outside)

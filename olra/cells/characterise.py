@@ -26,7 +26,7 @@ from ..core.measure import ARC_NAMES, T_DELAY, Thresholds, arc_meas, check_settl
 from ..core.spice import fill, point_block, run_deck, spice_number
 from . import functions
 from . import liberty_model
-from ..core import liberty_header
+from ..core.corner import Corner
 
 LEAK_NAMES = ["ileak"]
 # A hang, not a slow run, trips this: a generous number of seconds a point.
@@ -47,11 +47,10 @@ def input_states(inputs: list[str]) -> list[dict[str, int]]:
     return [dict(zip(inputs, bits)) for bits in itertools.product((0, 1), repeat=len(inputs))]
 
 
-def plan(cell: str, corner: str) -> dict:
+def plan(cell: str, corner: Corner) -> dict:
     """What one cell's sessions measure: arcs with their states and the kit's index grids, and
     leakage states."""
-    klib = kit.kit_liberty(corner)
-    kcell = liberty_model.read_kit_cell(klib, kit.full_name(cell))
+    kcell = liberty_model.read_kit_cell(corner.kit_lib, kit.full_name(cell))
     directions = liberty_model.pin_directions(kcell)
     for p in kit.signal_ports(cell):
         if p not in directions:
@@ -74,9 +73,8 @@ def plan(cell: str, corner: str) -> dict:
             "leakage": input_states(inputs)}
 
 
-def _deck(cell: str, corner: str, variant: str, netlist: Path, inputs: list[str], out: str,
+def _deck(cell: str, corner: Corner, variant: str, netlist: Path, inputs: list[str], out: str,
           control: list[str]) -> str:
-    c = kit.corner_of(corner)
     ports = []
     for p in kit.port_order(cell):
         ports.append({"VGND": "vgnd", "VNB": "vgnd", "VPB": "vpwr", "VPWR": "vpwr"}.get(p, node(p)))
@@ -84,10 +82,10 @@ def _deck(cell: str, corner: str, variant: str, netlist: Path, inputs: list[str]
     sources = "\n".join(f"Vin_{node(p)} {node(p)} 0 PULSE({{{node(p)}_0}} {{{node(p)}_1}} {{td}} "
                         f"{{ramp}} {{ramp}} {{win}} {{per}})" for p in inputs)
     return fill("cell.sp", {
-        "title": f"{kit.full_name(cell)}, corner {corner}, variant {variant}",
-        "vdd": spice_number(c.vdd), "td": spice_number(T_DELAY), "pin_params": pin_params,
-        "models": str(kit.models_lib()), "section": c.section, "netlist": str(netlist.resolve()),
-        "temp": spice_number(c.temp), "input_sources": sources, "ports": " ".join(ports),
+        "title": f"{kit.full_name(cell)}, corner {corner.name}, variant {variant}",
+        "vdd": spice_number(corner.vdd), "td": spice_number(T_DELAY), "pin_params": pin_params,
+        "models": str(kit.models_lib()), "section": corner.section, "netlist": str(netlist.resolve()),
+        "temp": spice_number(corner.temp), "input_sources": sources, "ports": " ".join(ports),
         "subckt": kit.full_name(cell), "out_node": node(out), "control": "\n".join(control)})
 
 
@@ -103,17 +101,15 @@ def _levels(inputs: list[str], vdd: float, switching: str | None,
     return alters
 
 
-def session(cell: str, corner: str, variant: str, build: Path, run_dir: Path, p: dict,
+def session(cell: str, corner: Corner, variant: str, build: Path, run_dir: Path, p: dict,
             points: list[list[tuple[float, float]]], leakage: bool = True) -> dict:
     """One ngspice session: arc a measured at each (slew ns, load pF) of points[a], every side
     state of it; and, with leakage, every input state's operating point.
 
     Returns {"arcs": [[per-state measurements at each point] a point] an arc, "leakage": [...],
     "cost": {"transients", "cpu_s", "wall_s"}}. A point whose output misses its rail fails."""
-    c = kit.corner_of(corner)
-    label = f"{kit.full_name(cell)} {corner} {variant}"
-    header = liberty_header.read_kit_header(kit.kit_liberty(corner))
-    th = Thresholds.from_header(header)
+    label = f"{kit.full_name(cell)} {corner.name} {variant}"
+    th = corner.thresholds
     netlist = netlist_path(cell, variant, build)
     outputs = p["outputs"]
     if len(outputs) != 1:
@@ -132,17 +128,17 @@ def session(cell: str, corner: str, variant: str, build: Path, run_dir: Path, p:
             for s, st in enumerate(arc["states"]):
                 pt = sizing(slew * 1e-9, load * 1e-12, th, kit.drive_strength(cell),
                             st["sense"])
-                alters = _levels(p["inputs"], c.vdd, arc["pin"], st["side"])
+                alters = _levels(p["inputs"], corner.vdd, arc["pin"], st["side"])
                 alters.update(ramp=pt.ramp, win=pt.win, cload=load * 1e-12)
                 analysis = f"tran {spice_number(pt.tmax)} {spice_number(pt.tstop)} 0 " \
                            f"{spice_number(pt.tmax)}"
-                meas = arc_meas(node(arc["pin"]), node(out), st["sense"], c.vdd, pt, th)
+                meas = arc_meas(node(arc["pin"]), node(out), st["sense"], corner.vdd, pt, th)
                 control += point_block(k, alters, analysis, meas, ARC_NAMES)
                 index.append(("arc", a, n, s, pt))
                 k += 1
     transients = k
     for state in p["leakage"] if leakage else []:
-        alters = _levels(p["inputs"], c.vdd, None, state)
+        alters = _levels(p["inputs"], corner.vdd, None, state)
         control += point_block(k, alters, "op", ["let ileak = -i(vdd)"], LEAK_NAMES)
         index.append(("leak", state))
         k += 1
@@ -163,7 +159,7 @@ def session(cell: str, corner: str, variant: str, build: Path, run_dir: Path, p:
             _, a, n, s, pt = what
             sense = p["arcs"][a]["states"][s]["sense"]
             slew, load = points[a][n]
-            check_settled(v, sense, c.vdd, f"{label} {p['arcs'][a]['pin']} at "
+            check_settled(v, sense, corner.vdd, f"{label} {p['arcs'][a]['pin']} at "
                                            f"({slew:.6g} ns, {load:.6g} pF)")
             arcs[a][n][s] = {**{m: v[m] for m in ARC_NAMES}, "ramp": pt.ramp, "win": pt.win}
         else:
@@ -179,20 +175,20 @@ def _child_cpu() -> float:
     return r.ru_utime + r.ru_stime
 
 
-def characterise(cell: str, corner: str, variant: str, build: Path, run_dir: Path,
+def characterise(cell: str, corner: Corner, variant: str, build: Path, run_dir: Path,
                  arc_grids: dict[str, tuple[list[float], list[float]]] | None = None) -> Path:
     """Run the session on each arc's grid and write build/char/<variant>/<corner>/<cell>.json.
 
     The grids are the committed ones of olra/grids.toml, whose digest must match this cell's
     inputs; arc_grids (related pin -> index_1, index_2) replaces them for a study or a test."""
     # A failed run leaves no result of an earlier run behind as if it were this one's.
-    result_path(build, variant, corner, cell).unlink(missing_ok=True)
+    result_path(build, variant, corner.name, cell).unlink(missing_ok=True)
     p = plan(cell, corner)
     if arc_grids is None:
         digest = grids.inputs_of(cell, variant, corner, build)
         arc_grids = {}
         for arc in p["arcs"]:
-            entry = grids.committed(variant, corner, cell, arc["pin"], arc["output"], digest)
+            entry = grids.committed(variant, corner.name, cell, arc["pin"], arc["output"], digest)
             arc_grids[arc["pin"]] = (entry.index_1, entry.index_2)
             arc["holds"] = entry.holds
         p["grids"] = "olra/grids.toml"
@@ -200,11 +196,11 @@ def characterise(cell: str, corner: str, variant: str, build: Path, run_dir: Pat
         p["grids"] = "given"
     for arc in p["arcs"]:
         if arc["pin"] not in arc_grids:
-            raise OlraError(f"{cell} {variant} {corner}: no grid for the arc from {arc['pin']}")
+            raise OlraError(f"{cell} {variant} {corner.name}: no grid for the arc from {arc['pin']}")
         arc["index_1"], arc["index_2"] = (list(x) for x in arc_grids[arc["pin"]])
     points = [[(x1, x2) for x1 in arc["index_1"] for x2 in arc["index_2"]] for arc in p["arcs"]]
     got = session(cell, corner, variant, build, run_dir, p, points)
-    return _write(p, got, kit.corner_of(corner), build, variant, corner)
+    return _write(p, got, corner, build, variant)
 
 
 def progress(path: Path) -> str:
@@ -215,16 +211,16 @@ def progress(path: Path) -> str:
             f"{points} points ({data['cost']['transients']} transients)")
 
 
-def _write(p: dict, got: dict, c, build: Path, variant: str, corner: str) -> Path:
-    th = Thresholds.from_header(liberty_header.read_kit_header(kit.kit_liberty(corner)))
+def _write(p: dict, got: dict, corner: Corner, build: Path, variant: str) -> Path:
+    th = corner.thresholds
     arcs = [dict(arc) for arc in p["arcs"]]
     for a, arc in enumerate(arcs):
         n2 = len(arc["index_2"])
         arc["points"] = [[[got["arcs"][a][i * n2 + j][s] for j in range(n2)]
                           for i in range(len(arc["index_1"]))] for s in range(len(arc["states"]))]
-    result = {"cell": p["cell"], "corner": corner, "variant": variant, "vdd": c.vdd,
-              "temp": c.temp, "thresholds": th.__dict__, "inputs": p["inputs"],
+    result = {"cell": p["cell"], "corner": corner.name, "variant": variant, "vdd": corner.vdd,
+              "temp": corner.temp, "thresholds": th.__dict__, "inputs": p["inputs"],
               "outputs": p["outputs"], "grids": p["grids"], "arcs": arcs,
               "leakage": got["leakage"], "cost": got["cost"]}
-    path = result_path(build, variant, corner, p["cell"])
+    path = result_path(build, variant, corner.name, p["cell"])
     return write_atomic(path, json.dumps(result, indent=1), "characterisation")

@@ -13,6 +13,7 @@ from pathlib import Path
 
 from ..core import kit
 from . import tables
+from ..core.corner import Corner
 from ..core.errors import OlraError
 from . import liberty_model
 from . import nldm
@@ -46,10 +47,10 @@ def worst_kit_timing(kcell: liberty_model.Cell, output: str, pin: str, kind: str
     return nldm.Table(first.index_1, first.index_2, tuple(rows), first.origin)
 
 
-def cell_errors(variant: str, corner: str, cell: str, build: Path) -> list[float]:
-    data = tables.load_char(variant, corner, cell, build)
+def cell_errors(variant: str, corner: Corner, cell: str, build: Path) -> list[float]:
+    data = tables.load_char(variant, corner.name, cell, build)
     ours = tables.cell_group(data)
-    kcell = liberty_model.read_kit_cell(kit.kit_liberty(corner), kit.full_name(cell))
+    kcell = liberty_model.read_kit_cell(corner.kit_lib, kit.full_name(cell))
     errs: list[float] = []
     for pin in ours.output_pins:
         for timing in pin.timing:
@@ -65,7 +66,7 @@ def median_abs(errs: list[float]) -> float:
     return statistics.median(abs(e) for e in errs)
 
 
-def write_kit_median(variants: list[str], corners: list[str], cells: list[str],
+def write_kit_median(variants: list[str], corners: list[Corner], cells: list[str],
                      build: Path) -> Path:
     path = build / "report" / "kit_median.csv"
     path.parent.mkdir(parents=True, exist_ok=True)
@@ -76,9 +77,9 @@ def write_kit_median(variants: list[str], corners: list[str], cells: list[str],
             for cell in cells:
                 errs = cell_errors(variant, corner, cell, build)
                 every += errs
-                rows.append([variant, corner, kit.full_name(cell), len(errs),
+                rows.append([variant, corner.name, kit.full_name(cell), len(errs),
                              f"{100 * median_abs(errs):.3f}"])
-            rows.append([variant, corner, "all", len(every), f"{100 * median_abs(every):.3f}"])
+            rows.append([variant, corner.name, "all", len(every), f"{100 * median_abs(every):.3f}"])
     with open(path, "w", newline="") as fh:
         w = csv.writer(fh)
         w.writerow(["variant", "corner", "cell", "entries", "median_abs_error_pct"])

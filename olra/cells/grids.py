@@ -9,6 +9,7 @@ from dataclasses import dataclass, field
 from pathlib import Path
 
 from ..core import kit
+from ..core.corner import Corner
 from ..core.errors import OlraError
 from .extract import netlist_path
 from .netlist import read_netlist
@@ -54,16 +55,15 @@ def values_moved(ours: dict[str, list[float]], theirs: dict[str, list[float]],
     return moved
 
 
-def inputs_of(cell: str, variant: str, corner: str, build: Path) -> dict:
+def inputs_of(cell: str, variant: str, corner: Corner, build: Path) -> dict:
     """What a grid is refined on: short texts and sha256s, and the nets' R and C ("values")."""
     name = kit.full_name(cell)
-    c = kit.corner_of(corner)
     models = kit.models_lib()
     topology, values = netlist_parts(netlist_path(cell, variant, build), name)
     out = {"netlist": topology, "values": values,
            "models": f"{models.relative_to(kit.pdk_root())} {_sha(models.read_bytes())}",
-           "section": c.section,
-           "corner": f"{c.name} {c.vdd:g} V {c.temp:g} degC"}
+           "section": corner.section,
+           "corner": f"{corner.name} {corner.vdd:g} V {corner.temp:g} degC"}
     if variant == "plain":
         out["extraction"] = "none: the kit's netlist"
     else:

@@ -10,11 +10,14 @@ from functools import lru_cache
 from dataclasses import dataclass
 from pathlib import Path
 
+from ..core.corner import Corner
 from ..core.errors import OlraError
 from ..core.liberty_header import (CELL_START, Header, header_of, kit_text, read_kit_header,
                                    require_olra_units)
 from ..core.liberty_syntax import (Group, attr, num, numbers, one_complex, read_liberty,
                                    statement, subgroup, subgroups, tokens)
+from ..core import kit
+from .functions import arcs_of
 from .nldm import Table
 
 
@@ -205,3 +208,18 @@ def read_kit_cell(path: Path | str, full_cell_name: str) -> "Cell":
     path = Path(path)
     require_olra_units(read_kit_header(path), str(path))
     return cell_of(_kit_cell_group(path, full_cell_name), origin=f"kit {path.name}")
+
+
+def cell_pins(cell: str, corner: Corner) -> tuple[str, str, str]:
+    """(input pin, output pin, timing_sense) of a one-input cell, from the kit's function."""
+    kcell = read_kit_cell(corner.kit_lib, kit.full_name(cell))
+    directions = pin_directions(kcell)
+    inputs = [p for p in kit.signal_ports(cell) if directions[p] == "input"]
+    outputs = [p for p in kit.signal_ports(cell) if directions[p] == "output"]
+    if len(inputs) != 1 or len(outputs) != 1:
+        raise OlraError(f"{cell}: a stage cell has one input and one output, not {inputs} "
+                        f"{outputs}")
+    found = arcs_of(output_pin(kcell, outputs[0]).function, inputs[0], inputs)
+    if found.timing_sense not in ("positive_unate", "negative_unate"):
+        raise OlraError(f"{cell}: a stage driver must be unate, not {found.timing_sense}")
+    return inputs[0], outputs[0], found.timing_sense

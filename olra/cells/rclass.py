@@ -17,6 +17,7 @@ from pathlib import Path
 
 from . import characterise, compare, extract, grids, netlist, tables
 from ..core import jobs, kit
+from ..core.corner import Corner
 from ..core.errors import OlraError
 from ..core.files import csv_text, write_atomic
 from . import liberty_model
@@ -105,17 +106,18 @@ def _same_netlist(ours: Path, theirs: Path) -> None:
                                 f"{vx:.6g}, the rc netlist {theirs} {vy:.6g}")
 
 
-def _grids(cell: str, build: Path) -> dict[str, tuple[list[float], list[float]]]:
-    digest = grids.inputs_of(cell, "rc", CORNER, build)
+def _grids(cell: str, corner: Corner, build: Path) -> dict[str, tuple[list[float], list[float]]]:
+    digest = grids.inputs_of(cell, "rc", corner, build)
     out = {}
-    for arc in characterise.plan(cell, CORNER)["arcs"]:
-        entry = grids.committed("rc", CORNER, cell, arc["pin"], arc["output"], digest)
+    for arc in characterise.plan(cell, corner)["arcs"]:
+        entry = grids.committed("rc", corner.name, cell, arc["pin"], arc["output"], digest)
         out[arc["pin"]] = (list(entry.index_1), list(entry.index_2))
     return out
 
 
-def _characterise(cell: str, variant: str, where: Path, run: Path, arc_grids) -> Path:
-    return characterise.characterise(cell, CORNER, variant, where, run, arc_grids=arc_grids)
+def _characterise(cell: str, corner: Corner, variant: str, where: Path, run: Path,
+                  arc_grids) -> Path:
+    return characterise.characterise(cell, corner, variant, where, run, arc_grids=arc_grids)
 
 
 def fall_tables(cell: str, variant: str, where: Path) -> dict[str, nldm.Table]:
@@ -124,10 +126,10 @@ def fall_tables(cell: str, variant: str, where: Path) -> dict[str, nldm.Table]:
     return {t.related_pin: t.cell_fall for pin in group.output_pins for t in pin.timing}
 
 
-def kit_fall_median(cell: str, falls: dict[str, nldm.Table]) -> float:
-    """Median |error| (%) of cell_fall against the kit's tt tables."""
-    kcell = liberty_model.read_kit_cell(kit.kit_liberty(CORNER), kit.full_name(cell))
-    (output,) = characterise.plan(cell, CORNER)["outputs"]
+def kit_fall_median(cell: str, corner: Corner, falls: dict[str, nldm.Table]) -> float:
+    """Median |error| (%) of cell_fall against the kit's tables of the corner."""
+    kcell = liberty_model.read_kit_cell(corner.kit_lib, kit.full_name(cell))
+    (output,) = characterise.plan(cell, corner)["outputs"]
     errs = []
     for pin, table in falls.items():
         errs += compare.errors_of(table, compare.worst_kit_timing(kcell, output, pin, "cell_fall"))
@@ -170,10 +172,12 @@ def check_all_shorted(rows: list[dict]) -> None:
                         f"from c (median), past {ALL_TO_C_PCT:g} %: a class is missing")
 
 
-def run(cell: str, build: Path) -> Path:
+def run(cell: str, corner: Corner, build: Path) -> Path:
     """Extract every copy, characterise it and c on the rc grids, write the report."""
+    if corner.name != CORNER:
+        raise OlraError(f"the R-class study runs at {CORNER}, not {corner.name}")
     name = kit.short_name(cell)
-    arc_grids = _grids(cell, build)
+    arc_grids = _grids(cell, corner, build)
     netlists = jobs.run([jobs.Job(f"rclass-extract-{copy}-{name}", _extract, (cell, copy, build))
                          for copy in COPIES])
     _same_netlist(netlists[f"rclass-extract-none-{name}"],
@@ -185,11 +189,11 @@ def run(cell: str, build: Path) -> Path:
     shutil.copyfile(extract.netlist_path(cell, "c", build), c_netlist)
 
     todo = [jobs.Job(f"rclass-char-{copy}-{name}", _characterise,
-                     (cell, "rc", study_build(build, copy),
+                     (cell, corner, "rc", study_build(build, copy),
                       build / "run" / f"rclass-char-{copy}-{name}", arc_grids))
             for copy in COPIES]
     todo.append(jobs.Job(f"rclass-char-c-{name}", _characterise,
-                         (cell, "c", c_where, build / "run" / f"rclass-char-c-{name}", arc_grids)))
+                         (cell, corner, "c", c_where, build / "run" / f"rclass-char-c-{name}", arc_grids)))
     jobs.run(todo)
 
     falls = {copy: fall_tables(cell, "rc", study_build(build, copy)) for copy in COPIES}
@@ -197,7 +201,7 @@ def run(cell: str, build: Path) -> Path:
     falls["rc"] = falls["none"]
     rows = summarise(falls)
     check_all_shorted(rows)
-    kit_median = {copy: f"{kit_fall_median(cell, falls[copy]):.2f}" for copy in (*COPIES, "c")}
+    kit_median = {copy: f"{kit_fall_median(cell, corner, falls[copy]):.2f}" for copy in (*COPIES, "c")}
     for row in rows:
         row["kit_fall_median_pct"] = kit_median[row["copy"]] if row["pin"] == "all" else ""
     rows.append({"copy": "c", "pin": "all", "points": "", "share_pct": "", "over_c_pct": "",

@@ -14,7 +14,7 @@ from ..core.errors import OlraError
 from ..core.files import csv_text, write_atomic
 from ..core.measure import Thresholds
 from . import nldm
-from ..core import liberty_header
+from ..core.corner import Corner
 
 BOUND = (0.05, 2.0)     # share of the ngspice value, ps
 AIM = (0.04, 1.6)
@@ -178,18 +178,17 @@ def _value(data: dict, arc: dict, cache: dict) -> Value:
     return value
 
 
-def _data(p: dict, corner: str, leakage: list) -> dict:
-    c = kit.corner_of(corner)
-    th = Thresholds.from_header(liberty_header.read_kit_header(kit.kit_liberty(corner)))
-    return {"cell": p["cell"], "vdd": c.vdd, "thresholds": th.__dict__, "leakage": leakage}
+def _data(p: dict, corner: Corner, leakage: list) -> dict:
+    th = corner.thresholds
+    return {"cell": p["cell"], "vdd": corner.vdd, "thresholds": th.__dict__, "leakage": leakage}
 
 
-def refine_cell(cell: str, variant: str, corner: str, build: Path, run_dir: Path,
+def refine_cell(cell: str, variant: str, corner: Corner, build: Path, run_dir: Path,
                 rounds: int = ROUNDS) -> Path:
     """Refine every arc of one cell; write build/refine/<variant>/<corner>/<cell>.json."""
     if rounds < 0:
         raise OlraError("rounds is a count, not negative")
-    out_path = build / "refine" / variant / corner / f"{kit.full_name(cell)}.json"
+    out_path = build / "refine" / variant / corner.name / f"{kit.full_name(cell)}.json"
     out_path.unlink(missing_ok=True)
     p = characterise.plan(cell, corner)
     inputs = grids.inputs_of(cell, variant, corner, build)
@@ -230,7 +229,7 @@ def refine_cell(cell: str, variant: str, corner: str, build: Path, run_dir: Path
             run.added_1 += len(new_1) - len(run.index_1)
             run.added_2 += len(new_2) - len(run.index_2)
             run.index_1, run.index_2, run.rounds = new_1, new_2, run.rounds + 1
-    result = {"cell": p["cell"], "variant": variant, "corner": corner, "inputs": inputs,
+    result = {"cell": p["cell"], "variant": variant, "corner": corner.name, "inputs": inputs,
               "digest": grids.digest(inputs), "bound": BOUND, "aim": AIM, "rounds": rounds,
               "max_points": MAX_POINTS, "cost": cost, "arcs": []}
     for arc, run in zip(p["arcs"], runs):
@@ -293,11 +292,11 @@ def write_grids(paths: list[Path], command: str, grid_file: Path = grids.GRIDS,
 
 # ---------------------------------------------------------------- CI's midpoint judgement
 
-def measure_midpoints(cell: str, variant: str, corner: str, build: Path, run_dir: Path,
+def measure_midpoints(cell: str, variant: str, corner: Corner, build: Path, run_dir: Path,
                       pin: str) -> dict:
     """The midpoints of one arc of a built characterisation (committed grids), measured again in
     one session and judged against the bound: {"rows": one row a midpoint and kind, "cost"}."""
-    data = tables.load_char(variant, corner, cell, build)
+    data = tables.load_char(variant, corner.name, cell, build)
     if data.get("grids") != "olra/grids.toml":
         raise OlraError(f"{cell} {variant} {corner}: not characterised on the committed grids")
     p = characterise.plan(cell, corner)
@@ -321,7 +320,7 @@ def measure_midpoints(cell: str, variant: str, corner: str, build: Path, run_dir
             for j, x2 in enumerate(arc["index_2"]):
                 cache[(x1, x2)] = [arc["points"][s][i][j] for s in range(len(arc["states"]))]
         for m in judge(arc["index_1"], arc["index_2"], _value(data, arc, cache)):
-            rows.append({"variant": variant, "corner": corner, "cell": kit.short_name(cell),
+            rows.append({"variant": variant, "corner": corner.name, "cell": kit.short_name(cell),
                          "arc": f"{arc['pin']}->{arc['output']}", "kind": m.kind,
                          "slew_ns": m.x1, "load_pf": m.x2, "table_ps": round(m.table * 1e3, 4),
                          "ngspice_ps": round(m.ngspice * 1e3, 4),

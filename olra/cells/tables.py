@@ -13,6 +13,7 @@ from pathlib import Path
 
 from . import characterise, delivered
 from ..core import kit
+from ..core.corner import Corner
 from ..core.errors import OlraError
 from . import functions
 from . import liberty_writer
@@ -204,23 +205,22 @@ def cell_group(data: dict) -> liberty_model.Cell:
                         for p in data["inputs"]), tuple(outputs), leakage, mean)
 
 
-def library(variant: str, corner: str, cells: list[str], build: Path) -> liberty_model.Library:
-    c = kit.corner_of(corner)
-    header = liberty_header.corner_header(liberty_header.read_kit_header(kit.kit_liberty(corner)), c)
-    groups = tuple(cell_group(load_char(variant, corner, cell, build)) for cell in cells)
-    name = f"olra_{variant}_{liberty_header.conditions_name(c)}"
+def library(variant: str, corner: Corner, cells: list[str], build: Path) -> liberty_model.Library:
+    header = liberty_header.corner_header(corner.header, corner)
+    groups = tuple(cell_group(load_char(variant, corner.name, cell, build)) for cell in cells)
+    name = f"olra_{variant}_{liberty_header.conditions_name(corner)}"
     comment = (f"OLRA {variant} netlists at {corner}: every table from OLRA's own ngspice runs "
-               f"(models {c.section}, {c.vdd} V, {c.temp} degC)")
+               f"(models {corner.section}, {corner.vdd} V, {corner.temp} degC)")
     return liberty_model.Library(name, header, groups, comment)
 
 
-def write_liberty(variant: str, corner: str, cells: list[str], build: Path,
+def write_liberty(variant: str, corner: Corner, cells: list[str], build: Path,
                   generator: str) -> list[Path]:
     """build/lib/<variant>/olra_<corner>.lib with the delivered cells of a delivered pair;
     build/lib/<variant>/left_out/olra_<corner>.lib with the cells left out (for study only)."""
     shorts = [kit.short_name(c) for c in cells]
-    if delivered.is_delivered(variant, corner):
-        out = set(delivered.left_out(variant, corner))
+    if delivered.is_delivered(variant, corner.name):
+        out = set(delivered.left_out(variant, corner.name))
         unknown = out - set(kit.CELLS)
         if unknown:
             raise OlraError(f"olra/delivered.toml: unknown cells left out: {sorted(unknown)}")
@@ -229,14 +229,14 @@ def write_liberty(variant: str, corner: str, cells: list[str], build: Path,
     written = []
     for folder, group in ((build / "lib" / variant, [c for c in shorts if c not in out]),
                           (build / "lib" / variant / "left_out", [c for c in shorts if c in out])):
-        target = folder / f"olra_{corner}.lib"
+        target = folder / f"olra_{corner.name}.lib"
         if target.exists():
             target.unlink()
         if not group:
             continue
         folder.mkdir(parents=True, exist_ok=True)
         for cell in group:
-            source = load_char(variant, corner, cell, build).get("grids")
+            source = load_char(variant, corner.name, cell, build).get("grids")
             if source != "olra/grids.toml":
                 raise OlraError(f"{cell} {variant} {corner}: characterised on {source} grids, "
                                 "not the committed ones of olra/grids.toml")

@@ -13,7 +13,8 @@ from __future__ import annotations
 
 from pathlib import Path
 
-from . import session as chain, intrinsic
+from . import intrinsic
+from .results import load
 from ..core import kit
 from ..cells import tables
 from ..core.errors import OlraError
@@ -89,7 +90,7 @@ def rows(build: Path, results: list[tuple[str, str, str]], layers=None) -> list[
     asked for (default: the layers each result holds); a result without that layer fails."""
     out = []
     for variant, corner, cell in results:
-        data = chain.load(build, variant, corner, cell)
+        data = load(build, variant, corner, cell)
         layers_here = layers or [layer for layer in kit.LAYERS if layer in data["layers"]]
         missing = [layer for layer in layers_here if layer not in data["layers"]]
         if missing:
@@ -130,7 +131,7 @@ def headline(rows: list[dict]) -> list[dict]:
 
 def with_layers(build: Path) -> list[tuple[str, str, str]]:
     """The chain results on disk that hold a bisection."""
-    return [r for r in intrinsic.on_disk(build) if chain.load(build, *r)["layers"]]
+    return [r for r in intrinsic.on_disk(build) if load(build, *r)["layers"]]
 
 
 def write_report(build: Path) -> Path | None:

@@ -29,9 +29,10 @@ import os
 import statistics
 from pathlib import Path
 
-from . import session as chain
+from . import deck, results
 from ..cells import delivered, tables
 from ..core import kit
+from ..core.corner import Corner, resolve
 from ..core.errors import OlraError
 from ..cells.extract import netlist_path
 from ..core.files import csv_text, write_atomic
@@ -171,14 +172,15 @@ def rows(build: Path, variant: str, corner: str, cells: list[str]) -> list[dict]
     in the chain is the gated one."""
     build = Path(build)
     libs: dict[Path, liberty_model.Library] = {}
-    klib = kit.kit_liberty(corner)
+    kit_corner = resolve(corner)
+    klib = kit_corner.kit_lib
     out = []
     for cell in cells:
-        data = chain.load(build, variant, corner, cell)
+        data = results.load(build, variant, corner, cell)
         where = f"chain result of {cell} {variant} {corner}"
         output = data["output"]
         states = {p["pin"]: status(variant, corner, cell, p["pin"], output) for p in data["pins"]}
-        th_kit = check_thresholds(liberty_header.read_kit_header(klib), data["thresholds"], str(klib))
+        th_kit = check_thresholds(kit_corner.header, data["thresholds"], str(klib))
         written: dict[str, liberty_model.Timing] = {}
         th_olra = th_kit
         if any(st == "yes" for st in states.values()):
@@ -196,8 +198,8 @@ def rows(build: Path, variant: str, corner: str, cells: list[str]) -> list[dict]
                 timing, source = written[p["pin"]], "liberty"
             else:
                 timing, source = tables.arc_tables(char, arc)[0], "characterisation"
-            pick = chain.chosen(p)
-            for edge in chain.EDGES:
+            pick = results.chosen(p)
+            for edge in deck.EDGES:
                 kind = f"cell_{edge}"
                 for k, st in enumerate(p["states"]):
                     got = st[edge]
@@ -284,21 +286,21 @@ def summary(found: list[dict]) -> list[str]:
 # ---------------------------------------------------------------- the signoff bench
 
 
-def bench_corner() -> str:
-    corner = os.environ.get("SIGNOFF_CORNER")
-    if not corner:
+def bench_corner() -> Corner:
+    name = os.environ.get("SIGNOFF_CORNER")
+    if not name:
         raise OlraError("SIGNOFF_CORNER is not set: the intrinsic bench runs under signoff")
-    c = kit.corner_of(corner)
-    for name, value in (("SIGNOFF_VDD", c.vdd), ("SIGNOFF_TEMP", c.temp)):
-        got = os.environ.get(name)
+    c = resolve(name)
+    for variable, value in (("SIGNOFF_VDD", c.vdd), ("SIGNOFF_TEMP", c.temp)):
+        got = os.environ.get(variable)
         if got is not None:
             try:
                 same = math.isclose(float(got), value, abs_tol=1e-9)
             except ValueError:
                 same = False
             if not same:
-                raise OlraError(f"{name} is {got}; corner {corner} is at {value:g}")
-    return corner
+                raise OlraError(f"{variable} is {got}; corner {c.name} is at {value:g}")
+    return c
 
 
 def bench_cells(build: Path, variant: str, corner: str, cells: list[str]) -> list[str]:
@@ -317,10 +319,10 @@ def bench_cells(build: Path, variant: str, corner: str, cells: list[str]) -> lis
         raise OlraError(f"{path} holds {', '.join(held) or 'no cell'}; the pair delivers "
                         f"{', '.join(wanted)}")
     for cell in wanted:
-        data = chain.load(build, variant, corner, cell)
-        now = {"netlist_sha256": chain.sha256(netlist_path(cell, variant, build)),
-               "char_sha256": chain.sha256(tables.characterise.result_path(build, variant,
-                                                                        corner, cell))}
+        data = results.load(build, variant, corner, cell)
+        now = {"netlist_sha256": results.sha256(netlist_path(cell, variant, build)),
+               "char_sha256": results.sha256(tables.characterise.result_path(build, variant,
+                                                                          corner, cell))}
         for key, value in now.items():
             if data[key] != value:
                 raise OlraError(f"chain result of {cell} {variant} {corner} is stale: its "
@@ -330,7 +332,7 @@ def bench_cells(build: Path, variant: str, corner: str, cells: list[str]) -> lis
 
 
 def bench(build: Path, variant: str, cells: list[str]) -> list[str]:
-    corner = bench_corner()
+    corner = bench_corner().name
     found = rows(build, variant, corner, bench_cells(build, variant, corner, cells))
     f = figures(found)
     return [f"intrinsic_self = {f['intrinsic_self']:.4f}",

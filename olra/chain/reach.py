@@ -15,6 +15,7 @@ from pathlib import Path
 from . import drive
 from ..core import kit
 from ..wires import metrics
+from ..core.corner import resolve
 from ..core.errors import OlraError
 from ..core.files import csv_text, read_csv, write_atomic
 from ..cells import liberty_model
@@ -95,7 +96,7 @@ def share(reach: float, die_side_mm: float) -> float:
 
 def default_density() -> float:
     """Gates per mm^2 of nand2_1 (its area in the kit's tt Liberty) at utilisation 0.5."""
-    cell = liberty_model.read_kit_cell(kit.kit_liberty("tt"), f"{kit.LIBRARY}__{DENSITY_CELL}")
+    cell = liberty_model.read_kit_cell(resolve("tt").kit_lib, f"{kit.LIBRARY}__{DENSITY_CELL}")
     return metrics.gate_density_per_mm2(cell.area, metrics.UTILISATION)
 
 

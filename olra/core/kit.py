@@ -1,7 +1,5 @@
-"""Kit paths, the cell list and the corners.
-
-Everything is read where it lies under $PDK_ROOT/sky130A; nothing of the kit is copied.
-"""
+"""Kit paths, cell names and ports, and each layer's values in the techlef, the Magic tech file and
+the flow's setRC.tcl. Everything is read where it lies under $PDK_ROOT/sky130A."""
 from __future__ import annotations
 
 import os
@@ -17,26 +15,6 @@ PDK = "sky130A"
 LIBRARY = "sky130_fd_sc_hd"
 
 SUPPLY_PINS = ("VGND", "VNB", "VPB", "VPWR")
-
-
-@dataclass(frozen=True)
-class Corner:
-    name: str        # OLRA's corner name: tt, ss, ff
-    section: str     # section of libs.tech/combined/sky130.lib.spice
-    vdd: float       # V
-    temp: float      # degC
-    kit_lib: str     # the kit's Liberty of the same conditions
-
-    @property
-    def lib_name(self) -> str:
-        return Path(self.kit_lib).stem.replace(f"{LIBRARY}__", "")
-
-
-CORNERS = {
-    "tt": Corner("tt", "tt", 1.80, 25.0, f"{LIBRARY}__tt_025C_1v80.lib"),
-    "ss": Corner("ss", "ss", 1.60, 100.0, f"{LIBRARY}__ss_100C_1v60.lib"),
-    "ff": Corner("ff", "ff", 1.95, -40.0, f"{LIBRARY}__ff_n40C_1v95.lib"),
-}
 
 
 def pdk_root() -> Path:
@@ -81,17 +59,6 @@ def cell_lef() -> Path:
 
 def techlef(kind: str = "nom") -> Path:
     return _must(pdk_root() / f"libs.ref/{LIBRARY}/techlef/{LIBRARY}__{kind}.tlef", "technology LEF")
-
-
-def kit_liberty(corner: str) -> Path:
-    return _must(pdk_root() / f"libs.ref/{LIBRARY}/lib/{corner_of(corner).kit_lib}", "kit Liberty")
-
-
-def corner_of(name: str) -> Corner:
-    try:
-        return CORNERS[name]
-    except KeyError:
-        raise OlraError(f"unknown corner '{name}'; OLRA knows {', '.join(CORNERS)}") from None
 
 
 def full_name(cell: str) -> str:

@@ -1,5 +1,5 @@
 * OLRA chain deck template: <<title>>
-* Filled by olra/chain/session.py; run in ngspice's pipe mode, one session a (cell, corner, variant).
+* Filled by olra/chain/deck.py; run in ngspice's pipe mode, one session a (cell, corner, variant).
 * One chain a side state of an input pin: a straight ramp into cell 1, then cells 2 (the middle
 * cell) and 3, each loaded by the next, and cell 4 loading cell 3. The side inputs are tied to
 * the rails of the side state. Between the middle cell's output and cell 3's input lie a 0 V

@@ -8,9 +8,10 @@ import signal
 import subprocess
 from pathlib import Path
 
-from ..chain import session as chain, drive
+from ..chain import drive, results
 from ..cells import delivered
 from ..core import jobs, kit
+from ..core.corner import Corner
 from ..core.errors import OlraError
 from ..core.files import PACKAGE, csv_text, read_csv, read_rows, write_atomic
 from ..wires.layers import read_layers
@@ -34,17 +35,22 @@ WAY_TEXT = {"kit_layer": "kit tt Liberty, set_wire_rc -layer (techlef)",
             "olra": "OLRA's Liberty, OLRA's fitted r and c"}
 
 
+def at_tt(corner: Corner) -> None:
+    if corner.name != CORNER:
+        raise OlraError(f"the Resizer peer runs at {CORNER}, not {corner.name}")
+
+
 def olra_variant() -> str:
     return delivered.pairs()[0][0]
 
 
-def liberty_of(way: str, build: Path) -> Path:
+def liberty_of(way: str, build: Path, corner: Corner) -> Path:
     if way == "olra":
-        path = Path(build) / "lib" / olra_variant() / f"olra_{CORNER}.lib"
+        path = Path(build) / "lib" / olra_variant() / f"olra_{corner.name}.lib"
         if not path.is_file():
             raise OlraError(f"no Liberty {path} (run olra liberty)")
         return path
-    return kit.kit_liberty(CORNER)
+    return corner.kit_lib
 
 
 def fitted_rc(build: Path) -> str:
@@ -70,7 +76,7 @@ def _row(fields: list[str], where: str) -> dict:
     return row
 
 
-def run_one(cell: str, way: str, build: Path, run_dir: Path) -> dict:
+def run_one(cell: str, way: str, build: Path, run_dir: Path, corner: Corner) -> dict:
     """One openroad process for a cell and way: its rows, and a status of ok or the crash. A
     run that exits by itself without every row fails."""
     run_dir = Path(run_dir)
@@ -79,7 +85,7 @@ def run_one(cell: str, way: str, build: Path, run_dir: Path) -> dict:
     out.unlink(missing_ok=True)
     env = {k: v for k, v in os.environ.items() if not k.startswith("OLRA_")}
     env.update(OLRA_CELL=kit.short_name(cell), OLRA_WAY=way,
-               OLRA_LIBERTY=str(liberty_of(way, build).resolve()), OLRA_OUT=str(out.resolve()))
+               OLRA_LIBERTY=str(liberty_of(way, build, corner).resolve()), OLRA_OUT=str(out.resolve()))
     if way == "olra":
         env["OLRA_RC"] = fitted_rc(build)
     command = ["openroad", "-no_init", "-no_splash", "-exit", str(SCRIPT.resolve())]
@@ -130,11 +136,13 @@ def planned() -> list[tuple[str, str]]:
     return [(c, w) for c in CELLS for w in WAYS] + [(c, "kit_layer") for c in CRASHES]
 
 
-def run_resizer(build: Path) -> Path:
+def run_resizer(build: Path, corner: Corner) -> Path:
     """Every (cell, way) in its own process; build/report/resizer.csv."""
+    at_tt(corner)
     build = Path(build)
     (build / "report" / RESIZER).unlink(missing_ok=True)
-    todo = [jobs.Job(f"resizer-{c}-{w}", run_one, (c, w, build, build / "run" / f"resizer-{c}-{w}"))
+    todo = [jobs.Job(f"resizer-{c}-{w}", run_one,
+                      (c, w, build, build / "run" / f"resizer-{c}-{w}", corner))
             for c, w in planned()]
     done = jobs.run(todo)
     rows = []
@@ -177,10 +185,10 @@ def slews_for(build: Path, cell: str) -> tuple[tuple[float, float], ...]:
 
 # beside OLRA's L_s
 
-def table_edges(lib_path: Path, cell: str) -> dict:
+def table_edges(lib_path: Path, cell: str, corner: Corner) -> dict:
     """The cell's input pin capacitance (pF, the larger) and its timing tables' index ranges."""
     name = kit.full_name(cell)
-    if Path(lib_path) == kit.kit_liberty(CORNER):
+    if Path(lib_path) == corner.kit_lib:
         found = liberty_model.read_kit_cell(lib_path, name)
     else:
         cells = {c.name: c for c in liberty_model.read_library(lib_path).cells}
@@ -200,10 +208,10 @@ def table_edges(lib_path: Path, cell: str) -> dict:
 
 def olra_l_s(build: Path, cell: str) -> dict | None:
     """OLRA's chain result of a cell with lengths on the first delivered pair, or None."""
-    path = chain.result_path(build, olra_variant(), CORNER, cell)
+    path = results.result_path(build, olra_variant(), CORNER, cell)
     if not path.is_file():
         return None
-    data = chain.load(build, olra_variant(), CORNER, cell)
+    data = results.load(build, olra_variant(), CORNER, cell)
     return data if data["layers"] else None
 
 
@@ -229,9 +237,10 @@ def drive_limits(build: Path) -> dict[tuple[str, str], tuple[float, float]]:
     return out
 
 
-def write_report(build: Path) -> Path:
+def write_report(build: Path, corner: Corner) -> Path:
     """build/report/peers.csv: each Resizer length beside OLRA's L_s at the same input slews,
     with whether the Resizer read past the driver's tables there."""
+    at_tt(corner)
     build = Path(build)
     edges = {}
     chains = {}
@@ -254,7 +263,7 @@ def write_report(build: Path) -> Path:
             rows.append(row)
             continue
         if (cell, way) not in edges:
-            edges[(cell, way)] = table_edges(liberty_of(way, build), cell)
+            edges[(cell, way)] = table_edges(liberty_of(way, build, corner), cell, corner)
         e = edges[(cell, way)]
         length = float(r["length_um"])
         c_total = float(r["c_ff_per_um"]) * length * 1e-3 + e["pin_pf"]
@@ -272,7 +281,7 @@ def write_report(build: Path) -> Path:
             at = matching(data["layers"].get(r["layer"], {}), slews[0] * 1e-12,
                           slews[1] * 1e-12)
             if at is None:
-                raise OlraError(f"{chain.result_path(build, olra_variant(), CORNER, cell)}: no "
+                raise OlraError(f"{results.result_path(build, olra_variant(), CORNER, cell)}: no "
                                 f"L_s on {r['layer']} at {slews[0]:g} and {slews[1]:g} ps "
                                 f"(run olra all, which takes the Resizer's slews)")
             if not limits:

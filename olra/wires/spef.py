@@ -8,20 +8,18 @@ read it back; olra/wires/reduce.py holds the models alone.
 from __future__ import annotations
 
 import math
-import os
-import re
-import subprocess
 from dataclasses import dataclass
 from pathlib import Path
 
 from .. import __version__
 from . import rctree, reduce, routes, scope
+from ..core import sta
 from ..core.errors import OlraError
+from ..core.sta import STA_DIR
 from .route_extract import read_route
-from ..core.files import PACKAGE, csv_text, write_atomic
+from ..core.files import csv_text, write_atomic
 from .layers import read_layers
 
-STA_DIR = PACKAGE.parent / "sta"
 NET = "route"
 DRIVER_PIN = "u1:Y"
 LOAD_PIN = "u2:A"
@@ -44,8 +42,6 @@ HEADER = """*SPEF "IEEE 1481-1998"
 *R_UNIT 1 OHM
 *L_UNIT 1 HENRY
 """
-# seconds before a hung OpenSTA run fails
-STA_TIMEOUT = 300
 
 
 def spef_path(build: Path, model: str, net: str) -> Path:
@@ -191,40 +187,6 @@ def read_spef_file(path: Path) -> dict[str, Net]:
     return read_spef(text, str(path))
 
 
-# OpenSTA
-
-_STA_NET = re.compile(r"^@olra net (\S+)\s*$")
-_STA_CAP = re.compile(r"^\s*Wire capacitance:\s*([0-9.eE+]+)(?:-([0-9.eE+]+))?\s*$")
-_STA_UNIT = re.compile(r"^\s*capacitance\s+1(fF|pF)\s*$")
-_STA_WARN = re.compile(r"^(Warning|Error)\b", re.IGNORECASE)
-
-
-def run_sta(script: Path, run_dir: Path, env: dict | None = None,
-            base: dict | None = None) -> str:
-    """Run one OpenSTA script in run_dir, in `base` (default this process's environment) with
-    `env` added; its output, kept as sta.out. A non-zero exit, a time-out or any Warning or
-    Error line fails."""
-    run_dir.mkdir(parents=True, exist_ok=True)
-    command = ["sta", "-no_init", "-no_splash", "-exit", str(Path(script).resolve())]
-    try:
-        proc = subprocess.run(command, cwd=run_dir, capture_output=True, text=True,
-                              timeout=STA_TIMEOUT,
-                              env=dict(os.environ if base is None else base, **(env or {})))
-    except FileNotFoundError:
-        raise OlraError("OpenSTA (sta) is not on PATH") from None
-    except subprocess.TimeoutExpired:
-        raise OlraError(f"OpenSTA passed its time-out of {STA_TIMEOUT} s ({script})") from None
-    out = proc.stdout + proc.stderr
-    (run_dir / "sta.out").write_text(out)
-    if proc.returncode != 0:
-        raise OlraError(f"OpenSTA exited {proc.returncode} ({script}): {out.strip()[-300:]}")
-    said = [line for line in out.splitlines() if _STA_WARN.match(line.strip())]
-    if said:
-        raise OlraError(f"OpenSTA: '{said[0].strip()}' ({script}, {len(said)} such lines; "
-                        f"{run_dir / 'sta.out'})")
-    return out
-
-
 def sta_wire_capacitance(files: list[Path], liberty: Path, verilog: Path = STA_DIR / "stage.v",
                          run_dir: Path = Path("build/run/sta-spef")) -> dict[str, float]:
     """Read each SPEF in one OpenSTA session on the two-cell netlist; return report_net's wire
@@ -245,9 +207,9 @@ def sta_wire_capacitance(files: list[Path], liberty: Path, verilog: Path = STA_D
     lines.append("exit")
     script = run_dir / "spef.tcl"
     script.write_text("\n".join(lines) + "\n")
-    out = run_sta(script, run_dir)
+    out = sta.run_sta(script, run_dir)
     found: dict[str, float] = {}
-    for label, (low, high) in report_net_caps(out, f"OpenSTA ({run_dir / 'sta.out'})").items():
+    for label, (low, high) in sta.report_net_caps(out, f"OpenSTA ({run_dir / 'sta.out'})").items():
         current = files[int(label)]
         if low != high:
             raise OlraError(f"OpenSTA: wire capacitance of {current} spans {low} to {high}")
@@ -259,45 +221,6 @@ def sta_wire_capacitance(files: list[Path], liberty: Path, verilog: Path = STA_D
     return found
 
 
-def report_net_caps(out: str, where: str) -> dict[str, tuple[float, float]]:
-    """report_net's wire capacitance (F, low and high) after each "@olra net LABEL" line of an
-    OpenSTA run, by label."""
-    scale = None
-    label = None
-    caps: dict[str, tuple[float, float]] = {}
-    for line in out.splitlines():
-        m = _STA_UNIT.match(line)
-        if m:
-            scale = {"fF": 1e-15, "pF": 1e-12}[m.group(1)]
-            continue
-        m = _STA_NET.match(line)
-        if m:
-            label = m.group(1)
-            continue
-        m = _STA_CAP.match(line)
-        if m and label is not None:
-            if scale is None:
-                raise OlraError(f"{where}: OpenSTA printed no capacitance unit")
-            caps[label] = (float(m.group(1)) * scale, float(m.group(2) or m.group(1)) * scale)
-            label = None
-    return caps
-
-
-_STA_TIME_UNIT = re.compile(r"^\s*time\s+1(ps|ns)\s*$")
-_STA_EDGE = re.compile(r"^@olra edge (rise|fall)\s*$")
-
-
-def _path_line(line: str, pin: str) -> tuple[float, str] | None:
-    """(incremental delay, edge mark) of a report_checks line that ends at `pin`."""
-    words = line.split()
-    if len(words) < 4 or pin not in words:
-        return None
-    at = words.index(pin)
-    if at < 3 or words[at - 1] not in ("^", "v"):
-        return None
-    return float(words[at - 3]), words[at - 1]
-
-
 def sta_wire_delay(spef_file: Path, liberty: Path, run_dir: Path) -> dict[str, float]:
     """OpenSTA's delay (s) of net route from u1/Y to u2/A, by the edge at u2/A (rise, fall),
     through sta/stage.tcl."""
@@ -305,35 +228,20 @@ def sta_wire_delay(spef_file: Path, liberty: Path, run_dir: Path) -> dict[str, f
         if not Path(path).is_file():
             raise OlraError(f"OpenSTA stage timing: missing file {path}")
     run_dir = Path(run_dir)
-    out = run_sta(STA_DIR / "stage.tcl", run_dir,
-                  {"OLRA_LIBERTY": str(Path(liberty).resolve()),
-                   "OLRA_SPEF": str(Path(spef_file).resolve())})
-    scale = None
-    edge = None
+    out = sta.run_sta(STA_DIR / "stage.tcl", run_dir,
+                      {"OLRA_LIBERTY": str(Path(liberty).resolve()),
+                       "OLRA_SPEF": str(Path(spef_file).resolve())})
+    paths = sta.read_paths(out, ["u2/A"], f"OpenSTA ({run_dir / 'sta.out'})")
     found: dict[str, float] = {}
-    for line in out.splitlines():
-        m = _STA_TIME_UNIT.match(line)
-        if m:
-            scale = {"ps": 1e-12, "ns": 1e-9}[m.group(1)]
-            continue
-        m = _STA_EDGE.match(line)
-        if m:
-            edge = m.group(1)
-            continue
-        if edge is None or edge in found:
-            continue
-        hit = _path_line(line, "u2/A")
-        if hit is not None:
-            if scale is None:
-                raise OlraError(f"OpenSTA printed no time unit ({run_dir / 'sta.out'})")
-            mark = "^" if edge == "rise" else "v"
-            if hit[1] != mark:
-                raise OlraError(f"OpenSTA: the {edge} path reaches u2/A with edge {hit[1]}")
-            found[edge] = hit[0] * scale
     for edge in ("rise", "fall"):
-        if edge not in found:
+        got = paths.get(edge, {}).get("u2/A")
+        if got is None:
             raise OlraError(f"OpenSTA gave no {edge} delay at u2/A ({run_dir / 'sta.out'})")
+        if got["edge"] != edge:
+            raise OlraError(f"OpenSTA: the {edge} path reaches u2/A on its {got['edge']} edge")
+        found[edge] = got["delay"]
     return found
+
 
 
 # olra reduce: the check nets from the fitted r and c, and every route's own tree
