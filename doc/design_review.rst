@@ -96,11 +96,11 @@ held by its ``signoff/pending`` row until it lands with its test.
        4.3 and 7). The wire check keeps its extracted reference because it judges reduction, not
        extraction. Building the long wire references from the kit's sheet resistance was not
        taken, because the kit comparison already judges the extraction at those lengths.
-     - ``olra/layers.py`` judges the slope and each long route against the techlef nom.
+     - ``olra/wires/layers.py`` judges the slope and each long route against the techlef nom.
        ``drop_wire_r`` (``fails = "spec:layer_r_met2"``), ``swap_m1_m4_r`` and ``c_x1000`` were
        caught 3 of 3 in run CI-4. ``tests/test_layers.py::test_fault_says_so_and_applies_to_a_copy``
        and ``tests/test_layers.py::test_faults_are_named_in_wires_toml``. The wire check's
-       reference is each route's own R and C as 100 segments (``olra/wires.py``
+       reference is each route's own R and C as 100 segments (``olra/wires/stage.py``
        ``check_points``).
      - plan
    * - O4
@@ -136,7 +136,7 @@ held by its ``signoff/pending`` row until it lands with its test.
      - Each tree is scaled to T_D = 1 ns and driven by a 1 ps step with a 1 ps maximum step.
        t50 / T_D is reported, and 1 + 1e-3 is the stated resolution (the architecture,
        section 4.5).
-     - ``olra/wires.py`` ``step_ratios`` writes t50 / T_D of every route tree and of 12 random
+     - ``olra/wires/step.py`` ``step_ratios`` writes t50 / T_D of every route tree and of 12 random
        trees (seed 20261219) and fails past 1 + 1e-3.
        ``tests/test_wires.py::test_step_delay_of_one_rc_is_ln2_elmore``,
        ``tests/test_wires.py::test_random_trees_stay_within_elmore``,
@@ -148,7 +148,7 @@ held by its ``signoff/pending`` row until it lands with its test.
      - low
      - floor(G x s) in binary floats gives 28 for G = 100 and s = 0.29.
      - Exact decimal arithmetic, with that case as a test (the architecture, section 4.7).
-     - ``olra/metrics.py`` ``clock_hops``, which ``olra reach`` uses,
+     - ``olra/wires/metrics.py`` ``clock_hops``, which ``olra reach`` uses,
        ``tests/test_metrics.py::test_clock_hops_where_binary_floats_fall_one_short`` and
        ``tests/test_reach.py`` (100 x 0.29 and 30 x 0.1 through the command's own functions,
        and just past each).
@@ -160,7 +160,7 @@ held by its ``signoff/pending`` row until it lands with its test.
      - rc runs at tt, ss and ff, c and plain at tt only. One transient carries both edges.
        Signoff's own re-simulation is measured before corners are added (the architecture,
        sections 4.4 and 10).
-     - ``olra/measure.py`` ``arc_meas`` measures both edges in one transient
+     - ``olra/core/measure.py`` ``arc_meas`` measures both edges in one transient
        (``tests/test_measure.py::test_arc_meas_negative_unate_edge_1_is_the_output_fall``).
        Each cell configuration of signoff took about 7 s wall in run CI-1. Corners ss and ff
        are not built, rows ``olra:corners:ss`` and ``olra:corners:ff``.
@@ -193,7 +193,7 @@ held by its ``signoff/pending`` row until it lands with its test.
        on a 100-segment stage (2.15 GB after 100). Eight workers would pass 24 GiB.
      - ``destroy all`` after each measurement, and workers = min(nproc, free memory / 2 GB)
        (the architecture, sections 4.4 and 10).
-     - ``olra/spice.py`` ``point_block`` ends every point of the cell and wire sessions with
+     - ``olra/core/spice.py`` ``point_block`` ends every point of the cell and wire sessions with
        ``destroy all``. ``tests/test_sessions.py::test_session_memory_is_flat_over_200_points``
        (a 200-point session within 5 MB of a 20-point one),
        ``tests/test_sessions.py::test_session_memory_grows_without_destroy`` and
@@ -207,10 +207,10 @@ held by its ``signoff/pending`` row until it lands with its test.
        architecture, section 4.4). The window is 10 expected delays and the step 1/200 of one.
        A window of 5 moved the buf_8 elmore error on li1 at 5120 um from -8.3 % to -10.8 % in
        a run before commit 539ff58, so the window stays at 10.
-     - ``olra/measure.py`` ``sizing`` with
+     - ``olra/core/measure.py`` ``sizing`` with
        ``tests/test_measure.py::test_sizing_follows_the_expected_delay``, and
        ``tests/test_measure.py::test_output_6_percent_off_the_rail_fails`` for a point not
-       settled at its window's end. The wire check's ``timing`` in ``olra/wires.py`` counts the
+       settled at its window's end. The wire check's ``timing`` in ``olra/wires/stage.py`` counts the
        wire's own Elmore delay. In run CI-5 (inv_1) li1 at 7000 um ran 2.45 us at a 0.61 ns
        maximum step and met5 at 30 um ran 4.56 ns at 1.09 ps, both about 4,000 steps.
      - plan
@@ -282,7 +282,7 @@ held by its ``signoff/pending`` row until it lands with its test.
        architecture, section 4.4, says so. Section 10 recounts with refined grids (18 minutes
        on 2 cores at tt) and runs ss and ff in CI on a fixed committed sample of cells, with the
        full set in ``make release``.
-     - ``olra/measure.py`` ``sizing`` with
+     - ``olra/core/measure.py`` ``sizing`` with
        ``tests/test_measure.py::test_sizing_follows_the_expected_delay`` and
        ``tests/test_measure.py::test_sizing_window_grows_with_load_and_slew``. On the refined
        grids ``olra characterise`` took 197 s (rc), 176 s (c) and 173 s (plain) on 2 cores in
@@ -299,7 +299,7 @@ held by its ``signoff/pending`` row until it lands with its test.
        (``left_out_arcs``). Intrinsic, reach and path take their cells and arcs from it, and
        the path uses the first variant whose list holds every arc of clkbuf_4, buf_8 and inv_1
        (the architecture, sections 4.7 and 4.8).
-     - ``olra/delivered.py`` with
+     - ``olra/cells/delivered.py`` with
        ``tests/test_delivered.py::test_left_out_of_the_committed_list`` and
        ``tests/test_delivered.py::test_left_out_arcs_are_read_and_checked``. Intrinsic, reach
        and path take their cells from it (``tests/test_path.py::test_no_variant_fails``).
@@ -401,7 +401,7 @@ held by its ``signoff/pending`` row until it lands with its test.
      - L_cap and L_slew stand beside L_s. An L_s past either is flagged and kept out of the
        headline table, and the report says where the Resizer read past a table (the
        architecture, sections 4.7 and 9).
-     - ``olra/drive.py`` (``l_cap_um``, ``l_slew_um`` and the flags ``l_d_past``, ``l_x_past`` and
+     - ``olra/chain/drive.py`` (``l_cap_um``, ``l_slew_um`` and the flags ``l_d_past``, ``l_x_past`` and
        ``l_s_past``), ``tests/test_chain.py::test_a_length_past_l_cap_or_l_slew_is_flagged``,
        ``tests/test_chain_built.py::test_l_cap_of_each_row_is_the_liberty_limit_over_c`` and
        ``test_l_slew_point_again_in_a_deck_of_this_tests_own``; the headline table of the
@@ -1074,7 +1074,9 @@ held by its ``signoff/pending`` row until it lands with its test.
        ``olra/*.py`` prerequisites stop seeing the modules that move into folders.
      - The digest keeps the scripts' path text ``olra/magic/...`` and reads the scripts from the
        package's ``magic/`` folder wherever ``grids.py`` lies. The Makefile's prerequisites
-       follow the modules into their folders.
+       follow the modules into their folders. The scripts' own comments still name
+       ``olra/extract.py``: their bytes enter every digest, so they are rewritten with the next
+       ``make refine``.
      - ``tests/test_layout.py::test_committed_digest_recomputes_after_move`` (one committed
        digest per variant recomputed from the build) and
        ``tests/test_layout.py::test_makefile_sees_every_module``.

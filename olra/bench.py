@@ -11,13 +11,11 @@ from __future__ import annotations
 import sys
 from pathlib import Path
 
-from .chain import intrinsic as intrinsic_check
-from .wires import layers as layer_report
 from . import sample
-from .wires import scope
+from .chain import intrinsic as intrinsic_check
 from .core.errors import OlraError
 from .timing import path as path_check
-from .wires import check
+from .wires import check, layers as layer_report, scope
 
 BUILD = Path("build")
 

@@ -2,17 +2,16 @@
 from __future__ import annotations
 
 import bisect
-import json
 import math
 import subprocess
 from dataclasses import dataclass
 from pathlib import Path
 
-from .cells import delivered
-from .wires import reduce, scope
 from . import sample
+from .cells import delivered
 from .core.errors import OlraError
-from .core.files import read_rows, write_atomic
+from .core.files import read_json, read_rows, row_number, write_atomic
+from .wires import reduce, scope
 
 REPORT = "report.md"
 ROOT = Path(__file__).parent.parent
@@ -119,24 +118,9 @@ def draw(errors: Errors, folder: Path) -> Path:
 
 # the error sets
 
-def _float(row: dict, key: str, where: str) -> float:
-    try:
-        x = float(row[key])
-    except (KeyError, TypeError, ValueError):
-        raise OlraError(f"{where}: no number in '{key}' ({row.get(key)!r})") from None
-    if not math.isfinite(x):
-        raise OlraError(f"{where}: '{key}' is {x}")
-    return x
-
-
 def _signoff(build: Path, name: str) -> dict:
     path = Path(build) / "signoff" / name / "report.json"
-    try:
-        data = json.loads(path.read_text())
-    except OSError:
-        raise OlraError(f"missing {path} (run signoff run for {name})") from None
-    except ValueError as exc:
-        raise OlraError(f"{path}: garbled ({exc})") from None
+    data = read_json(path, f"missing {path} (run signoff run for {name})")
     if not isinstance(data, dict) or not isinstance(data.get("checks"), dict):
         raise OlraError(f"{path}: no checks")
     return data
@@ -149,8 +133,8 @@ def midpoint_errors(build: Path) -> Errors:
     values = []
     for f in files:
         for r in read_rows(f, "olra midpoints"):
-            values.append(tolerance_share(_float(r, "table_ps", str(f)),
-                                          _float(r, "ngspice_ps", str(f))))
+            values.append(tolerance_share(row_number(r, "table_ps", str(f)),
+                                          row_number(r, "ngspice_ps", str(f))))
     return Errors("liberty_midpoints", "Liberty against ngspice at the committed sample's "
                   "midpoints", tuple(values), 1.0, "5 % or 2 ps, as a share",
                   ", ".join(f"build/report/{f.name}" for f in files) + " (olra midpoints)")
@@ -201,7 +185,7 @@ def kit_errors(build: Path, name: str, corner: str = "tt") -> Errors:
     rows = read_rows(path, f"signoff run for {name}")
     values = []
     for r in rows:
-        own, kit = _float(r, "own_ps", str(path)), _float(r, "kit_ps", str(path))
+        own, kit = row_number(r, "own_ps", str(path)), row_number(r, "kit_ps", str(path))
         if not kit > 0:
             raise OlraError(f"{path}: kit_ps {kit}")
         values.append((own / kit - 1) * 100)
@@ -221,8 +205,8 @@ def wire_errors(build: Path, model: str, kind: str, scope_list: Path = scope.LIS
         if r.get("model") != model:
             continue
         pair = scope.pair(model, r["layer"], scope_list)
-        if pair is not None and pair.allows(_float(r, "length_um", str(path))):
-            values.append(_float(r, key, str(path)))
+        if pair is not None and pair.allows(row_number(r, "length_um", str(path))):
+            values.append(row_number(r, key, str(path)))
     bound = WIRE_BOUNDS[model][0 if kind == "delay" else 1]
     return Errors(f"wires_{model}_{kind}", f"{model} {kind} against the 100-segment wire, "
                   f"judged lengths, six layers", tuple(values), bound, "each layer",
@@ -234,7 +218,7 @@ def intrinsic_errors(build: Path, against: str) -> Errors:
     rows = [r for r in read_rows(path, "olra intrinsic") if r.get("gated") == "yes"
             and r.get("delivered") == "yes"]
     key = {"self": "self_error_pct", "kit": "kit_error_pct"}[against]
-    values = tuple(_float(r, key, str(path)) for r in rows)
+    values = tuple(row_number(r, key, str(path)) for r in rows)
     if against == "self":
         return Errors("intrinsic_self", "Intrinsic delay against OLRA's Liberty, delivered "
                       "cells", values, 5.0, "each pin and edge",
@@ -247,7 +231,7 @@ def path_errors(build: Path, kind: str) -> Errors:
     path = Path(build) / "report" / "path_stages.csv"
     key = {"delay": "incr_error_pct", "slew": "slew_error_pct"}[kind]
     rows = read_rows(path, "olra path")
-    values = tuple(_float(r, key, str(path)) for r in rows
+    values = tuple(row_number(r, key, str(path)) for r in rows
                    if r.get(key) not in ("", None) and r.get("pin") != "u0/A")
     return Errors(f"path_stages_{kind}", f"Path stage by stage, {kind}, OpenSTA against ngspice",
                   values, 10.0, "on the whole path", "build/report/path_stages.csv (olra path)")

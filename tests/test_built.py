@@ -9,32 +9,18 @@ import re
 from pathlib import Path
 
 import pytest
+from kitcheck import built_rows, ngspice_values, ramp_delay, reader_refuses
 
-from olra.core.corner import resolve
-from olra.cells import grids, refine
-from olra.core import kit
-from olra.wires import rctree, reduce, routes, scope, spef
+from olra.cells import grids, liberty_model, nldm, refine
 from olra.cells.extract import netlist_path
+from olra.core import kit
+from olra.core.corner import resolve
+from olra.wires import check, rctree, reduce, routes, scope, spef, stage, step
 from olra.wires.route_extract import read_route
-
-from kitcheck import ngspice_value, ngspice_values
-from olra.cells import liberty_model
-from olra.cells import nldm
-from olra.wires import check
-from olra.wires import stage
-from olra.wires import step
 
 ROOT = Path(__file__).parent.parent
 BUILD = ROOT / "build"
 CASES = ROOT / routes.CASES
-
-
-def report(name):
-    path = BUILD / "report" / name
-    if not path.is_file():
-        pytest.fail(f"missing {path}: run the flow first (make run)")
-    lines = [ln for ln in path.read_text().splitlines() if ln and not ln.startswith("#")]
-    return list(csv.DictReader(lines))
 
 
 def route_trees():
@@ -55,7 +41,7 @@ def test_every_route_tree_keeps_its_figures(model):
 
 
 def test_reduce_report_keeps_every_figure():
-    rows = report(spef.REPORT)
+    rows = built_rows(spef.REPORT)
     assert {r["source"] for r in rows} == {"fit", "route"}
     assert len([r for r in rows if r["source"] == "route"]) == 3 * len(routes.read_table(CASES))
     for r in rows:
@@ -85,7 +71,7 @@ def test_spef_written_exactly_where_the_scope_allows_and_equals_its_model():
 
 
 def test_step_delay_report_covers_every_route_within_elmore():
-    rows = report(step.STEP_REPORT)
+    rows = built_rows(step.STEP_REPORT)
     names = {r["tree"] for r in rows if r["kind"] == "route"}
     assert names == {r.name for r in routes.read_table(CASES)}
     assert any(r["kind"] == "random" for r in rows)
@@ -102,7 +88,7 @@ def test_wires_of_one_layer_are_that_layers_sessions_only():
 
 
 def test_wire_delays_rise_with_length_on_every_set_b_series():
-    rows = report(check.REPORT)
+    rows = built_rows(check.REPORT)
     for r in rows:
         for key in ("length_um", "ref_delay_ps", "model_delay_ps"):
             r[key] = float(r[key])
@@ -158,7 +144,7 @@ def test_scope_row_figures_are_read_and_a_stale_slew_is_caught():
 def test_every_greatest_length_stands_on_pending_with_the_run_figure():
     """Each pi1 and elmore pair past its greatest length has its row, and the row's delay and
     slew figures are the ones this build measured, within 0.1 point."""
-    rows = {r["figure"]: r for r in report(check.FIGURES)}
+    rows = {r["figure"]: r for r in built_rows(check.FIGURES)}
     pending = (ROOT / "signoff" / "pending").read_text()
     for pair in scope.pairs():
         if pair.greatest_um is None:
@@ -211,7 +197,7 @@ def test_written_tables_stand_on_committed_grids_of_this_build():
 
 
 def midpoint_rows(cell, variant):
-    rows = report(f"midpoints_{variant}_tt_{cell}.csv")
+    rows = built_rows(f"midpoints_{variant}_tt_{cell}.csv")
     if not rows:
         pytest.fail(f"no midpoint rows for {cell} {variant}")
     return rows
@@ -236,23 +222,10 @@ def test_midpoint_against_a_second_simulation():
     slew, load = float(row["slew_ns"]), float(row["load_pf"])
     ramp_ns = slew / 0.6
     netlist = BUILD / "extract" / "c" / "sky130_fd_sc_hd__nand3_2.spice"
-    deck = f"""* second simulation: nand3_2 (c) A->Y cell_fall at a midpoint of its committed grid
-.lib "{kit.models_lib()}" tt
-.include "{netlist.resolve()}"
-.temp 25
-Vdd vpwr 0 1.8
-Vin a 0 PWL(0 0 0.05n 0 {0.05 + ramp_ns:.6f}n 1.8)
-X1 a vpwr vpwr 0 0 vpwr vpwr y sky130_fd_sc_hd__nand3_2
-C1 y 0 {load}p
-.control
-tran 0.1p {0.05 + ramp_ns + 8:.4f}n
-meas tran d TRIG v(a) VAL=0.9 RISE=1 TARG v(y) VAL=0.9 FALL=1
-print d
-quit
-.endc
-.end
-"""
-    got_ps = ngspice_value(deck, "d") * 1e12
+    got_ps = ramp_delay("nand3_2 (c) A->Y cell_fall at a midpoint of its committed grid",
+                        netlist.resolve(),
+                        "X1 a vpwr vpwr 0 0 vpwr vpwr y sky130_fd_sc_hd__nand3_2", "y", "FALL",
+                        load, ramp_ns, f"tran 0.1p {0.05 + ramp_ns + 8:.4f}n") * 1e12
     assert got_ps == pytest.approx(float(row["ngspice_ps"]), rel=0.01)
 
 
@@ -314,23 +287,9 @@ def test_buf_8_cell_rise_at_a_large_load_against_a_second_simulation():
     ramp_ns = slew / 0.6
     netlist = BUILD / "extract" / "rc" / "sky130_fd_sc_hd__buf_8.spice"
     stop_ns = 0.05 + ramp_ns + 3 * table.values[i][j] + 1
-    deck = f"""* second simulation: buf_8 (rc) A->X cell_rise at {slew} ns, {load} pF
-.lib "{kit.models_lib()}" tt
-.include "{netlist.resolve()}"
-.temp 25
-Vdd vpwr 0 1.8
-Vin a 0 PWL(0 0 0.05n 0 {0.05 + ramp_ns:.6f}n 1.8)
-X1 a 0 0 vpwr vpwr x sky130_fd_sc_hd__buf_8
-C1 x 0 {load}p
-.control
-tran 1p {stop_ns:.4f}n 0 1p
-meas tran d TRIG v(a) VAL=0.9 RISE=1 TARG v(x) VAL=0.9 RISE=1
-print d
-quit
-.endc
-.end
-"""
-    got_ns = ngspice_value(deck, "d") * 1e9
+    got_ns = ramp_delay(f"buf_8 (rc) A->X cell_rise at {slew} ns, {load} pF", netlist.resolve(),
+                        "X1 a 0 0 vpwr vpwr x sky130_fd_sc_hd__buf_8", "x", "RISE", load, ramp_ns,
+                        f"tran 1p {stop_ns:.4f}n 0 1p") * 1e9
     assert table.values[i][j] == pytest.approx(got_ns, rel=0.01), (slew, load)
 
 
@@ -478,13 +437,6 @@ def test_a_listed_point_stays_true(table, left, reason, words):
 
 
 def test_a_missing_or_garbled_points_list_fails(tmp_path):
-    with pytest.raises(FileNotFoundError):
-        read_points(tmp_path / "points.csv")
-    path = tmp_path / "points.csv"
-    path.write_text("# x\nvariant,corner,cell,related_pin,output,kind,slew_ns,load_pf,found_by\n")
-    with pytest.raises(ValueError, match="no points"):
-        read_points(path)
-    path.write_text("variant,corner,cell,related_pin,output,kind,slew_ns,load_pf,found_by\n"
-                    "c,tt,mux2i_1,S,Y,rise_slew,0.1,0.001,x\n")
-    with pytest.raises(ValueError, match="garbled point"):
-        read_points(path)
+    head = "variant,corner,cell,related_pin,output,kind,slew_ns,load_pf,found_by\n"
+    reader_refuses(read_points, tmp_path / "points.csv", "# x\n" + head, "no points",
+                   [head + "c,tt,mux2i_1,S,Y,rise_slew,0.1,0.001,x\n"], "garbled point")

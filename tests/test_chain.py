@@ -7,15 +7,13 @@ from pathlib import Path
 
 import pytest
 
+from olra.cells import liberty_model, nldm, tables
 from olra.chain import deck, drive, intrinsic, results, search, session
-from olra.cells import tables
+from olra.core import liberty_header
 from olra.core.corner import resolve
 from olra.core.errors import OlraError
 from olra.core.measure import ArcPoint, Thresholds
 from olra.core.spice import spice_number
-from olra.cells import liberty_model
-from olra.cells import nldm
-from olra.core import liberty_header
 
 ROOT = Path(__file__).parent.parent
 BUILD = ROOT / "build"

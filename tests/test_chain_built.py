@@ -7,20 +7,17 @@ import re
 from pathlib import Path
 
 import pytest
+from kitcheck import built_rows, ngspice_values
 
-from olra.core.corner import resolve
+from olra import sample
+from olra.cells import liberty_model, nldm, tables
 from olra.chain import drive, intrinsic, session
 from olra.chain.deck import EDGES, INPUT_SLEW_NS, SEGMENTS, drive_resistance, timing
 from olra.chain.results import chosen, load, result_path
 from olra.chain.search import MAX_ITERATIONS, REL_TOL, check_rising
 from olra.core import kit
-from olra.cells import tables
-from olra import sample
+from olra.core.corner import resolve
 from olra.core.measure import ArcPoint, Thresholds
-
-from kitcheck import ngspice_values
-from olra.cells import liberty_model
-from olra.cells import nldm
 
 ROOT = Path(__file__).parent.parent
 BUILD = ROOT / "build"
@@ -34,11 +31,7 @@ def results():
 
 
 def drive_rows():
-    path = BUILD / "report" / "drive.csv"
-    if not path.is_file():
-        pytest.fail(f"missing {path}: run the flow first (make run)")
-    lines = [ln for ln in path.read_text().splitlines() if ln and not ln.startswith("#")]
-    return list(csv.DictReader(lines))
+    return built_rows("drive.csv")
 
 
 def test_t_w_rises_with_length_over_every_bisection():

@@ -9,10 +9,9 @@ from pathlib import Path
 
 import pytest
 
-from olra.core.corner import resolve
-from olra.cells import characterise as C
-from olra.cells import extract
+from olra.cells import characterise as C, extract
 from olra.core import kit
+from olra.core.corner import resolve
 from olra.core.errors import OlraError
 
 KIT = Path(os.environ.get("PDK_ROOT", "/nokit")) / "sky130A"

@@ -164,3 +164,10 @@ def test_reach_writes_under_the_build_folder_given(tmp_path):
     assert r.stdout == "build/release/report/reach.csv\n"
     assert (drive_csv.parent / "reach.csv").is_file()
     assert not (tmp_path / "build" / "report").exists()
+
+
+def test_unknown_corner_fails_in_one_line(tmp_path):
+    r = olra(["liberty", "--corner", "nokit", "--variant", "plain"], tmp_path)
+    assert r.returncode == 1
+    assert r.stderr == "olra liberty: error: unknown corner 'nokit'; the corners are tt, ss, ff\n"
+    assert not (tmp_path / "build").exists()

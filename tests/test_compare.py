@@ -2,8 +2,8 @@
 import pytest
 
 from olra.cells import compare
-from olra.core.errors import OlraError
 from olra.cells.nldm import Table
+from olra.core.errors import OlraError
 
 KIT = Table((0.1, 0.3), (0.01, 0.05), ((1.0, 3.0), (2.0, 6.0)), "kit test")
 

@@ -4,9 +4,9 @@ from pathlib import Path
 
 import pytest
 
-from olra.core.corner import resolve
 from olra.cells import grids
 from olra.core import kit
+from olra.core.corner import resolve
 from olra.core.errors import OlraError
 
 KIT = Path(os.environ.get("PDK_ROOT", "/nokit")) / "sky130A"

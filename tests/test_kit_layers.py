@@ -6,11 +6,10 @@ number written in that file.
 from __future__ import annotations
 
 import pytest
+from kitcheck import needs
 
 from olra.core import kit
 from olra.core.errors import OlraError
-
-from kitcheck import needs
 
 TLEF = """
 LAYER li1

@@ -11,13 +11,12 @@ import subprocess
 from pathlib import Path
 
 import pytest
+from kitcheck import needs
 
 from olra import bench
 from olra.core import kit
-from olra.wires import layers, routes
 from olra.core.errors import OlraError
-
-from kitcheck import needs
+from olra.wires import layers, routes
 
 ROOT = Path(__file__).parent.parent
 FAULTS = sorted((ROOT / "tests" / "faults").glob("*.patch"))
@@ -183,9 +182,9 @@ def _set(text: str, layer: str, key: str, value: str) -> str:
 @needs_kit
 @pytest.mark.parametrize("layer, key, value, what", [
     ("met5", "layer", "nokit", "layers"),
-    ("met1", "layer_c_pct", "x", "met1 has no number layer_c_pct"),
-    ("met1", "layer_r_pct", "", "met1 has no number layer_r_pct"),
-    ("met3", "layer_r_pct", "nan", "met3 layer_r_pct is nan"),
+    ("met1", "layer_c_pct", "x", "met1: no number in 'layer_c_pct'"),
+    ("met1", "layer_r_pct", "", "met1: no number in 'layer_r_pct'"),
+    ("met3", "layer_r_pct", "nan", "met3: 'layer_r_pct' is nan"),
 ])
 def test_garbled_report_fails(tmp_path, layer, key, value, what):
     build = _build(tmp_path)

@@ -13,6 +13,7 @@ import tomllib
 from pathlib import Path
 
 import pytest
+from kitcheck import reader_refuses
 
 from olra.cells import delivered
 from olra.chain import intrinsic
@@ -271,18 +272,9 @@ def test_a_cell_the_build_did_not_measure_fails():
 
 
 def test_a_missing_or_garbled_median_report_fails(tmp_path):
-    with pytest.raises(FileNotFoundError):
-        read_medians(tmp_path / "kit_median.csv")
-    path = tmp_path / "kit_median.csv"
-    path.write_text("variant,corner,cell,entries,median_abs_error_pct\n")
-    with pytest.raises(ValueError, match="no rows"):
-        read_medians(path)
-    path.write_text("variant,corner,cell,entries,median_abs_error_pct\nrc,tt,x,4,ten\n")
-    with pytest.raises(ValueError, match="garbled row"):
-        read_medians(path)
-    path.write_text("variant,corner,cell\nrc,tt,x\n")
-    with pytest.raises(ValueError, match="garbled row"):
-        read_medians(path)
+    head = "variant,corner,cell,entries,median_abs_error_pct\n"
+    reader_refuses(read_medians, tmp_path / "kit_median.csv", head, "no rows",
+                   [head + "rc,tt,x,4,ten\n", "variant,corner,cell\nrc,tt,x\n"], "garbled row")
 
 
 def test_rows_of_the_other_set_are_not_read():
@@ -386,22 +378,14 @@ def test_an_intrinsic_row_is_no_stale_kit_median_row():
 
 
 def test_a_missing_or_garbled_intrinsic_report_fails(tmp_path):
-    with pytest.raises(FileNotFoundError):
-        read_intrinsic(tmp_path / "intrinsic.csv")
-    path = tmp_path / "intrinsic.csv"
-    path.write_text("# header\nvariant,corner,cell,pin,delivered,self_error_pct\n")
-    with pytest.raises(ValueError, match="no rows"):
-        read_intrinsic(path)
+    short = "variant,corner,cell,pin,delivered,self_error_pct\n"
     head = "variant,corner,cell,pin,edge,delivered,gated,self_error_pct,table_error_pct," \
            "edge_share_pct\n"
-    for line in ("c,tt,x,A,rise,yes,yes,five,1,2\n", "c,tt,x,A,rise,yes,maybe,3,1,2\n",
-                 "c,tt,x,A,rise,yes,yes,3,1,\n"):
-        path.write_text(head + line)
-        with pytest.raises(ValueError, match="garbled row"):
-            read_intrinsic(path)
-    path.write_text("variant,corner,cell,pin,delivered,self_error_pct\nc,tt,x,A,yes,3\n")
-    with pytest.raises(ValueError, match="garbled row"):
-        read_intrinsic(path)
+    garbled = [head + line for line in ("c,tt,x,A,rise,yes,yes,five,1,2\n",
+                                        "c,tt,x,A,rise,yes,maybe,3,1,2\n",
+                                        "c,tt,x,A,rise,yes,yes,3,1,\n")]
+    reader_refuses(read_intrinsic, tmp_path / "intrinsic.csv", "# header\n" + short, "no rows",
+                   garbled + [short + "c,tt,x,A,yes,3\n"], "garbled row")
 
 
 def test_every_row_of_the_report_adds_up():

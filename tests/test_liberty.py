@@ -11,15 +11,10 @@ from pathlib import Path
 
 import pytest
 
-from olra.core import kit
+from olra.cells import functions, liberty_model, liberty_writer, nldm
+from olra.core import kit, liberty_header, liberty_syntax
 from olra.core.corner import resolve
 from olra.core.errors import OlraError
-from olra.cells import functions
-from olra.cells import liberty_writer
-from olra.cells import liberty_model
-from olra.cells import nldm
-from olra.core import liberty_header
-from olra.core import liberty_syntax
 
 DATA = Path(__file__).parent / "cases" / "liberty"
 

@@ -8,11 +8,9 @@ from pathlib import Path
 
 import pytest
 
-from olra.core import measure
+from olra.core import liberty_header, liberty_syntax, measure
 from olra.core.errors import OlraError
 from olra.core.measure import Thresholds
-from olra.core import liberty_header
-from olra.core import liberty_syntax
 
 HEADER = liberty_header.header_of(liberty_syntax.read_liberty(
     Path(__file__).parent / "cases" / "liberty" / "small_header.lib"))

@@ -3,8 +3,8 @@ import math
 
 import pytest
 
-from olra.wires import metrics
 from olra.core.errors import OlraError
+from olra.wires import metrics
 
 # Repeater sets (R, C', R_w, C_w). The first is the lecture's gate and metal2 figures in ohm, F
 # and um. The second has a large R_w C_w, the third a small one, the fourth is unitless.

@@ -4,14 +4,11 @@ from pathlib import Path
 
 import pytest
 
-from olra.core.corner import resolve
 from olra.core import kit
-from olra.wires import rctree, reduce, scope, spef
+from olra.core.corner import resolve
 from olra.core.errors import OlraError
-from olra.timing import path
-from olra.timing import path_design
-from olra.timing import path_spice
-from olra.timing import path_sta
+from olra.timing import path, path_design, path_spice, path_sta
+from olra.wires import rctree, reduce, scope, spef
 
 ROOT = Path(__file__).parent.parent
 CASES = ROOT / "tests" / "cases" / "path"

@@ -4,41 +4,24 @@ import shutil
 from pathlib import Path
 
 import pytest
+from kitcheck import built_rows, need_sta, ngspice_values
 
-from olra.core import kit
-from olra.wires import routes
+from olra.cells.extract import netlist_path
+from olra.core import kit, liberty_header
 from olra.core.corner import resolve
 from olra.core.errors import OlraError
-from olra.cells.extract import netlist_path
-from olra.wires.route_extract import read_route
 from olra.core.measure import T_DELAY, Thresholds
-
-from kitcheck import ngspice_values
-from olra.core import liberty_header
-from olra.timing import path
-from olra.timing import path_design
-from olra.timing import path_sta
+from olra.timing import path, path_design, path_sta
+from olra.wires import routes
+from olra.wires.route_extract import read_route
 
 ROOT = Path(__file__).parent.parent
 BUILD = ROOT / "build"
 
 
-def rows(name):
-    p = BUILD / "report" / name
-    if not p.is_file():
-        pytest.fail(f"missing {p}: run the flow first (make run)")
-    lines = [ln for ln in p.read_text().splitlines() if ln and not ln.startswith("#")]
-    return list(csv.DictReader(lines))
-
-
-def need_sta():
-    if shutil.which("sta") is None:
-        pytest.fail("OpenSTA (sta) is missing")
-
-
 def test_report_holds_each_configuration():
     v = path_design.variant(BUILD, resolve("tt"))
-    got = {(r["library"], r["model"], r["calculator"], r["edge"]): r for r in rows(path.REPORT)}
+    got = {(r["library"], r["model"], r["calculator"], r["edge"]): r for r in built_rows(path.REPORT)}
     assert len(got) == 2 * len(path.configurations(v))
     for library, model, calc in path.configurations(v):
         for edge in path_design.EDGES:
@@ -55,7 +38,7 @@ def test_report_holds_each_configuration():
 
 
 def test_every_sdf_written_was_read_back():
-    timed = [r for r in rows(path.REPORT) if r["timed"] == "yes"]
+    timed = [r for r in built_rows(path.REPORT) if r["timed"] == "yes"]
     written = sorted(p.stem for p in (BUILD / "sdf").glob("path-*.sdf"))
     assert written == sorted({f"path-{r['library']}-{r['model']}-{r['calculator']}"
                               for r in timed})
@@ -87,8 +70,8 @@ def test_an_sdf_without_its_delays_misses_the_read_back_bound(tmp_path):
 
 
 def test_stage_breakdown_adds_up_to_the_path():
-    stages = rows(path.STAGE_REPORT)
-    judged = {r["edge"]: r for r in rows(path.REPORT) if r["judged"] == "yes"}
+    stages = built_rows(path.STAGE_REPORT)
+    judged = {r["edge"]: r for r in built_rows(path.REPORT) if r["judged"] == "yes"}
     for edge in path_design.EDGES:
         mine = [r for r in stages if r["edge"] == edge]
         assert [r["pin"] for r in mine] == [p.name for p in path_design.pins(resolve("tt"))]
@@ -136,7 +119,7 @@ def test_first_stage_again_in_a_deck_of_its_own():
     route = read_route(BUILD, next(r for r in routes.read_table(routes.CASES)
                                    if r.name == "met2_1000um"))
     got = ngspice_values(first_stage_deck(v, route, th, c), ["rise", "fall"])
-    stages = {(r["edge"], r["pin"]): r for r in rows(path.STAGE_REPORT)}
+    stages = {(r["edge"], r["pin"]): r for r in built_rows(path.STAGE_REPORT)}
     for edge in path_design.EDGES:
         deck = float(stages[(edge, "u1/A")]["ngspice_arrival_ps"]) * 1e-12
         assert got[edge] == pytest.approx(deck, rel=0.01), edge

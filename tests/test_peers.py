@@ -5,11 +5,12 @@ import subprocess
 from pathlib import Path
 
 import pytest
+from kitcheck import built_rows
 
 from olra.core import kit
-from olra.timing import peers
 from olra.core.corner import resolve
 from olra.core.errors import OlraError
+from olra.timing import peers
 
 ROOT = Path(__file__).parent.parent
 BUILD = ROOT / "build"
@@ -164,10 +165,7 @@ def direct_length(tmp_path, cell, rc_line):
 
 
 def resizer_row(cell, way, layer, state):
-    path = BUILD / "report" / peers.RESIZER
-    if not path.is_file():
-        pytest.fail(f"missing {path}: run the flow first (make run)")
-    rows = list(csv.DictReader(ln for ln in path.open() if not ln.startswith("#")))
+    rows = built_rows(peers.RESIZER)
     return next(r for r in rows if (r["cell"], r["way"], r["layer"], r["state"])
                 == (cell, way, layer, state))
 

@@ -3,14 +3,11 @@ inv_1 with a tech copy."""
 from pathlib import Path
 
 import pytest
-
-from olra.cells import extract, netlist, rclass
-from olra.core import magic
-from olra.core import kit
-from olra.core.errors import OlraError
-
 from kitcheck import needs
-from olra.cells import nldm
+
+from olra.cells import extract, netlist, nldm, rclass
+from olra.core import kit, magic
+from olra.core.errors import OlraError
 
 TECH = """tech
   sky130A

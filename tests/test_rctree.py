@@ -3,8 +3,8 @@ import math
 
 import pytest
 
-from olra.wires import rctree
 from olra.core.errors import OlraError
+from olra.wires import rctree
 
 
 def branched():

@@ -6,10 +6,10 @@ from decimal import Decimal
 import pytest
 
 from olra import cli
-from olra.core.corner import resolve
-from olra.core import kit
-from olra.wires import metrics
 from olra.chain import reach
+from olra.core import kit
+from olra.core.corner import resolve
+from olra.wires import metrics
 
 COLUMNS = ["variant", "corner", "cell", "layer", "pin", "l_d_um", "l_x_um", "l_s_um",
            "l_s_input_slew_ps", "l_d_past", "l_x_past", "l_s_past", "delivered"]

@@ -3,8 +3,8 @@ import random
 
 import pytest
 
-from olra.wires import rctree, reduce, spef
 from olra.core.errors import OlraError
+from olra.wires import rctree, reduce, spef
 from olra.wires.step import random_tree
 
 SEED = 4242

@@ -4,8 +4,8 @@ import math
 
 import pytest
 
-from olra.core.corner import resolve
 from olra.cells import characterise, grids, refine, tables
+from olra.core.corner import resolve
 from olra.core.errors import OlraError
 
 I1 = [0.01, 0.05, 0.2, 0.6, 1.5]              # ns

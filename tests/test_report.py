@@ -4,6 +4,7 @@ import json
 from pathlib import Path
 
 import pytest
+from kitcheck import built_rows
 
 from olra import report
 from olra.core.errors import OlraError
@@ -188,11 +189,7 @@ def test_answer_lists_each_delivered_pair(tmp_path):
 
 def test_answer_cites_the_drive_report():
     """The report's L_s of each cell and layer is the drive report's."""
-    path = BUILD / "report" / "drive.csv"
-    if not path.is_file():
-        pytest.fail(f"missing {path}: run the flow first (make run)")
-    lines = [ln for ln in path.read_text().splitlines() if ln and not ln.startswith("#")]
-    drive = list(csv.DictReader(lines))
+    drive = built_rows("drive.csv")
     text = "\n".join(report.answer(BUILD))
     for r in drive:
         if r["variant"] == "rc":

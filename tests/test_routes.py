@@ -10,13 +10,11 @@ import stat
 from pathlib import Path
 
 import pytest
+from kitcheck import found, needs, scope_file
 
-from olra.wires import route_extract
 from olra.core import kit
-from olra.wires import routes
 from olra.core.errors import OlraError
-
-from kitcheck import found, needs
+from olra.wires import route_extract, routes
 
 CASES = Path(__file__).parent / "cases"
 DATA = CASES / "extract"
@@ -115,12 +113,6 @@ def test_table_reads_back():
     assert table[0] == routes.Route("li1", 20, 0.17, "A")
     assert routes.Route("met5", 7000, 1.6, "B") in table
     assert {r.set for r in table} == {"A", "B", "L"}
-
-
-def scope_file(tmp_path, text):
-    path = tmp_path / "scope.toml"
-    path.write_text(text)
-    return path
 
 
 def test_limit_lengths_are_each_greatest_length_and_ten_percent_past(tmp_path):

@@ -5,8 +5,8 @@ from pathlib import Path
 
 import pytest
 
-from olra.core import kit
 from olra import sample
+from olra.core import kit
 from olra.core.errors import OlraError
 
 ROOT = Path(__file__).parent.parent

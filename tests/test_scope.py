@@ -4,8 +4,8 @@ from pathlib import Path
 
 import pytest
 
-from olra.wires import scope
 from olra.core.errors import OlraError
+from olra.wires import scope
 
 
 def write(tmp_path, text):

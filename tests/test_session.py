@@ -3,11 +3,10 @@ the 50 % delay of a step is ln 2 x 1 ns = 693.1 ps), and parse_output numbered f
 import math
 
 import pytest
+from kitcheck import needs
 
 from olra.core import spice
 from olra.core.errors import OlraError
-
-from kitcheck import needs
 
 DECK = """* one RC: test deck
 .param rr=1k

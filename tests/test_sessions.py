@@ -11,14 +11,13 @@ import subprocess
 from pathlib import Path
 
 import pytest
+from kitcheck import ngspice_value, ramp_delay
 
-from olra.core.corner import resolve
 from olra.cells import characterise, tables
-from olra.core import kit
 from olra.cells.nldm import interpolate
+from olra.core import kit
+from olra.core.corner import resolve
 from olra.core.spice import SPICEINIT, point_block
-
-from kitcheck import ngspice_value
 
 CELL = "inv_1"
 
@@ -92,24 +91,9 @@ def test_cell_fall_against_a_second_simulation(inv1):
     timing = cell.output_pins[0].timing[0]
     i, j = 2, 5
     slew, load = timing.cell_fall.index_1[i], timing.cell_fall.index_2[j]
-    ramp_ns = slew / 0.6
-    deck = f"""* second simulation: inv_1 cell_fall at one point
-.lib "{kit.models_lib()}" tt
-.include "{kit.cell_spice()}"
-.temp 25
-Vdd vpwr 0 1.8
-Vin a 0 PWL(0 0 0.05n 0 {0.05 + ramp_ns:.6f}n 1.8)
-X1 a 0 0 vpwr vpwr y sky130_fd_sc_hd__inv_1
-C1 y 0 {load}p
-.control
-tran 0.1p 3n
-meas tran d TRIG v(a) VAL=0.9 RISE=1 TARG v(y) VAL=0.9 FALL=1
-print d
-quit
-.endc
-.end
-"""
-    got_ns = ngspice_value(deck, "d") * 1e9
+    got_ns = ramp_delay("inv_1 cell_fall at one point", kit.cell_spice(),
+                        "X1 a 0 0 vpwr vpwr y sky130_fd_sc_hd__inv_1", "y", "FALL", load,
+                        slew / 0.6, "tran 0.1p 3n") * 1e9
     table_ns = interpolate(timing.cell_fall, slew, load)
     assert table_ns == pytest.approx(got_ns, rel=0.01)
 

@@ -4,10 +4,11 @@ import shutil
 from pathlib import Path
 
 import pytest
+from kitcheck import need_sta, scope_file
 
-from olra.wires import rctree, reduce, spef
-from olra.core.errors import OlraError
 from olra.cells import liberty_model
+from olra.core.errors import OlraError
+from olra.wires import rctree, reduce, spef
 
 ROOT = Path(__file__).parent.parent
 SAMPLE = ROOT / "lib" / "rc" / "olra_tt.lib"
@@ -16,11 +17,6 @@ SAMPLE = ROOT / "lib" / "rc" / "olra_tt.lib"
 def model(name, r=1000.0, c=100e-15):
     tree = rctree.uniform(r, c)
     return reduce.reduce(tree, rctree.chain_load(tree), name)
-
-
-def need_sta():
-    if shutil.which("sta") is None:
-        pytest.fail("OpenSTA (sta) is missing")
 
 
 @pytest.mark.parametrize("name", reduce.MODELS)
@@ -54,12 +50,6 @@ def test_header_units_and_flow():
 def test_garbled_spef_fails(text, message):
     with pytest.raises(OlraError, match=message):
         spef.read_spef(text)
-
-
-def scope_file(tmp_path, text):
-    path = tmp_path / "scope.toml"
-    path.write_text(text)
-    return path
 
 
 def test_writer_refuses_past_the_greatest_length(tmp_path):

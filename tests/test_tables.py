@@ -12,10 +12,9 @@ from pathlib import Path
 
 import pytest
 
-from olra.cells import tables
+from olra.cells import liberty_model, tables
 from olra.core import kit
 from olra.core.errors import OlraError
-from olra.cells import liberty_model
 
 FIXTURE = Path(__file__).parent / "cases" / "units" / "inv_1_plain_tt_2x2.json"
 PS, FC = 1e-12, 1e-15

@@ -7,12 +7,8 @@ import shutil
 import pytest
 
 from olra.core.corner import resolve
-from olra.wires import rctree, scope
 from olra.core.errors import OlraError
-from olra.wires import check
-from olra.wires import stage
-from olra.wires import step
-from olra.wires import study
+from olra.wires import check, rctree, scope, stage, step, study
 
 
 def row(model="pi1", layer="met2", length=700, driver="inv_1", edge="rise", delay=0.0,

@@ -7,11 +7,11 @@ import tempfile
 from pathlib import Path
 
 import pytest
+from kitcheck import built
 
-from olra.core.corner import resolve
-from olra.cells import delivered
+from olra.cells import delivered, liberty_model
 from olra.core import kit, sta
-from olra.cells import liberty_model
+from olra.core.corner import resolve
 
 ROOT = Path(__file__).parent.parent
 BUILD = ROOT / "build"
@@ -32,10 +32,7 @@ YOSYS_TIMEOUT = 120
 
 
 def built_library(variant: str) -> Path:
-    path = BUILD / "lib" / variant / "olra_tt.lib"
-    if not path.is_file():
-        pytest.fail(f"missing {path}: run the flow first (make run)")
-    return path
+    return built(BUILD / "lib" / variant / "olra_tt.lib")
 
 
 def yosys_map(lib: Path, work: Path) -> tuple[subprocess.CompletedProcess, Path, Path]:

@@ -17,16 +17,14 @@ import resource
 import time
 from pathlib import Path
 
-from . import grids
-from ..core import kit
-from ..core.errors import OlraError
+from . import functions, grids, liberty_model
 from .extract import netlist_path
-from ..core.files import write_atomic
-from ..core.measure import ARC_NAMES, T_DELAY, Thresholds, arc_meas, check_settled, sizing
-from ..core.spice import fill, point_block, run_deck, spice_number
-from . import functions
-from . import liberty_model
+from ..core import kit
 from ..core.corner import Corner
+from ..core.errors import OlraError
+from ..core.files import write_atomic
+from ..core.measure import ARC_NAMES, T_DELAY, arc_meas, check_settled, sizing
+from ..core.spice import fill, point_block, run_deck, spice_number
 
 LEAK_NAMES = ["ileak"]
 # A hang, not a slow run, trips this: a generous number of seconds a point.

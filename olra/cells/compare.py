@@ -11,12 +11,10 @@ import csv
 import statistics
 from pathlib import Path
 
+from . import liberty_model, nldm, tables
 from ..core import kit
-from . import tables
 from ..core.corner import Corner
 from ..core.errors import OlraError
-from . import liberty_model
-from . import nldm
 
 KINDS = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
 

@@ -22,14 +22,14 @@ from __future__ import annotations
 
 from pathlib import Path
 
-from ..core import kit
-from ..core.errors import OlraError
-from ..core.files import write_atomic
-from ..core.magic import (MAGIC_DIR, RC_NAME, magic_version, run_magic, start_run,
-                          study_magicrc, tcl_word)
 from .netlist import (Netlist, canonical_capacitors, format_netlist, kit_device_count,
                       merge_supplies, read_ext_c, read_netlist, read_rnode_shares,
                       rebuild_capacitance)
+from ..core import kit
+from ..core.errors import OlraError
+from ..core.files import write_atomic
+from ..core.magic import (MAGIC_DIR, RC_NAME, magic_version, run_magic, start_run, study_magicrc,
+                          tcl_word)
 
 VARIANTS = ("rc", "c")
 # what a characterisation simulates: one of the extractions, or the kit's plain netlist

@@ -8,11 +8,11 @@ import re
 from dataclasses import dataclass, field
 from pathlib import Path
 
+from .extract import netlist_path
+from .netlist import read_netlist
 from ..core import kit
 from ..core.corner import Corner
 from ..core.errors import OlraError
-from .extract import netlist_path
-from .netlist import read_netlist
 from ..core.files import PACKAGE, read_toml_tables
 
 GRIDS = PACKAGE / "grids.toml"

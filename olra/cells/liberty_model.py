@@ -6,19 +6,19 @@ ever written out. Units follow the kit header: time ns, capacitance pF, leakage 
 from __future__ import annotations
 
 import re
-from functools import lru_cache
 from dataclasses import dataclass
+from functools import lru_cache
 from pathlib import Path
 
+from .functions import arcs_of
+from .nldm import Table
+from ..core import kit
 from ..core.corner import Corner
 from ..core.errors import OlraError
 from ..core.liberty_header import (CELL_START, Header, header_of, kit_text, read_kit_header,
                                    require_olra_units)
-from ..core.liberty_syntax import (Group, attr, num, numbers, one_complex, read_liberty,
-                                   statement, subgroup, subgroups, tokens)
-from ..core import kit
-from .functions import arcs_of
-from .nldm import Table
+from ..core.liberty_syntax import (Group, attr, num, numbers, one_complex, read_liberty, statement,
+                                   subgroup, subgroups, tokens)
 
 
 @dataclass(frozen=True)

@@ -5,13 +5,13 @@ import math
 from dataclasses import fields
 from pathlib import Path
 
+from .functions import variables_of
+from .liberty_model import Cell, InputPin, InternalPower, Library, OutputPin, POWERS, TABLES, Timing
+from .nldm import Table
 from ..core.errors import OlraError
 from ..core.files import write_atomic
 from ..core.kit import safe_token
 from ..core.liberty_header import Header, require_olra_units
-from .functions import variables_of
-from .liberty_model import POWERS, TABLES, Cell, InputPin, InternalPower, Library, OutputPin, Timing
-from .nldm import Table
 
 SENSES = ("positive_unate", "negative_unate", "non_unate")
 

@@ -15,13 +15,11 @@ import shutil
 import statistics
 from pathlib import Path
 
-from . import characterise, compare, extract, grids, netlist, tables
+from . import characterise, compare, extract, grids, liberty_model, netlist, nldm, tables
 from ..core import jobs, kit
 from ..core.corner import Corner
 from ..core.errors import OlraError
 from ..core.files import csv_text, write_atomic
-from . import liberty_model
-from . import nldm
 
 CORNER = "tt"
 

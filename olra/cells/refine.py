@@ -8,13 +8,11 @@ from dataclasses import dataclass
 from pathlib import Path
 from typing import Callable
 
-from . import characterise, grids, tables
+from . import characterise, grids, nldm, tables
 from ..core import kit
+from ..core.corner import Corner
 from ..core.errors import OlraError
 from ..core.files import csv_text, write_atomic
-from ..core.measure import Thresholds
-from . import nldm
-from ..core.corner import Corner
 
 BOUND = (0.05, 2.0)     # share of the ngspice value, ps
 AIM = (0.04, 1.6)

@@ -11,15 +11,10 @@ from __future__ import annotations
 import json
 from pathlib import Path
 
-from . import characterise, delivered
-from ..core import kit
+from . import characterise, delivered, functions, liberty_model, liberty_writer, nldm
+from ..core import kit, liberty_header
 from ..core.corner import Corner
 from ..core.errors import OlraError
-from . import functions
-from . import liberty_writer
-from . import liberty_model
-from . import nldm
-from ..core import liberty_header
 
 J_TO_PJ = 1e12
 F_TO_PF = 1e12

@@ -5,12 +5,12 @@ import math
 from dataclasses import dataclass
 from pathlib import Path
 
+from ..cells import functions
 from ..core import kit
 from ..core.corner import Corner
 from ..core.errors import OlraError
-from ..core.measure import C_SELF, R_EST, T_DELAY, ArcPoint, Thresholds
+from ..core.measure import ArcPoint, C_SELF, R_EST, T_DELAY, Thresholds
 from ..core.spice import fill, spice_number
-from ..cells import functions
 
 SEGMENTS = 100
 NO_WIRE_R = 1e-3          # ohm a segment with no wire: 0.1 ohm in all

@@ -15,11 +15,10 @@ from pathlib import Path
 
 from . import intrinsic
 from .results import load
+from ..cells import liberty_model, tables
 from ..core import kit
-from ..cells import tables
 from ..core.errors import OlraError
 from ..core.files import csv_text, write_atomic
-from ..cells import liberty_model
 
 REPORT = "drive.csv"
 

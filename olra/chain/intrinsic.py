@@ -30,17 +30,13 @@ import statistics
 from pathlib import Path
 
 from . import deck, results
-from ..cells import delivered, tables
-from ..core import kit
+from ..cells import delivered, functions, liberty_model, nldm, tables
+from ..cells.extract import netlist_path
+from ..core import kit, liberty_header
 from ..core.corner import Corner, resolve
 from ..core.errors import OlraError
-from ..cells.extract import netlist_path
 from ..core.files import csv_text, write_atomic
 from ..core.measure import Thresholds
-from ..cells import functions
-from ..cells import liberty_model
-from ..cells import nldm
-from ..core import liberty_header
 
 REPORT = "intrinsic.csv"
 

@@ -13,12 +13,12 @@ from decimal import Decimal, InvalidOperation
 from pathlib import Path
 
 from . import drive
+from ..cells import liberty_model
 from ..core import kit
-from ..wires import metrics
 from ..core.corner import resolve
 from ..core.errors import OlraError
 from ..core.files import csv_text, read_csv, write_atomic
-from ..cells import liberty_model
+from ..wires import metrics
 
 REPORT = "reach.csv"
 
@@ -49,10 +49,8 @@ def number(text: str, name: str) -> Decimal:
 
 
 def positive(text: str, name: str) -> float:
-    value = number(text, name)
-    if value <= 0:
-        raise OlraError(f"{name} must be above zero, not '{text}'")
-    return float(value)
+    number(text, name)
+    return metrics.positive(name, text)
 
 
 # Reach arithmetic

@@ -6,11 +6,11 @@ import json
 import math
 from pathlib import Path
 
-from ..core import kit
-from ..cells import tables
-from ..core.errors import OlraError
-from ..cells import functions
 from .deck import EDGES
+from ..cells import functions, tables
+from ..core import kit
+from ..core.errors import OlraError
+from ..core.files import read_json
 
 
 def result_path(build: Path, variant: str, corner: str, cell: str) -> Path:
@@ -63,12 +63,7 @@ def progress(path: Path) -> str:
 def load(build: Path, variant: str, corner: str, cell: str) -> dict:
     """A chain result; a missing or garbled file fails."""
     path = result_path(build, variant, corner, cell)
-    try:
-        data = json.loads(path.read_text())
-    except OSError:
-        raise OlraError(f"no chain result {path}: run olra intrinsic or olra drive") from None
-    except ValueError as exc:
-        raise OlraError(f"{path}: garbled ({exc})") from None
+    data = read_json(path, f"no chain result {path}: run olra intrinsic or olra drive")
     keys = ("cell", "variant", "corner", "pins", "slowest_pin", "t_int_s", "layers",
             "netlist_sha256", "char_sha256", "thresholds", "vdd", "temp")
     missing = [k for k in keys if k not in data] if isinstance(data, dict) else list(keys)

@@ -5,10 +5,10 @@ import math
 from dataclasses import dataclass
 from typing import Callable
 
+from .deck import EDGES
 from ..cells import tables
 from ..core.errors import OlraError
 from ..core.measure import Thresholds
-from .deck import EDGES
 
 BRACKET = 4.0             # the bisection starts on [L_rc / BRACKET, BRACKET x L_rc]
 REL_TOL = 0.005           # stop when the bracket is within 0.5 % of L

@@ -41,21 +41,20 @@ from dataclasses import dataclass, field
 from pathlib import Path
 from typing import Callable
 
-from ..core import kit
-from ..cells import tables
-from ..core.corner import Corner
-from ..core.errors import OlraError
-from ..cells.extract import netlist_path
-from ..core.files import write_atomic
-from ..wires.layers import read_layers
-from ..core.measure import Thresholds
-from ..core.spice import Session
-from ..core import liberty_header
-from .deck import (EDGES, INPUT_SLEW_NS, NO_WIRE_R, SEGMENTS, Chain, chains, deck,
-                   drive_resistance, point_request, read_point, stage_ramps)
+from .deck import (Chain, EDGES, INPUT_SLEW_NS, NO_WIRE_R, SEGMENTS, chains, deck, drive_resistance,
+                   point_request, read_point, stage_ramps)
 from .results import chosen, flat_figures, pin_t_int, result_path, sha256, slowest_pin
 from .search import (BRACKET, CROSSING, FAR_SLEW, Search, bisect, check_rising, far_transition,
                      l_rc, l_slew_start, l_x_start, search, slower, split_even)
+from ..cells import tables
+from ..cells.extract import netlist_path
+from ..core import kit, liberty_header
+from ..core.corner import Corner
+from ..core.errors import OlraError
+from ..core.files import write_atomic
+from ..core.measure import Thresholds
+from ..core.spice import Session
+from ..wires.layers import read_layers
 
 RAMP_SLEW_TOL = 0.01      # the ramp point's measured slew against the chain's, a share
 SESSION_TOL = 0.005       # the lengths' deck against the first at no wire, a share

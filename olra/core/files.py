@@ -4,6 +4,8 @@ from __future__ import annotations
 
 import csv
 import io
+import json
+import math
 import os
 import tempfile
 import tomllib
@@ -65,6 +67,27 @@ def read_rows(path: Path, step: str) -> list[dict]:
     if not rows:
         raise OlraError(f"{path}: no row (run {step})")
     return rows
+
+
+def read_json(path: Path, missing: str) -> object:
+    """A JSON file; a missing one fails with the message given, a garbled one naming it."""
+    try:
+        return json.loads(Path(path).read_text())
+    except OSError:
+        raise OlraError(missing) from None
+    except ValueError as exc:
+        raise OlraError(f"{path}: garbled ({exc})") from None
+
+
+def row_number(row: dict, key: str, where: str) -> float:
+    """A finite number from a table row; anything else fails naming the row and key."""
+    try:
+        x = float(row[key])
+    except (KeyError, TypeError, ValueError):
+        raise OlraError(f"{where}: no number in '{key}' ({row.get(key)!r})") from None
+    if not math.isfinite(x):
+        raise OlraError(f"{where}: '{key}' is {x}")
+    return x
 
 
 def read_toml_tables(path: Path, key: str, what: str) -> list[dict]:

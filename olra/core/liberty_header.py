@@ -10,8 +10,8 @@ from functools import lru_cache
 from pathlib import Path
 
 from .errors import OlraError
-from .liberty_syntax import (Group, attr, complex_attrs, to_float, num, numbers, one_complex, read_text,
-                             statement, subgroups, tokens)
+from .liberty_syntax import (Group, attr, complex_attrs, num, numbers, one_complex, read_text,
+                             statement, subgroups, to_float, tokens)
 
 
 @dataclass(frozen=True)

@@ -5,27 +5,18 @@ import math
 import os
 from pathlib import Path
 
-from ..wires import reduce, routes
+from .path_design import (CORNER, EDGES, LAYER, MODEL, liberty_path, path_delay, pins, receiver,
+                          segment, segment_tree, variant)
+from .path_spice import simulate
+from .path_sta import (CALCULATORS, check_sdf, check_wire_c, not_timed, spef_file, spef_text,
+                       time_path)
 from ..core.corner import Corner
 from ..core.errors import OlraError
 from ..core.files import csv_text, read_rows, write_atomic
-from .path_design import CORNER, EDGES, LAYER, MODEL, liberty_path, path_delay, pins, receiver, segment, segment_tree, variant
-from .path_spice import simulate
-from .path_sta import CALCULATORS, check_sdf, check_wire_c, not_timed, spef_file, spef_text, time_path
-from ..wires import check
+from ..wires import check, reduce, routes
 
 REPORT = "path.csv"
 STAGE_REPORT = "path_stages.csv"
-# the path's variant and its parts
-
-
-# SPEF
-
-
-# ngspice
-
-
-# OpenSTA
 
 
 # the step

@@ -5,16 +5,16 @@ from __future__ import annotations
 import math
 from pathlib import Path
 
-from ..core import kit
+from .path_design import (EDGES, INPUT_SLEW, NETS, Pin, STAGES, check_input_slew, pins, segment,
+                          segment_tree, wire_load)
 from ..cells import liberty_model
+from ..cells.extract import netlist_path
+from ..core import kit
 from ..core.corner import Corner
 from ..core.errors import OlraError
-from ..cells.extract import netlist_path
 from ..core.measure import C_SELF, R_EST, T_DELAY, Thresholds
 from ..core.spice import fill, point_block, run_deck, spice_number
 from ..wires import rctree, routes
-from .path_design import EDGES, INPUT_SLEW, NETS, Pin, STAGES, pins, segment, segment_tree, wire_load
-from .path_design import check_input_slew
 
 
 # the receiver input must sit this close to its rail (share of vdd) at each window's end

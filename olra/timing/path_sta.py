@@ -5,14 +5,12 @@ from __future__ import annotations
 import os
 from pathlib import Path
 
-from ..core import kit, sta
+from .path_design import DESIGN, EDGES, LAYER, NETS, Pin, STAGES, check_input_slew, path_delay, pins
 from ..cells import liberty_model
+from ..core import kit, sta
 from ..core.corner import Corner
 from ..core.errors import OlraError
-from ..wires import rctree, reduce, scope, spef
-from .path_design import DESIGN, EDGES, LAYER, NETS, Pin, STAGES, path_delay, pins
-from .path_design import check_input_slew
-from ..wires import check
+from ..wires import check, rctree, reduce, scope, spef
 
 
 # OpenSTA's delay calculators: the first is 3.1.0's default and the gated one; arnoldi is reported

@@ -8,14 +8,13 @@ import signal
 import subprocess
 from pathlib import Path
 
+from ..cells import delivered, liberty_model
 from ..chain import drive, results
-from ..cells import delivered
 from ..core import jobs, kit
 from ..core.corner import Corner
 from ..core.errors import OlraError
 from ..core.files import PACKAGE, csv_text, read_csv, read_rows, write_atomic
 from ..wires.layers import read_layers
-from ..cells import liberty_model
 
 # one input and one output: the Resizer's length takes a buffer-like cell
 CELLS = ("inv_1", "clkbuf_4", "buf_8")

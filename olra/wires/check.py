@@ -15,14 +15,13 @@ import math
 import os
 from pathlib import Path
 
-from ..core import jobs as job_list
-from ..core import kit
 from . import reduce, scope
+from .layers import read_layers
+from .stage import DRIVERS, INPUT_SLEW, VARIANT, check_points, netlist, run_stage, study_points
+from ..core import jobs as job_list, kit
 from ..core.corner import Corner
 from ..core.errors import OlraError
 from ..core.files import csv_text, read_csv, write_atomic
-from .layers import read_layers
-from .stage import DRIVERS, INPUT_SLEW, VARIANT, check_points, netlist, run_stage, study_points
 
 # figure prefix and error column of each judged kind
 KINDS = (("wires", "delay_error_pct"), ("slew", "slew_error_pct"))
@@ -30,10 +29,6 @@ REPORT = "wires.csv"
 FIGURES = "wires_figures.csv"
 # seconds a session took in run CI-23, which order the pool heaviest first
 SESSION_SECONDS = {"inv_1": 27.0, "buf_8": 104.0, "step-delay": 50.0}
-# wire networks as parameters
-
-
-# one session
 
 
 # the check's points

@@ -5,11 +5,11 @@ import math
 from dataclasses import dataclass
 from pathlib import Path
 
-from ..core import kit
 from . import metrics, routes
-from ..core.errors import OlraError
 from .route_extract import read_route
-from ..core.files import csv_text, read_csv, write_atomic
+from ..core import kit
+from ..core.errors import OlraError
+from ..core.files import csv_text, read_csv, row_number, write_atomic
 
 LONG_UM = 2000          # routes this long and longer are judged on their own against the kit
 REPORT = "layers.csv"
@@ -158,10 +158,5 @@ def read_layers(build: Path) -> list[dict]:
         raise OlraError(f"{path}: layers {found}, expected {', '.join(kit.LAYERS)}")
     for row in rows:
         for key in ("layer_r_pct", "layer_c_pct"):
-            try:
-                value = float(row[key])
-            except (KeyError, TypeError, ValueError):
-                raise OlraError(f"{path}: layer {row['layer']} has no number {key}") from None
-            if not math.isfinite(value):
-                raise OlraError(f"{path}: layer {row['layer']} {key} is {value}")
+            row_number(row, key, f"{path}: layer {row['layer']}")
     return rows

@@ -2,7 +2,7 @@
 from __future__ import annotations
 
 import math
-from decimal import MAX_EMAX, MIN_EMIN, Context, Decimal, Inexact
+from decimal import Context, Decimal, Inexact, MAX_EMAX, MIN_EMIN
 
 import numpy as np
 from scipy.optimize import minimize
@@ -24,32 +24,32 @@ UTILISATION = 0.5
 
 # Input checks
 
-def _number(name: str, value) -> float:
+def finite(name: str, value) -> float:
     try:
         number = float(value)
     except (TypeError, ValueError):
         raise OlraError(f"{name} must be a number, not {value!r}") from None
     if not math.isfinite(number):
-        raise OlraError(f"{name} must be finite, not {value!r}")
+        raise OlraError(f"{name} must be a finite number, not {value!r}")
     return number
 
 
-def _positive(name: str, value) -> float:
-    number = _number(name, value)
+def positive(name: str, value) -> float:
+    number = finite(name, value)
     if number <= 0:
         raise OlraError(f"{name} must be above zero, not {value!r}")
     return number
 
 
-def _non_negative(name: str, value) -> float:
-    number = _number(name, value)
+def non_negative(name: str, value) -> float:
+    number = finite(name, value)
     if number < 0:
         raise OlraError(f"{name} must not be negative, not {value!r}")
     return number
 
 
 def _share(name: str, value) -> float:
-    number = _non_negative(name, value)
+    number = non_negative(name, value)
     if number > 1:
         raise OlraError(f"{name} is a share from 0 to 1, not {value!r}")
     return number
@@ -62,9 +62,9 @@ def reachable_gates(drive_distance: float, die_side: float, gates_on_die: float)
 
     The region holds the die's gates times the ratio of the two areas (Scalability projections).
     """
-    drive_distance = _positive("drive distance", drive_distance)
-    die_side = _positive("die side", die_side)
-    gates_on_die = _positive("gates on die", gates_on_die)
+    drive_distance = positive("drive distance", drive_distance)
+    die_side = positive("die side", die_side)
+    gates_on_die = positive("gates on die", gates_on_die)
     # A region wider than the die still holds only the die, so the area ratio stops at 1.
     return gates_on_die * min(1.0, (drive_distance / die_side) ** 2)
 
@@ -84,7 +84,7 @@ def _decimal(value) -> Decimal:
 
 def clock_hops(gate_delays_per_clock, wire_share) -> int:
     """Whole drive distances a signal covers in one clock (Clock speed trends)."""
-    _non_negative("gate delays per clock", gate_delays_per_clock)
+    non_negative("gate delays per clock", gate_delays_per_clock)
     _share("wire share", wire_share)
     # Floor in decimal, because binary floats put 100 x 0.29 at 28.999999999999996.
     return math.floor(exact_product(_decimal(gate_delays_per_clock), _decimal(wire_share)))
@@ -92,18 +92,18 @@ def clock_hops(gate_delays_per_clock, wire_share) -> int:
 
 def clock_reach(gate_delays_per_clock: float, wire_share: float, drive_distance: float) -> float:
     """Distance covered in one clock, in the unit of drive_distance (Clock speed trends)."""
-    drive_distance = _positive("drive distance", drive_distance)
+    drive_distance = positive("drive distance", drive_distance)
     return clock_hops(gate_delays_per_clock, wire_share) * drive_distance
 
 
 def reach_share(reach: float, die_side: float) -> float:
     """Reach as a share of the die side. Above 1 the die is crossed within the clock."""
-    return _non_negative("reach", reach) / _positive("die side", die_side)
+    return non_negative("reach", reach) / positive("die side", die_side)
 
 
 def gate_density_per_mm2(cell_area_um2: float, utilisation: float = UTILISATION) -> float:
     """Gates per mm2 from a reference cell's area in um2 (nand2_1 in the architecture)."""
-    cell_area_um2 = _positive("cell area", cell_area_um2)
+    cell_area_um2 = positive("cell area", cell_area_um2)
     utilisation = _share("utilisation", utilisation)
     if utilisation == 0:
         raise OlraError("utilisation must be above zero")
@@ -114,12 +114,12 @@ def gate_density_per_mm2(cell_area_um2: float, utilisation: float = UTILISATION)
 
 def wire_resistance(sheet_ohm_per_square: float, length: float, width: float) -> float:
     """Sheet resistance times the number of squares (Wire Resistance)."""
-    sheet = _positive("sheet resistance", sheet_ohm_per_square)
-    return sheet * _positive("wire length", length) / _positive("wire width", width)
+    sheet = positive("sheet resistance", sheet_ohm_per_square)
+    return sheet * positive("wire length", length) / positive("wire width", width)
 
 
 def wire_capacitance(c_per_length: float, length: float) -> float:
-    return _positive("capacitance per length", c_per_length) * _positive("wire length", length)
+    return positive("capacitance per length", c_per_length) * positive("wire length", length)
 
 
 def effective_capacitance(c_ground: float, c_adjacent: float, miller_factor: float) -> float:
@@ -127,9 +127,9 @@ def effective_capacitance(c_ground: float, c_adjacent: float, miller_factor: flo
 
     The MCF runs from 0 (neighbour switching the same way) to 2 (switching the opposite way).
     """
-    c_ground = _non_negative("ground capacitance", c_ground)
-    c_adjacent = _non_negative("adjacent capacitance", c_adjacent)
-    miller_factor = _number("Miller coupling factor", miller_factor)
+    c_ground = non_negative("ground capacitance", c_ground)
+    c_adjacent = non_negative("adjacent capacitance", c_adjacent)
+    miller_factor = finite("Miller coupling factor", miller_factor)
     if not 0 <= miller_factor <= 2:
         raise OlraError(f"Miller coupling factor must lie from 0 to 2, not {miller_factor!r}")
     total = c_ground + miller_factor * c_adjacent
@@ -140,7 +140,7 @@ def effective_capacitance(c_ground: float, c_adjacent: float, miller_factor: flo
 
 def rc_delay(r: float, c: float) -> float:
     """R x C_eff, as the crosstalk delay example uses it (no ln 2)."""
-    return _positive("resistance", r) * _positive("capacitance", c)
+    return positive("resistance", r) * positive("capacitance", c)
 
 
 def empirical_capacitance_per_length(width: float, thickness: float, height: float,
@@ -149,10 +149,10 @@ def empirical_capacitance_per_length(width: float, thickness: float, height: flo
 
     Neighbours in the same layer and layers above are not counted by the formula.
     """
-    width = _positive("wire width", width)
-    thickness = _positive("wire thickness", thickness)
-    height = _positive("height above the plane", height)
-    k = _positive("dielectric constant", k)
+    width = positive("wire width", width)
+    thickness = positive("wire thickness", thickness)
+    height = positive("height above the plane", height)
+    k = positive("dielectric constant", k)
     w_over_h = width / height
     t_over_h = thickness / height
     return k * EPSILON_0 * (w_over_h + 0.77 + 1.06 * w_over_h ** 0.25 + 1.06 * t_over_h ** 0.5)
@@ -164,9 +164,9 @@ def empirical_capacitance_per_length(width: float, thickness: float, height: flo
 # per unit width (C'), R_w and C_w the wire's resistance and capacitance per unit length.
 
 def _repeater_inputs(r: float, c_gate: float, r_wire: float, c_wire: float):
-    return (_positive("repeater resistance", r), _positive("repeater gate capacitance", c_gate),
-            _positive("wire resistance per length", r_wire),
-            _positive("wire capacitance per length", c_wire))
+    return (positive("repeater resistance", r), positive("repeater gate capacitance", c_gate),
+            positive("wire resistance per length", r_wire),
+            positive("wire capacitance per length", c_wire))
 
 
 def repeater_spacing(r: float, c_gate: float, r_wire: float, c_wire: float) -> float:
@@ -194,8 +194,8 @@ def repeated_wire_delay_per_length(r: float, c_gate: float, r_wire: float, c_wir
     Per segment: R C' + (R/W) C_w D + R_w D C' W + R_w C_w D^2 / 2, with D the spacing.
     """
     r, c_gate, r_wire, c_wire = _repeater_inputs(r, c_gate, r_wire, c_wire)
-    size = _positive("repeater size", size)
-    spacing = _positive("repeater spacing", spacing)
+    size = positive("repeater size", size)
+    spacing = positive("repeater spacing", spacing)
     segment = (r * c_gate + r / size * c_wire * spacing + r_wire * spacing * c_gate * size
                + r_wire * c_wire * spacing ** 2 / 2)
     return segment / spacing

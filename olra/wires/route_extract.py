@@ -6,11 +6,11 @@ import json
 import math
 from pathlib import Path
 
+from . import routes
 from ..core import kit
 from ..core.errors import OlraError
 from ..core.files import write_atomic
 from ..core.magic import MAGIC_DIR, magic_version, quoted, run_magic, start_run, tcl_word
-from . import routes
 
 ROUTE_SCRIPT = "route.tcl"
 ROUTE_FOLDER = "routes"

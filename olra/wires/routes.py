@@ -6,8 +6,8 @@ import io
 from dataclasses import dataclass
 from pathlib import Path
 
-from ..core import kit
 from . import scope
+from ..core import kit
 from ..core.errors import OlraError
 from ..core.files import write_atomic
 

@@ -11,14 +11,14 @@ import math
 from dataclasses import dataclass
 from pathlib import Path
 
-from .. import __version__
 from . import rctree, reduce, routes, scope
+from .layers import read_layers
+from .route_extract import read_route
+from .. import __version__
 from ..core import sta
 from ..core.errors import OlraError
-from ..core.sta import STA_DIR
-from .route_extract import read_route
 from ..core.files import csv_text, write_atomic
-from .layers import read_layers
+from ..core.sta import STA_DIR
 
 NET = "route"
 DRIVER_PIN = "u1:Y"

@@ -7,14 +7,14 @@ import re
 from dataclasses import dataclass
 from pathlib import Path
 
+from . import rctree, reduce, routes
+from .route_extract import read_route
 from ..cells import liberty_model
 from ..core import kit
 from ..core.corner import Corner
 from ..core.errors import OlraError
 from ..core.measure import C_SELF, R_EST, T_DELAY, Thresholds
 from ..core.spice import fill, point_block, run_deck, spice_number
-from . import rctree, reduce, routes
-from .route_extract import read_route
 
 
 DRIVERS = ("inv_1", "buf_8")

@@ -5,12 +5,12 @@ from __future__ import annotations
 import random
 from pathlib import Path
 
-from ..core.errors import OlraError
-from ..core.files import csv_text, write_atomic
-from ..core.spice import point_block, run_deck, spice_number
 from . import rctree, routes
 from .route_extract import read_route
 from .stage import SECONDS_TO_LOAD
+from ..core.errors import OlraError
+from ..core.files import csv_text, write_atomic
+from ..core.spice import point_block, run_deck, spice_number
 
 
 STEP_REPORT = "step_delay.csv"

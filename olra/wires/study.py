@@ -4,10 +4,10 @@ from __future__ import annotations
 
 from pathlib import Path
 
-from ..core.errors import OlraError
-from ..core.files import csv_text, write_atomic
 from . import routes, scope
 from .check import error_rows, worst
+from ..core.errors import OlraError
+from ..core.files import csv_text, write_atomic
 
 
 # the study holds pi1 and elmore to the bound their signoff rows judge, on delay and slew

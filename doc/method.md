@@ -234,7 +234,7 @@ of its stage.
 
 ## Intrinsic delay and drive distance (architecture section 4.7)
 
-The chain testbench (`olra/decks/chain.sp`, filled by `olra/chain/session.py`) places four identical
+The chain testbench (`olra/decks/chain.sp`, filled by `olra/chain/deck.py`) places four identical
 cells in a row. A straight ramp of 50 ps table slew drives cell 1, cells 2 and 3 are each loaded
 by the next, and cell 4 loads cell 3. Cell 2 is the middle cell that is measured. Each side state
 of each input pin has a chain of its own, with the side inputs tied to the rails, and all of

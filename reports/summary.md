@@ -63,7 +63,7 @@ signoff 1.6c).
   SIGNOFF PASS, wires SIGNOFF PASS with spec 48 of 48 and faults 4 of 4 in 503 s. Its wire
   figures equal W-2's to the printed digit.
 - **RCLASS-1**: `make rclass` on the working tree just before commit 40c25d6, which added
-  `olra/rclass.py` (8 cores). Its build was stale, so it ran `olra all` first and then
+  `olra/cells/rclass.py` (8 cores). Its build was stale, so it ran `olra all` first and then
   `olra rclass --cell nand3_2`: 11 min 32 s wall and 52 min 24 s CPU in all, of which the study
   took about 3 min 10 s (7 Magic runs of 5 s, then 8 ngspice sessions of 136 to 179 s on 8
   workers). The kit medians of its `olra compare` equal B-2's to the digit. A first run of the
