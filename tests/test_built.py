@@ -351,7 +351,7 @@ def point_in_ngspice(char, arc, variant, kind, slew, load, folder):
 def point_by_characterisation(case, char, folder):
     """The written arc's value at the point, measured as the midpoints are: the characterisation's
     own session (each state's transient, the related pin running 0 -> vdd -> 0) and the writer's
-    rule (olra.tables.point_values)."""
+    rule (olra.cells.tables.point_values)."""
     from olra.cells import characterise, tables
     cell, variant, corner = case["cell"], case["variant"], case["corner"]
     need = [[(case["slew"], case["load"])] if a["pin"] == case["related_pin"] else []

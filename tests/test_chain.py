@@ -1,4 +1,4 @@
-"""olra.chain, olra.intrinsic and olra.drive on made-up inputs: the bisection, the closed form,
+"""The chain: session, searches, intrinsic delay and drive on made-up inputs: the bisection, the closed form,
 the side state of each edge, the measurement lines, the figures, and missing or garbled inputs."""
 import json
 import math

@@ -1,4 +1,4 @@
-"""olra.characterise: the session plan from the kit Liberty, the input levels.
+"""olra.cells.characterise: the session plan from the kit Liberty, the input levels.
 
 plan() reads the sky130A kit under $PDK_ROOT for pins, functions and index grids (lengths only are
 asserted; no kit value is copied). No ngspice runs here.

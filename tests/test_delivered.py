@@ -1,4 +1,4 @@
-"""olra.delivered: the committed list of delivered (variant, corner) pairs, and garbled copies."""
+"""olra.cells.delivered: the committed list of delivered (variant, corner) pairs, and garbled copies."""
 import pytest
 
 from olra.cells import delivered

@@ -1,4 +1,4 @@
-"""olra.grids: the committed grid file, its digests, and garbled or stale copies."""
+"""olra.cells.grids: the committed grid file, its digests, and garbled or stale copies."""
 import os
 from pathlib import Path
 

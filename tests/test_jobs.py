@@ -1,4 +1,4 @@
-"""olra.jobs: the worker count and the job runner. The jobs here are tiny Python functions."""
+"""olra.core.jobs: the worker count and the job runner. The jobs here are tiny Python functions."""
 import os
 
 import pytest

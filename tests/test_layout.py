@@ -72,3 +72,27 @@ def test_checker_finds_a_module_one_folder_deeper():
 def test_checker_fails_on_a_makefile_without_the_rule():
     with pytest.raises(ValueError, match="no build/.flow rule"):
         flow_sources("test: pytest\n")
+
+
+# the front page
+
+README_LIMIT = 12000   # characters
+HEADINGS = ("## The answer", "## Set-up: two commands", "## Sign-off", "## Reading on")
+
+
+def front_page_problems(text: str) -> list[str]:
+    problems = [f"{len(text)} characters"] if len(text) > README_LIMIT else []
+    problems += [f"no '{h}'" for h in HEADINGS if h not in text]
+    problems += [f"no '{w}'" for w in ("make run", "make test", "SIGNOFF PASS") if w not in text]
+    return problems
+
+
+def test_readme_stays_a_front_page():
+    assert front_page_problems((ROOT / "README.md").read_text()) == []
+
+
+def test_front_page_check_at_its_limit():
+    whole = "\n".join(HEADINGS) + "\nmake run make test SIGNOFF PASS\n"
+    assert front_page_problems(whole + "x" * (README_LIMIT - len(whole))) == []
+    assert front_page_problems(whole + "x" * (README_LIMIT - len(whole) + 1)) == ["12001 characters"]
+    assert front_page_problems(whole.replace("## Sign-off", "")) == ["no '## Sign-off'"]

@@ -1,4 +1,5 @@
-"""olra.liberty: parser, kit reading, NLDM interpolation, functions, writer.
+"""The Liberty modules: syntax and header (olra.core), NLDM interpolation, functions, the model
+and its reader, and the writer.
 
 Every table here is made-up test data. The kit is read for its header, pins, functions and
 index grids only; no kit table value is asserted or copied.

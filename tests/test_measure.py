@@ -1,4 +1,4 @@
-"""olra.measure: thresholds from the header, transient sizing, .meas lines, the settled check.
+"""olra.core.measure: thresholds from the header, transient sizing, .meas lines, the settled check.
 
 The header is tests/cases/liberty/small_header.lib (made-up values: 50 % delay thresholds,
 20/80 % slew thresholds, slew_derate_from_library 1.0). Every number below is a hand calculation.

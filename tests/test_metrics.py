@@ -1,4 +1,4 @@
-"""olra.metrics: the seed documents' arithmetic, done again. Lengths in mm for reach, um for wires."""
+"""olra.wires.metrics: the seed documents' arithmetic, done again. Lengths in mm for reach, um for wires."""
 import math
 
 import pytest

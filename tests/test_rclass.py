@@ -1,4 +1,4 @@
-"""olra.rclass: the tech copies, the shares and the check that every class is counted; Magic on
+"""olra.cells.rclass: the tech copies, the shares and the check that every class is counted; Magic on
 inv_1 with a tech copy."""
 from pathlib import Path
 

@@ -212,7 +212,7 @@ def test_drive_report_without_a_delivered_row_fails(tmp_path, capsys):
 # Default density
 
 def test_default_density_is_nand2_1_at_half_utilisation(tmp_path, capsys):
-    # the area read again by a pattern on the Liberty text, not by olra.liberty
+    # the area read again by a pattern on the Liberty text, not by olra.cells.liberty_model
     text = resolve("tt").kit_lib.read_text()
     start = text.index('cell ("sky130_fd_sc_hd__nand2_1")')
     area = float(re.compile(r"\barea\s*:\s*([0-9.]+)\s*;").search(text, start).group(1))

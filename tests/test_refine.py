@@ -1,4 +1,4 @@
-"""olra.refine on made-up arcs; a bilinear arc interpolates exactly, so only a planted shape misses."""
+"""olra.cells.refine on made-up arcs; a bilinear arc interpolates exactly, so only a planted shape misses."""
 import json
 import math
 

@@ -1,4 +1,4 @@
-"""olra.spice.Session: ngspice in pipe mode on a one-RC deck of the test's own (1 kOhm, 1 pF, so
+"""olra.core.spice.Session: ngspice in pipe mode on a one-RC deck of the test's own (1 kOhm, 1 pF, so
 the 50 % delay of a step is ln 2 x 1 ns = 693.1 ps), and parse_output numbered from a point."""
 import math
 

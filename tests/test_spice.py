@@ -1,4 +1,4 @@
-"""olra.spice: deck fill, point block, the output reader, and run_deck around a fake ngspice.
+"""olra.core.spice: deck fill, point block, the output reader, and run_deck around a fake ngspice.
 
 The output fixture is cut from the OLRA run `olra characterise --cell inv_1 --variant plain`
 (points 0 and 1 of build/run/char-plain-tt-inv_1/ngspice.out). No ngspice runs here.

@@ -1,4 +1,4 @@
-"""olra.tables: raw measurements to Liberty groups.
+"""olra.cells.tables: raw measurements to Liberty groups.
 
 MADE is a made-up 2x2 arc (vdd 2.0 V, slew_derate_from_library 0.5) with two side states whose
 delays cross: at each point the slower state has the smaller transition and the smaller energy,

@@ -5,7 +5,7 @@ over the arc's committed index grid (olra/grids.toml: input_net_transition x
 total_output_net_capacitance): one transient a point carries both edges. Every input state gets
 an operating point for leakage. The result is a JSON file of raw measurements
 (build/char/<variant>/<corner>/<cell>.json) with the session's transient count and ngspice CPU
-time; olra.tables turns it into Liberty groups. `session` measures any list of points, for the
+time; olra.cells.tables turns it into Liberty groups. `session` measures any list of points, for the
 grid refinement (olra/cells/refine.py) too. Nothing is defaulted: a failed point fails the job.
 """
 from __future__ import annotations

@@ -164,7 +164,7 @@ def rows(build: Path, variant: str, corner: str, cells: list[str]) -> list[dict]
     """Every (cell, pin, side state, edge) of the chain results, beside both libraries and the
     state's own characterisation. OLRA's value comes from the pair's written Liberty; for a cell
     or an arc that it leaves out, from the tables of the characterisation that the writer would
-    have written (olra.tables.arc_tables). The row of each pin and edge whose state is slowest
+    have written (olra.cells.tables.arc_tables). The row of each pin and edge whose state is slowest
     in the chain is the gated one."""
     build = Path(build)
     libs: dict[Path, liberty_model.Library] = {}

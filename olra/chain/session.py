@@ -1,6 +1,6 @@
 """Intrinsic delay and drive distance: the chain testbench (architecture section 4.7).
 
-One ngspice session a (cell, corner, variant), in pipe mode (olra.spice.Session), on the deck
+One ngspice session a (cell, corner, variant), in pipe mode (olra.core.spice.Session), on the deck
 template decks/chain.sp: a chain of four identical cells for each side state of each input pin.
 The first point runs every chain with no wire and gives, for each side state and edge, the 50 %
 to 50 % delay of the middle cell with the input slew and the load (charge over swing) that it

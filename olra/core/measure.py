@@ -1,6 +1,6 @@
 """Measurement plans for the arc and leakage decks: which .meas lines, and what they mean.
 
-Every threshold comes from the kit Liberty's header (olra.liberty.read_kit_header); nothing here
+Every threshold comes from the kit Liberty's header (olra.core.liberty_header.read_kit_header); nothing here
 types one in. Times are in seconds inside the decks and in ns in Liberty.
 """
 from __future__ import annotations
