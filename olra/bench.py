@@ -3,6 +3,7 @@
     python -m olra.bench layers
     python -m olra.bench wires
     python -m olra.bench path                                  (architecture 4.8, tt only)
+    python -m olra.bench fanout                                (tt only)
     python -m olra.bench intrinsic VARIANT [--build DIR --set SET]   at SIGNOFF_CORNER
                                    (architecture 4.7; SET is ci or release, olra/sample.toml)
 """
@@ -14,7 +15,7 @@ from pathlib import Path
 from . import sample
 from .chain import intrinsic as intrinsic_check
 from .core.errors import OlraError
-from .timing import path as path_check
+from .timing import fanout as fanout_check, path as path_check
 from .wires import check, layers as layer_report, scope
 
 BUILD = Path("build")
@@ -60,8 +61,15 @@ def path(build: Path = BUILD) -> list[str]:
     return [f"path_met2 = {path_check.figure(build):.4f}"]
 
 
-BENCHES = {"layers": layers, "wires": wire_models, "path": path, "intrinsic": intrinsic}
-USAGE = ("usage: python -m olra.bench layers | wires | path | intrinsic VARIANT "
+def fanout(build: Path = BUILD) -> list[str]:
+    """path_fanout_<variant>: the worst |error| of the fan-out path's two ends and edges, each
+    delivered tt variant."""
+    return [f"{name} = {value:.4f}" for name, value in fanout_check.figures(build).items()]
+
+
+BENCHES = {"layers": layers, "wires": wire_models, "path": path, "fanout": fanout,
+           "intrinsic": intrinsic}
+USAGE = ("usage: python -m olra.bench layers | wires | path | fanout | intrinsic VARIANT "
          "[--build DIR --set ci|release]")
 
 

@@ -18,6 +18,9 @@
     olra path                                                build/report/path.csv: the buffered
                       met2 path in OpenSTA (each model's SPEF, OLRA's and the kit's Liberty)
                       against ngspice, and each SDF written read back (architecture 4.8)
+    olra fanout                                              build/report/fanout.csv: inv_1
+                      into five buf_8 A pins and an inv_1 A pin with no wire, OpenSTA with each
+                      delivered tt Liberty against ngspice on that variant's netlists
     olra rclass       [--cell nand3_2]                       build/report/rclass_<cell>.csv: each class
                       of extracted R shorted in turn, cell_fall at tt on the rc grids
     olra intrinsic    [--cell C ...] [--corner tt] [--variant rc c plain]
@@ -37,7 +40,8 @@
                       histograms (hist_*.png), from the build and its signoff reports
     olra all          the cell steps on the default cells at tt on the committed grids (not
                       refine), the midpoint sample, then routes, layers, the
-                      wire-check drivers (rc), reduce, wires, the path and the Resizer, then the
+                      wire-check drivers (rc), reduce, wires, the path, the fan-out path and the
+                      Resizer, then the
                       chain sessions of olra/sample.toml (t_int on every delivered pair, L_d,
                       L_x, L_s and L_slew where it names layers, and L_s at the Resizer's input
                       slews), then reach with its defaults and the peer report
@@ -62,7 +66,7 @@ from .core import jobs, kit
 from .core.corner import Corner, resolve
 from .core.errors import OlraError
 from .core.files import csv_text, write_atomic
-from .timing import path, path_design, peers
+from .timing import fanout, path, path_design, peers
 from .wires import check, layers, route_extract, routes, spef, stage, step, study
 
 
@@ -220,6 +224,10 @@ def cmd_path(args) -> None:
     print((args.build / "report" / path.REPORT).read_text(), end="")
 
 
+def cmd_fanout(args) -> None:
+    print((fanout.run(args.build, resolve(fanout.CORNER))).read_text(), end="")
+
+
 def cmd_resizer(args) -> None:
     print(peers.run_resizer(args.build, resolve(peers.CORNER)))
 
@@ -338,6 +346,7 @@ def cmd_all(args) -> None:
     args.study, args.layer = False, None
     _timed("wires", cmd_wires, args)
     _timed("path", cmd_path, args)
+    _timed("fanout", cmd_fanout, args)
     # the chain step takes the Resizer's input slews for L_s, so the Resizer runs first
     _timed("resizer", cmd_resizer, args)
     _timed("intrinsic and drive", cmd_chains_of_sample, args)
@@ -356,7 +365,8 @@ def parser() -> argparse.ArgumentParser:
     steps = {"extract": cmd_extract, "characterise": cmd_characterise, "liberty": cmd_liberty,
              "compare": cmd_compare, "refine": cmd_refine, "midpoints": cmd_midpoints,
              "routes": cmd_routes, "layers": cmd_layers,
-             "reduce": cmd_reduce, "wires": cmd_wires, "path": cmd_path, "rclass": cmd_rclass,
+             "reduce": cmd_reduce, "wires": cmd_wires, "path": cmd_path, "fanout": cmd_fanout,
+             "rclass": cmd_rclass,
              "intrinsic": cmd_intrinsic, "drive": cmd_drive, "reach": cmd_reach, "resizer": cmd_resizer, "peers": cmd_peers,
              "report": cmd_report,
              "all": cmd_all}
@@ -387,7 +397,7 @@ def parser() -> argparse.ArgumentParser:
             p.add_argument("--set", choices=report.SETS, default="ci",
                            help="the build's set: ci (make test) or release (make release)")
             continue
-        if name in ("routes", "layers", "reduce", "midpoints", "path", "resizer", "peers"):
+        if name in ("routes", "layers", "reduce", "midpoints", "path", "fanout", "resizer", "peers"):
             if name == "routes":
                 p.add_argument("--check", action="store_true",
                                help="compare tests/cases with the generator; write nothing")

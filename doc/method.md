@@ -20,6 +20,7 @@ flow from the cell extraction to the report.
     olra wires        [--study] [--layer L ...]                     build/report/wires.csv, step_delay.csv
                                                                     (--study: wires_study.csv, wires_greatest.csv)
     olra path                                                       build/report/path.csv, path_stages.csv, build/sdf/
+    olra fanout                                                     build/report/fanout.csv
     olra rclass       [--cell nand3_2]                              build/report/rclass_<cell>.csv, rclass_r_<cell>.csv
     olra intrinsic    [--cell C ...] [--corner tt] [--variant ...]  build/chain/, build/report/intrinsic.csv
     olra drive        [--cell C ...] [--layer L ...] [--variant rc] build/chain/, build/report/drive.csv
@@ -30,7 +31,7 @@ flow from the cell extraction to the report.
     olra report                                                     build/report/report.md, hist_*.png
     olra all          the cell steps on the default cells (CI's sample) at tt on the
                       committed grids, the midpoint sample, the route extraction and the layer fit, the rc extraction of the wire check's
-                      drivers (inv_1, buf_8), reduce, wires, the path and the Resizer, then the chain sessions of
+                      drivers (inv_1, buf_8), reduce, wires, the path, the fan-out path and the Resizer, then the chain sessions of
                       olra/sample.toml (t_int and t_ramp on every delivered pair; L_d, L_x,
                       L_s and L_slew of inv_1 on all six layers for rc, and L_s at the Resizer's
                       input slews), then reach at its defaults and the peer report
@@ -231,6 +232,29 @@ at 35.5 %. In `path_spef_r_kohm` the path's SPEF declares kohm over values in oh
 catches it at 14001 %. A fault of R alone is a weak test of this gate: with the SPEF's R halved
 the path reads -7.5 and -11.6 % (run PATH-2), because each wire's own delay is only about a sixth
 of its stage.
+
+## Fan-out path
+
+The buffered path loads each cell with a long wire and one pin, so a pin's own capacitance is a
+small share of every load there. The fan-out path (`sta/fanout.v`) loads a weak cell with real
+pins alone: port `in` drives inv_1 `u1`, whose output net `out1` holds the A pins of five buf_8
+(their outputs open), the A pin of inv_1 `uend` and the output port `out1`; `uend` drives inv_1
+`uload`, whose output is port `out`. There is no wire. `olra fanout` times it in ngspice
+(`olra/decks/fanout.sp`, the variant's own netlists, a straight ramp of 50 ps table slew, both
+edges in one transient) and in OpenSTA (`sta/fanout.tcl`, the variant's written tt Liberty,
+`set_input_transition 0.05`, `set_load 0` on both ports), for every delivered tt variant. The
+figures are signoff's `path_fanout_rc`, `path_fanout_c` and `path_fanout_plain`: the largest
+|error| of the arrival at `out1` and at `out` over both input edges, bound 10 %, at tt.
+
+Run FAN-1 (the Liberty of 192c39b, whose pin capacitances are the charge over the whole swing):
+
+| variant | in to out1, rise | in to out1, fall | in to out, rise | in to out, fall |
+|---|---|---|---|---|
+| rc | 154.57 / 126.52 ps (+22.17 %) | 332.51 / 315.36 ps (+5.44 %) | 286.36 / 257.00 ps (+11.43 %) | 449.00 / 430.13 ps (+4.39 %) |
+| c | 153.27 / 125.92 ps (+21.72 %) | 329.87 / 312.68 ps (+5.50 %) | 282.57 / 253.67 ps (+11.39 %) | 444.32 / 425.73 ps (+4.37 %) |
+| plain | 130.30 / 109.00 ps (+19.54 %) | 276.96 / 271.90 ps (+1.86 %) | 225.80 / 202.52 ps (+11.49 %) | 354.77 / 343.61 ps (+3.25 %) |
+
+Each cell gives OpenSTA, then ngspice. All three rows miss the 10 % bound.
 
 ## Intrinsic delay and drive distance (architecture section 4.7)
 

@@ -311,6 +311,14 @@ signoff 1.6c).
   and `pytest -n 2` on the two new test files 4.3 s. olra/sample.toml takes those parts from
   this run. nand3_2, mux2i_1 and a22oi_1 stopped openroad with signal 11 in both builds.
 
+- **FAN-1**: `olra fanout`, then `signoff run signoff/wires.toml --only spec`, on a build of
+  `make run` at commit 192c39b, 8 workers on 8 cores (the flow took 19 min 5 s). The three
+  fan-out rows failed: path_fanout_rc 22.1748 %, path_fanout_c 21.722 % and path_fanout_plain
+  19.5375 %, each on the rising input's arrival at out1. The other 49 spec rows passed.
+- **FAN-2**: the rc deck of FAN-1 at a maximum step of 0.25, 0.5, 1 and 2 ps, four runs at once
+  on 8 cores. Between 1 ps and 0.25 ps no arrival moved by more than 0.05 %; the runs took 20.0
+  and 41.4 s wall.
+
 ## Liberty at tt (B-2, on the refined grids)
 
 | configuration | verdict | kit median (signoff `reference`) | worst arc item of signoff `arcs` |

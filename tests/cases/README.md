@@ -13,3 +13,6 @@
 - `yosys/`: the Yosys mapping case (`olra_map.v`, a small combinational design) and structural
   netlists of OLRA's cells for OpenSTA (`inv_1.v`, `inv_1_nand3_2.v`), read by
   `tests/test_yosys_map.py`.
+- `fanout/sta_rc.txt`: OpenSTA's output of `sta/fanout.tcl` on the rc Liberty as `olra fanout`
+  kept it before the pins' delay-threshold capacitances, for the report parser's tests
+  (`tests/test_fanout.py`).
