@@ -1081,3 +1081,10 @@ held by its ``signoff/pending`` row until it lands with its test.
        digest per variant recomputed from the build) and
        ``tests/test_layout.py::test_makefile_sees_every_module``.
      - house, corners and the model's limits
+   * - C1
+     - high
+     - inv_1 into six real pins read +22.2 % in OpenSTA (FAN-1): whole-swing pin charge.
+     - ``rise_capacitance``, ``fall_capacitance``: charge to the delay threshold, at least
+       ``capacitance`` / 1.34.
+     - ``path_fanout_rc``, ``_c``, ``_plain``; ``tests/test_tables.py``.
+     - pin capacitance

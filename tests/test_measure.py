@@ -88,7 +88,11 @@ def test_arc_meas_negative_unate_edge_1_is_the_output_fall():
     assert lines[6] == "meas tran l1 INTEG i(vload) FROM=2e-11 TO=1.12e-09"
     assert lines[7] == "meas tran l2 INTEG i(vload) FROM=1.12e-09 TO=2.22e-09"
     assert lines[8] == "meas tran q1 INTEG i(vin_a) FROM=2e-11 TO=1.12e-09"
-    assert lines[11] == "meas tran v2 FIND v(y) AT=2.22e-09"
+    # the pin's charge until it crosses the output threshold of its own edge: rising to 45 %
+    # at 20 ps + 0.45 x 0.1 ns, falling to 55 % at 1.12 ns + 0.45 x 0.1 ns
+    assert lines[10] == "meas tran h1 INTEG i(vin_a) FROM=2e-11 TO=6.5e-11"
+    assert lines[11] == "meas tran h2 INTEG i(vin_a) FROM=1.12e-09 TO=1.165e-09"
+    assert lines[13] == "meas tran v2 FIND v(y) AT=2.22e-09"
     assert [ln.split()[2] for ln in lines] == measure.ARC_NAMES
 
 

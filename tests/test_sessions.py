@@ -176,25 +176,52 @@ quit
     assert value_nw == pytest.approx(ngspice_value(deck, "p") * 1e9, rel=0.01)
 
 
-def test_pin_capacitance_against_a_second_simulation(inv1):
-    """rise_capacitance of A against charge over swing of one 100 ps ramp into a 10 fF load."""
-    data, cell = inv1
-    pin = cell.input_pins[0]
-    deck = f"""* second simulation: inv_1 pin A charge over swing, rising
+def pin_charges(slew_ns: float, load_pf: float) -> dict[str, float]:
+    """A second simulation of inv_1's pin A on one ramp up and down: the charge (C) into it over
+    each edge's window and until it crosses 0.9 V."""
+    ramp = slew_ns / 0.6
+    deck = f"""* second simulation: inv_1 pin A charge, rising then falling
 .lib "{kit.models_lib()}" tt
 .include "{kit.cell_spice()}"
 .temp 25
 Vdd vpwr 0 1.8
-Vin a 0 PWL(0 0 20p 0 120p 1.8)
+Vin a 0 PWL(0 0 20p 0 {20 + ramp * 1e3:.6f}p 1.8 {6020 + ramp * 1e3:.6f}p 1.8 {6020 + 2 * ramp * 1e3:.6f}p 0)
 X1 a 0 0 vpwr vpwr y sky130_fd_sc_hd__inv_1
-C1 y 0 10f
+C1 y 0 {load_pf}p
 .control
-tran 0.1p 2n
-meas tran q INTEG i(vin) FROM=0 TO=2n
-let c = -q / 1.8
-print c
+tran 0.1p 12.1n
+meas tran q1 INTEG i(vin) FROM=20p TO={6020 + ramp * 1e3:.6f}p
+meas tran h1 INTEG i(vin) FROM=20p TO={20 + ramp * 500:.6f}p
+meas tran q2 INTEG i(vin) FROM={6020 + ramp * 1e3:.6f}p TO=12.1n
+meas tran h2 INTEG i(vin) FROM={6020 + ramp * 1e3:.6f}p TO={6020 + ramp * 1500:.6f}p
+print q1
+print h1
+print q2
+print h2
 quit
 .endc
 .end
 """
-    assert pin.rise_capacitance == pytest.approx(ngspice_value(deck, "c") * 1e12, rel=0.02)
+    return {name: ngspice_value(deck, name) for name in ("q1", "h1", "q2", "h2")}
+
+
+def test_pin_charges_against_a_second_simulation(inv1):
+    """At one grid point, the charge into A over each edge and until 0.9 V, against a deck of the
+    test's own; the pin's capacitances are their means over the grid."""
+    data, cell = inv1
+    arc = data["arcs"][0]
+    i, j = len(arc["index_1"]) // 2, len(arc["index_2"]) // 3
+    point = arc["points"][0][i][j]
+    got = pin_charges(arc["index_1"][i], arc["index_2"][j])
+    for name in ("q1", "q2", "h1", "h2"):
+        assert point[name] == pytest.approx(got[name], rel=0.02), name
+    # a pin takes less than its whole charge by its 50 % point on either edge
+    assert 0.5 < got["h1"] / (got["q1"] / 2) < 1 and 0.5 < got["h2"] / (got["q2"] / 2) < 1
+    pin = cell.input_pins[0]
+    grid = [p for row in arc["points"][0] for p in row]
+    assert pin.capacitance == pytest.approx(
+        max(-sum(p["q1"] for p in grid), sum(p["q2"] for p in grid)) / len(grid) / 1.8 * 1e12)
+    assert pin.rise_capacitance == pytest.approx(
+        -sum(p["h1"] for p in grid) / len(grid) / 0.9 * 1e12)
+    assert pin.fall_capacitance == pytest.approx(
+        sum(p["h2"] for p in grid) / len(grid) / 0.9 * 1e12)

@@ -20,11 +20,11 @@ FIXTURE = Path(__file__).parent / "cases" / "units" / "inv_1_plain_tt_2x2.json"
 PS, FC = 1e-12, 1e-15
 
 
-def pt(d1, t1, e1, d2, t2, e2, q1=-2.0, q2=2.0, l1=0.0, l2=0.0):
+def pt(d1, t1, e1, d2, t2, e2, q1=-2.0, q2=2.0, l1=0.0, l2=0.0, h1=-0.8, h2=1.2):
     """A point in ps and fC; ramp + win = 1 ns."""
     return {"d1": d1 * PS, "t1": t1 * PS, "e1": e1 * FC, "d2": d2 * PS, "t2": t2 * PS,
             "e2": e2 * FC, "l1": l1 * FC, "l2": l2 * FC, "q1": q1 * FC, "q2": q2 * FC,
-            "v1": 0.0, "v2": 2.0, "ramp": 0.1e-9, "win": 0.9e-9}
+            "h1": h1 * FC, "h2": h2 * FC, "v1": 0.0, "v2": 2.0, "ramp": 0.1e-9, "win": 0.9e-9}
 
 
 def settle_loads(grid, loads_ff, vdd, rise_edge):
@@ -51,7 +51,10 @@ ARC = {"output": "Y", "pin": "A", "function": "!A", "timing_sense": "negative_un
 # Leakage: state 0 (B=0) 2.0 V x (1 + 3) / 2 nA = 4 nW, 4e-18 J over 1 ns; state 1 6 nW, 6e-18 J.
 LEAK = [{"state": {"A": a, "B": b}, "when": f"{'' if a else '!'}A&{'' if b else '!'}B",
          "ileak": i * 1e-9} for (a, b), i in {(0, 0): 1, (1, 0): 3, (0, 1): 2, (1, 1): 4}.items()]
-MADE = {"cell": "sky130_fd_sc_hd__inv_1", "vdd": 2.0, "thresholds": {"derate": 0.5},
+# Output thresholds unequal on purpose: a pin rising to 50 % has taken its charge over 1.0 V, a
+# pin falling to 25 % over 1.5 V.
+MADE = {"cell": "sky130_fd_sc_hd__inv_1", "vdd": 2.0,
+        "thresholds": {"derate": 0.5, "output_rise": 0.5, "output_fall": 0.25},
         "inputs": ["A", "B"], "outputs": ["Y"], "arcs": [ARC], "leakage": LEAK}
 
 
@@ -138,24 +141,54 @@ def test_unmeasured_point_fails():
 
 # ---------------------------------------------------------------- pin_capacitance, cell_group
 
-def with_q(q):
-    """MADE with q1, q2 (fC) per state and point: q[s] = ((q1, q2) x 4 points)."""
+def with_q(q, h=None):
+    """MADE with q1, q2 (fC) per state and point, q[s] = ((q1, q2) x 4 points), and h1, h2 the
+    same way where given."""
     data = copy.deepcopy(MADE)
-    for s, pairs in enumerate(q):
-        for k, (q1, q2) in enumerate(pairs):
-            p = data["arcs"][0]["points"][s][k // 2][k % 2]
-            p["q1"], p["q2"] = q1 * FC, q2 * FC
+    for key, values in (("q", q), ("h", h)):
+        for s, pairs in enumerate(values or ()):
+            for k, (first, second) in enumerate(pairs):
+                p = data["arcs"][0]["points"][s][k // 2][k % 2]
+                p[f"{key}1"], p[f"{key}2"] = first * FC, second * FC
     return data
 
 
 def test_pin_capacitance_mean_over_grid_largest_state_each_edge():
-    # rise: state 0 mean 2 fC, state 1 mean 3 fC; fall: state 0 4 fC, state 1 1 fC; / 2.0 V
-    data = with_q([[(-1, 4), (-3, 4), (-1, 4), (-3, 4)], [(-3, 1), (-3, 1), (-3, 1), (-3, 1)]])
+    # whole swing: rise state 0 mean 2 fC, state 1 4 fC; fall state 0 4 fC, state 1 1 fC; / 2.0 V
+    # to the threshold: rise state 0 mean 1.7 fC, state 1 1.6 fC over 1.0 V; fall state 0 mean
+    # 2.4 fC, state 1 2.7 fC over 1.5 V; every one above the floor, 2 fF / 1.34
+    q = [[(-1, 4), (-3, 4), (-1, 4), (-3, 4)], [(-4, 1), (-4, 1), (-4, 1), (-4, 1)]]
+    h = [[(-1.4, 2.4), (-2.0, 2.4), (-1.4, 2.4), (-2.0, 2.4)], [(-1.6, 2.5), (-1.6, 2.9)] * 2]
+    pin = tables.pin_capacitance(with_q(q, h), "A")
+    assert (pin.capacitance, pin.rise_capacitance, pin.fall_capacitance) == (
+        pytest.approx(2.0e-3), pytest.approx(1.7e-3), pytest.approx(1.8e-3))
+    assert tables.pin_capacitance(with_q(q[::-1], h[::-1]), "A") == pin
+
+
+def test_pin_capacitance_takes_each_edge_over_its_own_swing():
+    # rise and fall to the threshold both 0.9 fC: 0.9 fC / 1.0 V and 1.35 fC / 1.5 V
+    pin = tables.pin_capacitance(with_q([[(-2, 2)] * 4] * 2, [[(-0.9, 1.35)] * 4] * 2), "A")
+    assert (pin.rise_capacitance, pin.fall_capacitance) == (pytest.approx(0.9e-3),
+                                                           pytest.approx(0.9e-3))
+    pin = tables.pin_capacitance(with_q([[(-2, 2)] * 4] * 2, [[(-0.9, 1.2)] * 4] * 2), "A")
+    assert pin.fall_capacitance == pytest.approx(0.8e-3)
+
+
+@pytest.mark.parametrize("rise_fc, fall_fc, want_rise, want_fall", [
+    # whole charge 2 fC over 2.0 V is 1 fF; the floor is 1 / 1.34 = 0.746269 fF
+    (0.70, 1.2, 1 / 1.34, 0.8),       # rise to the threshold 0.70 fF: held at the floor
+    (0.90, 1.1, 0.90, 1 / 1.34),      # fall 1.1 fC over 1.5 V = 0.733 fF: held
+    (0.747, 1.1205, 0.747, 0.747),    # just above the floor on both edges: kept
+    (0.746, 1.119, 1 / 1.34, 1 / 1.34),  # just below it: held
+])
+def test_pin_capacitance_is_held_within_the_signoff_factor(rise_fc, fall_fc, want_rise,
+                                                           want_fall):
+    data = with_q([[(-2, 2)] * 4] * 2, [[(-rise_fc, fall_fc)] * 4] * 2)
     pin = tables.pin_capacitance(data, "A")
-    assert (pin.rise_capacitance, pin.fall_capacitance, pin.capacitance) == (
-        pytest.approx(1.5e-3), pytest.approx(2.0e-3), pytest.approx(2.0e-3))
-    swapped = with_q([[(-3, 1)] * 4, [(-1, 4), (-3, 4), (-1, 4), (-3, 4)]])
-    assert tables.pin_capacitance(swapped, "A") == pin
+    assert pin.capacitance == pytest.approx(1e-3)
+    assert (pin.rise_capacitance, pin.fall_capacitance) == (pytest.approx(want_rise * 1e-3),
+                                                           pytest.approx(want_fall * 1e-3))
+    assert pin.capacitance / min(pin.rise_capacitance, pin.fall_capacitance) <= 1.34 + 1e-12
 
 
 def test_pin_capacitance_no_arc_or_not_positive_fails():
@@ -163,6 +196,15 @@ def test_pin_capacitance_no_arc_or_not_positive_fails():
         tables.pin_capacitance(MADE, "B")
     with pytest.raises(OlraError, match="not positive"):
         tables.pin_capacitance(with_q([[(1, 2)] * 4, [(1, 2)] * 4]), "A")
+    with pytest.raises(OlraError, match="not positive"):
+        tables.pin_capacitance(with_q([[(-2, 2)] * 4] * 2, [[(-1, 0)] * 4] * 2), "A")
+
+
+def test_pin_capacitance_without_the_threshold_charge_fails():
+    data = copy.deepcopy(MADE)
+    del data["arcs"][0]["points"][1][1][0]["h2"]
+    with pytest.raises(OlraError, match="no charge to the delay threshold"):
+        tables.pin_capacitance(data, "A")
 
 
 def test_cell_group_of_made_arc(monkeypatch):

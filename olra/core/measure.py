@@ -93,7 +93,7 @@ def sizing(slew_s: float, load_f: float, th: Thresholds, drive: int = 1,
     return ArcPoint(ramp, win, tstop, tmax)
 
 
-ARC_NAMES = ["d1", "t1", "d2", "t2", "e1", "e2", "l1", "l2", "q1", "q2", "v1", "v2"]
+ARC_NAMES = ["d1", "t1", "d2", "t2", "e1", "e2", "l1", "l2", "q1", "q2", "h1", "h2", "v1", "v2"]
 
 
 def arc_meas(pin: str, out: str, sense: str, vdd: float, pt: ArcPoint,
@@ -102,8 +102,9 @@ def arc_meas(pin: str, out: str, sense: str, vdd: float, pt: ArcPoint,
 
     d1/t1: delay and transition of the output's edge 1 (falling for negative sense);
     d2/t2: the same for edge 2; e1/e2: charge from VPWR over each edge's window; l1/l2: charge
-    into the load over the same windows; q1/q2: charge into the related pin; v1/v2: the output
-    at each window's end.
+    into the load over the same windows; q1/q2: charge into the related pin; h1/h2: charge into
+    the related pin until it crosses the output delay threshold of its own edge, where a cell
+    driving it ends its delay; v1/v2: the output at each window's end.
     """
     if sense not in ("positive_unate", "negative_unate"):
         raise OlraError(f"a side state has one sense, not '{sense}'")
@@ -119,6 +120,8 @@ def arc_meas(pin: str, out: str, sense: str, vdd: float, pt: ArcPoint,
     lo2, hi2 = ((th.slew_lower_rise, th.slew_upper_rise) if o2 == "RISE"
                 else (th.slew_upper_fall, th.slew_lower_fall))
     t = spice_number
+    half1 = T_DELAY + pt.ramp * th.output_rise
+    half2 = end1 + pt.ramp * (1 - th.output_fall)
     return [
         f"meas tran d1 TRIG v({pin}) VAL={v(th.input_rise)} RISE=1 "
         f"TARG v({out}) VAL={v(vo1)} {o1}=1",
@@ -132,6 +135,8 @@ def arc_meas(pin: str, out: str, sense: str, vdd: float, pt: ArcPoint,
         f"meas tran l2 INTEG i(vload) FROM={t(end1)} TO={t(end2)}",
         f"meas tran q1 INTEG i(vin_{pin}) FROM={t(T_DELAY)} TO={t(end1)}",
         f"meas tran q2 INTEG i(vin_{pin}) FROM={t(end1)} TO={t(end2)}",
+        f"meas tran h1 INTEG i(vin_{pin}) FROM={t(T_DELAY)} TO={t(half1)}",
+        f"meas tran h2 INTEG i(vin_{pin}) FROM={t(end1)} TO={t(half2)}",
         f"meas tran v1 FIND v({out}) AT={t(end1)}",
         f"meas tran v2 FIND v({out}) AT={t(end2)}",
     ]

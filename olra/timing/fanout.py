@@ -6,7 +6,7 @@ import math
 import os
 from pathlib import Path
 
-from ..cells import delivered
+from ..cells import delivered, liberty_model
 from ..cells.extract import netlist_path
 from ..core import kit, sta
 from ..core.corner import Corner
@@ -117,7 +117,7 @@ def simulate(build: Path, variant: str, corner: Corner) -> dict:
     includes = list(dict.fromkeys(includes))
     lines = []
     for inst, cell, net_in, net_out in CELLS:
-        pin, opin = ("A", "Y") if cell == "inv_1" else ("A", "X")
+        pin, opin, _ = liberty_model.cell_pins(cell, corner)
         lines.append(kit.instance(f"X{inst}", cell, {pin: net_in, opin: net_out}))
     names = _names()
     analysis = f"tran {spice_number(STEP)} {spice_number(tstop)} 0 {spice_number(STEP)}"

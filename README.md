@@ -104,7 +104,7 @@ write, wrap or test the checks it makes. `make test` runs:
     signoff run signoff/cells.toml -D variant=rc   # Liberty of Magic RC extractions
     signoff run signoff/cells.toml -D variant=c    # Liberty of Magic C-only extractions
     signoff run signoff/plain.toml                 # the same method on the kit's plain netlists
-    signoff run signoff/wires.toml                 # layer r and c against the kit; wire models; the path; faults
+    signoff run signoff/wires.toml                 # layer r and c against the kit; wire models; the paths; faults
 
 Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means every failing item stands
 on `signoff/pending`, the one list of unmet figures and unbuilt parts. No release is made while
@@ -126,13 +126,14 @@ it holds a row.
                       scope, the wire check, the step-delay invariant, the seeds' arithmetic
     olra/chain/       the chain session and its searches, intrinsic delay, drive, crossover and
                       split-even lengths, region and reach
-    olra/timing/      the buffered met2 path in OpenSTA against ngspice, the Resizer peer
+    olra/timing/      the buffered met2 path and the fan-out path in OpenSTA against ngspice,
+                      the Resizer peer
     olra/decks/       ngspice deck templates
     olra/magic/       Magic script templates
     olra/*.toml       the committed lists: sample.toml (CI's sample and its costs),
                       delivered.toml, wires_scope.toml, grids.toml (written by olra refine)
     sta/              OpenSTA and OpenROAD Tcl with their Verilog (the two-cell stage, the
-                      buffered path, the Resizer peer)
+                      buffered path, the fan-out path, the Resizer peer)
     signoff/          signoff configurations, the locked limits files, and pending
     signoff/release/  the release's configurations (every cell, paths under build/release/)
     lib/              small committed Liberty samples (generated; the header names the command),

@@ -319,6 +319,41 @@ signoff 1.6c).
   on 8 cores. Between 1 ps and 0.25 ps no arrival moved by more than 0.05 %; the runs took 20.0
   and 41.4 s wall.
 
+- **FAN-3**: `make build/.flow` (`olra all`) on the working tree whose olra/ became the commit
+  that writes the pins' delay-threshold capacitances, pinned to 2 cores while REL-9 ran on the
+  other 6: 44 min 51 s wall (characterise 1269 s, wires 601 s, fanout 79 s). Then the four
+  signoff configurations on 2 cores: cells-rc, cells-c and plain SIGNOFF OPEN (liberty 16 of 19,
+  every open row on `signoff/pending`; arcs 61 of 61 in each), wires SIGNOFF PASS (spec 52 of
+  52, faults 6 of 6). intrinsic_self 3.7033 % (rc), 4.0975 % (c) and 4.3591 % (plain), as before
+  the change. A first attempt without the floor at `capacitance` / 1.34 failed signoff's arcs
+  in rc and c on clkbuf_4 A, whose fall_capacitance of 1.679 fF lay a factor of 1.376 under the
+  whole-swing charge.
+- **FAN-4**: a chain of three fan-out nets, in rc, c and plain at tt: inv_1 `u1` from port in
+  (a 50 ps ramp) drives net n1, which holds five buf_8 A pins (outputs open) and inv_1 `u2`,
+  whose net n2 holds five more and `u3`, whose net n3 holds five more and `u4`. ngspice on the
+  build of FAN-3 (the variant's netlists, 1 ps step, both edges in one transient), against
+  OpenSTA 3.1.0 (`dmp_ceff_elmore`, `set_input_transition 0.05`, `set_load 0`) with the
+  Liberty of FAN-3 and with the committed samples of 192c39b. A deck and a script outside the
+  project, not committed.
+- **FAN-5**: `taskset -c 0,1 olra fanout` on a build of the working tree with the pins'
+  delay-threshold capacitances, with nothing else heavy running: 42.9 s wall. `pytest -n 2 tests/test_fanout.py` took 3.0 s. olra/sample.toml takes
+  the fan-out part from this run.
+- **PATH-3**: the pi3 SPEF of FAN-3 with every R scaled by 0.5 and by 2, timed by
+  `olra.timing.path_sta.time_path` with the rc Liberty of FAN-3 and set against FAN-3's ngspice
+  delays. R x 0.5 reads 903.24 and 858.11 ps (-7.77 % rising, -12.40 % falling), R x 2 reads
+  1042.77 and 1062.14 ps (+6.48 %, +8.43 %).
+
+- **REL-9**: `make release` on the working tree of FAN-3, 6 workers pinned to 6 cores beside
+  FAN-3: 1 h 11 min 23 s wall up to its first signoff run, which failed `rebuilt` against the
+  release samples of 192c39b. After `make release-samples` the three release configurations
+  ended SIGNOFF OPEN (only their left-out cells' rows; arcs 61 of 61 in each),
+  `tests/test_left_out.py release` and `tests/test_yosys_map.py release` passed, and
+  `olra --build build/release report --set release` wrote its report. Every L_d, t_int, L_x
+  and L_s equals REL-8's to the six digits the reports keep. The Resizer with OLRA's Liberty
+  took target slews of 111.219 and 51.010 ps after `rsz::find_max_wire_length` (117.558 and
+  60.402 ps before the change), and its lengths moved by 0 to -8.0 %. The kit's and
+  setRC.tcl's rows are unchanged.
+
 ## Liberty at tt (B-2, on the refined grids)
 
 | configuration | verdict | kit median (signoff `reference`) | worst arc item of signoff `arcs` |
@@ -947,7 +982,7 @@ plain (L_d in um, with L_d / L_rc):
 - **Weak cells on low-r layers:** mux2i_1 and a22oi_1 pass their `max_capacitance` at L_d on
   met1 and above in every variant, and inv_1 on met3 and above in rc and c.
 
-## Buffered met2 path (PATH-1)
+## Buffered met2 path (FAN-3)
 
 clkbuf_4, three buf_8 and an inv_1 on four nets of the 1000 um met2 route, rc cells, tt. The
 path delay runs from u0/A to u4/A. ngspice takes the Magic extractions with each net as 100
@@ -955,12 +990,12 @@ segments, and OpenSTA takes a Liberty and a SPEF of the same route.
 
 | input edge | Liberty | SPEF | calculator | OpenSTA | ngspice | error |
 |---|---|---|---|---|---|---|
-| rise | OLRA rc | pi3 (judged) | dmp_ceff_elmore | 950.99 ps | 979.34 ps | -2.89 % |
-| fall | OLRA rc | pi3 (judged) | dmp_ceff_elmore | 928.35 ps | 979.56 ps | -5.23 % |
-| rise | OLRA rc | pi3 | arnoldi | 964.81 ps | 979.34 ps | -1.48 % |
-| fall | OLRA rc | pi3 | arnoldi | 959.46 ps | 979.56 ps | -2.05 % |
-| rise | OLRA rc | pi1 | dmp_ceff_elmore | 965.82 ps | 979.34 ps | -1.38 % |
-| fall | OLRA rc | pi1 | dmp_ceff_elmore | 939.54 ps | 979.56 ps | -4.09 % |
+| rise | OLRA rc | pi3 (judged) | dmp_ceff_elmore | 947.93 ps | 979.34 ps | -3.21 % |
+| fall | OLRA rc | pi3 (judged) | dmp_ceff_elmore | 917.97 ps | 979.56 ps | -6.29 % |
+| rise | OLRA rc | pi3 | arnoldi | 961.55 ps | 979.34 ps | -1.82 % |
+| fall | OLRA rc | pi3 | arnoldi | 948.30 ps | 979.56 ps | -3.19 % |
+| rise | OLRA rc | pi1 | dmp_ceff_elmore | 962.78 ps | 979.34 ps | -1.69 % |
+| fall | OLRA rc | pi1 | dmp_ceff_elmore | 929.26 ps | 979.56 ps | -5.13 % |
 | rise | kit tt | pi3 | dmp_ceff_elmore | 999.18 ps | 979.34 ps | +2.03 % |
 | fall | kit tt | pi3 | dmp_ceff_elmore | 935.27 ps | 979.56 ps | -4.52 % |
 
@@ -969,43 +1004,73 @@ OLRA's rc Liberty (own delay of each cell and wire, OpenSTA against ngspice):
 
 | stage | rise | fall |
 |---|---|---|
-| u0 clkbuf_4 | 259.66 / 256.17 ps (+1.36 %) | 246.32 / 243.66 ps (+1.09 %) |
-| n1 | 40.18 / 42.76 ps (-6.03 %) | 39.16 / 40.63 ps (-3.62 %) |
-| u1 buf_8 | 196.42 / 200.17 ps (-1.87 %) | 206.01 / 221.49 ps (-6.99 %) |
-| n2 | 38.51 / 42.90 ps (-10.22 %) | 36.34 / 38.12 ps (-4.66 %) |
-| u2 buf_8 | 172.92 / 178.73 ps (-3.25 %) | 166.13 / 181.38 ps (-8.41 %) |
-| n3 | 38.47 / 43.02 ps (-10.57 %) | 36.36 / 38.37 ps (-5.24 %) |
-| u3 buf_8 | 170.20 / 176.83 ps (-3.75 %) | 165.45 / 180.77 ps (-8.47 %) |
-| n4 | 34.62 / 38.76 ps (-10.67 %) | 32.58 / 35.14 ps (-7.29 %) |
+| u0 clkbuf_4 | 259.02 / 256.17 ps (+1.11 %) | 244.95 / 243.66 ps (+0.53 %) |
+| n1 | 39.80 / 42.76 ps (-6.93 %) | 37.77 / 40.63 ps (-7.04 %) |
+| u1 buf_8 | 196.01 / 200.17 ps (-2.07 %) | 204.02 / 221.49 ps (-7.89 %) |
+| n2 | 38.16 / 42.90 ps (-11.04 %) | 35.01 / 38.12 ps (-8.15 %) |
+| u2 buf_8 | 172.46 / 178.73 ps (-3.51 %) | 164.75 / 181.38 ps (-9.17 %) |
+| n3 | 38.12 / 43.02 ps (-11.39 %) | 35.02 / 38.37 ps (-8.75 %) |
+| u3 buf_8 | 169.87 / 176.83 ps (-3.94 %) | 164.25 / 180.77 ps (-9.14 %) |
+| n4 | 34.48 / 38.76 ps (-11.03 %) | 32.20 / 35.14 ps (-8.37 %) |
 
-The buf_8 output slews lie 10.5 to 12.3 % below ngspice's on both edges. On the rise the wires'
-own delays lie about 10 % short and the repeaters near, and on the fall the repeaters carry
+The buf_8 output slews lie 11.0 to 13.3 % below ngspice's on both edges. On the rise the wires'
+own delays lie 7 to 11 % short and the repeaters 2 to 4 %, and on the fall the repeaters carry
 most of the miss.
 
-## Peers (PEER-1, CHARLIB-1)
+## Fan-out path (FAN-3, FAN-4)
 
-The Resizer's `rsz::find_buffer_max_wire_length` with OLRA's rc Liberty and fitted r and c,
-beside OLRA's ngspice L_s (rc, tt) at the Resizer's own input slews, in um. Only rows with
+inv_1 driving the A pins of five buf_8 and of an inv_1 with no wire, from a 50 ps ramp at port
+in (`sta/fanout.v`), OpenSTA with each written tt Liberty against ngspice on the same variant's
+netlists, arrival from in:
+
+| variant | out1, rising input | out1, falling input | out, rising input | out, falling input |
+|---|---|---|---|---|
+| rc | -1.21 % | -0.27 % | -6.55 % | -2.25 % |
+| c | -0.91 % | +0.48 % | -6.03 % | -1.66 % |
+| plain | -0.47 % | +1.61 % | -4.64 % | +0.70 % |
+
+Three such nets in a chain (run FAN-4), error at each net against ngspice, with the pins'
+whole-swing charge (the Liberty before this change) and with their delay-threshold capacitance
+(the Liberty now):
+
+| variant | input | n1 | n2 | n3 |
+|---|---|---|---|---|
+| rc | rise | +22.11 / -1.22 % | +1.12 / -11.11 % | -0.74 / -13.90 % |
+| rc | fall | +5.78 / +0.01 % | +1.04 / -9.18 % | -2.22 / -11.38 % |
+| c | rise | +21.69 / -0.92 % | +1.80 / -9.83 % | -0.38 / -12.92 % |
+| c | fall | +5.81 / +0.76 % | +0.94 / -8.57 % | -1.89 / -10.38 % |
+| plain | rise | +19.51 / -0.48 % | -0.34 / -8.27 % | -1.05 / -9.90 % |
+| plain | fall | +2.20 / +1.95 % | +0.10 / -5.03 % | -3.23 / -7.45 % |
+
+The first net is fed by the ramp and the next ones by real edges. The whole-swing charge
+overloads the ramp-fed driver, and on the later nets it offsets the slow tail that the pins'
+late charge leaves on every real edge. The delay-threshold capacitance matches the ramp-fed
+driver and leaves that tail uncounted.
+
+## Peers (REL-9, PEER-1, CHARLIB-1)
+
+The Resizer's `rsz::find_buffer_max_wire_length` with OLRA's rc Liberty and fitted r and c
+(run REL-9), beside OLRA's ngspice L_s (rc, tt) at the Resizer's own input slews, in um. Only rows with
 neither flag (the Resizer past the driver's last table load, OLRA's L_s past L_cap or L_slew)
 are shown; all 144 are in `reports/peers_release.csv`.
 
 | cell | layer | Resizer fresh | OLRA L_s at 1 ps (bracket) | error | Resizer after | OLRA L_s at its target slews (bracket) | error |
 |---|---|---|---|---|---|---|---|
-| inv_1 | li1 | 197 | 194 (15.4 %) | +1.5 % | 247 | 247 (0.8 %) | -0.0 % |
-| clkbuf_4 | li1 | 319 | 314 (3.4 %) | +1.5 % | 352 | 346 (3.1 %) | +1.6 % |
-| clkbuf_4 | met1 | 3,167 | 3,175 (1.7 %) | -0.3 % | 3,707 | 3,723 (0.7 %) | -0.4 % |
-| clkbuf_4 | met2 | 3,290 | 3,292 (1.7 %) | -0.1 % | 3,854 | 3,873 (5.7 %) | -0.5 % |
-| buf_8 | li1 | 280 | 268 (6.9 %) | +4.2 % | 319 | 302 (0.8 %) | +5.8 % |
-| buf_8 | met1 | 2,482 | 2,850 (0.7 %) | -12.9 % | 3,047 | 3,042 (0.7 %) | +0.2 % |
-| buf_8 | met2 | 2,580 | 2,961 (3.4 %) | -12.9 % | 3,145 | 3,161 (3.2 %) | -0.5 % |
-| buf_8 | met3 | 6,267 | 6,299 (1.7 %) | -0.5 % | 7,842 | 7,833 (1.4 %) | +0.1 % |
-| buf_8 | met4 | 6,687 | 6,655 (1.7 %) | +0.5 % | 8,262 | 8,276 (1.4 %) | -0.2 % |
+| inv_1 | li1 | 195 | 194 (15.4 %) | +0.4 % | 238 | 240 (0.8 %) | -0.6 % |
+| clkbuf_4 | li1 | 319 | 314 (3.4 %) | +1.5 % | 342 | 333 (1.6 %) | +2.8 % |
+| clkbuf_4 | met1 | 3,167 | 3,175 (1.7 %) | -0.3 % | 3,683 | 3,682 (2.9 %) | +0.0 % |
+| clkbuf_4 | met2 | 3,290 | 3,292 (1.7 %) | -0.1 % | 3,830 | 3,845 (1.4 %) | -0.4 % |
+| buf_8 | li1 | 277 | 268 (6.9 %) | +3.3 % | 294 | 297 (0.8 %) | -1.2 % |
+| buf_8 | met1 | 2,482 | 2,850 (0.7 %) | -12.9 % | 3,022 | 3,010 (1.4 %) | +0.4 % |
+| buf_8 | met2 | 2,580 | 2,961 (3.4 %) | -12.9 % | 3,121 | 3,136 (1.6 %) | -0.5 % |
+| buf_8 | met3 | 6,267 | 6,299 (1.7 %) | -0.5 % | 7,702 | 7,778 (2.8 %) | -1.0 % |
+| buf_8 | met4 | 6,652 | 6,655 (1.7 %) | -0.1 % | 8,192 | 8,218 (2.8 %) | -0.3 % |
 
 After `rsz::find_max_wire_length` the Resizer reads its tables inside their slew range and
 lands within 1 % of OLRA's L_s on metal. In a fresh session it reads them at 0 ps, below their
 first index, and buf_8 on met1 and met2 comes out 12.9 % short. The kit's Liberty with techlef r
 and c gives clkbuf_4 and buf_8 on metal within 1.7 % after, and setRC.tcl's wires (c of a wire
-among neighbours) 16.6 to 38.3 % shorter than OLRA's isolated route. CharLib did not run as
+among neighbours) 16.6 to 38.3 % shorter than OLRA's isolated route (run PEER-1). CharLib did not run as
 published (CHARLIB-1).
 
 ## Figures that signoff does not re-simulate tightly (tests; each names its run)
@@ -1014,20 +1079,23 @@ published (CHARLIB-1).
   0.587 pJ, so the bound of 1 % of C x V^2 holds. The value is negative because the rising input
   couples charge into VPWR.
 - **rise_power at one point:** a separate ngspice deck integrates the supply energy. It agrees with
-  rise_power + C x V^2 + leakage x window within 2 %. cell_fall, leakage and pin capacitance also
-  each agree with a separate deck at one point, within 1 %, 1 % and 2 %.
+  rise_power + C x V^2 + leakage x window within 2 %. cell_fall and leakage also each agree with
+  a separate deck at one point, within 1 %. At one grid point the charge into pin A over each
+  edge and until it crosses 0.9 V agrees with a separate deck within 2 %
+  (`tests/test_sessions.py`).
 - **Route R and C (CI-4):** `tests/test_routes.py` extracts met2_1000um with the real Magic and
   compares it with a hand calculation from the Magic tech file's own values. R is 0.125 ohm/sq x
   999.93 um / 0.14 um = 892.80 ohm, because the label B sits 0.07 um inside the far end. C is
   17.5 aF/um^2 x 0.14 x 1000 + 37.76 aF/um x 2 x 1000.14 um = 77.98 fF. Both agree within 0.01 %.
-- **OpenSTA's pi1 wire delay (CI-5):** `tests/test_spef.py` writes a pi1 of a uniform 1 kohm,
+- **OpenSTA's pi1 wire delay (FAN-3):** `tests/test_spef.py` writes a pi1 of a uniform 1 kohm,
   100 fF wire (C_far = 50 fF) and times `sta/stage.tcl` with the rc Liberty sample. OpenSTA gives
-  52.108 ps (u2/A rising) and 51.412 ps (falling). R_path x (C_far + pin C) gives 52.423 and
-  52.420 ps. These are -0.6 % and -1.9 %, and the test bound is 3 %.
-- **Stage delay against OLRA's Liberty (CI-5):** `tests/test_built.py` takes inv_1 driving 30 um
+  51.932 ps (u2/A rising) and 50.934 ps (falling). R_path x (C_far + the pin's rise or fall
+  capacitance) gives 52.245 and 51.926 ps. These are -0.6 % and -1.9 %, and the test bound is 3 %.
+- **Stage delay against OLRA's Liberty (FAN-3):** `tests/test_built.py` takes inv_1 driving 30 um
   of met5 (2.759 fF) into an inv_1 in the wire check. Its delays are 42.98 ps (receiver input
-  falling) and 77.18 ps (rising). The rc tt Liberty, interpolated at 50 ps and the wire plus pin
-  C, gives 44.47 and 79.07 ps. These are -3.3 % and -2.4 %, and the test bound is 5 %.
+  falling) and 77.18 ps (rising). The rc tt Liberty, interpolated at 50 ps and the wire plus the
+  pin's capacitance for that edge, gives 42.91 and 77.76 ps. These are +0.2 % and -0.7 %, and the
+  test bound is 5 %.
 - **Receiver slew in the wire check (W-2):** `tests/test_built.py` writes its own deck of buf_8
   driving the pi1 model of 150 um of li1 into an inv_1 loaded by an inv_1, with one rising
   input. It gives a receiver-input slew of 158.646 ps and a stage delay of 160.833 ps, against
@@ -1036,6 +1104,10 @@ published (CHARLIB-1).
   the 100-segment met2_1000um net into a buf_8, whose output carries the route's C as one
   capacitor, in a deck of its own. It gives 298.944 ps rising and 284.317 ps falling at u1/A,
   against the path deck's 298.936 and 284.294 ps (+0.003 % and +0.008 %, test bound 1 %).
+- **The fan-out path's first stage (FAN-3):** `tests/test_fanout_built.py` interpolates inv_1's
+  written cell_fall and cell_rise at 50 ps and the six pins' capacitance for the edge, and gets
+  OpenSTA's arrival at out1 within 0.5 % in every variant. Its own deck of inv_1 driving the five
+  buf_8 and the inv_1 (rc, rising input) gives the flow's ngspice arrival within 0.5 %.
 - **The path's SDF (PATH-1):** OpenSTA reads each SDF it wrote back in place of the SPEF and
   times the path within 0.00011 % of the SPEF's timing (bound 0.1 %). An SDF without its
   INTERCONNECT lines misses that bound (`tests/test_path_built.py`).
