@@ -15,7 +15,7 @@ from ..core.files import csv_text, read_rows, write_atomic
 from ..core.measure import T_DELAY
 from ..core.spice import fill, point_block, run_deck, spice_number
 from ..wires import check
-from .path_design import INPUT_SLEW, SLEW_MATCH
+from .path_design import INPUT_SLEW, check_input_slew
 
 CORNER = "tt"
 VARIANTS = delivered.VARIANTS
@@ -38,13 +38,6 @@ WINDOW = 2e-9
 STEP = 1e-12
 SETTLED = 0.002                      # share of vdd from a rail at each window's end
 SECONDS_TO_RUN = 600
-
-
-def check_input_slew(slew: float, where: str) -> None:
-    """The slew at port in is set_input_transition's and the deck's ramp."""
-    if not abs(slew / INPUT_SLEW - 1) <= SLEW_MATCH:
-        raise OlraError(f"{where}: the input slew at in is {slew * 1e12:.4g} ps, not "
-                        f"{INPUT_SLEW * 1e12:g} ps")
 
 
 def _flip(edge: str) -> str:
@@ -153,7 +146,7 @@ def read_values(values: dict[str, float], corner: Corner, label: str) -> dict:
                 if not math.isfinite(x) or x < 0 or (x == 0 and (node != "in" or what == "slew")):
                     raise OlraError(f"{label}: {node} {edge} {what} is {x}")
             found[node] = {"arrival": arrival, "slew": slew}
-        check_input_slew(found["in"]["slew"], f"{label}, {edge}")
+        check_input_slew(found["in"]["slew"], f"{label}, {edge}", at="in")
         out[edge] = found
     return out
 
@@ -196,7 +189,7 @@ def read_report(out: str, where: str) -> dict:
             missing = [p for p in pins if p not in path]
             if missing:
                 raise OlraError(f"{where}: the {edge} path to {name} misses {', '.join(missing)}")
-            check_input_slew(path["in"]["slew"], f"{where}, {edge}")
+            check_input_slew(path["in"]["slew"], f"{where}, {edge}", at="in")
             last = path[pins[-1]]
             if last["edge"] != node_edge(name, edge):
                 raise OlraError(f"{where}: the {edge} path reaches {name} on its {last['edge']} "

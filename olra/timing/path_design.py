@@ -139,8 +139,9 @@ def path_delay(got: dict, edge: str, corner: Corner) -> float:
     return got[edge][path_pins[-1].name]["arrival"] - got[edge][path_pins[0].name]["arrival"]
 
 
-def check_input_slew(slew: float, where: str) -> None:
-    """The slew at u0/A is the path's input slew."""
+def check_input_slew(slew: float, where: str, at: str = STAGES[0].inst) -> None:
+    """The slew at the path's first pin (u0/A here) is set_input_transition's and the deck's
+    ramp."""
     if not abs(slew / INPUT_SLEW - 1) <= SLEW_MATCH:
-        raise OlraError(f"{where}: the input slew at {STAGES[0].inst} is {slew * 1e12:.4g} ps, "
+        raise OlraError(f"{where}: the input slew at {at} is {slew * 1e12:.4g} ps, "
                         f"not {INPUT_SLEW * 1e12:g} ps")
