@@ -285,7 +285,7 @@ OpenSTA reads 134.3 ps from the table at the pins' capacitance. The stages after
 rest of the error at `out`. NLDM holds one capacitance a pin and edge, so it can match the
 driver's delay or the tail of the edge it makes, not both. The same cells in a chain of three
 such nets (inv_1 driving five buf_8 and the next inv_1, three times) lie -13.9 % from ngspice
-at the third net with these capacitances, and -0.6 % with the whole-swing charge (run FAN-4,
+at the third net with these capacitances, and -0.7 % with the whole-swing charge (run FAN-4,
 rc, rising input). That chain is not a gated row.
 
 ## Intrinsic delay and drive distance (architecture section 4.7)
@@ -495,11 +495,12 @@ run to record it). A crash of one of the three buffer-like cells fails the step.
 The result moves with the Resizer's target slews. In a fresh session they are zero and every arc
 is read at 0 ps, below the tables' first index. After `rsz::find_max_wire_length` they are the
 averages over the library's buffers (132.9 and 83.7 ps with the kit's Liberty, run PEER-1, and
-111.2 and 51.0 ps with OLRA's, where buf_8 is its only buffer, run REL-9). Both states are reported. The chain step
-measures OLRA's L_s again at each pair of those slews (a 0 ps slew runs as a 1 ps ramp), and `olra
-peers` sets each length beside it in `build/report/peers.csv`. A row is flagged where the wire and
-pin C at the Resizer's length pass the driver's last table load (`past_load`), and where OLRA's
-L_s lies past L_cap or L_slew. Only rows with neither flag are a headline.
+111.2 and 51.0 ps with OLRA's, where buf_8 is its only buffer, run REL-9). Both states are
+reported. The chain step measures OLRA's L_s again at each pair of those slews (a 0 ps slew runs
+as a 1 ps ramp), and `olra peers` sets each length beside it in `build/report/peers.csv`. A row is
+flagged where the wire and pin C at the Resizer's length pass the driver's last table load
+(`past_load`), and where OLRA's L_s lies past L_cap or L_slew. Only rows with neither flag are a
+headline.
 
 With OLRA's Liberty and fitted r and c, the Resizer lands within 1 % of OLRA's ngspice L_s on
 metal after `rsz::find_max_wire_length`, where its tables are read inside their slew range. In
