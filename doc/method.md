@@ -280,8 +280,8 @@ Run FAN-3, each cell OpenSTA / ngspice:
 The first stage is fed by a straight ramp, as the tables were characterised, and its load is
 the pins' delay-threshold capacitance (Characterisation and index grids), so `out1` lies within
 1.7 %. From `out1` on, each stage is fed by a real edge. The pins' late charge gives that edge a
-slow second half: ngspice measures 155.8 ps from 80 to 20 % at `out1` (rc, rising input), where
-OpenSTA reads 134.3 ps from the table at the pins' capacitance. The stages after it carry the
+slow second half: ngspice measures 155.8 ps from 80 to 20 % at `out1` (rc, rising input, run
+FAN-3), where OpenSTA reads 134.3 ps from the table at the pins' capacitance. The stages after it carry the
 rest of the error at `out`. NLDM holds one capacitance a pin and edge, so it can match the
 driver's delay or the tail of the edge it makes, not both. The same cells in a chain of three
 such nets (inv_1 driving five buf_8 and the next inv_1, three times) lie -13.9 % from ngspice
