@@ -417,14 +417,17 @@ rise_transition at 0.1745 ns and 0.682 fF lies +5.11 % from the first and +3.73 
 second (tests/test_built.py on the build of run CHAIN-4; run HIST-1 gives the cause), and stands
 in the cell's pending row.
 
-Results at tt, run CHAIN-4 of `reports/summary.md` (nand3_2 in rc is left out for the kit
-median, and plain mux2i_1's slowest pin S for its midpoint miss):
+Results at tt, run FAN-3 of `reports/summary.md`, the build whose Liberty is the committed
+sample under `lib/`. The delivered cells are inv_1, clkbuf_4, buf_8 and and2_2 in each variant,
+so `intrinsic_kit` is the median of 8 rows. nand3_2 and nor2_1 in rc are left out for the kit
+median, and plain mux2i_1 for its midpoint miss at S. The release's three configurations (run
+REL-9) give the same two figures.
 
 | variant | intrinsic_self | intrinsic_kit | left out for intrinsic_self |
 |---|---|---|---|
 | rc | 3.70 % | 1.88 % | mux2i_1 (6.73 %) |
-| c | 4.10 % | 5.90 % | nand3_2 (10.49 %), mux2i_1 (5.71 %) |
-| plain | 4.36 % | 26.17 % (stretch) | nand3_2 (10.08 %) |
+| c | 4.10 % | 4.29 % | nand3_2 (10.49 %), mux2i_1 (5.71 %), nor2_1 (5.38 %) |
+| plain | 4.36 % | 26.17 % (stretch) | nand3_2 (10.08 %), nor2_1 (7.00 %) |
 
 Drive distance in rc at tt, run CHAIN-3 (L in um; C(L_d) is the wire and the next cell's pin):
 

@@ -478,8 +478,9 @@ Liberty (`olra/delivered.toml`, `left_out_arcs`) and stands on `signoff/pending`
 
 Signoff's `arcs` check re-simulated every new arc and passed all of them: 111 items in rc
 (nand3_2 left out), 142 in c and 134 in plain in REL-1 and again in REL-3. The
-`rebuilt` samples are `lib/<variant>/olra_tt.lib` (CI's five cells) and
-`lib/release/<variant>/olra_tt.lib` (six).
+`rebuilt` samples are `lib/<variant>/olra_tt.lib` (CI's build) and
+`lib/release/<variant>/olra_tt.lib` (the release's). Each holds the four delivered cells,
+inv_1, clkbuf_4, buf_8 and and2_2.
 
 Characterisation cost of a22oi_1 at tt before the internal-power fix (REL-1): 2109 transients
 and 998 s of ngspice CPU in its three variants, 8.3 min on 2 workers. It is built in the release
@@ -715,29 +716,35 @@ The planted fault `pi_c_far` puts all of pi1's C at the far end. In CI-5 it was 
 `spec:wires_pi1_met2` at 33.67 % against 5 %. Its build (`olra reduce && olra wires`) took about
 6 min 20 s on 2 cores.
 
-## Intrinsic delay (CHAIN-3)
+## Intrinsic delay (FAN-3)
 
-t_int of the slowest pin, and the two judged figures over the delivered cells, pins and edges:
+t_int of the slowest pin (the mean of its two edges), and the two judged figures over the
+delivered cells, pins and edges, from `build/report/intrinsic.csv` and the signoff runs of FAN-3,
+whose Liberty is the committed sample under `lib/`:
 
 | cell | rc | c | plain |
 |---|---|---|---|
 | inv_1 (A) | 37.74 ps | 36.89 ps | 26.48 ps |
 | clkbuf_4 (A) | 115.42 ps | 112.47 ps | 83.68 ps |
 | buf_8 (A) | 89.28 ps | 84.68 ps | 66.96 ps |
+| and2_2 (B) | 150.14 ps | 147.32 ps | 108.69 ps |
 | nand3_2 (C) | 86.11 ps | 77.55 ps | 56.91 ps |
 | mux2i_1 (S) | 186.76 ps | 179.78 ps | 130.11 ps |
+| nor2_1 (A) | 75.54 ps | 74.35 ps | 54.63 ps |
 | intrinsic_self | 3.70 % | 4.10 % | 4.36 % |
-| intrinsic_kit | 1.88 % | 5.90 % | 26.17 % (not bounded) |
-| kit median over every pin | 6.96 % | 6.42 % | 19.61 % |
+| intrinsic_kit | 1.88 % | 4.29 % | 26.17 % (not bounded) |
+| kit median over every pin | 5.31 % | 5.74 % | 20.22 % |
 
 - **Judged rows:** `intrinsic_self` takes every delivered cell, pin and edge, and
-  `intrinsic_kit` the two edges of each delivered cell's slowest pin. That leaves inv_1, clkbuf_4
-  and buf_8 in each variant (plain mux2i_1's slowest pin, S, has its arc left out). The last row
-  is the kit median over every measured pin and edge, a study figure.
+  `intrinsic_kit` the two edges of each delivered cell's slowest pin. The delivered cells are
+  inv_1, clkbuf_4, buf_8 and and2_2 in each variant, 8 rows of `intrinsic_kit` (plain mux2i_1's
+  slowest pin, S, has its arc left out). The last row is the kit median over all 26 gated rows of
+  the seven cells, a study figure.
 - **Left out for intrinsic_self:** mux2i_1 in rc (A0 rise 6.73 %, A1 rise 6.25 %, S rise
-  5.09 %) and c (A0 rise 5.71 %), and nand3_2 in c (10.49 %) and plain (10.09 %). nand3_2 in
-  rc, already out for the kit median, lies 12.43 % off. Each cell goes whole, because a Liberty
-  with one arc missing would leave OpenSTA no path through that pin.
+  5.09 %) and c (A0 rise 5.71 %), nand3_2 in c (10.49 %) and plain (10.08 %), and nor2_1 in c
+  (B rise 5.38 %) and plain (B rise 7.00 %). nand3_2 and nor2_1 in rc, already out for the kit
+  median, lie 12.43 % and 5.19 % off. Each cell goes whole, because a Liberty with one arc
+  missing would leave OpenSTA no path through that pin.
 - **Why:** in CHAIN-1 a straight ramp of the chain's slew into nand3_2 (c) gave 77.5 ps on its C
   rise, within 2.1 % of the Liberty's 79.1 ps, against 88.4 ps in the chain. So the input edge's
   shape, not the load, sets the difference on the rise. On the fall the real load alone moves the
@@ -816,8 +823,8 @@ split (the worst gated row; Liberty − t_int = table error + edge share, agains
   but its B pin's table error at the chain's point is +5.5 to +8.9 %: the next nor2_1's B input
   is not the capacitor of the same charge that the table was measured into.
 - With and2_2 in, every written Liberty (inv_1, clkbuf_4, buf_8, and2_2) maps the test design in
-  Yosys (run MAP-1), and `intrinsic_kit` over the delivered cells' slowest pins is 1.88 % (rc),
-  4.29 % (c) and 26.17 % (plain, a stretch row).
+  Yosys (run MAP-1). The section on intrinsic delay gives the judged figures over the four
+  delivered cells.
 
 L_d (um) of the two cells in the release (REL-6), "(past)" where C(L_d) passes the driver's
 `max_capacitance`:
@@ -977,8 +984,9 @@ plain (L_d in um, with L_d / L_rc):
 - **a22oi_1** misses intrinsic_self in every variant: its B2 fall (side A1&!A2&B1) lies +5.98 %
   (rc), +6.12 % (c) and +9.45 % (plain) from the Liberty, and several rises 5 to 7 % the other
   way. It is left out of the three Liberties and listed, as nand3_2 and mux2i_1 are.
-- **With a22oi_1 out,** the release's judged intrinsic figures equal CI's (CHAIN-3): rc 3.70 %
-  and 1.88 %, c 4.10 % and 5.90 %, plain 4.36 % and 26.17 %.
+- **With a22oi_1 out,** the release delivers the same four cells as CI, and its judged
+  intrinsic figures (REL-9) equal CI's (FAN-3): `intrinsic_self` and `intrinsic_kit` are
+  3.7033 % and 1.8765 % in rc, 4.0975 % and 4.2945 % in c, and 4.3591 % and 26.1733 % in plain.
 - **Weak cells on low-r layers:** mux2i_1 and a22oi_1 pass their `max_capacitance` at L_d on
   met1 and above in every variant, and inv_1 on met3 and above in rc and c.
 
