@@ -3,7 +3,8 @@
     python -m olra.bench layers
     python -m olra.bench wires
     python -m olra.bench path                                  (architecture 4.8, tt only)
-    python -m olra.bench fanout                                (tt only)
+    python -m olra.bench fanout                                (tt only: the fan-out path, the
+                                   FO4 chain and the fan-out chain)
     python -m olra.bench intrinsic VARIANT [--build DIR --set SET]   at SIGNOFF_CORNER
                                    (architecture 4.7; SET is ci or release, olra/sample.toml)
 """
@@ -62,8 +63,9 @@ def path(build: Path = BUILD) -> list[str]:
 
 
 def fanout(build: Path = BUILD) -> list[str]:
-    """path_fanout_<variant>: the worst |error| of the fan-out path's two ends and edges, each
-    delivered tt variant."""
+    """path_fanout_<variant>, path_fo4_<variant> and path_chain_<variant>: the worst |error| over
+    the ends and edges of the fan-out path, the FO4 chain and the fan-out chain, each delivered tt
+    variant."""
     return [f"{name} = {value:.4f}" for name, value in fanout_check.figures(build).items()]
 
 

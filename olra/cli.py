@@ -19,7 +19,8 @@
                       met2 path in OpenSTA (each model's SPEF, OLRA's and the kit's Liberty)
                       against ngspice, and each SDF written read back (architecture 4.8)
     olra fanout                                              build/report/fanout.csv: inv_1
-                      into five buf_8 A pins and an inv_1 A pin with no wire, OpenSTA with each
+                      into five buf_8 A pins and an inv_1 A pin, six FO4 inv_1 stages, and four
+                      inv_1 stages each into five buf_8, all with no wire, OpenSTA with each
                       delivered tt Liberty against ngspice on that variant's netlists
     olra rclass       [--cell nand3_2]                       build/report/rclass_<cell>.csv: each class
                       of extracted R shorted in turn, cell_fall at tt on the rc grids

@@ -12,8 +12,10 @@ from olra.timing import fanout
 
 
 def rows():
-    got = {(r["variant"], r["end"], r["edge"]): r for r in built_rows(fanout.REPORT)}
-    assert len(got) == len(fanout.variants()) * len(fanout.ENDS) * len(fanout.EDGES)
+    """The fan-out path's rows of the report."""
+    got = {(r["variant"], r["end"], r["edge"]): r for r in built_rows(fanout.REPORT)
+           if r["path"] == fanout.FANOUT.name}
+    assert len(got) == len(fanout.variants()) * len(fanout.FANOUT.ends) * len(fanout.EDGES)
     return got
 
 

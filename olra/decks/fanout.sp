@@ -1,6 +1,6 @@
 * OLRA fan-out deck template: <<title>>
-* Filled by olra/timing/fanout.py. inv_1 drives five buf_8 A pins and an inv_1 A pin with no
-* wire; that inv_1 drives a last inv_1. One transient carries both input edges.
+* Filled by olra/timing/fanout.py with one netlist of the fan-out bench: inv_1 stages driving
+* real pins with no wire. One transient carries both input edges.
 .param vdd=<<vdd>> ramp=<<ramp>> td=<<td>> win=<<win>>
 .param per={2*(ramp+win)+td+1e-9}
 .lib "<<models>>" <<section>>

@@ -286,7 +286,26 @@ rest of the error at `out`. NLDM holds one capacitance a pin and edge, so it can
 driver's delay or the tail of the edge it makes, not both. The same cells in a chain of three
 such nets (inv_1 driving five buf_8 and the next inv_1, three times) lie -13.9 % from ngspice
 at the third net with these capacitances, and -0.7 % with the whole-swing charge (run FAN-4,
-rc, rising input). That chain is not a gated row.
+rc, rising input).
+
+`olra fanout` times two such chains as well, each net joining pins with no wire and each ended
+by inv_1 `uend` driving inv_1 `uload` into port `out`. The FO4 chain (`sta/fo4_chain.v`) has six
+inv_1 stages, each loaded by three inv_1 and the next stage. The fan-out chain
+(`sta/fanout_chain.v`) has four inv_1 stages, each loaded by five buf_8 and the next stage.
+Both are timed from `in` to `uend/A`, so every stage's delay is fed by the real edge of the one
+before. The figures are `path_fo4_<variant>` and `path_chain_<variant>`, the worse |error| of
+the two input edges, bound 10 %, at tt. The fan-out chain settles later than the fan-out path,
+so its deck gives each edge 2.5 ns against 2 ns.
+
+Run FAN-7, arrival at `uend/A`, OpenSTA / ngspice:
+
+| variant | FO4 chain, rise | FO4 chain, fall | fan-out chain, rise | fan-out chain, fall |
+|---|---|---|---|---|
+| rc | 520.69 / 589.08 ps (-11.61 %) | 545.02 / 613.38 ps (-11.15 %) | 1103.05 / 1283.21 ps (-14.04 %) | 1185.82 / 1361.71 ps (-12.92 %) |
+| c | 516.96 / 579.35 ps (-10.77 %) | 541.27 / 604.28 ps (-10.43 %) | 1100.39 / 1263.01 ps (-12.88 %) | 1183.06 / 1344.92 ps (-12.03 %) |
+| plain | 419.00 / 470.52 ps (-10.95 %) | 439.54 / 490.58 ps (-10.40 %) | 951.66 / 1058.41 ps (-10.09 %) | 1025.99 / 1120.20 ps (-8.41 %) |
+
+Every chain reads early, and all six rows fail their bound.
 
 ## Intrinsic delay and drive distance (architecture section 4.7)
 

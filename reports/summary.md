@@ -338,6 +338,20 @@ signoff 1.6c).
 - **FAN-5**: `taskset -c 0,1 olra fanout` on a build of the working tree with the pins'
   delay-threshold capacitances, with nothing else heavy running: 42.9 s wall. `pytest -n 2 tests/test_fanout.py` took 3.0 s. olra/sample.toml takes
   the fan-out part from this run.
+- **FAN-6**: the rc decks of the FO4 chain (2 ns window) and the fan-out chain (2.5 ns window)
+  as `olra fanout` writes them (`olra.timing.fanout.deck`), at its 1 ps step and at 0.5 ps, one
+  ngspice run a core on cores 0 and 1, in the worktree of FAN-7. Arrival at uend/A, 1 ps against
+  0.5 ps: FO4 chain 589.079 / 589.231 ps (+0.026 %) rising and 613.382 / 613.485 ps (+0.017 %)
+  falling, fan-out chain 1283.213 / 1282.908 ps (-0.024 %) and 1361.708 / 1361.750 ps
+  (+0.003 %). The fan-out chain's deck took 32.8 s at 1 ps and 49.7 s at 0.5 ps.
+- **FAN-7**: `taskset -c 0,1 python -m olra fanout` with the FO4 chain and the fan-out chain
+  beside the fan-out path, on a worktree of 6d64897 whose build holds the Liberty of rc, c and
+  plain, with nothing else of ours running: 58.7 s wall (nine ngspice and nine OpenSTA runs over
+  2 workers), and `pytest -n 2 tests/test_fanout.py` 2.7 s. `python -m olra.bench fanout` read
+  path_fanout 6.5530 % (rc), 6.0261 % (c) and 4.6441 % (plain), as FAN-3, path_fo4 11.6091,
+  10.7695 and 10.9502 %, and path_chain 14.0400, 12.8751 and 10.0865 %. OpenSTA reads every
+  chain early, from -8.4 to -14.0 %. olra/sample.toml takes the fan-out part from this run in
+  place of FAN-5.
 - **PATH-3**: the pi3 SPEF of FAN-3 with every R scaled by 0.5 and by 2, timed by
   `olra.timing.path_sta.time_path` with the rc Liberty of FAN-3 and set against FAN-3's ngspice
   delays. R x 0.5 reads 903.24 and 858.11 ps (-7.77 % rising, -12.40 % falling), R x 2 reads

@@ -16,3 +16,6 @@
 - `fanout/sta_rc.txt`: OpenSTA's output of `sta/fanout.tcl` on the rc Liberty as `olra fanout`
   kept it before the pins' delay-threshold capacitances, for the report parser's tests
   (`tests/test_fanout.py`).
+- `fanout/sta_fo4_chain_rc.txt`, `fanout/sta_fanout_chain_rc.txt`: the same for the two chains
+  (`sta/fo4_chain.v`, `sta/fanout_chain.v`), on the rc Liberty with the delay-threshold
+  capacitances.
