@@ -484,8 +484,9 @@ held by its ``signoff/pending`` row until it lands with its test.
        the tables at their own points can clear this.
      - None in the check. The bound is the specification's, and the check is the one the plan
        defines. A cell that misses is left out of the written Liberty whole and listed with its
-       figure (nand3_2 in c and plain, mux2i_1 in rc and c). A lasting fix would characterise
-       with a realistic input waveform, which the plan does not hold.
+       figure (nand3_2 in c and plain, mux2i_1 in rc and c). A real cell's input edge in the
+       characterisation, tried for C2, moved inv_1's own error past 5 %, so the tables stay on
+       a ramp.
      - ``tests/test_left_out.py::test_intrinsic_rows_quote_this_runs_figure`` and the
        ``cells-*:liberty:...`` and ``plain:liberty:...`` rows of ``signoff/pending``. Runs
        CHAIN-1 and CHAIN-3.
@@ -1085,6 +1086,13 @@ held by its ``signoff/pending`` row until it lands with its test.
      - high
      - inv_1 into six real pins read +22.2 % in OpenSTA (FAN-1): whole-swing pin charge.
      - ``rise_capacitance``, ``fall_capacitance``: charge to the delay threshold, at least
-       ``capacitance`` / 1.34.
+       ``capacitance`` / 1.34; since C2 with a share of the late charge.
      - ``path_fanout_rc``, ``_c``, ``_plain``; ``tests/test_tables.py``.
+     - pin capacitance
+   * - C2
+     - high
+     - Real-edge inv_1 chains read 10 to 14 % fast (FAN-7).
+     - Timing capacitance adds 0.44 of the late charge, chosen on two netlists (CAP-1). A
+       real-cell input edge instead broke inv_1's ``intrinsic_self``.
+     - ``path_fo4_*``, ``path_chain_*``; ``tests/test_tables.py``.
      - pin capacitance

@@ -207,7 +207,7 @@ quit
 
 def test_pin_charges_against_a_second_simulation(inv1):
     """At one grid point, the charge into A over each edge and until 0.9 V, against a deck of the
-    test's own; the pin's capacitances are their means over the grid."""
+    test's own; the pin's capacitances are worked from their means over the grid."""
     data, cell = inv1
     arc = data["arcs"][0]
     i, j = len(arc["index_1"]) // 2, len(arc["index_2"]) // 3
@@ -221,7 +221,10 @@ def test_pin_charges_against_a_second_simulation(inv1):
     grid = [p for row in arc["points"][0] for p in row]
     assert pin.capacitance == pytest.approx(
         max(-sum(p["q1"] for p in grid), sum(p["q2"] for p in grid)) / len(grid) / 1.8 * 1e12)
-    assert pin.rise_capacitance == pytest.approx(
-        -sum(p["h1"] for p in grid) / len(grid) / 0.9 * 1e12)
-    assert pin.fall_capacitance == pytest.approx(
-        sum(p["h2"] for p in grid) / len(grid) / 0.9 * 1e12)
+    # each edge: the charge to 0.9 V over 0.9 V, plus 0.44 of what the whole swing adds to it
+    whole_rise = -sum(p["q1"] for p in grid) / len(grid) / 1.8 * 1e12
+    whole_fall = sum(p["q2"] for p in grid) / len(grid) / 1.8 * 1e12
+    early_rise = -sum(p["h1"] for p in grid) / len(grid) / 0.9 * 1e12
+    early_fall = sum(p["h2"] for p in grid) / len(grid) / 0.9 * 1e12
+    assert pin.rise_capacitance == pytest.approx(early_rise + 0.44 * (whole_rise - early_rise))
+    assert pin.fall_capacitance == pytest.approx(early_fall + 0.44 * (whole_fall - early_fall))

@@ -156,38 +156,57 @@ def with_q(q, h=None):
 def test_pin_capacitance_mean_over_grid_largest_state_each_edge():
     # whole swing: rise state 0 mean 2 fC, state 1 4 fC; fall state 0 4 fC, state 1 1 fC; / 2.0 V
     # to the threshold: rise state 0 mean 1.7 fC, state 1 1.6 fC over 1.0 V; fall state 0 mean
-    # 2.4 fC, state 1 2.7 fC over 1.5 V; every one above the floor, 2 fF / 1.34
+    # 2.4 fC, state 1 2.7 fC over 1.5 V. Rise 1.7 + 0.44 x (2 - 1.7) = 1.832 fF, fall
+    # 1.8 + 0.44 x (2 - 1.8) = 1.888 fF, both above the floor, 2 fF / 1.34
     q = [[(-1, 4), (-3, 4), (-1, 4), (-3, 4)], [(-4, 1), (-4, 1), (-4, 1), (-4, 1)]]
     h = [[(-1.4, 2.4), (-2.0, 2.4), (-1.4, 2.4), (-2.0, 2.4)], [(-1.6, 2.5), (-1.6, 2.9)] * 2]
     pin = tables.pin_capacitance(with_q(q, h), "A")
     assert (pin.capacitance, pin.rise_capacitance, pin.fall_capacitance) == (
-        pytest.approx(2.0e-3), pytest.approx(1.7e-3), pytest.approx(1.8e-3))
+        pytest.approx(2.0e-3), pytest.approx(1.832e-3), pytest.approx(1.888e-3))
     assert tables.pin_capacitance(with_q(q[::-1], h[::-1]), "A") == pin
 
 
 def test_pin_capacitance_takes_each_edge_over_its_own_swing():
-    # rise and fall to the threshold both 0.9 fC: 0.9 fC / 1.0 V and 1.35 fC / 1.5 V
+    # whole charge 2 fC over 2.0 V is 1 fF on both edges; to the threshold 0.9 fC over 1.0 V and
+    # 1.35 fC over 1.5 V, both 0.9 fF: 0.9 + 0.44 x 0.1 = 0.944 fF
     pin = tables.pin_capacitance(with_q([[(-2, 2)] * 4] * 2, [[(-0.9, 1.35)] * 4] * 2), "A")
-    assert (pin.rise_capacitance, pin.fall_capacitance) == (pytest.approx(0.9e-3),
-                                                           pytest.approx(0.9e-3))
+    assert (pin.rise_capacitance, pin.fall_capacitance) == (pytest.approx(0.944e-3),
+                                                           pytest.approx(0.944e-3))
+    # fall 1.2 fC over 1.5 V = 0.8 fF: 0.8 + 0.44 x 0.2 = 0.888 fF
     pin = tables.pin_capacitance(with_q([[(-2, 2)] * 4] * 2, [[(-0.9, 1.2)] * 4] * 2), "A")
-    assert pin.fall_capacitance == pytest.approx(0.8e-3)
+    assert pin.fall_capacitance == pytest.approx(0.888e-3)
+
+
+@pytest.mark.parametrize("whole, to_threshold, want", [
+    # whole rise 2.4 fC, fall 2 fC over 2.0 V (1.2 and 1 fF); to the threshold 1.0 fF (1.0 fC
+    # over 1.0 V) and 0.95 fF (1.425 fC over 1.5 V): 1.0 + 0.44 x 0.2 = 1.088 fF and
+    # 0.95 + 0.44 x 0.05 = 0.972 fF, above the floor of 1.2 / 1.34 = 0.8955 fF
+    ((-2.4, 2.0), (-1.0, 1.425), (1.088, 0.972)),
+    ((-2.0, 2.4), (-0.95, 1.5), (0.972, 1.088)),
+])
+def test_late_share_takes_each_edge_own_whole_charge(whole, to_threshold, want):
+    pin = tables.pin_capacitance(with_q([[whole] * 4] * 2, [[to_threshold] * 4] * 2), "A")
+    assert (pin.capacitance, pin.rise_capacitance, pin.fall_capacitance) == (
+        pytest.approx(1.2e-3), pytest.approx(want[0] * 1e-3), pytest.approx(want[1] * 1e-3))
 
 
 @pytest.mark.parametrize("rise_fc, fall_fc, want_rise, want_fall", [
-    # whole charge 2 fC over 2.0 V is 1 fF; the floor is 1 / 1.34 = 0.746269 fF
-    (0.70, 1.2, 1 / 1.34, 0.8),       # rise to the threshold 0.70 fF: held at the floor
-    (0.90, 1.1, 0.90, 1 / 1.34),      # fall 1.1 fC over 1.5 V = 0.733 fF: held
-    (0.747, 1.1205, 0.747, 0.747),    # just above the floor on both edges: kept
-    (0.746, 1.119, 1 / 1.34, 1 / 1.34),  # just below it: held
+    # whole charge 2 fC over 2.0 V is 1 fF; the floor is 1 / 1.34 = 0.746269 fF, which a
+    # threshold charge below (0.746269 - 0.44) / 0.56 = 0.546909 fF reaches
+    (0.50, 1.1, 1 / 1.34, 0.850667),       # rise 0.5 + 0.44 x 0.5 = 0.72 fF: held at the floor
+    (0.90, 0.75, 0.944, 1 / 1.34),         # fall 0.5 fF over 1.5 V: held
+    (0.548214, 0.822321, 0.747, 0.747),    # just above the floor on both edges: kept
+    (0.546429, 0.819643, 1 / 1.34, 1 / 1.34),  # 0.746 fF on both: held
 ])
 def test_pin_capacitance_is_held_within_the_signoff_factor(rise_fc, fall_fc, want_rise,
                                                            want_fall):
     data = with_q([[(-2, 2)] * 4] * 2, [[(-rise_fc, fall_fc)] * 4] * 2)
     pin = tables.pin_capacitance(data, "A")
     assert pin.capacitance == pytest.approx(1e-3)
-    assert (pin.rise_capacitance, pin.fall_capacitance) == (pytest.approx(want_rise * 1e-3),
-                                                           pytest.approx(want_fall * 1e-3))
+    assert (pin.rise_capacitance, pin.fall_capacitance) == (pytest.approx(want_rise * 1e-3,
+                                                                          rel=1e-5),
+                                                           pytest.approx(want_fall * 1e-3,
+                                                                         rel=1e-5))
     assert pin.capacitance / min(pin.rise_capacitance, pin.fall_capacitance) <= 1.34 + 1e-12
 
 

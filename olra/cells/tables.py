@@ -20,10 +20,17 @@ J_TO_PJ = 1e12
 F_TO_PF = 1e12
 S_TO_NS = 1e9
 W_TO_NW = 1e9
+# A timing capacitance is the charge up to the delay threshold plus this share of the charge
+# the pin takes after it (both over their swing). The threshold charge alone times a ramp-fed
+# driver right but leaves out the slow second half of every real edge, which the next stage
+# feels; the whole charge overloads the driver. 0.44 is the share at which the fan-out path's
+# and the fan-out chain's worst errors are least, over rc, c and plain (run CAP-1 of
+# reports/summary.md); the FO4 chain and the buffered met2 path were held out of that choice.
+LATE_SHARE = 0.44
 # Signoff holds every written pin capacitance within a factor of 1.35 of the charge over the
-# whole swing, which it measures at its own slew and load. A pin's delay-threshold capacitance
-# is kept at or above that charge over 1.34, so that signoff's own measurement (within 0.1 % of
-# the grid's mean in run FAN-3) cannot carry it past the factor.
+# whole swing, which it measures at its own slew and load. No timing capacitance goes below
+# that charge over 1.34, so that signoff's own measurement (within 0.1 % of the grid's mean in
+# run FAN-3) cannot carry it past the factor.
 CAPACITANCE_FLOOR = 1.34
 
 
@@ -155,10 +162,9 @@ def pin_capacitance(data: dict, pin: str) -> liberty_model.InputPin:
 
     `capacitance` is the charge over the whole swing, the larger of rise and fall. A pin takes
     much of that charge after its own first stage switches, so `rise_capacitance` and
-    `fall_capacitance` are the charge taken until the pin crosses the output delay threshold
-    of its edge, over the swing to that threshold: a driver loaded by the pins has then moved
-    the charge that this capacitor would hold. Neither goes below `capacitance` over
-    CAPACITANCE_FLOOR (clkbuf_4 A's fall is held there)."""
+    `fall_capacitance` are the charge up to the output delay threshold of their edge, over the
+    swing to it, plus LATE_SHARE of the rest: the whole swing's charge less that capacitance.
+    Neither goes below `capacitance` over CAPACITANCE_FLOOR."""
     vdd = data["vdd"]
     th = data["thresholds"]
     to_rise, to_fall = vdd * th["output_rise"], vdd * (1 - th["output_fall"])
@@ -182,6 +188,8 @@ def pin_capacitance(data: dict, pin: str) -> liberty_model.InputPin:
     if min(*whole, r, f) <= 0:
         raise OlraError(f"{data['cell']} pin {pin}: capacitance not positive (whole swing "
                         f"{whole[0]}, {whole[1]}; to the threshold {r}, {f} pF)")
+    r += LATE_SHARE * (whole[0] - r)
+    f += LATE_SHARE * (whole[1] - f)
     floor = max(whole) / CAPACITANCE_FLOOR
     return liberty_model.InputPin(pin, max(whole), max(r, floor), max(f, floor))
 

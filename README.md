@@ -133,7 +133,7 @@ it holds a row.
     olra/*.toml       the committed lists: sample.toml (CI's sample and its costs),
                       delivered.toml, wires_scope.toml, grids.toml (written by olra refine)
     sta/              OpenSTA and OpenROAD Tcl with their Verilog (the two-cell stage, the
-                      buffered path, the fan-out path, the Resizer peer)
+                      buffered path, the fan-out path and its two chains, the Resizer peer)
     signoff/          signoff configurations, the locked limits files, and pending
     signoff/release/  the release's configurations (every cell, paths under build/release/)
     lib/              small committed Liberty samples (generated; the header names the command),
